@@ -1,0 +1,70 @@
+# Ferry-TXclock build
+
+PYTHON ?= python3
+XSCHEM ?= xschem
+BUILD := build
+NETLIST := $(BUILD)/netlist
+
+LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
+LEVELS := $(basename $(notdir $(wildcard spice/*.spice)))
+MODELS := $(basename $(notdir $(wildcard benches/models/*.spice)))
+
+NETLISTS := $(LEAVES:%=$(NETLIST)/%.spice) $(LEVELS:%=$(NETLIST)/%.spice) \
+	$(MODELS:%=$(NETLIST)/models/%.spice)
+
+.PHONY: all setup netlists test lock signoff check clean
+.SECONDARY:
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# Install what the build and tests use
+setup:
+	apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make git >/dev/null
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest
+	@for tool in ngspice xschem signoff; do \
+		command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -f $${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi || \
+		{ echo "missing the ASAP7 OSDI models under PDK_ROOT"; exit 1; }
+	@mkdir -p $(HOME)/.xschem
+
+# Netlist each leaf cell, then add the wire load
+$(BUILD)/xschem/%.spice: cells/%.sch cells/xschemrc $(wildcard cells/devices/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) --rcfile cells/xschemrc -n -s -q -x -o $(abspath $(@D)) \
+		--tcl 'set undo_type memory' $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+$(NETLIST)/%.spice: $(BUILD)/xschem/%.spice tools/wireload.py
+	@mkdir -p $(@D)
+	$(PYTHON) tools/wireload.py $< $@
+
+$(NETLIST)/%.spice: spice/%.spice tools/wireload.py
+	@mkdir -p $(@D)
+	$(PYTHON) tools/wireload.py $< $@
+
+$(NETLIST)/models/%.spice: benches/models/%.spice
+	@mkdir -p $(@D)
+	cp $< $@
+
+# Tests of the project's own code
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+# Typical lock run alone
+lock: netlists
+	signoff sim signoff/ferry.toml lock --corner tt
+
+# Whole sign-off, then the open items
+signoff: netlists
+	signoff run signoff/ferry.toml
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# Everything that CI runs
+check: test signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,8 @@
+# Project settings for xschem
+set XSCHEM_LIBRARY_PATH {}
+append XSCHEM_LIBRARY_PATH [file dirname [file normalize [info script]]]/devices
+append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library/devices
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
+set netlist_type spice
+set top_is_subckt 1
+set spiceprefix 1

@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only
+the specification and the plan. They worked concrete cases through it at the
+worst corner and reported only the faults that they could show. Each finding
+below changed the plan before design started, and no limit was eased. The last
+column names the run or test that covers the finding now, or says plainly
+where it will stand while that part is not built.
+
+A second review of the plan added the cases S1 to S3, again by reading alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss (0.665 V) and 1.5 GHz/V the loop needs Icp·R1 = 1.74 V, which a
+       7-bit pump with a 1.34 µA unit cannot give: calibration asks for code
+       133 to 137 of 127 and never locks.
+     - Serious
+     - An 8-bit pump with a 0.9 µA unit (codes 31 to 203 in use, 20 % headroom),
+       saturating, with the gain error raised only 20 % above full scale.
+     - The ``cp`` bench runs code 255 across the pump window at each corner
+       (``i255_up_ua``, ``i255_dn_ua``). The logic-bench case at the lowest
+       gain of ss is not built yet (pending, logic).
+   * - R2
+     - Three binary search steps only bracket the target, so a third of the
+       targets end up outside the pump window (ss, 250 MHz, 8.00 GHz needs
+       0.60 V in the kept band).
+     - Serious
+     - The final band and its neighbour across the target are counted on div4
+       and the nearer is kept.
+     - The lock bench picks the band nearer the target at the middle tap.
+       Logic-bench cases either side of the midpoint: not built yet (pending,
+       logic).
+   * - R3
+     - At ff and 200 MHz the slowest band counts 80.6 against 64 at the middle
+       tap and flags a reference too low, though it reaches 6.4 GHz at 0.183 V.
+     - Serious
+     - Five taps, outer ones at 0.23 and 0.77 of vdd; the range error is raised
+       only from the outer tap; the band-range rows are measured at those taps.
+     - The ``vco`` bench measures ``f_low_ghz`` and ``f_high_ghz`` at the 0.23
+       and 0.77 taps at each corner. The logic-bench case: not built yet
+       (pending, logic).
+   * - R4
+     - A frequency-only lock detector accepts a loop pinned 0.5 % off
+       frequency, which slips a cycle every microsecond.
+     - Serious
+     - A running fb minus reference count and a phase-window cell
+       (``lockwin``); lock after 128 clean cycles.
+     - Not built yet (pending, ``lockwin`` and logic). The lock bench's own
+       decision needs both a settled phase and equal frequency.
+   * - R5
+     - A register block on the reference clock hangs the driver when the
+       reference is missing and leaves locked set when it stops.
+     - Serious
+     - Registers on the bus clock, and a reference monitor that sets error 4
+       and clears locked.
+     - Not built yet (pending, logic and driver).
+   * - R6
+     - On relock the old pump code fights the preset and the new code comes out
+       33 % high.
+     - Serious
+     - The PFD is held in reset (``en`` low) and the pump code is zero while a
+       preset is on.
+     - The ``pfd`` bench counts UP and DN pulses with ``en`` low
+       (``en_low_pulses``). The logic-bench relock case: not built yet.
+   * - R7
+     - A 128-cycle gain count at ss is too coarse, and the trim budget was
+       summed in rms.
+     - Minor
+     - 192-cycle windows and a linear budget per corner.
+     - Not built yet (pending, model rows ``ugb`` and ``phase_margin``).
+   * - R8
+     - The lock run's time was estimated at the largest step; at 1 ps it is
+       24 to 49 minutes a corner.
+     - Minor
+     - Measure the rate once at typical and choose a single or split run.
+     - The lock bench prints ``cpu_s``; the figure of the typical run is in
+       the README.
+   * - R9
+     - A 100 ps phase step is small against the frequency transient that a
+       few millivolts of preset error add.
+     - Minor
+     - A 300 ps step, and the comparison fits the initial frequency error.
+     - The lock bench applies a 300 ps step. The comparison with the model is
+       not built yet (pending, ``model_agreement``).
+   * - R10
+     - A fixed 8.8 GHz divider limit lies below what the ring reaches during
+       calibration at ff.
+     - Minor
+     - The divider is held 10 % beyond the ring's own range at each corner.
+     - The ``div`` bench (``divider_top`` and ``divider_bottom``).

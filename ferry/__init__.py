@@ -1,0 +1,1 @@
+"""Ferry-TXclock scripts"""

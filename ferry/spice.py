@@ -1,0 +1,101 @@
+"""ngspice runs for command benches"""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+FATAL = re.compile(
+    r"(^\s*error\b|fatal|aborted|timestep too small|no such vector|"
+    r"could not find|unknown subckt|measure .* failed)",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+class SpiceError(RuntimeError):
+    """A simulation that failed, ended early or printed an error."""
+
+
+def osdi_path():
+    """Return the BSIM-CMG OSDI library of the kit."""
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    path = Path(root) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    if not path.is_file():
+        raise SpiceError(f"missing {path}")
+    return path
+
+
+def corner():
+    """Return the corner that signoff set in the environment."""
+    names = ["CORNER", "PROCESS", "VDD", "TEMP", "RFAC", "CFAC", "CWIRE",
+             "HEADER", "NETLIST", "DIR"]
+    missing = [name for name in names if not os.environ.get("SIGNOFF_" + name)]
+    if missing:
+        raise SpiceError("signoff did not set " + ", ".join("SIGNOFF_" + m for m in missing))
+    env = {name.lower(): os.environ["SIGNOFF_" + name] for name in names}
+    for name in ["vdd", "temp", "rfac", "cfac", "cwire"]:
+        env[name] = float(env[name])
+    env["dir"] = Path(env["dir"])
+    env["seed"] = int(os.environ.get("SIGNOFF_SEED") or 1)
+    return env
+
+
+def parse_figures(text):
+    """Return the 'name = number' lines of ngspice's output as a dict."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def run(deck, folder, name, stop=None, timeout=3600):
+    """Run one deck in batch mode and return its printed figures.
+
+    With stop given, the deck must print 'tran_end = <last time point>'
+    and the run fails unless that time reached stop, because ngspice can
+    abort a transient with exit code 0.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    init = f"set num_threads=1\nset numdgt=12\nosdi {osdi_path()}\n"
+    init_file = folder / ".spiceinit"
+    if not init_file.is_file() or init_file.read_text() != init:
+        init_file.write_text(init)
+    (folder / f"{name}.sp").write_text(deck)
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+            text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SpiceError(f"{name}: ngspice ran past {timeout} s") from error
+    log = result.stdout + "\n" + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    fatal = FATAL.search(log)
+    if result.returncode != 0:
+        said = f", after '{fatal.group(0).strip()}'" if fatal else ""
+        raise SpiceError(f"{name}: ngspice exit code {result.returncode}{said}, see {folder / name}.log")
+    if fatal:
+        raise SpiceError(f"{name}: ngspice said '{fatal.group(0).strip()}', see {folder / name}.log")
+    figures = parse_figures(result.stdout)
+    if stop is not None:
+        end = figures.get("tran_end")
+        if end is None or end < stop * (1 - 1e-6):
+            raise SpiceError(f"{name}: transient ended at {end} s, before {stop} s")
+    return figures
+
+
+def read_wrdata(path):
+    """Return the time axis and the columns of a wrdata file (wr_singlescale)."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"missing waveform {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise SpiceError(f"garbled waveform {path}")
+    return {name: data[:, index] for index, name in enumerate(header)}

@@ -1,0 +1,51 @@
+# Design failures
+
+Each note gives what failed, why, and what was changed. Figures are from schematic runs at the corner named.
+
+## pfd: UP and DN pulses too long
+
+The first cut gave 44 ps pulses at tt, where about 25 to 40 ps was wanted. The 0.15 fF wire load dominates the small dynamic nodes, so the three-inverter reset delay was longer than planned. The reset chain was cut to one inverter and the discharge and pull-up devices were raised from 2 to 3 fins, which gives 29.4 ps at tt, 39.6 ps at ss and 23.4 ps at ff (`pfd` bench).
+
+## pfd bench: time step too small at ff
+
+The ff run aborted with "timestep too small" at 5 ns with a 2 ps maximum step, in the parasitic network of the kit inverters that drive the inputs. The bench now uses a 1 ps maximum step.
+
+## lf: preset gates leak more than planned
+
+The off-state leakage of the ten preset gates is 169 pA at tt at the middle tap and up to 8.3 nA at the top of the pump window at 100 °C, against a planned 50 pA. It is mostly NMOS drain junction and gate-induced drain leakage, about 0.5 pA a fin at 0.35 V, and settling C1 within about 20 ns at ss needs some 300 NMOS fins on the filter. The sizes were kept, because 6.2 nA against the smallest pump current (code 31, about 28 µA) is under 1 ps of static phase error. A single series gate from a shared node, with a switch across R1, would cut the filter-side fins by about 2.5 times and was not tried.
+
+## lf: time step too small at ss with a 20 ps step
+
+A quick preset run aborted when the 120-fin bottom-tap gate turned on with a 20 ps maximum step. A 5 ps step runs cleanly, and the lock runs use 2.5 ps.
+
+## clkbuf: duty error of the all-LVT first cut
+
+The first cut, with LVT devices throughout, gave 9.2 % duty error at tt, because the PMOS is about 12 % weaker a fin than the NMOS and the output stage was slow. SLVT PMOS devices, which match the LVT NMOS a fin at every corner, and a 24-fin output stage gave 3.09 % at tt, 4.04 % at ss and 2.48 % at ff (`buf` bench).
+
+## clkbuf: complement path early at ss
+
+The complement path ran about 2 ps ahead of the true path at ss. The pass gate that stands in for the first inverter of the true path was resized to 2/2 fins and the cross-coupled pairs were made stronger, which gives 2.16 ps of skew at ss.
+
+## clkbuf: duty follows the input stage
+
+The input inverter feeds both paths, so its ratio sets the duty of both outputs: 2n/2p LVT left +0.8 % and 2n/3p gave −2.9 %. An RVT NMOS with a 2-fin SLVT PMOS balances it. The cross-coupled stage aligns the crossings but does not correct a duty error at the input, so a 2 % error from the ring would fail the 5 % limit at ss (6.14 % measured with a 48 % source). The ring's own output duty at ss must therefore stay within about 1 % of 50 %, and the `buf` bench drives a 50 % source.
+
+## cp: static phase error over the limit at ss
+
+The `cp` bench gives +42.8 ps at tt and +58.5 ps at ss against ±50 ps, at code 255 with vctrl at vdd − 0.15 V, the offsets weakening UP, and the worst mismatch seed. The current sources run in weak inversion so that code 255 keeps 0.15 V of headroom at ss, and there the ±15 mV offsets on the mirror pairs move UP against DN by about 80 %, which over the PFD's 30 ps overlap is 25 to 40 ps. A switched source also keeps drawing subthreshold charge through its floating source node for the rest of the cycle. Raising the UP sources to 4 fins a unit balanced that tail at tt but not over temperature. Not fixed yet: the next cut ties each bit's switched-source node to an idle node held at vctrl while its switch is open, runs the sources at a stronger inversion level with more devices in series, and widens the amplifier's input pair.
+
+## cp bench: no result at ff
+
+At ff, seed 11 and code 31, every retry (two start-ups, 5 ps and 2 ps steps) stopped with "timestep too small", so the bench gives no figure at ff. The offset-only runs finished, at about +20 ps for code 255 and +23 ps for code 31. Not fixed yet.
+
+## cp bench: gmin stepping reported as fatal
+
+The operating point of the pump with every switch open printed singular-matrix warnings during gmin stepping, which the run wrapper first treated as fatal. The pump bench now finds its operating point by source stepping, and the wrapper no longer treats the warning as fatal, because a run that then fails still ends early and is caught by its stop-time check.
+
+## lock bench: no operating point with the dynamic divider
+
+The TSPC divider's floating nodes have no DC solution, so a deck with a fixed supply failed at the operating point. The lock bench ramps the supplies from zero over 20 ps, and the divider bench does the same.
+
+## lock bench: time step too small at 2.5 ps
+
+The first transistor loop run stopped with "timestep too small" at 34 ns with a 2.5 ps maximum step. A 2 ps step with the KLU solver ran through, and the bench now retries a run at 1 ps and then 0.5 ps when ngspice stops this way.
