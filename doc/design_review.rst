@@ -97,3 +97,43 @@ A second review of the plan added the cases S1 to S3, again by reading alone.
      - Minor
      - The divider is held 10 % beyond the ring's own range at each corner.
      - The ``div`` bench (``divider_top`` and ``divider_bottom``).
+   * - S1
+     - Slow silicon locks at 8.0 GHz near the top of the pump window at
+       0.70 V. When the supply then falls to 0.665 V, only about 23 mV of
+       vctrl is left, which corrects about 0.4 % of frequency, while an
+       unregulated ring slows by several percent. Lock is lost inside the
+       specified operating range, and every row calibrates at one fixed
+       supply, so none sees it.
+     - Serious
+     - The ring's bias is compensated against the supply (a PMOS from vdd
+       takes current out of the bias diode, so the ring current rises as
+       vdd falls), and the frequency change of a held band for a 5 %
+       supply drop is a row of the project's own configuration
+       (``supply_drift``, at most 1 % slower). Temperature is not yet
+       covered.
+     - The ``vco`` bench (``supply_shift_pct``) and the ``supply_drift``
+       row. Still open where the row is missed, and listed in the pending
+       list with its figure.
+   * - S2
+     - The lock detector's running count is never cleared, so it is far
+       from zero when the loop closes after calibration. In lock the
+       reference samples the fb count just as it changes, so the difference
+       alternates between 0 and −1 and 128 clean cycles never come.
+     - Serious
+     - Both counts start from zero when the PFD is released, and the fb
+       count is read on the reference's falling edge, half a cycle from the
+       fb edges.
+     - Not built yet: the rule stands in the description of the logic in
+       the pending list, with a logic-bench case for it when the logic is
+       built.
+   * - S3
+     - Spur and static phase error are measured only with a 250 MHz
+       reference. At 200 MHz, 6.4 GHz locks near the bottom of the pump
+       window at ff, where the pump currents match worst, and the longer
+       period raises the leakage error by 25 % and its spur by about 4 dB.
+     - Minor
+     - A 200 MHz transistor lock run at each corner, reporting the worse
+       spur and the static phase error of larger magnitude of the two.
+     - Still open: the lock bench takes ``--reference 200e6``, but the
+       200 MHz runs are not yet part of the ``lock`` bench in sign-off, and
+       the case stands in the pending list.

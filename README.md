@@ -18,7 +18,35 @@ This is a pre-layout design. Every figure below comes from schematic simulation 
 
 ## Results
 
-RESULTS_TABLE
+The table gives every row of the specification, and the project's own `supply_drift` row, with the figure at each corner. Every figure comes from a schematic simulation with the wire load, at the commit that this README describes: the lock, cp and div benches from the sign-off run `signoff run signoff/ferry.toml` in a clean clone, and the vco, pfd and buf benches from `signoff sim signoff/ferry.toml BENCH --corner CORNER` on the same commit. A row marked pending stands in `signoff/pending` with its reason. No row is met by the model yet, because the model is not built.
+
+| Row | Limit | tt | ss | ff | Run | Status |
+|---|---|---|---|---|---|---|
+| band_low | at most 6.4 GHz | 5.29 | 4.10 | 6.83 | vco bench | pending (ff) |
+| band_high | at least 8.0 GHz | 9.17 | 6.91 | 11.46 | vco bench | pending (ss) |
+| band_overlap | at least 20 % | 80.7 | 82.5 | 70.5 | vco bench | met |
+| supply_drift (project row) | within ±1 % | −1.20 | −0.81 | +10.9 | vco bench | pending (tt, ff) |
+| ugb | 9 to 15 MHz | none | none | none | model, not built | pending |
+| phase_margin | at least 45° | none | none | none | model, not built | pending |
+| jitter | at most 5 ps | none | none | none | model, not built | pending |
+| lock_time | at most 6 µs | none | none | none | model, not built | pending |
+| lock_typical | locked | LOCK_TT | | | lock bench (split) | LOCK_STATUS |
+| lock_every_corner | locked | LOCK_TT | none | none | lock bench (split) | pending (ss, ff) |
+| power | at most 20 mW | POWER_TT | | | lock bench, check run | POWER_STATUS |
+| spur | at most −32 dBc | SPUR_TT | none | none | lock bench, check run | pending (ss, ff) |
+| spe_lock | within ±50 ps | SPE_TT | none | none | lock bench, settling run | pending (ss, ff) |
+| spe_pump | within ±50 ps | +42.8 | +58.5 | none | cp bench | pending (ss, ff) |
+| model_agreement | at most 20 % | none | none | none | model, not built | pending |
+| pfd_pulse | at least 15 ps | 29.4 | 39.6 | 23.4 | pfd bench | met |
+| divider_top | at least 10 % | 40 | none | 40 | div bench | pending (ss) |
+| divider_bottom | at least 10 % | 60 | none | 60 | div bench | pending (ss) |
+| buffer_duty | at most 5 % | 3.09 | 4.04 | 2.48 | buf bench | met |
+| buffer_skew | at most 5 ps | 1.78 | 2.16 | 1.46 | buf bench | met |
+| logic_bench, logic_reset | 0 | none | | | logic, not built | pending |
+| logic_setup_slack, logic_hold_slack, logic_violations | 0 or more, 0 | none | | | flow, not built | pending |
+| jitter_stretch, power_stretch | 4 ps, 14 mW | none | | | stretch rows | printed only |
+
+The div bench's margins are lower bounds, because its frequency lists stop at 1.40 and 0.40 of the ring's range. The lock run stops in calibration at ss, where no band reaches 8.0 GHz, and at ff, where an oscillator run stops with "timestep too small".
 
 ## Getting started
 
@@ -26,7 +54,7 @@ You need a machine with ngspice 45, xschem, the ASAP7 kit under `$PDK_ROOT` and 
 
 | Command | What it does |
 |---|---|
-| `make setup lock` | Builds the netlists and runs the typical lock run alone (`signoff sim signoff/ferry.toml lock --corner tt`, about 25 minutes) |
+| `make setup lock` | Builds the netlists and runs the typical lock run alone (`signoff sim signoff/ferry.toml lock --corner tt`, about 75 minutes) |
 | `make setup check` | Builds the netlists, runs the pytest tests, then `signoff run signoff/ferry.toml` whole at every corner, and prints `signoff/pending` |
 
 CI runs `.ci/run`, which calls `make setup` and `make check`.

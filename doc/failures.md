@@ -49,3 +49,31 @@ The TSPC divider's floating nodes have no DC solution, so a deck with a fixed su
 ## lock bench: time step too small at 2.5 ps
 
 The first transistor loop run stopped with "timestep too small" at 34 ns with a 2.5 ps maximum step. A 2 ps step with the KLU solver ran through, and the bench now retries a run at 1 ps and then 0.5 ps when ngspice stops this way.
+
+## lock bench: no band reaches 8.0 GHz at ss
+
+At ss the fastest band runs at 6.26 GHz at the middle tap, so no band reaches 8.0 GHz between the outer taps and the lock run stops before its loop runs (sign-off run, `lock` bench at ss). The ring's current and band capacitance were sized at tt, and the slow corner loses about a quarter of the frequency. Not fixed yet: the ring needs more current, or less fixed capacitance, at ss, while its slowest band must still reach 6.4 GHz at ff.
+
+## lock bench: time step too small in an oscillator run at ff
+
+One of the calibration runs of the oscillator at ff stopped with "timestep too small" at a fixed 1 ps step, so the lock run at ff gives no figure. The same deck ran through with a 0.5 ps maximum step. Not fixed yet: the oscillator runs of the lock bench must retry at 0.5 ps as its loop runs already do.
+
+## div bench: ring window too short at ss
+
+The divider bench measures the ring's lowest frequency over a 2.5 ns window, which held only 7 periods of the slowest band at ss where 8 were needed, so the bench gives no figure at ss. Not fixed yet: the ring run must last about 5 ns.
+
+## behavioural oscillator stopped with a negative curvature
+
+The behavioural oscillator stopped after about 1.5 cycles whenever its quadratic term was negative, though the frequency stayed positive. The lock bench now fits the model as a line through the locked point, whose slope is that of the band's cubic fit there.
+
+## lock bench: the pump needs 50 ns after power-up
+
+After the supplies ramp up, the pump's bias lines, each with 1 pF, take about 50 ns to settle, and a loop released at 20 ns first moved the wrong way for eight cycles. The settling run now releases the PFD at 80 ns and the check run at 70 ns.
+
+## lock bench: power-up lifts vctrl
+
+The supply ramp couples about 30 mV onto vctrl and a few millivolts onto C1, so a check run started at the settled voltages began about 0.3 % fast. The check run now measures that lift in its open-loop run and starts lower by the same amount.
+
+## lock bench: behavioural phase loses accuracy after 80 ns
+
+The behavioural oscillator integrates its whole phase in cycles on one node, which holds some 700 V by the time the PFD is released at 80 ns. ngspice's relative tolerance then allows an error of a large part of a cycle, so the feedback edges of the settling run do not repeat those of its open-loop run, and the loop started about 7 ns of phase error away from the intended 300 ps step (sign-off run at tt). The loop still acquired and locked. Not fixed yet: the model must integrate only the deviation from its centre frequency and take the rest from the exact simulation time.
