@@ -26,7 +26,7 @@ TAPS = {"vbot": 0.23, "vlo": 0.36, "vmid": 0.50, "vhi": 0.64, "vtop": 0.77}
 # Each run retries with a smaller step after ngspice stops with "timestep too small",
 # which the kit's models do now and then at a fixed step.
 BEHAVIOURAL_STEPS = ["2.5p", "1p"]
-TRANSISTOR_STEPS = ["2p", "1p", "0.5p"]
+TRANSISTOR_STEPS = ["1p", "0.5p"]
 
 # The pump's bias lines take about 50 ns to settle after power-up, so the PFD is
 # released only after ENABLE in the settling run and CHECK_START in the check run.
@@ -295,16 +295,17 @@ def check_run(env, reference, presets, settled):
           f"and C1 by {(reached[1] - target[1]) * 1e3:.2f} mV, started that much lower")
     lead = settled["spe"] + CHECK_OFFSET
     delay, enable, first = align_reference(env, wave, CHECK_START, lead, reference)
-    stop = first + (CHECK_CYCLES - 0.5) * period
+    stop = round((first + (CHECK_CYCLES - 0.25) * period) * 1e12) * 1e-12
     cpu = run_with_steps(deck(start, delay, enable, stop, "check"), TRANSISTOR_STEPS, env, "check", stop)
     wave = spice.read_wrdata(env["dir"] / "check.dat")
     time = wave["time"]
 
     # count and correction
+    last = first + (CHECK_CYCLES - 0.5) * period
     reference_edges = measure.edges_in(measure.crossings(time, wave["v(ref)"], vdd / 2),
-                                       first - period / 4, stop)
+                                       first - period / 4, last)
     feedback_edges = measure.edges_in(measure.crossings(time, wave["v(fb)"], vdd / 2),
-                                      first - period / 2, stop)
+                                      first - period / 2, last)
     try:
         errors = measure.pair_edges(reference_edges, feedback_edges, period)
         count_ok = reference_edges.size == CHECK_CYCLES

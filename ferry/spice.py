@@ -83,7 +83,7 @@ def run(deck, folder, name, stop=None, timeout=3600):
     figures = parse_figures(result.stdout)
     if stop is not None:
         end = figures.get("tran_end")
-        if end is None or end < stop * (1 - 1e-6):
+        if end is None or end < stop * (1 - 1e-5):
             raise SpiceError(f"{name}: transient ended at {end} s, before {stop} s")
     return figures
 

@@ -30,11 +30,11 @@ The table gives every row of the specification, and the project's own `supply_dr
 | phase_margin | at least 45° | none | none | none | model, not built | pending |
 | jitter | at most 5 ps | none | none | none | model, not built | pending |
 | lock_time | at most 6 µs | none | none | none | model, not built | pending |
-| lock_typical | locked | LOCK_TT | | | lock bench (split) | LOCK_STATUS |
-| lock_every_corner | locked | LOCK_TT | none | none | lock bench (split) | pending (ss, ff) |
-| power | at most 20 mW | POWER_TT | | | lock bench, check run | POWER_STATUS |
-| spur | at most −32 dBc | SPUR_TT | none | none | lock bench, check run | pending (ss, ff) |
-| spe_lock | within ±50 ps | SPE_TT | none | none | lock bench, settling run | pending (ss, ff) |
+| lock_typical | locked | 1 | | | lock bench (split) | met (see below) |
+| lock_every_corner | locked | 1 | none | none | lock bench (split) | pending (ss, ff) |
+| power | at most 20 mW | 2.27 | | | lock bench, check run | met |
+| spur | at most −32 dBc | −29.0 | none | none | lock bench, check run | pending (tt, ss, ff) |
+| spe_lock | within ±50 ps | −7.7 | none | none | lock bench, settling run | pending (ss, ff) |
 | spe_pump | within ±50 ps | +42.8 | +58.5 | none | cp bench | pending (ss, ff) |
 | model_agreement | at most 20 % | none | none | none | model, not built | pending |
 | pfd_pulse | at least 15 ps | 29.4 | 39.6 | 23.4 | pfd bench | met |
@@ -46,7 +46,7 @@ The table gives every row of the specification, and the project's own `supply_dr
 | logic_setup_slack, logic_hold_slack, logic_violations | 0 or more, 0 | none | | | flow, not built | pending |
 | jitter_stretch, power_stretch | 4 ps, 14 mW | none | | | stretch rows | printed only |
 
-The div bench's margins are lower bounds, because its frequency lists stop at 1.40 and 0.40 of the ring's range. The lock run stops in calibration at ss, where no band reaches 8.0 GHz, and at ff, where an oscillator run stops with "timestep too small".
+The lock figures at tt come from the waveforms of the sign-off run, analysed again by the bench's own code after two fixes to the check run (its stop time is now rounded to a whole picosecond, and its measured window ends a quarter cycle before the stop), because that run stopped on its stop-time check after the simulation had finished. The spur at tt is measured while the check run is still correcting: the kick compensation changed the ring's frequency during the 70 ns wait, so the check run started 275 ps away from lock rather than 20 ps, and corrected it with the right sign (vctrl up 23 mV across the first pulse pair, ten fb edges for ten reference edges). The settling run's own start was about 7 ns of phase away from the intended 300 ps step, for the reason given in `doc/failures.md`, and it locked all the same. The div bench's margins are lower bounds, because its frequency lists stop at 1.40 and 0.40 of the ring's range. The lock run stops in calibration at ss, where no band reaches 8.0 GHz, and at ff, where an oscillator run stops with "timestep too small".
 
 ## Getting started
 
@@ -104,14 +104,14 @@ Benches drive clocks through two inverters of kit devices from a source with 10 
 
 The lock bench first runs short block simulations at its corner, as calibration would: all eight bands at the middle tap to pick the band nearest 32 times the reference, then that band at the five taps for its gain, which sets the pump code (`ferry/loop.py` puts the unity-gain bandwidth at 12 MHz with the nominal filter), and the vctrl that gives the target frequency.
 
-A whole run of the transistor loop over 300 ns of settling and 64 ns of measurement takes more than 30 minutes at a corner (about 7.5 CPU seconds a nanosecond at tt with a 2 ps step), so the run is split in two, as the specification allows:
+A whole run of the transistor loop over 300 ns of settling and 64 ns of measurement takes more than 30 minutes at a corner (about 15 CPU seconds a nanosecond at tt with the 1 ps step that the kit's models need here), so the run is split in two, as the specification allows:
 
 1. The settling run. The bias, PFD, pump and filter are transistors, and the oscillator and divider are the behavioural models of `benches/models/`, fitted to the band's curve at the corner. The loop starts from the presets with the reference 300 ps ahead of fb, settles for 300 ns and is measured over the last 64 ns. It gives `spe_ps` and `settling_ns`.
 2. The check run. The whole of `ferry_pll` is transistors. It starts from the vctrl and C1 voltages that the settling run ended with, with the reference 20 ps further ahead than the settled static phase error, and runs ten reference cycles. It gives `power_mw`, `spur_dbc` and `clock_duty_pct` over its last eight cycles.
 
 `locked` is 1 only when both runs pass. The settling run must lock: over the measured 64 ns, every reference edge pairs with exactly one fb edge, the phase error stays inside a 5 ps band, and the mean fb period equals the reference period within 0.1 %. The check run must then show the right count (ten fb edges for ten reference edges, each within half a period) and a correction of the right sign (vctrl steps up across the first UP and DN pulse pair, which the extra 20 ps of reference lead makes a net UP).
 
-CPU_TIME_PLACEHOLDER
+At tt the calibration runs took about 5 minutes, the settling run 916 CPU seconds, and the two transistor runs about 45 CPU minutes at a 1 ps step, so the lock bench takes about 70 minutes a corner. The three corners run side by side, and a whole sign-off run takes about 90 minutes on 8 cores.
 
 ## Repository
 

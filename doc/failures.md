@@ -48,7 +48,7 @@ The TSPC divider's floating nodes have no DC solution, so a deck with a fixed su
 
 ## lock bench: time step too small at 2.5 ps
 
-The first transistor loop run stopped with "timestep too small" at 34 ns with a 2.5 ps maximum step. A 2 ps step with the KLU solver ran through, and the bench now retries a run at 1 ps and then 0.5 ps when ngspice stops this way.
+The first transistor loop run stopped with "timestep too small" at 34 ns with a 2.5 ps maximum step, and in the sign-off run at tt a 2 ps step stopped the same way in both transistor runs. The transistor runs now use a 1 ps maximum step with the KLU solver, and retry at 0.5 ps when ngspice stops this way.
 
 ## lock bench: no band reaches 8.0 GHz at ss
 
@@ -77,3 +77,11 @@ The supply ramp couples about 30 mV onto vctrl and a few millivolts onto C1, so 
 ## lock bench: behavioural phase loses accuracy after 80 ns
 
 The behavioural oscillator integrates its whole phase in cycles on one node, which holds some 700 V by the time the PFD is released at 80 ns. ngspice's relative tolerance then allows an error of a large part of a cycle, so the feedback edges of the settling run do not repeat those of its open-loop run, and the loop started about 7 ns of phase error away from the intended 300 ps step (sign-off run at tt). The loop still acquired and locked. Not fixed yet: the model must integrate only the deviation from its centre frequency and take the rest from the exact simulation time.
+
+## lock bench: stop-time check failed a finished run
+
+ngspice printed the end time of the check run to six digits, 1.10065e-07 s against a stop time of 1.1006520995557669e-07 s, and the check that a run reached its stop rejected the finished run, so the sign-off run at tt gave no lock figures. The measured window also ended exactly at the stop time. Stop times are now rounded to a whole picosecond, the check allows a relative shortfall of 1e-5, and the check run stops a quarter cycle after its last measured edge.
+
+## lock bench: kick compensation moved the check run's phase
+
+Starting vctrl and C1 lower by the measured power-up lift changes the ring's frequency by about 30 MHz during the 70 ns wait, which moves fb by about 270 ps against the open-loop run that aligned the reference. The check run at tt therefore started 275 ps from lock instead of 20 ps. It still showed the right count and a correction of the right sign. Not fixed yet: the open-loop run must use the same starting voltages as the check run.
