@@ -46,7 +46,7 @@ The table gives every row of the specification, and the project's own `supply_dr
 | logic_setup_slack, logic_hold_slack, logic_violations | 0 or more, 0 | none | | | flow, not built | pending |
 | jitter_stretch, power_stretch | 4 ps, 14 mW | none | | | stretch rows | printed only |
 
-The lock figures at tt come from the waveforms of the sign-off run, analysed again by the bench's own code after two fixes to the check run (its stop time is now rounded to a whole picosecond, and its measured window ends a quarter cycle before the stop), because that run stopped on its stop-time check after the simulation had finished. The spur at tt is measured while the check run is still correcting: the kick compensation changed the ring's frequency during the 70 ns wait, so the check run started 275 ps away from lock rather than 20 ps, and corrected it with the right sign (vctrl up 23 mV across the first pulse pair, ten fb edges for ten reference edges). The settling run's own start was about 7 ns of phase away from the intended 300 ps step, for the reason given in `doc/failures.md`, and it locked all the same. The div bench's margins are lower bounds, because its frequency lists stop at 1.40 and 0.40 of the ring's range. The lock run stops in calibration at ss, where no band reaches 8.0 GHz, and at ff, where an oscillator run stops with "timestep too small".
+The lock figures at tt come from the waveforms of the sign-off run, analysed again by the bench's own code after two fixes to the check run (its stop time is now rounded to a whole picosecond, and its measured window ends a quarter cycle before the stop), because that run stopped on its stop-time check after the simulation had finished. The spur at tt is measured while the check run is still correcting: the kick compensation changed the ring's frequency during the 70 ns wait, so the check run started 275 ps away from lock rather than 20 ps, and corrected it with the right sign (vctrl up 23 mV across the first pulse pair, ten fb edges for ten reference edges). The settling run's own start was about 7 ns of phase away from the intended 300 ps step, for the reason given in `doc/failures.md`, and it locked all the same. `doc/tuning_tt.png` shows the eight bands at the four outer and inner taps at tt. It was drawn by `tools/plots.py` from the log of `signoff sim signoff/ferry.toml vco --corner tt` on this commit. The div bench's margins are lower bounds, because its frequency lists stop at 1.40 and 0.40 of the ring's range. The lock run stops in calibration at ss, where no band reaches 8.0 GHz, and at ff, where an oscillator run stops with "timestep too small".
 
 ## Getting started
 
