@@ -80,7 +80,7 @@ The behavioural oscillator integrates its whole phase in cycles on one node, whi
 
 ## lock bench: stop-time check failed a finished run
 
-ngspice printed the end time of the check run to six digits, 1.10065e-07 s against a stop time of 1.1006520995557669e-07 s, and the check that a run reached its stop rejected the finished run, so the sign-off run at tt gave no lock figures. The measured window also ended exactly at the stop time. Stop times are now rounded to a whole picosecond, the check allows a relative shortfall of 1e-5, and the check run stops a quarter cycle after its last measured edge.
+ngspice printed the end time of the check run to six digits, 1.10065e-07 s against a stop time of 1.1006520995557669e-07 s, and the check that a run reached its stop rejected the finished run, so the sign-off run at tt gave no lock figures. The measured window also ended exactly at the stop time. The check run's stop time is now rounded to a whole picosecond and lies a quarter cycle after its last measured edge, and the stop-time check allows a relative shortfall of 1e-5.
 
 ## lock bench: kick compensation moved the check run's phase
 
