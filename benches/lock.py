@@ -1,14 +1,14 @@
 #!/usr/bin/env python3
 """Closed-loop lock run"""
 import argparse
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ferry import loop, measure, spice  # noqa: E402
+from ferry import calibration, loop, measure, spice  # noqa: E402
+from ferry.calibration import band_bits, run_with_steps  # noqa: E402
 
 DIVIDE = 32
 PHASE_STEP = 300e-12
@@ -17,19 +17,22 @@ ENABLE = 80e-9
 SETTLE = 300e-9
 WINDOW = 64e-9
 CHECK_CYCLES = 10
-CHECK_START = 70e-9
+CHECK_START = 12e-9
+KICK_TIME = 100e-12
 SETTLE_BAND = 5e-12
 LOCK_BAND = 5e-12
 FREQUENCY_TOLERANCE = 1e-3
-TAPS = {"vbot": 0.23, "vlo": 0.36, "vmid": 0.50, "vhi": 0.64, "vtop": 0.77}
+BIAS_LINES = ["ibias", "xcp.vbp", "xbias.vg"]
+SUPPLY_SIDE = {"xcp.vbp", "xbias.vg"}
 
 # Each run retries with a smaller step after ngspice stops with "timestep too small",
 # which the kit's models do now and then at a fixed step.
 BEHAVIOURAL_STEPS = ["2.5p", "1p"]
-TRANSISTOR_STEPS = ["1p", "0.5p"]
+TRANSISTOR_STEPS = calibration.TRANSISTOR_STEPS
 
 # The pump's bias lines take about 50 ns to settle after power-up, so the PFD is
-# released only after ENABLE in the settling run and CHECK_START in the check run.
+# released only after ENABLE in the settling run. The check run presets them and
+# waits CHECK_START for the rest of the loop to start.
 
 # Ramp the supplies from zero, because the dynamic divider has no DC operating point.
 RAMP_SUPPLY = "vsup vdd 0 pwl(0 0 20p {vdd})"
@@ -38,9 +41,9 @@ RAMP_PLL = "vpll vddpll 0 pwl(0 0 20p {vdd})"
 
 def includes(env):
     root = Path.cwd()
-    return (f".include {env['header']}\n.include {env['netlist']}\n"
-            f".include {root / 'build/netlist/div32.spice'}\n"
-            f".include {root / 'build/netlist/ferry_pll.spice'}\n")
+    return (calibration.includes(env)
+            + f".include {root / 'build/netlist/div32.spice'}\n"
+            + f".include {root / 'build/netlist/ferry_pll.spice'}\n")
 
 
 def inverter_subckt():
@@ -50,92 +53,27 @@ def inverter_subckt():
             ".ends drive_inv\n")
 
 
-def band_bits(band):
-    return [(band >> bit) & 1 for bit in range(3)]
-
-
 def code_levels(code):
     return ["vdd" if (code >> bit) & 1 else "low" for bit in range(8)]
 
 
-def run_with_steps(deck_for, steps, env, name, stop):
-    """Run a deck at the first maximum step that ngspice finishes, and return its CPU seconds."""
-    for step in steps:
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        try:
-            spice.run(deck_for(step), env["dir"], name, stop=stop, timeout=7200)
-        except spice.SpiceError as error:
-            if "timestep too small" not in str(error).lower() or step == steps[-1]:
-                raise
-            print(f"{name}: timestep too small at a {step} step, running again")
-            continue
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    raise spice.SpiceError(f"{name}: no step given")
-
-
-def oscillator_deck(env, band, vctrl, name):
-    """Deck of one oscillator with its buffer and a divider-sized load."""
-    bits = ["{vdd}" if bit else "0" for bit in band_bits(band)]
-    lines = [f"* oscillator point {name}", includes(env),
-             "vsup vdd 0 {vdd}",
-             "ven en 0 pwl(0 0 40p 0 60p {vdd})",
-             f"vband0 band0 0 {bits[0]}", f"vband1 band1 0 {bits[1]}", f"vband2 band2 0 {bits[2]}",
-             f"vctl ctl 0 {vctrl:.6f}",
-             "xvco ctl band0 band1 band2 en out div vdd 0 vco",
-             "xbuf out clkp clkn vdd 0 clkbuf",
-             "cp clkp 0 {20f}", "cn clkn 0 {20f}",
-             "Ndn divl div 0 0 nmos_lvt nfin=2",
-             "Ndp divl div vdd vdd pmos_lvt nfin=2"]
-    stop = 6e-9
-    lines += [f".tran 1p {stop}", ".control", "set wr_singlescale",
-              "set wr_vecnames", "run", f"wrdata {name}.dat v(out)",
-              "let tend = time[length(time)-1]", 'echo "tran_end = $&tend"',
-              ".endc", ".end", ""]
-    return "\n".join(lines), stop
-
-
-def oscillator_frequencies(env, points, name):
-    """Return the frequency of each (band, vctrl) point from rising edges 8 to 18."""
-    frequencies = []
-    for index, (band, vctrl) in enumerate(points):
-        run_name = f"{name}{index}"
-        deck, stop = oscillator_deck(env, band, vctrl, run_name)
-        spice.run(deck, env["dir"], run_name, stop=stop)
-        wave = spice.read_wrdata(env["dir"] / f"{run_name}.dat")
-        edges = measure.crossings(wave["time"], wave["v(out)"], env["vdd"] / 2)
-        if edges.size < 19:
-            raise spice.SpiceError(f"{run_name}: band {band} at {vctrl:.3f} V gave only {edges.size} edges")
-        frequencies.append(10 / (edges[18] - edges[8]))
-    return np.array(frequencies)
-
-
 def choose_presets(env, reference):
     """Pick the band, pump code and locked vctrl as calibration would, and fit the band's curve."""
-    vdd = env["vdd"]
     target = DIVIDE * reference
-    middle = oscillator_frequencies(env, [(band, TAPS["vmid"] * vdd) for band in range(8)], "bands")
+    middle = calibration.middle_tap_bands(env)
     for band, frequency in enumerate(middle):
         print(f"band {band} at the middle tap: {frequency / 1e9:.3f} GHz")
     band = int(np.argmin(np.abs(middle - target)))
-    levels = np.array(sorted(TAPS.values())) * vdd
-    curve = oscillator_frequencies(env, [(band, level) for level in levels], "gain")
-    kvco = (curve[3] - curve[1]) / (levels[3] - levels[1])
+    levels, curve = calibration.band_curve(env, band, "gain")
+    kvco = calibration.trim_gain(levels, curve)
     code = loop.pump_code(kvco)
-    if not (curve[0] <= target <= curve[-1]) or np.any(np.diff(curve) <= 0):
-        raise spice.SpiceError(f"band {band} does not reach {target / 1e9} GHz between the outer taps")
-    fit = np.polynomial.Polynomial.fit(levels, curve, 3)
-    roots = [r.real for r in (fit - target).roots()
-             if abs(r.imag) < 1e-9 and levels[0] <= r.real <= levels[-1]]
-    if len(roots) != 1:
-        raise spice.SpiceError("locked vctrl is not unique on the fitted band curve")
-    vctrl = roots[0]
+    vctrl, slope = calibration.locked_point(levels, curve, target)
     # Keep the model linear about the locked point: a negative curvature term stops the
     # behavioural oscillator in ngspice, and over the few tens of mV that the loop moves
     # the curvature changes the frequency by under 0.05 %.
-    local = (target, fit.convert().deriv(1)(vctrl), 0.0)
+    local = (target, slope, 0.0)
     print(f"band {band}, gain {kvco / 1e9:.3f} GHz/V, pump code {code}, vctrl {vctrl:.4f} V")
-    return band, code, vctrl, kvco, tuple(local)
+    return band, code, vctrl, kvco, local
 
 
 def lf_c1_node():
@@ -174,10 +112,11 @@ def tail(name, stop, step, vectors):
 
 
 def transistor_deck(env, reference, presets, start, delay, enable, stop, step, name):
-    """Deck of the whole loop on transistors, from the given vctrl and C1 voltages."""
+    """Deck of the whole loop on transistors, from the given vctrl, C1 and bias voltages."""
     band, code = presets["band"], presets["code"]
     vctrl, vc1 = start
     bits = ["vdd" if bit else "low" for bit in band_bits(band)]
+    c1 = lf_c1_node()
     lines = [f"* whole loop on transistors {name}", includes(env), inverter_subckt(),
              RAMP_SUPPLY, "vlow low 0 0", RAMP_PLL, "ven en 0 pwl(0 0 40p 0 60p {vdd})",
              pfd_enable(enable)]
@@ -187,10 +126,21 @@ def transistor_deck(env, reference, presets, start, delay, enable, stop, step, n
               "cp clk_p 0 {20f}", "cn clk_n 0 {20f}", "cw2 fb 0 {cwire}",
               "xl1 fb fbl vdd 0 drive_inv", "xl2 div4 div4l vdd 0 drive_inv",
               "xl3 div16 div16l vdd 0 drive_inv",
-              f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xlf.{lf_c1_node()})={vc1:.6f}"]
+              f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xlf.{c1})={vc1:.6f}",
+              bias_presets(presets["bias"], "xpll.")]
     lines += tail(name, stop, step, ["v(ref)", "v(fb)", "v(clk_p)", "v(xpll.vctrl)",
-                                     f"v(xpll.xlf.{lf_c1_node()})", "i(vpll)"])
+                                     f"v(xpll.xlf.{c1})", "i(vpll)"])
     return "\n".join(lines)
+
+
+def bias_presets(bias, prefix):
+    """Return the .ic line that starts the pump's slow bias lines where the settling run left them.
+
+    The lines hold 1 pF each and take about 50 ns to charge from zero. The supply is zero
+    at the operating point, so the lines tied to vdd by their capacitors start that far
+    below their settled value and reach it as the supply ramps up.
+    """
+    return ".ic " + " ".join(f"v({prefix}{node})={value:.6f}" for node, value in bias.items())
 
 
 def behavioural_deck(env, reference, presets, delay, enable, stop, step, name):
@@ -211,10 +161,11 @@ def behavioural_deck(env, reference, presets, delay, enable, stop, step, name):
               "xlf vctrl vbot vlo vmid vhi vtop low low low low low 0 vddpll lf",
               f"xvco vctrl en phase ring vddpll 0 vco_behav fcenter={fcenter:.6e} "
               f"vcenter={vctrl:.6f} kslope={kslope:.6e} kcurve={kcurve:.6e} edges=0",
-              "xdiv phase fb vddpll 0 div32_behav offset=0",
+              f"xdiv phase fb vddpll 0 div32_behav fcenter={fcenter:.6e} offset=0",
               "xl1 fb fbl vdd 0 drive_inv", "cw2 fb 0 {cwire}",
               f".ic v(vctrl)={vctrl:.6f} v(xlf.{c1})={vctrl:.6f} v(phase)=0"]
-    lines += tail(name, stop, step, ["v(ref)", "v(fb)", "v(vctrl)", f"v(xlf.{c1})", "i(vpll)"])
+    lines += tail(name, stop, step, ["v(ref)", "v(fb)", "v(vctrl)", f"v(xlf.{c1})", "i(vpll)"]
+                  + [f"v({node})" for node in BIAS_LINES])
     return "\n".join(lines)
 
 
@@ -257,13 +208,18 @@ def settling_run(env, reference, presets):
     edges, errors = phase_errors(wave, vdd, step_edge - period / 4, stop)
     np.savetxt(env["dir"] / "settle_phase_error.txt", np.column_stack([edges, errors]),
                header="reference edge (s), feedback minus reference (s)")
-    window_start = stop - period / 2 - WINDOW
-    window_ref = measure.edges_in(edges, window_start, stop)
+    # Measure reference edges that lie half a period or more before the stop, so that
+    # each one's fb edge is in the record, and the fb edges within half a period of them.
+    window_end = stop - period / 2
+    window_ref = measure.edges_in(edges, window_end - WINDOW, window_end)
+    if window_ref.size < 4:
+        raise measure.MeasureError("too few reference edges in the settling run's window")
     window_fb = measure.edges_in(measure.crossings(wave["time"], wave["v(fb)"], vdd / 2),
-                                 window_start - period / 2, stop - period / 2)
+                                 window_ref[0] - period / 2, window_ref[-1] + period / 2)
     locked, window_error = measure.lock_decision(window_ref, window_fb, period, LOCK_BAND, FREQUENCY_TOLERANCE)
     c1 = [name for name in wave if name.startswith("v(xlf.")][0]
-    result = {"locked": locked, "cpu": cpu, "errors": errors,
+    bias = {node: wave[f"v({node})"][-1] - (vdd if node in SUPPLY_SIDE else 0.0) for node in BIAS_LINES}
+    result = {"locked": locked, "cpu": cpu, "errors": errors, "bias": bias,
               "vctrl": wave["v(vctrl)"][-1], "vc1": wave[c1][-1]}
     print(f"settling run: phase error {errors[0] * 1e12:.1f} ps after the step, "
           f"{errors[-1] * 1e12:.2f} ps at the end, locked {locked}")
@@ -273,26 +229,51 @@ def settling_run(env, reference, presets):
     return result
 
 
+def open_loop_frequency(wave, vdd, window):
+    """Return the clock frequency and the mean vctrl of an open-loop run over the window."""
+    clock = measure.edges_in(measure.crossings(wave["time"], wave["v(clk_p)"], vdd / 2), *window)
+    if clock.size < 16:
+        raise spice.SpiceError("too few clock edges in the open-loop run")
+    inside = (wave["time"] >= clock[0]) & (wave["time"] <= clock[-1])
+    return (clock.size - 1) / (clock[-1] - clock[0]), float(np.mean(wave["v(xpll.vctrl)"][inside]))
+
+
 def check_run(env, reference, presets, settled):
     """Run ten reference cycles on transistors alone, started in lock with a small extra phase error."""
     vdd = env["vdd"]
     period = 1 / reference
-    target = np.array([settled["vctrl"], settled["vc1"]])
+    presets = dict(presets, bias=settled["bias"])
     deck = lambda start, delay, enable, stop, name: (lambda step: transistor_deck(
         env, reference, presets, start, delay, enable, stop, step, name))
     probe_stop = CHECK_START + 1.5 * period
-    run_with_steps(deck(target, 1e-9, None, probe_stop, "check_open"), TRANSISTOR_STEPS, env,
+
+    # The supply ramp kicks vctrl up by about 0.1 V, and that charge then spreads into C1
+    # over some 20 ns. Start vctrl and C1 lower by the kick that each takes in the first
+    # KICK_TIME, so that the filter is level when the PFD is released. Move both by the
+    # frequency error of the open transistor loop as well, which is the fit error of the
+    # behavioural oscillator.
+    target = np.array([settled["vctrl"], settled["vc1"]])
+    run_with_steps(deck(target, 1e-9, None, probe_stop, "check_trim"), TRANSISTOR_STEPS, env,
+                   "check_trim", probe_stop)
+    wave = spice.read_wrdata(env["dir"] / "check_trim.dat")
+    time = wave["time"]
+    c1 = [name for name in wave if name.startswith("v(xpll.xlf.")][0]
+    kick = np.array([np.interp(KICK_TIME, time, wave["v(xpll.vctrl)"]),
+                     np.interp(KICK_TIME, time, wave[c1])]) - target
+    window = (CHECK_START - period, probe_stop)
+    frequency, control = open_loop_frequency(wave, vdd, window)
+    error = frequency - presets["kvco"] * (control - target[0]) - DIVIDE * reference
+    start = target - kick - error / presets["kvco"]
+    print(f"check run: the supply ramp kicks vctrl by {kick[0] * 1e3:.1f} mV and C1 by {kick[1] * 1e3:.2f} mV; "
+          f"the open loop runs {error / 1e6:+.1f} MHz from the target at the settled vctrl")
+
+    # Align the reference on the run that starts from the same voltages.
+    run_with_steps(deck(start, 1e-9, None, probe_stop, "check_open"), TRANSISTOR_STEPS, env,
                    "check_open", probe_stop)
     wave = spice.read_wrdata(env["dir"] / "check_open.dat")
-
-    # Start lower by the amount that power-up coupling lifts vctrl and C1, so that both
-    # sit at their settled values when the PFD is released.
-    c1 = [name for name in wave if name.startswith("v(xpll.xlf.")][0]
-    reached = np.array([np.interp(CHECK_START, wave["time"], wave["v(xpll.vctrl)"]),
-                        np.interp(CHECK_START, wave["time"], wave[c1])])
-    start = 2 * target - reached
-    print(f"check run: power-up lifts vctrl by {(reached[0] - target[0]) * 1e3:.2f} mV "
-          f"and C1 by {(reached[1] - target[1]) * 1e3:.2f} mV, started that much lower")
+    frequency, control = open_loop_frequency(wave, vdd, window)
+    print(f"check run: from the trimmed start the open loop runs at {frequency / 1e9:.4f} GHz "
+          f"with vctrl at {control:.4f} V before the PFD is released")
     lead = settled["spe"] + CHECK_OFFSET
     delay, enable, first = align_reference(env, wave, CHECK_START, lead, reference)
     stop = round((first + (CHECK_CYCLES - 0.25) * period) * 1e12) * 1e-12
@@ -347,7 +328,7 @@ def main():
 
     # choose band, code and vctrl
     band, code, vctrl, kvco, fit = choose_presets(env, reference)
-    presets = {"band": band, "code": code, "vctrl": vctrl, "fit": fit}
+    presets = {"band": band, "code": code, "vctrl": vctrl, "fit": fit, "kvco": kvco}
     print(f"band = {band}")
     print(f"pump_code = {code}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")

@@ -41,3 +41,28 @@ def pump_code(kvco, ugb=UGB_TARGET):
         raise ValueError("oscillator gain must be positive")
     code = round(gain_product_for(ugb) / (kvco * UNIT_CURRENT * R1))
     return int(min(255, max(1, code)))
+
+
+def sampled_loop(frequency, icp, kvco, reference, aliases=400, **filter_values):
+    """Return the open-loop gain of the sampling PFD, the sum of the aliases of the continuous gain.
+
+    The pump delivers a short charge packet once a reference period, so the loop sees
+    the continuous gain sampled at the reference: the sum of open_loop at f + k·fref.
+    """
+    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+    if np.any(frequency <= 0) or np.any(frequency >= reference / 2):
+        raise ValueError("frequency must lie between zero and half the reference")
+    shifts = reference * np.arange(-aliases, aliases + 1)
+    total = open_loop(frequency[:, None] + shifts[None, :], icp, kvco, **filter_values)
+    return total.sum(axis=1)
+
+
+def sampled_margins(icp, kvco, reference, **filter_values):
+    """Return the unity-gain frequency (Hz) and phase margin (degrees) of the sampled loop."""
+    gain = lambda f: abs(sampled_loop(f, icp, kvco, reference, **filter_values)[0]) - 1
+    low, high = 1e3, 0.49 * reference
+    if gain(low) <= 0 or gain(high) >= 0:
+        raise ValueError("the sampled loop has no unity-gain crossing below half the reference")
+    crossing = brentq(gain, low, high, xtol=1.0)
+    margin = 180 + np.angle(sampled_loop(crossing, icp, kvco, reference, **filter_values)[0], deg=True)
+    return crossing, float(margin)

@@ -64,7 +64,10 @@ def run(deck, folder, name, stop=None, timeout=3600):
     init = f"set num_threads=1\nset numdgt=12\nosdi {osdi_path()}\n"
     init_file = folder / ".spiceinit"
     if not init_file.is_file() or init_file.read_text() != init:
-        init_file.write_text(init)
+        # Replace it in one step, because runs in other threads may read it meanwhile.
+        partial = folder / f".spiceinit.{name}"
+        partial.write_text(init)
+        os.replace(partial, init_file)
     (folder / f"{name}.sp").write_text(deck)
     try:
         result = subprocess.run(

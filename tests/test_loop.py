@@ -34,3 +34,38 @@ def test_pump_code_follows_the_design_range_and_saturates():
         loop.pump_code(0.0)
     with pytest.raises(ValueError):
         loop.pump_code(float("nan"))
+
+
+def test_sampled_loop_matches_the_continuous_loop_far_below_the_reference():
+    icp, kvco = loop.pump_code(4e9) * loop.UNIT_CURRENT, 4e9
+    continuous = loop.open_loop(1e6, icp, kvco)
+    sampled = loop.sampled_loop(1e6, icp, kvco, 250e6)[0]
+    assert abs(sampled) == pytest.approx(abs(continuous), rel=0.01)
+
+
+def test_sampled_double_integrator_has_its_closed_form():
+    # A pure double integrator A/s**2 sampled at fs sums to -A / (2 fs**2) at fs / 4.
+    icp, kvco, c1, reference = 10e-6, 2e9, 5e-12, 250e6
+    gain = icp * kvco / (c1 * loop.DIVIDE)
+    sampled = loop.sampled_loop(reference / 4, icp, kvco, reference, aliases=20000, r1=0.0, c1=c1, c2=0.0)[0]
+    assert sampled.real == pytest.approx(-gain / (2 * reference ** 2), rel=1e-3)
+    assert abs(sampled.imag) < 1e-6 * abs(sampled.real)
+
+
+def test_sampling_costs_a_few_degrees_and_more_at_the_slower_reference():
+    icp, kvco = loop.pump_code(4e9) * loop.UNIT_CURRENT, 4e9
+    crossing = loop.unity_gain(icp, kvco)
+    continuous = phase_margin(icp, kvco)
+    margins = {}
+    for reference in (200e6, 250e6):
+        ugb, margins[reference] = loop.sampled_margins(icp, kvco, reference)
+        assert ugb == pytest.approx(crossing, rel=0.05)
+        assert 0.5 < continuous - margins[reference] < 6
+    assert margins[200e6] < margins[250e6]
+
+
+def test_sampled_margins_reject_a_loop_too_fast_for_its_reference():
+    with pytest.raises(ValueError):
+        loop.sampled_margins(255 * loop.UNIT_CURRENT, 9e9, 20e6)
+    with pytest.raises(ValueError):
+        loop.sampled_loop(150e6, 1e-6, 1e9, 250e6)

@@ -1,0 +1,105 @@
+"""Oscillator runs that calibration reads"""
+import resource
+from concurrent.futures import ThreadPoolExecutor
+import numpy as np
+
+from ferry import measure, spice
+
+TAPS = {"vbot": 0.23, "vlo": 0.36, "vmid": 0.50, "vhi": 0.64, "vtop": 0.77}
+OSCILLATOR_STOP = 6e-9
+WORKERS = 2
+
+# Each run retries with a smaller step after ngspice stops with "timestep too small",
+# which the kit's models do now and then at a fixed step.
+TRANSISTOR_STEPS = ["1p", "0.5p"]
+
+
+def includes(env):
+    return f".include {env['header']}\n.include {env['netlist']}\n"
+
+
+def band_bits(band):
+    return [(band >> bit) & 1 for bit in range(3)]
+
+
+def run_with_steps(deck_for, steps, env, name, stop):
+    """Run a deck at the first maximum step that ngspice finishes, and return its CPU seconds."""
+    for step in steps:
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            spice.run(deck_for(step), env["dir"], name, stop=stop, timeout=7200)
+        except spice.SpiceError as error:
+            if "timestep too small" not in str(error).lower() or step == steps[-1]:
+                raise
+            print(f"{name}: timestep too small at a {step} step, running again")
+            continue
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    raise spice.SpiceError(f"{name}: no step given")
+
+
+def oscillator_deck(env, band, vctrl, name, step):
+    """Deck of one oscillator with its buffer and a divider-sized load."""
+    bits = ["{vdd}" if bit else "0" for bit in band_bits(band)]
+    lines = [f"* oscillator point {name}", includes(env),
+             "vsup vdd 0 {vdd}",
+             "ven en 0 pwl(0 0 40p 0 60p {vdd})",
+             f"vband0 band0 0 {bits[0]}", f"vband1 band1 0 {bits[1]}", f"vband2 band2 0 {bits[2]}",
+             f"vctl ctl 0 {vctrl:.6f}",
+             "xvco ctl band0 band1 band2 en out div vdd 0 vco",
+             "xbuf out clkp clkn vdd 0 clkbuf",
+             "cp clkp 0 {20f}", "cn clkn 0 {20f}",
+             "Ndn divl div 0 0 nmos_lvt nfin=2",
+             "Ndp divl div vdd vdd pmos_lvt nfin=2"]
+    lines += [f".tran {step} {OSCILLATOR_STOP}", ".control", "set wr_singlescale",
+              "set wr_vecnames", "run", f"wrdata {name}.dat v(out)",
+              "let tend = time[length(time)-1]", 'echo "tran_end = $&tend"',
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def oscillator_frequency(env, band, vctrl, name):
+    """Return the frequency of one (band, vctrl) point from rising edges 8 to 18."""
+    run_with_steps(lambda step: oscillator_deck(env, band, vctrl, name, step),
+                   TRANSISTOR_STEPS, env, name, OSCILLATOR_STOP)
+    wave = spice.read_wrdata(env["dir"] / f"{name}.dat")
+    edges = measure.crossings(wave["time"], wave["v(out)"], env["vdd"] / 2)
+    if edges.size < 19:
+        raise spice.SpiceError(f"{name}: band {band} at {vctrl:.3f} V gave only {edges.size} edges")
+    return 10 / (edges[18] - edges[8])
+
+
+def oscillator_frequencies(env, points, name):
+    """Return the frequency of each (band, vctrl) point, two runs at a time."""
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = [pool.submit(oscillator_frequency, env, band, vctrl, f"{name}{index}")
+                for index, (band, vctrl) in enumerate(points)]
+        return np.array([job.result() for job in jobs])
+
+
+def middle_tap_bands(env):
+    """Return the frequency of every band at the middle tap."""
+    return oscillator_frequencies(env, [(band, TAPS["vmid"] * env["vdd"]) for band in range(8)], "bands")
+
+
+def band_curve(env, band, name):
+    """Return the five tap voltages and the band's frequency at each."""
+    levels = np.array(sorted(TAPS.values())) * env["vdd"]
+    return levels, oscillator_frequencies(env, [(band, level) for level in levels], name)
+
+
+def trim_gain(levels, curve):
+    """Return the gain that the trim measures, between the two inner taps (Hz/V)."""
+    return (curve[3] - curve[1]) / (levels[3] - levels[1])
+
+
+def locked_point(levels, curve, target):
+    """Return the vctrl that gives target on the band's cubic fit, and the local gain there."""
+    if not (curve[0] <= target <= curve[-1]) or np.any(np.diff(curve) <= 0):
+        raise spice.SpiceError(f"the band does not reach {target / 1e9} GHz between the outer taps")
+    fit = np.polynomial.Polynomial.fit(levels, curve, 3)
+    roots = [r.real for r in (fit - target).roots()
+             if abs(r.imag) < 1e-9 and levels[0] <= r.real <= levels[-1]]
+    if len(roots) != 1:
+        raise spice.SpiceError("locked vctrl is not unique on the fitted band curve")
+    return roots[0], float(fit.convert().deriv(1)(roots[0]))

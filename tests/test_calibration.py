@@ -1,0 +1,44 @@
+"""Tests of the calibration read-outs"""
+import numpy as np
+import pytest
+
+from ferry import calibration, spice
+
+LEVELS = np.array([0.23, 0.36, 0.50, 0.64, 0.77]) * 0.7
+
+
+def test_trim_gain_uses_the_inner_taps():
+    curve = 6e9 + 4e9 * (LEVELS - 0.35)
+    curve[0] -= 1e9
+    curve[-1] += 1e9
+    assert calibration.trim_gain(LEVELS, curve) == pytest.approx(4e9, rel=1e-9)
+
+
+def test_locked_point_on_a_straight_band():
+    curve = 7e9 + 5e9 * (LEVELS - 0.35)
+    vctrl, slope = calibration.locked_point(LEVELS, curve, 7.5e9)
+    assert vctrl == pytest.approx(0.45, abs=1e-6)
+    assert slope == pytest.approx(5e9, rel=1e-6)
+
+
+def test_locked_point_on_a_curved_band_takes_the_local_gain():
+    curve = 6e9 + 2e10 * (LEVELS - 0.1) ** 2
+    vctrl, slope = calibration.locked_point(LEVELS, curve, 6e9 + 2e10 * 0.3 ** 2)
+    assert vctrl == pytest.approx(0.4, abs=1e-6)
+    assert slope == pytest.approx(2 * 2e10 * 0.3, rel=1e-6)
+
+
+def test_locked_point_rejects_a_target_outside_the_band_or_a_falling_curve():
+    curve = 7e9 + 5e9 * (LEVELS - 0.35)
+    with pytest.raises(spice.SpiceError):
+        calibration.locked_point(LEVELS, curve, 9e9)
+    with pytest.raises(spice.SpiceError):
+        calibration.locked_point(LEVELS, curve, 6e9)
+    with pytest.raises(spice.SpiceError):
+        calibration.locked_point(LEVELS, curve[::-1].copy(), 7.5e9)
+
+
+def test_band_bits_are_binary_with_band0_as_bit_zero():
+    assert calibration.band_bits(0) == [0, 0, 0]
+    assert calibration.band_bits(1) == [1, 0, 0]
+    assert calibration.band_bits(6) == [0, 1, 1]

@@ -107,7 +107,7 @@ The lock bench first runs short block simulations at its corner, as calibration 
 A whole run of the transistor loop over 300 ns of settling and 64 ns of measurement takes more than 30 minutes at a corner (about 15 CPU seconds a nanosecond at tt with the 1 ps step that the kit's models need here), so the run is split in two, as the specification allows:
 
 1. The settling run. The bias, PFD, pump and filter are transistors, and the oscillator and divider are the behavioural models of `benches/models/`, fitted to the band's curve at the corner. The loop starts from the presets with the reference 300 ps ahead of fb, settles for 300 ns and is measured over the last 64 ns. It gives `spe_ps` and `settling_ns`.
-2. The check run. The whole of `ferry_pll` is transistors. It starts from the vctrl and C1 voltages that the settling run ended with, with the reference 20 ps further ahead than the settled static phase error, and runs ten reference cycles. It gives `power_mw`, `spur_dbc` and `clock_duty_pct` over its last eight cycles.
+2. The check run. The whole of `ferry_pll` is transistors. It starts from the vctrl and C1 voltages that the settling run ended with, and from the settled voltages of the pump's three slow bias lines. The power-up ramp of the supply kicks vctrl up by about 0.1 V, and the transistor ring runs slightly off the behavioural fit, so an open-loop run first measures the kick and the ring's frequency, and both start voltages are moved to cancel them. A second open-loop run from the moved voltages places the reference 20 ps further ahead of fb than the settled static phase error, and the check run then releases the PFD at 12 ns and runs ten reference cycles. It gives `power_mw`, `spur_dbc` and `clock_duty_pct` over its last eight cycles.
 
 `locked` is 1 only when both runs pass. The settling run must lock: over the measured 64 ns, every reference edge pairs with exactly one fb edge, the phase error stays inside a 5 ps band, and the mean fb period equals the reference period within 0.1 %. The check run must then show the right count (ten fb edges for ten reference edges, each within half a period) and a correction of the right sign (vctrl steps up across the first UP and DN pulse pair, which the extra 20 ps of reference lead makes a net UP).
 

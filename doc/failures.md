@@ -56,11 +56,11 @@ At ss the fastest band runs at 6.26 GHz at the middle tap, so no band reaches 8.
 
 ## lock bench: time step too small in an oscillator run at ff
 
-One of the calibration runs of the oscillator at ff stopped with "timestep too small" at a fixed 1 ps step, so the lock run at ff gives no figure. The same deck ran through with a 0.5 ps maximum step. Not fixed yet: the oscillator runs of the lock bench must retry at 0.5 ps as its loop runs already do.
+One of the calibration runs of the oscillator at ff stopped with "timestep too small" at a fixed 1 ps step, so the lock run at ff gave no figure. The same deck ran through with a 0.5 ps maximum step, and the oscillator runs now retry at 0.5 ps as the loop runs do.
 
 ## div bench: ring window too short at ss
 
-The divider bench measures the ring's lowest frequency over a 2.5 ns window, which held only 7 periods of the slowest band at ss where 8 were needed, so the bench gives no figure at ss. Not fixed yet: the ring run must last about 5 ns.
+The divider bench measured the ring's lowest frequency over a 2.5 ns window, which held only 7 periods of the slowest band at ss where 8 were needed, so the bench gave no figure at ss. The ring run now lasts 5 ns, and the bench gives 40 % and 60 % at ss (`signoff sim signoff/ferry.toml div --corner ss`).
 
 ## behavioural oscillator stopped with a negative curvature
 
@@ -68,15 +68,15 @@ The behavioural oscillator stopped after about 1.5 cycles whenever its quadratic
 
 ## lock bench: the pump needs 50 ns after power-up
 
-After the supplies ramp up, the pump's bias lines, each with 1 pF, take about 50 ns to settle, and a loop released at 20 ns first moved the wrong way for eight cycles. The settling run now releases the PFD at 80 ns and the check run at 70 ns.
+After the supplies ramp up, the pump's bias lines, each with 1 pF, take about 50 ns to settle, and a loop released at 20 ns first moved the wrong way for eight cycles. The settling run now releases the PFD at 80 ns. The check runs start the unit-current line at its settled voltage, and the two lines tied to vdd by their capacitors that far below it, so that all three sit within 1 mV of their settled values 5 ns after power-up, and release the PFD at 12 ns.
 
 ## lock bench: power-up lifts vctrl
 
-The supply ramp couples about 30 mV onto vctrl and a few millivolts onto C1, so a check run started at the settled voltages began about 0.3 % fast. The check run now measures that lift in its open-loop run and starts lower by the same amount.
+The supply ramp couples about 30 mV onto vctrl and a few millivolts onto C1, so a check run started at the settled voltages began about 0.3 % fast. The lock bench now runs the open transistor loop from the settled voltages, measures the ring's frequency there, and moves both start voltages by the frequency error over the band's gain, which takes up both the lift and the fit error of the behavioural oscillator.
 
 ## lock bench: behavioural phase loses accuracy after 80 ns
 
-The behavioural oscillator integrates its whole phase in cycles on one node, which holds some 700 V by the time the PFD is released at 80 ns. ngspice's relative tolerance then allows an error of a large part of a cycle, so the feedback edges of the settling run do not repeat those of its open-loop run, and the loop started about 7 ns of phase error away from the intended 300 ps step (sign-off run at tt). The loop still acquired and locked. Not fixed yet: the model must integrate only the deviation from its centre frequency and take the rest from the exact simulation time.
+The behavioural oscillator integrates its whole phase in cycles on one node, which holds some 700 V by the time the PFD is released at 80 ns. ngspice's relative tolerance then allows an error of a large part of a cycle, so the feedback edges of the settling run do not repeat those of its open-loop run, and the loop started about 7 ns of phase error away from the intended 300 ps step (sign-off run at tt). The loop still acquired and locked. The model now integrates only the deviation from its centre frequency, and the divider model adds the centre frequency times the simulation time.
 
 ## lock bench: stop-time check failed a finished run
 
@@ -84,4 +84,4 @@ ngspice printed the end time of the check run to six digits, 1.10065e-07 s again
 
 ## lock bench: kick compensation moved the check run's phase
 
-Starting vctrl and C1 lower by the measured power-up lift changes the ring's frequency by about 30 MHz during the 70 ns wait, which moves fb by about 270 ps against the open-loop run that aligned the reference. The check run at tt therefore started 275 ps from lock instead of 20 ps. It still showed the right count and a correction of the right sign. Not fixed yet: the open-loop run must use the same starting voltages as the check run.
+Starting vctrl and C1 lower by the measured power-up lift changes the ring's frequency by about 30 MHz during the 70 ns wait, which moves fb by about 270 ps against the open-loop run that aligned the reference. The check run at tt therefore started 275 ps from lock instead of 20 ps. It still showed the right count and a correction of the right sign. The reference is now aligned on an open-loop run that starts from exactly the voltages of the check run.
