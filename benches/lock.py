@@ -25,9 +25,11 @@ FREQUENCY_TOLERANCE = 1e-3
 BIAS_LINES = ["ibias", "xcp.vbp", "xbias.vg"]
 SUPPLY_SIDE = {"xcp.vbp", "xbias.vg"}
 
-# Each run retries with a smaller step after ngspice stops with "timestep too small",
-# which the kit's models do now and then at a fixed step.
-BEHAVIOURAL_STEPS = ["2.5p", "1p"]
+# Each transistor run retries with a smaller step after ngspice stops with "timestep
+# too small", which the kit's models do now and then at a fixed step. The settling runs
+# do not, because at 1 ps the 450 ns settling run takes about an hour, past the bench's
+# time limit, so a stop there fails the bench at once.
+BEHAVIOURAL_STEPS = ["2.5p"]
 TRANSISTOR_STEPS = calibration.TRANSISTOR_STEPS
 
 # The pump's bias lines take about 50 ns to settle after power-up, so the PFD is

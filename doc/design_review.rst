@@ -76,7 +76,11 @@ A second review of the plan added the cases S1 to S3, again by reading alone.
        summed in rms.
      - Minor
      - 192-cycle windows and a linear budget per corner.
-     - Not built yet (pending, model rows ``ugb`` and ``phase_margin``).
+     - The ``model`` bench trims the pump code from the gain between the
+       inner taps, as the logic will, and gives the unity-gain bandwidth
+       and phase margin of the sampled loop at the locked point for 200,
+       225 and 250 MHz at each corner (``ugb``, ``phase_margin``). The
+       192-cycle count itself: not built yet (pending, logic).
    * - R8
      - The lock run's time was estimated at the largest step; at 1 ps it is
        24 to 49 minutes a corner.
@@ -109,11 +113,12 @@ A second review of the plan added the cases S1 to S3, again by reading alone.
        takes current out of the bias diode, so the ring current rises as
        vdd falls), and the frequency change of a held band for a 5 %
        supply drop is a row of the project's own configuration
-       (``supply_drift``, at most 1 % slower). Temperature is not yet
-       covered.
+       (``supply_drift``, within 1 %). The ring was later redrawn with
+       single-device inverters and a resistor-fed compensation branch.
+       Temperature is not yet covered.
      - The ``vco`` bench (``supply_shift_pct``) and the ``supply_drift``
-       row. Still open where the row is missed, and listed in the pending
-       list with its figure.
+       row for the supply. The drift over temperature has no row yet and
+       stands in the pending list (``temperature_drift``).
    * - S2
      - The lock detector's running count is never cleared, so it is far
        from zero when the loop closes after calibration. In lock the
@@ -134,6 +139,7 @@ A second review of the plan added the cases S1 to S3, again by reading alone.
      - Minor
      - A 200 MHz transistor lock run at each corner, reporting the worse
        spur and the static phase error of larger magnitude of the two.
-     - Still open: the lock bench takes ``--reference 200e6``, but the
-       200 MHz runs are not yet part of the ``lock`` bench in sign-off, and
-       the case stands in the pending list.
+     - The ``lock200`` bench runs the whole lock bench with a 200 MHz
+       reference at each corner, and the project rows ``lock_200mhz``,
+       ``spur_200mhz`` and ``spe_200mhz`` hold it to the limits of the
+       250 MHz rows.

@@ -79,7 +79,7 @@ Each analog block is one xschem leaf cell under `cells/`, with the reason for ea
 | `bias` | Resistor ladder giving the pump reference and the five preset taps (0.23, 0.36, 0.50, 0.64 and 0.77 of vdd), and the unit current across a resistor of R1's kind | `en vref vbot vlo vmid vhi vtop ibias vdd vss` |
 | `cp` | 8-bit binary-weighted switched-source pump, unit 0.9 µA, with a replica-bias amplifier | `up upb dn dnb code0 … code7 ibias vctrl vdd vss` |
 | `lf` | R1 = 10 kΩ, C1 = 7.3 pF, C2 = 0.41 pF, with transmission-gate presets to the five taps | `vctrl vbot vlo vmid vhi vtop sel0 … sel4 vss vdd` |
-| `vco` | Three-stage current-starved ring with a 3-bit MOS-capacitor band bank on each stage | `vctrl band0 band1 band2 en out out_div vdd vss` |
+| `vco` | Three-stage current-starved ring with a supply-compensated bias and a 3-bit bank of switched MOS capacitors on each stage | `vctrl band0 band1 band2 en out out_div vdd vss` |
 | `div2` | TSPC divide-by-2 with true and complement outputs | `clk q qb vdd vss` |
 | `clkbuf` | Inverter chain with true and complement outputs and a cross-coupled stage | `in clk_p clk_n vdd vss` |
 | `div32` | Five `div2` stages, with taps at 4 and 16 for calibration (SPICE) | `clk fb div4 div16 vdd vss` |
@@ -96,9 +96,15 @@ A band bit that is high switches its capacitance in, so the band code 4·band2 +
 | `buf` | Deck: 8.0 GHz into 20 fF on each output with ±15 mV offsets | `duty_error_pct`, `skew_ps` |
 | `div` | Command: the ring's range at the corner, then `div32` driven above and below it | `top_margin_pct`, `bottom_margin_pct` |
 | `cp` | Command: the pump's net charge a cycle at equal phases, with offsets and mismatch seeds | `spe_ps` |
-| `lock` | Command: calibration presets from block runs, then the closed loop after a 300 ps reference step | `locked`, `power_mw`, `spur_dbc`, `spe_ps` |
+| `model` | Command: each band's curve from transistor runs of the ring, the pump code as the trim sets it, then the sampled-data loop at 200, 225 and 250 MHz | `ugb_mhz`, `pm_deg` |
+| `lock` | Command: calibration presets from block runs, then the closed loop after a 300 ps reference step, at 250 MHz | `locked`, `power_mw`, `spur_dbc`, `spe_ps` |
+| `lock200` | Command: the lock bench with a 200 MHz reference, at 6.4 GHz | `locked`, `power_mw`, `spur_dbc`, `spe_ps` |
 
 Benches drive clocks through two inverters of kit devices from a source with 10 ps edges, load each block with its next stage, and apply ±15 mV of `delvtrand` to matched pairs in the direction that hurts.
+
+### Loop model
+
+The `model` bench measures every band at the middle tap and each needed band at the five taps on transistors, at its corner. For each reference (200, 225 and 250 MHz) it picks the band nearest 32 times the reference, sets the pump code from the gain between the two inner taps as the trim will, and finds the locked vctrl and the local gain there on the band's cubic fit. The pump current is the code times 0.9 µA over `rfac`, and R1, C1 and C2 carry the corner's spread. `ferry/loop.py` then takes the open-loop gain of the sampling PFD as the sum of the continuous gain's aliases at multiples of the reference, and gives the unity-gain bandwidth and phase margin from it. Sampling costs about 2° of margin at 12 MHz against the continuous loop. The noise model, the time-stepped model and the step response for `model_agreement` are not built yet.
 
 ### Lock run
 
