@@ -86,8 +86,8 @@ A second review of the plan added the cases S1 to S3, again by reading alone.
        24 to 49 minutes a corner.
      - Minor
      - Measure the rate once at typical and choose a single or split run.
-     - The lock bench prints ``cpu_s``; the figure of the typical run is in
-       the README.
+     - The lock bench prints ``settle_cpu_s`` and ``check_cpu_s``; the
+       figures of the typical run are in the README, and the run is split.
    * - R9
      - A 100 ps phase step is small against the frequency transient that a
        few millivolts of preset error add.

@@ -18,35 +18,38 @@ This is a pre-layout design. Every figure below comes from schematic simulation 
 
 ## Results
 
-The table gives every row of the specification, and the project's own `supply_drift` row, with the figure at each corner. Every figure comes from a schematic simulation with the wire load, at the commit that this README describes: the lock, cp and div benches from the sign-off run `signoff run signoff/ferry.toml` in a clean clone, and the vco, pfd and buf benches from `signoff sim signoff/ferry.toml BENCH --corner CORNER` on the same commit. A row marked pending stands in `signoff/pending` with its reason. No row is met by the model yet, because the model is not built.
+The table gives every row of the specification and the project's own rows, with the figure at each corner. Every figure comes from a schematic simulation with the wire load. The lock, lock200, model, cp and div figures come from one clean-clone run of `.ci/run` (the sign-off run) on the commit before the one that set the `schematic` key and dropped the 1 ps retry of the settling runs; neither change touches a figure at tt or ss. In that run the vco, pfd and buf rows gave no figure ("no schematic"), and those figures come from a sign-off run of the same configuration with only those three benches, on the same circuits. A row marked pending stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
-| band_low | at most 6.4 GHz | 5.29 | 4.10 | 6.83 | vco bench | pending (ff) |
-| band_high | at least 8.0 GHz | 9.17 | 6.91 | 11.46 | vco bench | pending (ss) |
-| band_overlap | at least 20 % | 80.7 | 82.5 | 70.5 | vco bench | met |
-| supply_drift (project row) | within ±1 % | −1.20 | −0.81 | +10.9 | vco bench | pending (tt, ff) |
-| ugb | 9 to 15 MHz | none | none | none | model, not built | pending |
-| phase_margin | at least 45° | none | none | none | model, not built | pending |
+| band_low | at most 6.4 GHz | 4.48 | 3.54 | 5.96 | vco bench | met |
+| band_high | at least 8.0 GHz | 11.18 | 8.58 | 14.36 | vco bench | met |
+| band_overlap | at least 20 % | 44.4 | 45.5 | 27.2 | vco bench | met |
+| supply_drift (project row) | within ±1 % | +0.45 | +0.53 | −0.33 | vco bench | met |
+| ugb | 9 to 15 MHz | 12.86 to 13.04 | 10.90 to 11.35 | 13.23 to 14.32 | model bench, 200, 225 and 250 MHz | met |
+| phase_margin | at least 45° | 60.6 to 61.5 | 56.2 to 56.9 | 56.8 to 57.8 | model bench | met |
 | jitter | at most 5 ps | none | none | none | model, not built | pending |
 | lock_time | at most 6 µs | none | none | none | model, not built | pending |
-| lock_typical | locked | 1 | | | lock bench (split) | met (see below) |
-| lock_every_corner | locked | 1 | none | none | lock bench (split) | pending (ss, ff) |
-| power | at most 20 mW | 2.27 | | | lock bench, check run | met |
-| spur | at most −32 dBc | −29.0 | none | none | lock bench, check run | pending (tt, ss, ff) |
-| spe_lock | within ±50 ps | −7.7 | none | none | lock bench, settling run | pending (ss, ff) |
+| lock_typical | locked | 1 | | | lock bench (split) | met |
+| lock_every_corner | locked | 1 | 0 | none | lock bench (split) | pending (ss, ff) |
+| power | at most 20 mW | 1.57 | | | lock bench, check run | met |
+| spur | at most −32 dBc | −44.1 | −40.4 | none | lock bench, check run | pending (ff) |
+| spe_lock | within ±50 ps | −4.3 | −13.5 | none | lock bench, settling run | pending (ff) |
 | spe_pump | within ±50 ps | +42.8 | +58.5 | none | cp bench | pending (ss, ff) |
 | model_agreement | at most 20 % | none | none | none | model, not built | pending |
 | pfd_pulse | at least 15 ps | 29.4 | 39.6 | 23.4 | pfd bench | met |
-| divider_top | at least 10 % | 40 | none | 40 | div bench | pending (ss) |
-| divider_bottom | at least 10 % | 60 | none | 60 | div bench | pending (ss) |
+| divider_top | at least 10 % | 40 | 20 | 40 | div bench | met |
+| divider_bottom | at least 10 % | 60 | 60 | 60 | div bench | met |
 | buffer_duty | at most 5 % | 3.09 | 4.04 | 2.48 | buf bench | met |
 | buffer_skew | at most 5 ps | 1.78 | 2.16 | 1.46 | buf bench | met |
+| lock_200mhz (project row) | locked | 1 | 1 | none | lock200 bench (split) | pending (ff) |
+| spur_200mhz (project row) | at most −32 dBc | −36.7 | −38.1 | none | lock200 bench, check run | pending (ff) |
+| spe_200mhz (project row) | within ±50 ps | −5.6 | −14.1 | none | lock200 bench, settling run | pending (ff) |
 | logic_bench, logic_reset | 0 | none | | | logic, not built | pending |
 | logic_setup_slack, logic_hold_slack, logic_violations | 0 or more, 0 | none | | | flow, not built | pending |
-| jitter_stretch, power_stretch | 4 ps, 14 mW | none | | | stretch rows | printed only |
+| jitter_stretch, power_stretch | 4 ps, 14 mW | none, 1.57 | | | stretch rows | printed only |
 
-The lock figures at tt come from the waveforms of the sign-off run, analysed again by the bench's own code after two fixes to the check run (its stop time is now rounded to a whole picosecond, and its measured window ends a quarter cycle before the stop), because that run stopped on its stop-time check after the simulation had finished. The spur at tt is measured while the check run is still correcting: the kick compensation changed the ring's frequency during the 70 ns wait, so the check run started 275 ps away from lock rather than 20 ps, and corrected it with the right sign (vctrl up 23 mV across the first pulse pair, ten fb edges for ten reference edges). The settling run's own start was about 7 ns of phase away from the intended 300 ps step, for the reason given in `doc/failures.md`, and it locked all the same. `doc/tuning_tt.png` shows the eight bands at the four outer and inner taps at tt. It was drawn by `tools/plots.py` from the log of `signoff sim signoff/ferry.toml vco --corner tt` on this commit. The div bench's margins are lower bounds, because its frequency lists stop at 1.40 and 0.40 of the ring's range. The lock run stops in calibration at ss, where no band reaches 8.0 GHz, and at ff, where an oscillator run stops with "timestep too small".
+At ss the loop settled (−13.5 ps) and the check run counted ten fb edges for ten reference edges, but vctrl did not rise across the first pulse pair (−0.004 mV), so the lock bench reports 0 there. The 200 MHz run at ss passed the same test by only 0.001 mV. `doc/failures.md` gives the likely cause, which lies in the bench's reading point. At ff both lock benches stop in their behavioural settling runs with "timestep too small" at the 2.5 ps step. `doc/tuning_tt.png` shows the eight bands at the four outer and inner taps at tt, from the vco bench, and `doc/lock_tt.png` the phase error of the typical settling run after the 300 ps step. Both were drawn by the functions of `tools/plots.py` from the logs of the two runs named above. The div bench's margins are lower bounds, because its frequency lists stop at 1.40 and 0.40 of the ring's range.
 
 ## Getting started
 
@@ -54,7 +57,7 @@ You need a machine with ngspice 45, xschem, the ASAP7 kit under `$PDK_ROOT` and 
 
 | Command | What it does |
 |---|---|
-| `make setup lock` | Builds the netlists and runs the typical lock run alone (`signoff sim signoff/ferry.toml lock --corner tt`, about 75 minutes) |
+| `make setup lock` | Builds the netlists and runs the typical lock run alone (`signoff sim signoff/ferry.toml lock --corner tt`, about 45 minutes) |
 | `make setup check` | Builds the netlists, runs the pytest tests, then `signoff run signoff/ferry.toml` whole at every corner, and prints `signoff/pending` |
 
 CI runs `.ci/run`, which calls `make setup` and `make check`.
@@ -115,9 +118,11 @@ A whole run of the transistor loop over 300 ns of settling and 64 ns of measurem
 1. The settling run. The bias, PFD, pump and filter are transistors, and the oscillator and divider are the behavioural models of `benches/models/`, fitted to the band's curve at the corner. The loop starts from the presets with the reference 300 ps ahead of fb, settles for 300 ns and is measured over the last 64 ns. It gives `spe_ps` and `settling_ns`.
 2. The check run. The whole of `ferry_pll` is transistors. It starts from the vctrl and C1 voltages that the settling run ended with, and from the settled voltages of the pump's three slow bias lines. The power-up ramp of the supply kicks vctrl up by about 0.1 V, and the transistor ring runs slightly off the behavioural fit, so an open-loop run first measures the kick and the ring's frequency, and both start voltages are moved to cancel them. A second open-loop run from the moved voltages places the reference 20 ps further ahead of fb than the settled static phase error, and the check run then releases the PFD at 12 ns and runs ten reference cycles. It gives `power_mw`, `spur_dbc` and `clock_duty_pct` over its last eight cycles.
 
+The `lock200` bench runs the same lock bench with a 200 MHz reference, where the target is 6.4 GHz and the ten check cycles last 50 ns.
+
 `locked` is 1 only when both runs pass. The settling run must lock: over the measured 64 ns, every reference edge pairs with exactly one fb edge, the phase error stays inside a 5 ps band, and the mean fb period equals the reference period within 0.1 %. The check run must then show the right count (ten fb edges for ten reference edges, each within half a period) and a correction of the right sign (vctrl steps up across the first UP and DN pulse pair, which the extra 20 ps of reference lead makes a net UP).
 
-At tt the calibration runs took about 5 minutes, the settling run 916 CPU seconds, and the two transistor runs about 45 CPU minutes at a 1 ps step, so the lock bench takes about 70 minutes a corner. The three corners run side by side, and a whole sign-off run takes about 90 minutes on 8 cores.
+In the sign-off run at tt, with the other benches sharing the machine, the calibration runs took 6 minutes of wall time, the two behavioural runs 30 minutes (the settling run 1129 CPU seconds), the two open-loop transistor runs 11 minutes and the check run 14 minutes (856 CPU seconds), 61 minutes in all. The two lock benches run at all three corners side by side, and a whole sign-off run takes about 80 to 90 minutes on 8 cores.
 
 ## Repository
 

@@ -52,19 +52,19 @@ The first transistor loop run stopped with "timestep too small" at 34 ns with a 
 
 ## lock bench: no band reaches 8.0 GHz at ss
 
-At ss the fastest band ran at 6.26 GHz at the middle tap, so no band reached 8.0 GHz between the outer taps and the lock run stopped before its loop ran (sign-off run, `lock` bench at ss). The ring's current and band capacitance were sized at tt, and the slow corner loses about a quarter of the frequency. The ring was redrawn (see the next three notes) and now reaches 8.58 GHz at ss and comes down to 5.96 GHz at ff (`vco` bench).
+At ss the fastest band ran at 6.26 GHz at the middle tap, so no band reached 8.0 GHz between the outer taps and the lock run stopped before its loop ran (sign-off run, `lock` bench at ss). The ring's current and band capacitance were sized at tt, and the slow corner loses about a quarter of the frequency. The ring was redrawn (see the next three notes) and now reaches 8.58 GHz at ss and comes down to 5.96 GHz at ff (`vco` bench in a sign-off run).
 
 ## vco: the band bank could not be widened
 
-The band bank stepped about 4.5 % a band where about 9 % is needed to span 6.4 GHz at ff to 8.0 GHz at ss. The MOS capacitors keep about half their on-state capacitance when they are off, so larger capacitors mostly slowed band 0 (4.3 GHz at ss with three times the capacitance). Each bank capacitor now floats behind a series switch to its rail, so a step that is off adds little load. The steps run from 13 % at the top to 7.5 % at the bottom, and the worst overlap is 44.4 %, 45.5 % and 27.2 % at tt, ss and ff.
+The band bank stepped about 4.5 % a band where about 9 % is needed to span 6.4 GHz at ff to 8.0 GHz at ss. The MOS capacitors keep about half their on-state capacitance when they are off, so larger capacitors mostly slowed band 0 (4.3 GHz at ss with three times the capacitance, in a scratch run of the oscillator). Each bank capacitor now floats behind a series switch to its rail, so a step that is off adds little load. The steps run from 13 % at the top to 7.5 % at the bottom, and the worst overlap is 44.4 %, 45.5 % and 27.2 % at tt, ss and ff (`vco` bench in a sign-off run).
 
 ## vco: supply shift of stacked inverters
 
-With two devices in series in each ring inverter and no compensation, a held band slowed by 5.5 % for a 5 % supply drop at every corner, whatever the starving level. The ring now has single-device inverters driven by strongly starved sources, so the bias current sets the frequency, and a resistor-fed sense branch takes current out of the fixed branch so that the ring current rises as vdd falls. Its size and slope follow the resistor spread as the reference does. The shift is +0.45 %, +0.53 % and −0.33 % at tt, ss and ff.
+With two devices in series in each ring inverter and no compensation, a held band slowed by 5.5 % for a 5 % supply drop at every corner, whatever the starving level (scratch runs of the oscillator). The ring now has single-device inverters driven by strongly starved sources, so the bias current sets the frequency, and a resistor-fed sense branch takes current out of the fixed branch so that the ring current rises as vdd falls. Its size and slope follow the resistor spread as the reference does. The shift is +0.45 %, +0.53 % and −0.33 % at tt, ss and ff (`vco` bench in a sign-off run).
 
 ## vco: reference in triode at low supply
 
-At ff the reference follower had only 70 mV across it and its mirror was in triode, so the reference current fell 6.7 % at ff and 3.4 % at ss when vdd fell 5 %, which showed as a different supply shift at each corner. The reference mirror and follower were widened to keep them saturated.
+At ff the reference follower had only 70 mV across it and its mirror was in triode, so the reference current fell 6.7 % at ff and 3.4 % at ss when vdd fell 5 % (scratch runs of the oscillator), which showed as a different supply shift at each corner. The reference mirror and follower were widened to keep them saturated.
 
 ## lock bench: time step too small in an oscillator run at ff
 
@@ -84,11 +84,11 @@ After the supplies ramp up, the pump's bias lines, each with 1 pF, take about 50
 
 ## lock bench: power-up lifts vctrl
 
-The supply ramp couples about 30 mV onto vctrl and a few millivolts onto C1, so a check run started at the settled voltages began about 0.3 % fast. With the pump's bias lines preset, the kick on vctrl is about 115 mV at 100 ps, and it then spreads into C1 over some 20 ns. The lock bench now runs the open transistor loop from the settled voltages, starts vctrl and C1 lower by the kick that each takes in the first 100 ps, and moves both by the ring's frequency error in that run over the band's gain, which is the fit error of the behavioural oscillator (+40.8 MHz at tt). From the trimmed start the open loop ran at 7.9892 GHz against 8.0 GHz, and the check run started 14.1 ps from lock for an intended 14.0 ps.
+The supply ramp couples about 30 mV onto vctrl and a few millivolts onto C1, so a check run started at the settled voltages began about 0.3 % fast. With the pump's bias lines preset, the kick on vctrl is about 115 mV at 100 ps, and it then spreads into C1 over some 20 ns. The lock bench now runs the open transistor loop from the settled voltages, starts vctrl and C1 lower by the kick that each takes in the first 100 ps, and moves both by the ring's frequency error in that run over the band's gain, which is the fit error of the behavioural oscillator. In the sign-off run at tt the kick was 115.4 mV and the error +27.9 MHz. From the trimmed start the open loop ran at 7.9891 GHz against 8.0 GHz, and the check run started 15.8 ps from lock for an intended 15.7 ps. At ss the trimmed start still ran 0.33 % fast (8.0266 GHz).
 
 ## lock bench: behavioural phase loses accuracy after 80 ns
 
-The behavioural oscillator integrates its whole phase in cycles on one node, which holds some 700 V by the time the PFD is released at 80 ns. ngspice's relative tolerance then allows an error of a large part of a cycle, so the feedback edges of the settling run do not repeat those of its open-loop run, and the loop started about 7 ns of phase error away from the intended 300 ps step (sign-off run at tt). The loop still acquired and locked. The model now integrates only the deviation from its centre frequency, and the divider model adds the centre frequency times the simulation time. A node that holds only the deviation made ngspice stop with "timestep too small" at 0.23 ns with a 2.5 ps step, because the truncation tolerance follows the capacitor's charge, which was now small. The capacitor now hangs from a fixed −1000 V, which gives it a large charge without moving the node. The settling run at tt then starts 297.6 ps from lock for the 300 ps step.
+The behavioural oscillator integrates its whole phase in cycles on one node, which holds some 700 V by the time the PFD is released at 80 ns. ngspice's relative tolerance then allows an error of a large part of a cycle, so the feedback edges of the settling run do not repeat those of its open-loop run, and the loop started about 7 ns of phase error away from the intended 300 ps step (sign-off run at tt). The loop still acquired and locked. The model now integrates only the deviation from its centre frequency, and the divider model adds the centre frequency times the simulation time. A node that holds only the deviation made ngspice stop with "timestep too small" at 0.23 ns with a 2.5 ps step, because the truncation tolerance follows the capacitor's charge, which was now small. The capacitor now hangs from a fixed −1000 V, which gives it a large charge without moving the node. The settling run at tt then starts 297.6 ps from lock for the 300 ps step (sign-off run).
 
 ## lock bench: stop-time check failed a finished run
 
@@ -109,3 +109,7 @@ At ff the behavioural open-loop run stops with "timestep too small" at a 2.5 ps 
 ## lock bench: no net rise of vctrl across the first pulse pair at ss
 
 At ss the check run started with the reference 6.6 ps ahead of fb (the settled error of −13.5 ps plus the intended 20 ps), ten fb edges came for ten reference edges, but vctrl moved by −0.004 mV between 20 ps before the first reference edge and 60 ps after the first fb edge, so the bench reported `locked = 0` (sign-off run, `lock` at ss). At ss the PFD's reset pulse lasts about 40 ps and the pump's switches are slower, so 60 ps after fb the pulses are probably not over, and the open loop from the trimmed start also ran 0.33 % fast, which the loop was correcting. Not fixed yet: the sign test must read vctrl once both pulses have ended, from the PFD outputs, and the trim needs a second pass when the first leaves more than 0.1 %.
+
+## vco: standby current in the compensation branch
+
+With `en` low the ring and its reference stop, but about 6 µA still flows through the compensation resistor and its diode at tt, because that branch has no switch on `en` (scratch run of the oscillator). Not fixed yet: the branch needs a series device gated by `en`.
