@@ -1,6 +1,7 @@
 """Oscillator runs that calibration reads"""
 import resource
 from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from ferry import measure, spice
