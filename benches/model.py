@@ -8,13 +8,12 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ferry import calibration, loop, measure, spice  # noqa: E402
 
-DIVIDE = 32
 REFERENCES = [200e6, 225e6, 250e6]
 
 
 def trimmed_loop(env, reference, middle, curves):
     """Return the band, pump code, local gain, unity gain (Hz) and phase margin after trim."""
-    target = DIVIDE * reference
+    target = loop.DIVIDE * reference
     band = int(np.argmin(np.abs(middle - target)))
     if band not in curves:
         curves[band] = calibration.band_curve(env, band, f"band{band}_tap")
