@@ -81,7 +81,8 @@ def ring_deck(env, band, share, name, step):
     lines += [
         f"vctrl vctrl 0 pwl(0 0 20p {{{share}*vdd}})",
         "ven en 0 pwl(0 0 30p 0 40p {vdd})",
-        "xvco vctrl band0 band1 band2 en out out_div vdd 0 vco",
+        "vsettle settle 0 {vdd}",
+        "xvco vctrl band0 band1 band2 en settle out out_div vdd 0 vco",
         # Clock buffer input, 3 fins p and 2 fins n
         "xoutload out outload vdd 0 bench_inv np=3 nn=2",
         "coutload outload 0 {cwire}",

@@ -121,9 +121,9 @@ def transistor_deck(env, reference, presets, start, delay, enable, stop, step, n
     c1 = lf_c1_node()
     lines = [f"* whole loop on transistors {name}", includes(env), inverter_subckt(),
              RAMP_SUPPLY, "vlow low 0 0", RAMP_PLL, "ven en 0 pwl(0 0 40p 0 60p {vdd})",
-             pfd_enable(enable)]
+             "vsettle settle 0 pwl(0 0 20p {vdd})", pfd_enable(enable)]
     lines += reference_source(env, reference, delay)
-    lines += [("xpll ref clk_p clk_n fb div4 div16 en pfd_en " + " ".join(bits) + " "
+    lines += [("xpll ref clk_p clk_n fb div4 div16 en pfd_en settle " + " ".join(bits) + " "
                + " ".join(code_levels(code)) + " low low low low low vddpll 0 ferry_pll"),
               "cp clk_p 0 {20f}", "cn clk_n 0 {20f}", "cw2 fb 0 {cwire}",
               "xl1 fb fbl vdd 0 drive_inv", "xl2 div4 div4l vdd 0 drive_inv",

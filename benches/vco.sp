@@ -10,12 +10,13 @@
 vdd vdd 0 {vsup}
 vload vload 0 {vsup}
 ven en 0 pwl(0 0 40p 0 60p {vsup})
+vsettle settle 0 {vsup}
 vctrl vctrl 0 {tap*vdd}
 vband0 band0 0 {bit0*vsup}
 vband1 band1 0 {bit1*vsup}
 vband2 band2 0 {bit2*vsup}
 
-xdut vctrl band0 band1 band2 en out out_div vdd 0 vco
+xdut vctrl band0 band1 band2 en settle out out_div vdd 0 vco
 
 * clock buffer input stages on out
 Nbuf_n buf out 0 0 nmos_lvt nfin=3

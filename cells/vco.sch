@@ -9,6 +9,7 @@ C {ipin.sym} -400 40 0 0 {name=p2 lab=band0}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=band1}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=band2}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=en}
+C {ipin.sym} -400 180 0 0 {name=p5a lab=settle}
 C {opin.sym} -400 200 0 0 {name=p6 lab=out}
 C {opin.sym} -400 240 0 0 {name=p7 lab=out_div}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=vdd}

@@ -1,5 +1,5 @@
 * Ferry-TXclock top level
-.subckt ferry_pll ref clk_p clk_n fb div4 div16 en pfd_en band0 band1 band2
+.subckt ferry_pll ref clk_p clk_n fb div4 div16 en pfd_en settle band0 band1 band2
 + code0 code1 code2 code3 code4 code5 code6 code7 sel0 sel1 sel2 sel3 sel4 vdd vss
 
 * reference, taps and unit current
@@ -13,7 +13,7 @@ xcp up upb dn dnb code0 code1 code2 code3 code4 code5 code6 code7 ibias vctrl vd
 xlf vctrl vbot vlo vmid vhi vtop sel0 sel1 sel2 sel3 sel4 vss vdd lf
 
 * ring, divider and output buffer
-xvco vctrl band0 band1 band2 en ring ring_div vdd vss vco
+xvco vctrl band0 band1 band2 en settle ring ring_div vdd vss vco
 xdiv ring_div fb div4 div16 vdd vss div32
 xbuf ring clk_p clk_n vdd vss clkbuf
 .ends ferry_pll
