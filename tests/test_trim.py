@@ -1,0 +1,46 @@
+"""Tests of the integer pump trim"""
+import math
+
+import pytest
+
+from ferry import loop
+from model import trim
+
+
+def test_trim_holds_the_gain_product():
+    for reference in (200e6, 250e6):
+        kcal = trim.kcal_for(reference)
+        kvco = 3e9
+        vdd = 0.665
+        low = trim.gain_count(7.0e9, reference)
+        high = trim.gain_count(7.0e9 + kvco * trim.TAP_SPAN * vdd, reference)
+        code = trim.pump_code(high - low, kcal)
+        product = code * trim.UNIT_DROP * vdd / trim.VDD_TYPICAL * kvco
+        assert product == pytest.approx(loop.gain_product_for(), rel=0.03)
+
+
+def test_kcal_at_200_mhz():
+    assert trim.kcal_for(200e6) == pytest.approx(13654, abs=2)
+    assert trim.kcal_for(250e6) < trim.kcal_for(200e6)
+
+
+def test_code_rounds_and_saturates():
+    assert trim.pump_code(10, 104) == 10
+    assert trim.pump_code(10, 105) == 11
+    assert trim.pump_code(10, 5000) == 255
+    assert trim.pump_code(67, 13654) == 204
+
+
+def test_garbled_input_fails():
+    with pytest.raises(ValueError):
+        trim.pump_code(0, 13654)
+    with pytest.raises(ValueError):
+        trim.pump_code(-3, 13654)
+    with pytest.raises(TypeError):
+        trim.pump_code(67.0, 13654)
+    with pytest.raises(ValueError):
+        trim.kcal_for(math.inf)
+    with pytest.raises(ValueError):
+        trim.kcal_for(float("nan"))
+    with pytest.raises(ValueError):
+        trim.gain_count(float("nan"), 200e6)
