@@ -1,0 +1,224 @@
+"""Held-band margin and bandwidth"""
+from dataclasses import dataclass
+
+import numpy as np
+
+from ferry import loop
+from model import trim
+
+TAPS = np.array([0.23, 0.36, 0.50, 0.64, 0.77])
+MIDDLE = 2
+GAIN_TAPS = (1, 3)
+WINDOW_EDGE = 0.15
+BANDS = 8
+TEMPERATURES = (0.0, 100.0)
+SUPPLIES = (0.665, 0.735)
+TARGETS = tuple(6.4e9 + 50e6 * step for step in range(33))
+
+
+class HoldError(ValueError):
+    """Curves or waveforms that cannot give a held point."""
+
+
+@dataclass(frozen=True)
+class End:
+    """One end of the operating range at the corner's process."""
+    temp: float
+    vdd: float
+
+    def __str__(self):
+        return f"{self.temp:g} C {self.vdd:.3f} V"
+
+
+@dataclass(frozen=True)
+class HeldPoint:
+    """A target held by the band kept at one end after the die moved to another."""
+    target: float
+    kept_at: int
+    moved_to: int
+    band: int
+    vctrl: float
+    gain: float
+    margin: float
+    reached: bool
+
+
+def operating_ends():
+    """Return the four ends of 0 to 100 C and the supply's +-5 %."""
+    return [End(temp, vdd) for temp in TEMPERATURES for vdd in SUPPLIES]
+
+
+def _finite_positive(values, what):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise HoldError(f"{what} must hold finite positive frequencies")
+    return values
+
+
+def check_middle(middle):
+    """Return the middle-tap frequencies of the eight bands, checked."""
+    middle = _finite_positive(middle, "the middle-tap set")
+    if middle.shape != (BANDS,):
+        raise HoldError(f"the middle-tap set has shape {middle.shape}, not ({BANDS},)")
+    return middle
+
+
+def check_curve(curve):
+    """Return one band's frequencies at the five taps, checked."""
+    curve = _finite_positive(curve, "a band curve")
+    if curve.shape != TAPS.shape:
+        raise HoldError(f"a band curve has shape {curve.shape}, not {TAPS.shape}")
+    if np.any(np.diff(curve) <= 0):
+        raise HoldError("a band curve does not rise with vctrl")
+    return curve
+
+
+def keep_band(middle, target):
+    """Return the band whose middle-tap frequency is nearest the target."""
+    middle = check_middle(middle)
+    return int(np.argmin(np.abs(middle - target)))
+
+
+def kept_bands(middles, targets=TARGETS):
+    """Return every band that the search keeps for some target at some end."""
+    return sorted({keep_band(middle, target) for middle in middles for target in targets})
+
+
+def _fit(levels, curve):
+    fit = np.polynomial.Polynomial.fit(levels, curve, 3).convert()
+    grid = np.linspace(levels[0], levels[-1], 401)
+    if np.any(fit.deriv(1)(grid) <= 0):
+        raise HoldError("the cubic fit of a band curve does not rise between the outer taps")
+    return fit
+
+
+def held_point(vdd, curve, target):
+    """Return the vctrl that holds target on one band at one end, its local gain and its margin.
+
+    Inside the taps the vctrl comes from the band's cubic fit and the margin is its
+    distance from the nearer edge of the pump window. Beyond the outer taps the vctrl
+    is extrapolated along the end segment, the gain is the fit's at that tap, and the
+    margin is minus the distance past the tap, which is never less than the distance
+    outside the window because both outer taps lie inside it.
+    """
+    if not (np.isfinite(vdd) and vdd > 2 * WINDOW_EDGE):
+        raise HoldError(f"supply {vdd} V leaves no pump window")
+    if not (np.isfinite(target) and target > 0):
+        raise HoldError("the target must be a finite positive frequency")
+    curve = check_curve(curve)
+    levels = TAPS * vdd
+    fit = _fit(levels, curve)
+    slope = fit.deriv(1)
+
+    # Extrapolate below or above the taps
+    if target < curve[0]:
+        vctrl = levels[0] - (curve[0] - target) * (levels[1] - levels[0]) / (curve[1] - curve[0])
+        return vctrl, float(slope(levels[0])), vctrl - levels[0], False
+    if target > curve[-1]:
+        vctrl = levels[-1] + (target - curve[-1]) * (levels[-1] - levels[-2]) / (curve[-1] - curve[-2])
+        return vctrl, float(slope(levels[-1])), levels[-1] - vctrl, False
+
+    # Solve the fit inside the taps
+    roots = [root.real for root in (fit - target).roots()
+             if abs(root.imag) < 1e-9 and levels[0] - 1e-9 <= root.real <= levels[-1] + 1e-9]
+    if len(roots) != 1:
+        raise HoldError("the held vctrl is not unique on the band's fit")
+    vctrl = float(np.clip(roots[0], levels[0], levels[-1]))
+    margin = min(vctrl - WINDOW_EDGE, vdd - WINDOW_EDGE - vctrl)
+    return vctrl, float(slope(vctrl)), margin, True
+
+
+def held_points(ends, middles, curves, targets=TARGETS):
+    """Return every held point: each target, kept at each end, held at each of the others.
+
+    middles[e] holds the eight middle-tap frequencies at end e, and curves[e][band]
+    the band's five tap frequencies there.
+    """
+    if not (len(ends) == len(middles) == len(curves)) or len(ends) < 2:
+        raise HoldError("ends, middle-tap sets and curves must match, at least two ends")
+    if len(targets) == 0:
+        raise HoldError("no targets")
+    points = []
+    for target in targets:
+        for kept_at, middle in enumerate(middles):
+            band = keep_band(middle, target)
+            for moved_to, end in enumerate(ends):
+                if moved_to == kept_at:
+                    continue
+                if band not in curves[moved_to]:
+                    raise HoldError(f"band {band} has no curve at {end}")
+                vctrl, gain, margin, reached = held_point(end.vdd, curves[moved_to][band], target)
+                points.append(HeldPoint(target, kept_at, moved_to, band, vctrl, gain, margin, reached))
+    return points
+
+
+def worst_margin(points):
+    """Return the held point of least margin."""
+    if not points:
+        raise HoldError("no held points")
+    return min(points, key=lambda point: point.margin)
+
+
+def trimmed_code(curve, vdd, target):
+    """Return the pump code that calibration sets from the band's inner taps at its end."""
+    curve = check_curve(curve)
+    reference = target / loop.DIVIDE
+    low = trim.gain_count(float(curve[GAIN_TAPS[0]]), reference)
+    high = trim.gain_count(float(curve[GAIN_TAPS[1]]), reference)
+    if high <= low:
+        raise HoldError(f"gain count {high - low} at {vdd:.3f} V is not positive")
+    return trim.pump_code(high - low, trim.kcal_for(reference))
+
+
+def held_bandwidth(point, ends, curves, rfac, cfac):
+    """Return the pump code, unity-gain frequency (Hz) and phase margin at a held point.
+
+    Icp·R1 follows the supply of the end it moved to, because the unit current is a
+    ladder share of vdd across a resistor of R1's kind.
+    """
+    if not (np.isfinite(rfac) and rfac > 0 and np.isfinite(cfac) and cfac > 0):
+        raise HoldError("rfac and cfac must be finite and positive")
+    kept = ends[point.kept_at]
+    moved = ends[point.moved_to]
+    code = trimmed_code(curves[point.kept_at][point.band], kept.vdd, point.target)
+    r1 = loop.R1 * rfac
+    icp = code * trim.UNIT_DROP * moved.vdd / trim.VDD_TYPICAL / r1
+    ugb, margin = loop.sampled_margins(icp, point.gain, point.target / loop.DIVIDE,
+                                       r1=r1, c1=loop.C1 * cfac, c2=loop.C2 * cfac)
+    return code, ugb, margin
+
+
+def window_frequencies(time, value, level, starts, width, settle):
+    """Return the frequency in each window from its rising crossings after settle.
+
+    Each window runs from start to start + width. Fails when a window holds
+    fewer than three crossings after settle.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    starts = np.asarray(starts, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise HoldError("time and value must be 1-D arrays of one length")
+    if starts.ndim != 1 or starts.size == 0:
+        raise HoldError("no windows")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value)) and np.all(np.isfinite(starts))):
+        raise HoldError("waveform or windows hold a non-finite value")
+    if np.any(np.diff(time) <= 0):
+        raise HoldError("time does not rise")
+    if not 0 <= settle < width:
+        raise HoldError("settle must lie inside the window")
+    if starts[-1] + width > time[-1] * (1 + 1e-9):
+        raise HoldError("the last window ends after the record")
+
+    # Find every rising crossing
+    above = value >= level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    edges = time[index] + (level - value[index]) * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
+
+    frequencies = []
+    for start in starts:
+        inside = edges[(edges >= start + settle) & (edges < start + width)]
+        if inside.size < 3:
+            raise HoldError(f"window at {start * 1e9:.2f} ns holds {inside.size} edges after settling")
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return np.array(frequencies)

@@ -1,0 +1,190 @@
+"""Tests of the held-band margin and bandwidth"""
+import math
+
+import numpy as np
+import pytest
+
+from ferry import hold, loop
+from model import trim
+
+GAIN = 10e9
+CENTRES = 7.8e9 - 0.4e9 * np.arange(8)
+
+
+def linear_end(vdd, drift, gain=GAIN):
+    """Return middle-tap frequencies and five-tap curves of straight bands moved by drift."""
+    middle = CENTRES + drift
+    curves = {band: middle[band] + gain * (hold.TAPS - 0.5) * vdd for band in range(8)}
+    return middle, curves
+
+
+def two_ends(drift_b=-0.3e9, gain_b=GAIN):
+    ends = [hold.End(0.0, 0.735), hold.End(100.0, 0.665)]
+    middle_a, curves_a = linear_end(0.735, 0.0)
+    middle_b, curves_b = linear_end(0.665, drift_b, gain_b)
+    return ends, [middle_a, middle_b], [curves_a, curves_b]
+
+
+def test_margin_of_straight_bands_with_a_known_drift():
+    ends, middles, curves = two_ends()
+    points = hold.held_points(ends, middles, curves, targets=[7.0e9])
+    assert len(points) == 2
+    worst = hold.worst_margin(points)
+
+    # Band 2 kept cold at 0.735 V needs 0.3625 V hot at 0.665 V, 152.5 mV below the window's top
+    assert (worst.kept_at, worst.moved_to, worst.band) == (0, 1, 2)
+    assert worst.vctrl == pytest.approx(0.3625, abs=1e-6)
+    assert worst.margin == pytest.approx(0.1525, abs=1e-6)
+    assert worst.gain == pytest.approx(GAIN, rel=1e-6)
+
+    # Band 1 kept hot sits 40 mV below the middle tap cold, 177.5 mV above the window's bottom
+    other = [point for point in points if point is not worst][0]
+    assert other.band == 1
+    assert other.margin == pytest.approx(0.1775, abs=1e-6)
+
+
+def test_worst_margin_in_both_orders():
+    ends, middles, curves = two_ends()
+    forward = hold.worst_margin(hold.held_points(ends, middles, curves, targets=[7.0e9]))
+    backward = hold.worst_margin(hold.held_points(ends[::-1], middles[::-1], curves[::-1], targets=[7.0e9]))
+    assert forward.margin == pytest.approx(backward.margin, abs=1e-9)
+    assert ends[forward.moved_to] == ends[::-1][backward.moved_to] == hold.End(100.0, 0.665)
+    points = hold.held_points(ends, middles, curves, targets=[7.0e9])
+    assert hold.worst_margin(points[::-1]).margin == pytest.approx(0.1525, abs=1e-6)
+
+
+def test_a_target_beyond_the_held_band_gives_a_negative_margin():
+    ends, middles, curves = two_ends(drift_b=-2.0e9)
+    points = hold.held_points(ends, middles, curves, targets=[7.0e9])
+    worst = hold.worst_margin(points)
+    assert not worst.reached
+    top = 0.77 * 0.665
+    top_frequency = CENTRES[2] - 2.0e9 + GAIN * (0.77 - 0.5) * 0.665
+    assert worst.margin == pytest.approx(-(7.0e9 - top_frequency) / GAIN, abs=1e-6)
+    assert worst.vctrl > top
+    assert worst.margin < 0
+
+
+def test_a_target_below_the_held_band_gives_a_negative_margin():
+    vctrl, gain, margin, reached = hold.held_point(0.7, linear_end(0.7, 0.0)[1][0], 5.0e9)
+    bottom = CENTRES[0] + GAIN * (0.23 - 0.5) * 0.7
+    assert not reached
+    assert margin == pytest.approx(-(bottom - 5.0e9) / GAIN, abs=1e-9)
+    assert vctrl < 0.23 * 0.7
+
+
+def test_a_point_just_inside_the_taps_keeps_the_window_margin():
+    curve = linear_end(0.7, 0.0)[1][3]
+    vctrl, _, margin, reached = hold.held_point(0.7, curve, curve[-1] - 1e6)
+    assert reached
+    assert margin == pytest.approx(0.7 - 0.15 - 0.77 * 0.7 + 1e-4, abs=1e-7)
+
+
+def test_search_keeps_the_nearest_middle_tap():
+    middle = CENTRES.copy()
+    assert hold.keep_band(middle, 7.19e9) == 2
+    assert hold.keep_band(middle, 7.21e9) == 1
+    assert hold.kept_bands([middle, middle + 0.2e9], targets=[7.81e9, 6.5e9]) == [0, 3, 4]
+
+
+def test_trimmed_loop_sits_at_twelve_megahertz():
+    ends = [hold.End(0.0, 0.7), hold.End(100.0, 0.7)]
+    middles = [linear_end(0.7, 0.0, 3e9)[0], linear_end(0.7, -0.1e9, 3e9)[0]]
+    curves = [linear_end(0.7, 0.0, 3e9)[1], linear_end(0.7, -0.1e9, 3e9)[1]]
+    points = hold.held_points(ends, middles, curves, targets=[7.2e9])
+    for point in points:
+        _, ugb, margin = hold.held_bandwidth(point, ends, curves, 1.0, 1.0)
+        assert ugb == pytest.approx(12e6, rel=0.05)
+        assert margin > 45
+
+
+def test_bandwidth_follows_the_moved_gain_and_supply():
+    ends, middles, curves = two_ends(gain_b=2 * GAIN)
+    points = hold.held_points(ends, middles, curves, targets=[7.0e9])
+    point = [p for p in points if p.moved_to == 1][0]
+    code, ugb, _ = hold.held_bandwidth(point, ends, curves, 1.37, 1.34)
+
+    # Rebuild the trim cold and the loop hot by hand
+    reference = 7.0e9 / 32
+    curve = curves[0][point.band]
+    delta = math.floor(curve[3] / 4 * 192 / reference) - math.floor(curve[1] / 4 * 192 / reference)
+    assert code == trim.pump_code(delta, trim.kcal_for(reference))
+    icp = code * 9e-3 * 0.665 / 0.70 / (10e3 * 1.37)
+    expected, _ = loop.sampled_margins(icp, 2 * GAIN, reference, r1=10e3 * 1.37,
+                                       c1=7.3e-12 * 1.34, c2=0.41e-12 * 1.34)
+    assert ugb == pytest.approx(expected, rel=1e-6)
+
+    # Compare with the same point at the cold gain
+    ends, middles, curves = two_ends()
+    same = [p for p in hold.held_points(ends, middles, curves, targets=[7.0e9]) if p.moved_to == 1][0]
+    _, single, _ = hold.held_bandwidth(same, ends, curves, 1.37, 1.34)
+    assert ugb / single > 1.6
+
+
+@pytest.mark.parametrize("garble", ["nan", "falling", "missing", "inf", "empty"])
+def test_garbled_curves_raise(garble):
+    ends, middles, curves = two_ends()
+    curve = curves[1][2].copy()
+    if garble == "nan":
+        curve[2] = np.nan
+    elif garble == "inf":
+        curve[4] = np.inf
+    elif garble == "falling":
+        curve[3] = curve[1]
+    elif garble == "missing":
+        curve = curve[:4]
+    else:
+        curve = np.array([])
+    curves[1][2] = curve
+    with pytest.raises(hold.HoldError):
+        hold.held_points(ends, middles, curves, targets=[7.0e9])
+
+
+def test_garbled_sets_raise():
+    ends, middles, curves = two_ends()
+    with pytest.raises(hold.HoldError):
+        hold.held_points(ends, [middles[0][:7], middles[1]], curves, targets=[7.0e9])
+    with pytest.raises(hold.HoldError):
+        hold.held_points(ends, [np.full(8, np.nan), middles[1]], curves, targets=[7.0e9])
+    del curves[1][2]
+    with pytest.raises(hold.HoldError):
+        hold.held_points(ends, middles, curves, targets=[7.0e9])
+    with pytest.raises(hold.HoldError):
+        hold.worst_margin([])
+    with pytest.raises(hold.HoldError):
+        hold.held_point(float("nan"), linear_end(0.7, 0.0)[1][0], 7e9)
+
+
+def test_a_curve_whose_fit_turns_back_raises():
+    curve = np.array([6.0e9, 7.0e9, 7.01e9, 7.02e9, 9.0e9])
+    with pytest.raises(hold.HoldError):
+        hold.held_point(0.7, curve, 7.005e9)
+
+
+def square_wave(frequencies, width, step=1e-13):
+    time = np.linspace(0, width * len(frequencies), int(round(width * len(frequencies) / step)) + 1)
+    segment = np.minimum((time // width).astype(int), len(frequencies) - 1)
+    phase = np.zeros_like(time)
+    phase[1:] = np.cumsum(np.asarray(frequencies)[segment[:-1]] * np.diff(time))
+    return time, np.where((phase + 0.25) % 1.0 < 0.5, 0.7, 0.0)
+
+
+def test_window_frequencies_of_a_stepped_clock():
+    frequencies = [5e9, 7.3e9, 6.1e9]
+    time, value = square_wave(frequencies, 1.6e-9)
+    found = hold.window_frequencies(time, value, 0.35, [0, 1.6e-9, 3.2e-9], 1.6e-9, 0.4e-9)
+    assert found == pytest.approx(frequencies, rel=2e-3)
+
+
+def test_window_frequencies_refuse_short_or_garbled_records():
+    time, value = square_wave([5e9], 1.6e-9)
+    with pytest.raises(hold.HoldError):
+        hold.window_frequencies(time, value, 0.35, [0], 1.6e-9, 1.4e-9)
+    with pytest.raises(hold.HoldError):
+        hold.window_frequencies(time, value, 0.35, [0, 1.6e-9], 1.6e-9, 0.4e-9)
+    value = value.copy()
+    value[100] = np.nan
+    with pytest.raises(hold.HoldError):
+        hold.window_frequencies(time, value, 0.35, [0], 1.6e-9, 0.4e-9)
+    with pytest.raises(hold.HoldError):
+        hold.window_frequencies(time[:1], value[:1], 0.35, [0], 1.6e-9, 0.4e-9)
