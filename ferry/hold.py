@@ -2,6 +2,8 @@
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
 
 from ferry import loop
 from model import trim
@@ -84,22 +86,15 @@ def kept_bands(middles, targets=TARGETS):
     return sorted({keep_band(middle, target) for middle in middles for target in targets})
 
 
-def _fit(levels, curve):
-    fit = np.polynomial.Polynomial.fit(levels, curve, 3).convert()
-    grid = np.linspace(levels[0], levels[-1], 401)
-    if np.any(fit.deriv(1)(grid) <= 0):
-        raise HoldError("the cubic fit of a band curve does not rise between the outer taps")
-    return fit
-
-
 def held_point(vdd, curve, target):
     """Return the vctrl that holds target on one band at one end, its local gain and its margin.
 
-    Inside the taps the vctrl comes from the band's cubic fit and the margin is its
-    distance from the nearer edge of the pump window. Beyond the outer taps the vctrl
-    is extrapolated along the end segment, the gain is the fit's at that tap, and the
-    margin is minus the distance past the tap, which is never less than the distance
-    outside the window because both outer taps lie inside it.
+    Inside the taps the band is a monotone piecewise cubic through the five
+    measured taps, and the margin is the vctrl's distance from the nearer edge of
+    the pump window. Beyond the outer taps the vctrl is extrapolated along the end
+    segment, whose slope is then the gain, and the margin is minus the distance past
+    the tap. That is never less than the distance outside the window, because both
+    outer taps lie inside it.
     """
     if not (np.isfinite(vdd) and vdd > 2 * WINDOW_EDGE):
         raise HoldError(f"supply {vdd} V leaves no pump window")
@@ -107,25 +102,22 @@ def held_point(vdd, curve, target):
         raise HoldError("the target must be a finite positive frequency")
     curve = check_curve(curve)
     levels = TAPS * vdd
-    fit = _fit(levels, curve)
-    slope = fit.deriv(1)
 
     # Extrapolate below or above the taps
     if target < curve[0]:
-        vctrl = levels[0] - (curve[0] - target) * (levels[1] - levels[0]) / (curve[1] - curve[0])
-        return vctrl, float(slope(levels[0])), vctrl - levels[0], False
+        slope = (curve[1] - curve[0]) / (levels[1] - levels[0])
+        vctrl = levels[0] - (curve[0] - target) / slope
+        return vctrl, slope, vctrl - levels[0], False
     if target > curve[-1]:
-        vctrl = levels[-1] + (target - curve[-1]) * (levels[-1] - levels[-2]) / (curve[-1] - curve[-2])
-        return vctrl, float(slope(levels[-1])), levels[-1] - vctrl, False
+        slope = (curve[-1] - curve[-2]) / (levels[-1] - levels[-2])
+        vctrl = levels[-1] + (target - curve[-1]) / slope
+        return vctrl, slope, levels[-1] - vctrl, False
 
-    # Solve the fit inside the taps
-    roots = [root.real for root in (fit - target).roots()
-             if abs(root.imag) < 1e-9 and levels[0] - 1e-9 <= root.real <= levels[-1] + 1e-9]
-    if len(roots) != 1:
-        raise HoldError("the held vctrl is not unique on the band's fit")
-    vctrl = float(np.clip(roots[0], levels[0], levels[-1]))
+    # Solve the interpolated band inside the taps
+    band = PchipInterpolator(levels, curve)
+    vctrl = brentq(lambda level: band(level) - target, levels[0], levels[-1], xtol=1e-9)
     margin = min(vctrl - WINDOW_EDGE, vdd - WINDOW_EDGE - vctrl)
-    return vctrl, float(slope(vctrl)), margin, True
+    return vctrl, float(band.derivative()(vctrl)), margin, True
 
 
 def held_points(ends, middles, curves, targets=TARGETS):

@@ -69,6 +69,7 @@ def test_a_target_below_the_held_band_gives_a_negative_margin():
     vctrl, gain, margin, reached = hold.held_point(0.7, linear_end(0.7, 0.0)[1][0], 5.0e9)
     bottom = CENTRES[0] + GAIN * (0.23 - 0.5) * 0.7
     assert not reached
+    assert gain == pytest.approx(GAIN, rel=1e-9)
     assert margin == pytest.approx(-(bottom - 5.0e9) / GAIN, abs=1e-9)
     assert vctrl < 0.23 * 0.7
 
@@ -155,10 +156,19 @@ def test_garbled_sets_raise():
         hold.held_point(float("nan"), linear_end(0.7, 0.0)[1][0], 7e9)
 
 
-def test_a_curve_whose_fit_turns_back_raises():
-    curve = np.array([6.0e9, 7.0e9, 7.01e9, 7.02e9, 9.0e9])
-    with pytest.raises(hold.HoldError):
-        hold.held_point(0.7, curve, 7.005e9)
+def test_a_curved_band_holds_its_measured_taps():
+    curve = np.array([8.13e9, 8.36e9, 8.96e9, 9.52e9, 9.83e9])
+    levels = hold.TAPS * 0.665
+    for index in range(5):
+        vctrl, gain, _, reached = hold.held_point(0.665, curve, curve[index])
+        assert reached
+        assert vctrl == pytest.approx(levels[index], abs=1e-6)
+        assert gain > 0
+    vctrl, gain, margin, reached = hold.held_point(0.665, curve, 10.0e9)
+    end_slope = (curve[4] - curve[3]) / (levels[4] - levels[3])
+    assert not reached
+    assert gain == pytest.approx(end_slope, rel=1e-9)
+    assert margin == pytest.approx(-(10.0e9 - curve[4]) / end_slope, abs=1e-9)
 
 
 def square_wave(frequencies, width, step=1e-13):
