@@ -71,12 +71,13 @@ def stepped_deck(env, end, points, name, step):
 def run_points(env, end, points, name):
     """Return the frequency of each (band, vctrl) point at one end, from one transient."""
     stop = stop_time(len(points))
-    seconds = calibration.run_with_steps(lambda step: stepped_deck(env, end, points, name, step),
-                                         STEPS, env, name, stop)
+    began = time.monotonic()
+    calibration.run_with_steps(lambda step: stepped_deck(env, end, points, name, step), STEPS, env, name, stop)
+    seconds = time.monotonic() - began
     wave = spice.read_wrdata(Path(env["dir"]) / f"{name}.dat")
     starts = START + WINDOW * np.arange(len(points))
     frequencies = hold.window_frequencies(wave["time"], wave["v(out)"], end.vdd / 2, starts, WINDOW, SETTLE)
-    print(f"{name}: {len(points)} points at {end} in {seconds:.0f} CPU s", flush=True)
+    print(f"{name}: {len(points)} points at {end} in {seconds:.0f} s", flush=True)
     return frequencies
 
 

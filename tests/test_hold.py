@@ -1,10 +1,12 @@
 """Tests of the held-band margin and bandwidth"""
+import importlib.util
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from ferry import hold, loop
+from ferry import hold, loop, spice
 from model import trim
 
 GAIN = 10e9
@@ -198,3 +200,33 @@ def test_window_frequencies_refuse_short_or_garbled_records():
         hold.window_frequencies(time, value, 0.35, [0], 1.6e-9, 0.4e-9)
     with pytest.raises(hold.HoldError):
         hold.window_frequencies(time[:1], value[:1], 0.35, [0], 1.6e-9, 0.4e-9)
+
+
+def load_bench():
+    path = Path(__file__).resolve().parent.parent / "benches" / "hold.py"
+    spec = importlib.util.spec_from_file_location("hold_bench", path)
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def test_end_header_moves_temperature_and_supply(tmp_path):
+    bench = load_bench()
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.include models.pm\n.temp 100\n.param vdd=0.665\n.param rfac=1.37\n")
+    env = {"header": header, "dir": tmp_path}
+    text = bench.end_header(env, hold.End(0.0, 0.735), "cold").read_text()
+    assert ".temp 0\n" in text and ".temp 100" not in text
+    assert ".param vdd=0.7350\n" in text and ".param rfac=1.37\n" in text
+    header.write_text("* ss\n.param vdd=0.665\n")
+    with pytest.raises(spice.SpiceError):
+        bench.end_header(env, hold.End(0.0, 0.735), "cold")
+
+
+def test_stepped_source_holds_each_value_for_its_window():
+    bench = load_bench()
+    text = bench.stepped_source([0.1, 0.5, 0.3])
+    pairs = np.array([float(word.rstrip("p")) for word in text[4:-1].split()]).reshape(-1, 2)
+    centres = (bench.START + bench.WINDOW * (np.arange(3) + 0.5)) * 1e12
+    assert np.interp(centres, pairs[:, 0], pairs[:, 1]) == pytest.approx([0.1, 0.5, 0.3])
+    assert bench.stop_time(3) == pytest.approx(bench.START + 3 * bench.WINDOW, abs=1e-15)
