@@ -113,3 +113,15 @@ At ss the check run started with the reference 6.6 ps ahead of fb (the settled e
 ## vco: standby current in the compensation branch
 
 With `en` low the ring and its reference stop, but about 6 µA still flows through the compensation resistor and its diode at tt, because that branch has no switch on `en` (scratch run of the oscillator). Not fixed yet: the branch needs a series device gated by `en`.
+
+## hold bench: a held band leaves the pump window
+
+The held-band bench keeps, for each target from 6.4 to 8.0 GHz, the band nearest the target at the middle tap at one end of 0 to 100 °C and 0.665 to 0.735 V, and holds it at each of the other three ends. On the present ring every corner misses both rows (`hold` bench, schematic, `signoff sim` at each corner).
+
+| Corner | hold_margin_mv | hold_ugb_mhz | Held points beyond the taps |
+|---|---|---|---|
+| tt | −184.25 | 3.11 to 20.78 | 98 of 396 |
+| ss | −218.00 | 3.26 to 17.75 | 108 of 396 |
+| ff | −534.92 | 3.84 to 24.32 | 154 of 396 |
+
+The ring drifts about 10 % over temperature at every corner (band 3 at the middle tap at tt runs 7.22 GHz at 0 °C and 6.58 GHz at 100 °C, both at 0.665 V), against the 2 % that the window allows. A band kept cold therefore cannot reach its target hot, and the worst point at tt (7.70 GHz, band 3 kept at 0 °C and 0.735 V, held at 100 °C and 0.665 V) would need 0.696 V against a top tap of 0.512 V. The bandwidth falls where the held vctrl lands near a window edge, because the ring's gain there is a fifth of the gain that the trim measured between the inner taps, and it rises where the trim was made at low gain and the band is held at high gain. Not fixed yet: the ring's fixed current needs the temperature coefficient that cancels its drift, and its gain at the outer taps must stay within 80 % of the trimmed gain.
