@@ -124,4 +124,4 @@ The held-band bench keeps, for each target from 6.4 to 8.0 GHz, the band nearest
 | ss | −218.00 | 3.26 to 17.75 | 108 of 396 |
 | ff | −534.92 | 3.84 to 24.32 | 154 of 396 |
 
-The ring drifts about 10 % over temperature at every corner (band 3 at the middle tap at tt runs 7.22 GHz at 0 °C and 6.58 GHz at 100 °C, both at 0.665 V), against the 2 % that the window allows. A band kept cold therefore cannot reach its target hot, and the worst point at tt (7.70 GHz, band 3 kept at 0 °C and 0.735 V, held at 100 °C and 0.665 V) would need 0.696 V against a top tap of 0.512 V. The bandwidth falls where the held vctrl lands near a window edge, because the ring's gain there is a fifth of the gain that the trim measured between the inner taps, and it rises where the trim was made at low gain and the band is held at high gain. Not fixed yet: the ring's fixed current needs the temperature coefficient that cancels its drift, and its gain at the outer taps must stay within 80 % of the trimmed gain.
+The ring's middle-tap frequency falls by 7 to 10 % from 0 to 100 °C (band 3 at the middle tap at tt runs 7.22 GHz at 0 °C and 6.58 GHz at 100 °C, both at 0.665 V), against the 2 % that the window allows. A band kept cold therefore cannot reach its target hot, and the worst point at tt (7.70 GHz, band 3 kept at 0 °C and 0.735 V, held at 100 °C and 0.665 V) would need 0.696 V against a top tap of 0.512 V. The bandwidth falls where the held vctrl lands near a window edge, because the ring's gain there is about a quarter of the gain that the trim measured between the inner taps, and it rises where the trim was made at low gain and the band is held at high gain. Not fixed yet: the ring's fixed current needs the temperature coefficient that cancels its drift, and its gain at the outer taps must stay within 80 % of the trimmed gain.
