@@ -1,0 +1,315 @@
+"""Time-stepped loop model"""
+import argparse
+import json
+import math
+import os
+import pathlib
+import sys
+import tempfile
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+TAPS = (0.23, 0.36, 0.50, 0.64, 0.77)
+BANDS = 8
+PRESET_OHMS = 300.0
+BIAS_POLE_HZ = 170e3
+BIAS_SHORT_S = 10e-9
+FIXED_SHARE = 0.7
+WINDOW_S = 80e-12
+WINDOW_TAIL_S = 60e-12
+DIVIDE = 32
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def _finite_positive(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"{name} must be a number")
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"{name} must be positive and finite, not {value}")
+    return float(value)
+
+
+def load_curves(path):
+    """Read a band curve file and check every field that the model uses."""
+    with open(path) as handle:
+        data = json.load(handle)
+    return check_curves(data)
+
+
+def check_curves(data):
+    if not isinstance(data, dict):
+        raise ValueError("a band curve file holds one JSON object")
+    for key in ("corner", "vdd", "taps", "bands_hz", "unit_current_a", "r1", "c1", "c2"):
+        if key not in data:
+            raise ValueError(f"band curve file has no {key!r}")
+    taps = data["taps"]
+    if not isinstance(taps, list) or len(taps) != len(TAPS) or any(
+            not isinstance(t, (int, float)) or abs(t - want) > 1e-9 for t, want in zip(taps, TAPS)):
+        raise ValueError(f"taps must be {list(TAPS)}")
+    bands = data["bands_hz"]
+    if not isinstance(bands, list) or len(bands) != BANDS:
+        raise ValueError(f"bands_hz must hold {BANDS} bands")
+    for band, row in enumerate(bands):
+        if row is None:
+            continue
+        if not isinstance(row, list) or len(row) != len(TAPS):
+            raise ValueError(f"band {band} must hold {len(TAPS)} frequencies or null")
+        for value in row:
+            if value is not None:
+                _finite_positive(value, f"band {band} frequency")
+    checked = dict(data)
+    for key in ("vdd", "unit_current_a", "r1", "c1", "c2"):
+        checked[key] = _finite_positive(data[key], key)
+    return checked
+
+
+class BandCurves:
+    """Ring frequency against vctrl for each band, through the measured taps."""
+
+    def __init__(self, curves):
+        self.vdd = curves["vdd"]
+        self.fits = []
+        for row in curves["bands_hz"]:
+            if row is None or any(value is None for value in row):
+                self.fits.append(None)
+                continue
+            volts = np.array(TAPS) * self.vdd
+            hertz = np.array(row, dtype=float)
+            if np.any(np.diff(hertz) <= 0):
+                raise ValueError("a band's frequency must rise with vctrl")
+            self.fits.append(PchipInterpolator(volts, hertz, extrapolate=False))
+
+    def frequency(self, band, vctrl):
+        fit = self.fits[band]
+        if fit is None:
+            raise ValueError(f"band {band} was not measured")
+        low, high = fit.x[0], fit.x[-1]
+        # Extend past the outer taps on the end slopes
+        if vctrl < low:
+            return float(max(fit(low) + fit.derivative()(low) * (vctrl - low), 0.0))
+        if vctrl > high:
+            return float(fit(high) + fit.derivative()(high) * (vctrl - high))
+        return float(fit(vctrl))
+
+    def vctrl_for(self, band, hertz):
+        """Return the vctrl at which a band runs at a frequency, inside the taps."""
+        fit = self.fits[band]
+        low, high = fit.x[0], fit.x[-1]
+        if not fit(low) <= hertz <= fit(high):
+            raise ValueError(f"band {band} does not reach {hertz / 1e9:.3f} GHz between its outer taps")
+        lower, upper = low, high
+        for _ in range(60):
+            middle = 0.5 * (lower + upper)
+            if fit(middle) < hertz:
+                lower = middle
+            else:
+                upper = middle
+        return 0.5 * (lower + upper)
+
+
+class Loop:
+    """Filter, pump, PFD and ring, advanced between clock edges."""
+
+    def __init__(self, curves, window=WINDOW_S):
+        self.curves = BandCurves(curves)
+        self.vdd = curves["vdd"]
+        self.r1 = curves["r1"]
+        self.c1 = curves["c1"]
+        self.c2 = curves["c2"]
+        self.unit = curves["unit_current_a"]
+        self.window = window
+        self.vctrl = 0.0
+        self.vc1 = 0.0
+        self.bias = 0.0
+        self.time = 0.0
+        self.state = 0
+        self.episode_start = None
+        self.pump_stuck = 0
+        self.pinned_hz = None
+
+    # Filter with pump current and preset source
+    def _filter(self, dt, current, tap):
+        if tap is None:
+            # Charge on C1 and C2 adds up, their difference decays through R1
+            total = self.c1 * self.vc1 + self.c2 * self.vctrl + current * dt
+            tau = self.r1 * self.c1 * self.c2 / (self.c1 + self.c2)
+            final = current * tau / self.c2
+            across = final + (self.vctrl - self.vc1 - final) * math.exp(-dt / tau)
+            vc1 = (total - self.c2 * across) / (self.c1 + self.c2)
+            vctrl = vc1 + across
+        else:
+            g1 = 1.0 / self.r1
+            gp = 1.0 / PRESET_OHMS
+            source = tap * self.vdd
+            a = np.array([[-(g1 + gp) / self.c2, g1 / self.c2],
+                          [g1 / self.c1, -(g1 + gp) / self.c1]])
+            b = np.array([(current + gp * source) / self.c2, gp * source / self.c1])
+            final = -np.linalg.solve(a, b)
+            rates, vectors = np.linalg.eig(a)
+            start = np.linalg.solve(vectors, np.array([self.vctrl, self.vc1]) - final)
+            vctrl, vc1 = final + vectors @ (np.exp(rates * dt) * start)
+        self.vctrl = min(max(float(vctrl), 0.0), self.vdd)
+        self.vc1 = min(max(float(vc1), 0.0), self.vdd)
+
+    def pump_current(self, code, pfd_en):
+        """Return the pump's output current for the PFD state and code."""
+        if self.pump_stuck:
+            return self.pump_stuck * max(code, 1) * self.unit
+        if not pfd_en:
+            return 0.0
+        return self.state * code * self.unit
+
+    def advance(self, now, code, pfd_en, sel, en, settle):
+        """Integrate from the last event to now with the inputs that held over it."""
+        dt = now - self.time
+        if dt < 0:
+            raise ValueError("time runs backwards")
+        if dt > 0:
+            tap = None
+            for index, bit in enumerate(sel):
+                if bit:
+                    tap = TAPS[index]
+            self._filter(dt, self.pump_current(code, pfd_en), tap)
+            target = 1.0 if en else 0.0
+            tau = BIAS_SHORT_S if settle else 1.0 / (2 * math.pi * BIAS_POLE_HZ)
+            self.bias = target + (self.bias - target) * math.exp(-dt / tau)
+        self.time = now
+
+    def ring_hz(self, band, en):
+        if not en:
+            return 0.0
+        if self.pinned_hz is not None:
+            return self.pinned_hz
+        scale = 1.0 - FIXED_SHARE * (1.0 - self.bias)
+        return self.curves.frequency(band, self.vctrl) * scale
+
+    # Tri-state PFD
+    def ref_edge(self, pfd_en):
+        if not pfd_en:
+            self.state = 0
+            self.episode_start = None
+            return None
+        return self._move(+1)
+
+    def fb_edge(self, pfd_en):
+        if not pfd_en:
+            self.state = 0
+            self.episode_start = None
+            return None
+        return self._move(-1)
+
+    def _move(self, direction):
+        """Return the width of an UP or DN excess that just ended, or None."""
+        before = self.state
+        self.state = max(-1, min(1, self.state + direction))
+        if before == 0 and self.state != 0:
+            self.episode_start = self.time
+            return None
+        if before != 0 and self.state == 0:
+            width = self.time - self.episode_start
+            self.episode_start = None
+            return width
+        return None
+
+    def excess(self):
+        """Return how long the present UP or DN excess has lasted."""
+        if self.episode_start is None:
+            return 0.0
+        return self.time - self.episode_start
+
+    def reset_pfd(self):
+        self.state = 0
+        self.episode_start = None
+
+
+def _known(signal):
+    """Read a control as an integer, taking an unknown value as zero before reset."""
+    value = signal.value
+    return int(value) if value.is_resolvable else 0
+
+
+async def close_loop(dut, loop):
+    """Run the model against the RTL: read its outputs at each edge, drive the ring back."""
+    import cocotb
+    from cocotb.triggers import First, RisingEdge, Timer
+    from cocotb.utils import get_sim_time
+
+    ref = dut.ref_clk
+    fb = dut.fb
+    pfd_en = dut.pfd_en
+    generation = 0
+
+    async def drop_set(mark):
+        await Timer(round(WINDOW_TAIL_S * 1e15), unit="fs")
+        if mark == generation:
+            dut.pe_set.value = 0
+
+    while True:
+        ref_rise = RisingEdge(ref)
+        fb_rise = RisingEdge(fb)
+        release = pfd_en.value_change
+        fired = await First(ref_rise, fb_rise, release)
+        now = get_sim_time("fs") * 1e-15
+
+        # Inputs that held since the last edge
+        code = _known(dut.code)
+        enabled = 1 - _known(dut.pfd_en) if fired is release else _known(dut.pfd_en)
+        sel = [(_known(dut.sel) >> i) & 1 for i in range(5)]
+        en = _known(dut.en)
+        settle = _known(dut.settle)
+        band = _known(dut.band)
+        loop.advance(now, code, enabled, sel, en, settle)
+
+        # PFD edges
+        width = None
+        if fired is ref_rise:
+            width = loop.ref_edge(enabled)
+        elif fired is fb_rise:
+            width = loop.fb_edge(enabled)
+        else:
+            loop.reset_pfd()
+        if (width is not None and width > loop.window) or loop.excess() > loop.window:
+            generation += 1
+            dut.pe_set.value = 1
+            if width is not None:
+                cocotb.start_soon(drop_set(generation))
+        elif loop.state == 0 and int(dut.pe_set.value):
+            generation += 1
+            cocotb.start_soon(drop_set(generation))
+
+        # Ring frequency for the next interval
+        hertz = loop.ring_hz(band, en)
+        dut.div4_half_ps.value = 2e12 / hertz if hertz > 0 else 0.0
+
+
+def run_lock_time(curves, reference, build_dir=None):
+    """Run the RTL under cocotb and Icarus from reset release to lock, return microseconds."""
+    sys.path.insert(0, str(ROOT / "tests" / "logic"))
+    import bench
+
+    with tempfile.TemporaryDirectory(prefix="ferry-timestep-") as scratch:
+        results = bench.run_cases(["lock_time"], build_dir or pathlib.Path(scratch) / "build",
+                                  {"FERRY_CURVES": str(pathlib.Path(curves).resolve()),
+                                   "FERRY_REFERENCE": repr(float(reference))})
+    record = results.get("lock_time")
+    if not record or not record.get("passed") or record.get("lock_time_us") is None:
+        raise RuntimeError(f"the loop did not lock: {record}")
+    return record["lock_time_us"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="lock time of the RTL closed around the loop model")
+    parser.add_argument("--curves", required=True)
+    parser.add_argument("--reference", type=float, default=200e6)
+    args = parser.parse_args(argv)
+    load_curves(args.curves)
+    _finite_positive(args.reference, "reference")
+    print(f"timestep: {args.curves} at {args.reference / 1e6:.1f} MHz", flush=True)
+    lock_time = run_lock_time(args.curves, args.reference)
+    print(f"lock_time_us = {lock_time:.3f}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

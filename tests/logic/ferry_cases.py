@@ -1,0 +1,566 @@
+"""Calibration logic cases"""
+import json
+import os
+import pathlib
+import sys
+
+import cocotb
+from cocotb.triggers import First, ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from model import timestep, trim  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+CURVES = {corner: CASES / f"band_curves_{corner}.json" for corner in ("tt", "ss", "ff")}
+LOCK_LIMIT_US = 6.0
+PCLK_NS = 10.0
+
+CTRL, STATUS, ERROR, BAND, PUMP, KCAL_LOW, KCAL_HIGH, GAIN_LOW, GAIN_HIGH, REFTIMEOUT, ID = (
+    0x0, 0x1, 0x2, 0x3, 0x4, 0x5, 0x6, 0x7, 0x8, 0x9, 0xF)
+RUN, AUTO_RELOCK = 0x1, 0x2
+
+
+def record(name, passed, detail, **figures):
+    """Add a case's result to the results file and print it."""
+    path = os.environ.get("FERRY_RESULTS")
+    results = {}
+    if path and os.path.exists(path):
+        with open(path) as handle:
+            results = json.load(handle)
+    results[name] = {"passed": bool(passed), "detail": detail, **figures}
+    if path:
+        with open(path, "w") as handle:
+            json.dump(results, handle, indent=1)
+    print(f"case {name}: {'pass' if passed else 'FAIL'} ({detail})", flush=True)
+
+
+def now_us():
+    return get_sim_time("fs") * 1e-9
+
+
+class Bench:
+    """One closed loop: the RTL, the model and the checks that hold in every case."""
+
+    def __init__(self, dut, corner, reference):
+        self.dut = dut
+        self.curves = timestep.load_curves(CURVES[corner])
+        self.loop = timestep.Loop(self.curves)
+        self.reference = reference
+        self.problems = []
+        self.release_times = []
+        self.states = []
+
+    async def start(self, reference_running=True):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.ref_half_ps.value = 0.5e12 / self.reference if reference_running else 0.0
+        dut.pclk_half_ps.value = PCLK_NS * 500.0
+        dut.psel.value = 0
+        dut.penable.value = 0
+        dut.pwrite.value = 0
+        dut.pe_set.value = 0
+        cocotb.start_soon(timestep.close_loop(dut, self.loop))
+        cocotb.start_soon(self.watch_presets())
+        cocotb.start_soon(self.watch_release())
+        cocotb.start_soon(self.watch_states())
+        if os.environ.get("FERRY_TRACE"):
+            cocotb.start_soon(self.trace())
+        await Timer(50, unit="ns")
+        dut.rst_n.value = 1
+        self.reset_release = now_us()
+
+    def set_reference(self, hertz):
+        self.reference = hertz
+        self.dut.ref_half_ps.value = 0.5e12 / hertz if hertz > 0 else 0.0
+
+    # Print each sequencer step
+    async def trace(self):
+        dut = self.dut
+        while True:
+            await First(dut.dut.state.value_change, dut.locked.value_change)
+            await ReadOnly()
+            print(f"trace {now_us():8.3f} us: state {int(dut.dut.state.value)} band {int(dut.band.value)} "
+                  f"code {int(dut.code.value)} sel {int(dut.sel.value):05b} locked {int(dut.locked.value)} "
+                  f"vctrl {self.loop.vctrl:.3f} ring {self.loop.ring_hz(int(dut.band.value), 1) / 1e9:.3f} GHz",
+                  flush=True)
+
+    # Keep each sequencer step with its time
+    async def watch_states(self):
+        state = self.dut.dut.state
+        while True:
+            await state.value_change
+            self.states.append((now_us(), int(state.value)))
+
+    def started_since(self, moment):
+        return any(time > moment and state == STATE_START for time, state in self.states)
+
+    # Check the preset rule on every change
+    async def watch_presets(self):
+        dut = self.dut
+        while True:
+            await First(dut.sel.value_change, dut.code.value_change, dut.pfd_en.value_change)
+            await ReadOnly()
+            sel = int(dut.sel.value)
+            if sel and (int(dut.code.value) or int(dut.pfd_en.value)):
+                self.problems.append(
+                    f"preset {sel:05b} with code {int(dut.code.value)} and pfd_en {int(dut.pfd_en.value)} at {now_us():.3f} us")
+
+    # Check that the PFD is released on the reference's falling edge
+    async def watch_release(self):
+        dut = self.dut
+        while True:
+            await dut.pfd_en.value_change
+            await ReadOnly()
+            if int(dut.pfd_en.value):
+                self.release_times.append(now_us())
+                if int(dut.ref_clk.value) != 0:
+                    self.problems.append(f"PFD released with the reference high at {now_us():.3f} us")
+
+    async def write(self, address, data):
+        dut = self.dut
+        await RisingEdge(dut.pclk)
+        dut.psel.value = 1
+        dut.pwrite.value = 1
+        dut.paddr.value = address
+        dut.pwdata.value = data
+        await RisingEdge(dut.pclk)
+        dut.penable.value = 1
+        await RisingEdge(dut.pclk)
+        dut.psel.value = 0
+        dut.penable.value = 0
+        dut.pwrite.value = 0
+
+    async def read(self, address):
+        dut = self.dut
+        await RisingEdge(dut.pclk)
+        dut.psel.value = 1
+        dut.pwrite.value = 0
+        dut.paddr.value = address
+        await RisingEdge(dut.pclk)
+        dut.penable.value = 1
+        await ReadOnly()
+        value = int(dut.prdata.value)
+        await RisingEdge(dut.pclk)
+        dut.psel.value = 0
+        dut.penable.value = 0
+        return value
+
+    async def write_kcal(self, kcal):
+        await self.write(CTRL, 0)
+        await self.write(KCAL_LOW, kcal & 0xFF)
+        await self.write(KCAL_HIGH, kcal >> 8)
+        await self.write(CTRL, RUN | AUTO_RELOCK)
+
+    async def wait_locked(self, limit_us):
+        """Return the time at which locked rises, or None after limit_us."""
+        dut = self.dut
+        if int(dut.locked.value):
+            return now_us()
+        deadline = Timer(round(limit_us * 1e3), unit="ns")
+        fired = await First(RisingEdge(dut.locked), deadline)
+        if fired is deadline:
+            return None
+        return now_us()
+
+    async def wait_state(self, states, limit_us):
+        """Wait until the sequencer enters one of the states, return whether it did."""
+        state = self.dut.dut.state
+        deadline = now_us() + limit_us
+        while int(state.value) not in states:
+            left = deadline - now_us()
+            if left <= 0:
+                return False
+            timeout = Timer(max(1, round(left * 1e6)), unit="ps")
+            if await First(state.value_change, timeout) is timeout:
+                return int(state.value) in states
+        return True
+
+    def expected_band(self, target):
+        """Return the band whose middle-tap frequency is nearest the target."""
+        middle = [self.loop.curves.frequency(b, 0.5 * self.loop.vdd) for b in range(8)]
+        return min(range(8), key=lambda b: abs(middle[b] - target)), middle
+
+    def in_window(self):
+        return 0.15 <= self.loop.vctrl <= self.loop.vdd - 0.15
+
+
+STATE_START, STATE_TRACK, STATE_FAIL = 1, 8, 9
+
+
+def midpoint_reference(corner, fraction):
+    """Return a reference whose target lies a fraction of the way from a slower band to the next faster."""
+    curves = timestep.BandCurves(timestep.load_curves(CURVES[corner]))
+    vmid = 0.5 * curves.vdd
+    middle = [curves.frequency(b, vmid) for b in range(8)]
+    best = None
+    for band in range(7):
+        target = middle[band + 1] + fraction * (middle[band] - middle[band + 1])
+        reference = target / timestep.DIVIDE
+        if 200e6 <= reference <= 250e6:
+            score = abs(reference - 225e6)
+            if best is None or score < best[0]:
+                best = (score, reference)
+    if best is None:
+        raise ValueError(f"no band pair at {corner} has its midpoint inside 200 to 250 MHz")
+    return best[1]
+
+
+def lowest_gain_reference(corner):
+    """Return the reference in 200 to 250 MHz whose calibrated band has the smallest gain count."""
+    curves = timestep.BandCurves(timestep.load_curves(CURVES[corner]))
+    vdd = curves.vdd
+    middle = [curves.frequency(b, 0.5 * vdd) for b in range(8)]
+    best = None
+    for step in range(51):
+        reference = 200e6 + step * 1e6
+        band = min(range(8), key=lambda b: abs(middle[b] - reference * timestep.DIVIDE))
+        delta = (trim.gain_count(curves.frequency(band, 0.64 * vdd), reference)
+                 - trim.gain_count(curves.frequency(band, 0.36 * vdd), reference))
+        if best is None or delta < best[0]:
+            best = (delta, reference)
+    return best[1]
+
+
+async def lock_case(dut, name, corner, reference, kcal=None):
+    bench = Bench(dut, corner, reference)
+    await bench.start()
+    if kcal is not None:
+        await bench.write_kcal(kcal)
+    locked_at = await bench.wait_locked(10.0)
+    return bench, locked_at
+
+
+async def midpoint_case(dut, name, fraction):
+    reference = midpoint_reference("tt", fraction)
+    bench, locked_at = await lock_case(dut, name, "tt", reference, trim.kcal_for(reference))
+    target = reference * timestep.DIVIDE
+    want, middle = bench.expected_band(target)
+    band = int(dut.band.value)
+    problems = list(bench.problems)
+    if locked_at is None:
+        problems.append("no lock within 10 us")
+    elif locked_at - bench.reset_release > LOCK_LIMIT_US:
+        problems.append(f"lock after {locked_at - bench.reset_release:.2f} us")
+    if band != want:
+        problems.append(f"kept band {band}, nearer band {want}")
+    if not bench.in_window():
+        problems.append(f"vctrl {bench.loop.vctrl:.3f} V outside the pump window")
+    record(name, not problems, "; ".join(problems) or
+           f"{reference / 1e6:.2f} MHz, band {band}, vctrl {bench.loop.vctrl:.3f} V, lock at {locked_at - bench.reset_release:.2f} us",
+           band=band)
+
+
+@cocotb.test()
+async def midpoint_fast_side(dut):
+    await midpoint_case(dut, "midpoint_fast_side", 0.6)
+
+
+@cocotb.test()
+async def midpoint_slow_side(dut):
+    await midpoint_case(dut, "midpoint_slow_side", 0.4)
+
+
+@cocotb.test()
+async def lowest_gain_ss(dut):
+    name = "lowest_gain_ss"
+    reference = lowest_gain_reference("ss")
+    kcal = trim.kcal_for(reference)
+    bench, locked_at = await lock_case(dut, name, "ss", reference, kcal)
+    problems = list(bench.problems)
+    band = int(dut.band.value)
+    vdd = bench.loop.vdd
+    low = trim.gain_count(bench.loop.curves.frequency(band, 0.36 * vdd), reference)
+    high = trim.gain_count(bench.loop.curves.frequency(band, 0.64 * vdd), reference)
+    gain = await bench.read(GAIN_LOW) | (await bench.read(GAIN_HIGH)) << 8
+    code = await bench.read(PUMP)
+    error = await bench.read(ERROR)
+    if locked_at is None:
+        problems.append("no lock within 10 us")
+    if error:
+        problems.append(f"error {error}")
+    if abs(gain - (high - low)) > 2:
+        problems.append(f"gain count {gain} against {high - low} from the curves")
+    if gain > 0 and code != trim.pump_code(gain, kcal):
+        problems.append(f"code {code} against {trim.pump_code(gain, kcal)} from the trim")
+    record(name, not problems, "; ".join(problems) or
+           f"{reference / 1e6:.0f} MHz, band {band}, gain count {gain}, code {code}",
+           gain_count=gain, code=code)
+
+
+@cocotb.test()
+async def ff_200mhz(dut):
+    name = "ff_200mhz"
+    bench, locked_at = await lock_case(dut, name, "ff", 200e6)
+    problems = list(bench.problems)
+    error = await bench.read(ERROR)
+    if error:
+        problems.append(f"error {error}")
+    if locked_at is None:
+        problems.append("no lock within 10 us")
+    elif locked_at - bench.reset_release > LOCK_LIMIT_US:
+        problems.append(f"lock after {locked_at - bench.reset_release:.2f} us")
+    if not bench.in_window():
+        problems.append(f"vctrl {bench.loop.vctrl:.3f} V outside the pump window")
+    record(name, not problems, "; ".join(problems) or
+           f"band {int(dut.band.value)}, code {int(dut.code.value)}, lock at {locked_at - bench.reset_release:.2f} us")
+
+
+@cocotb.test()
+async def offset_half_percent(dut):
+    name = "offset_half_percent"
+    reference = 225e6
+    bench = Bench(dut, "tt", reference)
+    await bench.start()
+    await bench.write_kcal(trim.kcal_for(reference))
+    problems = list()
+    if not await bench.wait_state([STATE_TRACK], 8.0):
+        problems.append("calibration did not close the loop")
+    else:
+        # Pin the ring 0.5 % fast so that no pump action can pull it in
+        bench.loop.pinned_hz = reference * timestep.DIVIDE * 1.005
+        closed_at = now_us()
+        locked_at = await bench.wait_locked(3.0)
+        if locked_at is not None:
+            problems.append(f"lock asserted {locked_at - closed_at:.2f} us after the loop closed")
+        if not bench.started_since(closed_at):
+            problems.append("no recalibration after the loss")
+    problems = bench.problems + problems
+    record(name, not problems, "; ".join(problems) or "never locked, calibration restarted")
+
+
+@cocotb.test()
+async def pump_stuck(dut):
+    name = "pump_stuck"
+    reference = 225e6
+    bench, locked_at = await lock_case(dut, name, "tt", reference, trim.kcal_for(reference))
+    problems = list(bench.problems)
+    if locked_at is None:
+        problems.append("no lock before the pump fault")
+    else:
+        bench.loop.pump_stuck = +1
+        lost_at = None
+        for _ in range(40):
+            await Timer(50, unit="ns")
+            if not int(dut.locked.value):
+                lost_at = now_us()
+                break
+        status = await bench.read(STATUS)
+        if lost_at is None:
+            problems.append("locked still high 2 us after the pump stuck")
+        if not status & 0x2:
+            problems.append(f"STATUS {status:#04x} without lost")
+    record(name, not problems, "; ".join(problems) or "lock lost and flagged")
+
+
+@cocotb.test()
+async def no_reference_before_start(dut):
+    name = "no_reference_before_start"
+    reference = 225e6
+    bench = Bench(dut, "tt", reference)
+    await bench.start(reference_running=False)
+    problems = []
+    kcal = trim.kcal_for(reference)
+    await bench.write_kcal(kcal)
+    readback = await bench.read(KCAL_LOW) | (await bench.read(KCAL_HIGH)) << 8
+    if readback != kcal:
+        problems.append(f"KCAL read back {readback} against {kcal}")
+    await Timer(round(80 * PCLK_NS), unit="ns")
+    error = await bench.read(ERROR)
+    status = await bench.read(STATUS)
+    if error != 4:
+        problems.append(f"ERROR {error} with no reference")
+    if status & 0x1:
+        problems.append("locked with no reference")
+    bench.set_reference(reference)
+    await Timer(200, unit="ns")
+    await bench.write(ERROR, 0)
+    locked_at = await bench.wait_locked(10.0)
+    error = await bench.read(ERROR)
+    status = await bench.read(STATUS)
+    if locked_at is None or not status & 0x1 or error:
+        problems.append(f"after the reference started: ERROR {error}, STATUS {status:#04x}")
+    problems = bench.problems + problems
+    record(name, not problems, "; ".join(problems) or "bus served, error 4, then locked")
+
+
+@cocotb.test()
+async def no_reference_while_locked(dut):
+    name = "no_reference_while_locked"
+    reference = 225e6
+    bench, locked_at = await lock_case(dut, name, "tt", reference, trim.kcal_for(reference))
+    problems = list(bench.problems)
+    if locked_at is None:
+        problems.append("no lock before the reference stopped")
+    else:
+        bench.set_reference(0.0)
+        await Timer(round(80 * PCLK_NS), unit="ns")
+        status = await bench.read(STATUS)
+        error = await bench.read(ERROR)
+        if status & 0x1:
+            problems.append("STATUS still locked")
+        if not status & 0x2:
+            problems.append("lost not flagged")
+        if error != 4:
+            problems.append(f"ERROR {error}")
+    record(name, not problems, "; ".join(problems) or "locked cleared, lost and error 4")
+
+
+@cocotb.test()
+async def relock_code(dut):
+    name = "relock_code"
+    reference = 225e6
+    bench, locked_at = await lock_case(dut, name, "tt", reference, trim.kcal_for(reference))
+    problems = list(bench.problems)
+    if locked_at is None:
+        problems.append("no first lock")
+    else:
+        first = await bench.read(PUMP)
+        # Push the ring 3 % off until the lock detector gives up
+        bench.loop.pinned_hz = reference * timestep.DIVIDE * 1.03
+        if not await bench.wait_state([STATE_START], 3.0):
+            problems.append("no loss of lock with the ring 3 % off")
+        bench.loop.pinned_hz = None
+        relocked_at = await bench.wait_locked(10.0)
+        second = await bench.read(PUMP)
+        status = await bench.read(STATUS)
+        if relocked_at is None:
+            problems.append("no relock")
+        if abs(second - first) > 1:
+            problems.append(f"code {second} after relock against {first}")
+        if not status & 0x2:
+            problems.append("lost not flagged")
+        problems = bench.problems + problems
+        record(name, not problems, "; ".join(problems) or f"code {first} then {second}")
+        return
+    record(name, False, "; ".join(problems))
+
+
+async def range_case(dut, name, corner, reference, error_wanted):
+    bench = Bench(dut, corner, reference)
+    await bench.start()
+    problems = []
+    if not await bench.wait_state([STATE_FAIL, STATE_TRACK], 8.0):
+        problems.append("calibration did not finish")
+    state = int(dut.dut.state.value)
+    await Timer(200, unit="ns")
+    error = await bench.read(ERROR)
+    status = await bench.read(STATUS)
+    if state != STATE_FAIL or error != error_wanted:
+        problems.append(f"state {state}, ERROR {error} against {error_wanted}")
+    if not status & 0x8 or status & 0x1:
+        problems.append(f"STATUS {status:#04x}")
+    if int(dut.pfd_en.value) or int(dut.code.value):
+        problems.append("loop left closed")
+    problems = bench.problems + problems
+    record(name, not problems, "; ".join(problems) or f"error {error} at {reference / 1e6:.0f} MHz")
+
+
+def outer_reference(corner, side):
+    """Return a reference 5 % beyond what the outer band reaches at its outer tap."""
+    curves = timestep.BandCurves(timestep.load_curves(CURVES[corner]))
+    if side == "low":
+        return 0.95 * curves.frequency(7, 0.23 * curves.vdd) / timestep.DIVIDE
+    return 1.05 * curves.frequency(0, 0.77 * curves.vdd) / timestep.DIVIDE
+
+
+@cocotb.test()
+async def reference_too_low(dut):
+    await range_case(dut, "reference_too_low", "ff", outer_reference("ff", "low"), 1)
+
+
+@cocotb.test()
+async def reference_too_high(dut):
+    await range_case(dut, "reference_too_high", "ss", outer_reference("ss", "high"), 2)
+
+
+@cocotb.test()
+async def counts_from_release(dut):
+    name = "counts_from_release"
+    reference = 250e6
+    period_us = 1e6 / reference
+    bench, locked_at = await lock_case(dut, name, "tt", reference, trim.kcal_for(reference))
+    problems = list(bench.problems)
+    delays = []
+    if locked_at is None:
+        problems.append("no first lock")
+    else:
+        delays.append((locked_at - bench.release_times[-1]) / period_us)
+        # Restart from run so that the second release follows a long fb history
+        await bench.write(CTRL, 0)
+        await Timer(200, unit="ns")
+        await bench.write(CTRL, RUN | AUTO_RELOCK)
+        await Timer(100, unit="ns")
+        relocked_at = await bench.wait_locked(10.0)
+        if relocked_at is None:
+            problems.append("no second lock")
+        else:
+            delays.append((relocked_at - bench.release_times[-1]) / period_us)
+    for delay in delays:
+        if not 128 <= delay <= 320:
+            problems.append(f"lock {delay:.0f} cycles after release")
+    problems = bench.problems + problems
+    record(name, not problems, "; ".join(problems) or
+           "lock " + " and ".join(f"{d:.0f}" for d in delays) + " cycles after release")
+
+
+@cocotb.test()
+async def lock_time(dut):
+    name = "lock_time"
+    path = os.environ.get("FERRY_CURVES")
+    reference = float(os.environ.get("FERRY_REFERENCE", "200e6"))
+    bench = Bench(dut, "tt", reference)
+    if path:
+        bench.curves = timestep.load_curves(path)
+        bench.loop = timestep.Loop(bench.curves)
+    await bench.start()
+    locked_at = await bench.wait_locked(float(os.environ.get("FERRY_LIMIT_US", "20")))
+    if locked_at is None:
+        record(name, False, "no lock within 20 us", lock_time_us=None)
+        return
+    lock_us = locked_at - bench.reset_release
+    problems = bench.problems
+    record(name, not problems, "; ".join(problems) or f"{lock_us:.3f} us", lock_time_us=lock_us)
+
+
+@cocotb.test()
+async def reset_outputs(dut):
+    """Count unknown outputs while in reset and after release, with and without clocks."""
+    name = "reset_outputs"
+    dut.rst_n.value = 0
+    dut.psel.value = 0
+    dut.penable.value = 0
+    dut.pwrite.value = 0
+    dut.pe_set.value = 0
+    dut.ref_half_ps.value = 0.0
+    dut.pclk_half_ps.value = 0.0
+    outputs = ["pe_clr", "en", "pfd_en", "settle", "band", "code", "sel", "locked", "prdata", "pready", "pslverr"]
+    unknown = set()
+
+    async def check(moment):
+        await ReadOnly()
+        for port in outputs:
+            if not getattr(dut, port).value.is_resolvable:
+                unknown.add(port)
+                print(f"reset: {port} unknown {moment}", flush=True)
+        await Timer(1, unit="ns")
+
+    await Timer(5, unit="ns")
+    await check("in reset with no clock")
+    dut.ref_half_ps.value = 2500.0
+    dut.pclk_half_ps.value = 5000.0
+    await Timer(100, unit="ns")
+    await check("in reset with clocks")
+    dut.rst_n.value = 1
+    for _ in range(20):
+        await Timer(50, unit="ns")
+        await check("after release")
+    dut.psel.value = 1
+    for address in range(16):
+        dut.paddr.value = address
+        await Timer(1, unit="ns")
+        await check(f"reading {address:#x}")
+    dut.psel.value = 0
+    record(name, not unknown, ", ".join(sorted(unknown)) or "every output known", unknown_outputs=len(unknown))

@@ -1,0 +1,124 @@
+"""Time-stepped loop model"""
+import copy
+import math
+
+import pytest
+
+from model import timestep
+
+TAPS = [0.23, 0.36, 0.5, 0.64, 0.77]
+
+
+def curves():
+    bands = [[9.6e9 * 0.9 ** band * (1 + 0.9 * (tap - 0.5)) for tap in TAPS] for band in range(8)]
+    return timestep.check_curves({"corner": "tt", "vdd": 0.7, "temp": 25, "taps": TAPS, "bands_hz": bands,
+                                  "unit_current_a": 1e-6, "r1": 10e3, "c1": 7.3e-12, "c2": 0.41e-12})
+
+
+def test_taps_give_their_frequencies():
+    loop = timestep.Loop(curves())
+    for band in (0, 7):
+        for tap in TAPS:
+            want = 9.6e9 * 0.9 ** band * (1 + 0.9 * (tap - 0.5))
+            assert loop.curves.frequency(band, tap * 0.7) == pytest.approx(want, rel=1e-9)
+    assert loop.curves.frequency(0, 0.35) > loop.curves.frequency(1, 0.35)
+
+
+def test_vctrl_for_inverts_the_curve():
+    loop = timestep.Loop(curves())
+    volts = loop.curves.vctrl_for(3, 7.0e9)
+    assert loop.curves.frequency(3, volts) == pytest.approx(7.0e9, rel=1e-6)
+    with pytest.raises(ValueError):
+        loop.curves.vctrl_for(0, 20e9)
+
+
+def test_pump_charge_adds_to_both_capacitors():
+    loop = timestep.Loop(curves())
+    loop.vctrl = loop.vc1 = 0.3
+    loop.state = +1
+    loop.advance(100e-9, 10, 1, [0] * 5, 1, 0)
+    charge = 7.3e-12 * (loop.vc1 - 0.3) + 0.41e-12 * (loop.vctrl - 0.3)
+    assert charge == pytest.approx(10e-6 * 100e-9, rel=1e-9)
+    # The drop across R1 settles at I·R1·C1/(C1+C2)
+    assert loop.vctrl - loop.vc1 == pytest.approx(10e-6 * 10e3 * 7.3 / 7.71, rel=1e-6)
+
+
+def test_down_pulse_removes_charge():
+    loop = timestep.Loop(curves())
+    loop.vctrl = loop.vc1 = 0.3
+    loop.time = 1e-9
+    assert loop.fb_edge(1) is None
+    loop.advance(1.1e-9, 50, 1, [0] * 5, 1, 0)
+    width = loop.ref_edge(1)
+    assert width == pytest.approx(0.1e-9)
+    charge = 7.3e-12 * (loop.vc1 - 0.3) + 0.41e-12 * (loop.vctrl - 0.3)
+    assert charge == pytest.approx(-50e-6 * 0.1e-9, rel=1e-9)
+
+
+def test_up_then_down_order():
+    loop = timestep.Loop(curves())
+    loop.ref_edge(1)
+    assert loop.state == +1
+    loop.time = 2e-11
+    assert loop.fb_edge(1) == pytest.approx(2e-11)
+    assert loop.state == 0
+    assert loop.ref_edge(0) is None and loop.state == 0
+
+
+def test_preset_pulls_both_nodes_to_the_tap():
+    loop = timestep.Loop(curves())
+    loop.advance(200e-9, 0, 0, [0, 0, 0, 1, 0], 1, 1)
+    assert loop.vctrl == pytest.approx(0.64 * 0.7, abs=1e-6)
+    assert loop.vc1 == pytest.approx(0.64 * 0.7, abs=1e-6)
+
+
+def test_bias_settles_fast_only_while_shorted():
+    shorted = timestep.Loop(curves())
+    shorted.advance(100e-9, 0, 0, [0, 0, 1, 0, 0], 1, 1)
+    assert shorted.bias > 0.9999
+    filtered = timestep.Loop(curves())
+    tau = 1 / (2 * math.pi * 170e3)
+    filtered.advance(tau, 0, 0, [0, 0, 1, 0, 0], 1, 0)
+    assert filtered.bias == pytest.approx(1 - math.exp(-1), rel=1e-9)
+    assert filtered.ring_hz(3, 1) < shorted.ring_hz(3, 1)
+    assert filtered.ring_hz(3, 0) == 0.0
+
+
+def test_time_never_runs_backwards():
+    loop = timestep.Loop(curves())
+    loop.advance(1e-9, 0, 0, [0] * 5, 1, 1)
+    with pytest.raises(ValueError):
+        loop.advance(0.5e-9, 0, 0, [0] * 5, 1, 1)
+
+
+@pytest.mark.parametrize("change", [
+    lambda d: d.pop("c2"),
+    lambda d: d.__setitem__("vdd", float("nan")),
+    lambda d: d.__setitem__("r1", float("inf")),
+    lambda d: d.__setitem__("unit_current_a", -1e-6),
+    lambda d: d.__setitem__("bands_hz", d["bands_hz"][:7]),
+    lambda d: d["bands_hz"].__setitem__(2, d["bands_hz"][2][:4]),
+    lambda d: d["bands_hz"][2].__setitem__(1, float("nan")),
+    lambda d: d.__setitem__("taps", [0.23, 0.36, 0.64, 0.77]),
+    lambda d: d.__setitem__("r1", "10k"),
+])
+def test_garbled_curves_raise(change):
+    data = copy.deepcopy(curves())
+    change(data)
+    with pytest.raises(ValueError):
+        timestep.check_curves(data)
+
+
+def test_empty_file_raises(tmp_path):
+    path = tmp_path / "empty.json"
+    path.write_text("")
+    with pytest.raises(ValueError):
+        timestep.load_curves(path)
+
+
+def test_falling_curve_raises():
+    data = copy.deepcopy(curves())
+    data["bands_hz"][4] = list(reversed(data["bands_hz"][4]))
+    with pytest.raises(ValueError):
+        timestep.Loop(data)
+
