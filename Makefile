@@ -23,8 +23,8 @@ netlists: $(NETLISTS)
 setup:
 	apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make git >/dev/null
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest
-	@for tool in ngspice xschem signoff; do \
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest cocotb
+	@for tool in ngspice xschem signoff iverilog vvp; do \
 		command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -f $${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi || \
 		{ echo "missing the ASAP7 OSDI models under PDK_ROOT"; exit 1; }
@@ -68,3 +68,20 @@ check: test signoff
 
 clean:
 	rm -rf $(BUILD)
+
+.PHONY: logic curves
+
+# Calibration logic bench, closed around the loop model
+logic:
+	$(PYTHON) tests/logic/bench.py
+
+# Band curves of the loop model from the vco bench at each corner
+curves: netlists
+	@mkdir -p $(BUILD)/curves
+	@for corner in tt ss ff; do \
+		echo "curves: vco bench at $$corner"; \
+		signoff sim signoff/ferry.toml vco --corner $$corner --out $(BUILD)/curves/$$corner \
+			> $(BUILD)/curves/vco_$$corner.log || exit 1; \
+		$(PYTHON) tools/curves.py $(BUILD)/curves/$$corner/spec/vco/$$corner/run.log --corner $$corner \
+			--output tests/cases/band_curves_$$corner.json || exit 1; \
+	done

@@ -418,10 +418,10 @@ async def relock_code(dut):
         problems.append("no first lock")
     else:
         first = await bench.read(PUMP)
-        # Push the ring 3 % off until the lock detector gives up
-        bench.loop.pinned_hz = reference * timestep.DIVIDE * 1.03
-        if not await bench.wait_state([STATE_START], 3.0):
-            problems.append("no loss of lock with the ring 3 % off")
+        # Push the ring 30 % fast so that fb gains two cycles within a few references
+        bench.loop.pinned_hz = reference * timestep.DIVIDE * 1.3
+        if not await bench.wait_state([STATE_START], 1.0):
+            problems.append("no loss of lock with the ring 30 % fast")
         bench.loop.pinned_hz = None
         relocked_at = await bench.wait_locked(10.0)
         second = await bench.read(PUMP)
