@@ -285,13 +285,16 @@ async def close_loop(dut, loop):
 
 def run_lock_time(curves, reference, build_dir=None):
     """Run the RTL under cocotb and Icarus from reset release to lock, return microseconds."""
+    # The cocotb runner and the cases live with the logic bench
     sys.path.insert(0, str(ROOT / "tests" / "logic"))
     import bench
 
     with tempfile.TemporaryDirectory(prefix="ferry-timestep-") as scratch:
-        results = bench.run_cases(["lock_time"], build_dir or pathlib.Path(scratch) / "build",
+        folder = pathlib.Path(build_dir or pathlib.Path(scratch) / "build")
+        results = bench.run_cases(["lock_time"], folder,
                                   {"FERRY_CURVES": str(pathlib.Path(curves).resolve()),
-                                   "FERRY_REFERENCE": repr(float(reference))})
+                                   "FERRY_REFERENCE": repr(float(reference))},
+                                  log_file=folder / "sim.log")
     record = results.get("lock_time")
     if not record or not record.get("passed") or record.get("lock_time_us") is None:
         raise RuntimeError(f"the loop did not lock: {record}")

@@ -54,3 +54,12 @@ def test_bad_logs_raise(lines):
 def test_unknown_corner_raises():
     with pytest.raises(ValueError):
         curves.build(log(), "nokit")
+
+
+def test_committed_curves_load():
+    from model import timestep
+    for corner in ("tt", "ss", "ff"):
+        data = timestep.load_curves(f"tests/cases/band_curves_{corner}.json")
+        assert data["corner"] == corner
+        loop = timestep.Loop(data)
+        assert loop.curves.frequency(0, 0.77 * loop.vdd) > loop.curves.frequency(7, 0.23 * loop.vdd)

@@ -17,7 +17,7 @@ CASES = [
 ]
 
 
-def run_cases(names, build_dir, env=None):
+def run_cases(names, build_dir, env=None, log_file=None):
     """Build the RTL once and run the named cocotb cases, return their records."""
     from cocotb_tools.runner import get_runner
 
@@ -28,11 +28,11 @@ def run_cases(names, build_dir, env=None):
         results.unlink()
     runner = get_runner("icarus")
     runner.build(sources=SOURCES, hdl_toplevel="ferry_tb", build_dir=build_dir,
-                 timescale=("1ps", "1fs"), build_args=["-g2012"], always=True)
+                 timescale=("1ps", "1fs"), build_args=["-g2012"], always=True, log_file=log_file)
     path = os.pathsep.join([str(ROOT), str(HERE), os.environ.get("PYTHONPATH", "")])
     runner.test(test_module="ferry_cases", hdl_toplevel="ferry_tb", testcase=list(names),
                 build_dir=build_dir, test_dir=HERE, seed=1,
-                results_xml=str(build_dir / "results.xml"),
+                results_xml=str(build_dir / "results.xml"), log_file=log_file,
                 extra_env={"FERRY_RESULTS": str(results), "PYTHONPATH": path, **(env or {})})
     if not results.exists():
         return {}

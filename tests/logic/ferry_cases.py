@@ -16,6 +16,9 @@ from model import timestep, trim  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 CURVES = {corner: CASES / f"band_curves_{corner}.json" for corner in ("tt", "ss", "ff")}
 LOCK_LIMIT_US = 6.0
+
+# Windows of the lockwin schematic from its bench at each corner
+WINDOW_S = {"tt": 88e-12, "ss": 118e-12, "ff": 72e-12}
 PCLK_NS = 10.0
 
 CTRL, STATUS, ERROR, BAND, PUMP, KCAL_LOW, KCAL_HIGH, GAIN_LOW, GAIN_HIGH, REFTIMEOUT, ID = (
@@ -47,7 +50,7 @@ class Bench:
     def __init__(self, dut, corner, reference):
         self.dut = dut
         self.curves = timestep.load_curves(CURVES[corner])
-        self.loop = timestep.Loop(self.curves)
+        self.loop = timestep.Loop(self.curves, window=WINDOW_S[corner])
         self.reference = reference
         self.problems = []
         self.release_times = []
@@ -191,21 +194,19 @@ STATE_START, STATE_TRACK, STATE_FAIL = 1, 8, 9
 
 
 def midpoint_reference(corner, fraction):
-    """Return a reference whose target lies a fraction of the way from a slower band to the next faster."""
+    """Return a reference whose target lies a fraction of the way from a slower band to the next faster.
+
+    The pair is the one whose midpoint lies nearest 225 MHz, so both sides use the same pair.
+    """
     curves = timestep.BandCurves(timestep.load_curves(CURVES[corner]))
     vmid = 0.5 * curves.vdd
     middle = [curves.frequency(b, vmid) for b in range(8)]
-    best = None
-    for band in range(7):
-        target = middle[band + 1] + fraction * (middle[band] - middle[band + 1])
-        reference = target / timestep.DIVIDE
-        if 200e6 <= reference <= 250e6:
-            score = abs(reference - 225e6)
-            if best is None or score < best[0]:
-                best = (score, reference)
-    if best is None:
+    pairs = [band for band in range(7) if 200e6 <= (middle[band] + middle[band + 1]) / 2 / timestep.DIVIDE <= 250e6]
+    if not pairs:
         raise ValueError(f"no band pair at {corner} has its midpoint inside 200 to 250 MHz")
-    return best[1]
+    band = min(pairs, key=lambda b: abs((middle[b] + middle[b + 1]) / 2 / timestep.DIVIDE - 225e6))
+    target = middle[band + 1] + fraction * (middle[band] - middle[band + 1])
+    return target / timestep.DIVIDE
 
 
 def lowest_gain_reference(corner):
@@ -514,7 +515,7 @@ async def lock_time(dut):
     bench = Bench(dut, "tt", reference)
     if path:
         bench.curves = timestep.load_curves(path)
-        bench.loop = timestep.Loop(bench.curves)
+        bench.loop = timestep.Loop(bench.curves, window=WINDOW_S.get(bench.curves["corner"], timestep.WINDOW_S))
     await bench.start()
     locked_at = await bench.wait_locked(float(os.environ.get("FERRY_LIMIT_US", "20")))
     if locked_at is None:

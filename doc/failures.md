@@ -113,3 +113,11 @@ At ss the check run started with the reference 6.6 ps ahead of fb (the settled e
 ## vco: standby current in the compensation branch
 
 With `en` low the ring and its reference stop, but about 6 µA still flows through the compensation resistor and its diode at tt, because that branch has no switch on `en` (scratch run of the oscillator). Not fixed yet: the branch needs a series device gated by `en`.
+
+## logic: phase window dropped the loop during acquisition
+
+The first lock detector counted `pe` towards a loss from the moment the PFD was released. With the band kept 1.6 % below the target, the phase error stays above the window for the first 20 or so reference cycles of acquisition, so every closed loop was taken for lost and calibration restarted for ever (logic bench, `lock_time` case with test curves at 200 MHz). A run of 16 `pe` cycles now drops only a loop that is already locked, and the running count difference at ±2 still stops a loop that slips during acquisition.
+
+## lockwin: window far above the target at ff
+
+The first chain had eight double-length inverters in the window and gave 92 ps at ff, where 65 to 75 ps was wanted, because the latch needs about 10 ps of overlap above the chain's own delay (scratch bisection of the schematic at ff). The window part of the chain now has six stages and the bench gives 72 ps at ff.
