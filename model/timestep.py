@@ -128,10 +128,10 @@ class Loop:
         self.pump_stuck = 0
         self.pinned_hz = None
 
-    # Filter with pump current and preset source
+    # Integrate the filter with the pump current and the preset source
     def _filter(self, dt, current, tap):
         if tap is None:
-            # Charge on C1 and C2 adds up, their difference decays through R1
+            # Add the charge to C1 and C2 and decay their difference through R1
             total = self.c1 * self.vc1 + self.c2 * self.vctrl + current * dt
             tau = self.r1 * self.c1 * self.c2 / (self.c1 + self.c2)
             final = current * tau / self.c2
@@ -184,7 +184,7 @@ class Loop:
         scale = 1.0 - FIXED_SHARE * (1.0 - self.bias)
         return self.curves.frequency(band, self.vctrl) * scale
 
-    # Tri-state PFD
+    # Step the tri-state PFD
     def ref_edge(self, pfd_en):
         if not pfd_en:
             self.state = 0
@@ -252,7 +252,7 @@ async def close_loop(dut, loop):
         fired = await First(ref_rise, fb_rise, release)
         now = get_sim_time("fs") * 1e-15
 
-        # Inputs that held since the last edge
+        # Read the inputs that held since the last edge
         code = _known(dut.code)
         enabled = 1 - _known(dut.pfd_en) if fired is release else _known(dut.pfd_en)
         sel = [(_known(dut.sel) >> i) & 1 for i in range(5)]
@@ -261,7 +261,7 @@ async def close_loop(dut, loop):
         band = _known(dut.band)
         loop.advance(now, code, enabled, sel, en, settle)
 
-        # PFD edges
+        # Apply the PFD edge and the phase window
         width = None
         if fired is ref_rise:
             width = loop.ref_edge(enabled)
@@ -278,7 +278,7 @@ async def close_loop(dut, loop):
             generation += 1
             cocotb.start_soon(drop_set(generation))
 
-        # Ring frequency for the next interval
+        # Retune the ring for the next interval
         hertz = loop.ring_hz(band, en)
         dut.div4_half_ps.value = 2e12 / hertz if hertz > 0 else 0.0
 

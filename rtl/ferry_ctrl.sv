@@ -132,13 +132,13 @@ module ferry_ctrl #(
     localparam logic [2:0] ERROR_GAIN      = 3'd3;
     localparam logic [2:0] ERROR_NO_REF    = 3'd4;
 
-    // Reset synchronisers
+    // Synchronise the resets
     logic rst_ref_n, rst_bus_n;
 
     ferry_reset_sync ref_reset (.clk(ref_clk), .rst_n(rst_n), .rst_sync_n(rst_ref_n));
     ferry_reset_sync bus_reset (.clk(pclk), .rst_n(rst_n), .rst_sync_n(rst_bus_n));
 
-    // Divider counts in their own domains
+    // Count the dividers in their own domains
     logic [13:0] div4_gray;
     logic [11:0] div16_gray;
     logic [7:0]  fb_gray;
@@ -178,7 +178,7 @@ module ferry_ctrl #(
     logic [7:0]  timer;
     logic        counting;
     logic [1:0]  step;
-    logic [2:0]  band_q, band_best, band_other;
+    logic [2:0]  band_q, band_best;
     logic [7:0]  code_q, code_cal;
     logic [4:0]  sel_q;
     logic        settle_q, cal_done_q;
@@ -211,9 +211,7 @@ module ferry_ctrl #(
     logic [7:0]  pump_reg_ref;
     logic [15:0] kcal_ref;
 
-    //--------------------------------------------------------------------
     // APB registers
-    //--------------------------------------------------------------------
 
     assign pready    = 1'b1;
     assign pslverr   = 1'b0;
@@ -285,7 +283,7 @@ module ferry_ctrl #(
             endcase
         end
 
-    // Read back
+    // Read the registers back
     logic [7:0] kcal_low, kcal_high, gain_low, gain_high;
 
     assign kcal_low  = kcal_reg[7:0];
@@ -312,15 +310,12 @@ module ferry_ctrl #(
             endcase
     end
 
-    //--------------------------------------------------------------------
-    // Reference domain
-    //--------------------------------------------------------------------
-
+    // Bring the controls into the reference domain
     ferry_sync #(.WIDTH(4)) ctrl_to_ref (.clk(ref_clk), .rst_n(rst_ref_n),
         .d({ctrl_hold, ctrl_manual, ctrl_auto, ctrl_run}), .q({hold_ref, manual_ref, auto_ref, run_ref}));
 
-    // KCAL, BAND and PUMP are quasi-static: the driver writes them with run clear
-    // or before calibration reads them, so a bitwise synchroniser is enough.
+    // KCAL, BAND and PUMP are synchronised bit by bit. The driver writes them with
+    // run clear, and calibration reads KCAL only after its gain windows.
     ferry_sync #(.WIDTH(27)) config_to_ref (.clk(ref_clk), .rst_n(rst_ref_n),
         .d({kcal_reg, pump_reg, band_reg}), .q({kcal_ref, pump_reg_ref, band_reg_ref}));
 
@@ -343,7 +338,7 @@ module ferry_ctrl #(
     assign window_now   = use_div16 ? {2'b00, div16_count[11:0]} : div4_count;
     assign window_count = window_now - count_start;
 
-    // Beat for the bus-side reference monitor
+    // Toggle a beat for the bus-side reference monitor
     always_ff @(posedge ref_clk or negedge rst_ref_n)
         if (!rst_ref_n) begin
             beat_count <= '0;
@@ -373,7 +368,7 @@ module ferry_ctrl #(
 
     assign window_done = counting && timer == count_len - 1'b1;
 
-    // Nearer band and range decisions
+    // Compare the window count with the nearer-band target
     logic [13:0] near_target;
     logic [13:0] distance_now, distance_best;
     logic        now_is_above;
@@ -383,7 +378,7 @@ module ferry_ctrl #(
     assign distance_now  = now_is_above ? window_count - near_target : near_target - window_count;
     assign distance_best = count_best >= near_target ? count_best - near_target : near_target - count_best;
 
-    // Sequencer
+    // Step the sequencer
     always_ff @(posedge ref_clk or negedge rst_ref_n)
         if (!rst_ref_n) begin
             state       <= IDLE;
@@ -392,7 +387,6 @@ module ferry_ctrl #(
             step        <= '0;
             band_q      <= '0;
             band_best   <= '0;
-            band_other  <= '0;
             code_q      <= '0;
             code_cal    <= '0;
             sel_q       <= TAP_MIDDLE;
@@ -624,8 +618,9 @@ module ferry_ctrl #(
                         open_q <= 1'b1;
                         timer  <= '0;
                         if (!pfd_en_q) begin
-                            sel_q <= TAP_MIDDLE;
-                            state <= START;
+                            sel_q    <= TAP_MIDDLE;
+                            settle_q <= 1'b1;
+                            state    <= START;
                         end
                     end
                 end
@@ -647,10 +642,6 @@ module ferry_ctrl #(
     assign code   = code_q;
     assign sel    = sel_q;
     assign locked = locked_q;
-
-    //--------------------------------------------------------------------
-    // Lock detector on the falling edge
-    //--------------------------------------------------------------------
 
     // The fb count and pe are read half a reference cycle from the edges that
     // the PFD aligns, and the PFD is released on the same falling edge.

@@ -122,3 +122,11 @@ def test_falling_curve_raises():
     with pytest.raises(ValueError):
         timestep.Loop(data)
 
+
+
+def test_rtl_kcal_reset_is_the_200mhz_trim():
+    import re
+    from model import trim
+    text = open("rtl/ferry_ctrl.sv").read()
+    match = re.search(r"KCAL_RESET\s*=\s*16'd(\d+)", text)
+    assert match and int(match.group(1)) == trim.kcal_for(200e6)

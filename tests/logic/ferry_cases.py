@@ -90,12 +90,17 @@ class Bench:
                   f"vctrl {self.loop.vctrl:.3f} ring {self.loop.ring_hz(int(dut.band.value), 1) / 1e9:.3f} GHz",
                   flush=True)
 
-    # Keep each sequencer step with its time
+    # Keep each sequencer step with its time, and check settle against it
     async def watch_states(self):
         state = self.dut.dut.state
         while True:
             await state.value_change
-            self.states.append((now_us(), int(state.value)))
+            await ReadOnly()
+            step = int(state.value)
+            self.states.append((now_us(), step))
+            settle = int(self.dut.settle.value)
+            if (step in (STATE_IDLE, STATE_START)) != bool(settle):
+                self.problems.append(f"settle {settle} in state {step} at {now_us():.3f} us")
 
     def started_since(self, moment):
         return any(time > moment and state == STATE_START for time, state in self.states)
@@ -190,7 +195,7 @@ class Bench:
         return 0.15 <= self.loop.vctrl <= self.loop.vdd - 0.15
 
 
-STATE_START, STATE_TRACK, STATE_FAIL = 1, 8, 9
+STATE_IDLE, STATE_START, STATE_TRACK, STATE_FAIL = 0, 1, 8, 9
 
 
 def midpoint_reference(corner, fraction):
