@@ -37,16 +37,16 @@ Xla pea vdd 0 peload
 Xlb peb vdd 0 peload
 
 .control
-* search the width difference in 10 ps steps, then in 2 ps steps,
-* then run 50 ps (legal error) and 20 ps above the window (both ways must set)
+* search the width difference in 10 ps steps from the legal 50 ps, then in
+* 2 ps steps, then run 20 ps above the window, where both ways must set
 let bad = 0
 let misses = 0
 let legal = 0
 let window = 0
-let step = 40
+let step = 50
 let inc = 10
 let phase = 0
-while phase < 3
+while phase < 2
   alterparam diffps = $&step
   reset
   * widen the difference pulse by 15 mV on the gate's matched pairs
@@ -81,6 +81,11 @@ while phase < 3
   let hit = set_a or set_b
 
   if phase = 0
+    if step = 50
+      if inc > 2
+        let legal = hit
+      end
+    end
     if hit
       if inc > 2
         let step = step - inc + 2
@@ -88,25 +93,19 @@ while phase < 3
       else
         let window = step
         let phase = 1
-        let step = 50
+        let step = window + 20
       end
     else
       let step = step + inc
       if step > 400
-        let phase = 3
+        let phase = 2
       end
     end
   else
-    if phase = 1
-      let legal = hit
-      let phase = 2
-      let step = window + 20
-    else
-      if (set_a and set_b) = 0
-        let misses = misses + 1
-      end
-      let phase = 3
+    if (set_a and set_b) = 0
+      let misses = misses + 1
     end
+    let phase = 2
   end
 end
 
