@@ -18,7 +18,7 @@ CURVES = {corner: CASES / f"band_curves_{corner}.json" for corner in ("tt", "ss"
 LOCK_LIMIT_US = 6.0
 
 # Windows of the lockwin schematic from its bench at each corner
-WINDOW_S = {"tt": 88e-12, "ss": 118e-12, "ff": 72e-12}
+WINDOW_S = {"tt": 98e-12, "ss": 122e-12, "ff": 78e-12}
 PCLK_NS = 10.0
 
 CTRL, STATUS, ERROR, BAND, PUMP, KCAL_LOW, KCAL_HIGH, GAIN_LOW, GAIN_HIGH, REFTIMEOUT, ID = (

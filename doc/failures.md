@@ -120,4 +120,4 @@ The first lock detector counted `pe` towards a loss from the moment the PFD was 
 
 ## lockwin: window far above the target at ff
 
-The first chain had eight double-length inverters in the window and gave 92 ps at ff, where 65 to 75 ps was wanted, because the latch needs about 10 ps of overlap above the chain's own delay (scratch bisection of the schematic at ff). The window part of the chain now has six stages and the bench gives 72 ps at ff.
+The first chain had eight double-length inverters in the window and gave 92 ps at ff, where 65 to 75 ps was wanted, because the latch needs about 10 ps of overlap above the chain's own delay (scratch bisection of the schematic at ff). The window part of the chain now has six stages, and the bench gives 72 ps at ff. Buffering up and dn inside the cell, so that each drives only the one-fin inverter that the pfd bench loads it with, later raised this to 78 ps.
