@@ -125,3 +125,10 @@ The held-band bench keeps, for each target from 6.4 to 8.0 GHz, the band nearest
 | ff | −534.92 | 3.84 to 24.32 | 154 of 396 |
 
 The ring's middle-tap frequency falls by 7 to 10 % from 0 to 100 °C (band 3 at the middle tap at tt runs 7.22 GHz at 0 °C and 6.58 GHz at 100 °C, both at 0.665 V), against the 2 % that the window allows. A band kept cold therefore cannot reach its target hot, and the worst point at tt (7.70 GHz, band 3 kept at 0 °C and 0.735 V, held at 100 °C and 0.665 V) would need 0.696 V against a top tap of 0.512 V. The bandwidth falls where the held vctrl lands near a window edge, because the ring's gain there is about a quarter of the gain that the trim measured between the inner taps, and it rises where the trim was made at low gain and the band is held at high gain. Not fixed yet: the ring's fixed current needs the temperature coefficient that cancels its drift, and its gain at the outer taps must stay within 80 % of the trimmed gain.
+## logic: phase window dropped the loop during acquisition
+
+The first lock detector counted `pe` towards a loss from the moment the PFD was released. With the band kept 1.6 % below the target, the phase error stays above the window for the first 20 or so reference cycles of acquisition, so every closed loop was taken for lost and calibration restarted for ever (logic bench, `lock_time` case with test curves at 200 MHz). A run of 16 `pe` cycles now drops only a loop that is already locked, and the running count difference at ±2 still stops a loop that slips during acquisition.
+
+## lockwin: window far above the target at ff
+
+The first chain had eight double-length inverters in the window and gave 92 ps at ff, where 65 to 75 ps was wanted, because the latch needs about 10 ps of overlap above the chain's own delay (scratch bisection of the schematic at ff). The window part of the chain now has six stages, and the bench gives 72 ps at ff. Buffering up and dn inside the cell, so that each drives only the one-fin inverter that the pfd bench loads it with, later raised this to 78 ps.
