@@ -34,6 +34,10 @@ def test_pump_code_follows_the_design_range_and_saturates():
         loop.pump_code(0.0)
     with pytest.raises(ValueError):
         loop.pump_code(float("nan"))
+    with pytest.raises(ValueError):
+        loop.pump_code(float("inf"))
+    with pytest.raises(ValueError):
+        loop.pump_code(-4e9)
 
 
 def test_sampled_loop_matches_the_continuous_loop_far_below_the_reference():
@@ -69,3 +73,48 @@ def test_sampled_margins_reject_a_loop_too_fast_for_its_reference():
         loop.sampled_margins(255 * loop.UNIT_CURRENT, 9e9, 20e6)
     with pytest.raises(ValueError):
         loop.sampled_loop(150e6, 1e-6, 1e9, 250e6)
+
+
+LF = """* generated
+.subckt other a b
+R1 a b 1
+.ends
+.subckt lf vctrl vbot vss vdd
+R1 vctrl vc1 {10k*rfac}
+C1 vc1 vss {7.3p*cfac}
+C2 vctrl vss {0.41p*cfac}
+Ncx a b c d nmos_lvt nfin=2
+.ends
+"""
+
+
+def test_peak_margin_formula_for_b_18():
+    b = 18
+    c = np.sqrt(1 + b)
+    assert np.degrees(np.arctan(b * c / (1 + b + c ** 2))) == pytest.approx(64.2, abs=0.05)
+
+
+def test_filter_is_read_from_the_netlist_with_its_spread():
+    print("reading the filter from a netlist")
+    values = loop.filter_values(LF, 1.37, 0.66)
+    assert values["r1"] == pytest.approx(13.7e3)
+    assert values["c1"] == pytest.approx(7.3e-12 * 0.66)
+    assert values["c2"] == pytest.approx(0.41e-12 * 0.66)
+    plain = loop.filter_values(LF.replace("{10k*rfac}", "22meg").replace("{0.41p*cfac}", "1e-13"), 2, 2)
+    assert plain["r1"] == pytest.approx(22e6)
+    assert plain["c2"] == pytest.approx(1e-13)
+
+
+@pytest.mark.parametrize("change", [
+    ("C2 vctrl vss {0.41p*cfac}\n", ""),
+    ("{7.3p*cfac}", "{7.3p*wfac}"),
+    ("{7.3p*cfac}", "{cfac*7.3p}"),
+    ("{10k*rfac}", "{-10k*rfac}"),
+    ("{10k*rfac}", "ten"),
+    (".subckt lf ", ".subckt lg "),
+])
+def test_unreadable_filter_fails(change):
+    print(f"reading a filter with {change}")
+    with pytest.raises(ValueError):
+        loop.filter_values(LF.replace(*change), 1.0, 1.0)
+    assert loop.spice_number("7.3p") == pytest.approx(7.3e-12)
