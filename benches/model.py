@@ -1,59 +1,240 @@
 #!/usr/bin/env python3
 """Loop model after trim"""
+import json
+import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ferry import calibration, loop, measure, spice  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from ferry import calibration, loop, measure, pumpcurrent, spice  # noqa: E402
+from model import noise, ring, trim  # noqa: E402
 
 REFERENCES = [200e6, 225e6, 250e6]
+NOISE_REFERENCE = 250e6
+LOCK_REFERENCE = 200e6
+WORKERS = 2
+
+# The pump conducts for the PFD's reset pulse each cycle. The longest pulse of
+# the pfd bench over the corners (39.6 ps at ss) is taken at every corner, so
+# the pump's share of the jitter is not understated.
+RESET_PULSE = 40e-12
+
+NOISE_GRID = np.logspace(3, 9, 121)
+TAP_ORDER = sorted(calibration.TAPS.values())
 
 
-def trimmed_loop(env, reference, middle, curves):
-    """Return the band, pump code, local gain, unity gain (Hz) and phase margin after trim."""
+def netlist_text(env):
+    """Return the bench's cells with their includes read in."""
+    parts = []
+    for line in Path(env["netlist"]).read_text().splitlines():
+        if line.lower().startswith(".include"):
+            parts.append(Path(line.split(None, 1)[1].strip().strip('"')).read_text())
+        else:
+            parts.append(line)
+    return "\n".join(parts)
+
+
+def trimmed_band(env, reference, middle, curves):
+    """Return the band nearest the target, its pump code as the logic trims it, and the locked point."""
     target = loop.DIVIDE * reference
     band = int(np.argmin(np.abs(middle - target)))
     if band not in curves:
         curves[band] = calibration.band_curve(env, band, f"band{band}_tap")
     levels, curve = curves[band]
-    code = loop.pump_code(calibration.trim_gain(levels, curve))
+    low = trim.gain_count(float(curve[1]), reference)
+    high = trim.gain_count(float(curve[3]), reference)
+    code = trim.pump_code(high - low, trim.kcal_for(reference))
     vctrl, slope = calibration.locked_point(levels, curve, target)
+    return {"reference": reference, "band": band, "delta": high - low, "code": code,
+            "vctrl": float(vctrl), "slope": slope}
 
-    # Scale the filter and the unit current by the corner's passive spread
-    icp = code * loop.UNIT_CURRENT / env["rfac"]
-    filter_values = {"r1": loop.R1 * env["rfac"], "c1": loop.C1 * env["cfac"], "c2": loop.C2 * env["cfac"]}
-    ugb, margin = loop.sampled_margins(icp, slope, reference, **filter_values)
-    return band, code, vctrl, slope, ugb, margin
+
+def band_file(env, middle, curves, outer, unit_current, filter_values):
+    """Return the band curves that calibration reads, null where no run was made."""
+    bands = [[None] * len(TAP_ORDER) for _ in range(8)]
+    for band in range(8):
+        bands[band][2] = float(middle[band])
+    for band, (_, curve) in curves.items():
+        bands[band] = [float(value) for value in curve]
+    for (band, tap), value in outer.items():
+        bands[band][tap] = float(value)
+    return {"corner": env["corner"], "vdd": env["vdd"], "temp": env["temp"], "taps": TAP_ORDER,
+            "bands_hz": bands, "unit_current_a": unit_current, **filter_values}
+
+
+def run_timestep(curve_path):
+    """Run the time-stepped model on the band file and return its lock time, or None when absent."""
+    if not (ROOT / "model" / "timestep.py").is_file():
+        print("lock time: model/timestep.py is not in this tree, so no lock time was modelled")
+        return None
+    command = [sys.executable, "-m", "model.timestep", "--curves", str(curve_path),
+               "--reference", f"{LOCK_REFERENCE:g}"]
+    print("lock time: " + " ".join(command), flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
+    print(result.stdout + result.stderr, end="", flush=True)
+    figures = spice.parse_figures(result.stdout)
+    if result.returncode != 0 or "lock_time_us" not in figures:
+        print(f"lock time: the time-stepped model gave no lock_time_us (exit code {result.returncode})")
+        return None
+    return figures["lock_time_us"]
+
+
+def jitter_by_source(env, point, icp, filter_values, kick_result, bias, pump):
+    """Return the output phase density of each source at the noise point, and the jitter of each (s)."""
+    frequency = NOISE_GRID
+    transfer = noise.transfers(frequency, icp, point["slope"], point["reference"], **filter_values)
+    sensitivity, white, flicker = kick_result
+    bias_frequency, bias_density = bias
+    pump_frequency, pump_density = pump
+    sources = {
+        "reference": ("reference", noise.reference_phase(frequency)),
+        "pump": ("pump", noise.pump_noise(np.exp(np.interp(np.log(frequency), np.log(pump_frequency),
+                                                           np.log(pump_density))),
+                                          RESET_PULSE, point["reference"])),
+        "R1": ("r1", np.full(frequency.size, noise.resistor_noise(filter_values["r1"], env["temp"]))),
+        "ring bias": ("vctrl", np.exp(np.interp(np.log(frequency), np.log(bias_frequency), np.log(bias_density)))),
+        "ring": ("oscillator", noise.oscillator_phase(frequency, sensitivity, white, flicker)),
+    }
+    shares = noise.output_noise(frequency, sources, transfer)
+    return frequency, shares, {name: noise.jitter(frequency, density) for name, density in shares.items()}
 
 
 def main():
     env = spice.corner()
-    print(f"loop model at {env['corner']}: oscillator runs on transistors, then the sampled loop")
+    print(f"loop model at {env['corner']}: oscillator, pump and bias on transistors, then the sampled loop",
+          flush=True)
+    filter_values = loop.filter_values(netlist_text(env), env["rfac"], env["cfac"])
+    print(f"filter from its netlist: R1 {filter_values['r1'] / 1e3:.2f} kohm, C1 {filter_values['c1'] * 1e12:.3f} pF, "
+          f"C2 {filter_values['c2'] * 1e12:.3f} pF", flush=True)
+
+    # Run every band at the middle tap, then the kept bands at the five taps
     middle = calibration.middle_tap_bands(env)
+    print("middle tap: " + " ".join(f"{value / 1e9:.3f}" for value in middle) + " GHz for bands 0 to 7", flush=True)
     curves = {}
-    missing = []
+    points = {}
+    failed = []
     for reference in REFERENCES:
         try:
-            band, code, vctrl, slope, ugb, margin = trimmed_loop(env, reference, middle, curves)
+            points[reference] = trimmed_band(env, reference, middle, curves)
         except (spice.SpiceError, measure.MeasureError, ValueError) as error:
-            print(f"reference {reference / 1e6:.0f} MHz: no trimmed loop, {error}")
-            missing.append(reference)
+            print(f"reference {reference / 1e6:.0f} MHz: no trimmed loop, {error}", flush=True)
+            failed.append(f"trim at {reference / 1e6:.0f} MHz")
+
+    # Run the outer bands at their outer taps for the band file
+    wanted = [(band, tap) for band, tap in ((0, 4), (7, 0)) if band not in curves]
+    outer = {}
+    if wanted:
+        levels = [(band, TAP_ORDER[tap] * env["vdd"]) for band, tap in wanted]
+        outer = dict(zip(wanted, calibration.oscillator_frequencies(env, levels, "outer")))
+    for band, curve in sorted(curves.items()):
+        print(f"vco band {band}: " + " ".join(f"{value / 1e9:.3f}" for value in curve[1])
+              + " GHz at " + " ".join(f"{tap:.2f}" for tap in TAP_ORDER) + " of vdd", flush=True)
+
+    # Read the pump current at each locked point
+    def measured(point):
+        return point, pumpcurrent.pump_current(env, point["code"], point["vctrl"])
+
+    currents = {}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        for point, (up, down) in pool.map(measured, points.values()):
+            currents[point["reference"]] = (up + down) / 2
+            print(f"reference {point['reference'] / 1e6:.0f} MHz: band {point['band']}, gain count "
+                  f"{point['delta']}, code {point['code']}, vctrl {point['vctrl']:.4f} V, local gain "
+                  f"{point['slope'] / 1e9:.3f} GHz/V, pump up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA",
+                  flush=True)
+
+    # Sampled loop at each reference
+    for reference, point in points.items():
+        try:
+            ugb, margin = loop.sampled_margins(currents[reference], point["slope"], reference, **filter_values)
+        except ValueError as error:
+            print(f"reference {reference / 1e6:.0f} MHz: no margins, {error}")
+            failed.append(f"margins at {reference / 1e6:.0f} MHz")
             continue
-        print(f"reference {reference / 1e6:.0f} MHz: band {band}, code {code}, vctrl {vctrl:.4f} V, "
-              f"local gain {slope / 1e9:.3f} GHz/V")
+        print(f"reference {reference / 1e6:.0f} MHz: unity gain {ugb / 1e6:.3f} MHz, margin {margin:.2f} deg")
         print(f"ugb_mhz = {ugb / 1e6:.3f}")
-        print(f"pm_deg = {margin:.2f}")
-    if missing:
-        print("loop model failed: " + ", ".join(f"{r / 1e6:.0f} MHz" for r in missing) + " not trimmed")
+        print(f"pm_deg = {margin:.2f}", flush=True)
+
+    # Write the band file and run the time-stepped model
+    lock_time = None
+    if LOCK_REFERENCE in points:
+        unit = currents[LOCK_REFERENCE] / points[LOCK_REFERENCE]["code"]
+        curve_path = env["dir"] / f"band_curves_{env['corner']}.json"
+        curve_path.write_text(json.dumps(band_file(env, middle, curves, outer, unit, filter_values), indent=1))
+        print(f"band curves written to {curve_path}", flush=True)
+        lock_time = run_timestep(curve_path)
+    if lock_time is None:
+        failed.append("lock time")
+    else:
+        print(f"lock_time_us = {lock_time:.3f}", flush=True)
+
+    # Noise at 8.0 GHz
+    if NOISE_REFERENCE in points:
+        point = points[NOISE_REFERENCE]
+        try:
+            estimate = noise_estimate(env, point, currents[NOISE_REFERENCE], filter_values)
+        except (spice.SpiceError, measure.MeasureError, noise.NoiseDataError, ValueError) as error:
+            print(f"noise model failed: {error}")
+            failed.append("jitter")
+        else:
+            frequency, shares, jitters = estimate
+            save_profile(env, frequency, shares)
+            for name, value in jitters.items():
+                if name != "total":
+                    print(f"jitter from {name}: {value * 1e12:.3f} ps rms")
+            print(f"jitter_ps = {jitters['total'] * 1e12:.3f}", flush=True)
+    else:
+        failed.append("jitter")
+
+    if failed:
+        print("loop model incomplete: " + ", ".join(failed))
         return 1
     return 0
+
+
+def noise_estimate(env, point, icp, filter_values):
+    """Run the ring, bias and pump noise at the locked point and return the jitter by source."""
+    band, vctrl = point["band"], point["vctrl"]
+    period = 1 / (loop.DIVIDE * point["reference"])
+    print(f"noise at {loop.DIVIDE * point['reference'] / 1e9:.2f} GHz: band {band}, vctrl {vctrl:.4f} V; "
+          f"the transfers, the ring's sensitivity and the device noise are simulated, so the jitter "
+          f"is an estimate", flush=True)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        kicks = pool.submit(ring.sensitivity_run, env, band, vctrl, period)
+        bias_runs = {line: pool.submit(ring.bias_noise, env, band, vctrl, line) for line in ("pbias", "nbias")}
+        pump = pool.submit(pumpcurrent.pump_noise, env, point["code"], vctrl)
+        kick_result = ring.node_noise_run(env, band, vctrl, *kicks.result())
+        bias = {line: job.result() for line, job in bias_runs.items()}
+        pump = pump.result()
+
+    # Refer the worse starving line to vctrl
+    levels = {line: float(np.exp(np.interp(np.log(ring.BIAS_REPORT), np.log(data[0]), np.log(data[1])))) ** 0.5
+              for line, data in bias.items()}
+    worse = max(levels, key=levels.get)
+    for line, value in levels.items():
+        print(f"ring bias noise on {ring.NODES[line]} referred to vctrl: {value * 1e9:.2f} nV/rtHz at 1 MHz")
+    print(f"bias_noise_nv = {levels[worse] * 1e9:.3f}", flush=True)
+    sensitivity, white, flicker, names = kick_result
+    return jitter_by_source(env, point, icp, filter_values, (sensitivity, white, flicker), bias[worse], pump)
+
+
+def save_profile(env, frequency, shares):
+    """Write the output phase density of each source, one column each, for the plot."""
+    names = list(shares)
+    table = np.column_stack([frequency] + [shares[name] for name in names])
+    path = env["dir"] / f"phase_noise_{env['corner']}.txt"
+    header = "frequency " + " ".join(name.replace(" ", "_") for name in names)
+    np.savetxt(path, table, header=header, comments="")
+    print(f"phase noise by source written to {path}")
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SpiceError, measure.MeasureError) as error:
+    except (spice.SpiceError, measure.MeasureError, OSError, ValueError) as error:
         print(f"loop model failed: {error}")
         sys.exit(1)

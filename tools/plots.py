@@ -48,6 +48,27 @@ def lock_transient(phase_file, output):
     figure.savefig(output)
 
 
+def phase_noise(profile_file, output):
+    """Plot the output phase noise of each source and their sum from the model bench's table."""
+    path = Path(profile_file)
+    names = path.read_text().splitlines()[0].split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if names[0] != "frequency" or "total" not in names or data.shape[1] != len(names) or data.shape[0] < 8:
+        raise SystemExit(f"{profile_file}: expected a frequency column, the sources and their total")
+    if not np.all(np.isfinite(data)) or np.any(data[:, 1:] <= 0):
+        raise SystemExit(f"{profile_file}: densities must be finite and positive")
+    figure, axes = plt.subplots(figsize=(5, 3.5), dpi=100)
+    for index, name in enumerate(names[1:], start=1):
+        style = {"color": "black", "linewidth": 2} if name == "total" else {}
+        axes.semilogx(data[:, 0], 10 * np.log10(data[:, index] / 2), label=name.replace("_", " "), **style)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) at 8.0 GHz (dBc/Hz)")
+    axes.grid(True, color="0.85")
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def main():
     if len(sys.argv) != 4:
         sys.exit("usage: plots.py SPEC_FOLDER VDD OUTPUT_FOLDER")
@@ -57,6 +78,8 @@ def main():
     tuning_curves(spec / "vco/tt/run.log", vdd, output / "tuning_tt.png")
     print("plotting the lock transient")
     lock_transient(spec / "lock/tt/settle_phase_error.txt", output / "lock_tt.png")
+    print("plotting phase noise by source at ss")
+    phase_noise(spec / "model/ss/phase_noise_ss.txt", output / "phase_noise_ss.png")
 
 
 if __name__ == "__main__":
