@@ -24,6 +24,10 @@ LOW_FREQUENCY = 1e6
 HIGH_FREQUENCY = 1e10
 
 BIAS_FREQUENCIES = "dec 10 1e3 1e9"
+
+# Find each operating point by a direct iteration, then source stepping,
+# because gmin stepping meets singular matrices on the held ring.
+OPERATING_POINT = "optran 1 0 1 50p 100n 0"
 BIAS_REPORT = 1e6
 
 
@@ -36,10 +40,13 @@ def vco_lines(env, band, vctrl, small_signal=False):
 
     A small-signal deck holds en high from the start, puts the ac input on
     vctrl and asks for the default sparse solver, because KLU breaks .noise.
+    It also puts 1 Tohm from every node to ground, because the band bank's
+    capacitor devices leave nodes that the BSIM-CMG models give no
+    conductance once the ring's nodes are held.
     """
     bits = ["{vdd}" if bit else "0" for bit in calibration.band_bits(band)]
     return [calibration.includes(env),
-            ".options sparse" if small_signal else "",
+            ".options sparse rshunt=1e12" if small_signal else "",
             "vsup vdd 0 {vdd}",
             "ven en 0 {vdd}" if small_signal else "ven en 0 pwl(0 0 40p 0 60p {vdd})",
             "vsettle settle 0 {vdd}",
@@ -136,12 +143,13 @@ def node_noise_deck(env, band, vctrl, points, pbias, nbias):
               f"vforce2 {node(ring[2])} 0 {points[ring[2]][0]:.6f}",
               f"vpbias {node(NODES['pbias'])} 0 {pbias:.6f}",
               f"vnbias {node(NODES['nbias'])} 0 {nbias:.6f}",
-              "hprobe probe 0 vsense 1", ".control", "set wr_singlescale", "set wr_vecnames"]
+              "hprobe probe 0 vsense 1", ".control", "set wr_singlescale", "set wr_vecnames", OPERATING_POINT]
     for index in range(CYCLE_POINTS):
         for source, name in (("vforce0", ring[0]), ("vforce1", ring[1]), ("vforce2", ring[2])):
             lines.append(f"alter {source} dc = {points[name][index]:.6f}")
+        # Each noise analysis adds a density plot and an integral plot
         lines += [f"noise v(probe) vctl lin 2 {LOW_FREQUENCY:g} {HIGH_FREQUENCY:g} 1",
-                  "setplot noise1",
+                  f"setplot noise{2 * index + 1}",
                   f"wrdata point{index}.dat all",
                   "setplot const"]
     lines += ['echo "points_done = 1"', ".endc", ".end", ""]
@@ -149,9 +157,15 @@ def node_noise_deck(env, band, vctrl, points, pbias, nbias):
 
 
 def bias_noise_deck(env, band, vctrl, line):
-    """Return the deck that reads one starving line's noise referred to vctrl."""
+    """Return the deck that reads one starving line's noise referred to vctrl.
+
+    The ring's nodes are held at half the supply, because the free ring has
+    no operating point that ngspice finds, and its nodes do not load the
+    gate lines.
+    """
     lines = [f"* ring bias noise on {line}"] + vco_lines(env, band, vctrl, small_signal=True)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [f"vhold{index} {node(name)} 0 {{vdd/2}}" for index, name in enumerate(NODES["ring"])]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", OPERATING_POINT,
               f"noise v({node(NODES[line])}) vctl {BIAS_FREQUENCIES}",
               "setplot noise1",
               f"wrdata bias_{line}.dat inoise_spectrum onoise_spectrum",
@@ -167,7 +181,11 @@ def check_solver(folder, name):
 
 
 def bias_noise(env, band, vctrl, line):
-    """Return the frequencies and one starving line's noise density referred to vctrl (V^2/Hz)."""
+    """Return the frequencies and one starving line's noise density referred to vctrl (V^2/Hz).
+
+    The worse of the two lines is taken for the ring's bias noise, because
+    the n line mirrors the p line's noise and adds its own.
+    """
     name = f"bias_{line}"
     folder = env["dir"] / name
     figures = spice.run(bias_noise_deck(env, band, vctrl, line), folder, name, timeout=1200)
@@ -175,8 +193,12 @@ def bias_noise(env, band, vctrl, line):
         raise spice.SpiceError(f"{name}: the noise run did not finish")
     check_solver(folder, name)
     data = spice.read_wrdata(folder / f"{name}.dat")
-    frequency, density = noise.check_spectrum(data["frequency"], data["inoise_spectrum"] ** 2, name)
-    return frequency, density
+    frequency, output = noise.check_spectrum(data["frequency"], data["onoise_spectrum"] ** 2, name)
+    _, referred = noise.check_spectrum(frequency, data["inoise_spectrum"] ** 2, name)
+
+    # Refer by the low-frequency gain, because the ring follows the line itself
+    gain = output[0] / referred[0]
+    return frequency, output / gain
 
 
 def node_noise(folder, points=CYCLE_POINTS, frequency=LOW_FREQUENCY):
