@@ -113,3 +113,7 @@ At ss the check run started with the reference 6.6 ps ahead of fb (the settled e
 ## vco: standby current in the compensation branch
 
 With `en` low the ring and its reference stop, but about 6 µA still flows through the compensation resistor and its diode at tt, because that branch has no switch on `en` (scratch run of the oscillator). Not fixed yet: the branch needs a series device gated by `en`.
+
+## model: the ring's bias noise sets the jitter
+
+At tt the model estimates 13.5 ps rms of jitter at 8.0 GHz against the specification's 5 ps, and 13.4 ps of it comes from the noise of the ring's starving lines (model bench at tt, run by `signoff sim`). Referred to vctrl, the p line carries 289 nV/√Hz and the n line 319 nV/√Hz at 1 MHz, against the budget of 28 nV/√Hz, with about 45 nV/√Hz of white noise on the p line itself. The ring's own devices give 0.8 ps and the reference, pump and R1 together about 0.8 ps. The cause is the starving bias of the present ring, whose mirror gates are not filtered, so their device noise modulates the ring at full gain across the loop's bandwidth. Not fixed yet: the redesigned ring filters its fixed-current gate and starves lightly, and the model bench reads its lines as `vbp` and `vbn` once the node table in the ring noise module is changed.
