@@ -130,6 +130,8 @@ def main():
     if wanted:
         levels = [(band, TAP_ORDER[tap] * env["vdd"]) for band, tap in wanted]
         outer = dict(zip(wanted, calibration.oscillator_frequencies(env, levels, "outer")))
+        for (band, tap), value in outer.items():
+            print(f"band {band} at the {TAP_ORDER[tap]:.2f} tap: {value / 1e9:.3f} GHz", flush=True)
     for band, curve in sorted(curves.items()):
         print(f"vco band {band}: " + " ".join(f"{value / 1e9:.3f}" for value in curve[1])
               + " GHz at " + " ".join(f"{tap:.2f}" for tap in TAP_ORDER) + " of vdd", flush=True)
