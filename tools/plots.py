@@ -61,6 +61,7 @@ def phase_noise(profile_file, output):
     for index, name in enumerate(names[1:], start=1):
         style = {"color": "black", "linewidth": 2} if name == "total" else {}
         axes.semilogx(data[:, 0], 10 * np.log10(data[:, index] / 2), label=name.replace("_", " "), **style)
+    axes.set_xlim(10e3, 100e6)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) at 8.0 GHz (dBc/Hz)")
     axes.grid(True, color="0.85")
