@@ -61,7 +61,10 @@ def phase_noise(profile_file, output):
     for index, name in enumerate(names[1:], start=1):
         style = {"color": "black", "linewidth": 2} if name == "total" else {}
         axes.semilogx(data[:, 0], 10 * np.log10(data[:, index] / 2), label=name.replace("_", " "), **style)
+    band = (data[:, 0] >= 10e3) & (data[:, 0] <= 100e6)
+    levels = 10 * np.log10(data[band, 1:] / 2)
     axes.set_xlim(10e3, 100e6)
+    axes.set_ylim(np.floor(levels.min() / 10) * 10, np.ceil(levels.max() / 10) * 10 + 5)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) at 8.0 GHz (dBc/Hz)")
     axes.grid(True, color="0.85")
