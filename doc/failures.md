@@ -116,4 +116,4 @@ With `en` low the ring and its reference stop, but about 6 µA still flows throu
 
 ## model: the ring's bias noise sets the jitter
 
-At tt the model estimates 13.5 ps rms of jitter at 8.0 GHz against the specification's 5 ps, and 13.4 ps of it comes from the noise of the ring's starving lines (model bench at tt, run by `signoff sim`). Referred to vctrl, the p line carries 289 nV/√Hz and the n line 319 nV/√Hz at 1 MHz, against the budget of 28 nV/√Hz, with about 45 nV/√Hz of white noise on the p line itself. The ring's own devices give 0.8 ps and the reference, pump and R1 together about 0.8 ps. The cause is the starving bias of the present ring, whose mirror gates are not filtered, so their device noise modulates the ring at full gain across the loop's bandwidth. Not fixed yet: the ring is being redrawn with light starving and an RC-filtered fixed-current gate. Its lines will be named `vbp`, `vbn` and `vfix`, and the node table in `model/ring.py` must then be changed to those names.
+The model estimates 13.5 ps rms of jitter at 8.0 GHz at tt, 17.9 ps at ss and 9.3 ps at ff, against the specification's 5 ps, and 13.4, 17.8 and 9.3 ps of it come from the noise of the ring's starving lines (model bench at each corner, run by `signoff sim`). Referred to vctrl at tt, the p line carries 289 nV/√Hz and the n line 319 nV/√Hz at 1 MHz (411 nV/√Hz on the n line at ss), against the budget of 28 nV/√Hz, with about 45 nV/√Hz of white noise on the p line itself. At tt the ring's own devices give 0.8 ps and the reference, pump and R1 together about 0.8 ps. The cause is the starving bias of the present ring, whose mirror gates are not filtered, so their device noise modulates the ring at full gain across the loop's bandwidth. Not fixed yet: the ring is being redrawn with light starving and an RC-filtered fixed-current gate. Its lines will be named `vbp`, `vbn` and `vfix`, and the node table in `model/ring.py` must then be changed to those names.
