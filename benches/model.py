@@ -72,7 +72,7 @@ def run_timestep(curve_path):
         print("lock time: model/timestep.py is not in this tree, so no lock time was modelled")
         return None
     command = [sys.executable, "-m", "model.timestep", "--curves", str(curve_path),
-               "--reference", f"{LOCK_REFERENCE:g}"]
+               "--reference", f"{LOCK_REFERENCE / 1e6:g}e6"]
     print("lock time: " + " ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
     print(result.stdout + result.stderr, end="", flush=True)
