@@ -34,3 +34,24 @@ def test_missing_time_stepped_model_gives_no_lock_time(tmp_path, monkeypatch):
     print("calling a missing time-stepped model")
     monkeypatch.setattr(bench, "ROOT", tmp_path)
     assert bench.run_timestep(tmp_path / "curves.json") is None
+
+
+def fake_timestep(root, body):
+    (root / "model").mkdir()
+    (root / "model" / "__init__.py").write_text("")
+    (root / "model" / "timestep.py").write_text(body)
+
+
+def test_lock_time_is_read_from_the_time_stepped_model(tmp_path, monkeypatch):
+    print("calling a stand-in time-stepped model")
+    fake_timestep(tmp_path, "import sys\nassert sys.argv[1:] == ['--curves', 'c.json', '--reference', '200e6']\n"
+                            "print('lock_time_us = 4.25')\n")
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    assert bench.run_timestep("c.json") == 4.25
+
+
+def test_failed_time_stepped_model_gives_no_lock_time(tmp_path, monkeypatch):
+    print("calling a stand-in time-stepped model that fails")
+    fake_timestep(tmp_path, "print('lock_time_us = 4.25')\nraise SystemExit(2)\n")
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    assert bench.run_timestep("c.json") is None
