@@ -1,5 +1,4 @@
 """Ring oscillator noise from transistor runs"""
-import math
 
 import numpy as np
 
@@ -19,16 +18,16 @@ SETTLE_TIME = 3e-9
 KICK_STEP = "0.5p"
 CYCLE_POINTS = 16
 
-# Noise at these two frequencies splits each density into white and flicker.
+# Each device's flicker part and the white remainder are read at the low frequency
 LOW_FREQUENCY = 1e6
 HIGH_FREQUENCY = 1e10
 
 BIAS_FREQUENCIES = "dec 10 1e3 1e9"
+BIAS_REPORT = 1e6
 
 # Find each operating point by a direct iteration, then source stepping,
 # because gmin stepping meets singular matrices on the held ring.
 OPERATING_POINT = "optran 1 0 1 50p 100n 0"
-BIAS_REPORT = 1e6
 
 
 def node(name):
