@@ -1,5 +1,4 @@
 """Ring oscillator noise from transistor runs"""
-
 import numpy as np
 
 from ferry import calibration, measure, spice
