@@ -132,3 +132,6 @@ The first lock detector counted `pe` towards a loss from the moment the PFD was 
 ## lockwin: window far above the target at ff
 
 The first chain had eight double-length inverters in the window and gave 92 ps at ff, where 65 to 75 ps was wanted, because the latch needs about 10 ps of overlap above the chain's own delay (scratch bisection of the schematic at ff). The window part of the chain now has six stages, and the bench gives 72 ps at ff. Buffering up and dn inside the cell, so that each drives only the one-fin inverter that the pfd bench loads it with, later raised this to 78 ps.
+## model: the ring's bias noise sets the jitter
+
+The model estimates 13.5 ps rms of jitter at 8.0 GHz at tt, 17.9 ps at ss and 9.3 ps at ff, against the specification's 5 ps, and 13.4, 17.8 and 9.3 ps of it come from the noise of the ring's starving lines (model bench at each corner, run by `signoff sim`). Referred to vctrl at tt, the p line carries 289 nV/√Hz and the n line 319 nV/√Hz at 1 MHz (411 nV/√Hz on the n line at ss), against the budget of 28 nV/√Hz, with about 45 nV/√Hz of white noise on the p line itself. At tt the ring's own devices give 0.8 ps and the reference, pump and R1 together about 0.8 ps. The cause is the starving bias of the present ring, whose mirror gates are not filtered, so their device noise modulates the ring at full gain across the loop's bandwidth. Not fixed yet: the ring is being redrawn with light starving and an RC-filtered fixed-current gate. Its lines will be named `vbp`, `vbn` and `vfix`, and the node table in `model/ring.py` must then be changed to those names.
