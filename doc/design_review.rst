@@ -27,8 +27,8 @@ A second review of the plan added the cases S1 to S3, again by reading alone.
      - An 8-bit pump with a 0.9 µA unit (codes 31 to 203 in use, 20 % headroom),
        saturating, with the gain error raised only 20 % above full scale.
      - The ``cp`` bench runs code 255 across the pump window at each corner
-       (``i255_up_ua``, ``i255_dn_ua``). The logic-bench case at the lowest
-       gain of ss is not built yet (pending, logic).
+       (``i255_up_ua``, ``i255_dn_ua``), and the logic-bench case
+       ``lowest_gain_ss``.
    * - R2
      - Three binary search steps only bracket the target, so a third of the
        targets end up outside the pump window (ss, 250 MHz, 8.00 GHz needs
@@ -36,9 +36,8 @@ A second review of the plan added the cases S1 to S3, again by reading alone.
      - Serious
      - The final band and its neighbour across the target are counted on div4
        and the nearer is kept.
-     - The lock bench picks the band nearer the target at the middle tap.
-       Logic-bench cases either side of the midpoint: not built yet (pending,
-       logic).
+     - The logic-bench cases ``midpoint_fast_side`` and
+       ``midpoint_slow_side``.
    * - R3
      - At ff and 200 MHz the slowest band counts 80.6 against 64 at the middle
        tap and flags a reference too low, though it reaches 6.4 GHz at 0.183 V.
@@ -46,23 +45,25 @@ A second review of the plan added the cases S1 to S3, again by reading alone.
      - Five taps, outer ones at 0.23 and 0.77 of vdd; the range error is raised
        only from the outer tap; the band-range rows are measured at those taps.
      - The ``vco`` bench measures ``f_low_ghz`` and ``f_high_ghz`` at the 0.23
-       and 0.77 taps at each corner. The logic-bench case: not built yet
-       (pending, logic).
+       and 0.77 taps at each corner, and the logic-bench cases ``ff_200mhz``,
+       ``reference_too_low`` and ``reference_too_high``.
    * - R4
      - A frequency-only lock detector accepts a loop pinned 0.5 % off
        frequency, which slips a cycle every microsecond.
      - Serious
      - A running fb minus reference count and a phase-window cell
        (``lockwin``); lock after 128 clean cycles.
-     - Not built yet (pending, ``lockwin`` and logic). The lock bench's own
-       decision needs both a settled phase and equal frequency.
+     - The logic-bench cases ``offset_half_percent`` and ``pump_stuck``, and
+       the ``lockwin`` bench (rows ``lockwin_window`` and ``lockwin_legal``).
    * - R5
      - A register block on the reference clock hangs the driver when the
        reference is missing and leaves locked set when it stops.
      - Serious
      - Registers on the bus clock, and a reference monitor that sets error 4
        and clears locked.
-     - Not built yet (pending, logic and driver).
+     - The logic-bench cases ``no_reference_before_start`` and
+       ``no_reference_while_locked``. The driver's cases are not built yet
+       (pending, ``driver``).
    * - R6
      - On relock the old pump code fights the preset and the new code comes out
        33 % high.
@@ -70,7 +71,8 @@ A second review of the plan added the cases S1 to S3, again by reading alone.
      - The PFD is held in reset (``en`` low) and the pump code is zero while a
        preset is on.
      - The ``pfd`` bench counts UP and DN pulses with ``en`` low
-       (``en_low_pulses``). The logic-bench relock case: not built yet.
+       (``en_low_pulses``), the logic-bench case ``relock_code``, and the
+       check of the preset state in every logic-bench case.
    * - R7
      - A 128-cycle gain count at ss is too coarse, and the trim budget was
        summed in rms.
@@ -79,8 +81,9 @@ A second review of the plan added the cases S1 to S3, again by reading alone.
      - The ``model`` bench trims the pump code from the gain between the
        inner taps, as the logic will, and gives the unity-gain bandwidth
        and phase margin of the sampled loop at the locked point for 200,
-       225 and 250 MHz at each corner (``ugb``, ``phase_margin``). The
-       192-cycle count itself: not built yet (pending, logic).
+       225 and 250 MHz at each corner (``ugb``, ``phase_margin``), with the
+       logic's integer trim (``model/trim.py``, ``tests/test_trim.py``). The
+       logic counts 192 cycles (logic bench).
    * - R8
      - The lock run's time was estimated at the largest step; at 1 ps it is
        24 to 49 minutes a corner.
@@ -117,8 +120,9 @@ A second review of the plan added the cases S1 to S3, again by reading alone.
        single-device inverters and a resistor-fed compensation branch.
        Temperature is not yet covered.
      - The ``vco`` bench (``supply_shift_pct``) and the ``supply_drift``
-       row for the supply. The drift over temperature has no row yet and
-       stands in the pending list (``temperature_drift``).
+       row for the supply. The drift over temperature and supply together
+       is held by the ``hold`` bench (rows ``hold_margin`` and
+       ``hold_ugb``).
    * - S2
      - The lock detector's running count is never cleared, so it is far
        from zero when the loop closes after calibration. In lock the
@@ -128,9 +132,8 @@ A second review of the plan added the cases S1 to S3, again by reading alone.
      - Both counts start from zero when the PFD is released, and the fb
        count is read on the reference's falling edge, half a cycle from the
        fb edges.
-     - Not built yet: the rule stands in the description of the logic in
-       the pending list, with a logic-bench case for it when the logic is
-       built.
+     - The logic-bench case ``counts_from_release``, and the logic fault
+       ``lock_difference_kept``, which the logic bench catches.
    * - S3
      - Spur and static phase error are measured only with a 250 MHz
        reference. At 200 MHz, 6.4 GHz locks near the bottom of the pump
