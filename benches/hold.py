@@ -9,14 +9,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ferry import calibration, hold, measure, spice  # noqa: E402
+from ferry import hold, measure, spice, stepped  # noqa: E402
 
 WORKERS = 2
-START = 0.2e-9
-WINDOW = 1.6e-9
-SETTLE = 0.4e-9
-EDGE = 20e-12
-STEPS = ["1p", "0.5p"]
 
 
 def end_header(env, end, name):
@@ -32,52 +27,11 @@ def end_header(env, end, name):
     return path
 
 
-def stepped_source(values):
-    """Return a PWL that holds each value for one window, with short steps between."""
-    pairs = [(0.0, values[0])]
-    for index in range(1, len(values)):
-        boundary = START + index * WINDOW
-        pairs += [(boundary - EDGE, values[index - 1]), (boundary, values[index])]
-    return "pwl(" + " ".join(f"{moment * 1e12:.1f}p {value:.6f}" for moment, value in pairs) + ")"
-
-
-def stop_time(count):
-    return round((START + count * WINDOW) * 1e12) * 1e-12
-
-
-def stepped_deck(env, end, points, name, step):
-    """Deck of the ring and its buffer stepping through (band, vctrl) points at one end."""
-    header = end_header(env, end, name)
-    bits = [[end.vdd * bit for bit in calibration.band_bits(band)] for band, _ in points]
-    lines = [f"* held-band points {name}",
-             f".include {header}", f".include {env['netlist']}",
-             f"vsup vdd 0 {end.vdd:.4f}",
-             f"ven en 0 pwl(0 0 40p 0 60p {end.vdd:.4f})",
-             f"vsettle settle 0 {end.vdd:.4f}",
-             f"vctl ctl 0 {stepped_source([vctrl for _, vctrl in points])}"]
-    lines += [f"vband{bit} band{bit} 0 {stepped_source([row[bit] for row in bits])}" for bit in range(3)]
-    lines += ["xvco ctl band0 band1 band2 en settle out div vdd 0 vco",
-              "xbuf out clkp clkn vdd 0 clkbuf",
-              "cp clkp 0 {20f}", "cn clkn 0 {20f}",
-              "Ndn divl div 0 0 nmos_lvt nfin=2",
-              "Ndp divl div vdd vdd pmos_lvt nfin=2",
-              f".tran {step} {stop_time(len(points)):.4e}", ".control", "set wr_singlescale",
-              "set wr_vecnames", "run", f"wrdata {name}.dat v(out)",
-              "let tend = time[length(time)-1]", 'echo "tran_end = $&tend"',
-              ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
 def run_points(env, end, points, name):
     """Return the frequency of each (band, vctrl) point at one end, from one transient."""
-    stop = stop_time(len(points))
-    began = time.monotonic()
-    calibration.run_with_steps(lambda step: stepped_deck(env, end, points, name, step), STEPS, env, name, stop)
-    seconds = time.monotonic() - began
-    wave = spice.read_wrdata(Path(env["dir"]) / f"{name}.dat")
-    starts = START + WINDOW * np.arange(len(points))
-    frequencies = hold.window_frequencies(wave["time"], wave["v(out)"], end.vdd / 2, starts, WINDOW, SETTLE)
-    print(f"{name}: {len(points)} points at {end} in {seconds:.0f} s", flush=True)
+    header = end_header(env, end, name)
+    frequencies = stepped.point_frequencies(env, header, end.vdd, points, name)
+    print(f"{name}: ran at {end}", flush=True)
     return frequencies
 
 

@@ -3,6 +3,7 @@
 import json
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -10,7 +11,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from ferry import calibration, loop, measure, pumpcurrent, spice  # noqa: E402
+from ferry import calibration, loop, measure, pumpcurrent, spice, stepped  # noqa: E402
 from model import noise, ring, trim  # noqa: E402
 
 REFERENCES = [200e6, 225e6, 250e6]
@@ -25,6 +26,9 @@ RESET_PULSE = 40e-12
 
 NOISE_GRID = np.logspace(3, 9, 121)
 TAP_ORDER = sorted(calibration.TAPS.values())
+MIDDLE = 2
+BANDS = 8
+BAND_GROUPS = (range(0, 4), range(4, 8))
 
 
 def netlist_text(env):
@@ -38,13 +42,36 @@ def netlist_text(env):
     return "\n".join(parts)
 
 
-def trimmed_band(env, reference, middle, curves):
+def band_table(env):
+    """Return the five tap voltages and every band's frequency at each, from stepped transients."""
+    levels = np.array(TAP_ORDER) * env["vdd"]
+    decks = [[(band, level) for band in group for level in levels] for group in BAND_GROUPS]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = [pool.submit(stepped.point_frequencies, env, env["header"], env["vdd"], points, f"bands{index}")
+                for index, points in enumerate(decks)]
+        values = np.concatenate([job.result() for job in jobs])
+    return levels, check_table(values.reshape(BANDS, len(TAP_ORDER)))
+
+
+def check_table(table):
+    """Return the band table, checked: every band at every tap, finite, positive and rising."""
+    table = np.asarray(table, dtype=float)
+    if table.shape != (BANDS, len(TAP_ORDER)):
+        raise ValueError(f"the band table has shape {table.shape}, not ({BANDS}, {len(TAP_ORDER)})")
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise ValueError("the band table holds a frequency that is not finite and positive")
+    falling = [band for band in range(BANDS) if np.any(np.diff(table[band]) <= 0)]
+    if falling:
+        raise ValueError("bands " + " ".join(map(str, falling)) + " do not rise with vctrl")
+    return table
+
+
+def trimmed_band(reference, levels, table):
     """Return the band nearest the target, its pump code as the logic trims it, and the locked point."""
+    table = check_table(table)
     target = loop.DIVIDE * reference
-    band = int(np.argmin(np.abs(middle - target)))
-    if band not in curves:
-        curves[band] = calibration.band_curve(env, band, f"band{band}_tap")
-    levels, curve = curves[band]
+    band = int(np.argmin(np.abs(table[:, MIDDLE] - target)))
+    curve = table[band]
     low = trim.gain_count(float(curve[1]), reference)
     high = trim.gain_count(float(curve[3]), reference)
     code = trim.pump_code(high - low, trim.kcal_for(reference))
@@ -53,17 +80,14 @@ def trimmed_band(env, reference, middle, curves):
             "vctrl": float(vctrl), "slope": slope}
 
 
-def band_file(env, middle, curves, outer, unit_current, filter_values):
-    """Return the band curves that calibration reads, null where no run was made."""
-    bands = [[None] * len(TAP_ORDER) for _ in range(8)]
-    for band in range(8):
-        bands[band][2] = float(middle[band])
-    for band, (_, curve) in curves.items():
-        bands[band] = [float(value) for value in curve]
-    for (band, tap), value in outer.items():
-        bands[band][tap] = float(value)
+def band_file(env, table, unit_current, filter_values):
+    """Return the band curve file of the corner, every band at every tap."""
+    table = check_table(table)
+    if not (np.isfinite(unit_current) and unit_current > 0):
+        raise ValueError(f"unit current {unit_current} A is not finite and positive")
     return {"corner": env["corner"], "vdd": env["vdd"], "temp": env["temp"], "taps": TAP_ORDER,
-            "bands_hz": bands, "unit_current_a": unit_current, **filter_values}
+            "bands_hz": [[float(value) for value in row] for row in table],
+            "unit_current_a": float(unit_current), **filter_values}
 
 
 def run_timestep(curve_path):
@@ -104,6 +128,7 @@ def jitter_by_source(env, point, icp, filter_values, kick_result, bias, pump):
 
 
 def main():
+    began = time.monotonic()
     env = spice.corner()
     print(f"loop model at {env['corner']}: oscillator, pump and bias on transistors, then the sampled loop",
           flush=True)
@@ -111,30 +136,21 @@ def main():
     print(f"filter from its netlist: R1 {filter_values['r1'] / 1e3:.2f} kohm, C1 {filter_values['c1'] * 1e12:.3f} pF, "
           f"C2 {filter_values['c2'] * 1e12:.3f} pF", flush=True)
 
-    # Run every band at the middle tap, then the kept bands at the five taps
-    middle = calibration.middle_tap_bands(env)
-    print("middle tap: " + " ".join(f"{value / 1e9:.3f}" for value in middle) + " GHz for bands 0 to 7", flush=True)
-    curves = {}
+    # Run every band at every tap
+    levels, table = band_table(env)
+    for band, curve in enumerate(table):
+        print(f"vco band {band}: " + " ".join(f"{value / 1e9:.3f}" for value in curve)
+              + " GHz at " + " ".join(f"{tap:.2f}" for tap in TAP_ORDER) + " of vdd", flush=True)
+
+    # Trim the band at each reference
     points = {}
     failed = []
     for reference in REFERENCES:
         try:
-            points[reference] = trimmed_band(env, reference, middle, curves)
+            points[reference] = trimmed_band(reference, levels, table)
         except (spice.SpiceError, measure.MeasureError, ValueError) as error:
             print(f"reference {reference / 1e6:.0f} MHz: no trimmed loop, {error}", flush=True)
             failed.append(f"trim at {reference / 1e6:.0f} MHz")
-
-    # Run the outer bands at their outer taps for the band file
-    wanted = [(band, tap) for band, tap in ((0, 4), (7, 0)) if band not in curves]
-    outer = {}
-    if wanted:
-        levels = [(band, TAP_ORDER[tap] * env["vdd"]) for band, tap in wanted]
-        outer = dict(zip(wanted, calibration.oscillator_frequencies(env, levels, "outer")))
-        for (band, tap), value in outer.items():
-            print(f"band {band} at the {TAP_ORDER[tap]:.2f} tap: {value / 1e9:.3f} GHz", flush=True)
-    for band, curve in sorted(curves.items()):
-        print(f"vco band {band}: " + " ".join(f"{value / 1e9:.3f}" for value in curve[1])
-              + " GHz at " + " ".join(f"{tap:.2f}" for tap in TAP_ORDER) + " of vdd", flush=True)
 
     # Read the pump current at each locked point
     def measured(point):
@@ -166,7 +182,7 @@ def main():
     if LOCK_REFERENCE in points:
         unit = currents[LOCK_REFERENCE] / points[LOCK_REFERENCE]["code"]
         curve_path = env["dir"] / f"band_curves_{env['corner']}.json"
-        curve_path.write_text(json.dumps(band_file(env, middle, curves, outer, unit, filter_values), indent=1))
+        curve_path.write_text(json.dumps(band_file(env, table, unit, filter_values), indent=1))
         print(f"band curves written to {curve_path}", flush=True)
         lock_time = run_timestep(curve_path)
     if lock_time is None:
@@ -192,6 +208,7 @@ def main():
     else:
         failed.append("jitter")
 
+    print(f"model bench took {(time.monotonic() - began) / 60:.1f} minutes", flush=True)
     if failed:
         print("loop model incomplete: " + ", ".join(failed))
         return 1

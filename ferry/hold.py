@@ -179,38 +179,3 @@ def held_bandwidth(point, ends, curves, rfac, cfac):
                                        r1=r1, c1=loop.C1 * cfac, c2=loop.C2 * cfac)
     return code, ugb, margin
 
-
-def window_frequencies(time, value, level, starts, width, settle):
-    """Return the frequency in each window from its rising crossings after settle.
-
-    Each window runs from start to start + width. Fails when a window holds
-    fewer than three crossings after settle.
-    """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    starts = np.asarray(starts, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise HoldError("time and value must be 1-D arrays of one length")
-    if starts.ndim != 1 or starts.size == 0:
-        raise HoldError("no windows")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value)) and np.all(np.isfinite(starts))):
-        raise HoldError("waveform or windows hold a non-finite value")
-    if np.any(np.diff(time) <= 0):
-        raise HoldError("time does not rise")
-    if not 0 <= settle < width:
-        raise HoldError("settle must lie inside the window")
-    if starts[-1] + width > time[-1] * (1 + 1e-9):
-        raise HoldError("the last window ends after the record")
-
-    # Find every rising crossing
-    above = value >= level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    edges = time[index] + (level - value[index]) * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
-
-    frequencies = []
-    for start in starts:
-        inside = edges[(edges >= start + settle) & (edges < start + width)]
-        if inside.size < 3:
-            raise HoldError(f"window at {start * 1e9:.2f} ns holds {inside.size} edges after settling")
-        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
-    return np.array(frequencies)

@@ -173,35 +173,6 @@ def test_a_curved_band_holds_its_measured_taps():
     assert margin == pytest.approx(-(10.0e9 - curve[4]) / end_slope, abs=1e-9)
 
 
-def square_wave(frequencies, width, step=1e-13):
-    time = np.linspace(0, width * len(frequencies), int(round(width * len(frequencies) / step)) + 1)
-    segment = np.minimum((time // width).astype(int), len(frequencies) - 1)
-    phase = np.zeros_like(time)
-    phase[1:] = np.cumsum(np.asarray(frequencies)[segment[:-1]] * np.diff(time))
-    return time, np.where((phase + 0.25) % 1.0 < 0.5, 0.7, 0.0)
-
-
-def test_window_frequencies_of_a_stepped_clock():
-    frequencies = [5e9, 7.3e9, 6.1e9]
-    time, value = square_wave(frequencies, 1.6e-9)
-    found = hold.window_frequencies(time, value, 0.35, [0, 1.6e-9, 3.2e-9], 1.6e-9, 0.4e-9)
-    assert found == pytest.approx(frequencies, rel=2e-3)
-
-
-def test_window_frequencies_refuse_short_or_garbled_records():
-    time, value = square_wave([5e9], 1.6e-9)
-    with pytest.raises(hold.HoldError):
-        hold.window_frequencies(time, value, 0.35, [0], 1.6e-9, 1.4e-9)
-    with pytest.raises(hold.HoldError):
-        hold.window_frequencies(time, value, 0.35, [0, 1.6e-9], 1.6e-9, 0.4e-9)
-    value = value.copy()
-    value[100] = np.nan
-    with pytest.raises(hold.HoldError):
-        hold.window_frequencies(time, value, 0.35, [0], 1.6e-9, 0.4e-9)
-    with pytest.raises(hold.HoldError):
-        hold.window_frequencies(time[:1], value[:1], 0.35, [0], 1.6e-9, 0.4e-9)
-
-
 def load_bench():
     path = Path(__file__).resolve().parent.parent / "benches" / "hold.py"
     spec = importlib.util.spec_from_file_location("hold_bench", path)
@@ -221,12 +192,3 @@ def test_end_header_moves_temperature_and_supply(tmp_path):
     header.write_text("* ss\n.param vdd=0.665\n")
     with pytest.raises(spice.SpiceError):
         bench.end_header(env, hold.End(0.0, 0.735), "cold")
-
-
-def test_stepped_source_holds_each_value_for_its_window():
-    bench = load_bench()
-    text = bench.stepped_source([0.1, 0.5, 0.3])
-    pairs = np.array([float(word.rstrip("p")) for word in text[4:-1].split()]).reshape(-1, 2)
-    centres = (bench.START + bench.WINDOW * (np.arange(3) + 0.5)) * 1e12
-    assert np.interp(centres, pairs[:, 0], pairs[:, 1]) == pytest.approx([0.1, 0.5, 0.3])
-    assert bench.stop_time(3) == pytest.approx(bench.START + 3 * bench.WINDOW, abs=1e-15)

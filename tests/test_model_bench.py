@@ -14,20 +14,76 @@ ENV = {"corner": "ss", "vdd": 0.665, "temp": 100.0}
 FILTER = {"r1": 13.7e3, "c1": 9.78e-12, "c2": 0.55e-12}
 
 
-def test_band_file_fills_what_calibration_reads():
+GAIN = 4e9
+LEVELS = np.array([0.23, 0.36, 0.5, 0.64, 0.77]) * 0.7
+
+
+def straight_table():
+    """Return eight straight bands 0.4 GHz apart, band 6 at 6.4 GHz on the middle tap."""
+    middle = 8.8e9 - 0.4e9 * np.arange(8)
+    return middle[:, None] + GAIN * (LEVELS - 0.35)[None, :]
+
+
+def test_band_file_holds_every_band_at_every_tap():
     print("writing a band file")
-    middle = np.linspace(9e9, 5e9, 8)
-    curves = {3: (None, np.array([6.0e9, 6.5e9, 7.0e9, 7.5e9, 8.0e9]))}
-    outer = {(0, 4): 9.9e9, (7, 0): 4.4e9}
-    data = bench.band_file(ENV, middle, curves, outer, 0.91e-6, FILTER)
+    table = straight_table()
+    data = bench.band_file(ENV, table, 0.91e-6, FILTER)
     assert data["taps"] == [0.23, 0.36, 0.5, 0.64, 0.77]
-    assert data["bands_hz"][3] == [6.0e9, 6.5e9, 7.0e9, 7.5e9, 8.0e9]
-    assert data["bands_hz"][0] == [None, None, 9e9, None, 9.9e9]
-    assert data["bands_hz"][7] == [4.4e9, None, 5e9, None, None]
-    assert data["bands_hz"][5] == [None, None, pytest.approx(6.142857e9), None, None]
+    assert len(data["bands_hz"]) == 8
+    assert data["bands_hz"][0] == pytest.approx(list(table[0]))
+    assert data["bands_hz"][7] == pytest.approx(list(table[7]))
+    assert data["bands_hz"][6][2] == pytest.approx(6.4e9)
+    assert all(isinstance(value, float) for row in data["bands_hz"] for value in row)
     assert (data["corner"], data["vdd"], data["temp"]) == ("ss", 0.665, 100.0)
     assert data["unit_current_a"] == 0.91e-6
     assert data["r1"] == 13.7e3 and data["c2"] == 0.55e-12
+
+
+def test_trim_picks_the_nearest_band_and_its_code():
+    print("trimming straight bands")
+    table = straight_table()
+    point = bench.trimmed_band(200e6, LEVELS, table)
+    assert point["band"] == 6
+    assert point["delta"] == 1630 - 1441
+    assert point["code"] == 72
+    assert point["vctrl"] == pytest.approx(0.35, abs=1e-6)
+    assert point["slope"] == pytest.approx(GAIN, rel=1e-6)
+
+    # Pick the nearer middle tap from either side
+    assert bench.trimmed_band(6.5e9 / 32, LEVELS, table)["band"] == 6
+    assert bench.trimmed_band(6.7e9 / 32, LEVELS, table)["band"] == 5
+    assert bench.trimmed_band(8.75e9 / 32, LEVELS, table)["band"] == 0
+
+
+@pytest.mark.parametrize("garble", ["nan", "inf", "null", "seven bands", "four taps", "falling", "empty"])
+def test_garbled_band_table_raises(garble):
+    print(f"writing a band file from a garbled table ({garble})")
+    table = straight_table().astype(object)
+    if garble == "nan":
+        table[3, 1] = np.nan
+    elif garble == "inf":
+        table[0, 4] = np.inf
+    elif garble == "null":
+        table[5, 0] = None
+    elif garble == "seven bands":
+        table = table[:7]
+    elif garble == "four taps":
+        table = table[:, :4]
+    elif garble == "falling":
+        table[2, 3] = table[2, 1]
+    else:
+        table = np.array([])
+    with pytest.raises((ValueError, TypeError)):
+        bench.band_file(ENV, table, 0.91e-6, FILTER)
+    with pytest.raises((ValueError, TypeError)):
+        bench.trimmed_band(200e6, LEVELS, table)
+
+
+@pytest.mark.parametrize("current", [0.0, -1e-6, float("nan"), float("inf")])
+def test_bad_unit_current_raises(current):
+    print(f"writing a band file with a unit current of {current} A")
+    with pytest.raises(ValueError):
+        bench.band_file(ENV, straight_table(), current, FILTER)
 
 
 def test_missing_time_stepped_model_gives_no_lock_time(tmp_path, monkeypatch):

@@ -1,0 +1,110 @@
+"""Stepped oscillator transients"""
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+from ferry import calibration, spice
+
+START = 0.2e-9
+WINDOW = 1.6e-9
+SETTLE = 0.4e-9
+EDGE = 20e-12
+STEPS = ["1p", "0.5p"]
+
+
+class SteppedError(ValueError):
+    """A stepped run or waveform that cannot give a frequency per window."""
+
+
+def stepped_source(values):
+    """Return a PWL that holds each value for one window, with short steps between."""
+    if len(values) == 0:
+        raise SteppedError("no values to step through")
+    pairs = [(0.0, values[0])]
+    for index in range(1, len(values)):
+        boundary = START + index * WINDOW
+        pairs += [(boundary - EDGE, values[index - 1]), (boundary, values[index])]
+    return "pwl(" + " ".join(f"{moment * 1e12:.1f}p {value:.6f}" for moment, value in pairs) + ")"
+
+
+def stop_time(count):
+    return round((START + count * WINDOW) * 1e12) * 1e-12
+
+
+def window_starts(count):
+    return START + WINDOW * np.arange(count)
+
+
+def stepped_deck(header, netlist, vdd, points, name, step):
+    """Deck of the ring and its buffer stepping through (band, vctrl) points."""
+    bits = [[vdd * bit for bit in calibration.band_bits(band)] for band, _ in points]
+    lines = [f"* stepped oscillator points {name}",
+             f".include {header}", f".include {netlist}",
+             f"vsup vdd 0 {vdd:.4f}",
+             f"ven en 0 pwl(0 0 40p 0 60p {vdd:.4f})",
+             f"vsettle settle 0 {vdd:.4f}",
+             f"vctl ctl 0 {stepped_source([vctrl for _, vctrl in points])}"]
+    lines += [f"vband{bit} band{bit} 0 {stepped_source([row[bit] for row in bits])}" for bit in range(3)]
+    lines += ["xvco ctl band0 band1 band2 en settle out div vdd 0 vco",
+              "xbuf out clkp clkn vdd 0 clkbuf",
+              "cp clkp 0 {20f}", "cn clkn 0 {20f}",
+              "Ndn divl div 0 0 nmos_lvt nfin=2",
+              "Ndp divl div vdd vdd pmos_lvt nfin=2",
+              f".tran {step} {stop_time(len(points)):.4e}", ".control", "set wr_singlescale",
+              "set wr_vecnames", "run", f"wrdata {name}.dat v(out)",
+              "let tend = time[length(time)-1]", 'echo "tran_end = $&tend"',
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def window_frequencies(time, value, level, starts, width=WINDOW, settle=SETTLE):
+    """Return the frequency in each window from its rising crossings after settle.
+
+    Each window runs from start to start + width. Fails when a window holds
+    fewer than three crossings after settle.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    starts = np.asarray(starts, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise SteppedError("time and value must be 1-D arrays of one length")
+    if starts.ndim != 1 or starts.size == 0:
+        raise SteppedError("no windows")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value)) and np.all(np.isfinite(starts))):
+        raise SteppedError("waveform or windows hold a non-finite value")
+    if not np.isfinite(level):
+        raise SteppedError("the crossing level is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise SteppedError("time does not rise")
+    if not 0 <= settle < width:
+        raise SteppedError("settle must lie inside the window")
+    if starts[-1] + width > time[-1] * (1 + 1e-9):
+        raise SteppedError("the last window ends after the record")
+
+    # Find every rising crossing
+    above = value >= level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    edges = time[index] + (level - value[index]) * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
+
+    # Count whole periods inside each window
+    frequencies = []
+    for start in starts:
+        inside = edges[(edges >= start + settle) & (edges < start + width)]
+        if inside.size < 3:
+            raise SteppedError(f"window at {start * 1e9:.2f} ns holds {inside.size} edges after settling")
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return np.array(frequencies)
+
+
+def point_frequencies(env, header, vdd, points, name):
+    """Return the frequency of each (band, vctrl) point from one stepped transient."""
+    if len(points) == 0:
+        raise SteppedError("no points to run")
+    began = clock.monotonic()
+    calibration.run_with_steps(lambda step: stepped_deck(header, env["netlist"], vdd, points, name, step),
+                               STEPS, env, name, stop_time(len(points)))
+    wave = spice.read_wrdata(Path(env["dir"]) / f"{name}.dat")
+    frequencies = window_frequencies(wave["time"], wave["v(out)"], vdd / 2, window_starts(len(points)))
+    print(f"{name}: {len(points)} points in {clock.monotonic() - began:.0f} s", flush=True)
+    return frequencies
