@@ -135,3 +135,7 @@ The first chain had eight double-length inverters in the window and gave 92 ps a
 ## model: the ring's bias noise sets the jitter
 
 The model estimates 13.5 ps rms of jitter at 8.0 GHz at tt, 17.9 ps at ss and 9.3 ps at ff, against the specification's 5 ps, and 13.4, 17.8 and 9.3 ps of it come from the noise of the ring's starving lines (model bench at each corner, run by `signoff sim`). Referred to vctrl at tt, the p line carries 289 nV/√Hz and the n line 319 nV/√Hz at 1 MHz (411 nV/√Hz on the n line at ss), against the budget of 28 nV/√Hz, with about 45 nV/√Hz of white noise on the p line itself. At tt the ring's own devices give 0.8 ps and the reference, pump and R1 together about 0.8 ps. The cause is the starving bias of the present ring, whose mirror gates are not filtered, so their device noise modulates the ring at full gain across the loop's bandwidth. Not fixed yet: the ring is being redrawn with light starving and an RC-filtered fixed-current gate. Its lines will be named `vbp`, `vbn` and `vfix`, and the node table in `model/ring.py` must then be changed to those names.
+
+## model bench: band curve file with empty taps
+
+The time-stepped model gave no lock time, because the band curve file of the model bench held most bands at the middle tap only, and a band row with any empty tap cannot be used by the band search. One static ring run of about a minute a point made all 40 points too slow for the bench. The bench now measures the eight bands at the five taps in two stepped transients of 20 points each, run side by side (165 s at tt). Two static runs of band 4 at the 0.36 and 0.64 taps at tt agree with the stepped figures within 4e-5, and the time-stepped model then gives 3.94 µs of lock time at tt (`model` bench, schematic, run by `signoff sim`).
