@@ -6,6 +6,15 @@ class MeasureError(ValueError):
     """A waveform that cannot give the asked figure."""
 
 
+def _finite_edges(edges, name="edges"):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1:
+        raise MeasureError(f"{name} must be a 1-D list")
+    if not np.all(np.isfinite(edges)):
+        raise MeasureError(f"{name} hold a non-finite value")
+    return edges
+
+
 def _check_wave(time, value):
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -51,8 +60,8 @@ def pair_edges(reference, feedback, period):
     lagging feedback gives a positive error. Fails when an edge of either
     clock has no partner within half a period, which means the counts differ.
     """
-    reference = np.asarray(reference, dtype=float)
-    feedback = np.asarray(feedback, dtype=float)
+    reference = _finite_edges(reference, "reference edges")
+    feedback = _finite_edges(feedback, "feedback edges")
     if reference.size == 0 or feedback.size == 0:
         raise MeasureError("no edges to pair")
     if reference.size != feedback.size:
@@ -65,8 +74,8 @@ def pair_edges(reference, feedback, period):
 
 def nearest_errors(reference, feedback):
     """Return, for each reference edge, the nearest feedback edge minus that reference edge."""
-    reference = np.asarray(reference, dtype=float)
-    feedback = np.asarray(feedback, dtype=float)
+    reference = _finite_edges(reference, "reference edges")
+    feedback = _finite_edges(feedback, "feedback edges")
     if reference.size == 0 or feedback.size == 0:
         raise MeasureError("no edges to compare")
     index = np.clip(np.searchsorted(feedback, reference), 1, max(1, feedback.size - 1))
@@ -78,7 +87,7 @@ def nearest_errors(reference, feedback):
 
 def edges_in(edges, start, stop):
     """Return the edges inside [start, stop)."""
-    edges = np.asarray(edges, dtype=float)
+    edges = _finite_edges(edges)
     return edges[(edges >= start) & (edges < stop)]
 
 
@@ -89,7 +98,7 @@ def mean_power(time, current, vdd, start, stop):
     negative while the source delivers power.
     """
     time, current = _check_wave(time, current)
-    if not (time[0] <= start < stop <= time[-1]):
+    if not (np.isfinite(start) and np.isfinite(stop) and time[0] <= start < stop <= time[-1]):
         raise MeasureError("power window lies outside the record")
     grid = np.linspace(start, stop, 20001)
     sample = np.interp(grid, time, current)
@@ -104,9 +113,11 @@ def spur_dbc(edges, spur_frequency, cycles=None):
     spur periods. A phase modulation of peak phi radians gives two sidebands
     of phi/2 each against the carrier.
     """
-    edges = np.asarray(edges, dtype=float)
+    edges = _finite_edges(edges)
     if edges.size < 16:
         raise MeasureError("too few edges for a spur")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges are not in order")
     spur_period = 1.0 / spur_frequency
     if cycles is None:
         cycles = int((edges[-1] - edges[0]) / spur_period)
@@ -130,8 +141,8 @@ def settling_time(times, errors, band, start):
 
     The final value is the mean of the last quarter of the samples.
     """
-    times = np.asarray(times, dtype=float)
-    errors = np.asarray(errors, dtype=float)
+    times = _finite_edges(times, "times")
+    errors = _finite_edges(errors, "phase errors")
     if times.size < 8 or times.shape != errors.shape:
         raise MeasureError("too few phase error samples")
     final = np.mean(errors[-max(2, errors.size // 4):])
@@ -151,8 +162,8 @@ def lock_decision(reference, feedback, period, band, frequency_tolerance):
     the phase error inside a band of the given width, and the mean feedback
     period equal to the reference period within frequency_tolerance.
     """
-    reference = np.asarray(reference, dtype=float)
-    feedback = np.asarray(feedback, dtype=float)
+    reference = _finite_edges(reference, "reference edges")
+    feedback = _finite_edges(feedback, "feedback edges")
     if reference.size < 4:
         raise MeasureError("too few reference edges in the window")
     try:
@@ -164,3 +175,116 @@ def lock_decision(reference, feedback, period, band, frequency_tolerance):
     feedback_period = np.mean(np.diff(feedback))
     same_frequency = abs(feedback_period / reference_period - 1) <= frequency_tolerance
     return bool(settled and same_frequency), error
+
+
+def phase_spur_dbc(time, phase, spur_frequency, start, stop):
+    """Return the spur at spur_frequency off the carrier from a phase record in cycles, in dBc.
+
+    The phase is taken over a whole number of spur periods from start, less its
+    straight-line fit, and a single-bin Fourier sum gives its peak at spur_frequency.
+    A modulation of peak phi radians gives two sidebands of phi/2 each.
+    """
+    time, phase = _check_wave(time, phase)
+    if not (np.isfinite(spur_frequency) and spur_frequency > 0):
+        raise MeasureError("spur frequency must be positive")
+    if not (np.isfinite(start) and np.isfinite(stop) and time[0] <= start < stop <= time[-1]):
+        raise MeasureError("spur window lies outside the record")
+    cycles = int(np.floor((stop - start) * spur_frequency + 1e-9))
+    if cycles < 2:
+        raise MeasureError("spur window shorter than two spur periods")
+    points = 400 * cycles
+    grid = start + np.arange(points) * (cycles / spur_frequency / points)
+    sample = np.interp(grid, time, phase)
+    slope, offset = np.polyfit(grid - start, sample, 1)
+    residual = sample - (offset + slope * (grid - start))
+    amplitude = 2 * np.abs(np.mean(residual * np.exp(-2j * np.pi * spur_frequency * (grid - start))))
+    phase_peak = 2 * np.pi * amplitude
+    if phase_peak == 0:
+        return -400.0
+    return float(20 * np.log10(phase_peak / 2))
+
+
+def correction_weights(count, period, r1, c1, c2):
+    """Return the share of a phase error that each later cycle removes, per unit of loop gain.
+
+    A pump pulse of width e puts Icp·e on C2, which shares it with C1 through R1, so
+    vctrl first jumps and then falls to Icp·e/(C1+C2) with the time constant of R1 and
+    C1 in series with C2. Weight j is what the pulse of cycle m takes off the fb edge
+    change of cycle m+j, over Icp·R1·Kvco/(N·fref).
+    """
+    total = c1 + c2
+    decay = np.exp(-period / (r1 * c1 * c2 / total))
+    lag = np.arange(count)
+    return period / (r1 * total) + (c1 / total) ** 2 * (1 - decay) * decay ** lag
+
+
+def loop_gain_fit(reference, feedback, period, r1, c1, c2):
+    """Fit the loop's correction a cycle to the phase errors of consecutive cycles.
+
+    The fb edge change of each cycle is fitted as a constant frequency error less the
+    gain times the earlier errors weighted as correction_weights gives, plus a static
+    error about which the loop corrects. Returns (gain a cycle, static error in s).
+    A locked loop gives Icp·R1·Kvco/(N·fref), an open loop zero.
+    """
+    for name, value in [("period", period), ("r1", r1), ("c1", c1), ("c2", c2)]:
+        if not (np.isfinite(value) and value > 0):
+            raise MeasureError(f"{name} must be positive")
+    errors = pair_edges(reference, feedback, period)
+    if errors.size < 6:
+        raise MeasureError("at least six cycles are needed for a gain fit")
+    count = errors.size - 1
+    weights = correction_weights(count, period, r1, c1, c2)
+    history = np.array([np.dot(errors[m::-1], weights[:m + 1]) for m in range(count)])
+    reach = np.cumsum(weights)
+    matrix = np.column_stack([np.ones(count), -history, reach])
+    solution, _, rank, _ = np.linalg.lstsq(matrix, np.diff(errors), rcond=None)
+    if rank < 3:
+        raise MeasureError("the phase errors do not change enough for a gain fit")
+    gain = float(solution[1])
+    static = float(solution[2] / gain) if gain != 0 else float("nan")
+    return gain, static
+
+
+def divide_counts(feedback, clock):
+    """Return the number of clock edges in each fb period."""
+    feedback = _finite_edges(feedback, "feedback edges")
+    clock = _finite_edges(clock, "clock edges")
+    if feedback.size < 2 or np.any(np.diff(feedback) <= 0):
+        raise MeasureError("feedback edges must be at least two, in order")
+    return np.diff(np.searchsorted(np.sort(clock), feedback, side="left"))
+
+
+def lock_check(reference, feedback, clock, period, divide, expected_gain, r1, c1, c2,
+               low=0.5, high=2.0):
+    """Decide whether a short record shows a closed loop that corrects its phase error.
+
+    The count must be right (every reference edge paired with one fb edge and divide
+    clock edges in every fb period) and the fitted gain a cycle within low to high
+    times expected_gain. Returns a dict with locked, count_ok, gain, ratio and static.
+    """
+    if not (np.isfinite(expected_gain) and expected_gain > 0):
+        raise MeasureError("the expected gain must be positive")
+    reference = _finite_edges(reference, "reference edges")
+    feedback = _finite_edges(feedback, "feedback edges")
+    clock = _finite_edges(clock, "clock edges")
+    result = {"locked": False, "count_ok": False, "gain": float("nan"),
+              "ratio": float("nan"), "static": float("nan")}
+    try:
+        pair_edges(reference, feedback, period)
+    except MeasureError:
+        return result
+    counts = divide_counts(feedback, clock)
+    result["count_ok"] = bool(np.all(counts == divide))
+    gain, static = loop_gain_fit(reference, feedback, period, r1, c1, c2)
+    ratio = gain / expected_gain
+    result.update(gain=gain, ratio=ratio, static=static)
+    result["locked"] = bool(result["count_ok"] and low <= ratio <= high)
+    return result
+
+
+def worst_magnitude(values):
+    """Return the value of largest magnitude, keeping its sign."""
+    values = _finite_edges(values, "values")
+    if values.size == 0:
+        raise MeasureError("no values to compare")
+    return float(values[np.argmax(np.abs(values))])

@@ -111,3 +111,85 @@ def test_nearest_errors_take_the_closer_edge_either_side():
     assert measure.nearest_errors(feedback[:3], reference) == pytest.approx([1.0, -2.0, 0.5])
     with pytest.raises(measure.MeasureError):
         measure.nearest_errors([], feedback)
+
+
+def test_lock_decision_rejects_a_band_just_over_its_width():
+    period = 4e-9
+    reference = np.arange(16) * period
+    wobble = np.where(np.arange(16) % 2, 3.5e-12, -3.5e-12)
+    assert not measure.lock_decision(reference, reference + wobble, period, 5e-12, 1e-3)[0]
+    assert measure.lock_decision(reference, reference + wobble / 2, period, 5e-12, 1e-3)[0]
+
+
+def test_lock_decision_and_pairing_reject_nan():
+    reference = np.arange(16) * 4e-9
+    feedback = reference.copy()
+    feedback[5] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.lock_decision(reference, feedback, 4e-9, 5e-12, 1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.pair_edges(reference, feedback, 4e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_errors(reference, feedback)
+
+
+def test_mean_power_uses_only_its_window():
+    time = np.linspace(0, 10e-9, 1001)
+    current = np.where((time >= 2e-9) & (time <= 6e-9), -2e-3, -10e-3)
+    assert measure.mean_power(time, current, 0.7, 2.5e-9, 5.5e-9) == pytest.approx(1.4e-3, rel=1e-6)
+    assert measure.mean_power(time, current, 0.7, 7e-9, 9.5e-9) == pytest.approx(7e-3, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_power(time, current, 0.7, np.nan, 6e-9)
+
+
+def test_settling_time_rejects_nan():
+    times = np.arange(200) * 4e-9
+    errors = 300e-12 * np.exp(-times / 40e-9)
+    errors[50] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(times, errors, 5e-12, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(times, np.full(200, np.nan), 5e-12, 0.0)
+
+
+def test_spur_rejects_a_nan_edge():
+    edges = np.arange(512) / 8e9
+    edges[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.spur_dbc(edges, 250e6)
+
+
+def test_phase_spur_of_a_known_modulation():
+    spur = 250e6
+    time = np.sort(np.concatenate([np.linspace(0, 80e-9, 30001), [1.234e-9, 55.5e-9]]))
+    for level in (-44.0, -30.0):
+        cycles = 2 * 10 ** (level / 20) / (2 * np.pi)
+        phase = 3e-3 * time / 1e-9 + cycles * np.sin(2 * np.pi * spur * time + 0.7)
+        assert measure.phase_spur_dbc(time, phase, spur, 10e-9, 74e-9) == pytest.approx(level, abs=0.05)
+
+    # A ripple at twice the reference is not the reference spur.
+    phase = 1e-3 * np.sin(2 * np.pi * 2 * spur * time)
+    assert measure.phase_spur_dbc(time, phase, spur, 10e-9, 74e-9) < -100
+
+
+def test_phase_spur_rejects_a_bad_record():
+    time = np.linspace(0, 80e-9, 1001)
+    phase = np.zeros(time.size)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_spur_dbc(time, phase, 250e6, 70e-9, 90e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_spur_dbc(time, phase, 250e6, 10e-9, 14e-9)
+    phase[3] = np.inf
+    with pytest.raises(measure.MeasureError):
+        measure.phase_spur_dbc(time, phase, 250e6, 10e-9, 74e-9)
+
+
+def test_worst_magnitude_keeps_sign_in_either_order():
+    assert measure.worst_magnitude([3.0, -7.0]) == -7.0
+    assert measure.worst_magnitude([-7.0, 3.0]) == -7.0
+    assert measure.worst_magnitude([12.0, 5.0]) == 12.0
+    assert measure.worst_magnitude([5.0, 12.0]) == 12.0
+    with pytest.raises(measure.MeasureError):
+        measure.worst_magnitude([])
+    with pytest.raises(measure.MeasureError):
+        measure.worst_magnitude([1.0, np.nan])

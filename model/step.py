@@ -1,0 +1,163 @@
+"""Phase step response of the sampled loop"""
+import math
+
+import numpy as np
+from scipy.linalg import expm
+from scipy.optimize import brentq, least_squares
+
+from ferry import loop
+
+
+class StepError(ValueError):
+    """Loop values or a response that the step model cannot use."""
+
+
+def _positive(name, value):
+    if not (math.isfinite(value) and value > 0):
+        raise StepError(f"{name} must be positive and finite, got {value}")
+
+
+class Loop:
+    """The charge-pump loop with its filter, ring gain and divider, about its locked point.
+
+    The state is (v1, v2, theta): C1 and vctrl as deviations from the locked vctrl, and
+    the feedback phase in reference cycles, whose k-th whole value is the k-th fb edge.
+    """
+
+    def __init__(self, icp, kvco, reference, r1=loop.R1, c1=loop.C1, c2=loop.C2, divide=loop.DIVIDE):
+        for name, value in [("icp", icp), ("kvco", kvco), ("reference", reference),
+                            ("r1", r1), ("c1", c1), ("c2", c2), ("divide", divide)]:
+            _positive(name, value)
+        self.icp, self.kvco, self.reference = icp, kvco, reference
+        self.r1, self.c1, self.c2, self.divide = r1, c1, c2, divide
+        self.period = 1 / reference
+        self._cache = {}
+
+    def gain_per_cycle(self):
+        """Return Icp·R1·Kvco/(N·fref), the share of a phase error that the next cycle removes."""
+        return self.icp * self.r1 * self.kvco / (self.divide * self.reference)
+
+    def _matrix(self, current):
+        a = np.zeros((4, 4))
+        a[0, 0], a[0, 1] = -1 / (self.r1 * self.c1), 1 / (self.r1 * self.c1)
+        a[1, 0], a[1, 1] = 1 / (self.r1 * self.c2), -1 / (self.r1 * self.c2)
+        a[1, 3] = current / self.c2
+        a[2, 1], a[2, 3] = self.kvco / self.divide, self.reference
+        return a
+
+    def propagate(self, state, duration, current):
+        """Return the state after duration with a constant pump current."""
+        if duration <= 0:
+            return np.array(state, dtype=float)
+        key = (round(duration * 1e18), current)
+        transfer = self._cache.get(key)
+        if transfer is None:
+            transfer = expm(self._matrix(current) * duration)
+            if len(self._cache) < 4096:
+                self._cache[key] = transfer
+        return (transfer @ np.append(state, 1.0))[:3]
+
+    def _edge_time(self, state, limit, current, target):
+        """Return the time within limit at which theta reaches target, or None."""
+        if self.propagate(state, limit, current)[2] < target:
+            return None
+        if state[2] >= target:
+            return 0.0
+        return brentq(lambda t: self.propagate(state, t, current)[2] - target, 0.0, limit,
+                      xtol=1e-16, rtol=1e-12)
+
+    def response(self, phase_step, cycles, frequency_error=0.0, static_error=0.0):
+        """Return the phase error (fb minus reference, s) at each of cycles reference edges.
+
+        The reference steps ahead of fb by phase_step at edge 0. frequency_error (Hz of
+        the ring) sets C1 and vctrl off the locked point at the step, and static_error
+        is the error at which the pump's charge balances, so the loop settles there.
+        """
+        for name, value in [("phase_step", phase_step), ("frequency_error", frequency_error),
+                            ("static_error", static_error)]:
+            if not math.isfinite(value):
+                raise StepError(f"{name} must be finite")
+        if abs(phase_step) >= self.period / 2:
+            raise StepError("the phase step must be under half a reference period")
+        if cycles < 2:
+            raise StepError("at least two cycles are needed")
+        offset = frequency_error / self.kvco
+        start = -self.period / 4
+        state = np.array([offset, offset, (start - phase_step - static_error) * self.reference])
+        time = start
+        errors = []
+        for edge in range(cycles):
+            reference = edge * self.period
+            lead = self._edge_time(state, reference - time, 0.0, edge)
+            if lead is None:
+                # fb lags: idle to the reference edge, then pump up until fb
+                state = self.propagate(state, reference - time, 0.0)
+                width = self._edge_time(state, self.period / 2, self.icp, edge)
+                if width is None:
+                    raise StepError(f"no fb edge within half a period of reference edge {edge}")
+                state = self.propagate(state, width, self.icp)
+                feedback = reference + width
+            else:
+                # fb leads: idle to fb, then pump down until the reference edge
+                state = self.propagate(state, lead, 0.0)
+                feedback = time + lead
+                state = self.propagate(state, reference - feedback, -self.icp)
+            errors.append(feedback - reference)
+            time = max(feedback, reference)
+        return np.asarray(errors) + static_error
+
+
+def settling_cycles(errors, band, final=None):
+    """Return the number of cycles after which the error stays within band of final."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise StepError("errors must be a finite 1-D list of at least two values")
+    if not (math.isfinite(band) and band > 0):
+        raise StepError("band must be positive")
+    if final is None:
+        final = errors[-1]
+    outside = np.nonzero(np.abs(errors - final) > band)[0]
+    if outside.size == 0:
+        return 0
+    if outside[-1] == errors.size - 1:
+        raise StepError("the response does not settle within the cycles given")
+    return int(outside[-1] + 1)
+
+
+def settle_time(model, phase_step, band, cycles=200, frequency_error=0.0):
+    """Return the time in seconds after the step from which the error stays within band."""
+    errors = model.response(phase_step, cycles, frequency_error)
+    return settling_cycles(errors, band, final=0.0) * model.period
+
+
+def fit_response(model, measured, static_error=0.0):
+    """Fit the initial frequency error and the phase step to a measured response.
+
+    measured holds the phase error at consecutive reference edges from the step on.
+    Returns (frequency_error in Hz, model errors, largest difference in s).
+    """
+    measured = np.asarray(measured, dtype=float)
+    if measured.ndim != 1 or measured.size < 4 or not np.all(np.isfinite(measured)):
+        raise StepError("the measured response must be a finite 1-D list of at least four values")
+    if not math.isfinite(static_error):
+        raise StepError("static_error must be finite")
+    scale = max(abs(measured[0] - static_error), 1e-12)
+
+    def residual(values):
+        step, frequency_error = values[0] * scale, values[1] * 1e6
+        modelled = model.response(step, measured.size, frequency_error, static_error)
+        return (modelled - measured) / scale
+
+    fit = least_squares(residual, [1.0, 0.0], x_scale=[0.1, 1.0], diff_step=1e-4)
+    step, frequency_error = fit.x[0] * scale, fit.x[1] * 1e6
+    modelled = model.response(step, measured.size, frequency_error, static_error)
+    return float(frequency_error), modelled, float(np.max(np.abs(modelled - measured)))
+
+
+def model_error_pct(model, measured, static_error=0.0):
+    """Return the largest model error as a share of the initial step, in %."""
+    _, _, difference = fit_response(model, measured, static_error)
+    step = abs(np.asarray(measured, dtype=float)[0] - static_error)
+    if step == 0:
+        raise StepError("the measured response has no step")
+    return 100 * difference / step
