@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
 """Closed-loop lock run"""
 import argparse
+import re
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -9,36 +12,37 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ferry import calibration, loop, measure, spice  # noqa: E402
 from ferry.calibration import band_bits, run_with_steps  # noqa: E402
+from model import step, trim  # noqa: E402
 
-DIVIDE = 32
+DIVIDE = loop.DIVIDE
 PHASE_STEP = 300e-12
-CHECK_OFFSET = 20e-12
-ENABLE = 80e-9
-SETTLE = 300e-9
+CHECK_OFFSET = 40e-12
+STEP_EDGE = 2
 WINDOW = 64e-9
 CHECK_CYCLES = 10
-CHECK_START = 12e-9
-KICK_TIME = 100e-12
+CHECK_START = 5e-9
 SETTLE_BAND = 5e-12
 LOCK_BAND = 5e-12
 FREQUENCY_TOLERANCE = 1e-3
-BIAS_LINES = ["ibias", "xcp.vbp", "xbias.vg"]
-SUPPLY_SIDE = {"xcp.vbp", "xbias.vg"}
+GAIN_WINDOW = (0.5, 2.0)
+DRIVER_DELAY = 5e-12
 
-# Each transistor run retries with a smaller step after ngspice stops with "timestep
-# too small", which the kit's models do now and then at a fixed step. The settling runs
-# do not, because at 1 ps the 450 ns settling run takes about an hour, past the bench's
-# time limit, so a stop there fails the bench at once.
+# The behavioural runs keep the 2.5 ps step, because a longer one has not been shown to
+# leave the fb edges within 0.1 ps at every corner.
 BEHAVIOURAL_STEPS = ["2.5p"]
 TRANSISTOR_STEPS = calibration.TRANSISTOR_STEPS
 
-# The pump's bias lines take about 50 ns to settle after power-up, so the PFD is
-# released only after ENABLE in the settling run. The check run presets them and
-# waits CHECK_START for the rest of the loop to start.
+# Nodes of the pump side that the transistor decks start from the operating point of
+# the settled pump, because the pump's 1 pF bias lines take some 50 ns to charge.
+PRESET_CELLS = ("xbias.", "xcp.")
+PRESET_NODES = {"ibias", "vref", "vbot", "vlo", "vmid", "vhi", "vtop"}
+CPU_TIME = re.compile(r"ngspice_cpu_s = ([0-9.]+)")
 
-# Ramp the supplies from zero, because the dynamic divider has no DC operating point.
-RAMP_SUPPLY = "vsup vdd 0 pwl(0 0 20p {vdd})"
-RAMP_PLL = "vpll vddpll 0 pwl(0 0 20p {vdd})"
+# Walk up from the shell that ngspice starts to ngspice itself and print its CPU time.
+CPU_SCRIPT = """p=$$
+while [ "$p" -gt 1 ] && [ "$(cat /proc/$p/comm)" != ngspice ]; do p=$(awk '{print $4}' /proc/$p/stat); done
+awk -v hz="$(getconf CLK_TCK)" '{printf "ngspice_cpu_s = %.2f\\n", ($14 + $15) / hz}' /proc/$p/stat
+"""
 
 
 def includes(env):
@@ -59,23 +63,44 @@ def code_levels(code):
     return ["vdd" if (code >> bit) & 1 else "low" for bit in range(8)]
 
 
+def pump_current(env, code, vctrl):
+    """Return the pump current per pulse, measured on transistors where the measurement is there."""
+    try:
+        from ferry.pumpcurrent import pump_current as measured
+    except ImportError:
+        # Estimate from the unit current until the pump current measurement is in place.
+        current = code * loop.UNIT_CURRENT * env["vdd"] / trim.VDD_TYPICAL / env["rfac"]
+        print(f"pump current {current * 1e6:.2f} uA from code {code} (unit current estimate, not measured)")
+        return current
+    up, down = measured(env, code, vctrl)
+    print(f"pump current at {vctrl:.4f} V: UP {up * 1e6:.2f} uA, DN {down * 1e6:.2f} uA (transistor run)")
+    return (up + down) / 2
+
+
 def choose_presets(env, reference):
-    """Pick the band, pump code and locked vctrl as calibration would, and fit the band's curve."""
+    """Pick the band, pump code and locked vctrl as calibration would."""
     target = DIVIDE * reference
     middle = calibration.middle_tap_bands(env)
     for band, frequency in enumerate(middle):
         print(f"band {band} at the middle tap: {frequency / 1e9:.3f} GHz")
     band = int(np.argmin(np.abs(middle - target)))
-    levels, curve = calibration.band_curve(env, band, "gain")
-    kvco = calibration.trim_gain(levels, curve)
-    code = loop.pump_code(kvco)
+    levels, curve = calibration.band_curve(env, band, "gain", middle=middle[band])
+    print(f"band {band} at the five taps: " + " ".join(f"{f / 1e9:.4f}" for f in curve) + " GHz")
+
+    # integer trim as the logic does it
+    delta = trim.gain_count(curve[3], reference) - trim.gain_count(curve[1], reference)
+    code = trim.pump_code(delta, trim.kcal_for(reference))
     vctrl, slope = calibration.locked_point(levels, curve, target)
-    # Keep the model linear about the locked point: a negative curvature term stops the
-    # behavioural oscillator in ngspice, and over the few tens of mV that the loop moves
-    # the curvature changes the frequency by under 0.05 %.
-    local = (target, slope, 0.0)
-    print(f"band {band}, gain {kvco / 1e9:.3f} GHz/V, pump code {code}, vctrl {vctrl:.4f} V")
-    return band, code, vctrl, kvco, local
+    print(f"band {band}, gain count {delta}, pump code {code}, vctrl {vctrl:.4f} V, "
+          f"local gain {slope / 1e9:.3f} GHz/V")
+    return {"band": band, "code": code, "vctrl": vctrl, "kvco": slope, "delta": delta}
+
+
+def loop_model(env, reference, presets):
+    """Return the step model of the loop at the corner's pump current, filter and ring gain."""
+    icp = pump_current(env, presets["code"], presets["vctrl"])
+    return step.Loop(icp, presets["kvco"], reference, r1=loop.R1 * env["rfac"],
+                     c1=loop.C1 * env["cfac"], c2=loop.C2 * env["cfac"], divide=DIVIDE)
 
 
 def lf_c1_node():
@@ -90,7 +115,7 @@ def lf_c1_node():
     raise spice.SpiceError("no C1 of 7.3 pF found in the filter netlist")
 
 
-def reference_source(env, reference, delay):
+def reference_source(reference, delay):
     period = 1 / reference
     return [f"vref refsrc 0 pulse(0 {{vdd}} {delay:.6e} 10p 10p {period / 2 - 10e-12:.6e} {period:.6e})",
             "xd1 refsrc refmid vdd 0 drive_inv",
@@ -98,92 +123,135 @@ def reference_source(env, reference, delay):
             "cw1 ref 0 {cwire}", "cw3 refmid 0 {cwire}"]
 
 
-def pfd_enable(enable):
-    if enable is None:
+def reference_timing(reference, edge, driver=DRIVER_DELAY):
+    """Return the source delay and the PFD release that put a reference edge at edge.
+
+    The PFD is released on the falling edge half a period before, as the logic does.
+    """
+    period = 1 / reference
+    delay = (edge - driver - 5e-12) % period
+    return delay, edge - period / 2
+
+
+def pfd_enable(release):
+    if release is None:
         return "vpe pfd_en 0 0"
-    return f"vpe pfd_en 0 pwl(0 0 {enable:.6e} 0 {enable + 20e-12:.6e} {{vdd}})"
+    return f"vpe pfd_en 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {{vdd}})"
 
 
-def tail(name, stop, step, vectors):
+def tail(name, stop, step_size, vectors):
     return [".option klu", f".save {' '.join(vectors)}",
-            f".tran 0.5p {stop:.6e} 0 {step}",
+            f".tran 0.5p {stop:.6e} 0 {step_size}",
             ".control", "set wr_singlescale", "set wr_vecnames", "run",
             f"wrdata {name}.dat {' '.join(vectors)}",
             "let tend = time[length(time)-1]", 'echo "tran_end = $&tend"',
-            ".endc", ".end", ""]
+            "echo", "shell sh ngspice_cpu.sh", ".endc", ".end", ""]
 
 
-def transistor_deck(env, reference, presets, start, delay, enable, stop, step, name):
-    """Deck of the whole loop on transistors, from the given vctrl, C1 and bias voltages."""
-    band, code = presets["band"], presets["code"]
-    vctrl, vc1 = start
-    bits = ["vdd" if bit else "low" for bit in band_bits(band)]
-    c1 = lf_c1_node()
-    lines = [f"* whole loop on transistors {name}", includes(env), inverter_subckt(),
-             RAMP_SUPPLY, "vlow low 0 0", RAMP_PLL, "ven en 0 pwl(0 0 40p 0 60p {vdd})",
-             "vsettle settle 0 pwl(0 0 20p {vdd})", pfd_enable(enable)]
-    lines += reference_source(env, reference, delay)
-    lines += [("xpll ref clk_p clk_n fb div4 div16 en pfd_en settle " + " ".join(bits) + " "
-               + " ".join(code_levels(code)) + " low low low low low vddpll 0 ferry_pll"),
-              "cp clk_p 0 {20f}", "cn clk_n 0 {20f}", "cw2 fb 0 {cwire}",
-              "xl1 fb fbl vdd 0 drive_inv", "xl2 div4 div4l vdd 0 drive_inv",
-              "xl3 div16 div16l vdd 0 drive_inv",
-              f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xlf.{c1})={vc1:.6f}",
-              bias_presets(presets["bias"], "xpll.")]
-    lines += tail(name, stop, step, ["v(ref)", "v(fb)", "v(clk_p)", "v(xpll.vctrl)",
-                                     f"v(xpll.xlf.{c1})", "i(vpll)"])
-    return "\n".join(lines)
+def cpu_seconds(env, name):
+    """Return the CPU time that a run's ngspice printed at its end."""
+    match = CPU_TIME.search((env["dir"] / f"{name}.log").read_text())
+    if not match:
+        raise spice.SpiceError(f"{name}: no CPU time in the log")
+    return float(match.group(1))
 
 
-def bias_presets(bias, prefix):
-    """Return the .ic line that starts the pump's slow bias lines where the settling run left them.
+def pump_side(code):
+    return ["xbias vddpll vref vbot vlo vmid vhi vtop ibias vddpll 0 bias",
+            "xpfd ref fb pfd_en up upb dn dnb vddpll 0 pfd",
+            "xcp up upb dn dnb " + " ".join(code_levels(code)) + " ibias vctrl vddpll 0 cp",
+            "xlf vctrl vbot vlo vmid vhi vtop low low low low low 0 vddpll lf"]
 
-    The lines hold 1 pF each and take about 50 ns to charge from zero. The supply is zero
-    at the operating point, so the lines tied to vdd by their capacitors start that far
-    below their settled value and reach it as the supply ramps up.
+
+def supplies():
+    return ["vsup vdd 0 {vdd}", "vpll vddpll 0 {vdd}", "vlow low 0 0"]
+
+
+def behavioural_deck(env, reference, presets, delay, release, stop, step_size, name):
+    """Deck of the loop with the fitted oscillator and divider models, pump side on transistors.
+
+    It starts from the operating point at full supply, with the filter at the locked
+    vctrl and the phase node at zero, so the fb edges fall at (n + 0.75) periods.
     """
-    return ".ic " + " ".join(f"v({prefix}{node})={value:.6f}" for node, value in bias.items())
-
-
-def behavioural_deck(env, reference, presets, delay, enable, stop, step, name):
-    """Deck of the loop with the fitted oscillator and divider models, pump side on transistors."""
-    code, vctrl = presets["code"], presets["vctrl"]
-    fcenter, kslope, kcurve = presets["fit"]
+    code, vctrl, kvco = presets["code"], presets["vctrl"], presets["kvco"]
+    fcenter = DIVIDE * reference
     root = Path.cwd()
     c1 = lf_c1_node()
     lines = [f"* loop with behavioural oscillator and divider {name}", includes(env), inverter_subckt(),
              f".include {root / 'build/netlist/models/vco_behav.spice'}",
              f".include {root / 'build/netlist/models/div_behav.spice'}",
-             RAMP_SUPPLY, "vlow low 0 0", RAMP_PLL, "ven en 0 pwl(0 0 40p 0 60p {vdd})",
-             pfd_enable(enable)]
-    lines += reference_source(env, reference, delay)
-    lines += ["xbias vddpll vref vbot vlo vmid vhi vtop ibias vddpll 0 bias",
-              "xpfd ref fb pfd_en up upb dn dnb vddpll 0 pfd",
-              "xcp up upb dn dnb " + " ".join(code_levels(code)) + " ibias vctrl vddpll 0 cp",
-              "xlf vctrl vbot vlo vmid vhi vtop low low low low low 0 vddpll lf",
-              f"xvco vctrl en phase ring vddpll 0 vco_behav fcenter={fcenter:.6e} "
-              f"vcenter={vctrl:.6f} kslope={kslope:.6e} kcurve={kcurve:.6e} edges=0",
-              f"xdiv phase fb vddpll 0 div32_behav fcenter={fcenter:.6e} offset=0",
+             *supplies(), "ven en 0 {vdd}", pfd_enable(release)]
+    lines += reference_source(reference, delay)
+    lines += pump_side(code)
+    lines += [f"xvco vctrl en phase ring vddpll 0 vco_behav fcenter={fcenter:.6e} "
+              f"vcenter={vctrl:.6f} kslope={kvco:.6e} kcurve=0 edges=0",
+              f"xdiv phase fb vddpll 0 div32_behav fcenter={fcenter:.6e} offset=0.75",
               "xl1 fb fbl vdd 0 drive_inv", "cw2 fb 0 {cwire}",
               f".ic v(vctrl)={vctrl:.6f} v(xlf.{c1})={vctrl:.6f} v(phase)=0"]
-    lines += tail(name, stop, step, ["v(ref)", "v(fb)", "v(vctrl)", f"v(xlf.{c1})", "i(vpll)"]
-                  + [f"v({node})" for node in BIAS_LINES])
+    lines += tail(name, stop, step_size, ["v(ref)", "v(fb)", "v(vctrl)", f"v(xlf.{c1})", "v(phase)", "i(vpll)"])
     return "\n".join(lines)
 
 
-def align_reference(env, wave, after, lead, reference):
-    """Return the source delay and PFD enable time that put a reference edge lead ahead of fb."""
-    vdd = env["vdd"]
-    period = 1 / reference
-    feedback = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2)
-    edges = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2)
-    if feedback[feedback > after].size == 0 or edges.size == 0:
-        raise spice.SpiceError("no feedback or reference edge in the open-loop run")
-    driver = edges[0] - (1e-9 + 5e-12)
-    first = feedback[feedback > after][0]
-    target = first - lead
-    delay = (target - driver - 5e-12) % period
-    return delay, target - 1e-9, target
+def pump_operating_point(env, reference, presets):
+    """Return the operating point of the pump side at the locked vctrl, as {node: volts}."""
+    lines = ["* operating point of the pump side", includes(env), inverter_subckt(),
+             *supplies(), pfd_enable(None), f"vhold vctrl 0 {presets['vctrl']:.6f}"]
+    lines += reference_source(reference, 1e-9)
+    lines += pump_side(presets["code"])
+    lines += ["vfb fb 0 0", ".option klu", ".control", "op", "print all", ".endc", ".end", ""]
+    spice.run("\n".join(lines), env["dir"], "pump_op")
+    values = {}
+    pattern = re.compile(r"^\s*([a-z0-9_.#]+)\s*=\s*([-+0-9.eE]+)\s*$", re.IGNORECASE)
+    for line in (env["dir"] / "pump_op.log").read_text().splitlines():
+        match = pattern.match(line)
+        if match and "#" not in match.group(1):
+            values[match.group(1).lower()] = float(match.group(2))
+    preset = {node: value for node, value in values.items()
+              if node.startswith(PRESET_CELLS) or node in PRESET_NODES}
+    if "ibias" not in preset or not any(node.startswith("xcp.") for node in preset):
+        raise spice.SpiceError("the pump's operating point gave no bias nodes")
+    return preset
+
+
+def transistor_deck(env, reference, presets, start, delay, release, stop, step_size, name):
+    """Deck of the whole loop on transistors at full supply, from the given vctrl and C1.
+
+    The pump side starts from its operating point. The ring's enable rises after the
+    start, because the ring has no stable operating point while it is enabled.
+    """
+    band, code = presets["band"], presets["code"]
+    vctrl, vc1 = start
+    bits = ["vdd" if bit else "low" for bit in band_bits(band)]
+    c1 = lf_c1_node()
+    lines = [f"* whole loop on transistors {name}", includes(env), inverter_subckt(),
+             *supplies(), "ven en 0 pwl(0 0 40p 0 60p {vdd})", "vsettle settle 0 {vdd}",
+             pfd_enable(release)]
+    lines += reference_source(reference, delay)
+    lines += [("xpll ref clk_p clk_n fb div4 div16 en pfd_en settle " + " ".join(bits) + " "
+               + " ".join(code_levels(code)) + " low low low low low vddpll 0 ferry_pll"),
+              "cp clk_p 0 {20f}", "cn clk_n 0 {20f}", "cw2 fb 0 {cwire}",
+              "xl1 fb fbl vdd 0 drive_inv", "xl2 div4 div4l vdd 0 drive_inv",
+              "xl3 div16 div16l vdd 0 drive_inv",
+              f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xlf.{c1})={vc1:.6f}"]
+    lines.append(divider_state("xpll.xdiv.", vdd_level=env["vdd"]))
+    preset = presets["operating_point"]
+    names = sorted(preset)
+    for first in range(0, len(names), 8):
+        lines.append(".ic " + " ".join(f"v(xpll.{node})={preset[node]:.6f}" for node in names[first:first + 8]))
+    lines += tail(name, stop, step_size, ["v(ref)", "v(fb)", "v(clk_p)", "v(xpll.vctrl)",
+                                          f"v(xpll.xlf.{c1})", "i(vpll)"])
+    return "\n".join(lines)
+
+
+def divider_state(prefix, vdd_level):
+    """Return the .ic line that gives the TSPC stages one static state.
+
+    Their dynamic nodes float while the clock stands still, so the operating point
+    has no solution without them.
+    """
+    state = {"s1": vdd_level, "a": vdd_level, "b": vdd_level, "x": 0.0, "s2": 0.0, "s3": 0.0}
+    return ".ic " + " ".join(f"v({prefix}xd{stage}.{node})={value:.4f}"
+                             for stage in range(1, 6) for node, value in state.items())
 
 
 def phase_errors(wave, vdd, start, stop):
@@ -193,25 +261,38 @@ def phase_errors(wave, vdd, start, stop):
     return reference, measure.nearest_errors(reference, feedback)
 
 
-def settling_run(env, reference, presets):
+def settle_time(model):
+    """Return the time from the step after which the model holds a quiet measuring window.
+
+    The window must hold the model's error within half the lock band, which leaves the
+    other half for the difference between the model and the settling run.
+    """
+    quiet = step.quiet_time(model, PHASE_STEP, WINDOW, LOCK_BAND / 2)
+    cycles = int(np.ceil(quiet * model.reference))
+    print(f"model: a {WINDOW * 1e9:.0f} ns window holds the error within {LOCK_BAND / 2 * 1e12:.1f} ps "
+          f"from {quiet * 1e9:.1f} ns after the step; the settling run waits {cycles} cycles")
+    return cycles * model.period
+
+
+def settling_run(env, reference, presets, settle):
     """Settle a 300 ps reference phase step with the behavioural oscillator and divider."""
     vdd = env["vdd"]
     period = 1 / reference
-    deck = lambda delay, enable, stop, name: (lambda step: behavioural_deck(
-        env, reference, presets, delay, enable, stop, step, name))
-    probe_stop = ENABLE + 2 * period
-    run_with_steps(deck(1e-9, None, probe_stop, "settle_open"), BEHAVIOURAL_STEPS, env, "settle_open", probe_stop)
-    wave = spice.read_wrdata(env["dir"] / "settle_open.dat")
-    delay, enable, step_edge = align_reference(env, wave, ENABLE, PHASE_STEP, reference)
-    stop = step_edge + SETTLE + WINDOW + period / 2
-    cpu = run_with_steps(deck(delay, enable, stop, "settle"), BEHAVIOURAL_STEPS, env, "settle", stop)
+    started = time.monotonic()
+    step_edge = (STEP_EDGE + 0.75) * period - PHASE_STEP
+    delay, release = reference_timing(reference, step_edge)
+    stop = round((step_edge + settle + WINDOW + period / 2) * 1e12) * 1e-12
+    run_with_steps(lambda size: behavioural_deck(env, reference, presets, delay, release, stop, size, "settle"),
+                   BEHAVIOURAL_STEPS, env, "settle", stop)
+    cpu = cpu_seconds(env, "settle")
     wave = spice.read_wrdata(env["dir"] / "settle.dat")
 
     edges, errors = phase_errors(wave, vdd, step_edge - period / 4, stop)
     np.savetxt(env["dir"] / "settle_phase_error.txt", np.column_stack([edges, errors]),
-               header="reference edge (s), feedback minus reference (s)")
+               header="settling run: reference edge (s), feedback minus reference (s)")
+
     # Measure reference edges that lie half a period or more before the stop, so that
-    # each one's fb edge is in the record, and the fb edges within half a period of them.
+    # each one's fb edge is in the record.
     window_end = stop - period / 2
     window_ref = measure.edges_in(edges, window_end - WINDOW, window_end)
     if window_ref.size < 4:
@@ -219,105 +300,120 @@ def settling_run(env, reference, presets):
     window_fb = measure.edges_in(measure.crossings(wave["time"], wave["v(fb)"], vdd / 2),
                                  window_ref[0] - period / 2, window_ref[-1] + period / 2)
     locked, window_error = measure.lock_decision(window_ref, window_fb, period, LOCK_BAND, FREQUENCY_TOLERANCE)
-    c1 = [name for name in wave if name.startswith("v(xlf.")][0]
-    bias = {node: wave[f"v({node})"][-1] - (vdd if node in SUPPLY_SIDE else 0.0) for node in BIAS_LINES}
-    result = {"locked": locked, "cpu": cpu, "errors": errors, "bias": bias,
-              "vctrl": wave["v(vctrl)"][-1], "vc1": wave[c1][-1]}
-    print(f"settling run: phase error {errors[0] * 1e12:.1f} ps after the step, "
+    result = {"locked": locked, "cpu": cpu, "edges": edges, "errors": errors,
+              "wall": (time.monotonic() - started) / 60}
+    print(f"settling run: phase error {errors[0] * 1e12:.1f} ps at the step, "
           f"{errors[-1] * 1e12:.2f} ps at the end, locked {locked}")
     if locked:
         result["spe"] = float(np.mean(window_error))
         result["settling"] = measure.settling_time(edges, errors, SETTLE_BAND, step_edge)
+        result["spur"] = measure.phase_spur_dbc(wave["time"], wave["v(phase)"], reference,
+                                                window_ref[0], window_ref[-1])
     return result
 
 
 def open_loop_frequency(wave, vdd, window):
-    """Return the clock frequency and the mean vctrl of an open-loop run over the window."""
+    """Return the clock frequency of an open-loop run over the window."""
     clock = measure.edges_in(measure.crossings(wave["time"], wave["v(clk_p)"], vdd / 2), *window)
     if clock.size < 16:
         raise spice.SpiceError("too few clock edges in the open-loop run")
-    inside = (wave["time"] >= clock[0]) & (wave["time"] <= clock[-1])
-    return (clock.size - 1) / (clock[-1] - clock[0]), float(np.mean(wave["v(xpll.vctrl)"][inside]))
+    return (clock.size - 1) / (clock[-1] - clock[0])
 
 
-def check_run(env, reference, presets, settled):
-    """Run ten reference cycles on transistors alone, started in lock with a small extra phase error."""
+def check_run(env, reference, presets, model):
+    """Run ten reference cycles on transistors alone, from the model's locked point and 40 ps off."""
     vdd = env["vdd"]
     period = 1 / reference
-    presets = dict(presets, bias=settled["bias"])
-    deck = lambda start, delay, enable, stop, name: (lambda step: transistor_deck(
-        env, reference, presets, start, delay, enable, stop, step, name))
-    probe_stop = CHECK_START + 1.5 * period
+    target = DIVIDE * reference
+    started = time.monotonic()
+    presets = dict(presets, operating_point=pump_operating_point(env, reference, presets))
+    deck = lambda start, delay, release, stop, name: (lambda size: transistor_deck(
+        env, reference, presets, start, delay, release, stop, size, name))
 
-    # The supply ramp kicks vctrl up by about 0.1 V, and that charge then spreads into C1
-    # over some 20 ns. Start vctrl and C1 lower by the kick that each takes in the first
-    # KICK_TIME, so that the filter is level when the PFD is released. Move both by the
-    # frequency error of the open transistor loop as well, which is the fit error of the
-    # behavioural oscillator.
-    target = np.array([settled["vctrl"], settled["vc1"]])
-    run_with_steps(deck(target, 1e-9, None, probe_stop, "check_trim"), TRANSISTOR_STEPS, env,
-                   "check_trim", probe_stop)
-    wave = spice.read_wrdata(env["dir"] / "check_trim.dat")
-    time = wave["time"]
-    c1 = [name for name in wave if name.startswith("v(xpll.xlf.")][0]
-    kick = np.array([np.interp(KICK_TIME, time, wave["v(xpll.vctrl)"]),
-                     np.interp(KICK_TIME, time, wave[c1])]) - target
-    window = (CHECK_START - period, probe_stop)
-    frequency, control = open_loop_frequency(wave, vdd, window)
-    error = frequency - presets["kvco"] * (control - target[0]) - DIVIDE * reference
-    start = target - kick - error / presets["kvco"]
-    print(f"check run: the supply ramp kicks vctrl by {kick[0] * 1e3:.1f} mV and C1 by {kick[1] * 1e3:.2f} mV; "
-          f"the open loop runs {error / 1e6:+.1f} MHz from the target at the settled vctrl")
-
-    # Align the reference on the run that starts from the same voltages.
-    run_with_steps(deck(start, 1e-9, None, probe_stop, "check_open"), TRANSISTOR_STEPS, env,
+    # open loop from the calibrated vctrl
+    locked_point = np.array([presets["vctrl"], presets["vctrl"]])
+    probe_stop = round((CHECK_START + 2 * period) * 1e12) * 1e-12
+    run_with_steps(deck(locked_point, 1e-9, None, probe_stop, "check_open"), TRANSISTOR_STEPS, env,
                    "check_open", probe_stop)
+    cpu = cpu_seconds(env, "check_open")
     wave = spice.read_wrdata(env["dir"] / "check_open.dat")
-    frequency, control = open_loop_frequency(wave, vdd, window)
-    print(f"check run: from the trimmed start the open loop runs at {frequency / 1e9:.4f} GHz "
-          f"with vctrl at {control:.4f} V before the PFD is released")
-    lead = settled["spe"] + CHECK_OFFSET
-    delay, enable, first = align_reference(env, wave, CHECK_START, lead, reference)
+    frequency = open_loop_frequency(wave, vdd, (CHECK_START / 2, probe_stop))
+    error = frequency - target
+    start = locked_point - error / presets["kvco"]
+    print(f"check run: the open loop runs at {frequency / 1e9:.4f} GHz, {error / 1e6:+.2f} MHz from the target; "
+          f"vctrl and C1 start {-error / presets['kvco'] * 1e3:+.2f} mV off the calibrated point")
+
+    # Move fb by the phase that the frequency change adds from the ring's start, and put
+    # the first reference edge CHECK_OFFSET ahead of it.
+    feedback = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2)
+    references = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2)
+    later = feedback[feedback > CHECK_START + period / 2]
+    if later.size == 0 or references.size == 0:
+        raise spice.SpiceError("no feedback or reference edge in the open-loop run")
+    driver = (references[0] - 1e-9 - 5e-12) % period
+    first_fb = later[0] + error / target * later[0]
+    first = first_fb - CHECK_OFFSET
+    delay, release = reference_timing(reference, first, driver)
     stop = round((first + (CHECK_CYCLES - 0.25) * period) * 1e12) * 1e-12
-    cpu = run_with_steps(deck(start, delay, enable, stop, "check"), TRANSISTOR_STEPS, env, "check", stop)
+    run_with_steps(deck(start, delay, release, stop, "check"), TRANSISTOR_STEPS, env, "check", stop)
+    cpu += cpu_seconds(env, "check")
     wave = spice.read_wrdata(env["dir"] / "check.dat")
-    time = wave["time"]
+    time_axis = wave["time"]
 
     # count and correction
     last = first + (CHECK_CYCLES - 0.5) * period
-    reference_edges = measure.edges_in(measure.crossings(time, wave["v(ref)"], vdd / 2),
+    reference_edges = measure.edges_in(measure.crossings(time_axis, wave["v(ref)"], vdd / 2),
                                        first - period / 4, last)
-    feedback_edges = measure.edges_in(measure.crossings(time, wave["v(fb)"], vdd / 2),
-                                      first - period / 2, last)
+    feedback_edges = measure.edges_in(measure.crossings(time_axis, wave["v(fb)"], vdd / 2),
+                                      first - period / 2, last + period / 2)
+    clock_edges = measure.crossings(time_axis, wave["v(clk_p)"], vdd / 2)
+    verdict = measure.lock_check(reference_edges, feedback_edges, clock_edges, period, DIVIDE,
+                                 model.gain_per_cycle(), model.r1, model.c1, model.c2, *GAIN_WINDOW)
     try:
         errors = measure.pair_edges(reference_edges, feedback_edges, period)
-        count_ok = reference_edges.size == CHECK_CYCLES
-    except measure.MeasureError as error:
-        print(f"check run: {error}")
-        errors, count_ok = None, False
-    # The first reference edge leads fb by more than the settled error, so the pump's
-    # net charge across that first pulse pair must raise vctrl.
-    control = wave["v(xpll.vctrl)"]
-    feedback_first = feedback_edges[feedback_edges > first - period / 2][0]
-    step = np.interp(feedback_first + 60e-12, time, control) - np.interp(first - 20e-12, time, control)
-    sign_ok = bool(count_ok and step > 0)
-    np.savetxt(env["dir"] / "check_phase_error.txt",
-               np.column_stack([reference_edges, errors if errors is not None else np.zeros(reference_edges.size)]),
-               header="reference edge (s), feedback minus reference (s)")
-
-    # power, spur and duty over the last eight cycles
-    window = (first + 1.5 * period, first + 9.5 * period)
-    power = measure.mean_power(time, wave["i(vpll)"], vdd, *window)
-    clock = measure.edges_in(measure.crossings(time, wave["v(clk_p)"], vdd / 2), *window)
-    spur = measure.spur_dbc(clock, reference, cycles=8)
-    inside = (time >= window[0]) & (time <= window[1])
-    widths = measure.pulse_widths(time[inside], wave["v(clk_p)"][inside], vdd / 2)
-    duty = 100 * np.mean(widths) * (clock.size - 1) / (clock[-1] - clock[0])
+    except measure.MeasureError:
+        errors = None
     if errors is not None:
-        print(f"check run: phase error {errors[0] * 1e12:.1f} ps at the start, {errors[-1] * 1e12:.1f} ps "
-              f"after {CHECK_CYCLES} cycles, vctrl step {step * 1e3:.2f} mV across the first pulses")
-    return {"count_ok": count_ok, "sign_ok": sign_ok, "step": step, "power": power, "spur": spur,
-            "duty": duty, "cpu": cpu}
+        np.savetxt(env["dir"] / "check_phase_error.txt", np.column_stack([reference_edges, errors]),
+                   header="check run: reference edge (s), feedback minus reference (s)")
+        print("check run: phase error " + " ".join(f"{e * 1e12:.2f}" for e in errors) + " ps")
+    print(f"check run: {reference_edges.size} reference and {feedback_edges.size} fb edges, "
+          f"gain a cycle {verdict['gain']:.3f} against the model's {model.gain_per_cycle():.3f} "
+          f"(ratio {verdict['ratio']:.2f}), static error {verdict['static'] * 1e12:.1f} ps")
+
+    # power and duty over the last eight cycles
+    window = (first + 1.5 * period, first + 9.5 * period)
+    power = measure.mean_power(time_axis, wave["i(vpll)"], vdd, *window)
+    clock = measure.edges_in(clock_edges, *window)
+    inside = (time_axis >= window[0]) & (time_axis <= window[1])
+    widths = measure.pulse_widths(time_axis[inside], wave["v(clk_p)"][inside], vdd / 2)
+    duty = 100 * np.mean(widths) * (clock.size - 1) / (clock[-1] - clock[0])
+    return {"verdict": verdict, "errors": errors, "edges": reference_edges, "power": power, "duty": duty, "cpu": cpu,
+            "wall": (time.monotonic() - started) / 60}
+
+
+def compare(model, name, edges, measured, static, folder):
+    """Fit the model to one run's response, save both, and return the error in % of the step."""
+    frequency, modelled, _ = step.fit_response(model, measured, static)
+    error = step.model_error_pct(model, measured, static)
+    np.savetxt(folder / f"{name}_model.txt", np.column_stack([edges, measured, modelled]),
+               header=f"{name} run against the model: reference edge (s), measured and modelled "
+                      f"phase error (s), fitted initial frequency error {frequency:.6e} Hz")
+    print(f"model against the {name} run: {error:.2f} % of the step, initial frequency error "
+          f"{frequency / 1e6:+.2f} MHz, static error {static * 1e12:.2f} ps")
+    return error
+
+
+def model_agreement(env, model, settled, checked):
+    """Return the larger model error of the settling and check runs, in % of each run's step."""
+    errors = [compare(model, "settling", settled["edges"], settled["errors"], settled["spe"], env["dir"])]
+    if checked["errors"] is None:
+        return None
+    static = checked["verdict"]["static"]
+    if not np.isfinite(static):
+        static = settled["spe"]
+    errors.append(compare(model, "check", checked["edges"], checked["errors"], static, env["dir"]))
+    return measure.worst_magnitude(errors)
 
 
 def main():
@@ -326,39 +422,58 @@ def main():
     args = parser.parse_args()
     env = spice.corner()
     reference = args.reference
+    started = time.monotonic()
+    env["dir"].mkdir(parents=True, exist_ok=True)
+    (env["dir"] / "ngspice_cpu.sh").write_text(CPU_SCRIPT)
     print(f"lock run at {env['corner']}, {env['vdd']} V, {env['temp']} C, reference {reference / 1e6:.0f} MHz")
 
-    # choose band, code and vctrl
-    band, code, vctrl, kvco, fit = choose_presets(env, reference)
-    presets = {"band": band, "code": code, "vctrl": vctrl, "fit": fit, "kvco": kvco}
-    print(f"band = {band}")
-    print(f"pump_code = {code}")
-    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
-    print(f"vctrl_preset_v = {vctrl:.4f}")
+    # calibration presets and the loop model
+    presets = choose_presets(env, reference)
+    calibrated = time.monotonic()
+    print(f"band = {presets['band']}")
+    print(f"pump_code = {presets['code']}")
+    print(f"kvco_ghz_per_v = {presets['kvco'] / 1e9:.4f}")
+    print(f"vctrl_preset_v = {presets['vctrl']:.4f}")
+    print(f"calibration_wall_min = {(calibrated - started) / 60:.2f}")
+    model = loop_model(env, reference, presets)
+    print(f"model_gain_per_cycle = {model.gain_per_cycle():.4f}")
+    settle = settle_time(model)
+    print(f"model_settle_ns = {settle * 1e9:.1f}")
 
-    # settle the phase step, then check on transistors
-    settled = settling_run(env, reference, presets)
+    # settling run and check run side by side
+    with ThreadPoolExecutor(2) as pool:
+        settling_job = pool.submit(settling_run, env, reference, presets, settle)
+        check_job = pool.submit(check_run, env, reference, presets, model)
+        settled = settling_job.result()
+        checked = check_job.result()
     print(f"settle_cpu_s = {settled['cpu']:.1f}")
-    if not settled["locked"]:
-        print("locked = 0")
-        return 0
-    checked = check_run(env, reference, presets, settled)
+    print(f"settle_wall_min = {settled['wall']:.2f}")
     print(f"check_cpu_s = {checked['cpu']:.1f}")
-    print(f"check_count_ok = {int(checked['count_ok'])}")
-    print(f"check_sign_ok = {int(checked['sign_ok'])}")
-    print(f"check_step_mv = {checked['step'] * 1e3:.3f}")
-    print(f"locked = {int(checked['count_ok'] and checked['sign_ok'])}")
-    print(f"spe_ps = {settled['spe'] * 1e12:.3f}")
-    print(f"settling_ns = {settled['settling'] * 1e9:.2f}")
-    print(f"spur_dbc = {checked['spur']:.2f}")
+    print(f"check_wall_min = {checked['wall']:.2f}")
+    verdict = checked["verdict"]
+    print(f"check_count_ok = {int(verdict['count_ok'])}")
+    print(f"check_gain_ratio = {verdict['ratio']:.3f}")
+    print(f"settle_locked = {int(settled['locked'])}")
+    print(f"check_locked = {int(verdict['locked'])}")
     print(f"power_mw = {checked['power'] * 1e3:.4f}")
     print(f"clock_duty_pct = {checked['duty']:.3f}")
+    if settled["locked"]:
+        print(f"spe_ps = {settled['spe'] * 1e12:.3f}")
+        print(f"settling_ns = {settled['settling'] * 1e9:.2f}")
+        print(f"spur_dbc = {settled['spur']:.2f}")
+        error = model_agreement(env, model, settled, checked)
+        if error is None:
+            print("model agreement: the check run gave no paired edges, so no figure")
+        else:
+            print(f"model_error_pct = {error:.2f}")
+    print(f"locked = {int(settled['locked'] and verdict['locked'])}")
+    print(f"total_wall_min = {(time.monotonic() - started) / 60:.2f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SpiceError, measure.MeasureError) as error:
+    except (spice.SpiceError, measure.MeasureError, step.StepError) as error:
         print(f"lock run failed: {error}")
         sys.exit(1)

@@ -84,10 +84,23 @@ def middle_tap_bands(env):
     return oscillator_frequencies(env, [(band, TAPS["vmid"] * env["vdd"]) for band in range(8)], "bands")
 
 
-def band_curve(env, band, name):
-    """Return the five tap voltages and the band's frequency at each."""
+def band_curve(env, band, name, middle=None):
+    """Return the five tap voltages and the band's frequency at each.
+
+    A middle-tap frequency already measured for the band is reused, so the band choice
+    and the curve share that run.
+    """
     levels = np.array(sorted(TAPS.values())) * env["vdd"]
-    return levels, oscillator_frequencies(env, [(band, level) for level in levels], name)
+    if middle is None:
+        return levels, oscillator_frequencies(env, [(band, level) for level in levels], name)
+    if not (np.isfinite(middle) and middle > 0):
+        raise spice.SpiceError(f"band {band} has no middle-tap frequency to reuse")
+    outer = [0, 1, 3, 4]
+    measured = oscillator_frequencies(env, [(band, levels[index]) for index in outer], name)
+    curve = np.empty(levels.size)
+    curve[outer] = measured
+    curve[2] = middle
+    return levels, curve
 
 
 def trim_gain(levels, curve):

@@ -161,3 +161,16 @@ def model_error_pct(model, measured, static_error=0.0):
     if step == 0:
         raise StepError("the measured response has no step")
     return 100 * difference / step
+
+
+def quiet_time(model, phase_step, window, spread, cycles=400):
+    """Return the earliest time after the step from which a window of the given length
+    holds the phase error within a peak-to-peak spread."""
+    _positive("window", window)
+    _positive("spread", spread)
+    errors = model.response(phase_step, cycles)
+    length = int(np.ceil(window * model.reference))
+    for first in range(cycles - length):
+        if np.ptp(errors[first:first + length + 1]) <= spread:
+            return first * model.period
+    raise StepError("the response has no quiet window within the cycles given")

@@ -42,3 +42,19 @@ def test_band_bits_are_binary_with_band0_as_bit_zero():
     assert calibration.band_bits(0) == [0, 0, 0]
     assert calibration.band_bits(1) == [1, 0, 0]
     assert calibration.band_bits(6) == [0, 1, 1]
+
+
+def test_band_curve_reuses_the_middle_tap(monkeypatch):
+    asked = []
+
+    def fake(env, points, name):
+        asked.extend(points)
+        return np.array([1e9 * (index + 1) for index in range(len(points))])
+
+    monkeypatch.setattr(calibration, "oscillator_frequencies", fake)
+    levels, curve = calibration.band_curve({"vdd": 0.7}, 3, "gain", middle=7.5e9)
+    assert len(asked) == 4 and all(band == 3 for band, _ in asked)
+    assert 0.5 * 0.7 not in [level for _, level in asked]
+    assert curve == pytest.approx([1e9, 2e9, 7.5e9, 3e9, 4e9])
+    with pytest.raises(spice.SpiceError):
+        calibration.band_curve({"vdd": 0.7}, 3, "gain", middle=np.nan)

@@ -93,3 +93,16 @@ def test_bad_values_raise():
         step.fit_response(model, [1e-12, np.nan, 0.0, 0.0])
     with pytest.raises(step.StepError):
         step.fit_response(model, [])
+
+
+def test_quiet_time_of_the_nominal_loop():
+    model = step.Loop(ICP, KVCO, REFERENCE)
+    wide = step.quiet_time(model, 300e-12, 64e-9, 10e-12)
+    narrow = step.quiet_time(model, 300e-12, 64e-9, 2.5e-12)
+    assert 20e-9 < wide < narrow < 300e-9
+    errors = model.response(300e-12, 200)
+    first = int(round(narrow * REFERENCE))
+    assert np.ptp(errors[first:first + 17]) <= 2.5e-12
+    assert np.ptp(errors[first - 1:first + 16]) > 2.5e-12
+    with pytest.raises(step.StepError):
+        step.quiet_time(model, 300e-12, 64e-9, 0.0)

@@ -35,12 +35,16 @@ def tuning_curves(run_log, vdd, output):
 
 
 def lock_transient(phase_file, output):
-    """Plot the phase error after the 300 ps reference step."""
-    data = np.loadtxt(phase_file)
-    if data.ndim != 2 or data.shape[0] < 8:
-        raise SystemExit(f"{phase_file}: too few phase error samples")
+    """Plot the phase error after the 300 ps reference step, with the fitted model where given."""
+    data = np.loadtxt(phase_file, ndmin=2)
+    if data.shape[0] < 8 or data.shape[1] not in (2, 3) or not np.all(np.isfinite(data)):
+        raise SystemExit(f"{phase_file}: expected at least eight rows of two or three finite columns")
     figure, axes = plt.subplots(figsize=(5, 3.5), dpi=100)
-    axes.plot((data[:, 0] - data[0, 0]) * 1e9, data[:, 1] * 1e12, marker=".")
+    after = (data[:, 0] - data[0, 0]) * 1e9
+    axes.plot(after, data[:, 1] * 1e12, marker=".", linestyle="none", label="settling run")
+    if data.shape[1] == 3:
+        axes.plot(after, data[:, 2] * 1e12, label="model, fitted")
+        axes.legend(fontsize=8)
     axes.set_xlabel("time after the step (ns)")
     axes.set_ylabel("fb minus reference (ps)")
     axes.grid(True, color="0.85")
@@ -56,7 +60,7 @@ def main():
     print("plotting tuning curves")
     tuning_curves(spec / "vco/tt/run.log", vdd, output / "tuning_tt.png")
     print("plotting the lock transient")
-    lock_transient(spec / "lock/tt/settle_phase_error.txt", output / "lock_tt.png")
+    lock_transient(spec / "lock/tt/settling_model.txt", output / "lock_tt.png")
 
 
 if __name__ == "__main__":
