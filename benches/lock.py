@@ -20,7 +20,7 @@ CHECK_OFFSET = 40e-12
 STEP_EDGE = 2
 WINDOW = 64e-9
 CHECK_CYCLES = 10
-CHECK_START = 5e-9
+CHECK_START = 3e-9
 SETTLE_BAND = 5e-12
 LOCK_BAND = 5e-12
 FREQUENCY_TOLERANCE = 1e-3
@@ -332,7 +332,7 @@ def check_run(env, reference, presets, model):
 
     # open loop from the calibrated vctrl
     locked_point = np.array([presets["vctrl"], presets["vctrl"]])
-    probe_stop = round((CHECK_START + 2 * period) * 1e12) * 1e-12
+    probe_stop = round((CHECK_START + 1.5 * period + 0.1e-9) * 1e12) * 1e-12
     run_with_steps(deck(locked_point, 1e-9, None, probe_stop, "check_open"), TRANSISTOR_STEPS, env,
                    "check_open", probe_stop)
     cpu = cpu_seconds(env, "check_open")
@@ -405,14 +405,15 @@ def compare(model, name, edges, measured, static, folder):
 
 
 def model_agreement(env, model, settled, checked):
-    """Return the larger model error of the settling and check runs, in % of each run's step."""
+    """Return the larger model error of the settling and check runs, in % of each run's step.
+
+    Both take the static error of the settling run, whose pump and PFD are those of the
+    check run, and fit their own initial frequency error.
+    """
     errors = [compare(model, "settling", settled["edges"], settled["errors"], settled["spe"], env["dir"])]
     if checked["errors"] is None:
         return None
-    static = checked["verdict"]["static"]
-    if not np.isfinite(static):
-        static = settled["spe"]
-    errors.append(compare(model, "check", checked["edges"], checked["errors"], static, env["dir"]))
+    errors.append(compare(model, "check", checked["edges"], checked["errors"], settled["spe"], env["dir"]))
     return measure.worst_magnitude(errors)
 
 

@@ -113,3 +113,23 @@ At ss the check run started with the reference 6.6 ps ahead of fb (the settled e
 ## vco: standby current in the compensation branch
 
 With `en` low the ring and its reference stop, but about 6 µA still flows through the compensation resistor and its diode at tt, because that branch has no switch on `en` (scratch run of the oscillator). Not fixed yet: the branch needs a series device gated by `en`.
+
+## lock bench: no operating point with the transistor divider at full supply
+
+The check run now starts from an operating point at full supply, and the first such run stopped with "timestep too small" in its initial solution, because the TSPC stages' dynamic nodes float while the ring is held by its enable and the divider clock stands still. The check deck now gives each stage's internal nodes one static state with `.ic`, holds the ring's enable low until 40 ps, and starts the pump side from the operating point of the pump at the locked vctrl. The ring then runs within 1 ns of the start and its frequency stays within 0.01 % from 1 to 10 ns (scratch open-loop run at tt).
+
+## lock bench: the check run could not tell a locked loop from an open one
+
+The old check run read vctrl once, 60 ps after the first fb edge, and took its sign as the sign of the correction, which gave −0.004 mV at ss and +0.001 mV at 200 MHz, values at the noise level. Its count test passed a divide-by-31 or 33 and an open loop 5.5 % off. The check run now starts 40 ps off lock and fits each cycle's change of the fb edge against the phase errors before it, weighted by the filter's share-out of each pulse between C2 and C1, which gives the gain a cycle Icp·R1·Kvco/(N·fref). The loop must come within 0.5 to 2 times the model's value, and every fb period must hold exactly 32 clock edges. Fitting the filter charge alone was not used, because it sees only the pump and an open loop passes it.
+
+## lock bench: spur read from fb edges did not see a ripple
+
+The behavioural ring writes no output edges, and fb samples the phase once a reference period, so a reference ripple folds to DC and the old figure was −142.7 dBc for no ripple and for 50 ps of ripple alike. The spur is now read from the ring model's phase node in the settling run's measured window.
+
+## lock bench: check run started off frequency
+
+The check run's frequency trim divided the open-loop frequency error by the inner-tap secant gain, so ss started 0.33 % fast. The trim now uses the local gain of the band's cubic fit at the locked vctrl. Because the supply no longer ramps, nothing kicks vctrl at the start, and one open-loop run gives both the trim and the fb edge that the reference is aligned to.
+
+## lock bench: behavioural divider stops at a 5 ps step
+
+The settling deck of the typical lock run, rerun with a 5 ps maximum step in place of 2.5 ps, stopped with "timestep too small" at 62.7 ns, where ngspice named the branch of the behavioural divider's output source (`b.xdiv.bfb`), the same node that the old alignment run named when it stopped at ff (scratch run of the deck that `lock` wrote at tt). The divider's tanh edge is steep against a 5 ps step, and the old ff log was not kept, so the exact trigger at ff was not found there. The behavioural runs keep the 2.5 ps step, with which the settling runs at tt and ff finished from the new DC start.
