@@ -1,0 +1,35 @@
+"""Tests of the lock bench's timing helpers"""
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import lock  # noqa: E402
+
+
+def test_reference_edge_and_release_on_the_falling_edge():
+    for reference in (200e6, 250e6):
+        period = 1 / reference
+        edge = 11e-9 - 300e-12
+        delay, release = lock.reference_timing(reference, edge, driver=6e-12)
+        assert 0 <= delay < period
+        # the source crosses mid-supply 5 ps after its delay, the drivers add 6 ps
+        assert (delay + 5e-12 + 6e-12 - edge) / period == pytest.approx(round((delay + 11e-12 - edge) / period), abs=1e-9)
+        assert release == pytest.approx(edge - period / 2)
+
+
+def test_divider_state_covers_every_stage():
+    line = lock.divider_state("xpll.xdiv.", 0.7)
+    assert line.startswith(".ic ")
+    for stage in range(1, 6):
+        assert f"v(xpll.xdiv.xd{stage}.x)=0.0000" in line
+        assert f"v(xpll.xdiv.xd{stage}.a)=0.7000" in line
+
+
+def test_cpu_time_is_read_from_the_log(tmp_path):
+    (tmp_path / "run.log").write_text("Reference value :  1e-9ngspice_cpu_s = 12.50\n")
+    assert lock.cpu_seconds({"dir": tmp_path}, "run") == 12.5
+    (tmp_path / "bad.log").write_text("tran_end = 1e-9\n")
+    with pytest.raises(lock.spice.SpiceError):
+        lock.cpu_seconds({"dir": tmp_path}, "bad")
