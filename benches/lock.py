@@ -27,8 +27,8 @@ FREQUENCY_TOLERANCE = 1e-3
 GAIN_WINDOW = (0.5, 2.0)
 DRIVER_DELAY = 5e-12
 
-# The behavioural runs keep the 2.5 ps step, because a longer one has not been shown to
-# leave the fb edges within 0.1 ps at every corner.
+# Keep the behavioural runs at 2.5 ps. At 5 ps the behavioural divider's output stopped
+# ngspice with "timestep too small" at tt.
 BEHAVIOURAL_STEPS = ["2.5p"]
 TRANSISTOR_STEPS = calibration.TRANSISTOR_STEPS
 
