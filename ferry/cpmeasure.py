@@ -91,6 +91,10 @@ def period_charge(time, current, start, stop):
     """Return the integral of current over start..stop, by the trapezoid rule."""
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
+        raise ValueError("time and current must be equal 1-D arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise ValueError("waveform holds NaN or inf")
     if start < time[0] or stop > time[-1] or stop <= start:
         raise ValueError("window outside the waveform")
     grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
@@ -100,6 +104,8 @@ def period_charge(time, current, start, stop):
 
 def static_phase_error(charge, icp):
     """Return the ref-to-fb offset that cancels a net charge per cycle."""
+    if not (math.isfinite(charge) and math.isfinite(icp)):
+        raise ValueError("charge and current must be finite")
     if icp <= 0:
         raise ValueError("pump current must be positive")
     return -charge / icp
@@ -110,12 +116,18 @@ def worst_signed(values):
     values = list(values)
     if not values:
         raise ValueError("no values")
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError("values hold NaN or inf")
     return max(values, key=abs)
 
 
 def mismatch_pct(up, down):
     """Return the up/down mismatch in percent of their mean."""
+    if not (math.isfinite(up) and math.isfinite(down)):
+        raise ValueError("currents must be finite")
     mean = (up + down) / 2
+    if mean <= 0:
+        raise ValueError("currents must be positive")
     return 100.0 * abs(up - down) / mean
 
 

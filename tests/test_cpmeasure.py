@@ -98,6 +98,9 @@ def test_static_phase_error_sign():
 def test_worst_keeps_sign():
     print("checking the worst value keeps its sign")
     assert cpmeasure.worst_signed([3.0, -7.5, 6.0]) == -7.5
+    assert cpmeasure.worst_signed([-7.5, 3.0, 6.0]) == -7.5
+    assert cpmeasure.worst_signed([-2.0, 9.0, 1.0]) == 9.0
+    assert cpmeasure.worst_signed([9.0, -2.0, 1.0]) == 9.0
     with pytest.raises(ValueError):
         cpmeasure.worst_signed([])
 
@@ -105,7 +108,30 @@ def test_worst_keeps_sign():
 def test_mismatch_and_nominal():
     print("checking mismatch and nominal current")
     assert cpmeasure.mismatch_pct(105.0, 95.0) == pytest.approx(10.0)
+    assert cpmeasure.mismatch_pct(95.0, 105.0) == pytest.approx(10.0)
+    assert cpmeasure.mismatch_pct(80e-6, 120e-6) == pytest.approx(40.0)
     assert cpmeasure.nominal_current(255, 0.70, 1.0) == pytest.approx(229.5e-6)
     assert cpmeasure.nominal_current(31, 0.665, 1.37) == pytest.approx(
         0.9e-6 * 31 * 0.95 / 1.37)
     assert not math.isnan(cpmeasure.nominal_current(1, 0.735, 0.63))
+
+
+def test_garbled_inputs_raise():
+    print("checking that garbled inputs raise")
+    time = np.linspace(0, 5e-9, 11)
+    with pytest.raises(ValueError):
+        cpmeasure.period_charge(time, np.full(10, 1e-6), 0.0, 5e-9)
+    with pytest.raises(ValueError):
+        cpmeasure.period_charge(time, np.full(11, np.nan), 0.0, 5e-9)
+    with pytest.raises(ValueError):
+        cpmeasure.period_charge([], [], 0.0, 5e-9)
+    with pytest.raises(ValueError):
+        cpmeasure.static_phase_error(float("nan"), 100e-6)
+    with pytest.raises(ValueError):
+        cpmeasure.static_phase_error(1e-15, float("inf"))
+    with pytest.raises(ValueError):
+        cpmeasure.worst_signed([1.0, float("nan")])
+    with pytest.raises(ValueError):
+        cpmeasure.mismatch_pct(float("nan"), 1.0)
+    with pytest.raises(ValueError):
+        cpmeasure.mismatch_pct(0.0, 0.0)
