@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ferry import calibration, loop, measure, spice  # noqa: E402
+from ferry import calibration, loop, measure, pumpcurrent, spice  # noqa: E402
 from ferry.calibration import band_bits, run_with_steps  # noqa: E402
 from model import step, trim  # noqa: E402
 
@@ -64,15 +64,8 @@ def code_levels(code):
 
 
 def pump_current(env, code, vctrl):
-    """Return the pump current per pulse, measured on transistors where the measurement is there."""
-    try:
-        from ferry.pumpcurrent import pump_current as measured
-    except ImportError:
-        # Estimate from the unit current until the pump current measurement is in place.
-        current = code * loop.UNIT_CURRENT * env["vdd"] / trim.VDD_TYPICAL / env["rfac"]
-        print(f"pump current {current * 1e6:.2f} uA from code {code} (unit current estimate, not measured)")
-        return current
-    up, down = measured(env, code, vctrl)
+    """Return the pump current per pulse, measured on transistors at the locked vctrl."""
+    up, down = pumpcurrent.pump_current(env, code, vctrl)
     print(f"pump current at {vctrl:.4f} V: UP {up * 1e6:.2f} uA, DN {down * 1e6:.2f} uA (transistor run)")
     return (up + down) / 2
 
@@ -99,8 +92,9 @@ def choose_presets(env, reference):
 def loop_model(env, reference, presets):
     """Return the step model of the loop at the corner's pump current, filter and ring gain."""
     icp = pump_current(env, presets["code"], presets["vctrl"])
-    return step.Loop(icp, presets["kvco"], reference, r1=loop.R1 * env["rfac"],
-                     c1=loop.C1 * env["cfac"], c2=loop.C2 * env["cfac"], divide=DIVIDE)
+    netlist = (Path.cwd() / "build/netlist/lf.spice").read_text()
+    filter_values = loop.filter_values(netlist, env["rfac"], env["cfac"])
+    return step.Loop(icp, presets["kvco"], reference, divide=DIVIDE, **filter_values)
 
 
 def lf_c1_node():
