@@ -146,3 +146,215 @@ A second review of the plan added the cases S1 to S3, again by reading alone.
        reference at each corner, and the project rows ``lock_200mhz``,
        ``spur_200mhz`` and ``spe_200mhz`` hold it to the limits of the
        250 MHz rows.
+
+The first loop was then reviewed on its netlists and benches, with short
+block simulations at single corners, and the plan as changed was read again
+by arithmetic alone (items D1 to W6). The ``Covered by`` column names the
+run or test that covers each item now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At tt, band 3 at the middle tap runs 7.316 GHz at 0 °C and 6.568 GHz
+       at 100 °C (−10.2 %), so a band calibrated cold leaves the pump window
+       hot, and a 5 % supply drop moves it +1.48 % at 100 °C.
+     - Serious
+     - Not released. A fixed current with a temperature coefficient that
+       cancels the ring's drift, a degenerated V-to-I and a band overlap of 40
+       % were drawn, which brought the drift of a held band to 2.1 to 3.6 % and
+       the overlap to 43 to 47 %, but that ring ran its fastest band past the
+       divider's range at tt, so the present ring stays (see the design
+       failures).
+     - The ``hold`` bench (rows ``hold_margin`` and ``hold_ugb``), which the
+       present ring misses at every corner; pending ``ring_repair``.
+   * - D2
+     - The ring's p-side bias node carries 47 nV/√Hz white, 235 nV/√Hz
+       referred to vctrl against 12.9 nV/√Hz for R1, which alone sets about
+       6.5 to 10 ps rms of jitter.
+     - Serious
+     - Not released. The same redrawn ring starved lightly, filtered the fixed-
+       current mirror with its resistor shorted from ``settle``, and brought
+       the bias noise to 30 to 48 nV/√Hz at tt (scratch ``.noise`` runs),
+       against the 28 nV/√Hz budget.
+     - The ``model`` bench prints ``bias_noise_nv`` at each corner (319 to 412
+       nV/√Hz on the present ring, model bench runs at tt, ss and ff) and the
+       ``jitter`` row, which the present ring misses; pending ``ring_repair``.
+   * - D3
+     - The PFD's 4-fin outputs drive about 102 fins of pump gating, so UP and
+       DN arrive as runt pulses, UP is 13.3 ps wide at ff, and the DN switch
+       stays on 10 to 14 ps longer than UP. A release of ``en`` between a
+       reference edge and its fb edge gave a 3.5 ns DN pulse.
+     - Serious
+     - Not released. Tapered, depth-matched PFD outputs and a pfd bench loaded
+       with the ``cp`` cell, released on a falling reference edge, met
+       ``pfd_pulse`` at every corner, but the repaired pump stopped the lock
+       bench's settling run (see the design failures). The lock runs release
+       the PFD on the reference's falling edge.
+     - Pending ``pump_repair``; the ``pfd`` bench still loads 8 fins.
+   * - D4
+     - The pump's static phase error is +42.8 ps at tt and +58.5 ps at ss,
+       from sources in weak inversion (gm/Id about 15 V⁻¹) and unequal
+       switch-off charge of the switched source nodes.
+     - Serious
+     - Not released. Sources of three devices in series, matched switch fins
+       and a two-pair replica amplifier gave −34.5 ps at tt, −57.7 ps at ss and
+       +28.7 ps at ff in the ``cp`` bench, with the lock bench stopping as for
+       D3.
+     - The ``cp`` bench (row ``spe_pump``, missed at ss and not measured at ff
+       on the present pump); pending ``pump_repair``.
+   * - D5
+     - With 15 mV on the ring's starving devices, the ring into ``clkbuf`` at
+       ss gives −7.67 % duty at ``clk_p``; the buf bench drove a 50 % source.
+     - Serious
+     - Not released. The redrawn ring took the p and n starving currents from
+       one mirror, and a buf bench driven from the ring gave 6.29 % at tt and
+       7.19 % at ss, because its starving devices still run in weak inversion.
+     - Pending ``buffer_from_ring``; the buf bench still drives a 50 % source.
+   * - L1
+     - The check run's sign test read vctrl once (±0.004 mV, noise), and its
+       count test passes a ÷31, a ÷33 and an open loop 5.5 % off.
+     - Serious
+     - The check run starts 40 ps off lock, and each cycle's change of the fb
+       edge is fitted against the earlier phase errors, weighted by the
+       filter's sharing of each pump pulse between C2 and C1. The fitted gain a
+       cycle must lie within 0.5 to 2 of the model's Icp·R1·Kvco/(N·fref), with
+       one fb edge a reference edge and 32 clock edges an fb period over all
+       ten cycles (``measure.lock_check``).
+     - ``tests/test_lock_check.py``, with edge lists of a locked loop, a ÷31, a
+       ÷33, an open loop and a reversed ring gain, where only the first passes;
+       the lock benches' ``check_gain_ratio``.
+   * - L2
+     - At ff both lock benches stop in the behavioural alignment run with
+       "timestep too small", so nothing is measured there.
+     - Serious
+     - The settling deck starts from a DC operating point at full supply with
+       the filter at the locked vctrl and the ring model's phase at zero, so
+       the fb edges fall at known times and the alignment run is gone. A 5 ps
+       behavioural step stopped at ``b.xdiv.bfb`` at tt, so the step stays at
+       2.5 ps.
+     - The ``lock`` and ``lock200`` benches at ff.
+   * - L3
+     - The check run's trim used the inner-tap secant gain, so ss started
+       0.33 % fast.
+     - Minor
+     - The check run is trimmed with the local gain at the locked point, and
+       starts at full supply with the pump side at its operating point and each
+       divider stage in one static state, so one open-loop run suffices.
+     - The lock benches print the open loop's frequency before release.
+   * - L4
+     - CI took 86 of its 120 minutes, the lock benches about an hour a corner.
+     - Serious
+     - The settle time comes from the step model at the corner
+       (``model/step.py``), one middle-tap run serves both the band choice and
+       the curve, and the check run runs beside the settling run. Each run's
+       CPU and wall minutes are printed, and the README gives each bench's
+       minutes from the clean-clone run.
+     - The clean-clone run of ``.ci/run`` (minutes in the README).
+   * - M1
+     - The model took the pump current as code × 0.9 µA / rfac and constant
+       R1, C1 and C2; at ff the top bandwidth moves from 14.32 to about
+       14.97 MHz.
+     - Minor
+     - The pump current is measured on the ``bias`` and ``cp`` cells at the
+       code and the locked vctrl (``ferry/pumpcurrent.py``), R1, C1 and C2 are
+       read from the filter's netlist, and the code comes from the logic's
+       integer trim (``model/trim.py``), in the model bench and the lock
+       benches.
+     - The ``model`` bench (rows ``ugb`` and ``phase_margin``),
+       ``tests/test_pumpcurrent.py``, ``tests/test_loop.py`` and
+       ``tests/test_trim.py``.
+   * - T1
+     - Code faults the tests let through: a worst-pick tested in one order, a
+       mismatch without its absolute value, a lock band doubled, a power
+       window ignored, NaN input giving 0.0 ps of settling, −14.1 dBc of spur
+       and pump code 1.
+     - Minor
+     - A test for each, and NaN or infinite input now raises.
+     - ``tests/test_cpmeasure.py``, ``tests/test_measure.py`` and
+       ``tests/test_loop.py``.
+   * - P1
+     - Holding an off source's node at its on voltage would leave it
+       conducting.
+     - Serious
+     - The switched nodes' charge is matched instead (D4).
+     - The ``cp`` bench (row ``spe_pump``, missed at ss and not measured at ff
+       on the present pump); pending ``pump_repair``.
+   * - P2
+     - Drift takes the loop to the outer taps, where a loop held at the 0.77
+       tap runs near 7 MHz.
+     - Serious
+     - Drift of a held band at most 2 %, outer-tap gain at least 80 % of the
+       trimmed gain, overlap at least 40 %, and rows for the held point.
+     - The ``hold`` bench (missed on the present ring); pending
+       ``ring_repair``.
+   * - P3
+     - A filtered ring bias settles in about 1 µs, too slowly for the band
+       search.
+     - Serious
+     - The filter resistor is shorted by ``settle`` until the search starts,
+       and the time-stepped model includes the bias settling.
+     - The time-stepped model's bias settling and the ``settle`` check in every
+       logic-bench case; the ring's filter itself is pending (``ring_repair``).
+   * - P4
+     - An 80 ps window on each pulse flags a legal static phase error at ff.
+     - Serious
+     - ``lockwin`` compares the widths of UP and DN, with a window of at
+       least 65 ps at ff.
+     - The ``lockwin`` bench (rows ``lockwin_window`` and ``lockwin_legal``);
+       the cell is not yet in the top level (pending ``lockwin_top``).
+   * - P5
+     - The check run's first criterion measured the pump, not the loop.
+     - Serious
+     - See L1.
+     - ``tests/test_lock_check.py``, with edge lists of a locked loop, a ÷31, a
+       ÷33, an open loop and a reversed ring gain, where only the first passes;
+       the lock benches' ``check_gain_ratio``.
+   * - W1
+     - A spur read from the settling run's fb edges is blind to a reference
+       ripple (−142.7 dBc for 0 ps and for 50 ps).
+     - Serious
+     - The spur is read from the ring model's phase node in the settling run's
+       settled window (``measure.phase_spur_dbc``), and the static phase error
+       from the same window.
+     - ``tests/test_measure.py`` with a known modulation; the ``spur`` and
+       ``spur_200mhz`` rows.
+   * - W2
+     - Twenty minutes a corner cannot hold the ten transistor cycles and the
+       settling at ss.
+     - Minor
+     - Thirty minutes a corner, with the check run beside the settling run.
+     - The clean-clone run of ``.ci/run`` (minutes in the README).
+   * - W3
+     - The ff stop is in the alignment run, with the PFD in reset.
+     - Minor
+     - The settling deck starts from a DC point, so the alignment run is
+       dropped (L2).
+     - The ``lock`` and ``lock200`` benches at ff.
+   * - W4
+     - The lock bench, the model, the logic and the ring's filter short share
+       interfaces.
+     - Minor
+     - The interfaces were fixed first: the ring's ``settle`` port, the band
+       curve file and the integer trim in ``model/trim.py``.
+     - ``tests/test_trim.py``; the logic bench drives ``settle``.
+   * - W5
+     - A release on the reference's rising edge repeats the 3.5 ns
+       wrong-sign pulse.
+     - Serious
+     - The PFD is released on the reference's falling edge in the logic, the
+       pfd bench and every lock run.
+     - The logic bench checks the release in every case, and the lock benches
+       release on the falling edge.
+   * - W6
+     - The settling run cannot check the model's ring gain.
+     - Minor
+     - The model is compared also with the all-transistor check run.
+     - The lock benches' ``model_error_pct``, the larger of the two
+       comparisons.

@@ -13,54 +13,59 @@ This is a pre-layout design. Every figure below comes from schematic simulation 
           └──── fb ◄─────── div32 (5 × div2, TSPC) ◄──────────────── ring
                               │ div4, div16
                               ▼
-                    calibration and lock logic (not built yet)
+                    ferry_ctrl (rtl/): sequencer, band search, gain trim, lock detector with lockwin, APB registers
 ```
 
 ## Results
 
-The table gives every row of the specification and the project's own rows, with the figure at each corner. Every figure comes from a schematic simulation with the wire load. The lock, lock200, model, cp and div figures come from one clean-clone run of `.ci/run` (the sign-off run) on the commit before the one that set the `schematic` key and dropped the 1 ps retry of the settling runs; neither change touches a figure at tt or ss. In that run the vco, pfd and buf rows gave no figure ("no schematic"), and those figures come from a sign-off run of the same configuration with only those three benches, on the same circuits. A row marked pending stands in `signoff/pending` with its reason.
+The table gives every row of the specification and the project's own rows, with the figure at each corner. Every figure comes from the schematic with the wire load, or from the model fed by schematic block runs where it says model. The vco, pfd, buf, div and cp figures are from the last clean-clone sign-off run, whose cells and benches are unchanged here. The lock, lock200, model, hold, lockwin and logic figures are from `signoff sim` runs of each bench at each corner on the cells of this release, on a shared machine. A row marked pending stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
 | band_low | at most 6.4 GHz | 4.48 | 3.54 | 5.96 | vco bench | met |
 | band_high | at least 8.0 GHz | 11.18 | 8.58 | 14.36 | vco bench | met |
 | band_overlap | at least 20 % | 44.4 | 45.5 | 27.2 | vco bench | met |
-| supply_drift (project row) | within ±1 % | +0.45 | +0.53 | −0.33 | vco bench | met |
-| ugb | 9 to 15 MHz | 12.86 to 13.04 | 10.90 to 11.35 | 13.23 to 14.32 | model bench, 200, 225 and 250 MHz | met |
-| phase_margin | at least 45° | 60.6 to 61.5 | 56.2 to 56.9 | 56.8 to 57.8 | model bench | met |
-| jitter | at most 5 ps | none | none | none | model, not built | pending |
-| lock_time | at most 6 µs | none | none | none | model, not built | pending |
-| lock_typical | locked | 1 | | | lock bench (split) | met |
-| lock_every_corner | locked | 1 | 0 | none | lock bench (split) | pending (ss, ff) |
+| ugb | 9 to 15 MHz | 12.98 to 13.13 | 11.50 to 11.80 | 13.57 to 14.51 | model bench, 200, 225 and 250 MHz (model) | met |
+| phase_margin | at least 45° | 60.6 to 61.5 | 55.3 to 56.0 | 56.9 to 58.0 | model bench (model) | met |
+| jitter | at most 5 ps | 13.5 | 17.9 | 9.3 | model bench (model estimate) | pending |
+| lock_time | at most 6 µs | 3.94 | 4.15 | 4.03 | model bench, time-stepped model with the RTL (model) | met |
+| lock_typical | locked | 1 | | | lock bench | met |
+| lock_every_corner | locked | 1 | 1 | 1 | lock bench | met |
 | power | at most 20 mW | 1.57 | | | lock bench, check run | met |
-| spur | at most −32 dBc | −44.1 | −40.4 | none | lock bench, check run | pending (ff) |
-| spe_lock | within ±50 ps | −4.3 | −13.5 | none | lock bench, settling run | pending (ff) |
+| spur | at most −32 dBc | −59.0 | −53.0 | −72.3 | lock bench, settling run | met |
+| spe_lock | within ±50 ps | −5.4 | −12.2 | −2.5 | lock bench, settling run | met |
 | spe_pump | within ±50 ps | +42.8 | +58.5 | none | cp bench | pending (ss, ff) |
-| model_agreement | at most 20 % | none | none | none | model, not built | pending |
+| model_agreement | at most 20 % | 5.9 | 4.1 | 7.8 | lock bench, both runs against the step model | met |
 | pfd_pulse | at least 15 ps | 29.4 | 39.6 | 23.4 | pfd bench | met |
 | divider_top | at least 10 % | 40 | 20 | 40 | div bench | met |
 | divider_bottom | at least 10 % | 60 | 60 | 60 | div bench | met |
-| buffer_duty | at most 5 % | 3.09 | 4.04 | 2.48 | buf bench | met |
+| buffer_duty | at most 5 % | 3.09 | 4.04 | 2.48 | buf bench (50 % source) | met |
 | buffer_skew | at most 5 ps | 1.78 | 2.16 | 1.46 | buf bench | met |
-| lock_200mhz (project row) | locked | 1 | 1 | none | lock200 bench (split) | pending (ff) |
-| spur_200mhz (project row) | at most −32 dBc | −36.7 | −38.1 | none | lock200 bench, check run | pending (ff) |
-| spe_200mhz (project row) | within ±50 ps | −5.6 | −14.1 | none | lock200 bench, settling run | pending (ff) |
-| logic_bench, logic_reset | 0 | none | | | logic, not built | pending |
+| logic_bench, logic_reset | 0 | 0, 0 | | | logic bench | met |
 | logic_setup_slack, logic_hold_slack, logic_violations | 0 or more, 0 | none | | | flow, not built | pending |
-| jitter_stretch, power_stretch | 4 ps, 14 mW | none, 1.57 | | | stretch rows | printed only |
+| supply_drift (project row) | within ±1 % | +0.45 | +0.53 | −0.33 | vco bench | met |
+| lock_200mhz (project row) | locked | 1 | 1 | 1 | lock200 bench | met |
+| spur_200mhz (project row) | at most −32 dBc | −55.5 | −51.6 | −63.7 | lock200 bench, settling run | met |
+| spe_200mhz (project row) | within ±50 ps | −6.8 | −12.5 | −3.7 | lock200 bench, settling run | met |
+| hold_margin (project row) | at least 0 mV | −184.3 | −218.0 | −534.9 | hold bench | pending |
+| hold_ugb (project row) | 9 to 15 MHz | 3.11 to 20.78 | 3.26 to 17.75 | 3.84 to 24.32 | hold bench (model on schematic curves) | pending |
+| lockwin_window (project row) | at least 65 ps | 98 | 122 | 78 | lockwin bench | met |
+| lockwin_legal (project row) | 0 | 0 | 0 | 0 | lockwin bench | met |
+| jitter_stretch, power_stretch | 4 ps, 14 mW | 13.5, 1.57 | | | stretch rows | printed only |
 
-At ss the loop settled (−13.5 ps) and the check run counted ten fb edges for ten reference edges, but vctrl did not rise across the first pulse pair (−0.004 mV), so the lock bench reports 0 there. The 200 MHz run at ss passed the same test by only 0.001 mV. `doc/failures.md` gives the likely cause, which lies in the bench's reading point. At ff both lock benches stop in their behavioural settling runs with "timestep too small" at the 2.5 ps step. `doc/tuning_tt.png` shows the eight bands at the four outer and inner taps at tt, from the vco bench, and `doc/lock_tt.png` the phase error of the typical settling run after the 300 ps step. Both were drawn by the functions of `tools/plots.py` from the logs of the two runs named above. The div bench's margins are lower bounds, because its frequency lists stop at 1.40 and 0.40 of the ring's range.
+The jitter is an estimate: ngspice's devices are silent in transient, so the model integrates the noise of each source through the loop's transfer to that source, with the ring's own noise from its impulse sensitivity (30 charge kicks in one transient) and `.noise` at 16 points of its cycle. The present ring's bias noise sets almost all of it. `doc/phase_noise_ss.png` shows the phase noise by source at ss, `doc/tuning_tt.png` the eight bands at the outer and inner taps at tt, and `doc/lock_tt.png` the phase error of the typical settling run after the 300 ps step with the fitted model.
 
 ## Getting started
 
-You need a machine with ngspice 45, xschem, the ASAP7 kit under `$PDK_ROOT` and the `signoff` command on the path. `make setup` installs the rest (make and git from Debian, NumPy, SciPy and pytest from PyPI). Two commands do everything on a fresh machine:
+You need a machine with ngspice 45, xschem, Icarus Verilog 13, the ASAP7 kit under `$PDK_ROOT` and the `signoff` command on the path. `make setup` installs the rest (make and git from Debian, NumPy, SciPy, pytest and cocotb from PyPI).
 
 | Command | What it does |
 |---|---|
-| `make setup lock` | Builds the netlists and runs the typical lock run alone (`signoff sim signoff/ferry.toml lock --corner tt`, about 45 minutes) |
+| `make setup lock` | Builds the netlists and runs the typical lock run alone (`signoff sim signoff/ferry.toml lock --corner tt`, about 25 minutes) |
+| `make setup logic` | Runs the logic bench alone (cocotb and Icarus, under a minute) |
 | `make setup check` | Builds the netlists, runs the pytest tests, then `signoff run signoff/ferry.toml` whole at every corner, and prints `signoff/pending` |
 
-CI runs `.ci/run`, which calls `make setup` and `make check`.
+CI runs `.ci/run`, which calls `make setup`, `make netlists` and `make check`.
 
 ## Sign-off
 
@@ -74,7 +79,7 @@ CI runs `.ci/run`, which calls `make setup` and `make check`.
 
 ## Blocks
 
-Each analog block is one xschem leaf cell under `cells/`, with the reason for each size beside the device. `make` netlists them into `build/netlist/` and adds the wire load (`cwire`) from every local net to `vss` with `tools/wireload.py`. The divider chain and the top level are hand-written SPICE under `spice/`.
+Each analog block is one xschem leaf cell under `cells/`, with the reason for each size beside the device. `make` netlists them into `build/netlist/` and adds the wire load (`cwire`) from every local net to `vss` with `tools/wireload.py`. The divider chain and the top level are hand-written SPICE under `spice/`. The logic is SystemVerilog under `rtl/`, described in `rtl/README.md`.
 
 | Cell | Function | Ports |
 |---|---|---|
@@ -82,11 +87,13 @@ Each analog block is one xschem leaf cell under `cells/`, with the reason for ea
 | `bias` | Resistor ladder giving the pump reference and the five preset taps (0.23, 0.36, 0.50, 0.64 and 0.77 of vdd), and the unit current across a resistor of R1's kind | `en vref vbot vlo vmid vhi vtop ibias vdd vss` |
 | `cp` | 8-bit binary-weighted switched-source pump, unit 0.9 µA, with a replica-bias amplifier | `up upb dn dnb code0 … code7 ibias vctrl vdd vss` |
 | `lf` | R1 = 10 kΩ, C1 = 7.3 pF, C2 = 0.41 pF, with transmission-gate presets to the five taps | `vctrl vbot vlo vmid vhi vtop sel0 … sel4 vss vdd` |
-| `vco` | Three-stage current-starved ring with a supply-compensated bias and a 3-bit bank of switched MOS capacitors on each stage | `vctrl band0 band1 band2 en out out_div vdd vss` |
+| `vco` | Three-stage current-starved ring with a supply-compensated bias and a 3-bit bank of switched MOS capacitors on each stage. The `settle` input is for the bias filter's short, which the present ring does not have yet | `vctrl band0 band1 band2 en settle out out_div vdd vss` |
 | `div2` | TSPC divide-by-2 with true and complement outputs | `clk q qb vdd vss` |
 | `clkbuf` | Inverter chain with true and complement outputs and a cross-coupled stage | `in clk_p clk_n vdd vss` |
+| `lockwin` | Phase window: compares the widths of UP and DN through a chain of double-length inverters and sets `pe` when they differ by more than the window, cleared by `clr`. It is benched alone and is not yet in the top level | `up dn clr pe vdd vss` |
 | `div32` | Five `div2` stages, with taps at 4 and 16 for calibration (SPICE) | `clk fb div4 div16 vdd vss` |
-| `ferry_pll` | The top level (SPICE) | `ref clk_p clk_n fb div4 div16 en pfd_en band0 … band2 code0 … code7 sel0 … sel4 vdd vss` |
+| `ferry_pll` | The top level (SPICE) | `ref clk_p clk_n fb div4 div16 en pfd_en settle band0 … band2 code0 … code7 sel0 … sel4 vdd vss` |
+| `ferry_ctrl` | Calibration and lock logic with an APB register block (SystemVerilog) | see `rtl/README.md` |
 
 A band bit that is high switches its capacitance in, so the band code 4·band2 + 2·band1 + band0 runs from the fastest band (0) to the slowest (7). Resistors and capacitors are ideal elements scaled by the corner's `rfac` and `cfac`. The behavioural oscillator and divider in `benches/models/` are bench models only, and never stand in the product.
 
@@ -94,35 +101,50 @@ A band bit that is high switches its capacitance in, so the band code 4·band2 +
 
 | Bench | Kind | Figures |
 |---|---|---|
-| `vco` | Deck: all eight bands at the outer taps, loaded with their next stages | `f_low_ghz`, `f_high_ghz`, `overlap_pct` |
+| `vco` | Deck: all eight bands at the outer and inner taps, loaded with their next stages | `f_low_ghz`, `f_high_ghz`, `overlap_pct`, `supply_shift_pct` |
 | `pfd` | Deck: zero phase error at 250 MHz with ±15 mV offsets, and `en` held low | `pulse_ps`, `en_low_pulses` |
 | `buf` | Deck: 8.0 GHz into 20 fF on each output with ±15 mV offsets | `duty_error_pct`, `skew_ps` |
+| `lockwin` | Deck: UP and DN width differences either way, searched in 10 and 2 ps steps | `window_ps`, `pe_at_50ps` |
 | `div` | Command: the ring's range at the corner, then `div32` driven above and below it | `top_margin_pct`, `bottom_margin_pct` |
 | `cp` | Command: the pump's net charge a cycle at equal phases, with offsets and mismatch seeds | `spe_ps` |
-| `model` | Command: each band's curve from transistor runs of the ring, the pump code as the trim sets it, then the sampled-data loop at 200, 225 and 250 MHz | `ugb_mhz`, `pm_deg` |
-| `lock` | Command: calibration presets from block runs, then the closed loop after a 300 ps reference step, at 250 MHz | `locked`, `power_mw`, `spur_dbc`, `spe_ps` |
-| `lock200` | Command: the lock bench with a 200 MHz reference, at 6.4 GHz | `locked`, `power_mw`, `spur_dbc`, `spe_ps` |
+| `model` | Command: every band at the five taps on transistors, the pump current at the locked point, the noise runs, then the sampled loop, the jitter estimate and the time-stepped lock | `ugb_mhz`, `pm_deg`, `jitter_ps`, `lock_time_us`, `bias_noise_nv` |
+| `hold` | Command: every band at the middle tap, then the kept bands at the five taps, at 0 and 100 °C and 0.665 and 0.735 V in one stepped transient for each end; each band kept at one end and held at the other three | `hold_margin_mv`, `hold_ugb_mhz` |
+| `lock` | Command: calibration presets from block runs, then the settling run and the check run side by side, at 250 MHz | `locked`, `power_mw`, `spur_dbc`, `spe_ps`, `model_error_pct` |
+| `lock200` | Command: the lock bench with a 200 MHz reference, at 6.4 GHz | as `lock` |
+| `logic` | Command, no corners: `ferry_ctrl` under cocotb and Icarus, closed around the time-stepped model, and a reset test | `failures`, `unknown_outputs` |
 
 Benches drive clocks through two inverters of kit devices from a source with 10 ps edges, load each block with its next stage, and apply ±15 mV of `delvtrand` to matched pairs in the direction that hurts.
 
+In `signoff sim` runs on a shared machine, a lock bench took 18 to 29 minutes a corner (calibration about 3, then the settling and check runs side by side), the model bench 6 to 8, the hold bench 7 to 10, the cp bench about 13 and the logic bench under a minute.
+
 ### Loop model
 
-The `model` bench measures every band at the middle tap and each needed band at the five taps on transistors, at its corner. For each reference (200, 225 and 250 MHz) it picks the band nearest 32 times the reference, sets the pump code from the gain between the two inner taps as the trim will, and finds the locked vctrl and the local gain there on the band's cubic fit. The pump current is the code times 0.9 µA over `rfac`, and R1, C1 and C2 carry the corner's spread. `ferry/loop.py` then takes the open-loop gain of the sampling PFD as the sum of the continuous gain's aliases at multiples of the reference, and gives the unity-gain bandwidth and phase margin from it. Sampling costs about 2° of margin at 12 MHz against the continuous loop. The noise model, the time-stepped model and the step response for `model_agreement` are not built yet.
+The `model` bench measures all eight bands at the five taps on transistors at its corner, in two stepped transients (`ferry/stepped.py`). For each reference (200, 225 and 250 MHz) it keeps the band nearest 32 times the reference and sets the pump code from the div4 gain count between the 0.36 and 0.64 taps with the logic's integer trim (`model/trim.py`). It then measures the pump's up and down currents at that code and the locked vctrl on the `bias` and `cp` cells, and reads R1, C1 and C2 from the filter's netlist with the corner's spread. `ferry/loop.py` gives the unity-gain bandwidth and phase margin of the sampled loop, the sum of the continuous gain's aliases at multiples of the reference.
+
+At 8.0 GHz the bench estimates the jitter from 10 kHz to 100 MHz (`model/noise.py`). The sources are the reference (−130 dBc/Hz at 10 kHz falling 10 dB a decade to a −150 dBc/Hz floor, where the specification gives only the two figures), the pump's `.noise` scaled by its 40 ps reset pulse, R1's thermal noise, the ring's bias noise referred to vctrl, and the ring's own noise (`model/ring.py`). The divider's and the PFD's own noise are not modelled. The bench writes the corner's band curve file and runs the time-stepped model on it (`python3 -m model.timestep`), which runs `ferry_ctrl` under cocotb and Icarus from reset release to lock with a 200 MHz reference and gives `lock_time_us`.
+
+### Held band
+
+The loop must hold lock over the whole operating range without a new band search, because a search stops the transmit clock. The `hold` bench takes, for each target from 6.4 to 8.0 GHz in 50 MHz steps, the band that the search keeps at each of the four ends of 0 to 100 °C and ±5 % supply, holds it while the die moves to each other end, and prints the least distance of the vctrl that holds the target from the pump window (0.15 V to vdd − 0.15 V). A target beyond the held band's taps counts as negative. It also gives the bandwidth at each held point with the pump code trimmed at the end where the band was kept (`ferry/hold.py`).
 
 ### Lock run
 
-The lock bench first runs short block simulations at its corner, as calibration would: all eight bands at the middle tap to pick the band nearest 32 times the reference, then that band at the five taps for its gain, which sets the pump code (`ferry/loop.py` puts the unity-gain bandwidth at 12 MHz with the nominal filter), and the vctrl that gives the target frequency.
+The lock bench first runs short block simulations at its corner, as calibration would: all eight bands at the middle tap to pick the band nearest 32 times the reference, then that band at the other four taps. The middle-tap run is shared by the band choice and the band's curve. The pump code comes from the logic's integer trim (`model/trim.py`) on the div4 counts at the 0.36 and 0.64 taps, and the locked vctrl and the local gain there come from the band's cubic fit. The step model of `model/step.py` (the sampled loop with the corner's pump current, filter and local gain) then gives the settling time, and two runs go side by side:
 
-A whole run of the transistor loop over 300 ns of settling and 64 ns of measurement takes more than 30 minutes at a corner (about 15 CPU seconds a nanosecond at tt with the 1 ps step that the kit's models need here), so the run is split in two, as the specification allows:
+1. The settling run. The bias, PFD, pump and filter are transistors, and the oscillator and divider are the behavioural models of `benches/models/`, fitted to the band's local gain. The deck starts from its DC operating point at full supply, with the filter at the locked vctrl and the ring model's phase at zero, so the fb edges fall at known times and no alignment run is needed. The PFD is released on the reference's falling edge half a period before the first reference edge, which leads fb by 300 ps. The run lasts as long as the model needs to hold its error within 2.5 ps over a 64 ns window, and is measured over that window. It gives `spe_ps`, `settling_ns` and `spur_dbc`. The spur is read from the ring model's phase node (`v(phase)`), because fb samples the phase once a reference period and folds a reference ripple to DC.
+2. The check run. The whole of `ferry_pll` is transistors, at full supply from the start. The pump side starts from its operating point at the locked vctrl, and each divider stage from one static state, with the ring enabled at 40 ps. One open-loop run measures the ring's frequency, vctrl and C1 are moved by that error over the local gain, and the reference is placed 40 ps ahead of the predicted fb edge. The check run then releases the PFD on a falling reference edge and runs ten reference cycles. It gives `power_mw` and `clock_duty_pct` over its last eight cycles.
 
-1. The settling run. The bias, PFD, pump and filter are transistors, and the oscillator and divider are the behavioural models of `benches/models/`, fitted to the band's curve at the corner. The loop starts from the presets with the reference 300 ps ahead of fb, settles for 300 ns and is measured over the last 64 ns. It gives `spe_ps` and `settling_ns`.
-2. The check run. The whole of `ferry_pll` is transistors. It starts from the vctrl and C1 voltages that the settling run ended with, and from the settled voltages of the pump's three slow bias lines. The power-up ramp of the supply kicks vctrl up by about 0.1 V, and the transistor ring runs slightly off the behavioural fit, so an open-loop run first measures the kick and the ring's frequency, and both start voltages are moved to cancel them. A second open-loop run from the moved voltages places the reference 20 ps further ahead of fb than the settled static phase error, and the check run then releases the PFD at 12 ns and runs ten reference cycles. It gives `power_mw`, `spur_dbc` and `clock_duty_pct` over its last eight cycles.
+`locked` is 1 only when both runs pass. The settling run must lock: over the measured window, every reference edge pairs with exactly one fb edge, the phase error stays inside a 5 ps band, and the mean fb period equals the reference period within 0.1 %. The check run must show the right count (ten fb edges for ten reference edges, each within half a period, and 32 clock edges in every fb period) and a correction of the right size: each cycle's change of the fb edge is fitted against the earlier phase errors, weighted by the filter's sharing of each pump pulse between C2 and C1, and the fitted gain a cycle must lie within 0.5 to 2 times the model's Icp·R1·Kvco/(N·fref). An open loop gives a gain near zero, a reversed ring gain a negative one, and a divide-by-31 or 33 fails the count.
 
-The `lock200` bench runs the same lock bench with a 200 MHz reference, where the target is 6.4 GHz and the ten check cycles last 50 ns.
+`model_error_pct` compares the step model with both runs. The model is fitted to each run's measured phase errors with the initial phase step and frequency error as free parameters and the settling run's static error, and the figure is the larger of the two largest differences, in % of each run's initial step. The settling run's ring carries the model's own gain, so only the check run can show an error in the ring's gain. The pump current is measured on the `bias` and `cp` cells at the code and the locked vctrl (`ferry/pumpcurrent.py`), and R1, C1 and C2 are read from the filter's netlist with the corner's spread.
 
-`locked` is 1 only when both runs pass. The settling run must lock: over the measured 64 ns, every reference edge pairs with exactly one fb edge, the phase error stays inside a 5 ps band, and the mean fb period equals the reference period within 0.1 %. The check run must then show the right count (ten fb edges for ten reference edges, each within half a period) and a correction of the right sign (vctrl steps up across the first UP and DN pulse pair, which the extra 20 ps of reference lead makes a net UP).
+The `lock200` bench runs the same lock bench with a 200 MHz reference, where the target is 6.4 GHz.
 
-In the sign-off run at tt, with the other benches sharing the machine, the calibration runs took 6 minutes of wall time, the two behavioural runs 30 minutes (the settling run 1129 CPU seconds), the two open-loop transistor runs 11 minutes and the check run 14 minutes (856 CPU seconds), 61 minutes in all. The two lock benches run at all three corners side by side, and a whole sign-off run takes about 80 to 90 minutes on 8 cores.
+Each run's CPU time (`settle_cpu_s`, `check_cpu_s`) and wall time (`calibration_wall_min`, `settle_wall_min`, `check_wall_min`, `total_wall_min`) is printed.
+
+### Calibration logic
+
+`ferry_ctrl` holds the PFD in reset and the pump code at zero while any preset is on, searches the bands in three binary steps on div16 and keeps the nearer of the last band and its neighbour on div4, checks an outer band at its outer tap before it raises a range error, trims the pump code from the div4 gain count, and releases the PFD on a falling reference edge. The `logic` bench closes the RTL around the time-stepped model (`model/timestep.py`) with the band curves of each corner in `tests/cases/`, which `tools/curves.py` makes from the vco bench's log (`make curves`). Its cases are listed in `rtl/README.md`. The planted fault `tests/faults/lock_difference_kept.patch` keeps the lock detector's count across a release, and the logic bench must catch it.
 
 ## Repository
 
@@ -130,9 +152,11 @@ In the sign-off run at tt, with the other benches sharing the machine, the calib
 |---|---|
 | `cells/` | xschem leaf cells, the project's device symbols and `xschemrc` |
 | `spice/` | Hand-written SPICE above the leaves |
+| `rtl/` | The calibration and lock logic |
 | `benches/` | ngspice decks and command benches, and the behavioural bench models |
-| `ferry/` | Measurement and loop code used by the benches |
-| `tests/` | pytest tests of that code |
-| `tools/` | Build helpers |
+| `ferry/` | Measurement and bench code |
+| `model/` | The phase-domain model: step response, noise, ring noise, integer trim and the time-stepped model |
+| `tests/` | pytest tests, the logic bench, test cases and planted faults |
+| `tools/` | Build helpers, plots and the band curve generator |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | The design review table and the design failures |
+| `doc/` | The design review table, the design failures and the plots |

@@ -158,3 +158,11 @@ The check run's frequency trim divided the open-loop frequency error by the inne
 ## lock bench: behavioural divider stops at a 5 ps step
 
 The settling deck of the typical lock run, rerun with a 5 ps maximum step in place of 2.5 ps, stopped with "timestep too small" at 62.7 ns, where ngspice named the branch of the behavioural divider's output source (`b.xdiv.bfb`), the same node that the old alignment run named when it stopped at ff (scratch run of the deck that `lock` wrote at tt). The divider's tanh edge is steep against a 5 ps step, and the old ff log was not kept, so the exact trigger at ff was not found there. The behavioural runs keep the 2.5 ps step, with which the settling runs at tt and ff finished from the new DC start.
+
+## vco: the redrawn ring ran too fast for the divider
+
+A redrawn ring with a temperature-compensated, RC-filtered fixed current, a degenerated V-to-I and p and n starving from one mirror met the overlap (45.3, 47.4 and 43.3 % at tt, ss and ff), the outer-tap gain (0.82 to 0.86 of the trimmed gain) and cut the bias noise referred to vctrl from 235 to 30 to 48 nV/√Hz at tt (`vco` bench and scratch `.noise` runs, schematic). The model then gave 2.84 ps of jitter at tt, and the `hold` bench 51.7 mV of margin at tt. It was not released, because its fastest band reached 14.07 GHz at tt and 18.86 GHz at ff at the top tap, where the divider miscounted at tt (`div` bench, −100 %), its supply shift at tt was +1.03 % against ±1 %, the held band still drifted 2.1 to 3.6 % against 2 %, and the buffer's duty from the ring with 15 mV on the starving devices was 6.29 % at tt and 7.19 % at ss. The wide V-to-I gives each band a range of about 2 GHz, so the bands must be narrowed and shifted down before the divider can follow, and the starving devices must leave weak inversion for the duty. The vfix filter also takes about 200 ns to charge from power-up with its resistor shorted, longer than the 80 ns that the sequencer waits before the band search. The present ring and its bench stay as they were.
+
+## cp: the repaired pump stops the lock run
+
+A pump with sources of three devices in series (gm/Id near 12), matched switch fins, a replica amplifier with n and p input pairs, and a PFD with tapered, depth-matched outputs met `pfd_pulse` (31.0, 41.0 and 25.2 ps at the switch gates) and gave −34.5 ps at tt and +28.7 ps at ff in the `cp` bench, but −57.7 ps at ss and −12.2 % of current at the bottom of the window at ff. In the lock bench at tt its settling run stopped with "timestep too small" at 11.1 ns with the trapezoidal rule, in the reference driver next to the PFD, as the pump's own benches had (they run with gear integration and a 1 GΩ shunt on every node). A scratch run of the same settling deck with gear integration ran to 210.7 ns and then stopped the same way, at the reference input. The repaired pump and PFD were not released, and the lock benches keep the present ones. The cause of the stop must be found in the settling deck before the pump can be taken in.
