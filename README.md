@@ -18,7 +18,7 @@ This is a pre-layout design. Every figure below comes from schematic simulation 
 
 ## Results
 
-The table gives every row of the specification and the project's own rows, with the figure at each corner. Every figure comes from the schematic with the wire load, or from the model fed by schematic block runs where it says model. The vco, pfd, buf, div and cp figures are from the last clean-clone sign-off run, whose cells and benches are unchanged here. The lock, lock200, model, hold, lockwin and logic figures are from `signoff sim` runs of each bench at each corner on the cells of this release, on a shared machine. A row marked pending stands in `signoff/pending` with its reason.
+The table gives every row of the specification and the project's own rows, with the figure at each corner. Each figure comes from the schematic with the wire load, or from the model fed by schematic block runs where it says model. All of them come from one clean-clone run of `.ci/run` on commit 3220eb6 (the sign-off run), read from `build/signoff/ferry/spec/values.csv` and the benches' logs. A row marked pending stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
@@ -32,10 +32,10 @@ The table gives every row of the specification and the project's own rows, with 
 | lock_typical | locked | 1 | | | lock bench | met |
 | lock_every_corner | locked | 1 | 1 | 1 | lock bench | met |
 | power | at most 20 mW | 1.57 | | | lock bench, check run | met |
-| spur | at most −32 dBc | −59.0 | −53.0 | −72.3 | lock bench, settling run | met |
-| spe_lock | within ±50 ps | −5.4 | −12.2 | −2.5 | lock bench, settling run | met |
+| spur | at most −32 dBc | −59.0 | −52.6 | −72.3 | lock bench, settling run | met |
+| spe_lock | within ±50 ps | −5.4 | −12.6 | −2.5 | lock bench, settling run | met |
 | spe_pump | within ±50 ps | +42.8 | +58.5 | none | cp bench | pending (ss, ff) |
-| model_agreement | at most 20 % | 5.9 | 4.1 | 7.8 | lock bench, both runs against the step model | met |
+| model_agreement | at most 20 % | 5.9 | 5.0 | 4.0 | lock bench, both runs against the step model | met |
 | pfd_pulse | at least 15 ps | 29.4 | 39.6 | 23.4 | pfd bench | met |
 | divider_top | at least 10 % | 40 | 20 | 40 | div bench | met |
 | divider_bottom | at least 10 % | 60 | 60 | 60 | div bench | met |
@@ -45,15 +45,15 @@ The table gives every row of the specification and the project's own rows, with 
 | logic_setup_slack, logic_hold_slack, logic_violations | 0 or more, 0 | none | | | flow, not built | pending |
 | supply_drift (project row) | within ±1 % | +0.45 | +0.53 | −0.33 | vco bench | met |
 | lock_200mhz (project row) | locked | 1 | 1 | 1 | lock200 bench | met |
-| spur_200mhz (project row) | at most −32 dBc | −55.5 | −51.6 | −63.7 | lock200 bench, settling run | met |
-| spe_200mhz (project row) | within ±50 ps | −6.8 | −12.5 | −3.7 | lock200 bench, settling run | met |
+| spur_200mhz (project row) | at most −32 dBc | −55.0 | −51.6 | −63.7 | lock200 bench, settling run | met |
+| spe_200mhz (project row) | within ±50 ps | −7.0 | −12.5 | −3.7 | lock200 bench, settling run | met |
 | hold_margin (project row) | at least 0 mV | −184.3 | −218.0 | −534.9 | hold bench | pending |
 | hold_ugb (project row) | 9 to 15 MHz | 3.11 to 20.78 | 3.26 to 17.75 | 3.84 to 24.32 | hold bench (model on schematic curves) | pending |
 | lockwin_window (project row) | at least 65 ps | 98 | 122 | 78 | lockwin bench | met |
 | lockwin_legal (project row) | 0 | 0 | 0 | 0 | lockwin bench | met |
 | jitter_stretch, power_stretch | 4 ps, 14 mW | 13.5, 1.57 | | | stretch rows | printed only |
 
-The jitter is an estimate: ngspice's devices are silent in transient, so the model integrates the noise of each source through the loop's transfer to that source, with the ring's own noise from its impulse sensitivity (30 charge kicks in one transient) and `.noise` at 16 points of its cycle. The present ring's bias noise sets almost all of it. `doc/phase_noise_ss.png` shows the phase noise by source at ss, `doc/tuning_tt.png` the eight bands at the outer and inner taps at tt, and `doc/lock_tt.png` the phase error of the typical settling run after the 300 ps step with the fitted model.
+The jitter is an estimate: ngspice's devices are silent in transient, so the model integrates the noise of each source through the loop's transfer to that source, with the ring's own noise from its impulse sensitivity (30 charge kicks in one transient) and `.noise` at 16 points of its cycle. The present ring's bias noise sets almost all of it. `doc/phase_noise_ss.png` shows the phase noise by source at ss (model, from a `signoff sim` run of the model bench at ss on these cells), `doc/tuning_tt.png` the eight bands at the outer and inner taps at tt (schematic, vco bench of an earlier sign-off run on the same ring), and `doc/lock_tt.png` the phase error of the typical settling run after the 300 ps step with the fitted model (schematic and model, from a `signoff sim` run of the lock bench at tt). The plots are drawn by `tools/plots.py`.
 
 ## Getting started
 
@@ -115,7 +115,23 @@ A band bit that is high switches its capacitance in, so the band code 4·band2 +
 
 Benches drive clocks through two inverters of kit devices from a source with 10 ps edges, load each block with its next stage, and apply ±15 mV of `delvtrand` to matched pairs in the direction that hurts.
 
-In `signoff sim` runs on a shared machine, a lock bench took 18 to 29 minutes a corner (calibration about 3, then the settling and check runs side by side), the model bench 6 to 8, the hold bench 7 to 10, the cp bench about 13 and the logic bench under a minute.
+The sign-off run took 61 minutes on 8 cores, of which the spec check of `signoff run` took 60 (3617 s) and the fault 40 s. Signoff runs eight bench runs at a time, and each command bench runs up to two ngspice processes, so the minutes below, from each run's start to its end, were measured on a full machine.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| `lock` | 28.7 | 27.5 | 33.7 |
+| `lock200` | 29.2 | 26.3 | 30.2 |
+| `vco` | 18.5 | 19.1 | 18.4 |
+| `cp` | 16.6 | 16.8 | 11.8 |
+| `hold` | 12.0 | 11.0 | 12.5 |
+| `model` | 8.5 | 8.0 | 12.7 |
+| `div` | 10.0 | 9.9 | 14.7 |
+| `pfd` | 3.2 | 3.1 | 2.6 |
+| `lockwin` | 2.6 | 2.5 | 1.7 |
+| `buf` | 0.7 | 0.7 | 0.6 |
+| `logic` | 1.2 | | |
+
+The `lock200` runs started only after about 31 minutes, when the first runs had freed their slots, and they set the end of the run.
 
 ### Loop model
 
