@@ -6,7 +6,7 @@ from model import noise
 
 # Internal nodes of the vco cell that the noise runs probe. The starving gate
 # lines and the fixed-current gate are named here alone, so that a redrawn
-# ring needs only this table changed (vbp, vbn and vfix in the new ring).
+# ring needs only this table changed.
 NODES = {"ring": ["ring0", "ring1", "ring2"], "pbias": "pdiode", "nbias": "nbias", "fix": "rfo"}
 
 KICKS = 30
