@@ -4,6 +4,8 @@ import re
 
 import numpy as np
 
+from ferry import measure
+
 SIGMA_VT = 0.025
 OFFSET = 0.015
 SEEDS = [11, 23, 37, 41, 53, 67, 79, 97]
@@ -113,12 +115,7 @@ def static_phase_error(charge, icp):
 
 def worst_signed(values):
     """Return the value of largest magnitude, keeping its sign."""
-    values = list(values)
-    if not values:
-        raise ValueError("no values")
-    if not all(math.isfinite(value) for value in values):
-        raise ValueError("values hold NaN or inf")
-    return max(values, key=abs)
+    return measure.worst_magnitude(values)
 
 
 def mismatch_pct(up, down):
