@@ -70,14 +70,11 @@ def pump_current(env, code, vctrl):
     return (up + down) / 2
 
 
-def choose_presets(env, reference):
-    """Pick the band, pump code and locked vctrl as calibration would."""
+def choose_presets(env, reference, middle, name):
+    """Pick the band, pump code and locked vctrl as calibration would, from the middle-tap runs."""
     target = DIVIDE * reference
-    middle = calibration.middle_tap_bands(env)
-    for band, frequency in enumerate(middle):
-        print(f"band {band} at the middle tap: {frequency / 1e9:.3f} GHz")
     band = int(np.argmin(np.abs(middle - target)))
-    levels, curve = calibration.band_curve(env, band, "gain", middle=middle[band])
+    levels, curve = calibration.band_curve(env, band, f"gain{name}_", middle=middle[band])
     print(f"band {band} at the five taps: " + " ".join(f"{f / 1e9:.4f}" for f in curve) + " GHz")
 
     # integer trim as the logic does it
@@ -86,7 +83,7 @@ def choose_presets(env, reference):
     vctrl, slope = calibration.locked_point(levels, curve, target)
     print(f"band {band}, gain count {delta}, pump code {code}, vctrl {vctrl:.4f} V, "
           f"local gain {slope / 1e9:.3f} GHz/V")
-    return {"band": band, "code": code, "vctrl": vctrl, "kvco": slope, "delta": delta}
+    return {"band": band, "code": code, "vctrl": vctrl, "kvco": slope, "delta": delta, "name": name}
 
 
 def loop_model(env, reference, presets):
@@ -131,6 +128,13 @@ def pfd_enable(release):
     if release is None:
         return "vpe pfd_en 0 0"
     return f"vpe pfd_en 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {{vdd}})"
+
+
+def window_clear(release):
+    """Hold the phase window's clear until the PFD is released, as the sequencer does."""
+    if release is None:
+        return "vclr clr 0 {vdd}"
+    return f"vclr clr 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 20e-12:.6e} 0)"
 
 
 def tail(name, stop, step_size, vectors):
@@ -193,10 +197,11 @@ def pump_operating_point(env, reference, presets):
     lines += reference_source(reference, 1e-9)
     lines += pump_side(presets["code"])
     lines += ["vfb fb 0 0", ".option klu", ".control", "op", "print all", ".endc", ".end", ""]
-    spice.run("\n".join(lines), env["dir"], "pump_op")
+    name = f"pump_op{presets['name']}"
+    spice.run("\n".join(lines), env["dir"], name)
     values = {}
     pattern = re.compile(r"^\s*([a-z0-9_.#]+)\s*=\s*([-+0-9.eE]+)\s*$", re.IGNORECASE)
-    for line in (env["dir"] / "pump_op.log").read_text().splitlines():
+    for line in (env["dir"] / f"{name}.log").read_text().splitlines():
         match = pattern.match(line)
         if match and "#" not in match.group(1):
             values[match.group(1).lower()] = float(match.group(2))
@@ -219,9 +224,9 @@ def transistor_deck(env, reference, presets, start, delay, release, stop, step_s
     c1 = lf_c1_node()
     lines = [f"* whole loop on transistors {name}", includes(env), inverter_subckt(),
              *supplies(), "ven en 0 pwl(0 0 40p 0 60p {vdd})", "vsettle settle 0 {vdd}",
-             pfd_enable(release)]
+             pfd_enable(release), window_clear(release)]
     lines += reference_source(reference, delay)
-    lines += [("xpll ref clk_p clk_n fb div4 div16 en pfd_en settle " + " ".join(bits) + " "
+    lines += [("xpll ref clk_p clk_n fb div4 div16 en pfd_en settle clr pe " + " ".join(bits) + " "
                + " ".join(code_levels(code)) + " low low low low low vddpll 0 ferry_pll"),
               "cp clk_p 0 {20f}", "cn clk_n 0 {20f}", "cw2 fb 0 {cwire}",
               "xl1 fb fbl vdd 0 drive_inv", "xl2 div4 div4l vdd 0 drive_inv",
@@ -233,7 +238,7 @@ def transistor_deck(env, reference, presets, start, delay, release, stop, step_s
     for first in range(0, len(names), 8):
         lines.append(".ic " + " ".join(f"v(xpll.{node})={preset[node]:.6f}" for node in names[first:first + 8]))
     lines += tail(name, stop, step_size, ["v(ref)", "v(fb)", "v(clk_p)", "v(xpll.vctrl)",
-                                          f"v(xpll.xlf.{c1})", "i(vpll)"])
+                                          f"v(xpll.xlf.{c1})", "v(pe)", "i(vpll)"])
     return "\n".join(lines)
 
 
@@ -276,13 +281,14 @@ def settling_run(env, reference, presets, settle):
     step_edge = (STEP_EDGE + 0.75) * period - PHASE_STEP
     delay, release = reference_timing(reference, step_edge)
     stop = round((step_edge + settle + WINDOW + period / 2) * 1e12) * 1e-12
-    run_with_steps(lambda size: behavioural_deck(env, reference, presets, delay, release, stop, size, "settle"),
-                   BEHAVIOURAL_STEPS, env, "settle", stop)
-    cpu = cpu_seconds(env, "settle")
-    wave = spice.read_wrdata(env["dir"] / "settle.dat")
+    name = f"settle{presets['name']}"
+    run_with_steps(lambda size: behavioural_deck(env, reference, presets, delay, release, stop, size, name),
+                   BEHAVIOURAL_STEPS, env, name, stop)
+    cpu = cpu_seconds(env, name)
+    wave = spice.read_wrdata(env["dir"] / f"{name}.dat")
 
     edges, errors = phase_errors(wave, vdd, step_edge - period / 4, stop)
-    np.savetxt(env["dir"] / "settle_phase_error.txt", np.column_stack([edges, errors]),
+    np.savetxt(env["dir"] / f"{name}_phase_error.txt", np.column_stack([edges, errors]),
                header="settling run: reference edge (s), feedback minus reference (s)")
 
     # Measure reference edges that lie half a period or more before the stop, so that
@@ -296,7 +302,7 @@ def settling_run(env, reference, presets, settle):
     locked, window_error = measure.lock_decision(window_ref, window_fb, period, LOCK_BAND, FREQUENCY_TOLERANCE)
     result = {"locked": locked, "cpu": cpu, "edges": edges, "errors": errors,
               "wall": (time.monotonic() - started) / 60}
-    print(f"settling run: phase error {errors[0] * 1e12:.1f} ps at the step, "
+    print(f"settling run at {reference / 1e6:.0f} MHz: phase error {errors[0] * 1e12:.1f} ps at the step, "
           f"{errors[-1] * 1e12:.2f} ps at the end, locked {locked}")
     if locked:
         result["spe"] = float(np.mean(window_error))
@@ -327,14 +333,15 @@ def check_run(env, reference, presets, model):
     # open loop from the calibrated vctrl
     locked_point = np.array([presets["vctrl"], presets["vctrl"]])
     probe_stop = round((CHECK_START + 1.5 * period + 0.1e-9) * 1e12) * 1e-12
-    run_with_steps(deck(locked_point, 1e-9, None, probe_stop, "check_open"), TRANSISTOR_STEPS, env,
-                   "check_open", probe_stop)
-    cpu = cpu_seconds(env, "check_open")
-    wave = spice.read_wrdata(env["dir"] / "check_open.dat")
+    name = f"check{presets['name']}"
+    run_with_steps(deck(locked_point, 1e-9, None, probe_stop, f"{name}_open"), TRANSISTOR_STEPS, env,
+                   f"{name}_open", probe_stop)
+    cpu = cpu_seconds(env, f"{name}_open")
+    wave = spice.read_wrdata(env["dir"] / f"{name}_open.dat")
     frequency = open_loop_frequency(wave, vdd, (CHECK_START / 2, probe_stop))
     error = frequency - target
     start = locked_point - error / presets["kvco"]
-    print(f"check run: the open loop runs at {frequency / 1e9:.4f} GHz, {error / 1e6:+.2f} MHz from the target; "
+    print(f"check run at {reference / 1e6:.0f} MHz: the open loop runs at {frequency / 1e9:.4f} GHz, {error / 1e6:+.2f} MHz from the target; "
           f"vctrl and C1 start {-error / presets['kvco'] * 1e3:+.2f} mV off the calibrated point")
 
     # Move fb by the phase that the frequency change adds from the ring's start, and put
@@ -349,9 +356,9 @@ def check_run(env, reference, presets, model):
     first = first_fb - CHECK_OFFSET
     delay, release = reference_timing(reference, first, driver)
     stop = round((first + (CHECK_CYCLES - 0.25) * period) * 1e12) * 1e-12
-    run_with_steps(deck(start, delay, release, stop, "check"), TRANSISTOR_STEPS, env, "check", stop)
-    cpu += cpu_seconds(env, "check")
-    wave = spice.read_wrdata(env["dir"] / "check.dat")
+    run_with_steps(deck(start, delay, release, stop, name), TRANSISTOR_STEPS, env, name, stop)
+    cpu += cpu_seconds(env, name)
+    wave = spice.read_wrdata(env["dir"] / f"{name}.dat")
     time_axis = wave["time"]
 
     # count and correction
@@ -368,10 +375,10 @@ def check_run(env, reference, presets, model):
     except measure.MeasureError:
         errors = None
     if errors is not None:
-        np.savetxt(env["dir"] / "check_phase_error.txt", np.column_stack([reference_edges, errors]),
+        np.savetxt(env["dir"] / f"{name}_phase_error.txt", np.column_stack([reference_edges, errors]),
                    header="check run: reference edge (s), feedback minus reference (s)")
-        print("check run: phase error " + " ".join(f"{e * 1e12:.2f}" for e in errors) + " ps")
-    print(f"check run: {reference_edges.size} reference and {feedback_edges.size} fb edges, "
+        print(f"check run at {reference / 1e6:.0f} MHz: phase error " + " ".join(f"{e * 1e12:.2f}" for e in errors) + " ps")
+    print(f"check run at {reference / 1e6:.0f} MHz: {reference_edges.size} reference and {feedback_edges.size} fb edges, "
           f"gain a cycle {verdict['gain']:.3f} against the model's {model.gain_per_cycle():.3f} "
           f"(ratio {verdict['ratio']:.2f}), static error {verdict['static'] * 1e12:.1f} ps")
 
@@ -382,8 +389,12 @@ def check_run(env, reference, presets, model):
     inside = (time_axis >= window[0]) & (time_axis <= window[1])
     widths = measure.pulse_widths(time_axis[inside], wave["v(clk_p)"][inside], vdd / 2)
     duty = 100 * np.mean(widths) * (clock.size - 1) / (clock[-1] - clock[0])
+
+    # phase window flag after release
+    released = time_axis > release + period / 2
+    window_flag = int(np.max(wave["v(pe)"][released]) > vdd / 2)
     return {"verdict": verdict, "errors": errors, "edges": reference_edges, "power": power, "duty": duty, "cpu": cpu,
-            "wall": (time.monotonic() - started) / 60}
+            "window_flag": window_flag, "name": name, "wall": (time.monotonic() - started) / 60}
 
 
 def compare(model, name, edges, measured, static, folder):
@@ -404,64 +415,91 @@ def model_agreement(env, model, settled, checked):
     Both take the static error of the settling run, whose pump and PFD are those of the
     check run, and fit their own initial frequency error.
     """
-    errors = [compare(model, "settling", settled["edges"], settled["errors"], settled["spe"], env["dir"])]
+    suffix = checked["name"][len("check"):]
+    errors = [compare(model, f"settling{suffix}", settled["edges"], settled["errors"], settled["spe"], env["dir"])]
     if checked["errors"] is None:
         return None
-    errors.append(compare(model, "check", checked["edges"], checked["errors"], settled["spe"], env["dir"]))
+    errors.append(compare(model, f"check{suffix}", checked["edges"], checked["errors"], settled["spe"], env["dir"]))
     return measure.worst_magnitude(errors)
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--reference", type=float, default=250e6)
-    args = parser.parse_args()
-    env = spice.corner()
-    reference = args.reference
-    started = time.monotonic()
-    env["dir"].mkdir(parents=True, exist_ok=True)
-    (env["dir"] / "ngspice_cpu.sh").write_text(CPU_SCRIPT)
-    print(f"lock run at {env['corner']}, {env['vdd']} V, {env['temp']} C, reference {reference / 1e6:.0f} MHz")
+def figure_name(name, reference, first):
+    """Name a figure as printed: the first reference's plain, the others with their frequency."""
+    if first:
+        return name
+    tag = f"{reference / 1e6:.0f}mhz"
+    stem, _, unit = name.rpartition("_")
+    if unit in ("ps", "dbc", "mw", "pct", "ns", "s", "min"):
+        return f"{stem}_{tag}_{unit}"
+    return f"{name}_{tag}"
 
-    # calibration presets and the loop model
-    presets = choose_presets(env, reference)
-    calibrated = time.monotonic()
-    print(f"band = {presets['band']}")
-    print(f"pump_code = {presets['code']}")
-    print(f"kvco_ghz_per_v = {presets['kvco'] / 1e9:.4f}")
-    print(f"vctrl_preset_v = {presets['vctrl']:.4f}")
-    print(f"calibration_wall_min = {(calibrated - started) / 60:.2f}")
-    model = loop_model(env, reference, presets)
-    print(f"model_gain_per_cycle = {model.gain_per_cycle():.4f}")
-    settle = settle_time(model)
-    print(f"model_settle_ns = {settle * 1e9:.1f}")
 
-    # settling run and check run side by side
-    with ThreadPoolExecutor(2) as pool:
-        settling_job = pool.submit(settling_run, env, reference, presets, settle)
-        check_job = pool.submit(check_run, env, reference, presets, model)
-        settled = settling_job.result()
-        checked = check_job.result()
-    print(f"settle_cpu_s = {settled['cpu']:.1f}")
-    print(f"settle_wall_min = {settled['wall']:.2f}")
-    print(f"check_cpu_s = {checked['cpu']:.1f}")
-    print(f"check_wall_min = {checked['wall']:.2f}")
+def report(env, reference, presets, model, settled, checked, first):
+    """Print one reference's figures."""
+    def show(name, value):
+        print(f"{figure_name(name, reference, first)} = {value}")
+
+    print(f"figures at {reference / 1e6:.0f} MHz")
+    show("band", presets["band"])
+    show("pump_code", presets["code"])
+    show("kvco_ghz_per_v", f"{presets['kvco'] / 1e9:.4f}")
+    show("vctrl_preset_v", f"{presets['vctrl']:.4f}")
+    show("model_gain_per_cycle", f"{model.gain_per_cycle():.4f}")
+    show("settle_cpu_s", f"{settled['cpu']:.1f}")
+    show("settle_wall_min", f"{settled['wall']:.2f}")
+    show("check_cpu_s", f"{checked['cpu']:.1f}")
+    show("check_wall_min", f"{checked['wall']:.2f}")
     verdict = checked["verdict"]
-    print(f"check_count_ok = {int(verdict['count_ok'])}")
-    print(f"check_gain_ratio = {verdict['ratio']:.3f}")
-    print(f"settle_locked = {int(settled['locked'])}")
-    print(f"check_locked = {int(verdict['locked'])}")
-    print(f"power_mw = {checked['power'] * 1e3:.4f}")
-    print(f"clock_duty_pct = {checked['duty']:.3f}")
+    show("check_count_ok", int(verdict["count_ok"]))
+    show("check_gain_ratio", f"{verdict['ratio']:.3f}")
+    show("settle_locked", int(settled["locked"]))
+    show("check_locked", int(verdict["locked"]))
+    show("window_flag", checked["window_flag"])
+    show("power_mw", f"{checked['power'] * 1e3:.4f}")
+    show("clock_duty_pct", f"{checked['duty']:.3f}")
     if settled["locked"]:
-        print(f"spe_ps = {settled['spe'] * 1e12:.3f}")
-        print(f"settling_ns = {settled['settling'] * 1e9:.2f}")
-        print(f"spur_dbc = {settled['spur']:.2f}")
+        show("spe_ps", f"{settled['spe'] * 1e12:.3f}")
+        show("settling_ns", f"{settled['settling'] * 1e9:.2f}")
+        show("spur_dbc", f"{settled['spur']:.2f}")
         error = model_agreement(env, model, settled, checked)
         if error is None:
             print("model agreement: the check run gave no paired edges, so no figure")
         else:
-            print(f"model_error_pct = {error:.2f}")
-    print(f"locked = {int(settled['locked'] and verdict['locked'])}")
+            show("model_error_pct", f"{error:.2f}")
+    show("locked", int(settled["locked"] and verdict["locked"]))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--reference", type=float, nargs="+", default=[250e6, 200e6])
+    args = parser.parse_args()
+    env = spice.corner()
+    references = args.reference
+    started = time.monotonic()
+    env["dir"].mkdir(parents=True, exist_ok=True)
+    (env["dir"] / "ngspice_cpu.sh").write_text(CPU_SCRIPT)
+    print(f"lock runs at {env['corner']}, {env['vdd']} V, {env['temp']} C, references "
+          + " and ".join(f"{reference / 1e6:.0f} MHz" for reference in references))
+
+    # band choice from one set of middle-tap runs, then each reference's calibration and model
+    middle = calibration.middle_tap_bands(env)
+    for band, frequency in enumerate(middle):
+        print(f"band {band} at the middle tap: {frequency / 1e9:.3f} GHz")
+    loops = []
+    for reference in references:
+        presets = choose_presets(env, reference, middle, f"{reference / 1e6:.0f}")
+        model = loop_model(env, reference, presets)
+        loops.append((reference, presets, model, settle_time(model)))
+    print(f"calibration_wall_min = {(time.monotonic() - started) / 60:.2f}")
+
+    # settling and check runs of every reference side by side
+    with ThreadPoolExecutor(2 * len(loops)) as pool:
+        jobs = [(pool.submit(settling_run, env, reference, presets, settle),
+                 pool.submit(check_run, env, reference, presets, model))
+                for reference, presets, model, settle in loops]
+        results = [(settling.result(), checking.result()) for settling, checking in jobs]
+    for index, ((reference, presets, model, _), (settled, checked)) in enumerate(zip(loops, results)):
+        report(env, reference, presets, model, settled, checked, index == 0)
     print(f"total_wall_min = {(time.monotonic() - started) / 60:.2f}")
     return 0
 

@@ -33,3 +33,10 @@ def test_cpu_time_is_read_from_the_log(tmp_path):
     (tmp_path / "bad.log").write_text("tran_end = 1e-9\n")
     with pytest.raises(lock.spice.SpiceError):
         lock.cpu_seconds({"dir": tmp_path}, "bad")
+
+
+def test_figure_names_of_the_second_reference():
+    assert lock.figure_name("spe_ps", 250e6, True) == "spe_ps"
+    assert lock.figure_name("spe_ps", 200e6, False) == "spe_200mhz_ps"
+    assert lock.figure_name("locked", 200e6, False) == "locked_200mhz"
+    assert lock.figure_name("spur_dbc", 225e6, False) == "spur_225mhz_dbc"

@@ -85,7 +85,7 @@ def main():
     print("plotting tuning curves")
     tuning_curves(spec / "vco/tt/run.log", vdd, output / "tuning_tt.png")
     print("plotting the lock transient")
-    lock_transient(spec / "lock/tt/settling_model.txt", output / "lock_tt.png")
+    lock_transient(spec / "lock/tt/settling250_model.txt", output / "lock_tt.png")
     print("plotting phase noise by source at ss")
     phase_noise(spec / "model/ss/phase_noise_ss.txt", output / "phase_noise_ss.png")
 
