@@ -109,8 +109,7 @@ A band bit that is high switches its capacitance in, so the band code 4·band2 +
 | `cp` | Command: the pump's net charge a cycle at equal phases, with offsets and mismatch seeds | `spe_ps` |
 | `model` | Command: every band at the five taps on transistors, the pump current at the locked point, the noise runs, then the sampled loop, the jitter estimate and the time-stepped lock | `ugb_mhz`, `pm_deg`, `jitter_ps`, `lock_time_us`, `bias_noise_nv` |
 | `hold` | Command: every band at the middle tap, then the kept bands at the five taps, at 0 and 100 °C and 0.665 and 0.735 V in one stepped transient for each end; each band kept at one end and held at the other three | `hold_margin_mv`, `hold_ugb_mhz` |
-| `lock` | Command: calibration presets from block runs, then the settling run and the check run side by side, at 250 MHz | `locked`, `power_mw`, `spur_dbc`, `spe_ps`, `model_error_pct` |
-| `lock200` | Command: the lock bench with a 200 MHz reference, at 6.4 GHz | as `lock` |
+| `lock` | Command: calibration presets from block runs, then the settling run and the check run of each reference (250 and 200 MHz) side by side | `locked`, `power_mw`, `spur_dbc`, `spe_ps`, `model_error_pct`, `window_flag`, and the same with `_200mhz` for the 200 MHz reference |
 | `logic` | Command, no corners: `ferry_ctrl` under cocotb and Icarus, closed around the time-stepped model, and a reset test | `failures`, `unknown_outputs` |
 
 Benches drive clocks through two inverters of kit devices from a source with 10 ps edges, load each block with its next stage, and apply ±15 mV of `delvtrand` to matched pairs in the direction that hurts.
@@ -145,16 +144,16 @@ The loop must hold lock over the whole operating range without a new band search
 
 ### Lock run
 
-The lock bench first runs short block simulations at its corner, as calibration would: all eight bands at the middle tap to pick the band nearest 32 times the reference, then that band at the other four taps. The middle-tap run is shared by the band choice and the band's curve. The pump code comes from the logic's integer trim (`model/trim.py`) on the div4 counts at the 0.36 and 0.64 taps, and the locked vctrl and the local gain there come from the band's cubic fit. The step model of `model/step.py` (the sampled loop with the corner's pump current, filter and local gain) then gives the settling time, and two runs go side by side:
+The lock bench runs a 250 MHz and a 200 MHz reference (targets 8.0 and 6.4 GHz) in one command, so that both start at once. It first runs short block simulations at its corner, as calibration would: all eight bands at the middle tap, once for both references, to pick the band nearest 32 times each reference, then that band at the other four taps. The middle-tap run is shared by the band choice and the band's curve. The pump code comes from the logic's integer trim (`model/trim.py`) on the div4 counts at the 0.36 and 0.64 taps, and the locked vctrl and the local gain there come from the band's cubic fit. The step model of `model/step.py` (the sampled loop with the corner's pump current, filter and local gain) then gives the settling time, and two runs go side by side:
 
 1. The settling run. The bias, PFD, pump and filter are transistors, and the oscillator and divider are the behavioural models of `benches/models/`, fitted to the band's local gain. The deck starts from its DC operating point at full supply, with the filter at the locked vctrl and the ring model's phase at zero, so the fb edges fall at known times and no alignment run is needed. The PFD is released on the reference's falling edge half a period before the first reference edge, which leads fb by 300 ps. The run lasts as long as the model needs to hold its error within 2.5 ps over a 64 ns window, and is measured over that window. It gives `spe_ps`, `settling_ns` and `spur_dbc`. The spur is read from the ring model's phase node (`v(phase)`), because fb samples the phase once a reference period and folds a reference ripple to DC.
-2. The check run. The whole of `ferry_pll` is transistors, at full supply from the start. The pump side starts from its operating point at the locked vctrl, and each divider stage from one static state, with the ring enabled at 40 ps. One open-loop run measures the ring's frequency, vctrl and C1 are moved by that error over the local gain, and the reference is placed 40 ps ahead of the predicted fb edge. The check run then releases the PFD on a falling reference edge and runs ten reference cycles. It gives `power_mw` and `clock_duty_pct` over its last eight cycles.
+2. The check run. The whole of `ferry_pll`, `lockwin` included, is transistors, at full supply from the start. The pump side starts from its operating point at the locked vctrl, and each divider stage from one static state, with the ring enabled at 40 ps. One open-loop run measures the ring's frequency, vctrl and C1 are moved by that error over the local gain, and the reference is placed 40 ps ahead of the predicted fb edge. The check run then releases the PFD on a falling reference edge and runs ten reference cycles. It gives `power_mw` and `clock_duty_pct` over its last eight cycles, and `window_flag`, which is 1 if `lockwin` sets `pe` at any time after the release (its clear is held until the release, as the sequencer does).
 
 `locked` is 1 only when both runs pass. The settling run must lock: over the measured window, every reference edge pairs with exactly one fb edge, the phase error stays inside a 5 ps band, and the mean fb period equals the reference period within 0.1 %. The check run must show the right count (ten fb edges for ten reference edges, each within half a period, and 32 clock edges in every fb period) and a correction of the right size: each cycle's change of the fb edge is fitted against the earlier phase errors, weighted by the filter's sharing of each pump pulse between C2 and C1, and the fitted gain a cycle must lie within 0.5 to 2 times the model's Icp·R1·Kvco/(N·fref). An open loop gives a gain near zero, a reversed ring gain a negative one, and a divide-by-31 or 33 fails the count.
 
 `model_error_pct` compares the step model with both runs. The model is fitted to each run's measured phase errors with the initial phase step and frequency error as free parameters and the settling run's static error, and the figure is the larger of the two largest differences, in % of each run's initial step. The settling run's ring carries the model's own gain, so only the check run can show an error in the ring's gain. The pump current is measured on the `bias` and `cp` cells at the code and the locked vctrl (`ferry/pumpcurrent.py`), and R1, C1 and C2 are read from the filter's netlist with the corner's spread.
 
-The `lock200` bench runs the same lock bench with a 200 MHz reference, where the target is 6.4 GHz.
+The four runs of the two references go side by side, so the bench runs up to four ngspice processes. The 250 MHz figures carry the plain names, and the 200 MHz figures carry `_200mhz` before their unit (`spe_200mhz_ps`, `locked_200mhz`).
 
 Each run's CPU time (`settle_cpu_s`, `check_cpu_s`) and wall time (`calibration_wall_min`, `settle_wall_min`, `check_wall_min`, `total_wall_min`) is printed.
 
