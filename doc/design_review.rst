@@ -142,10 +142,9 @@ A second review of the plan added the cases S1 to S3, again by reading alone.
      - Minor
      - A 200 MHz transistor lock run at each corner, reporting the worse
        spur and the static phase error of larger magnitude of the two.
-     - The ``lock200`` bench runs the whole lock bench with a 200 MHz
-       reference at each corner, and the project rows ``lock_200mhz``,
-       ``spur_200mhz`` and ``spe_200mhz`` hold it to the limits of the
-       250 MHz rows.
+     - The ``lock`` bench runs a 200 MHz reference beside the 250 MHz one at
+       each corner, and the project rows ``lock_200mhz``, ``spur_200mhz`` and
+       ``spe_200mhz`` hold it to the limits of the 250 MHz rows.
 
 The first loop was then reviewed on its netlists and benches, with short
 block simulations at single corners, and the plan as changed was read again
@@ -239,7 +238,7 @@ run or test that covers each item now.
        the fb edges fall at known times and the alignment run is gone. A 5 ps
        behavioural step stopped at ``b.xdiv.bfb`` at tt, so the step stays at
        2.5 ps.
-     - The ``lock`` and ``lock200`` benches at ff.
+     - The ``lock`` bench at ff, at both references.
    * - L3
      - The check run's trim used the inner-tap secant gain, so ss started
        0.33 % fast.
@@ -307,8 +306,10 @@ run or test that covers each item now.
      - Serious
      - ``lockwin`` compares the widths of UP and DN, with a window of at
        least 65 ps at ff.
-     - The ``lockwin`` bench (rows ``lockwin_window`` and ``lockwin_legal``);
-       the cell is not yet in the top level (pending ``lockwin_top``).
+     - The ``lockwin`` bench (rows ``lockwin_window`` and ``lockwin_legal``),
+       and the cell in the top level of both check runs of the ``lock`` bench
+       (rows ``window_quiet`` and ``window_quiet_200mhz``: ``pe`` stays low
+       after the release from 40 ps off lock).
    * - P5
      - The check run's first criterion measured the pump, not the loop.
      - Serious
@@ -336,7 +337,7 @@ run or test that covers each item now.
      - Minor
      - The settling deck starts from a DC point, so the alignment run is
        dropped (L2).
-     - The ``lock`` and ``lock200`` benches at ff.
+     - The ``lock`` bench at ff, at both references.
    * - W4
      - The lock bench, the model, the logic and the ring's filter short share
        interfaces.
