@@ -1,24 +1,27 @@
-Ferry-TXclock output buffer at 8 GHz
+Ferry-TXclock output buffer driven by the ring
 * Defaults for a run by hand; signoff sets vdd and the corner's own parameters
 .param vdd=0.7 cwire=0.15f
-.param fclk=8g period={1/fclk} edge=10p
-
-* The source runs at 50 % duty. Its two kit inverters are alike, so most of
-* their pulse-width error cancels. What is left (in stays high 0.35 % longer
-* at ff and 1.1 % longer at ss) is the input duty error. The buffer has no
-* loop that restores duty, so any error at in passes to both outputs.
-.param duty_in=0.5
+.param band=0 tap=0.5
+.param bit0={band - 2*floor(band/2)}
+.param bit1={floor(band/2) - 2*floor(band/4)}
+.param bit2={floor(band/4)}
 
 * Supplies, the buffer on its own so that its power can be read
-vdrive drive 0 {vdd}
+vring vring 0 {vdd}
 vbuffer supply 0 {vdd}
+vctrl vctrl 0 {tap*vdd}
+vband0 band0 0 {bit0*vdd}
+vband1 band1 0 {bit1*vdd}
+vband2 band2 0 {bit2*vdd}
 
-* Clock through two kit inverters
-vclock source 0 pulse(0 {vdd} 20p {edge} {edge} {duty_in*period-edge} {period})
-xdrive1 0 drive source middle INVx1_ASAP7_75t_R
-xdrive2 0 drive middle in INVx1_ASAP7_75t_R
-cwire_middle middle 0 {cwire}
-cwire_in in 0 {cwire}
+* Ring with its bias settled, started from one node held low
+xring vctrl band0 band1 band2 vring vring in ring_div vring 0 vco
+.ic v(xring.ring0)=0
+
+* Divider clock input on the ring's second output
+Ndiv_n div ring_div 0 0 nmos_lvt nfin=3
+Ndiv_p div ring_div vring vring pmos_lvt nfin=2
+cwire_div div 0 {cwire}
 
 * Buffer into the serializer load
 xdut in clk_p clk_n supply 0 clkbuf
@@ -28,39 +31,117 @@ cwire_p clk_p 0 {cwire}
 cwire_n clk_n 0 {cwire}
 
 .control
-let fclk = 8e9
-let period = 1/fclk
-let settle = 12*period
+let target = 8e9
 let cycles = 8
-let stop = settle + (cycles + 2)*period
+let settle = 0.6e-9
 
-* Mismatch patterns, +15 mV making a device faster. Pattern 0 has none and
-* gives the power and delay. Patterns 1 and 2 speed
-* the whole true path against the complement path or the other way round
-* (skew). Patterns 3 and 4 make both rising output edges early and both
-* falling ones late, or the reverse (duty). Both signs are run because the
-* worse one depends on the nominal offsets at each corner.
+* Pick the band nearest 8 GHz at the middle tap
+let best = 1e20
+let chosen = 0
+foreach k 0 1 2 3 4 5 6 7
+  alterparam band = $k
+  alterparam tap = 0.5
+  reset
+  tran 1p 1.6n
+  let last = time[length(time)-1]
+  if last < 1.6e-9*0.999
+    tran 0.5p 1.6n 0 0.5p
+  end
+  let half = 0.5*v(vring)[0]
+  let t1 = 0
+  let t2 = 0
+  meas tran t1 when v(in)=$&half rise=1 from=0.4n > /dev/null
+  meas tran t2 when v(in)=$&half rise=5 from=0.4n > /dev/null
+  if t1 > 0 and t2 > t1
+    let freq = 4/(t2 - t1)
+    echo "band $k at the middle tap: $&freq Hz"
+    if abs(freq - target) < best
+      let best = abs(freq - target)
+      let chosen = $k
+    end
+  else
+    echo "Error: band $k gave no frequency"
+  end
+end
+set band = "$&chosen"
+
+* Pick the tap of that band nearest 8 GHz
+let best = 1e20
+let chosen_tap = 0.5
+foreach t 0.23 0.36 0.5 0.64 0.77
+  alterparam band = $band
+  alterparam tap = $t
+  reset
+  tran 1p 1.6n
+  let last = time[length(time)-1]
+  if last < 1.6e-9*0.999
+    tran 0.5p 1.6n 0 0.5p
+  end
+  let half = 0.5*v(vring)[0]
+  let t1 = 0
+  let t2 = 0
+  meas tran t1 when v(in)=$&half rise=1 from=0.4n > /dev/null
+  meas tran t2 when v(in)=$&half rise=5 from=0.4n > /dev/null
+  if t1 > 0 and t2 > t1
+    let freq = 4/(t2 - t1)
+    if abs(freq - target) < best
+      let best = abs(freq - target)
+      let chosen_tap = $t
+    end
+  else
+    echo "Error: band $band tap $t gave no frequency"
+  end
+end
+set tap = "$&chosen_tap"
+echo "ring_band = $band"
+echo "ring_tap = $tap"
+
+* Mismatch patterns, each device shifted by 15 mV. Pattern 0 has none and gives
+* the power and delay. Patterns 1 and 2 shift the true path against the
+* complement path (skew). Patterns 3 to 6 shift the ring's p starving devices
+* against its n starving devices, and the buffer's rising edges against its
+* falling ones, in all four combinations of sign (duty).
 let mismatch = 0.015
 let pattern = 0
-dowhile pattern <= 4
+dowhile pattern <= 6
   let strong_true = 0
   let strong_rise = 0
+  let ring_shift = 0
   if pattern = 1
     let strong_true = mismatch
   end
   if pattern = 2
     let strong_true = -mismatch
   end
-  if pattern = 3
+  if pattern = 3 or pattern = 4
+    let ring_shift = mismatch
+  end
+  if pattern = 5 or pattern = 6
+    let ring_shift = -mismatch
+  end
+  if pattern = 3 or pattern = 5
     let strong_rise = mismatch
   end
-  if pattern = 4
+  if pattern = 4 or pattern = 6
     let strong_rise = -mismatch
   end
   let fast = strong_true + strong_rise
   let slow = strong_true - strong_rise
   let partner_fast = -strong_true + strong_rise
   let partner_slow = -strong_true - strong_rise
+  let ring_minus = -ring_shift
+
+  alterparam band = $band
+  alterparam tap = $tap
+  reset
+
+  * ring starving devices, p against n on every stage
+  alter @n.xring.nr0_ps[delvtrand] = $&ring_shift
+  alter @n.xring.nr1_ps[delvtrand] = $&ring_shift
+  alter @n.xring.nr2_ps[delvtrand] = $&ring_shift
+  alter @n.xring.nr0_ns[delvtrand] = $&ring_minus
+  alter @n.xring.nr1_ns[delvtrand] = $&ring_minus
+  alter @n.xring.nr2_ns[delvtrand] = $&ring_minus
 
   * true path, the devices that make the rising edge of clk_p first
   alter @n.xdut.nt1p[delvtrand] = $&fast
@@ -86,6 +167,7 @@ dowhile pattern <= 4
   alter @n.xdut.nk3ap[delvtrand] = $&partner_slow
   alter @n.xdut.nk3an[delvtrand] = $&partner_fast
 
+  let stop = settle + (cycles + 3)/target*1.3
   tran 0.5p $&stop 0 0.5p
 
   * Check that the run reached its stop time
@@ -94,6 +176,17 @@ dowhile pattern <= 4
     echo "Error: transient $&pattern ended at $&last s, before $&stop s"
   end
   let half = 0.5*v(supply)[0]
+
+  * Period of the ring in this run
+  let first = -1
+  let final = -1
+  let count = cycles + 1
+  meas tran first when v(in)=$&half rise=1 from=$&settle > /dev/null
+  meas tran final when v(in)=$&half rise=$&count from=$&settle > /dev/null
+  if first < 0 or final <= first
+    echo "Error: the ring gave no period in run $&pattern"
+  end
+  let period = (final - first)/cycles
 
   * Collect crossings at vdd/2, each edge paired with its partner
   let rise_p = vector(cycles + 1)
@@ -158,9 +251,10 @@ dowhile pattern <= 4
   * Duty, skew and delay over the measured cycles
   let period_p = rise_p[1,cycles] - rise_p[0,cycles-1]
   let period_n = fall_n[1,cycles] - fall_n[0,cycles-1]
+  let period_in = rise_in[1,cycles-1] - rise_in[0,cycles-2]
   let duty_p = 100*(fall_p[0,cycles-1] - rise_p[0,cycles-1])/period_p
   let duty_n = 100*(fall_n[1,cycles] - rise_n[0,cycles-1])/period_n
-  let duty_in = 100*(fall_in - rise_in)/period
+  let duty_in = 100*(fall_in[0,cycles-2] - rise_in[0,cycles-2])/period_in
   let run_duty = vecmax(abs(duty_p - 50))
   if vecmax(abs(duty_n - 50)) > run_duty
     let run_duty = vecmax(abs(duty_n - 50))
@@ -170,23 +264,31 @@ dowhile pattern <= 4
     let run_skew = vecmax(abs(fall_p - rise_n))
   end
   let run_delay = mean(rise_p[0,cycles-1] - rise_in + fall_p[0,cycles-1] - fall_in)/2
-  let input_duty = duty_in[0]
+  let input_duty = mean(duty_in)
   let duty_true = mean(duty_p)
   let duty_complement = mean(duty_n)
   let skew_rise = mean(rise_p - fall_n)*1e12
   let skew_fall = mean(fall_p - rise_n)*1e12
-  echo "run $&pattern: duty in $&input_duty %, clk_p $&duty_true %, clk_n $&duty_complement %, skew $&skew_rise ps and $&skew_fall ps"
+  let frequency = 1e-9/period
+  echo "run $&pattern: ring $&frequency GHz, duty in $&input_duty %, clk_p $&duty_true %, clk_n $&duty_complement %, skew $&skew_rise ps and $&skew_fall ps"
 
   * Keep the worst run in shell variables, because each run has a plot of its own
   if pattern = 0
     set duty_error = "$&run_duty"
     set skew = "$&run_skew"
+    set ring_duty = "$&input_duty"
   end
   if run_duty > $duty_error
     set duty_error = "$&run_duty"
   end
   if run_skew > $skew
     set skew = "$&run_skew"
+  end
+  if pattern = 3
+    set ring_duty_plus = "$&input_duty"
+  end
+  if pattern = 5
+    set ring_duty_minus = "$&input_duty"
   end
 
   * Power and delay without mismatch
@@ -205,9 +307,16 @@ dowhile pattern <= 4
   let pattern = pattern + 1
 end
 
+* The ring's offsets must move its own duty, or the alter did not take effect
+let ring_offset_move = abs($ring_duty_plus - $ring_duty_minus)
+if ring_offset_move < 0.01
+  echo "Error: the ring's offsets did not move its duty"
+end
+
 let duty_error_pct = $duty_error
 let skew_ps = $skew*1e12
 let power_uw = $power*1e6
 let delay_ps = $delay*1e12
-print duty_error_pct skew_ps power_uw delay_ps
+let ring_duty_pct = $ring_duty
+print duty_error_pct skew_ps power_uw delay_ps ring_duty_pct ring_offset_move
 .endc

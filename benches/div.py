@@ -77,14 +77,17 @@ def control(stop, step, vectors, name):
 def ring_deck(env, band, share, name, step):
     bits = [(band >> bit) & 1 for bit in range(3)]
     lines = [f"* ring range, band {band}", *includes(env), *fixtures()]
-    lines += [f"vband{bit} band{bit} 0 pwl(0 0 20p {{{value}*vdd}})" for bit, value in enumerate(bits)]
+    # The ring has a supply of its own at full voltage, so that it starts from
+    # its operating point with the bias settled; its filter capacitor would
+    # take some 100 ns to charge from a supply ramp.
+    lines += [f"vband{bit} band{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(bits)]
     lines += [
-        f"vctrl vctrl 0 pwl(0 0 20p {{{share}*vdd}})",
-        "ven en 0 pwl(0 0 30p 0 40p {vdd})",
-        "vsettle settle 0 {vdd}",
-        "xvco vctrl band0 band1 band2 en settle out out_div vdd 0 vco",
+        "vring vring 0 {vdd}",
+        f"vctrl vctrl 0 {{{share}*vdd}}",
+        "xvco vctrl band0 band1 band2 vring vring out out_div vring 0 vco",
+        ".ic v(xvco.ring0)=0",
         # Clock buffer input, 3 fins p and 2 fins n
-        "xoutload out outload vdd 0 bench_inv np=3 nn=2",
+        "xoutload out outload vring 0 bench_inv np=3 nn=2",
         "coutload outload 0 {cwire}",
         "xdiv out_div fb div4 div16 vddiv 0 div32",
         *divider_loads(),

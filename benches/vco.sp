@@ -1,6 +1,6 @@
 * Ferry-TXclock oscillator bench
 
-.param band=0 tap=0.5 supply=1
+.param band=0 tap=0.5 supply=1 toff=1
 .param vsup={vdd*supply}
 .param bit0={band - 2*floor(band/2)}
 .param bit1={floor(band/2) - 2*floor(band/4)}
@@ -9,7 +9,7 @@
 * supplies and bench stimulus
 vdd vdd 0 {vsup}
 vload vload 0 {vsup}
-ven en 0 pwl(0 0 40p 0 60p {vsup})
+ven en 0 pwl(0 {vsup} {toff} {vsup} {toff + 20p} 0)
 vsettle settle 0 {vsup}
 vctrl vctrl 0 {tap*vdd}
 vband0 band0 0 {bit0*vsup}
@@ -17,6 +17,11 @@ vband1 band1 0 {bit1*vsup}
 vband2 band2 0 {bit2*vsup}
 
 xdut vctrl band0 band1 band2 en settle out out_div vdd 0 vco
+
+* The run starts from the operating point with the bias settled, which the
+* filter capacitor on vfix would otherwise take some 100 ns to reach. One ring
+* node is held low for the operating point only, so the ring starts at once.
+.ic v(xdut.ring0)=0
 
 * clock buffer input stages on out
 Nbuf_n buf out 0 0 nmos_lvt nfin=3
@@ -33,29 +38,47 @@ Ndiv2_p div2 div vload vload pmos_lvt nfin=3
 Cdiv2 div2 0 {2f*cfac}
 
 .control
-set tstop = 5e-9
+set tstop = 3.5e-9
 set tstep = 1p
+set tfrom = 0.5e-9
 setplot const
-let fgrid = vector(32) * 0
+let fgrid = vector(40) * 0
 let bad = 0
 let idx = 0
 
-* band sweep at four taps
+
+* band sweep at five taps
 foreach k 0 1 2 3 4 5 6 7
-  foreach t 0.23 0.36 0.64 0.77
+  foreach t 0.23 0.36 0.5 0.64 0.77
     alterparam band = $k
     alterparam tap = $t
-    alterparam supply = 1
     reset
     tran $tstep $tstop
+    let tend = time[length(time) - 1]
+    if tend < $tstop * 0.999
+      * The kit's models can stall at a 1 ps step and pass at a shorter one
+      echo vco bench: rerun at a 0.5 ps step
+      tran 0.5p $tstop 0 0.5p
+    end
     let t1 = 0
     let t2 = 0
     let tend = time[length(time) - 1]
     let vhalf = v(vdd)[0] / 2
-    meas tran t1 when v(out) = vhalf rise = 4
-    meas tran t2 when v(out) = vhalf rise = 14
+    meas tran t1 when v(out) = vhalf rise = 1 from = $tfrom
+    meas tran t2 when v(out) = vhalf rise = 9 from = $tfrom
     if t1 > 0 and t2 > t1 and tend >= $tstop * 0.999
-      let const.fgrid[const.idx] = 10 / (t2 - t1) / 1e9
+      let const.fgrid[const.idx] = 8 / (t2 - t1) / 1e9
+      if $k = 3 and $t = 0.5
+        let tf = 0
+        meas tran tf when v(out) = vhalf fall = 1 from = t1
+        meas tran iavg avg i(vdd) from = t1 to = t2
+        let const.pwr = -iavg * v(vdd)[0] * 1e3
+        let const.duty = (tf - t1) * const.fgrid[const.idx] * 1e9 * 100
+        if tf <= t1
+          echo vco bench: band 3 gave no falling edge
+          let const.bad = const.bad + 1
+        end
+      end
     else
       echo vco bench: band $k tap $t gave no frequency
       let const.bad = const.bad + 1
@@ -64,36 +87,64 @@ foreach k 0 1 2 3 4 5 6 7
   end
 end
 
-* supply step and power, band 3 at the middle tap
+* held band 3 at the middle tap, both temperature ends and three supplies
 setplot const
-let fsup = vector(2) * 0
-let pwr = 0
-let vnom = 0
+let fheld = vector(6) * 0
 let step = 0
-foreach s 1 0.95
-  alterparam band = 3
-  alterparam tap = 0.5
-  alterparam supply = $s
-  reset
-  tran $tstep $tstop
-  let t1 = 0
-  let t2 = 0
-  let tend = time[length(time) - 1]
-  let vhalf = v(vdd)[0] / 2
-  meas tran t1 when v(out) = vhalf rise = 4
-  meas tran t2 when v(out) = vhalf rise = 14
-  if t1 > 0 and t2 > t1 and tend >= $tstop * 0.999
-    let const.fsup[const.step] = 10 / (t2 - t1) / 1e9
-    if const.step = 0
-      let const.vnom = v(vdd)[0]
-      meas tran iavg avg i(vdd) from = t1 to = t2
-      let const.pwr = -iavg * v(vdd)[0] * 1e3
+foreach c 0 100
+  foreach s 0.95 1 1.05
+    alterparam band = 3
+    alterparam tap = 0.5
+    alterparam supply = $s
+    reset
+    set temp = $c
+    tran $tstep $tstop
+    let tend = time[length(time) - 1]
+    if tend < $tstop * 0.999
+      * The kit's models can stall at a 1 ps step and pass at a shorter one
+      echo vco bench: rerun at a 0.5 ps step
+      tran 0.5p $tstop 0 0.5p
     end
-  else
-    echo vco bench: supply step $s gave no frequency
-    let const.bad = const.bad + 1
+    let t1 = 0
+    let t2 = 0
+    let tend = time[length(time) - 1]
+    let vhalf = v(vdd)[0] / 2
+    meas tran t1 when v(out) = vhalf rise = 1 from = $tfrom
+    meas tran t2 when v(out) = vhalf rise = 9 from = $tfrom
+    if t1 > 0 and t2 > t1 and tend >= $tstop * 0.999
+      let fnow = 8 / (t2 - t1) / 1e9
+      let const.fheld[const.step] = fnow
+      echo vco held band 3 at $c C and $s of vdd: $&fnow GHz
+    else
+      echo vco bench: held band at $c C and supply $s gave no frequency
+      let const.bad = const.bad + 1
+    end
+    let const.step = const.step + 1
   end
-  let const.step = const.step + 1
+end
+
+* standby current, en falling at 0.5 ns
+setplot const
+let standby = 0
+alterparam band = 3
+alterparam tap = 0.5
+alterparam supply = 1
+alterparam toff = 0.5n
+reset
+tran $tstep $tstop
+let tend = time[length(time) - 1]
+if tend < $tstop * 0.999
+  echo vco bench: rerun at a 0.5 ps step
+  tran 0.5p $tstop 0 0.5p
+end
+let tend = time[length(time) - 1]
+let ioff = 1
+meas tran ioff avg i(vdd) from = 3n to = 3.5n
+if tend >= $tstop * 0.999 and ioff <= 0
+  let const.standby = -ioff * 1e6
+else
+  echo vco bench: standby run gave no current
+  let const.bad = const.bad + 1
 end
 
 setplot const
@@ -101,16 +152,20 @@ echo failed_points = $&bad
 if bad = 0
   let fbot = vector(8)
   let flo = vector(8)
+  let fmid = vector(8)
   let fhi = vector(8)
   let ftop = vector(8)
   let b = 0
   while b < 8
-    let fbot[b] = fgrid[4*b]
-    let flo[b] = fgrid[4*b + 1]
-    let fhi[b] = fgrid[4*b + 2]
-    let ftop[b] = fgrid[4*b + 3]
+    let fbot[b] = fgrid[5*b]
+    let flo[b] = fgrid[5*b + 1]
+    let fmid[b] = fgrid[5*b + 2]
+    let fhi[b] = fgrid[5*b + 3]
+    let ftop[b] = fgrid[5*b + 4]
     let b = b + 1
   end
+
+  * overlap of each adjacent pair, as a share of the wider band
   let span = ftop - fbot
   let ov = vector(7)
   let b = 0
@@ -122,27 +177,52 @@ if bad = 0
     let ov[b] = (ftop[b + 1] - fbot[b]) / wide * 100
     let b = b + 1
   end
-  let kv = (fhi - flo) / (0.28 * vnom)
+
+  * secant gains, GHz per unit of tap
+  let inner = (fhi - flo) / 0.28
+  let lower = (flo - fbot) / 0.13
+  let upper = (ftop - fhi) / 0.13
+  let ratio_low = lower / inner
+  let ratio_high = upper / inner
+  let outer = vecmin(ratio_low)
+  if vecmin(ratio_high) < outer
+    let outer = vecmin(ratio_high)
+  end
+
+  * drift and supply shift of the held band
+  let drift = (vecmax(fheld) - vecmin(fheld)) / mean(fheld) * 100
+  let shift_cold = (fheld[0] / fheld[1] - 1) * 100
+  let shift_hot = (fheld[3] / fheld[4] - 1) * 100
+  let shift = shift_cold
+  if abs(shift_hot) > abs(shift_cold)
+    let shift = shift_hot
+  end
+
+  let kv = inner / vdd
   let flow = fbot[7]
   let fhigh = ftop[0]
   let ovmin = vecmin(ov)
   let kvmin = vecmin(kv)
   let kvmax = vecmax(kv)
-  let shift = (fsup[1] / fsup[0] - 1) * 100
   echo f_low_ghz = $&flow
   echo f_high_ghz = $&fhigh
   echo overlap_pct = $&ovmin
+  echo outer_gain_ratio = $&outer
+  echo drift_pct = $&drift
+  echo supply_shift_pct = $&shift
   echo kvco_min_ghz_per_v = $&kvmin
   echo kvco_max_ghz_per_v = $&kvmax
   echo power_mw = $&pwr
-  echo supply_shift_pct = $&shift
+  echo out_duty_pct = $&duty
+  echo standby_ua = $&standby
   let b = 0
   while b < 8
     let x0 = fbot[b]
     let x1 = flo[b]
-    let x2 = fhi[b]
-    let x3 = ftop[b]
-    echo vco band $&b: $&x0 $&x1 $&x2 $&x3 GHz at 0.23 0.36 0.64 0.77 of vdd
+    let x2 = fmid[b]
+    let x3 = fhi[b]
+    let x4 = ftop[b]
+    echo vco band $&b: $&x0 $&x1 $&x2 $&x3 $&x4 GHz at 0.23 0.36 0.50 0.64 0.77 of vdd
     let b = b + 1
   end
 end

@@ -10,7 +10,7 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-TAPS = [0.23, 0.36, 0.64, 0.77]
+TAPS = [0.23, 0.36, 0.50, 0.64, 0.77]
 BAND_LINE = re.compile(r"vco band (\d+): ([-+0-9.e ]+) GHz")
 
 
@@ -22,7 +22,7 @@ def tuning_curves(run_log, vdd, output):
         if match:
             bands[int(match.group(1))] = [float(value) for value in match.group(2).split()]
     if len(bands) != 8 or any(len(values) != len(TAPS) for values in bands.values()):
-        raise SystemExit(f"{run_log}: expected four frequencies for each of eight bands")
+        raise SystemExit(f"{run_log}: expected five frequencies for each of eight bands")
     figure, axes = plt.subplots(figsize=(5, 3.5), dpi=100)
     for band, values in sorted(bands.items()):
         axes.plot(np.array(TAPS) * vdd, values, marker="o", label=f"band {band}")

@@ -113,3 +113,23 @@ At ss the check run started with the reference 6.6 ps ahead of fb (the settled e
 ## vco: standby current in the compensation branch
 
 With `en` low the ring and its reference stop, but about 6 µA still flows through the compensation resistor and its diode at tt, because that branch has no switch on `en` (scratch run of the oscillator). Not fixed yet: the branch needs a series device gated by `en`.
+
+## vco: held band drifted with temperature
+
+Band 3 at the middle tap ran 7.316 GHz at 0 °C and 6.568 GHz at 100 °C at tt (−10.2 %), because the fixed starving current came from the Vgs of a device at moderate density across a resistor and fell 13 % as it heated. The bias was redrawn. A degenerated V-to-I from vctrl now adds to a fixed current from a weak-inversion Vgs reference, whose fall with heat cancels the rise of the V-to-I, and a resistor from vdd into the fixed branch cancels the speed-up of the starved ring at low supply. With a 1:1 reference at 20 fins, band 3 at the middle tap moved 1.5 % (tt), 2.5 % (ss) and 1.1 % (ff) between 0 and 100 °C at 0.95 and 1.05 of vdd (scratch runs of the oscillator, before the V-to-I was widened to 48 fins).
+
+## vco: bias lines kicked by the ring
+
+In the first cut of the new bias the diodes alone held `vbp` and `vbn`, and the ring's edges, coupled through the gate-drain capacitance of the wide starving devices, lifted the average of `vbp` by about 60 mV during oscillation (0.45 V against 0.39 V at the operating point, scratch run at tt). The frequency then depended on the kick. Each line now has 0.5 pF to its own rail, which leaves the pole of the diode and the line above 300 MHz.
+
+## vco: bias filter too slow for a 5 ns bench
+
+The 2 pF filter capacitor on `vfix` charges from the 15 µA fixed branch, which takes some 100 ns after `en` rises even with the filter resistor shorted. The oscillator, divider and buffer benches therefore start the ring from its operating point with `en` and `settle` tied high, and hold one ring node low for the operating point only (`.ic`), so that the ring starts at once. Not fixed yet: in the system the settling time after reset is about 100 ns against the 80 ns start-up wait of the sequencer, so the settle switch needs a faster charge path or the wait must grow.
+
+## vco: a light starve lost the supply cancellation
+
+With the starving devices at 240 fins and the inverters at 220 fins, a 5 % supply step moved band 3 by −1.9 % at tt, and at 400 fins with 360-fin inverters by under 0.5 % (scratch runs). A strongly starved ring speeds up as its swing falls, and a lightly starved one slows with its inverters. The starving ratio was set for the frequency range and the rest is cancelled by the supply share of the fixed branch.
+
+## vco: time step too small at ff
+
+A run of band 3 at the 0.36 tap at ff stopped with "timestep too small" at 0.74 ns with a 1 ps step (scratch run). The oscillator bench reruns such a point at a 0.5 ps maximum step, as the lock bench does.
