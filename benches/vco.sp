@@ -19,7 +19,7 @@ vband2 band2 0 {bit2*vsup}
 xdut vctrl band0 band1 band2 en settle out out_div vdd 0 vco
 
 * The run starts from the operating point with the bias settled, which the
-* filter capacitor on vfix would otherwise take some 100 ns to reach. One ring
+* filter capacitor on vfix would otherwise take some 200 ns to reach. One ring
 * node is held low for the operating point only, so the ring starts at once.
 .ic v(xdut.ring0)=0
 
@@ -44,6 +44,9 @@ set tfrom = 0.5e-9
 setplot const
 let fgrid = vector(40) * 0
 let bad = 0
+let vnom = 0
+let pwr = 0
+let duty = 0
 let idx = 0
 
 
@@ -71,6 +74,7 @@ foreach k 0 1 2 3 4 5 6 7
       if $k = 3 and $t = 0.5
         let tf = 0
         meas tran tf when v(out) = vhalf fall = 1 from = t1
+        let const.vnom = v(vdd)[0]
         meas tran iavg avg i(vdd) from = t1 to = t2
         let const.pwr = -iavg * v(vdd)[0] * 1e3
         let const.duty = (tf - t1) * const.fgrid[const.idx] * 1e9 * 100
@@ -198,7 +202,7 @@ if bad = 0
     let shift = shift_hot
   end
 
-  let kv = inner / vdd
+  let kv = inner / vnom
   let flow = fbot[7]
   let fhigh = ftop[0]
   let ovmin = vecmin(ov)

@@ -124,7 +124,7 @@ In the first cut of the new bias the diodes alone held `vbp` and `vbn`, and the 
 
 ## vco: bias filter too slow for a 5 ns bench
 
-The 2 pF filter capacitor on `vfix` charges from the 15 µA fixed branch, which takes some 100 ns after `en` rises even with the filter resistor shorted. The oscillator, divider and buffer benches therefore start the ring from its operating point with `en` and `settle` tied high, and hold one ring node low for the operating point only (`.ic`), so that the ring starts at once. Not fixed yet: in the system the settling time after reset is about 100 ns against the 80 ns start-up wait of the sequencer, so the settle switch needs a faster charge path or the wait must grow.
+The 6 pF filter capacitor on `vfix` charges from the 15 µA fixed branch, which takes about 200 ns after `en` rises even with the filter resistor shorted. The oscillator, divider and buffer benches therefore start the ring from its operating point with `en` and `settle` tied high, and hold one ring node low for the operating point only (`.ic`), so that the ring starts at once. Not fixed yet: in the system this settling time after reset is longer than the 80 ns start-up wait of the sequencer, so the settle switch needs a faster charge path (a wider copy of the fixed diode fed only while `settle` is high) or the wait must grow.
 
 ## vco: a light starve lost the supply cancellation
 
