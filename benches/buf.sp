@@ -31,6 +31,7 @@ cwire_p clk_p 0 {cwire}
 cwire_n clk_n 0 {cwire}
 
 .control
+setplot const
 let target = 8e9
 let cycles = 8
 let settle = 0.6e-9
@@ -42,27 +43,28 @@ foreach k 0 1 2 3 4 5 6 7
   alterparam band = $k
   alterparam tap = 0.5
   reset
-  tran 1p 1.6n
+  tran 1p 2n
   let last = time[length(time)-1]
-  if last < 1.6e-9*0.999
-    tran 0.5p 1.6n 0 0.5p
+  if last < 2e-9*0.999
+    tran 0.5p 2n 0 0.5p
   end
   let half = 0.5*v(vring)[0]
   let t1 = 0
   let t2 = 0
   meas tran t1 when v(in)=$&half rise=1 from=0.4n > /dev/null
-  meas tran t2 when v(in)=$&half rise=5 from=0.4n > /dev/null
+  meas tran t2 when v(in)=$&half rise=4 from=0.4n > /dev/null
   if t1 > 0 and t2 > t1
-    let freq = 4/(t2 - t1)
+    let freq = 3/(t2 - t1)
     echo "band $k at the middle tap: $&freq Hz"
-    if abs(freq - target) < best
-      let best = abs(freq - target)
-      let chosen = $k
+    if abs(freq - target) < const.best
+      let const.best = abs(freq - target)
+      let const.chosen = $k
     end
   else
     echo "Error: band $k gave no frequency"
   end
 end
+setplot const
 set band = "$&chosen"
 
 * Pick the tap of that band nearest 8 GHz
@@ -72,26 +74,27 @@ foreach t 0.23 0.36 0.5 0.64 0.77
   alterparam band = $band
   alterparam tap = $t
   reset
-  tran 1p 1.6n
+  tran 1p 2n
   let last = time[length(time)-1]
-  if last < 1.6e-9*0.999
-    tran 0.5p 1.6n 0 0.5p
+  if last < 2e-9*0.999
+    tran 0.5p 2n 0 0.5p
   end
   let half = 0.5*v(vring)[0]
   let t1 = 0
   let t2 = 0
   meas tran t1 when v(in)=$&half rise=1 from=0.4n > /dev/null
-  meas tran t2 when v(in)=$&half rise=5 from=0.4n > /dev/null
+  meas tran t2 when v(in)=$&half rise=4 from=0.4n > /dev/null
   if t1 > 0 and t2 > t1
-    let freq = 4/(t2 - t1)
-    if abs(freq - target) < best
-      let best = abs(freq - target)
-      let chosen_tap = $t
+    let freq = 3/(t2 - t1)
+    if abs(freq - target) < const.best
+      let const.best = abs(freq - target)
+      let const.chosen_tap = $t
     end
   else
     echo "Error: band $band tap $t gave no frequency"
   end
 end
+setplot const
 set tap = "$&chosen_tap"
 echo "ring_band = $band"
 echo "ring_tap = $tap"
@@ -101,6 +104,7 @@ echo "ring_tap = $tap"
 * complement path (skew). Patterns 3 to 6 shift the ring's p starving devices
 * against its n starving devices, and the buffer's rising edges against its
 * falling ones, in all four combinations of sign (duty).
+setplot const
 let mismatch = 0.015
 let pattern = 0
 dowhile pattern <= 6

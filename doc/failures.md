@@ -133,3 +133,15 @@ With the starving devices at 240 fins and the inverters at 220 fins, a 5 % suppl
 ## vco: time step too small at ff
 
 A run of band 3 at the 0.36 tap at ff stopped with "timestep too small" at 0.74 ns with a 1 ps step (scratch run). The oscillator bench reruns such a point at a 0.5 ps maximum step, as the lock bench does.
+
+## vco: ring duty moves with offsets on the starving devices
+
+With the `buf` bench driving `clkbuf` from the ring, 15 mV on the three p starving devices against the three n starving devices moves the ring's output duty from 50.6 % to 54.1 % and 47.1 % and its frequency by 6 %, and `clk_p` reaches 55.6 % and 44.1 % at tt (duty error 6.17 % against 5 %, `signoff sim signoff/ferry.toml buf --corner tt`). The p and n starving currents come from one chain of mirrors, but the starving devices themselves run at about 4 µA a fin, in weak inversion, so 15 mV changes each of their currents by some 30 %. Not fixed yet: the starving devices need a lower gm/Id, either fewer fins at a higher current density with a separate low-Vsg summing diode for the V-to-I, or source degeneration of each starving device matched in its diode.
+
+## vco: bias noise above its budget
+
+`.noise` with vctrl at the middle tap and the filter resistor in circuit gives, referred to vctrl at 1 MHz at tt, 43.8 nV/√Hz on `vbp` and 64.3 nV/√Hz on `vbn` with single-length diodes and a 2 pF filter, and 30.6 and 47.8 nV/√Hz with double-length diodes and 6 pF, against 28 nV/√Hz (was 235). The white floor at 10 MHz is 26 and 42 nV/√Hz, so the remainder is the channel noise of the diodes and of the n-side copy against a V-to-I of about 0.3 mS. Not fixed yet: a lower gm in the three bias devices of the n side, or a larger V-to-I transconductance at the same gain within a band.
+
+## vco: held band drift at tt after the double-length diodes
+
+Band 3 at the middle tap moves 3.1 % at tt over 0 to 100 °C and 0.95 to 1.05 of vdd (7.299 GHz cold at 0.95, 7.075 GHz hot at 1.05), against 1.9 % at ss, after the bias diodes were made double length (`signoff sim signoff/ferry.toml vco` at tt and ss). With single-length diodes the same reference gave 1.9 % at tt. The stacked diodes sit at a higher Vsg, which leaves the V-to-I less headroom hot and makes the ring slow down with heat at tt. Not fixed yet: the reference needs fewer fins (less negative temperature coefficient) and the supply share a little more current, retuned at all three corners.
