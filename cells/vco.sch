@@ -205,11 +205,11 @@ C {lab_pin.sym} 1620 320 0 0 {name=l122 sig_type=std_logic lab=vss}
 T {degeneration of the fixed source, cuts its own noise and its gain from vfix} 1840 270 0 0 0.2 0.2 {}
 C {res.sym} 1800 320 0 0 {name=Rfx value=\{1000*rfac\}}
 C {lab_pin.sym} 1800 290 0 0 {name=l123 sig_type=std_logic lab=fxo}
-C {lab_pin.sym} 1800 350 0 0 {name=l124 sig_type=std_logic lab=fxe}
-T {cuts the fixed source while en is low, because vfix holds its charge on Cflt; wide so it adds little to Rfx} 2040 270 0 0 0.2 0.2 {}
-C {nfet.sym} 2000 320 0 0 {name=Nfx_en model=nmos_lvt nfin=24}
-C {lab_pin.sym} 2020 290 0 0 {name=l125 sig_type=std_logic lab=fxe}
-C {lab_pin.sym} 1980 320 0 0 {name=l126 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1800 350 0 0 {name=l124 sig_type=std_logic lab=vss}
+T {empties Cflt while en is low, so the fixed source stops; one rvt fin so its leakage through Rflt moves vfix by well under 1 mV hot} 2040 270 0 0 0.2 0.2 {}
+C {nfet.sym} 2000 320 0 0 {name=Nfx_off model=nmos_rvt nfin=1}
+C {lab_pin.sym} 2020 290 0 0 {name=l125 sig_type=std_logic lab=vfix}
+C {lab_pin.sym} 1980 320 0 0 {name=l126 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 2020 350 0 0 {name=l127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 320 0 0 {name=l128 sig_type=std_logic lab=vss}
 T {vctrl to current, slvt and wide so it still conducts at the 0.23 tap} 2240 270 0 0 0.2 0.2 {}
