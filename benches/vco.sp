@@ -1,6 +1,6 @@
 * Ferry-TXclock oscillator bench
 
-.param band=0 tap=0.5 supply=1 toff=1
+.param band=0 tap=0.5 supply=1
 .param vsup={vdd*supply}
 .param bit0={band - 2*floor(band/2)}
 .param bit1={floor(band/2) - 2*floor(band/4)}
@@ -9,7 +9,7 @@
 * supplies and bench stimulus
 vdd vdd 0 {vsup}
 vload vload 0 {vsup}
-ven en 0 pwl(0 {vsup} {toff} {vsup} {toff + 20p} 0)
+ven en 0 {vsup}
 vsettle settle 0 {vsup}
 vctrl vctrl 0 {tap*vdd}
 vband0 band0 0 {bit0*vsup}
@@ -127,30 +127,6 @@ foreach c 0 100
   end
 end
 
-* standby current, en falling at 0.5 ns
-setplot const
-let standby = 0
-alterparam band = 3
-alterparam tap = 0.5
-alterparam supply = 1
-alterparam toff = 0.5n
-reset
-tran $tstep $tstop
-let tend = time[length(time) - 1]
-if tend < $tstop * 0.999
-  echo vco bench: rerun at a 0.5 ps step
-  tran 0.5p $tstop 0 0.5p
-end
-let tend = time[length(time) - 1]
-let ioff = 1
-meas tran ioff avg i(vdd) from = 3n to = 3.5n
-if tend >= $tstop * 0.999 and ioff <= 0
-  let const.standby = -ioff * 1e6
-else
-  echo vco bench: standby run gave no current
-  let const.bad = const.bad + 1
-end
-
 setplot const
 echo failed_points = $&bad
 if bad = 0
@@ -218,7 +194,6 @@ if bad = 0
   echo kvco_max_ghz_per_v = $&kvmax
   echo power_mw = $&pwr
   echo out_duty_pct = $&duty
-  echo standby_ua = $&standby
   let b = 0
   while b < 8
     let x0 = fbot[b]

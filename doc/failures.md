@@ -142,6 +142,10 @@ With the `buf` bench driving `clkbuf` from the ring, 15 mV on the three p starvi
 
 `.noise` with vctrl at the middle tap and the filter resistor in circuit gives, referred to vctrl at 1 MHz at tt, 43.8 nV/√Hz on `vbp` and 64.3 nV/√Hz on `vbn` with single-length diodes and a 2 pF filter, and 30.6 and 47.8 nV/√Hz with double-length diodes and 6 pF, against 28 nV/√Hz (was 235). The white floor at 10 MHz is 26 and 42 nV/√Hz, so the remainder is the channel noise of the diodes and of the n-side copy against a V-to-I of about 0.3 mS. Not fixed yet: a lower gm in the three bias devices of the n side, or a larger V-to-I transconductance at the same gain within a band.
 
-## vco: held band drift at tt after the double-length diodes
+## vco: held band drift after the double-length diodes
 
-Band 3 at the middle tap moves 3.1 % at tt over 0 to 100 °C and 0.95 to 1.05 of vdd (7.299 GHz cold at 0.95, 7.075 GHz hot at 1.05), against 1.9 % at ss, after the bias diodes were made double length (`signoff sim signoff/ferry.toml vco` at tt and ss). With single-length diodes the same reference gave 1.9 % at tt. The stacked diodes sit at a higher Vsg, which leaves the V-to-I less headroom hot and makes the ring slow down with heat at tt. Not fixed yet: the reference needs fewer fins (less negative temperature coefficient) and the supply share a little more current, retuned at all three corners.
+Band 3 at the middle tap moves 3.37 % at tt and 3.59 % at ff over 0 to 100 °C and 0.95 to 1.05 of vdd, and 1.89 % at ss, against 2 % (`signoff sim signoff/ferry.toml vco` at each corner). With single-length diodes the same reference gave 1.88 % at tt. The stacked diodes sit at a higher Vsg, which leaves the V-to-I less headroom when hot, so the ring now slows with heat at tt and ff. The supply share also no longer suits every corner: a 5 % supply drop moves the band +1.03 % at tt, −0.81 % at ss and +0.90 % at ff, so one resistor value cannot hold all three within ±1 % with margin. Not fixed yet: the reference needs fewer fins (a less negative temperature coefficient) and the supply share a slope that follows the process, retuned at all three corners.
+
+## vco: standby current not measured on the final bias
+
+With `en` low the fixed source keeps running until the 6 pF on `vfix` has emptied through the one-fin pull-down, about 150 ns, so a reading 3 ns after `en` falls gave 794 µA at tt, and a run to 300 ns stopped with "timestep too small" at 60 ps with a 20 ps maximum step (scratch run). With a series switch in the fixed source instead, the bench read 2.8 µA at ff, but the switch cut the fixed current by about 9 %. The oscillator bench no longer prints a standby figure. Not fixed yet: a standby run that reaches the settled state, or a faster pull-down on `vfix` whose leakage stays small against the filter resistor.
