@@ -136,7 +136,7 @@ A run of band 3 at the 0.36 tap at ff stopped with "timestep too small" at 0.74 
 
 ## vco: ring duty moves with offsets on the starving devices
 
-With the `buf` bench driving `clkbuf` from the ring, 15 mV on the three p starving devices against the three n starving devices moves the ring's output duty from 50.6 % to 54.1 % and 47.1 % and its frequency by 6 %, and `clk_p` reaches 55.6 % and 44.1 % at tt (duty error 6.17 % against 5 %, `signoff sim signoff/ferry.toml buf --corner tt`). The p and n starving currents come from one chain of mirrors, but the starving devices themselves run at about 4 µA a fin, in weak inversion, so 15 mV changes each of their currents by some 30 %. Not fixed yet: the starving devices need a lower gm/Id, either fewer fins at a higher current density with a separate low-Vsg summing diode for the V-to-I, or source degeneration of each starving device matched in its diode.
+With the `buf` bench driving `clkbuf` from the ring, 15 mV on the three p starving devices against the three n starving devices moves the ring's output duty from 50.6 % to 53.9 % and 47.2 % and its frequency by −6 % and +3 %, and `clk_p` reaches 55.6 % and 44.0 % at tt. The duty error is 6.29 % at tt and 7.19 % at ss against 5 % (`signoff sim signoff/ferry.toml buf` at tt and ss). The p and n starving currents come from one chain of mirrors, but the starving devices themselves run at about 4 µA a fin, in weak inversion, so 15 mV changes each of their currents by some 30 %. Not fixed yet: the starving devices need a lower gm/Id, either fewer fins at a higher current density with a separate low-Vsg summing diode for the V-to-I, or source degeneration of each starving device matched in its diode.
 
 ## vco: bias noise above its budget
 
@@ -149,3 +149,7 @@ Band 3 at the middle tap moves 3.37 % at tt and 3.59 % at ff over 0 to 100 °C a
 ## vco: standby current not measured on the final bias
 
 With `en` low the fixed source keeps running until the 6 pF on `vfix` has emptied through the one-fin pull-down, about 150 ns, so a reading 3 ns after `en` falls gave 794 µA at tt, and a run to 300 ns stopped with "timestep too small" at 60 ps with a 20 ps maximum step (scratch run). With a series switch in the fixed source instead, the bench read 2.8 µA at ff, but the switch cut the fixed current by about 9 %. The oscillator bench no longer prints a standby figure. Not fixed yet: a standby run that reaches the settled state, or a faster pull-down on `vfix` whose leakage stays small against the filter resistor.
+
+## div bench: the divider misses the new ring's top at tt
+
+The redrawn ring reaches 14.05 GHz in band 0 at the 0.77 tap at tt (3.8 to 14.1 GHz over all bands, against 4.5 to 11.2 GHz before). At that input the divider chain counted 15 input cycles for a div16 period and passed at 1.02 times it, so the sweep stopped at its first point and the bench gave −100 % for `divider_top` (`signoff sim signoff/ferry.toml div --corner tt`). The bottom margin is 60 %. Not fixed yet: the ring's range is far wider than the 6.4 to 8.0 GHz that calibration needs (band 0 at 0.77 of vdd reaches 11.1 GHz at ss), so the base load of the ring can rise and the band steps shrink, or the first divider stage must be made faster.
