@@ -144,7 +144,7 @@ With the `buf` bench driving `clkbuf` from the ring, 15 mV on the three p starvi
 
 ## vco: held band drift after the double-length diodes
 
-Band 3 at the middle tap moves 3.37 % at tt and 3.59 % at ff over 0 to 100 °C and 0.95 to 1.05 of vdd, and 1.89 % at ss, against 2 % (`signoff sim signoff/ferry.toml vco` at each corner). With single-length diodes the same reference gave 1.88 % at tt. The stacked diodes sit at a higher Vsg, which leaves the V-to-I less headroom when hot, so the ring now slows with heat at tt and ff. The supply share also no longer suits every corner: a 5 % supply drop moves the band +1.03 % at tt, −0.81 % at ss and +0.90 % at ff, so one resistor value cannot hold all three within ±1 % with margin. Not fixed yet: the reference needs fewer fins (a less negative temperature coefficient) and the supply share a slope that follows the process, retuned at all three corners.
+Band 3 at the middle tap moves 3.37 % at tt, 2.08 % at ss and 3.59 % at ff over 0 to 100 °C and 0.95 to 1.05 of vdd, against 2 % (`signoff sim signoff/ferry.toml vco` at each corner). With single-length diodes the same reference gave 1.88 % at tt. The stacked diodes sit at a higher Vsg, which leaves the V-to-I less headroom when hot, so the ring now slows with heat at tt and ff. The supply share also no longer suits every corner: a 5 % supply drop moves the band +1.03 % at tt, −0.77 % at ss and +0.90 % at ff, so one resistor value cannot hold all three within ±1 % with margin. Not fixed yet: the reference needs fewer fins (a less negative temperature coefficient) and the supply share a slope that follows the process, retuned at all three corners.
 
 ## vco: standby current not measured on the final bias
 
