@@ -218,7 +218,7 @@ def transistor_deck(env, reference, presets, start, delay, release, stop, step_s
     bits = ["vdd" if bit else "low" for bit in band_bits(band)]
     c1 = lf_c1_node()
     lines = [f"* whole loop on transistors {name}", includes(env), inverter_subckt(),
-             *supplies(), "ven en 0 pwl(0 0 40p 0 60p {vdd})", "vsettle settle 0 {vdd}",
+             *supplies(), "ven en 0 {vdd}", "vsettle settle 0 {vdd}",
              pfd_enable(release)]
     lines += reference_source(reference, delay)
     lines += [("xpll ref clk_p clk_n fb div4 div16 en pfd_en settle " + " ".join(bits) + " "
@@ -226,7 +226,8 @@ def transistor_deck(env, reference, presets, start, delay, release, stop, step_s
               "cp clk_p 0 {20f}", "cn clk_n 0 {20f}", "cw2 fb 0 {cwire}",
               "xl1 fb fbl vdd 0 drive_inv", "xl2 div4 div4l vdd 0 drive_inv",
               "xl3 div16 div16l vdd 0 drive_inv",
-              f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xlf.{c1})={vc1:.6f}"]
+              # Start the ring from its settled bias, which its vfix filter takes about 200 ns to reach
+              f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xlf.{c1})={vc1:.6f} v(xpll.xvco.ring0)=0"]
     lines.append(divider_state("xpll.xdiv.", vdd_level=env["vdd"]))
     preset = presets["operating_point"]
     names = sorted(preset)

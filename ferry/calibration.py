@@ -44,7 +44,7 @@ def oscillator_deck(env, band, vctrl, name, step):
     bits = ["{vdd}" if bit else "0" for bit in band_bits(band)]
     lines = [f"* oscillator point {name}", includes(env),
              "vsup vdd 0 {vdd}",
-             "ven en 0 pwl(0 0 40p 0 60p {vdd})",
+             "ven en 0 {vdd}",
              "vsettle settle 0 {vdd}",
              f"vband0 band0 0 {bits[0]}", f"vband1 band1 0 {bits[1]}", f"vband2 band2 0 {bits[2]}",
              f"vctl ctl 0 {vctrl:.6f}",
@@ -52,7 +52,9 @@ def oscillator_deck(env, band, vctrl, name, step):
              "xbuf out clkp clkn vdd 0 clkbuf",
              "cp clkp 0 {20f}", "cn clkn 0 {20f}",
              "Ndn divl div 0 0 nmos_lvt nfin=2",
-             "Ndp divl div vdd vdd pmos_lvt nfin=2"]
+             "Ndp divl div vdd vdd pmos_lvt nfin=2",
+             # Start from the settled bias, which the ring's vfix filter takes about 200 ns to reach
+             ".ic v(xvco.ring0)=0"]
     lines += [f".tran {step} {OSCILLATOR_STOP}", ".control", "set wr_singlescale",
               "set wr_vecnames", "run", f"wrdata {name}.dat v(out)",
               "let tend = time[length(time)-1]", 'echo "tran_end = $&tend"',

@@ -42,7 +42,7 @@ def stepped_deck(header, netlist, vdd, points, name, step):
     lines = [f"* stepped oscillator points {name}",
              f".include {header}", f".include {netlist}",
              f"vsup vdd 0 {vdd:.4f}",
-             f"ven en 0 pwl(0 0 40p 0 60p {vdd:.4f})",
+             f"ven en 0 {vdd:.4f}",
              f"vsettle settle 0 {vdd:.4f}",
              f"vctl ctl 0 {stepped_source([vctrl for _, vctrl in points])}"]
     lines += [f"vband{bit} band{bit} 0 {stepped_source([row[bit] for row in bits])}" for bit in range(3)]
@@ -51,6 +51,8 @@ def stepped_deck(header, netlist, vdd, points, name, step):
               "cp clkp 0 {20f}", "cn clkn 0 {20f}",
               "Ndn divl div 0 0 nmos_lvt nfin=2",
               "Ndp divl div vdd vdd pmos_lvt nfin=2",
+              # Start from the settled bias, which the ring's vfix filter takes about 200 ns to reach
+              ".ic v(xvco.ring0)=0",
               f".tran {step} {stop_time(len(points)):.4e}", ".control", "set wr_singlescale",
               "set wr_vecnames", "run", f"wrdata {name}.dat v(out)",
               "let tend = time[length(time)-1]", 'echo "tran_end = $&tend"',

@@ -7,7 +7,7 @@ from model import noise
 # Internal nodes of the vco cell that the noise runs probe. The starving gate
 # lines and the fixed-current gate are named here alone, so that a redrawn
 # ring needs only this table changed.
-NODES = {"ring": ["ring0", "ring1", "ring2"], "pbias": "pdiode", "nbias": "nbias", "fix": "rfo"}
+NODES = {"ring": ["ring0", "ring1", "ring2"], "pbias": "vbp", "nbias": "vbn", "fix": "vfix"}
 
 KICKS = 30
 KICK_CHARGE = 1e-15
@@ -36,7 +36,7 @@ def node(name):
 def vco_lines(env, band, vctrl, small_signal=False):
     """Return the sources and the instance of a ring held at one band and vctrl.
 
-    A small-signal deck holds en high from the start, puts the ac input on
+    A small-signal deck keeps the bias filter in, puts the ac input on
     vctrl and asks for the default sparse solver, because KLU breaks .noise.
     It also puts 1 Tohm from every node to ground, because the band bank's
     capacitor devices leave nodes that the BSIM-CMG models give no
@@ -46,8 +46,9 @@ def vco_lines(env, band, vctrl, small_signal=False):
     return [calibration.includes(env),
             ".options sparse rshunt=1e12" if small_signal else "",
             "vsup vdd 0 {vdd}",
-            "ven en 0 {vdd}" if small_signal else "ven en 0 pwl(0 0 40p 0 60p {vdd})",
-            "vsettle settle 0 {vdd}",
+            "ven en 0 {vdd}",
+            # Keep the bias filter in for noise, as in lock; a transient starts it shorted
+            "vsettle settle 0 0" if small_signal else "vsettle settle 0 {vdd}",
             f"vband0 band0 0 {bits[0]}", f"vband1 band1 0 {bits[1]}", f"vband2 band2 0 {bits[2]}",
             f"vctl ctl 0 {vctrl:.6f}" + (" ac 1" if small_signal else ""),
             "xvco ctl band0 band1 band2 en settle out div vdd 0 vco",
@@ -77,7 +78,8 @@ def kick_deck(env, band, vctrl, period):
     times = kick_times(period)
     stop = times[-1] + CYCLES_BETWEEN_KICKS * period
     probes = [node(name) for name in NODES["ring"] + [NODES["pbias"], NODES["nbias"]]]
-    lines = ["* ring sensitivity"] + vco_lines(env, band, vctrl) + [kick_source(times)]
+    # Start from the settled bias, which the ring's vfix filter takes about 200 ns to reach
+    lines = ["* ring sensitivity"] + vco_lines(env, band, vctrl) + [kick_source(times), ".ic v(xvco.ring0)=0"]
     lines += [f".tran {KICK_STEP} {stop:.6e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata kicks.dat v(out) " + " ".join(f"v({probe})" for probe in probes),
               "let tend = time[length(time)-1]", 'echo "tran_end = $&tend"', ".endc", ".end", ""]
