@@ -38,8 +38,12 @@ Ndiv2_p div2 div vload vload pmos_lvt nfin=3
 Cdiv2 div2 0 {2f*cfac}
 
 .control
-set tstop = 3.5e-9
-set tstep = 1p
+* The band grid runs 6 periods at a 1.25 ps step, 55 steps a cycle at the
+* fastest band at ff; the held band runs 8 periods at 1 ps for its drift
+set tstop = 2.8e-9
+set tstep = 1.25p
+set hstop = 3.5e-9
+set hstep = 1p
 set tfrom = 0.5e-9
 setplot const
 let fgrid = vector(40) * 0
@@ -68,9 +72,9 @@ foreach k 0 1 2 3 4 5 6 7
     let tend = time[length(time) - 1]
     let vhalf = v(vdd)[0] / 2
     meas tran t1 when v(out) = vhalf rise = 1 from = $tfrom
-    meas tran t2 when v(out) = vhalf rise = 9 from = $tfrom
+    meas tran t2 when v(out) = vhalf rise = 7 from = $tfrom
     if t1 > 0 and t2 > t1 and tend >= $tstop * 0.999
-      let const.fgrid[const.idx] = 8 / (t2 - t1) / 1e9
+      let const.fgrid[const.idx] = 6 / (t2 - t1) / 1e9
       if $k = 3 and $t = 0.5
         let tf = 0
         meas tran tf when v(out) = vhalf fall = 1 from = t1
@@ -102,12 +106,12 @@ foreach c 0 100
     alterparam supply = $s
     reset
     set temp = $c
-    tran $tstep $tstop
+    tran $hstep $hstop
     let tend = time[length(time) - 1]
-    if tend < $tstop * 0.999
+    if tend < $hstop * 0.999
       * The kit's models can stall at a 1 ps step and pass at a shorter one
       echo vco bench: rerun at a 0.5 ps step
-      tran 0.5p $tstop 0 0.5p
+      tran 0.5p $hstop 0 0.5p
     end
     let t1 = 0
     let t2 = 0
@@ -115,7 +119,7 @@ foreach c 0 100
     let vhalf = v(vdd)[0] / 2
     meas tran t1 when v(out) = vhalf rise = 1 from = $tfrom
     meas tran t2 when v(out) = vhalf rise = 9 from = $tfrom
-    if t1 > 0 and t2 > t1 and tend >= $tstop * 0.999
+    if t1 > 0 and t2 > t1 and tend >= $hstop * 0.999
       let fnow = 8 / (t2 - t1) / 1e9
       let const.fheld[const.step] = fnow
       echo vco held band 3 at $c C and $s of vdd: $&fnow GHz

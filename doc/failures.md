@@ -205,3 +205,11 @@ With `en` low the fixed source keeps running until the 6 pF on `vfix` has emptie
 ## div bench: the divider misses the new ring's top at tt
 
 The redrawn ring reaches 14.05 GHz in band 0 at the 0.77 tap at tt (3.8 to 14.1 GHz over all bands, against 4.5 to 11.2 GHz before). At that input the divider chain counted 15 input cycles for a div16 period and passed at 1.02 times it, so the sweep stopped at its first point and the bench gave −100 % for `divider_top` (`signoff sim signoff/ferry.toml div --corner tt`). The bottom margin is 60 %. Not fixed yet: the ring's range is far wider than the 6.4 to 8.0 GHz that calibration needs (band 0 at 0.77 of vdd reaches 11.1 GHz at ss), so the base load of the ring can rise and the band steps shrink, or the first divider stage must be made faster.
+
+## vco: range narrowed below the divider chain
+
+The fastest band of the redrawn ring reached 14.07 GHz at tt and 18.86 GHz at ff at the 0.77 tap, beyond the divider chain, while the slowest band at the 0.23 tap ran 3.83 GHz at tt, far below the 6.4 GHz that calibration needs. The bank's steps were 80 fins and nothing loaded band 0 but the ring itself. Each ring node now carries a fixed n and p MOS load of 100 fins each, and the bank steps are 50 fins (switches 9 fins a step). With the same V-to-I each band still spans about 1.4 to 1 between the outer taps, so the overlap rose to 69 to 71 %. The ring now covers 4.53 to 11.07 GHz at tt, 3.73 to 8.89 GHz at ss and 6.03 to 14.60 GHz at ff (`signoff sim signoff/ferry.toml vco` at each corner, schematic), and the div bench divides correctly from 60 % below to at least 40 % above the ring's range at tt.
+
+## vco: supply shift and drift of the held band after the range change
+
+With the new load, band 3 at the middle tap still slowed by 2.2 % from 0 to 100 °C at tt, and a 5 % supply drop moved it +0.96 % hot at tt and −0.78 % cold at ss (scratch runs, 12 transients a corner). The ring speeds up at low supply when hot and slows when cold, because the Vt of its inverters falls with heat, so the hot and cold shifts lie about 0.9 % apart at every corner and one supply share cannot centre both. The reference device was cut from 20 to 12 fins, which makes the fixed current rise with heat and cuts the drift, and the supply share resistor was set to 43 kΩ, half-way between the hot shift at tt and the cold shift at ss. The vco bench then gave supply shifts of +0.85 % (tt), −0.89 % (ss) and +0.68 % (ff), and held-band drifts of 2.10, 1.23 and 2.30 % against 2 %. Not fixed yet: a supply share whose slope rises with heat, so that the hot and cold shifts meet.
