@@ -213,3 +213,11 @@ The fastest band of the redrawn ring reached 14.07 GHz at tt and 18.86 GHz at ff
 ## vco: supply shift and drift of the held band after the range change
 
 With the new load, band 3 at the middle tap still slowed by 2.2 % from 0 to 100 °C at tt, and a 5 % supply drop moved it +0.96 % hot at tt and −0.78 % cold at ss (scratch runs, 12 transients a corner). The ring speeds up at low supply when hot and slows when cold, because the Vt of its inverters falls with heat, so the hot and cold shifts lie about 0.9 % apart at every corner and one supply share cannot centre both. The reference device was cut from 20 to 12 fins, which makes the fixed current rise with heat and cuts the drift, and the supply share resistor was set to 43 kΩ, half-way between the hot shift at tt and the cold shift at ss. The vco bench then gave supply shifts of +0.85 % (tt), −0.89 % (ss) and +0.68 % (ff), and held-band drifts of 2.10, 1.23 and 2.30 % against 2 %. Not fixed yet: a supply share whose slope rises with heat, so that the hot and cold shifts meet.
+
+## vco: duty error from the ring cancelled at its output
+
+The fix for the ring's duty error (15 mV on the starving devices) was taken at the ring's output rather than in the starving devices. The second buffer stage of `out` now has a one-fin inverter driven from `buf1` (ring2 after one inversion) beside the two-fin inverter driven from ring0. Every ring node carries the same duty error, and the blended path takes ring0 inverted and ring2 twice inverted, so the two errors have opposite signs and the weights cancel them. With equal two-fin weights the error reversed (the ring's duty at `out` moved from 53.9 and 47.2 % to 47.7 and 51.9 %), and with the one-fin blend it moved by ±0.5 %. The `buf` bench then gave a duty error of 2.87 % at tt and 4.17 % at ss against 5 %, of which about 2 to 3 % is the buffer's own offsets (`signoff sim signoff/ferry.toml buf` at tt and ss, schematic). The ring's frequency and its loads are unchanged.
+
+## vco: bias noise on the n line
+
+With the range change, `.noise` of the held ring (band 3, vctrl at the middle tap, filter in circuit, the deck of the model's bias noise run) gave 24.8 and 37.5 nV/√Hz on `vbp` and `vbn` at 1 MHz referred to vctrl at tt, against 28. The n line carries the p diode's noise through the copy and adds the copy's and the n diode's own. The white channel noise of the chain, referred to vctrl, falls as the square root of the chain's current when every device of the chain scales with it, because the V-to-I transconductance scales too. Three times the chain gave 22.5 on `vbn` at tt but 32.1 at ss. Five times the chain (diodes and copy 400 fins a half, V-to-I 240 fins over 600 Ω, fixed source 115 fins over 200 Ω, 2.5 pF on each line) gave 16.6 and 25.2 at ss and 19.3 and 23.6 at ff (scratch runs of the same deck). The starving devices and the ring are unchanged, so the band curves moved by under 0.1 %, and the oscillator's power at tt rose from 0.99 to 2.10 mW (vco bench).
