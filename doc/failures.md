@@ -221,3 +221,11 @@ The fix for the ring's duty error (15 mV on the starving devices) was taken at t
 ## vco: bias noise on the n line
 
 With the range change, `.noise` of the held ring (band 3, vctrl at the middle tap, filter in circuit, the deck of the model's bias noise run) gave 24.8 and 37.5 nV/√Hz on `vbp` and `vbn` at 1 MHz referred to vctrl at tt, against 28. The n line carries the p diode's noise through the copy and adds the copy's and the n diode's own. The white channel noise of the chain, referred to vctrl, falls as the square root of the chain's current when every device of the chain scales with it, because the V-to-I transconductance scales too. Three times the chain gave 22.5 on `vbn` at tt but 32.1 at ss. Five times the chain (diodes and copy 400 fins a half, V-to-I 240 fins over 600 Ω, fixed source 115 fins over 200 Ω, 2.5 pF on each line) gave 16.6 and 25.2 at ss and 19.3 and 23.6 at ff (scratch runs of the same deck). The starving devices and the ring are unchanged, so the band curves moved by under 0.1 %, and the oscillator's power at tt rose from 0.99 to 2.10 mW (vco bench).
+
+## vco: frequency lags a large vctrl step by a few nanoseconds
+
+The `hold` bench at ss stopped with "a band curve does not rise with vctrl", because in its stepped transients band 1 read 6.33 GHz at the 0.23 tap and 6.27 GHz at the 0.36 tap (0 °C, 0.665 V). Each band's first window at 0.23 of vdd follows the previous band's window at 0.77, and the ring had not settled within the 0.4 ns that the stepped runs allow. A scratch stepped run at ss (band 0 at 0.77, then band 1 at 0.23, 0.36, 0.23 and 0.23, 1.6 ns windows) gave 6.46, 6.23, 5.96 and 5.82 GHz for band 1, where the vco bench gives 5.82 GHz at 0.23. The ring before the range change gave the same lag in the same run (7.20, 6.95, 6.65 and 6.47 GHz, against 6.46 GHz in its vco bench), and so did the present ring with the bias chain at its former size, so the lag does not come from the fixed load, the bank steps or the wider chain. Its cause was not found. Not fixed yet: the stepped runs need a longer settling time after a large step, or an order of points that steps vctrl by one tap at a time.
+
+## vco: vfix settled slowly through a one-sided filter short
+
+With `settle` high the filter resistor was shorted by a two-fin n device alone. As `vfix` rose towards its 0.51 V operating point, that device's gate drive fell to about 0.19 V and it nearly turned off, so the last part of the charge went through the 1 MΩ resistor. A run of the ring from its operating point with `vfix` held at zero for the operating point only (band 3, middle tap, tt) reached 5.14 GHz of the final 7.25 GHz at 164 ns, with `vfix` still 107 mV short and closing with a time constant near 150 ns, and then stopped with "timestep too small" (scratch run, 1.5 ps step). The short is now a transmission gate, with a four-fin p device driven from an inverted `settle`. Both its ends sit at the same voltage once `settle` falls, so it adds no leakage into `vfix`. Bias-only runs (ring nodes held at half the supply, as in the bias noise deck, 10 ps step) give the time from the start of the charge until the fixed current is within 0.2 % of the total starving current, which bounds the frequency error at 0.2 %: 444 ns at tt, 849 ns at ss and 192 ns at ff. The same run with the n device alone still had 701 µA of the final 752 µA of fixed current at 1 µs at tt. The sequencer must wait at least 850 ns after `en` rises before the band search. A faster charge path (a wider switched copy of the fixed branch, with its own share of the supply current) was not drawn, and no transient of the oscillating ring reached the settled state, because every such run stopped with "timestep too small" between 60 and 165 ns.
