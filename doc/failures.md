@@ -166,3 +166,66 @@ A redrawn ring with a temperature-compensated, RC-filtered fixed current, a dege
 ## cp: the repaired pump stops the lock run
 
 A pump with sources of three devices in series (gm/Id near 12), matched switch fins, a replica amplifier with n and p input pairs, and a PFD with tapered, depth-matched outputs met `pfd_pulse` (31.0, 41.0 and 25.2 ps at the switch gates) and gave −34.5 ps at tt and +28.7 ps at ff in the `cp` bench, but −57.7 ps at ss and −12.2 % of current at the bottom of the window at ff. In the lock bench at tt its settling run stopped with "timestep too small" at 11.1 ns with the trapezoidal rule, in the reference driver next to the PFD, as the pump's own benches had (they run with gear integration and a 1 GΩ shunt on every node). A scratch run of the same settling deck with gear integration ran to 210.7 ns and then stopped the same way, at the reference input. The repaired pump and PFD were not released, and the lock benches keep the present ones. The cause of the stop must be found in the settling deck before the pump can be taken in.
+## vco: held band drifted with temperature
+
+Band 3 at the middle tap ran 7.316 GHz at 0 °C and 6.568 GHz at 100 °C at tt (−10.2 %), because the fixed starving current came from the Vgs of a device at moderate density across a resistor and fell 13 % as it heated. The bias was redrawn. A degenerated V-to-I from vctrl now adds to a fixed current from a weak-inversion Vgs reference, whose fall with heat cancels the rise of the V-to-I, and a resistor from vdd into the fixed branch cancels the speed-up of the starved ring at low supply. With a 1:1 reference at 20 fins, band 3 at the middle tap moved 1.5 % (tt), 2.5 % (ss) and 1.1 % (ff) between 0 and 100 °C at 0.95 and 1.05 of vdd (scratch runs of the oscillator, before the V-to-I was widened to 48 fins).
+
+## vco: bias lines kicked by the ring
+
+In the first cut of the new bias the diodes alone held `vbp` and `vbn`, and the ring's edges, coupled through the gate-drain capacitance of the wide starving devices, lifted the average of `vbp` by about 60 mV during oscillation (0.45 V against 0.39 V at the operating point, scratch run at tt). The frequency then depended on the kick. Each line now has 0.5 pF to its own rail, which leaves the pole of the diode and the line above 300 MHz.
+
+## vco: bias filter too slow for a 5 ns bench
+
+The 6 pF filter capacitor on `vfix` charges from the 15 µA fixed branch, which takes about 200 ns after `en` rises even with the filter resistor shorted. The oscillator, divider and buffer benches therefore start the ring from its operating point with `en` and `settle` tied high, and hold one ring node low for the operating point only (`.ic`), so that the ring starts at once. Not fixed yet: in the system this settling time after reset is longer than the 80 ns start-up wait of the sequencer, so the settle switch needs a faster charge path (a wider copy of the fixed diode fed only while `settle` is high) or the wait must grow.
+
+## vco: a light starve lost the supply cancellation
+
+With the starving devices at 240 fins and the inverters at 220 fins, a 5 % supply step moved band 3 by −1.9 % at tt, and at 400 fins with 360-fin inverters by under 0.5 % (scratch runs). A strongly starved ring speeds up as its swing falls, and a lightly starved one slows with its inverters. The starving ratio was set for the frequency range and the rest is cancelled by the supply share of the fixed branch.
+
+## vco: time step too small at ff
+
+A run of band 3 at the 0.36 tap at ff stopped with "timestep too small" at 0.74 ns with a 1 ps step (scratch run). The oscillator bench reruns such a point at a 0.5 ps maximum step, as the lock bench does.
+
+## vco: ring duty moves with offsets on the starving devices
+
+With the `buf` bench driving `clkbuf` from the ring, 15 mV on the three p starving devices against the three n starving devices moves the ring's output duty from 50.6 % to 53.9 % and 47.2 % and its frequency by −6 % and +3 %, and `clk_p` reaches 55.6 % and 44.0 % at tt. The duty error is 6.29 % at tt and 7.19 % at ss against 5 % (`signoff sim signoff/ferry.toml buf` at tt and ss). The p and n starving currents come from one chain of mirrors, but the starving devices themselves run at about 4 µA a fin, in weak inversion, so 15 mV changes each of their currents by some 30 %. Not fixed yet: the starving devices need a lower gm/Id, either fewer fins at a higher current density with a separate low-Vsg summing diode for the V-to-I, or source degeneration of each starving device matched in its diode.
+
+## vco: bias noise above its budget
+
+`.noise` with vctrl at the middle tap and the filter resistor in circuit gives, referred to vctrl at 1 MHz at tt, 43.8 nV/√Hz on `vbp` and 64.3 nV/√Hz on `vbn` with single-length diodes and a 2 pF filter, and 30.6 and 47.8 nV/√Hz with double-length diodes and 6 pF, against 28 nV/√Hz (was 235). The white floor at 10 MHz is 26 and 42 nV/√Hz, so the remainder is the channel noise of the diodes and of the n-side copy against a V-to-I of about 0.3 mS. Not fixed yet: a lower gm in the three bias devices of the n side, or a larger V-to-I transconductance at the same gain within a band.
+
+## vco: held band drift after the double-length diodes
+
+Band 3 at the middle tap moves 3.37 % at tt, 2.08 % at ss and 3.59 % at ff over 0 to 100 °C and 0.95 to 1.05 of vdd, against 2 % (`signoff sim signoff/ferry.toml vco` at each corner). With single-length diodes the same reference gave 1.88 % at tt. The stacked diodes sit at a higher Vsg, which leaves the V-to-I less headroom when hot, so the ring now slows with heat at tt and ff. The supply share also no longer suits every corner: a 5 % supply drop moves the band +1.03 % at tt, −0.77 % at ss and +0.90 % at ff, so one resistor value cannot hold all three within ±1 % with margin. Not fixed yet: the reference needs fewer fins (a less negative temperature coefficient) and the supply share a slope that follows the process, retuned at all three corners.
+
+## vco: standby current not measured on the final bias
+
+With `en` low the fixed source keeps running until the 6 pF on `vfix` has emptied through the one-fin pull-down, about 150 ns, so a reading 3 ns after `en` falls gave 794 µA at tt, and a run to 300 ns stopped with "timestep too small" at 60 ps with a 20 ps maximum step (scratch run). With a series switch in the fixed source instead, the bench read 2.8 µA at ff, but the switch cut the fixed current by about 9 %. The oscillator bench no longer prints a standby figure. Not fixed yet: a standby run that reaches the settled state, or a faster pull-down on `vfix` whose leakage stays small against the filter resistor.
+
+## div bench: the divider misses the new ring's top at tt
+
+The redrawn ring reaches 14.05 GHz in band 0 at the 0.77 tap at tt (3.8 to 14.1 GHz over all bands, against 4.5 to 11.2 GHz before). At that input the divider chain counted 15 input cycles for a div16 period and passed at 1.02 times it, so the sweep stopped at its first point and the bench gave −100 % for `divider_top` (`signoff sim signoff/ferry.toml div --corner tt`). The bottom margin is 60 %. Not fixed yet: the ring's range is far wider than the 6.4 to 8.0 GHz that calibration needs (band 0 at 0.77 of vdd reaches 11.1 GHz at ss), so the base load of the ring can rise and the band steps shrink, or the first divider stage must be made faster.
+
+## vco: range narrowed below the divider chain
+
+The fastest band of the redrawn ring reached 14.07 GHz at tt and 18.86 GHz at ff at the 0.77 tap, beyond the divider chain, while the slowest band at the 0.23 tap ran 3.83 GHz at tt, far below the 6.4 GHz that calibration needs. The bank's steps were 80 fins and nothing loaded band 0 but the ring itself. Each ring node now carries a fixed n and p MOS load of 100 fins each, and the bank steps are 50 fins (switches 9 fins a step). With the same V-to-I each band still spans about 1.4 to 1 between the outer taps, so the overlap rose to 69 to 71 %. The ring now covers 4.53 to 11.07 GHz at tt, 3.73 to 8.89 GHz at ss and 6.03 to 14.60 GHz at ff (`signoff sim signoff/ferry.toml vco` at each corner, schematic), and the div bench divides correctly from 60 % below to at least 40 % above the ring's range at tt.
+
+## vco: supply shift and drift of the held band after the range change
+
+With the new load, band 3 at the middle tap still slowed by 2.2 % from 0 to 100 °C at tt, and a 5 % supply drop moved it +0.96 % hot at tt and −0.78 % cold at ss (scratch runs, 12 transients a corner). The ring speeds up at low supply when hot and slows when cold, because the Vt of its inverters falls with heat, so the hot and cold shifts lie about 0.9 % apart at every corner and one supply share cannot centre both. The reference device was cut from 20 to 12 fins, which makes the fixed current rise with heat and cuts the drift, and the supply share resistor was set to 43 kΩ, half-way between the hot shift at tt and the cold shift at ss. The vco bench then gave supply shifts of +0.85 % (tt), −0.89 % (ss) and +0.68 % (ff), and held-band drifts of 2.10, 1.23 and 2.30 % against 2 %. Not fixed yet: a supply share whose slope rises with heat, so that the hot and cold shifts meet.
+
+## vco: duty error from the ring cancelled at its output
+
+The fix for the ring's duty error (15 mV on the starving devices) was taken at the ring's output rather than in the starving devices. The second buffer stage of `out` now has a one-fin inverter driven from `buf1` (ring2 after one inversion) beside the two-fin inverter driven from ring0. Every ring node carries the same duty error, and the blended path takes ring0 inverted and ring2 twice inverted, so the two errors have opposite signs and the weights cancel them. With equal two-fin weights the error reversed (the ring's duty at `out` moved from 53.9 and 47.2 % to 47.7 and 51.9 %), and with the one-fin blend it moved by ±0.5 %. The `buf` bench then gave a duty error of 2.87 % at tt and 4.17 % at ss against 5 %, of which about 2 to 3 % is the buffer's own offsets (`signoff sim signoff/ferry.toml buf` at tt and ss, schematic). The ring's frequency and its loads are unchanged.
+
+## vco: bias noise on the n line
+
+With the range change, `.noise` of the held ring (band 3, vctrl at the middle tap, filter in circuit, the deck of the model's bias noise run) gave 24.8 and 37.5 nV/√Hz on `vbp` and `vbn` at 1 MHz referred to vctrl at tt, against 28. The n line carries the p diode's noise through the copy and adds the copy's and the n diode's own. The white channel noise of the chain, referred to vctrl, falls as the square root of the chain's current when every device of the chain scales with it, because the V-to-I transconductance scales too. Three times the chain gave 22.5 on `vbn` at tt but 32.1 at ss. Five times the chain (diodes and copy 400 fins a half, V-to-I 240 fins over 600 Ω, fixed source 115 fins over 200 Ω, 2.5 pF on each line) gave 16.6 and 25.2 at ss and 19.3 and 23.6 at ff (scratch runs of the same deck). The starving devices and the ring are unchanged, so the band curves moved by under 0.1 %, and the oscillator's power at tt rose from 0.99 to 2.10 mW (vco bench).
+
+## vco: frequency lags a large vctrl step by a few nanoseconds
+
+The `hold` bench at ss stopped with "a band curve does not rise with vctrl", because in its stepped transients band 1 read 6.33 GHz at the 0.23 tap and 6.27 GHz at the 0.36 tap (0 °C, 0.665 V). Each band's first window at 0.23 of vdd follows the previous band's window at 0.77, and the ring had not settled within the 0.4 ns that the stepped runs allow. A scratch stepped run at ss (band 0 at 0.77, then band 1 at 0.23, 0.36, 0.23 and 0.23, 1.6 ns windows) gave 6.46, 6.23, 5.96 and 5.82 GHz for band 1, where the vco bench gives 5.82 GHz at 0.23. The ring before the range change gave the same lag in the same run (7.20, 6.95, 6.65 and 6.47 GHz, against 6.46 GHz in its vco bench), and so did the present ring with the bias chain at its former size, so the lag does not come from the fixed load, the bank steps or the wider chain. Its cause was not found. Not fixed yet: the stepped runs need a longer settling time after a large step, or an order of points that steps vctrl by one tap at a time.
+
+## vco: vfix settled slowly through a one-sided filter short
+
+With `settle` high the filter resistor was shorted by a two-fin n device alone. As `vfix` rose towards its 0.51 V operating point, that device's gate drive fell to about 0.19 V and it nearly turned off, so the last part of the charge went through the 1 MΩ resistor. A run of the ring from its operating point with `vfix` held at zero for the operating point only (band 3, middle tap, tt) reached 5.14 GHz of the final 7.25 GHz at 164 ns, with `vfix` still 107 mV short and closing with a time constant near 150 ns, and then stopped with "timestep too small" (scratch run, 1.5 ps step). The short is now a transmission gate, with a four-fin p device driven from an inverted `settle`. Both its ends sit at the same voltage once `settle` falls, so it adds no leakage into `vfix`. Bias-only runs (ring nodes held at half the supply, as in the bias noise deck, 10 ps step) give the time from the start of the charge until the fixed current is within 0.2 % of the total starving current, which bounds the frequency error at 0.2 %: 444 ns at tt, 849 ns at ss and 192 ns at ff. The same run with the n device alone still had 701 µA of the final 752 µA of fixed current at 1 µs at tt. The sequencer must wait at least 850 ns after `en` rises before the band search. A faster charge path (a wider switched copy of the fixed branch, with its own share of the supply current) was not drawn, and no transient of the oscillating ring reached the settled state, because every such run stopped with "timestep too small" between 60 and 165 ns.
