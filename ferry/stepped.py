@@ -99,14 +99,33 @@ def window_frequencies(time, value, level, starts, width=WINDOW, settle=SETTLE):
     return np.array(frequencies)
 
 
-def point_frequencies(env, header, vdd, points, name):
-    """Return the frequency of each (band, vctrl) point from one stepped transient."""
+def run_order(points):
+    """Return the points in the order they run, and where each given point runs.
+
+    The points run grouped by vctrl, so that only a band steps between most windows.
+    The ring's bias lines follow a vctrl step with a time constant near 0.55 ns at ss,
+    longer than the settling time of a window, so the first point after each vctrl step
+    runs twice and only its second window is read.
+    """
     if len(points) == 0:
         raise SteppedError("no points to run")
+    order = sorted(range(len(points)), key=lambda index: points[index][1])
+    running, positions = [], [0] * len(points)
+    for index in order:
+        if running and points[index][1] != running[-1][1]:
+            running.append(points[index])
+        positions[index] = len(running)
+        running.append(points[index])
+    return running, positions
+
+
+def point_frequencies(env, header, vdd, points, name):
+    """Return the frequency of each (band, vctrl) point from one stepped transient."""
+    running, positions = run_order(points)
     began = clock.monotonic()
-    calibration.run_with_steps(lambda step: stepped_deck(header, env["netlist"], vdd, points, name, step),
-                               STEPS, env, name, stop_time(len(points)))
+    calibration.run_with_steps(lambda step: stepped_deck(header, env["netlist"], vdd, running, name, step),
+                               STEPS, env, name, stop_time(len(running)))
     wave = spice.read_wrdata(Path(env["dir"]) / f"{name}.dat")
-    frequencies = window_frequencies(wave["time"], wave["v(out)"], vdd / 2, window_starts(len(points)))
-    print(f"{name}: {len(points)} points in {clock.monotonic() - began:.0f} s", flush=True)
-    return frequencies
+    frequencies = window_frequencies(wave["time"], wave["v(out)"], vdd / 2, window_starts(len(running)))
+    print(f"{name}: {len(points)} points in {len(running)} windows in {clock.monotonic() - began:.0f} s", flush=True)
+    return frequencies[positions]

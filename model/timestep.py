@@ -13,7 +13,8 @@ TAPS = (0.23, 0.36, 0.50, 0.64, 0.77)
 BANDS = 8
 PRESET_OHMS = 300.0
 BIAS_POLE_HZ = 170e3
-BIAS_SHORT_S = 10e-9
+# Bias filter with its resistor shorted: 849 ns to 0.2 % at ss, about 6.2 time constants
+BIAS_SHORT_S = 140e-9
 FIXED_SHARE = 0.7
 WINDOW_S = 80e-12
 WINDOW_TAIL_S = 60e-12

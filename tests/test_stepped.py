@@ -161,3 +161,22 @@ def test_a_run_that_ended_early_raises(tmp_path, monkeypatch):
         stepped.point_frequencies(env, tmp_path / "corner.spice", 0.7, [(0, 0.7), (5, 0.45)], "trial")
     with pytest.raises(stepped.SteppedError):
         stepped.point_frequencies(env, tmp_path / "corner.spice", 0.7, [], "trial")
+
+
+def test_points_run_grouped_by_vctrl_with_a_settling_window():
+    print("ordering points by vctrl with a repeated window after each step")
+    points = [(0, 0.5), (1, 0.2), (2, 0.5), (3, 0.2), (4, 0.35)]
+    running, positions = stepped.run_order(points)
+    assert running == [(1, 0.2), (3, 0.2), (4, 0.35), (4, 0.35), (0, 0.5), (0, 0.5), (2, 0.5)]
+    assert positions == [5, 0, 6, 1, 3]
+    for index, position in enumerate(positions):
+        assert running[position] == points[index]
+        assert position == 0 or running[position - 1][1] == points[index][1]
+
+
+def test_points_at_one_vctrl_run_once_each():
+    running, positions = stepped.run_order([(7, 0.35), (2, 0.35), (5, 0.35)])
+    assert running == [(7, 0.35), (2, 0.35), (5, 0.35)]
+    assert positions == [0, 1, 2]
+    with pytest.raises(stepped.SteppedError):
+        stepped.run_order([])
