@@ -73,9 +73,12 @@ def test_preset_pulls_both_nodes_to_the_tap():
 
 
 def test_bias_settles_fast_only_while_shorted():
+    first = timestep.Loop(curves())
+    first.advance(timestep.BIAS_SHORT_S, 0, 0, [0, 0, 1, 0, 0], 1, 1)
+    assert first.bias == pytest.approx(1 - math.exp(-1), rel=1e-9)
     shorted = timestep.Loop(curves())
-    shorted.advance(100e-9, 0, 0, [0, 0, 1, 0, 0], 1, 1)
-    assert shorted.bias > 0.9999
+    shorted.advance(1e-6, 0, 0, [0, 0, 1, 0, 0], 1, 1)
+    assert shorted.bias > 0.999
     filtered = timestep.Loop(curves())
     tau = 1 / (2 * math.pi * 170e3)
     filtered.advance(tau, 0, 0, [0, 0, 1, 0, 0], 1, 0)
