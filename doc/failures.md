@@ -229,3 +229,7 @@ The `hold` bench at ss stopped with "a band curve does not rise with vctrl", bec
 ## vco: vfix settled slowly through a one-sided filter short
 
 With `settle` high the filter resistor was shorted by a two-fin n device alone. As `vfix` rose towards its 0.51 V operating point, that device's gate drive fell to about 0.19 V and it nearly turned off, so the last part of the charge went through the 1 MΩ resistor. A run of the ring from its operating point with `vfix` held at zero for the operating point only (band 3, middle tap, tt) reached 5.14 GHz of the final 7.25 GHz at 164 ns, with `vfix` still 107 mV short and closing with a time constant near 150 ns, and then stopped with "timestep too small" (scratch run, 1.5 ps step). The short is now a transmission gate, with a four-fin p device driven from an inverted `settle`. Both its ends sit at the same voltage once `settle` falls, so it adds no leakage into `vfix`. Bias-only runs (ring nodes held at half the supply, as in the bias noise deck, 10 ps step) give the time from the start of the charge until the fixed current is within 0.2 % of the total starving current, which bounds the frequency error at 0.2 %: 444 ns at tt, 849 ns at ss and 192 ns at ff. The same run with the n device alone still had 701 µA of the final 752 µA of fixed current at 1 µs at tt. The sequencer must wait at least 850 ns after `en` rises before the band search. A faster charge path (a wider switched copy of the fixed branch, with its own share of the supply current) was not drawn, and no transient of the oscillating ring reached the settled state, because every such run stopped with "timestep too small" between 60 and 165 ns.
+
+## cp: repaired pump still kept out
+
+The repaired pump and PFD were taken up again. The lock run's settling deck had stopped at 11 ns at tt because the pump's dummy load inverters on `upb` and `dn` drove no load of their own, so their output node had a time constant far below the 2.5 ps step and rang under the trapezoidal rule until Newton failed (ngspice named `refmid`, only the first free node of the deck). With the dummies' drains on their own rails, the lock bench locked at tt (−8.9 ps, −79.0 dBc) and ss (−12.7 ps, −66.3 dBc) on those cells, but at ff its settling run still stopped at 11.03 ns, in the step where fb turns the down switches on, with trapezoidal and with gear integration alike (`signoff sim signoff/ferry.toml lock` at each corner, on the repaired cells). The same cells missed `spe_pump` at ss (−57.7 ps, from the up stacks' switched nodes, which decay through the stack in subthreshold for the whole cycle at vctrl = 0.15 V) and the pump current at ff (−12.2 % at the bottom of the window, against +8.8 % at the top). Because the lock at ff is a met row, the present pump and PFD stay. Not fixed yet: a pump that steers each stack's current into a node held at vctrl between pulses, and the cause of the ff stop.
