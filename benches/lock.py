@@ -30,7 +30,11 @@ DRIVER_DELAY = 5e-12
 # Keep the behavioural runs at 2.5 ps. At 5 ps the behavioural divider's output stopped
 # ngspice with "timestep too small" at tt.
 BEHAVIOURAL_STEPS = ["2.5p"]
-TRANSISTOR_STEPS = calibration.TRANSISTOR_STEPS
+
+# Run the check runs at a 2 ps maximum step, which takes about 40 % less CPU than 1 ps.
+# At tt it moved the open-loop frequency by 0.08 % and the gain ratio from 1.22 to 1.24,
+# and the open-loop run at the same step calibrates the frequency error away.
+CHECK_STEPS = ["2p", "1p"]
 
 # Nodes of the pump side that the transistor decks start from the operating point of
 # the settled pump, because the pump's 1 pF bias lines take some 50 ns to charge.
@@ -335,7 +339,7 @@ def check_run(env, reference, presets, model):
     locked_point = np.array([presets["vctrl"], presets["vctrl"]])
     probe_stop = round((CHECK_START + 1.5 * period + 0.1e-9) * 1e12) * 1e-12
     name = f"check{presets['name']}"
-    run_with_steps(deck(locked_point, 1e-9, None, probe_stop, f"{name}_open"), TRANSISTOR_STEPS, env,
+    run_with_steps(deck(locked_point, 1e-9, None, probe_stop, f"{name}_open"), CHECK_STEPS, env,
                    f"{name}_open", probe_stop)
     cpu = cpu_seconds(env, f"{name}_open")
     wave = spice.read_wrdata(env["dir"] / f"{name}_open.dat")
@@ -357,7 +361,7 @@ def check_run(env, reference, presets, model):
     first = first_fb - CHECK_OFFSET
     delay, release = reference_timing(reference, first, driver)
     stop = round((first + (CHECK_CYCLES - 0.25) * period) * 1e12) * 1e-12
-    run_with_steps(deck(start, delay, release, stop, name), TRANSISTOR_STEPS, env, name, stop)
+    run_with_steps(deck(start, delay, release, stop, name), CHECK_STEPS, env, name, stop)
     cpu += cpu_seconds(env, name)
     wave = spice.read_wrdata(env["dir"] / f"{name}.dat")
     time_axis = wave["time"]
