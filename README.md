@@ -87,7 +87,7 @@ Each analog block is one xschem leaf cell under `cells/`, with the reason for ea
 | `bias` | Resistor ladder giving the pump reference and the five preset taps (0.23, 0.36, 0.50, 0.64 and 0.77 of vdd), and the unit current across a resistor of R1's kind | `en vref vbot vlo vmid vhi vtop ibias vdd vss` |
 | `cp` | 8-bit binary-weighted switched-source pump, unit 0.9 µA, with a replica-bias amplifier | `up upb dn dnb code0 … code7 ibias vctrl vdd vss` |
 | `lf` | R1 = 10 kΩ, C1 = 7.3 pF, C2 = 0.41 pF, with transmission-gate presets to the five taps | `vctrl vbot vlo vmid vhi vtop sel0 … sel4 vss vdd` |
-| `vco` | Three-stage current-starved ring with a supply-compensated bias and a 3-bit bank of switched MOS capacitors on each stage. The `settle` input is for the bias filter's short, which the present ring does not have yet | `vctrl band0 band1 band2 en settle out out_div vdd vss` |
+| `vco` | Three-stage current-starved ring with a fixed MOS load and a 3-bit bank of switched MOS capacitors on each stage. A fixed starving current from a weak-inversion reference, with a share of the supply through a resistor, cancels the ring's drift with temperature and supply, and a degenerated V-to-I from vctrl adds the tuning current. Both starving lines (`vbp`, `vbn`) come from one chain of mirrors. The fixed current's gate (`vfix`) is RC-filtered against bias noise, and `settle` shorts the filter resistor through a transmission gate while it is high. The output blends the first and last ring nodes so that their duty errors cancel | `vctrl band0 band1 band2 en settle out out_div vdd vss` |
 | `div2` | TSPC divide-by-2 with true and complement outputs | `clk q qb vdd vss` |
 | `clkbuf` | Inverter chain with true and complement outputs and a cross-coupled stage | `in clk_p clk_n vdd vss` |
 | `lockwin` | Phase window: compares the widths of UP and DN through a chain of double-length inverters and sets `pe` when they differ by more than the window, cleared by `clr`. It is benched alone and is not yet in the top level | `up dn clr pe vdd vss` |
@@ -101,9 +101,9 @@ A band bit that is high switches its capacitance in, so the band code 4·band2 +
 
 | Bench | Kind | Figures |
 |---|---|---|
-| `vco` | Deck: all eight bands at the outer and inner taps, loaded with their next stages | `f_low_ghz`, `f_high_ghz`, `overlap_pct`, `supply_shift_pct` |
+| `vco` | Deck: all eight bands at the five taps, loaded with their next stages, and band 3 at the middle tap at 0 and 100 °C and 0.95, 1 and 1.05 of vdd | `f_low_ghz`, `f_high_ghz`, `overlap_pct`, `supply_shift_pct`, `drift_pct`, `outer_gain_ratio` |
 | `pfd` | Deck: zero phase error at 250 MHz with ±15 mV offsets, and `en` held low | `pulse_ps`, `en_low_pulses` |
-| `buf` | Deck: 8.0 GHz into 20 fF on each output with ±15 mV offsets | `duty_error_pct`, `skew_ps` |
+| `buf` | Deck: `clkbuf` driven from the ring at the band and tap nearest 8.0 GHz, into 20 fF on each output, with ±15 mV offsets on the ring's starving devices and the buffer's pairs | `duty_error_pct`, `skew_ps` |
 | `lockwin` | Deck: UP and DN width differences either way, searched in 10 and 2 ps steps | `window_ps`, `pe_at_50ps` |
 | `div` | Command: the ring's range at the corner, then `div32` driven above and below it | `top_margin_pct`, `bottom_margin_pct` |
 | `cp` | Command: the pump's net charge a cycle at equal phases, with offsets and mismatch seeds | `spe_ps` |
@@ -134,7 +134,7 @@ The `lock200` runs started only after about 31 minutes, when the first runs had 
 
 ### Loop model
 
-The `model` bench measures all eight bands at the five taps on transistors at its corner, in two stepped transients (`ferry/stepped.py`). For each reference (200, 225 and 250 MHz) it keeps the band nearest 32 times the reference and sets the pump code from the div4 gain count between the 0.36 and 0.64 taps with the logic's integer trim (`model/trim.py`). It then measures the pump's up and down currents at that code and the locked vctrl on the `bias` and `cp` cells, and reads R1, C1 and C2 from the filter's netlist with the corner's spread. `ferry/loop.py` gives the unity-gain bandwidth and phase margin of the sampled loop, the sum of the continuous gain's aliases at multiples of the reference.
+The `model` bench measures all eight bands at the five taps on transistors at its corner, in two stepped transients (`ferry/stepped.py`). A stepped run holds each (band, vctrl) point for a 1.6 ns window and reads it after 0.4 ns. The points run grouped by vctrl, because the ring's bias lines follow a vctrl step with a time constant near 0.55 ns at ss, and the first point after each vctrl step runs twice, with only its second window read. For each reference (200, 225 and 250 MHz) it keeps the band nearest 32 times the reference and sets the pump code from the div4 gain count between the 0.36 and 0.64 taps with the logic's integer trim (`model/trim.py`). It then measures the pump's up and down currents at that code and the locked vctrl on the `bias` and `cp` cells, and reads R1, C1 and C2 from the filter's netlist with the corner's spread. `ferry/loop.py` gives the unity-gain bandwidth and phase margin of the sampled loop, the sum of the continuous gain's aliases at multiples of the reference.
 
 At 8.0 GHz the bench estimates the jitter from 10 kHz to 100 MHz (`model/noise.py`). The sources are the reference (−130 dBc/Hz at 10 kHz falling 10 dB a decade to a −150 dBc/Hz floor, where the specification gives only the two figures), the pump's `.noise` scaled by its 40 ps reset pulse, R1's thermal noise, the ring's bias noise referred to vctrl, and the ring's own noise (`model/ring.py`). The divider's and the PFD's own noise are not modelled. The bench writes the corner's band curve file and runs the time-stepped model on it (`python3 -m model.timestep`), which runs `ferry_ctrl` under cocotb and Icarus from reset release to lock with a 200 MHz reference and gives `lock_time_us`.
 
@@ -147,7 +147,7 @@ The loop must hold lock over the whole operating range without a new band search
 The lock bench runs a 250 MHz and a 200 MHz reference (targets 8.0 and 6.4 GHz) in one command, so that both start at once. It first runs short block simulations at its corner, as calibration would: all eight bands at the middle tap, once for both references, to pick the band nearest 32 times each reference, then that band at the other four taps. The middle-tap run is shared by the band choice and the band's curve. The pump code comes from the logic's integer trim (`model/trim.py`) on the div4 counts at the 0.36 and 0.64 taps, and the locked vctrl and the local gain there come from the band's cubic fit. The step model of `model/step.py` (the sampled loop with the corner's pump current, filter and local gain) then gives the settling time, and two runs go side by side:
 
 1. The settling run. The bias, PFD, pump and filter are transistors, and the oscillator and divider are the behavioural models of `benches/models/`, fitted to the band's local gain. The deck starts from its DC operating point at full supply, with the filter at the locked vctrl and the ring model's phase at zero, so the fb edges fall at known times and no alignment run is needed. The PFD is released on the reference's falling edge half a period before the first reference edge, which leads fb by 300 ps. The run lasts as long as the model needs to hold its error within 2.5 ps over a 64 ns window, and is measured over that window. It gives `spe_ps`, `settling_ns` and `spur_dbc`. The spur is read from the ring model's phase node (`v(phase)`), because fb samples the phase once a reference period and folds a reference ripple to DC.
-2. The check run. The whole of `ferry_pll`, `lockwin` included, is transistors, at full supply from the start. The pump side starts from its operating point at the locked vctrl, and each divider stage from one static state, with the ring enabled at 40 ps. One open-loop run measures the ring's frequency, vctrl and C1 are moved by that error over the local gain, and the reference is placed 40 ps ahead of the predicted fb edge. The check run then releases the PFD on a falling reference edge and runs ten reference cycles. It gives `power_mw` and `clock_duty_pct` over its last eight cycles, and `window_flag`, which is 1 if `lockwin` sets `pe` at any time after the release (its clear is held until the release, as the sequencer does).
+2. The check run. The whole of `ferry_pll`, `lockwin` included, is transistors, at full supply from the start. The pump side starts from its operating point at the locked vctrl, and each divider stage from one static state. The ring starts from its settled bias with `en` and `settle` high, and one ring node is held low for the operating point only, so that it starts at once. The run uses a 2 ps maximum step (1 ps if ngspice stops), which at tt moved the open-loop frequency by 0.08 % and the check's gain ratio from 1.22 to 1.24 against 1 ps (`signoff sim` runs of the lock bench at tt on the released cells). One open-loop run measures the ring's frequency, vctrl and C1 are moved by that error over the local gain, and the reference is placed 40 ps ahead of the predicted fb edge. The check run then releases the PFD on a falling reference edge and runs ten reference cycles. It gives `power_mw` and `clock_duty_pct` over its last eight cycles, and `window_flag`, which is 1 if `lockwin` sets `pe` at any time after the release (its clear is held until the release, as the sequencer does).
 
 `locked` is 1 only when both runs pass. The settling run must lock: over the measured window, every reference edge pairs with exactly one fb edge, the phase error stays inside a 5 ps band, and the mean fb period equals the reference period within 0.1 %. The check run must show the right count (ten fb edges for ten reference edges, each within half a period, and 32 clock edges in every fb period) and a correction of the right size: each cycle's change of the fb edge is fitted against the earlier phase errors, weighted by the filter's sharing of each pump pulse between C2 and C1, and the fitted gain a cycle must lie within 0.5 to 2 times the model's Icp·R1·Kvco/(N·fref). An open loop gives a gain near zero, a reversed ring gain a negative one, and a divide-by-31 or 33 fails the count.
 
