@@ -165,26 +165,31 @@ run or test that covers each item now.
        at 100 °C (−10.2 %), so a band calibrated cold leaves the pump window
        hot, and a 5 % supply drop moves it +1.48 % at 100 °C.
      - Serious
-     - Not released. A fixed current with a temperature coefficient that
-       cancels the ring's drift, a degenerated V-to-I and a band overlap of 40
-       % were drawn, which brought the drift of a held band to 2.1 to 3.6 % and
-       the overlap to 43 to 47 %, but that ring ran its fastest band past the
-       divider's range at tt, so the present ring stays (see the design
-       failures).
-     - The ``hold`` bench (rows ``hold_margin`` and ``hold_ugb``), which the
-       present ring misses at every corner; pending ``ring_repair``.
+     - The ring was redrawn. A fixed starving current from a weak-inversion
+       reference, whose fall with heat cancels the rise of a degenerated V-to-I
+       from vctrl, with a share of the supply through a resistor that cancels
+       the supply shift. A fixed MOS load on each ring node and 50-fin bank
+       steps keep the fastest band under the divider's range, and the overlap
+       is 69 to 71 %. The outer-tap gain is 0.82 to 0.86 of the trimmed gain.
+     - The ``hold`` bench (rows ``hold_margin`` and ``hold_ugb``) and the
+       ``vco`` bench (``supply_drift`` at 0 and 100 °C, ``outer_gain`` and
+       ``held_band_drift``, which is 2.11 % at tt and 2.25 % at ff against its
+       2 %, and stays pending).
    * - D2
      - The ring's p-side bias node carries 47 nV/√Hz white, 235 nV/√Hz
        referred to vctrl against 12.9 nV/√Hz for R1, which alone sets about
        6.5 to 10 ps rms of jitter.
      - Serious
-     - Not released. The same redrawn ring starved lightly, filtered the fixed-
-       current mirror with its resistor shorted from ``settle``, and brought
-       the bias noise to 30 to 48 nV/√Hz at tt (scratch ``.noise`` runs),
-       against the 28 nV/√Hz budget.
-     - The ``model`` bench prints ``bias_noise_nv`` at each corner (319 to 412
-       nV/√Hz on the present ring, model bench runs at tt, ss and ff) and the
-       ``jitter`` row, which the present ring misses; pending ``ring_repair``.
+     - The redrawn ring is starved lightly by a fixed current that carries
+       most of the stage current, with the whole bias chain five times wider
+       and double-length diodes. The fixed current's gate is RC-filtered, and
+       its resistor is shorted through a transmission gate while ``settle`` is
+       high. The filter then settles to 0.2 % in 444 ns at tt, 849 ns at ss
+       and 192 ns at ff (bias-only scratch runs), so the sequencer holds
+       ``settle`` for 224 reference cycles and the time-stepped model carries a
+       140 ns time constant while it is shorted.
+     - The ``model`` bench prints ``bias_noise_nv`` at each corner and the
+       ``jitter`` row.
    * - D3
      - The PFD's 4-fin outputs drive about 102 fins of pump gating, so UP and
        DN arrive as runt pulses, UP is 13.3 ps wide at ff, and the DN switch
@@ -193,9 +198,11 @@ run or test that covers each item now.
      - Serious
      - Not released. Tapered, depth-matched PFD outputs and a pfd bench loaded
        with the ``cp`` cell, released on a falling reference edge, met
-       ``pfd_pulse`` at every corner, but the repaired pump stopped the lock
-       bench's settling run (see the design failures). The lock runs release
-       the PFD on the reference's falling edge.
+       ``pfd_pulse`` at every corner. With its unloaded dummy inverters mended,
+       the repaired pump locked at tt and ss, but the lock bench's settling run
+       at ff still stops at 11.03 ns, so the present PFD and pump stay (see the
+       design failures). The lock runs release the PFD on the reference's
+       falling edge.
      - Pending ``pump_repair``; the ``pfd`` bench still loads 8 fins.
    * - D4
      - The pump's static phase error is +42.8 ps at tt and +58.5 ps at ss,
@@ -212,10 +219,12 @@ run or test that covers each item now.
      - With 15 mV on the ring's starving devices, the ring into ``clkbuf`` at
        ss gives −7.67 % duty at ``clk_p``; the buf bench drove a 50 % source.
      - Serious
-     - Not released. The redrawn ring took the p and n starving currents from
-       one mirror, and a buf bench driven from the ring gave 6.29 % at tt and
-       7.19 % at ss, because its starving devices still run in weak inversion.
-     - Pending ``buffer_from_ring``; the buf bench still drives a 50 % source.
+     - The p and n starving currents come from one chain of mirrors, and the
+       ring's output blends its first and last nodes, whose duty errors under
+       the offsets have opposite signs, so they cancel.
+     - The ``buf`` bench drives ``clkbuf`` from the ring at the band and tap
+       nearest 8.0 GHz, with ±15 mV on the ring's starving devices and the
+       buffer's pairs (rows ``buffer_duty`` and ``buffer_skew``).
    * - L1
      - The check run's sign test read vctrl once (±0.004 mV, noise), and its
        count test passes a ÷31, a ÷33 and an open loop 5.5 % off.
