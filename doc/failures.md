@@ -233,3 +233,11 @@ With `settle` high the filter resistor was shorted by a two-fin n device alone. 
 ## cp: repaired pump still kept out
 
 The repaired pump and PFD were taken up again. The lock run's settling deck had stopped at 11 ns at tt because the pump's dummy load inverters on `upb` and `dn` drove no load of their own, so their output node had a time constant far below the 2.5 ps step and rang under the trapezoidal rule until Newton failed (ngspice named `refmid`, only the first free node of the deck). With the dummies' drains on their own rails, the lock bench locked at tt (−8.9 ps, −79.0 dBc) and ss (−12.7 ps, −66.3 dBc) on those cells, but at ff its settling run still stopped at 11.03 ns, in the step where fb turns the down switches on, with trapezoidal and with gear integration alike (`signoff sim signoff/ferry.toml lock` at each corner, on the repaired cells). The same cells missed `spe_pump` at ss (−57.7 ps, from the up stacks' switched nodes, which decay through the stack in subthreshold for the whole cycle at vctrl = 0.15 V) and the pump current at ff (−12.2 % at the bottom of the window, against +8.8 % at the top). Because the lock at ff is a met row, the present pump and PFD stay. Not fixed yet: a pump that steers each stack's current into a node held at vctrl between pulses, and the cause of the ff stop.
+
+## stepped runs: windows read before the bias lines settled
+
+The lag of the ring after a large vctrl step (above) is the settling of its bias lines `vbp` and `vbn`. A stepped run at ss from band 1 at 0.77 of vdd to 0.23 showed both lines and the frequency closing with a time constant near 0.55 ns (8.15 GHz before the step, 6.05 GHz 1.2 ns after it, 5.815 GHz settled), while `vfix` stayed put (scratch run of the stepped deck at ss). The stepped runs now group their points by vctrl, so that mostly the band steps between windows, and run the first point after each vctrl step twice, reading only its second window. The `hold` bench then ran at ss (hold_margin +100.1 mV, hold_ugb 9.55 to 12.86 MHz), and at tt its least held bandwidth rose from 8.83 to 10.55 MHz, because the low reading had come from a window read too early (`signoff sim` runs of the hold bench).
+
+## lock bench: the 200 MHz runs started late
+
+Signoff starts the bench runs in the order of the rows that name them, and the 200 MHz lock runs, which had their own bench and only project rows, started about 31 minutes into the sign-off run and set its end. Both references now run in one lock bench, side by side, sharing the middle-tap runs of the band choice, and the check runs take a 2 ps maximum step, which cut their CPU time by about 40 % at tt.
