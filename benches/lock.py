@@ -33,7 +33,8 @@ BEHAVIOURAL_STEPS = ["2.5p"]
 
 # Run the check runs at a 2 ps maximum step, which takes about 40 % less CPU than 1 ps.
 # At tt it moved the open-loop frequency by 0.08 % and the gain ratio from 1.22 to 1.24,
-# and the open-loop run at the same step calibrates the frequency error away.
+# and the open-loop run at the same step calibrates the frequency error away. At ff the
+# ring stops ngspice at 2 ps, so there both runs take 1 ps.
 CHECK_STEPS = ["2p", "1p"]
 
 # Nodes of the pump side that the transistor decks start from the operating point of
@@ -339,8 +340,8 @@ def check_run(env, reference, presets, model):
     locked_point = np.array([presets["vctrl"], presets["vctrl"]])
     probe_stop = round((CHECK_START + 1.5 * period + 0.1e-9) * 1e12) * 1e-12
     name = f"check{presets['name']}"
-    run_with_steps(deck(locked_point, 1e-9, None, probe_stop, f"{name}_open"), CHECK_STEPS, env,
-                   f"{name}_open", probe_stop)
+    used = run_with_steps(deck(locked_point, 1e-9, None, probe_stop, f"{name}_open"), CHECK_STEPS, env,
+                          f"{name}_open", probe_stop)
     cpu = cpu_seconds(env, f"{name}_open")
     wave = spice.read_wrdata(env["dir"] / f"{name}_open.dat")
     frequency = open_loop_frequency(wave, vdd, (CHECK_START / 2, probe_stop))
@@ -361,7 +362,8 @@ def check_run(env, reference, presets, model):
     first = first_fb - CHECK_OFFSET
     delay, release = reference_timing(reference, first, driver)
     stop = round((first + (CHECK_CYCLES - 0.25) * period) * 1e12) * 1e-12
-    run_with_steps(deck(start, delay, release, stop, name), CHECK_STEPS, env, name, stop)
+    # Start the check at the step that the open-loop run finished, whose frequency it corrects
+    run_with_steps(deck(start, delay, release, stop, name), CHECK_STEPS[CHECK_STEPS.index(used):], env, name, stop)
     cpu += cpu_seconds(env, name)
     wave = spice.read_wrdata(env["dir"] / f"{name}.dat")
     time_axis = wave["time"]

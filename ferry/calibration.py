@@ -1,5 +1,4 @@
 """Oscillator runs that calibration reads"""
-import resource
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -24,9 +23,8 @@ def band_bits(band):
 
 
 def run_with_steps(deck_for, steps, env, name, stop):
-    """Run a deck at the first maximum step that ngspice finishes, and return its CPU seconds."""
+    """Run a deck at the first maximum step that ngspice finishes, and return that step."""
     for step in steps:
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
             spice.run(deck_for(step), env["dir"], name, stop=stop, timeout=7200)
         except spice.SpiceError as error:
@@ -34,8 +32,7 @@ def run_with_steps(deck_for, steps, env, name, stop):
                 raise
             print(f"{name}: timestep too small at a {step} step, running again")
             continue
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        return step
     raise spice.SpiceError(f"{name}: no step given")
 
 

@@ -58,3 +58,21 @@ def test_band_curve_reuses_the_middle_tap(monkeypatch):
     assert curve == pytest.approx([1e9, 2e9, 7.5e9, 3e9, 4e9])
     with pytest.raises(spice.SpiceError):
         calibration.band_curve({"vdd": 0.7}, 3, "gain", middle=np.nan)
+
+
+def test_steps_fall_back_only_on_a_short_step(monkeypatch, tmp_path):
+    print("retrying a deck at a finer step after a short-step stop")
+    tried = []
+
+    def fake_run(deck, folder, name, stop=None, timeout=None):
+        tried.append(deck)
+        if deck == "2p":
+            raise calibration.spice.SpiceError(f"{name}: Timestep too small")
+
+    monkeypatch.setattr(calibration.spice, "run", fake_run)
+    env = {"dir": tmp_path}
+    assert calibration.run_with_steps(lambda step: step, ["2p", "1p"], env, "trial", 1e-9) == "1p"
+    assert tried == ["2p", "1p"]
+    assert calibration.run_with_steps(lambda step: step, ["1p", "2p"], env, "trial", 1e-9) == "1p"
+    with pytest.raises(calibration.spice.SpiceError):
+        calibration.run_with_steps(lambda step: step, ["2p"], env, "trial", 1e-9)
