@@ -18,42 +18,45 @@ This is a pre-layout design. Every figure below comes from schematic simulation 
 
 ## Results
 
-The table gives every row of the specification and the project's own rows, with the figure at each corner. Each figure comes from the schematic with the wire load, or from the model fed by schematic block runs where it says model. All of them come from one clean-clone run of `.ci/run` on commit 3220eb6 (the sign-off run), read from `build/signoff/ferry/spec/values.csv` and the benches' logs. A row marked pending stands in `signoff/pending` with its reason.
+The table gives every row of the specification and the project's own rows, with the figure at each corner. Each figure comes from the schematic with the wire load, or from the model fed by schematic block runs where it says model. All of them come from one clean-clone run of `.ci/run` on commit cef2505 (the sign-off run), read from `build/signoff/ferry/spec/values.csv` and the benches' logs. A row marked pending stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
-| band_low | at most 6.4 GHz | 4.48 | 3.54 | 5.96 | vco bench | met |
-| band_high | at least 8.0 GHz | 11.18 | 8.58 | 14.36 | vco bench | met |
-| band_overlap | at least 20 % | 44.4 | 45.5 | 27.2 | vco bench | met |
-| ugb | 9 to 15 MHz | 12.98 to 13.13 | 11.50 to 11.80 | 13.57 to 14.51 | model bench, 200, 225 and 250 MHz (model) | met |
-| phase_margin | at least 45° | 60.6 to 61.5 | 55.3 to 56.0 | 56.9 to 58.0 | model bench (model) | met |
-| jitter | at most 5 ps | 13.5 | 17.9 | 9.3 | model bench (model estimate) | pending |
-| lock_time | at most 6 µs | 3.94 | 4.15 | 4.03 | model bench, time-stepped model with the RTL (model) | met |
+| band_low | at most 6.4 GHz | 4.52 | 3.73 | 6.01 | vco bench | met |
+| band_high | at least 8.0 GHz | 11.05 | 8.88 | 14.58 | vco bench | met |
+| band_overlap | at least 20 % | 70.6 | 71.0 | 69.4 | vco bench | met |
+| ugb | 9 to 15 MHz | 12.33 to 12.64 | 11.81 to 11.95 | 12.37 to 14.15 | model bench, 200, 225 and 250 MHz (model) | met |
+| phase_margin | at least 45° | 60.9 to 61.7 | 55.0 to 55.6 | 55.9 to 58.2 | model bench (model) | met |
+| jitter | at most 5 ps | 1.70 | 2.30 | 1.38 | model bench (model estimate) | met |
+| lock_time | at most 6 µs | 5.09 | 5.02 | 5.16 | model bench, time-stepped model with the RTL (model) | met |
 | lock_typical | locked | 1 | | | lock bench | met |
 | lock_every_corner | locked | 1 | 1 | 1 | lock bench | met |
-| power | at most 20 mW | 1.57 | | | lock bench, check run | met |
-| spur | at most −32 dBc | −59.0 | −52.6 | −72.3 | lock bench, settling run | met |
-| spe_lock | within ±50 ps | −5.4 | −12.6 | −2.5 | lock bench, settling run | met |
+| power | at most 20 mW | 2.73 | | | lock bench, check run | met |
+| spur | at most −32 dBc | −58.8 | −51.5 | −86.5 | lock bench, settling run | met |
+| spe_lock | within ±50 ps | −5.8 | −14.8 | −2.7 | lock bench, settling run | met |
 | spe_pump | within ±50 ps | +42.8 | +58.5 | none | cp bench | pending (ss, ff) |
-| model_agreement | at most 20 % | 5.9 | 5.0 | 4.0 | lock bench, both runs against the step model | met |
+| model_agreement | at most 20 % | 5.6 | 5.1 | 6.4 | lock bench, both runs against the step model | met |
 | pfd_pulse | at least 15 ps | 29.4 | 39.6 | 23.4 | pfd bench | met |
-| divider_top | at least 10 % | 40 | 20 | 40 | div bench | met |
+| divider_top | at least 10 % | 40 | 40 | 40 | div bench | met |
 | divider_bottom | at least 10 % | 60 | 60 | 60 | div bench | met |
-| buffer_duty | at most 5 % | 3.09 | 4.04 | 2.48 | buf bench (50 % source) | met |
+| buffer_duty | at most 5 % | 2.87 | 4.17 | 2.24 | buf bench, driven from the ring | met |
 | buffer_skew | at most 5 ps | 1.78 | 2.16 | 1.46 | buf bench | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic bench | met |
 | logic_setup_slack, logic_hold_slack, logic_violations | 0 or more, 0 | none | | | flow, not built | pending |
-| supply_drift (project row) | within ±1 % | +0.45 | +0.53 | −0.33 | vco bench | met |
-| lock_200mhz (project row) | locked | 1 | 1 | 1 | lock200 bench | met |
-| spur_200mhz (project row) | at most −32 dBc | −55.0 | −51.6 | −63.7 | lock200 bench, settling run | met |
-| spe_200mhz (project row) | within ±50 ps | −7.0 | −12.5 | −3.7 | lock200 bench, settling run | met |
-| hold_margin (project row) | at least 0 mV | −184.3 | −218.0 | −534.9 | hold bench | pending |
-| hold_ugb (project row) | 9 to 15 MHz | 3.11 to 20.78 | 3.26 to 17.75 | 3.84 to 24.32 | hold bench (model on schematic curves) | pending |
+| supply_drift (project row) | within ±1 % | +0.85 | −0.89 | +0.69 | vco bench, worse of 0 and 100 °C | met |
+| held_band_drift (project row) | at most 2 % | 2.11 | 1.27 | 2.25 | vco bench | pending (tt, ff) |
+| outer_gain (project row) | at least 0.8 | 0.82 | 0.86 | 0.83 | vco bench | met |
+| lock_200mhz (project row) | locked | 1 | 1 | 1 | lock bench, 200 MHz runs | met |
+| spur_200mhz (project row) | at most −32 dBc | −57.6 | −48.2 | −70.9 | lock bench, 200 MHz settling run | met |
+| spe_200mhz (project row) | within ±50 ps | −6.3 | −17.4 | −2.9 | lock bench, 200 MHz settling run | met |
+| window_quiet, window_quiet_200mhz (project rows) | 0 | 0, 0 | 0, 0 | 0, 0 | lock bench, check runs | met |
+| hold_margin (project row) | at least 0 mV | 115.5 | 100.1 | 83.3 | hold bench | met |
+| hold_ugb (project row) | 9 to 15 MHz | 10.55 to 14.21 | 9.55 to 12.86 | 11.12 to 16.29 | hold bench (model on schematic curves) | pending (ff) |
 | lockwin_window (project row) | at least 65 ps | 98 | 122 | 78 | lockwin bench | met |
 | lockwin_legal (project row) | 0 | 0 | 0 | 0 | lockwin bench | met |
-| jitter_stretch, power_stretch | 4 ps, 14 mW | 13.5, 1.57 | | | stretch rows | printed only |
+| jitter_stretch, power_stretch | 4 ps, 14 mW | 1.70, 2.73 | | | stretch rows | printed only |
 
-The jitter is an estimate: ngspice's devices are silent in transient, so the model integrates the noise of each source through the loop's transfer to that source, with the ring's own noise from its impulse sensitivity (30 charge kicks in one transient) and `.noise` at 16 points of its cycle. The present ring's bias noise sets almost all of it. `doc/phase_noise_ss.png` shows the phase noise by source at ss (model, from a `signoff sim` run of the model bench at ss on these cells), `doc/tuning_tt.png` the eight bands at the outer and inner taps at tt (schematic, vco bench of an earlier sign-off run on the same ring), and `doc/lock_tt.png` the phase error of the typical settling run after the 300 ps step with the fitted model (schematic and model, from a `signoff sim` run of the lock bench at tt). The plots are drawn by `tools/plots.py`.
+The jitter is an estimate: ngspice's devices are silent in transient, so the model integrates the noise of each source through the loop's transfer to that source, with the ring's own noise from its impulse sensitivity (30 charge kicks in one transient) and `.noise` at 16 points of its cycle. The ring's bias noise referred to vctrl is 18.2 nV/√Hz at tt, 25.2 at ss and 23.9 at ff at 1 MHz (`bias_noise_nv`, model bench, against a 28 nV/√Hz budget). `doc/phase_noise_ss.png` shows the phase noise by source at ss (model), `doc/tuning_tt.png` the eight bands at the five taps at tt (schematic, vco bench), and `doc/lock_tt.png` the phase error of the typical 250 MHz settling run after the 300 ps step with the fitted model (schematic and model). All three come from the sign-off run and are drawn by `tools/plots.py`.
 
 ## Getting started
 
@@ -114,23 +117,22 @@ A band bit that is high switches its capacitance in, so the band code 4·band2 +
 
 Benches drive clocks through two inverters of kit devices from a source with 10 ps edges, load each block with its next stage, and apply ±15 mV of `delvtrand` to matched pairs in the direction that hurts.
 
-The sign-off run took 61 minutes on 8 cores, of which the spec check of `signoff run` took 60 (3617 s) and the fault 40 s. Signoff runs eight bench runs at a time, and each command bench runs up to two ngspice processes, so the minutes below, from each run's start to its end, were measured on a full machine.
+The sign-off run took 59 minutes on 8 cores (12:46 to 13:45), of which the spec check of `signoff run` took 58 (3456 s) and the fault 61 s. Signoff runs eight bench runs at a time, the lock bench runs up to four ngspice processes and the other command benches up to two, so the minutes below, from each run's start to its end, were measured on a full machine.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `lock` | 28.7 | 27.5 | 33.7 |
-| `lock200` | 29.2 | 26.3 | 30.2 |
-| `vco` | 18.5 | 19.1 | 18.4 |
-| `cp` | 16.6 | 16.8 | 11.8 |
-| `hold` | 12.0 | 11.0 | 12.5 |
-| `model` | 8.5 | 8.0 | 12.7 |
-| `div` | 10.0 | 9.9 | 14.7 |
-| `pfd` | 3.2 | 3.1 | 2.6 |
-| `lockwin` | 2.6 | 2.5 | 1.7 |
-| `buf` | 0.7 | 0.7 | 0.6 |
-| `logic` | 1.2 | | |
+| `lock` | 31.4 | 30.6 | 47.1 |
+| `model` | 11.1 | 10.5 | 22.1 |
+| `vco` | 15.0 | 14.9 | 16.3 |
+| `cp` | 20.9 | 20.1 | 14.5 |
+| `div` | 10.2 | 9.5 | 10.0 |
+| `hold` | 7.5 | 6.3 | 6.3 |
+| `buf` | 6.8 | 7.3 | 7.0 |
+| `pfd` | 3.7 | 4.4 | 4.6 |
+| `lockwin` | 1.8 | 1.6 | 1.3 |
+| `logic` | 1.1 | | |
 
-The `lock200` runs started only after about 31 minutes, when the first runs had freed their slots, and they set the end of the run.
+The `lock` run at ff started after 11 minutes, when the first runs had freed a slot, and it set the end of the run. In that run both of its check runs stopped ngspice at a 2 ps step part of the way through and ran again at 1 ps, after the open-loop runs had already needed 1 ps. The check run now starts at the step its open-loop run finished.
 
 ### Loop model
 
