@@ -18,7 +18,7 @@ This is a pre-layout design. Every figure below comes from schematic simulation 
 
 ## Results
 
-The table gives every row of the specification and the project's own rows, with the figure at each corner. Each figure comes from the schematic with the wire load, or from the model fed by schematic block runs where it says model. All of them come from one clean-clone run of `.ci/run` on commit cef2505 (the sign-off run), read from `build/signoff/ferry/spec/values.csv` and the benches' logs. A row marked pending stands in `signoff/pending` with its reason.
+The table gives every row of the specification and the project's own rows, with the figure at each corner. Each figure comes from the schematic with the wire load, or from the model fed by schematic block runs where it says model. All of them come from one clean-clone run of `.ci/run` on commit f2d3706 (the sign-off run), and an earlier clean-clone run on cef2505 gave the same values, read from `build/signoff/ferry/spec/values.csv` and the benches' logs. A row marked pending stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
@@ -117,22 +117,22 @@ A band bit that is high switches its capacitance in, so the band code 4·band2 +
 
 Benches drive clocks through two inverters of kit devices from a source with 10 ps edges, load each block with its next stage, and apply ±15 mV of `delvtrand` to matched pairs in the direction that hurts.
 
-The sign-off run took 59 minutes on 8 cores (12:46 to 13:45), of which the spec check of `signoff run` took 58 (3456 s) and the fault 61 s. Signoff runs eight bench runs at a time, the lock bench runs up to four ngspice processes and the other command benches up to two, so the minutes below, from each run's start to its end, were measured on a full machine.
+The sign-off run took 55 minutes on 8 cores (13:44 to 14:39), of which the spec check of `signoff run` took 54 (3227 s) and the fault 62 s. Signoff runs eight bench runs at a time, the lock bench runs up to four ngspice processes and the other command benches up to two, so the minutes below, from each run's start to its end, were measured on a full machine.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `lock` | 31.4 | 30.6 | 47.1 |
-| `model` | 11.1 | 10.5 | 22.1 |
-| `vco` | 15.0 | 14.9 | 16.3 |
-| `cp` | 20.9 | 20.1 | 14.5 |
-| `div` | 10.2 | 9.5 | 10.0 |
-| `hold` | 7.5 | 6.3 | 6.3 |
-| `buf` | 6.8 | 7.3 | 7.0 |
-| `pfd` | 3.7 | 4.4 | 4.6 |
-| `lockwin` | 1.8 | 1.6 | 1.3 |
+| `lock` | 29.1 | 26.8 | 46.3 |
+| `model` | 8.4 | 7.6 | 18.1 |
+| `vco` | 11.3 | 10.3 | 12.4 |
+| `cp` | 21.8 | 21.7 | 15.1 |
+| `div` | 11.8 | 11.0 | 10.5 |
+| `hold` | 8.8 | 7.6 | 7.6 |
+| `buf` | 7.9 | 7.0 | 6.5 |
+| `pfd` | 3.5 | 4.1 | 4.5 |
+| `lockwin` | 1.7 | 2.2 | 1.4 |
 | `logic` | 1.1 | | |
 
-The `lock` run at ff started after 11 minutes, when the first runs had freed a slot, and it set the end of the run. In that run both of its check runs stopped ngspice at a 2 ps step part of the way through and ran again at 1 ps, after the open-loop runs had already needed 1 ps. The check run now starts at the step its open-loop run finished.
+The `lock` run at ff started after 8 minutes, when the first runs had freed a slot, and it set the end of the run. At ff the open-loop runs stop ngspice at a 2 ps step and run again at 1 ps, and the check runs then start at 1 ps. In the earlier run on cef2505, whose check runs still started at 2 ps, they stopped part of the way through and ran again, and the sign-off run took 59 minutes.
 
 ### Loop model
 
