@@ -136,7 +136,11 @@ def pfd_enable(release):
 
 
 def window_clear(release):
-    """Hold the phase window's clear until the PFD is released, as the sequencer does."""
+    """Hold the phase window's clear until the PFD is released, then keep it low.
+
+    The sequencer pulses the clear every cycle after release, so a pe that this run
+    latches at any time after release is one that the sequencer would see.
+    """
     if release is None:
         return "vclr clr 0 {vdd}"
     return f"vclr clr 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 20e-12:.6e} 0)"
@@ -236,7 +240,7 @@ def transistor_deck(env, reference, presets, start, delay, release, stop, step_s
               "cp clk_p 0 {20f}", "cn clk_n 0 {20f}", "cw2 fb 0 {cwire}",
               "xl1 fb fbl vdd 0 drive_inv", "xl2 div4 div4l vdd 0 drive_inv",
               "xl3 div16 div16l vdd 0 drive_inv",
-              # Start the ring from its settled bias, which its vfix filter takes about 200 ns to reach
+              # Start the ring from its settled bias, which its vfix filter takes up to about 850 ns to reach
               f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xlf.{c1})={vc1:.6f} v(xpll.xvco.ring0)=0"]
     lines.append(divider_state("xpll.xdiv.", vdd_level=env["vdd"]))
     preset = presets["operating_point"]

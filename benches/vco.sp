@@ -19,7 +19,7 @@ vband2 band2 0 {bit2*vsup}
 xdut vctrl band0 band1 band2 en settle out out_div vdd 0 vco
 
 * The run starts from the operating point with the bias settled, which the
-* filter capacitor on vfix would otherwise take some 200 ns to reach. One ring
+* filter capacitor on vfix would otherwise take up to about 850 ns to reach. One ring
 * node is held low for the operating point only, so the ring starts at once.
 .ic v(xdut.ring0)=0
 

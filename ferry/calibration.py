@@ -50,7 +50,7 @@ def oscillator_deck(env, band, vctrl, name, step):
              "cp clkp 0 {20f}", "cn clkn 0 {20f}",
              "Ndn divl div 0 0 nmos_lvt nfin=2",
              "Ndp divl div vdd vdd pmos_lvt nfin=2",
-             # Start from the settled bias, which the ring's vfix filter takes about 200 ns to reach
+             # Start from the settled bias, which the ring's vfix filter takes up to about 850 ns to reach
              ".ic v(xvco.ring0)=0"]
     lines += [f".tran {step} {OSCILLATOR_STOP}", ".control", "set wr_singlescale",
               "set wr_vecnames", "run", f"wrdata {name}.dat v(out)",

@@ -78,7 +78,7 @@ def kick_deck(env, band, vctrl, period):
     times = kick_times(period)
     stop = times[-1] + CYCLES_BETWEEN_KICKS * period
     probes = [node(name) for name in NODES["ring"] + [NODES["pbias"], NODES["nbias"]]]
-    # Start from the settled bias, which the ring's vfix filter takes about 200 ns to reach
+    # Start from the settled bias, which the ring's vfix filter takes up to about 850 ns to reach
     lines = ["* ring sensitivity"] + vco_lines(env, band, vctrl) + [kick_source(times), ".ic v(xvco.ring0)=0"]
     lines += [f".tran {KICK_STEP} {stop:.6e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata kicks.dat v(out) " + " ".join(f"v({probe})" for probe in probes),

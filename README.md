@@ -149,7 +149,7 @@ The loop must hold lock over the whole operating range without a new band search
 The lock bench runs a 250 MHz and a 200 MHz reference (targets 8.0 and 6.4 GHz) in one command, so that both start at once. It first runs short block simulations at its corner, as calibration would: all eight bands at the middle tap, once for both references, to pick the band nearest 32 times each reference, then that band at the other four taps. The middle-tap run is shared by the band choice and the band's curve. The pump code comes from the logic's integer trim (`model/trim.py`) on the div4 counts at the 0.36 and 0.64 taps, and the locked vctrl and the local gain there come from the band's cubic fit. The step model of `model/step.py` (the sampled loop with the corner's pump current, filter and local gain) then gives the settling time, and two runs go side by side:
 
 1. The settling run. The bias, PFD, pump and filter are transistors, and the oscillator and divider are the behavioural models of `benches/models/`, fitted to the band's local gain. The deck starts from its DC operating point at full supply, with the filter at the locked vctrl and the ring model's phase at zero, so the fb edges fall at known times and no alignment run is needed. The PFD is released on the reference's falling edge half a period before the first reference edge, which leads fb by 300 ps. The run lasts as long as the model needs to hold its error within 2.5 ps over a 64 ns window, and is measured over that window. It gives `spe_ps`, `settling_ns` and `spur_dbc`. The spur is read from the ring model's phase node (`v(phase)`), because fb samples the phase once a reference period and folds a reference ripple to DC.
-2. The check run. The whole of `ferry_pll`, `lockwin` included, is transistors, at full supply from the start. The pump side starts from its operating point at the locked vctrl, and each divider stage from one static state. The ring starts from its settled bias with `en` and `settle` high, and one ring node is held low for the operating point only, so that it starts at once. The open-loop run uses a 2 ps maximum step (1 ps if ngspice stops, as it does at ff), and the check run starts at the step the open-loop run finished. The 2 ps step at tt moved the open-loop frequency by 0.08 % and the check's gain ratio from 1.22 to 1.24 against 1 ps (`signoff sim` runs of the lock bench at tt on the released cells). One open-loop run measures the ring's frequency, vctrl and C1 are moved by that error over the local gain, and the reference is placed 40 ps ahead of the predicted fb edge. The check run then releases the PFD on a falling reference edge and runs ten reference cycles. It gives `power_mw` and `clock_duty_pct` over its last eight cycles, and `window_flag`, which is 1 if `lockwin` sets `pe` at any time after the release (its clear is held until the release, as the sequencer does).
+2. The check run. The whole of `ferry_pll`, `lockwin` included, is transistors, at full supply from the start. The pump side starts from its operating point at the locked vctrl, and each divider stage from one static state. The ring starts from its settled bias with `en` and `settle` high, and one ring node is held low for the operating point only, so that it starts at once. The open-loop run uses a 2 ps maximum step (1 ps if ngspice stops, as it does at ff), and the check run starts at the step the open-loop run finished. The 2 ps step at tt moved the open-loop frequency by 0.08 % and the check's gain ratio from 1.22 to 1.24 against 1 ps (`signoff sim` runs of the lock bench at tt on the released cells). One open-loop run measures the ring's frequency, vctrl and C1 are moved by that error over the local gain, and the reference is placed 40 ps ahead of the predicted fb edge. The check run then releases the PFD on a falling reference edge and runs ten reference cycles. It gives `power_mw` and `clock_duty_pct` over its last eight cycles, and `window_flag`, which is 1 if `lockwin` sets `pe` at any time after the release (its clear is held until the release and low after it, so that any set is kept, where the sequencer clears it every cycle).
 
 `locked` is 1 only when both runs pass. The settling run must lock: over the measured window, every reference edge pairs with exactly one fb edge, the phase error stays inside a 5 ps band, and the mean fb period equals the reference period within 0.1 %. The check run must show the right count (ten fb edges for ten reference edges, each within half a period, and 32 clock edges in every fb period) and a correction of the right size: each cycle's change of the fb edge is fitted against the earlier phase errors, weighted by the filter's sharing of each pump pulse between C2 and C1, and the fitted gain a cycle must lie within 0.5 to 2 times the model's Icp·R1·Kvco/(N·fref). An open loop gives a gain near zero, a reversed ring gain a negative one, and a divide-by-31 or 33 fails the count.
 

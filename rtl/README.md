@@ -22,7 +22,7 @@
 
 ## Calibration
 
-After reset, or when CTRL.run is set, the sequencer holds vctrl at the middle tap with `settle` high for 224 cycles, which lets the ring's bias filter charge through its shorted resistor (849 ns to 0.2 % at ss, 896 ns at 250 MHz). `settle` then falls and three binary steps count div16 over 32 reference cycles against 64, each after 8 cycles for the band to settle. A step keeps its band bit when the count reaches 64, so the search ends on the slowest band that still runs at or above the target. That band and its neighbour across the target are counted on div4 over 32 cycles, and the one nearer 256 is kept. When the kept band is band 0 running below the target, or band 7 running above it, it is counted once more at the 0.77 or 0.23 tap, and only a count still short of 256 (or above it) raises error 2 (or error 1).
+After reset, or when CTRL.run is set, the sequencer holds vctrl at the middle tap with `settle` high for 224 cycles, which lets the ring's bias filter charge through its shorted resistor (849 ns to 0.2 % at ss in bias-only schematic runs of the vco cell, against 896 ns at 250 MHz). `settle` then falls and three binary steps count div16 over 32 reference cycles against 64, each after 8 cycles for the band to settle. A step keeps its band bit when the count reaches 64, so the search ends on the slowest band that still runs at or above the target. That band and its neighbour across the target are counted on div4 over 32 cycles, and the one nearer 256 is kept. When the kept band is band 0 running below the target, or band 7 running above it, it is counted once more at the 0.77 or 0.23 tap, and only a count still short of 256 (or above it) raises error 2 (or error 1).
 
 The gain is measured on div4 over 192 cycles at the 0.36 and 0.64 taps, each after 16 cycles. The pump code is min(255, (KCAL + Δ/2) div Δ), with the same integer rounding as the model's trim. A restoring divider forms it while vctrl returns to the middle tap for at least 8 cycles. Error 3 is raised when Δ is below 16 or the code would exceed 306 (20 % above 255) or be zero.
 
