@@ -241,3 +241,7 @@ The lag of the ring after a large vctrl step (above) is the settling of its bias
 ## lock bench: the 200 MHz runs started late
 
 Signoff starts the bench runs in the order of the rows that name them, and the 200 MHz lock runs, which had their own bench and only project rows, started about 31 minutes into the sign-off run and set its end. Both references now run in one lock bench, side by side, sharing the middle-tap runs of the band choice, and the check runs take a 2 ps maximum step, which cut their CPU time by about 40 % at tt.
+
+## lock bench: check runs at ff fell back to 1 ps part of the way through
+
+In the clean-clone run on cef2505 both open-loop runs at ff stopped ngspice with "timestep too small" at a 2 ps step and ran again at 1 ps, and then both check runs, which still started at 2 ps, stopped part of the way through and ran again at 1 ps, costing about 5 and 10 minutes of the 47-minute lock run at ff. A check run at another step than its open-loop run would also take a frequency correction measured at the wrong step. The check run now starts at the step that its open-loop run finished (clean-clone run on f2d3706: lock at ff 46.3 minutes, the whole run 55 minutes).
