@@ -85,3 +85,17 @@ curves: netlists
 		$(PYTHON) tools/curves.py $(BUILD)/curves/$$corner/spec/vco/$$corner/run.log --corner $$corner \
 			--output tests/cases/band_curves_$$corner.json || exit 1; \
 	done
+
+.PHONY: wireloads
+
+# Every bench at every corner with the wire load on each local net doubled (outside CI).
+# The logic bench is left out: it runs the register-transfer logic, which has no wire load.
+WIRE_BENCHES := vco model lock cp pfd div buf hold lockwin
+WIRE_RUN := $(BUILD)/wireloads
+BASE_RUN ?= $(BUILD)/signoff/ferry/spec
+
+wireloads: netlists
+	@mkdir -p $(WIRE_RUN)
+	signoff sim signoff/ferry.toml $(WIRE_BENCHES) --corner tt,ss,ff --at cwire=0.30e-15 \
+		--out $(WIRE_RUN) > $(WIRE_RUN).log 2>&1; echo "signoff sim exit code $$?" >> $(WIRE_RUN).log
+	$(PYTHON) tools/wireloads.py --base $(BASE_RUN) --doubled $(WIRE_RUN)/spec --output doc/wireloads.md

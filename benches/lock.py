@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ferry import calibration, loop, measure, pumpcurrent, spice  # noqa: E402
-from ferry.calibration import band_bits, run_with_steps  # noqa: E402
+from ferry.calibration import band_bits, corner_steps, run_with_steps  # noqa: E402
 from model import step, trim  # noqa: E402
 
 DIVIDE = loop.DIVIDE
@@ -34,7 +34,7 @@ BEHAVIOURAL_STEPS = ["2.5p"]
 # Run the check runs at a 2 ps maximum step, which takes about 40 % less CPU than 1 ps.
 # At tt it moved the open-loop frequency by 0.08 % and the gain ratio from 1.22 to 1.24,
 # and the open-loop run at the same step calibrates the frequency error away. At ff the
-# ring stops ngspice at 2 ps, so there both runs take 1 ps.
+# ring stopped ngspice at 2 ps in both open-loop runs, so there both runs start at 1 ps.
 CHECK_STEPS = ["2p", "1p"]
 
 # Nodes of the pump side that the transistor decks start from the operating point of
@@ -344,8 +344,8 @@ def check_run(env, reference, presets, model):
     locked_point = np.array([presets["vctrl"], presets["vctrl"]])
     probe_stop = round((CHECK_START + 1.5 * period + 0.1e-9) * 1e12) * 1e-12
     name = f"check{presets['name']}"
-    used = run_with_steps(deck(locked_point, 1e-9, None, probe_stop, f"{name}_open"), CHECK_STEPS, env,
-                          f"{name}_open", probe_stop)
+    used = run_with_steps(deck(locked_point, 1e-9, None, probe_stop, f"{name}_open"),
+                          corner_steps(env, CHECK_STEPS), env, f"{name}_open", probe_stop)
     cpu = cpu_seconds(env, f"{name}_open")
     wave = spice.read_wrdata(env["dir"] / f"{name}_open.dat")
     frequency = open_loop_frequency(wave, vdd, (CHECK_START / 2, probe_stop))

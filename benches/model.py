@@ -18,6 +18,8 @@ REFERENCES = [200e6, 225e6, 250e6]
 NOISE_REFERENCE = 250e6
 LOCK_REFERENCE = 200e6
 WORKERS = 2
+# The band table runs in four stepped transients side by side, two bands each
+BAND_WORKERS = 4
 
 # The pump conducts for the PFD's reset pulse each cycle. The longest pulse of
 # the pfd bench over the corners (39.6 ps at ss) is taken at every corner, so
@@ -28,7 +30,7 @@ NOISE_GRID = np.logspace(3, 9, 121)
 TAP_ORDER = sorted(calibration.TAPS.values())
 MIDDLE = 2
 BANDS = 8
-BAND_GROUPS = (range(0, 4), range(4, 8))
+BAND_GROUPS = (range(0, 2), range(2, 4), range(4, 6), range(6, 8))
 
 
 def netlist_text(env):
@@ -46,8 +48,9 @@ def band_table(env):
     """Return the five tap voltages and every band's frequency at each, from stepped transients."""
     levels = np.array(TAP_ORDER) * env["vdd"]
     decks = [[(band, level) for band in group for level in levels] for group in BAND_GROUPS]
-    with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = [pool.submit(stepped.point_frequencies, env, env["header"], env["vdd"], points, f"bands{index}")
+    with ThreadPoolExecutor(BAND_WORKERS) as pool:
+        jobs = [pool.submit(stepped.point_frequencies, env, env["header"], env["vdd"], points, f"bands{index}",
+                            calibration.corner_steps(env, stepped.STEPS))
                 for index, points in enumerate(decks)]
         values = np.concatenate([job.result() for job in jobs])
     return levels, check_table(values.reshape(BANDS, len(TAP_ORDER)))

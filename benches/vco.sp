@@ -36,6 +36,13 @@ Ndiv_p div out_div vload vload pmos_lvt nfin=2
 Ndiv2_n div2 div 0 0 nmos_lvt nfin=3
 Ndiv2_p div2 div vload vload pmos_lvt nfin=3
 Cdiv2 div2 0 {2f*cfac}
+* wire load on each local net of the bench, as on the cells' own nets
+Cw_out out 0 {cwire}
+Cw_out_div out_div 0 {cwire}
+Cw_buf buf 0 {cwire}
+Cw_buf2 buf2 0 {cwire}
+Cw_div div 0 {cwire}
+Cw_div2 div2 0 {cwire}
 
 .control
 * The band grid runs 6 periods at a 1.25 ps step, 55 steps a cycle at the

@@ -22,6 +22,21 @@ def band_bits(band):
     return [(band >> bit) & 1 for bit in range(3)]
 
 
+# At ff the kit's models stopped ngspice with "timestep too small" at the first step in
+# many ring runs of the sign-off run on f2d3706: 3 of 8 band runs and 2 of 8 gain runs of
+# the lock bench, both stepped band runs of the model bench, and both open-loop check runs.
+# Each failed attempt cost minutes, so those runs start at the second step at ff. The hold
+# bench's stepped runs never stopped there and keep their first step.
+SECOND_STEP_CORNERS = ("ff",)
+
+
+def corner_steps(env, steps):
+    """Return the maximum steps to try at the corner: from the second at ff."""
+    if env["corner"] in SECOND_STEP_CORNERS and len(steps) > 1:
+        return steps[1:]
+    return list(steps)
+
+
 def run_with_steps(deck_for, steps, env, name, stop):
     """Run a deck at the first maximum step that ngspice finishes, and return that step."""
     for step in steps:
@@ -62,7 +77,7 @@ def oscillator_deck(env, band, vctrl, name, step):
 def oscillator_frequency(env, band, vctrl, name):
     """Return the frequency of one (band, vctrl) point from rising edges 8 to 18."""
     run_with_steps(lambda step: oscillator_deck(env, band, vctrl, name, step),
-                   TRANSISTOR_STEPS, env, name, OSCILLATOR_STOP)
+                   corner_steps(env, TRANSISTOR_STEPS), env, name, OSCILLATOR_STOP)
     wave = spice.read_wrdata(env["dir"] / f"{name}.dat")
     edges = measure.crossings(wave["time"], wave["v(out)"], env["vdd"] / 2)
     if edges.size < 19:

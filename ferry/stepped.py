@@ -119,12 +119,12 @@ def run_order(points):
     return running, positions
 
 
-def point_frequencies(env, header, vdd, points, name):
+def point_frequencies(env, header, vdd, points, name, steps=STEPS):
     """Return the frequency of each (band, vctrl) point from one stepped transient."""
     running, positions = run_order(points)
     began = clock.monotonic()
     calibration.run_with_steps(lambda step: stepped_deck(header, env["netlist"], vdd, running, name, step),
-                               STEPS, env, name, stop_time(len(running)))
+                               steps, env, name, stop_time(len(running)))
     wave = spice.read_wrdata(Path(env["dir"]) / f"{name}.dat")
     frequencies = window_frequencies(wave["time"], wave["v(out)"], vdd / 2, window_starts(len(running)))
     print(f"{name}: {len(points)} points in {len(running)} windows in {clock.monotonic() - began:.0f} s", flush=True)

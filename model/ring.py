@@ -1,4 +1,6 @@
 """Ring oscillator noise from transistor runs"""
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from ferry import calibration, measure, spice
@@ -10,6 +12,9 @@ from model import noise
 NODES = {"ring": ["ring0", "ring1", "ring2"], "pbias": "vbp", "nbias": "vbn", "fix": "vfix"}
 
 KICKS = 30
+# The kicks run in two transients side by side, each with every second phase, which
+# halves the wall time of the longest run of the model bench
+KICK_RUNS = 2
 KICK_CHARGE = 1e-15
 KICK_WIDTH = 2e-12
 CYCLES_BETWEEN_KICKS = 5
@@ -58,10 +63,16 @@ def vco_lines(env, band, vctrl, small_signal=False):
             "Ndp divl div vdd vdd pmos_lvt nfin=2"]
 
 
-def kick_times(period):
-    """Return the centre of each kick, stepping a share of a cycle further each time."""
-    spacing = (CYCLES_BETWEEN_KICKS + 1 / KICKS) * period
-    return SETTLE_TIME + spacing * np.arange(KICKS)
+def kick_times(period, part=0, runs=1):
+    """Return the centre of each kick of one run, stepping a share of a cycle further each time.
+
+    Run part of runs takes every runs-th of the KICKS phases from phase part, so the runs
+    together step through all of them.
+    """
+    if not 0 <= part < runs or KICKS % runs:
+        raise ValueError(f"run {part} of {runs} does not divide {KICKS} kicks")
+    spacing = (CYCLES_BETWEEN_KICKS + runs / KICKS) * period
+    return SETTLE_TIME + part * period / KICKS + spacing * np.arange(KICKS // runs)
 
 
 def kick_source(times):
@@ -73,15 +84,15 @@ def kick_source(times):
     return f"ikick 0 {node(NODES['ring'][0])} pwl({' '.join(points)})"
 
 
-def kick_deck(env, band, vctrl, period):
+def kick_deck(env, band, vctrl, period, part=0, runs=1):
     """Return the deck of one transient of the ring with its charge kicks."""
-    times = kick_times(period)
+    times = kick_times(period, part, runs)
     stop = times[-1] + CYCLES_BETWEEN_KICKS * period
     probes = [node(name) for name in NODES["ring"] + [NODES["pbias"], NODES["nbias"]]]
     # Start from the settled bias, which the ring's vfix filter takes up to about 850 ns to reach
     lines = ["* ring sensitivity"] + vco_lines(env, band, vctrl) + [kick_source(times), ".ic v(xvco.ring0)=0"]
     lines += [f".tran {KICK_STEP} {stop:.6e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              "wrdata kicks.dat v(out) " + " ".join(f"v({probe})" for probe in probes),
+              f"wrdata kicks{part}.dat v(out) " + " ".join(f"v({probe})" for probe in probes),
               "let tend = time[length(time)-1]", 'echo "tran_end = $&tend"', ".endc", ".end", ""]
     return "\n".join(lines), times, stop
 
@@ -235,22 +246,36 @@ def mean_levels(time, waves, start, stop):
     return {name: float(np.mean(wave[inside])) for name, wave in waves.items()}
 
 
+def kick_run(env, band, vctrl, period, part, runs):
+    """Run one kicked transient and return its kick times and waveform."""
+    deck, kicks, stop = kick_deck(env, band, vctrl, period, part, runs)
+    folder = env["dir"] / "kicks"
+    spice.run(deck, folder, f"kicks{part}", stop=stop, timeout=3600)
+    return kicks, spice.read_wrdata(folder / f"kicks{part}.dat")
+
+
 def sensitivity_run(env, band, vctrl, period):
     """Run the kicked ring and return the kick phases, their phase shifts, one cycle's node voltages and the bias lines."""
-    deck, kicks, stop = kick_deck(env, band, vctrl, period)
-    folder = env["dir"] / "kicks"
-    spice.run(deck, folder, "kicks", stop=stop, timeout=3600)
-    wave = spice.read_wrdata(folder / "kicks.dat")
-    time = wave["time"]
+    with ThreadPoolExecutor(KICK_RUNS) as pool:
+        jobs = [pool.submit(kick_run, env, band, vctrl, period, part, KICK_RUNS) for part in range(KICK_RUNS)]
+        runs = [job.result() for job in jobs]
     first = f"v({node(NODES['ring'][0])})"
-    phases, shifts = kick_shifts(time, wave["v(out)"], wave[first], env["vdd"], kicks, period)
+    phases, shifts = [], []
+    for kicks, wave in runs:
+        run_phases, run_shifts = kick_shifts(wave["time"], wave["v(out)"], wave[first], env["vdd"], kicks, period)
+        phases.append(run_phases)
+        shifts.append(run_shifts)
+    phases, shifts = np.concatenate(phases), np.concatenate(shifts)
+    # The cycle and the bias lines are read before the first kick of the first run
+    kicks, wave = runs[0]
+    time = wave["time"]
     ring_waves = {name: wave[f"v({node(name)})"] for name in NODES["ring"]}
     quiet = kicks[0] - 4 * period
     points, local = cycle_points(time, ring_waves, wave[first], env["vdd"], period, quiet)
     lines = mean_levels(time, {line: wave[f"v({node(NODES[line])})"] for line in ("pbias", "nbias")},
                         quiet - 8 * local, quiet)
-    print(f"ring sensitivity: {len(kicks)} kicks of {KICK_CHARGE * 1e15:.1f} fC, period {local * 1e12:.2f} ps, "
-          f"shifts {shifts.min() * 1e3:+.2f} to {shifts.max() * 1e3:+.2f} mrad", flush=True)
+    print(f"ring sensitivity: {phases.size} kicks of {KICK_CHARGE * 1e15:.1f} fC in {KICK_RUNS} runs, period "
+          f"{local * 1e12:.2f} ps, shifts {shifts.min() * 1e3:+.2f} to {shifts.max() * 1e3:+.2f} mrad", flush=True)
     return phases, shifts, points, lines["pbias"], lines["nbias"]
 
 

@@ -76,3 +76,15 @@ def test_steps_fall_back_only_on_a_short_step(monkeypatch, tmp_path):
     assert calibration.run_with_steps(lambda step: step, ["1p", "2p"], env, "trial", 1e-9) == "1p"
     with pytest.raises(calibration.spice.SpiceError):
         calibration.run_with_steps(lambda step: step, ["2p"], env, "trial", 1e-9)
+
+
+def test_corner_steps_start_at_the_second_step_at_ff():
+    print("choosing the first maximum step at each corner")
+    steps = ["2p", "1p"]
+    assert calibration.corner_steps({"corner": "tt"}, steps) == ["2p", "1p"]
+    assert calibration.corner_steps({"corner": "ss"}, steps) == ["2p", "1p"]
+    assert calibration.corner_steps({"corner": "ff"}, steps) == ["1p"]
+    # A single step is kept at every corner
+    assert calibration.corner_steps({"corner": "ff"}, ["2.5p"]) == ["2.5p"]
+    with pytest.raises(KeyError):
+        calibration.corner_steps({}, steps)

@@ -36,6 +36,22 @@ def test_kick_shifts_recover_a_known_phase_step_and_its_sign():
     assert shifts == pytest.approx(-steps / 2, abs=2e-4)
 
 
+def test_kick_runs_share_the_phases():
+    print("splitting the kicks into two runs")
+    whole = ring.kick_times(PERIOD)
+    parts = [ring.kick_times(PERIOD, part, 2) for part in range(2)]
+    assert sum(part.size for part in parts) == whole.size
+    # Each run steps two shares of a cycle a kick, and the second starts one share later
+    share = PERIOD / ring.KICKS
+    for part, times in enumerate(parts):
+        offsets = np.mod(times - ring.SETTLE_TIME, PERIOD) / share
+        assert offsets == pytest.approx(part + 2 * np.arange(times.size), abs=1e-6)
+    with pytest.raises(ValueError):
+        ring.kick_times(PERIOD, 2, 2)
+    with pytest.raises(ValueError):
+        ring.kick_times(PERIOD, 0, 7)
+
+
 def test_kick_shifts_fail_without_edges():
     print("reading kicks from a stopped ring")
     kicks = ring.kick_times(PERIOD)
