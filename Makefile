@@ -86,7 +86,7 @@ curves: netlists
 			--output tests/cases/band_curves_$$corner.json || exit 1; \
 	done
 
-.PHONY: wireloads
+.PHONY: wireloads crossings
 
 # Every bench at every corner with the wire load on each local net doubled (outside CI).
 # The logic bench is left out: it runs the register-transfer logic, which has no wire load.
@@ -99,3 +99,7 @@ wireloads: netlists
 	signoff sim signoff/ferry.toml $(WIRE_BENCHES) --corner tt,ss,ff --at cwire=0.30e-15 \
 		--out $(WIRE_RUN) > $(WIRE_RUN).log 2>&1; echo "signoff sim exit code $$?" >> $(WIRE_RUN).log
 	$(PYTHON) tools/wireloads.py --base $(BASE_RUN) --doubled $(WIRE_RUN)/spec --output doc/wireloads.md
+
+# Each block's shortest bench under each crossing of the specification's ranges (outside CI)
+crossings: netlists
+	$(PYTHON) tools/crossings.py --run --runs $(BUILD)/crossings --output doc/crossings.md

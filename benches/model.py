@@ -18,8 +18,9 @@ REFERENCES = [200e6, 225e6, 250e6]
 NOISE_REFERENCE = 250e6
 LOCK_REFERENCE = 200e6
 WORKERS = 2
-# The band table runs in four stepped transients side by side, two bands each
-BAND_WORKERS = 4
+# The band table runs in five stepped transients side by side, one for each tap with the
+# eight bands, so no window follows a vctrl step and no deck depends on another's share
+BAND_WORKERS = 5
 
 # The pump conducts for the PFD's reset pulse each cycle. The longest pulse of
 # the pfd bench over the corners (39.6 ps at ss) is taken at every corner, so
@@ -30,7 +31,6 @@ NOISE_GRID = np.logspace(3, 9, 121)
 TAP_ORDER = sorted(calibration.TAPS.values())
 MIDDLE = 2
 BANDS = 8
-BAND_GROUPS = (range(0, 2), range(2, 4), range(4, 6), range(6, 8))
 
 
 def netlist_text(env):
@@ -47,13 +47,14 @@ def netlist_text(env):
 def band_table(env):
     """Return the five tap voltages and every band's frequency at each, from stepped transients."""
     levels = np.array(TAP_ORDER) * env["vdd"]
-    decks = [[(band, level) for band in group for level in levels] for group in BAND_GROUPS]
+    decks = [[(band, level) for band in range(BANDS)] for level in levels]
     with ThreadPoolExecutor(BAND_WORKERS) as pool:
         jobs = [pool.submit(stepped.point_frequencies, env, env["header"], env["vdd"], points, f"bands{index}",
                             calibration.corner_steps(env, stepped.STEPS))
                 for index, points in enumerate(decks)]
-        values = np.concatenate([job.result() for job in jobs])
-    return levels, check_table(values.reshape(BANDS, len(TAP_ORDER)))
+        # One column a tap, one row a band
+        values = np.column_stack([job.result() for job in jobs])
+    return levels, check_table(values)
 
 
 def check_table(table):

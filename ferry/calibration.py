@@ -23,10 +23,11 @@ def band_bits(band):
 
 
 # At ff the kit's models stopped ngspice with "timestep too small" at the first step in
-# many ring runs of the sign-off run on f2d3706: 3 of 8 band runs and 2 of 8 gain runs of
-# the lock bench, both stepped band runs of the model bench, and both open-loop check runs.
-# Each failed attempt cost minutes, so those runs start at the second step at ff. The hold
-# bench's stepped runs never stopped there and keep their first step.
+# both stepped band runs of the model bench and both open-loop check runs of the lock
+# bench in the sign-off run on f2d3706, and each failed attempt cost minutes, so those
+# runs start at the second step at ff. The lock bench's oscillator runs stopped in 5 of 16
+# and the hold bench's stepped runs in none, so they keep their first step: started at
+# 0.5 ps, the lock bench's calibration at ff took 15.9 minutes against 12.4.
 SECOND_STEP_CORNERS = ("ff",)
 
 
@@ -77,7 +78,7 @@ def oscillator_deck(env, band, vctrl, name, step):
 def oscillator_frequency(env, band, vctrl, name):
     """Return the frequency of one (band, vctrl) point from rising edges 8 to 18."""
     run_with_steps(lambda step: oscillator_deck(env, band, vctrl, name, step),
-                   corner_steps(env, TRANSISTOR_STEPS), env, name, OSCILLATOR_STOP)
+                   TRANSISTOR_STEPS, env, name, OSCILLATOR_STOP)
     wave = spice.read_wrdata(env["dir"] / f"{name}.dat")
     edges = measure.crossings(wave["time"], wave["v(out)"], env["vdd"] / 2)
     if edges.size < 19:

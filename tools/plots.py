@@ -77,13 +77,47 @@ def phase_noise(profile_file, output):
     figure.savefig(output)
 
 
+FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+# The corners' supplies, as in the specification's limits
+CORNER_VDD = {"tt": 0.70, "ss": 0.665, "ff": 0.735}
+
+
+def log_figure(path, name):
+    """Return the last 'name = number' figure of a bench log."""
+    found = [float(value) for key, value in FIGURE.findall(Path(path).read_text()) if key == name]
+    if not found:
+        raise SystemExit(f"{path}: no figure {name}")
+    return found[-1]
+
+
+def power_by_block(spec, output):
+    """Plot the power of the blocks that have their own figure at tt, beside the PLL's total in lock."""
+    parts = [("ring, band 3\nmiddle tap", log_figure(spec / "vco/tt/run.log", "power_mw")),
+             ("buffer\n(buf bench)", log_figure(spec / "buf/tt/run.log", "power_uw") / 1e3),
+             ("divider\nat 8 GHz", log_figure(spec / "div/tt/command.log", "div_power_uw") / 1e3),
+             ("PLL in lock\nat 8 GHz", log_figure(spec / "lock/tt/command.log", "power_mw"))]
+    if any(not np.isfinite(value) or value <= 0 for _, value in parts):
+        raise SystemExit("every power must be finite and positive")
+    figure, axes = plt.subplots(figsize=(5, 3.5), dpi=100)
+    axes.bar(range(len(parts)), [value for _, value in parts], color=["C0", "C1", "C2", "0.4"])
+    axes.set_xticks(range(len(parts)), [name for name, _ in parts], fontsize=8)
+    for index, (_, value) in enumerate(parts):
+        axes.text(index, value, f"{value:.3f}", ha="center", va="bottom", fontsize=8)
+    axes.set_ylabel("power at tt (mW)")
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def main():
-    if len(sys.argv) != 4:
-        sys.exit("usage: plots.py SPEC_FOLDER VDD OUTPUT_FOLDER")
-    spec, vdd, output = Path(sys.argv[1]), float(sys.argv[2]), Path(sys.argv[3])
+    if len(sys.argv) != 3:
+        sys.exit("usage: plots.py SPEC_FOLDER OUTPUT_FOLDER")
+    spec, output = Path(sys.argv[1]), Path(sys.argv[2])
     output.mkdir(parents=True, exist_ok=True)
-    print("plotting tuning curves")
-    tuning_curves(spec / "vco/tt/run.log", vdd, output / "tuning_tt.png")
+    for corner, supply in CORNER_VDD.items():
+        print(f"plotting tuning curves at {corner}")
+        tuning_curves(spec / f"vco/{corner}/run.log", supply, output / f"tuning_{corner}.png")
+    print("plotting the power by block")
+    power_by_block(spec, output / "power_tt.png")
     print("plotting the lock transient")
     lock_transient(spec / "lock/tt/settling250_model.txt", output / "lock_tt.png")
     print("plotting phase noise by source at ss")
