@@ -37,6 +37,13 @@ BEHAVIOURAL_STEPS = ["2.5p"]
 # ring stopped ngspice at 2 ps in both open-loop runs, so there both runs start at 1 ps.
 CHECK_STEPS = ["2p", "1p"]
 
+# The calibration runs are each their own deck, so they run side by side: all eight bands
+# at the middle tap at once, then the other four taps of each reference's band at once.
+# The lock run at ff sets the end of the sign-off run, and with two at a time its
+# calibration took 12.4 minutes of it.
+MIDDLE_WORKERS = 8
+TAP_WORKERS = 4
+
 # Nodes of the pump side that the transistor decks start from the operating point of
 # the settled pump, because the pump's 1 pF bias lines take some 50 ns to charge.
 PRESET_CELLS = ("xbias.", "xcp.")
@@ -79,14 +86,14 @@ def choose_presets(env, reference, middle, name):
     """Pick the band, pump code and locked vctrl as calibration would, from the middle-tap runs."""
     target = DIVIDE * reference
     band = int(np.argmin(np.abs(middle - target)))
-    levels, curve = calibration.band_curve(env, band, f"gain{name}_", middle=middle[band])
-    print(f"band {band} at the five taps: " + " ".join(f"{f / 1e9:.4f}" for f in curve) + " GHz")
+    levels, curve = calibration.band_curve(env, band, f"gain{name}_", middle=middle[band], workers=TAP_WORKERS)
+    print(f"{name} MHz: band {band} at the five taps: " + " ".join(f"{f / 1e9:.4f}" for f in curve) + " GHz")
 
     # integer trim as the logic does it
     delta = trim.gain_count(curve[3], reference) - trim.gain_count(curve[1], reference)
     code = trim.pump_code(delta, trim.kcal_for(reference))
     vctrl, slope = calibration.locked_point(levels, curve, target)
-    print(f"band {band}, gain count {delta}, pump code {code}, vctrl {vctrl:.4f} V, "
+    print(f"{name} MHz: band {band}, gain count {delta}, pump code {code}, vctrl {vctrl:.4f} V, "
           f"local gain {slope / 1e9:.3f} GHz/V")
     return {"band": band, "code": code, "vctrl": vctrl, "kvco": slope, "delta": delta, "name": name}
 
@@ -278,7 +285,7 @@ def settle_time(model):
     """
     quiet = step.quiet_time(model, PHASE_STEP, WINDOW, LOCK_BAND / 2)
     cycles = int(np.ceil(quiet * model.reference))
-    print(f"model: a {WINDOW * 1e9:.0f} ns window holds the error within {LOCK_BAND / 2 * 1e12:.1f} ps "
+    print(f"{model.reference / 1e6:.0f} MHz model: a {WINDOW * 1e9:.0f} ns window holds the error within {LOCK_BAND / 2 * 1e12:.1f} ps "
           f"from {quiet * 1e9:.1f} ns after the step; the settling run waits {cycles} cycles")
     return cycles * model.period
 
@@ -493,14 +500,17 @@ def main():
           + " and ".join(f"{reference / 1e6:.0f} MHz" for reference in references))
 
     # band choice from one set of middle-tap runs, then each reference's calibration and model
-    middle = calibration.middle_tap_bands(env)
+    middle = calibration.middle_tap_bands(env, workers=MIDDLE_WORKERS)
     for band, frequency in enumerate(middle):
         print(f"band {band} at the middle tap: {frequency / 1e9:.3f} GHz")
-    loops = []
-    for reference in references:
+
+    def calibrated(reference):
         presets = choose_presets(env, reference, middle, f"{reference / 1e6:.0f}")
         model = loop_model(env, reference, presets)
-        loops.append((reference, presets, model, settle_time(model)))
+        return reference, presets, model, settle_time(model)
+
+    with ThreadPoolExecutor(len(references)) as pool:
+        loops = list(pool.map(calibrated, references))
     print(f"calibration_wall_min = {(time.monotonic() - started) / 60:.2f}")
 
     # settling and check runs of every reference side by side

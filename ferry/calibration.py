@@ -86,20 +86,23 @@ def oscillator_frequency(env, band, vctrl, name):
     return 10 / (edges[18] - edges[8])
 
 
-def oscillator_frequencies(env, points, name):
-    """Return the frequency of each (band, vctrl) point, two runs at a time."""
-    with ThreadPoolExecutor(WORKERS) as pool:
+def oscillator_frequencies(env, points, name, workers=WORKERS):
+    """Return the frequency of each (band, vctrl) point, workers runs at a time.
+
+    Each run is its own deck, so the figures do not depend on how many run at once.
+    """
+    with ThreadPoolExecutor(workers) as pool:
         jobs = [pool.submit(oscillator_frequency, env, band, vctrl, f"{name}{index}")
                 for index, (band, vctrl) in enumerate(points)]
         return np.array([job.result() for job in jobs])
 
 
-def middle_tap_bands(env):
+def middle_tap_bands(env, workers=WORKERS):
     """Return the frequency of every band at the middle tap."""
-    return oscillator_frequencies(env, [(band, TAPS["vmid"] * env["vdd"]) for band in range(8)], "bands")
+    return oscillator_frequencies(env, [(band, TAPS["vmid"] * env["vdd"]) for band in range(8)], "bands", workers)
 
 
-def band_curve(env, band, name, middle=None):
+def band_curve(env, band, name, middle=None, workers=WORKERS):
     """Return the five tap voltages and the band's frequency at each.
 
     A middle-tap frequency already measured for the band is reused, so the band choice
@@ -107,11 +110,11 @@ def band_curve(env, band, name, middle=None):
     """
     levels = np.array(sorted(TAPS.values())) * env["vdd"]
     if middle is None:
-        return levels, oscillator_frequencies(env, [(band, level) for level in levels], name)
+        return levels, oscillator_frequencies(env, [(band, level) for level in levels], name, workers)
     if not (np.isfinite(middle) and middle > 0):
         raise spice.SpiceError(f"band {band} has no middle-tap frequency to reuse")
     outer = [0, 1, 3, 4]
-    measured = oscillator_frequencies(env, [(band, levels[index]) for index in outer], name)
+    measured = oscillator_frequencies(env, [(band, levels[index]) for index in outer], name, workers)
     curve = np.empty(levels.size)
     curve[outer] = measured
     curve[2] = middle

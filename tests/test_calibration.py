@@ -47,7 +47,7 @@ def test_band_bits_are_binary_with_band0_as_bit_zero():
 def test_band_curve_reuses_the_middle_tap(monkeypatch):
     asked = []
 
-    def fake(env, points, name):
+    def fake(env, points, name, workers):
         asked.extend(points)
         return np.array([1e9 * (index + 1) for index in range(len(points))])
 
