@@ -72,3 +72,12 @@ def test_ring_detail_needs_every_band():
     assert detail["jitter"]["ring"] == 1.035
     with pytest.raises(wireloads.RunError):
         wireloads.ring_detail(text.replace("vco band 7", "vco bond 7"))
+
+
+def test_a_stretch_row_is_printed_but_not_a_miss():
+    print("a stretch row over its bar at 2x")
+    stretch = {"name": "jitter_stretch", "figure": "model.jitter_ps", "max": 4.0, "stretch": True}
+    lines, misses = wireloads.row_table([stretch], {("jitter_stretch", "tt"): [3.0]},
+                                        {("jitter_stretch", "tt"): [4.5]})
+    assert ("jitter_stretch", "ss") not in misses and ("jitter_stretch", "tt") not in misses
+    assert any("| tt | 3 | 1 | 4.5 | −0.5 **miss** |" in line for line in lines)

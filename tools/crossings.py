@@ -27,7 +27,9 @@ BENCHES = {"pfd": "pfd", "bias": "model", "cp": "model", "lf": "model", "vco": "
 
 def crossing_lines(root, run_folder):
     """Return the Markdown lines of every row of the crossing benches under each crossing, and the misses."""
-    rows = [row for row in wireloads.spec_rows(root) if row["figure"].split(".", 1)[0] in set(BENCHES.values())]
+    # Stretch rows gate nothing, so the crossings leave them out
+    rows = [row for row in wireloads.spec_rows(root)
+            if row["figure"].split(".", 1)[0] in set(BENCHES.values()) and not row.get("stretch")]
     lines = ["| Row | Limit | " + " | ".join(name for name, *_ in CROSSINGS) + " |",
              "|---|---|" + "---|" * len(CROSSINGS)]
     misses = []
@@ -111,14 +113,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.run:
         run_crossings(args.runs, args.cores)
-    try:
-        text, misses = report(wireloads.ROOT, Path(args.runs))
-    except (wireloads.RunError, OSError, ValueError) as error:
-        print(f"crossings: {error}")
-        return 1
-    Path(args.output).write_text(text)
-    print(f"crossings: {args.output} written, {len(misses)} row and crossing pairs miss or have no figure")
-    return 0
+    return wireloads.write_report("crossings", lambda: report(wireloads.ROOT, Path(args.runs)), args.output)
 
 
 if __name__ == "__main__":

@@ -125,7 +125,7 @@ def row_table(rows, base, doubled, base_folder=None, doubled_folder=None):
                         doubled.get((row["name"], corner), []))
             two_margin = None if two is None else margin(row, two)
             change = None if one is None or two is None else two - one
-            if two_margin is None or two_margin < 0:
+            if (two_margin is None or two_margin < 0) and not row.get("stretch"):
                 misses.append((row["name"], corner))
             one_mark = " **miss**" if one_margin is not None and one_margin < 0 else ""
             mark = " **miss**" if two_margin is not None and two_margin < 0 else ""
@@ -208,6 +208,18 @@ def ring_lines(base_folder, doubled_folder):
                          f"{number(runs['2×']['model']['jitter'].get(name))} |")
         lines.append(f"| jitter, total (ps rms, model) | {number(runs['1×']['model']['jitter_total'])} | "
                      f"{number(runs['2×']['model']['jitter_total'])} |")
+        shares = []
+        for label in ("1×", "2×"):
+            detail = runs[label]["model"]
+            ring = sum(detail["jitter"].get(name, 0.0) ** 2 for name in ("ring", "ring bias"))
+            shares.append(100 * ring / detail["jitter_total"] ** 2)
+        lines.append(f"| ring and its bias, share of the jitter variance (%, model) | {number(shares[0])} | "
+                     f"{number(shares[1])} |")
+        powers = [(figure(runs[label]["vco"], "power_mw"), figure(runs[label]["lock"], "power_mw"))
+                  for label in ("1×", "2×")]
+        lines.append("| ring power over the PLL's in lock (%; band 3 at the middle tap against 8 GHz) | "
+                     + " | ".join(number(None if None in pair else 100 * pair[0] / pair[1]) for pair in powers)
+                     + " |")
         for bench, name, words in (("vco", "power_mw", "ring power, band 3 at the middle tap (mW)"),
                                    ("lock", "power_mw", "PLL power in lock at 8 GHz (mW)"),
                                    ("div", "ring_low_ghz", "divider bench's ring, lowest (GHz)"),
@@ -250,13 +262,18 @@ def main(argv=None):
     parser.add_argument("--doubled", required=True, help="spec folder of the run at the doubled wire load")
     parser.add_argument("--output", required=True)
     args = parser.parse_args(argv)
+    return write_report("wireloads", lambda: report(Path(args.base), Path(args.doubled)), args.output)
+
+
+def write_report(label, build, output):
+    """Write the report that build returns with its misses, or print why there is none; return the exit code."""
     try:
-        text, misses = report(Path(args.base), Path(args.doubled))
+        text, misses = build()
     except (RunError, OSError, ValueError) as error:
-        print(f"wireloads: {error}")
+        print(f"{label}: {error}")
         return 1
-    Path(args.output).write_text(text)
-    print(f"wireloads: {args.output} written, {len(misses)} row and corner pairs miss or have no figure at 2x")
+    Path(output).write_text(text)
+    print(f"{label}: {output} written, {len(misses)} pairs miss or have no figure")
     return 0
 
 

@@ -245,3 +245,7 @@ Signoff starts the bench runs in the order of the rows that name them, and the 2
 ## lock bench: check runs at ff fell back to 1 ps part of the way through
 
 In the clean-clone run on cef2505 both open-loop runs at ff stopped ngspice with "timestep too small" at a 2 ps step and ran again at 1 ps, and then both check runs, which still started at 2 ps, stopped part of the way through and ran again at 1 ps, costing about 5 and 10 minutes of the 47-minute lock run at ff. A check run at another step than its open-loop run would also take a frequency correction measured at the wrong step. The check run now starts at the step that its open-loop run finished (clean-clone run on f2d3706: lock at ff 46.3 minutes, the whole run 55 minutes).
+
+## sign-off run: 60 minutes of spec with the model bench split in four
+
+The two circuit faults rerun their rows alone after the spec check, and the model bench then runs at every corner, so it had to get shorter. A first cut split its band table into four stepped runs of two bands each, started every ring run at ff at the second step, and split the ring's 30 kicks into two runs side by side. In a local `signoff run` on 056d259 the spec check took 3589 s against 3227 s on f2d3706: the four band runs read 14 windows for 10 points where two had read 24 for 20, so the band table did more work, and the lock bench's calibration at ff, started at 0.5 ps in all 16 of its oscillator runs where only 5 had stopped at 1 ps, took 15.9 minutes against 12.4. The band table now runs one stepped transient a tap, eight bands each with no vctrl step inside (40 windows in all, against 48), the lock bench's oscillator runs keep 1 ps first, and its calibration runs its eight middle-tap runs at once and both references' tap runs at once, where it had run two at a time. Only the model bench's band runs and the lock bench's open-loop runs start at the second step at ff. The clean-clone run on cb02952 then took 58.3 minutes: spec 3076 s, the three faults 405 s, with the lock run at ff starting 10.5 minutes in and taking 41.1.
