@@ -47,7 +47,7 @@ def test_results_mark_pending_rows_and_missing_corners(tmp_path):
 
 def test_crossings_list_a_missing_run_as_a_miss(tmp_path):
     print("a crossing whose run left no values.csv")
-    name, corner = crossings.CROSSINGS[0][:2]
+    name, _, corner = crossings.CROSSINGS[0][:3]
     (tmp_path / name / "spec").mkdir(parents=True)
     (tmp_path / name / "spec" / "values.csv").write_text(
         f"row,where,value,unit,netlist\nlockwin_window,{corner} temp=0,50,ps,schematic\n")

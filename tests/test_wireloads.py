@@ -81,3 +81,36 @@ def test_a_stretch_row_is_printed_but_not_a_miss():
                                         {("jitter_stretch", "tt"): [4.5]})
     assert ("jitter_stretch", "ss") not in misses and ("jitter_stretch", "tt") not in misses
     assert any("| tt | 3 | 1 | 4.5 | −0.5 **miss** |" in line for line in lines)
+
+
+def test_a_bench_run_again_is_read_first(tmp_path):
+    print("a run in two folders: the bench run again on its own comes first")
+    again, whole = tmp_path / "again", tmp_path / "whole"
+    for folder in (again, whole):
+        folder.mkdir()
+    (again / "values.csv").write_text("row,where,value\nband_low,tt cwire=3e-16,4.6\n")
+    (whole / "values.csv").write_text("row,where,value\nband_low,tt cwire=3e-16,9.9\nugb,tt cwire=3e-16,12.5\n")
+    values = wireloads.read_values([again, whole])
+    assert values[("band_low", "tt")] == [4.6]
+    assert values[("ugb", "tt")] == [12.5]
+    (whole / "model" / "tt_cwire_3e-16").mkdir(parents=True)
+    (whole / "model" / "tt_cwire_3e-16" / "command.log").write_text("ugb_mhz = 12.5\n")
+    assert wireloads.bench_log([again, whole], "model", "tt") == "ugb_mhz = 12.5\n"
+    with pytest.raises(wireloads.RunError):
+        wireloads.bench_log([again, whole], "vco", "tt")
+    (again / "values.csv").unlink()
+    with pytest.raises(wireloads.RunError):
+        wireloads.read_values([again, whole])
+
+
+def test_a_deck_voided_at_its_corner_gives_no_figure(tmp_path):
+    print("a deck that printed a figure before ngspice stopped it")
+    (tmp_path / "values.csv").write_text("row,where,value\n")
+    (tmp_path / "buf" / "ss_temp_0.0").mkdir(parents=True)
+    (tmp_path / "buf" / "ss_temp_0.0" / "run.log").write_text("duty_error_pct = 4.46\nError: op failed\n")
+    (tmp_path / "cp" / "ss").mkdir(parents=True)
+    (tmp_path / "cp" / "ss" / "command.log").write_text("spe_ps = 58.5\n")
+    duty = {"name": "buffer_duty", "figure": "buf.duty_error_pct", "max": 5.0}
+    spe = {"name": "spe_pump", "figure": "cp.spe_ps", "min": -50.0, "max": 50.0}
+    assert wireloads.row_values(tmp_path, {}, duty, "ss") == []
+    assert wireloads.row_values(tmp_path, {}, spe, "ss") == [58.5]

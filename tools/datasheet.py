@@ -59,7 +59,12 @@ def results_lines(root, spec_folder):
         else:
             least = wireloads.number(min(margins))
         bench = row["figure"].split(".", 1)[0]
-        source = BENCH_WORDS.get(bench, bench) + (", model" if row["name"] in MODEL_ROWS else ", schematic")
+        if bench == "logic":
+            source = "logic bench, RTL under Icarus"
+        elif bench == "flow":
+            source = "flow, not built"
+        else:
+            source = BENCH_WORDS.get(bench, bench) + (", model" if row["name"] in MODEL_ROWS else ", schematic")
         if row.get("stretch"):
             status = "stretch, printed only"
         elif row["name"] in pending:

@@ -14,7 +14,7 @@ TAPS = [0.23, 0.36, 0.50, 0.64, 0.77]
 BAND_LINE = re.compile(r"vco band (\d+): ([-+0-9.e ]+) GHz")
 
 
-def tuning_curves(run_log, vdd, output):
+def tuning_curves(run_log, vdd, output, title=None):
     """Plot each band's frequency at the preset taps from the vco bench's log."""
     bands = {}
     for line in Path(run_log).read_text().splitlines():
@@ -30,6 +30,8 @@ def tuning_curves(run_log, vdd, output):
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
     axes.legend(fontsize=7, ncol=2)
+    if title:
+        axes.set_title(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
 
@@ -115,7 +117,8 @@ def main():
     output.mkdir(parents=True, exist_ok=True)
     for corner, supply in CORNER_VDD.items():
         print(f"plotting tuning curves at {corner}")
-        tuning_curves(spec / f"vco/{corner}/run.log", supply, output / f"tuning_{corner}.png")
+        tuning_curves(spec / f"vco/{corner}/run.log", supply, output / f"tuning_{corner}.png",
+                      f"{corner}, {supply:.3f} V (vco bench, schematic)")
     print("plotting the power by block")
     power_by_block(spec, output / "power_tt.png")
     print("plotting the lock transient")
