@@ -22,9 +22,9 @@ netlists: $(NETLISTS)
 # Install what the build and tests use
 setup:
 	apt-get update -qq
-	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make git >/dev/null
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make git gcc >/dev/null
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest cocotb
-	@for tool in ngspice xschem signoff iverilog vvp; do \
+	@for tool in ngspice xschem signoff iverilog vvp gcc; do \
 		command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -f $${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi || \
 		{ echo "missing the ASAP7 OSDI models under PDK_ROOT"; exit 1; }
@@ -74,6 +74,12 @@ clean:
 # Calibration logic bench, closed around the loop model
 logic:
 	$(PYTHON) tests/logic/bench.py
+
+.PHONY: driver
+
+# Bring-up driver: build the library and run its bench against the logic
+driver:
+	$(PYTHON) tests/driver/driver_bench.py --build $(BUILD)
 
 # Band curves of the loop model from the vco bench at each corner
 curves: netlists

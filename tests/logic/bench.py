@@ -17,8 +17,8 @@ CASES = [
 ]
 
 
-def run_cases(names, build_dir, env=None, log_file=None):
-    """Build the RTL once and run the named cocotb cases, return their records."""
+def run_cases(names, build_dir, env=None, log_file=None, module="ferry_cases", test_dir=HERE):
+    """Build the RTL once and run the named cocotb cases of a module, return their records."""
     from cocotb_tools.runner import get_runner
 
     build_dir = pathlib.Path(build_dir)
@@ -30,8 +30,8 @@ def run_cases(names, build_dir, env=None, log_file=None):
     runner.build(sources=SOURCES, hdl_toplevel="ferry_tb", build_dir=build_dir,
                  timescale=("1ps", "1fs"), build_args=["-g2012"], always=True, log_file=log_file)
     path = os.pathsep.join([str(ROOT), str(HERE), os.environ.get("PYTHONPATH", "")])
-    runner.test(test_module="ferry_cases", hdl_toplevel="ferry_tb", testcase=list(names),
-                build_dir=build_dir, test_dir=HERE, seed=1,
+    runner.test(test_module=module, hdl_toplevel="ferry_tb", testcase=list(names),
+                build_dir=build_dir, test_dir=test_dir, seed=1,
                 results_xml=str(build_dir / "results.xml"), log_file=log_file,
                 extra_env={"FERRY_RESULTS": str(results), "PYTHONPATH": path, **(env or {})})
     if not results.exists():

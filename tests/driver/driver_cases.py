@@ -1,0 +1,312 @@
+"""Bring-up driver cases"""
+import collections
+import os
+import pathlib
+import sys
+
+import cocotb
+from cocotb.task import bridge, resume
+from cocotb.triggers import Timer
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests" / "logic"))
+
+import ferry_cases  # noqa: E402
+from driver_library import READ_HOOK, RESULTS, WRITE_HOOK, load_library  # noqa: E402
+from ferry_cases import (  # noqa: E402
+    BAND, CTRL, ERROR, GAIN_HIGH, GAIN_LOW, KCAL_HIGH, KCAL_LOW, PUMP, RUN, STATE_START, STATUS,
+    Bench, now_us, outer_reference, record)
+from model import timestep, trim  # noqa: E402
+
+POLLS = 1000
+SHORT_POLLS = 300
+RETRY_HZ = 225e6
+CASE_LIMIT_US = 80
+LOCKED, LOST = 0x1, 0x2
+CROSSED_BITWISE = {KCAL_LOW: "KCAL", KCAL_HIGH: "KCAL", BAND: "BAND", PUMP: "PUMP"}
+
+_library = None
+
+
+def library():
+    """Open the library that the bench built, once for the whole run."""
+    global _library
+    if _library is None:
+        path = os.environ.get("FERRY_DRIVER_LIBRARY")
+        if not path:
+            raise RuntimeError("FERRY_DRIVER_LIBRARY is not set")
+        _library = load_library(path)
+    return _library
+
+
+class Host:
+    """The C driver on the bench's bus, each register access one APB transaction."""
+
+    def __init__(self, bench):
+        self.bench = bench
+        self.library = library()
+        self.reads = collections.Counter()
+        self.faults = []
+        self.run = True
+        self.read_hook = READ_HOOK(self._read)
+        self.write_hook = WRITE_HOOK(self._write)
+        self.library.ferry_set_access(self.read_hook, self.write_hook)
+
+    # A callback must not raise into C, so an access that fails is kept and read as zero
+    def _read(self, address):
+        try:
+            value = resume(self.bench.read)(address)
+        except BaseException as error:  # noqa: BLE001
+            self.faults.append(f"read {address:#x}: {error!r}")
+            return 0
+        self.reads[address] += 1
+        return value
+
+    def _write(self, address, value):
+        if address in CROSSED_BITWISE and self.run:
+            self.faults.append(f"{CROSSED_BITWISE[address]} written with CTRL.run set at {now_us():.3f} us")
+        if address == CTRL:
+            self.run = bool(value & RUN)
+        try:
+            resume(self.bench.write)(address, value)
+        except BaseException as error:  # noqa: BLE001
+            self.faults.append(f"write {address:#x}: {error!r}")
+
+    async def call(self, name, *arguments):
+        """Run one driver function in its own thread, return its result code."""
+        function = getattr(self.library, name)
+
+        # Wrap the foreign function, which has no name for the thread
+        def run():
+            return function(*arguments)
+
+        return await bridge(run)()
+
+    def status_reads(self):
+        return self.reads[STATUS]
+
+
+def name_of(code):
+    for name, value in RESULTS.items():
+        if value == code:
+            return name
+    return f"undefined result {code}"
+
+
+def expect(problems, code, wanted):
+    if code != RESULTS[wanted]:
+        problems.append(f"driver returned {name_of(code)}, expected {wanted}")
+
+
+async def read_word(bench, low, high):
+    return await bench.read(low) | (await bench.read(high)) << 8
+
+
+def ring_without_gain(corner, share):
+    """Return band curves with each band's tuning cut to a share around its middle tap."""
+    curves = timestep.load_curves(ferry_cases.CURVES[corner])
+    rows = []
+    for row in curves["bands_hz"]:
+        if row is None or None in row:
+            rows.append(row)
+            continue
+        middle = row[2]
+        rows.append([middle + share * (hertz - middle) for hertz in row])
+    return timestep.check_curves({**curves, "bands_hz": rows})
+
+
+# Clean start at one corner and reference
+async def clean_case(dut, name, corner, reference):
+    bench = Bench(dut, corner, reference)
+    await bench.start()
+    host = Host(bench)
+    called_at = now_us()
+    code = await host.call("ferry_bring_up", round(reference), POLLS)
+    returned_at = now_us()
+    problems = []
+    expect(problems, code, "ok")
+    if not int(dut.locked.value):
+        problems.append("locked low when the driver returned")
+    kcal = trim.kcal_for(reference)
+    written = await read_word(bench, KCAL_LOW, KCAL_HIGH)
+    if written != kcal:
+        problems.append(f"KCAL {written} against {kcal}")
+    gain = await read_word(bench, GAIN_LOW, GAIN_HIGH)
+    pump = await bench.read(PUMP)
+    if gain <= 0 or pump != trim.pump_code(gain, kcal):
+        problems.append(f"code {pump} for gain count {gain}")
+    problems = bench.problems + host.faults + problems
+    record(name, not problems, "; ".join(problems) or
+           f"KCAL {written}, band {int(dut.band.value)}, gain count {gain}, code {pump}, "
+           f"locked {returned_at - called_at:.2f} us after the call, {host.status_reads()} status polls",
+           kcal=written, code=pump, lock_us=returned_at - called_at)
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def clean_tt_200mhz(dut):
+    await clean_case(dut, "clean_tt_200mhz", "tt", 200e6)
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def clean_tt_250mhz(dut):
+    await clean_case(dut, "clean_tt_250mhz", "tt", 250e6)
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def clean_ss_200mhz(dut):
+    await clean_case(dut, "clean_ss_200mhz", "ss", 200e6)
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def clean_ss_250mhz(dut):
+    await clean_case(dut, "clean_ss_250mhz", "ss", 250e6)
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def clean_ff_200mhz(dut):
+    await clean_case(dut, "clean_ff_200mhz", "ff", 200e6)
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def clean_ff_250mhz(dut):
+    await clean_case(dut, "clean_ff_250mhz", "ff", 250e6)
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def loss_and_relock(dut):
+    name = "loss_and_relock"
+    reference = 225e6
+    bench = Bench(dut, "tt", reference)
+    await bench.start()
+    host = Host(bench)
+    problems = []
+    code = await host.call("ferry_bring_up", round(reference), POLLS)
+    expect(problems, code, "ok")
+    first = await bench.read(PUMP)
+
+    # Check that a loop in lock is left alone
+    before = now_us()
+    code = await host.call("ferry_service", POLLS)
+    expect(problems, code, "ok")
+    if bench.started_since(before):
+        problems.append("calibration restarted while in lock")
+
+    # Push the ring 30 % fast until the logic drops lock, then let it go
+    bench.loop.pinned_hz = reference * timestep.DIVIDE * 1.3
+    if not await bench.wait_state([STATE_START], 2.0):
+        problems.append("no loss of lock with the ring 30 % fast")
+    bench.loop.pinned_hz = None
+    status = await bench.read(STATUS)
+    if not status & LOST:
+        problems.append(f"STATUS {status:#04x} without lost before the relock")
+
+    # Relock through the driver
+    called_at = now_us()
+    code = await host.call("ferry_service", POLLS)
+    returned_at = now_us()
+    expect(problems, code, "ok")
+    if not bench.started_since(called_at):
+        problems.append("the driver did not restart calibration")
+    status = await bench.read(STATUS)
+    second = await bench.read(PUMP)
+    if status & (LOCKED | LOST) != LOCKED:
+        problems.append(f"STATUS {status:#04x} after the relock")
+    if abs(second - first) > 1:
+        problems.append(f"code {second} after the relock against {first}")
+    problems = bench.problems + host.faults + problems
+    record(name, not problems, "; ".join(problems) or
+           f"lost flagged, relocked {returned_at - called_at:.2f} us after the call, code {first} then {second}")
+
+
+async def error_case(dut, name, corner, reference, wanted, bench=None, polls=POLLS):
+    bench = bench or Bench(dut, corner, reference)
+    await bench.start()
+    host = Host(bench)
+    code = await host.call("ferry_bring_up", round(reference), polls)
+    problems = []
+    expect(problems, code, wanted)
+    if int(dut.locked.value):
+        problems.append("locked high")
+    return bench, host, code, problems
+
+
+async def range_case(dut, name, corner, side, wanted):
+    reference = outer_reference(corner, side)
+    bench, host, code, problems = await error_case(dut, name, corner, reference, wanted)
+    error = await bench.read(ERROR)
+    if int(dut.pfd_en.value) or int(dut.code.value):
+        problems.append("loop left closed")
+
+    # Bring the loop up again at a reference in range, past the error of the failed run
+    bench.set_reference(RETRY_HZ)
+    code = await host.call("ferry_bring_up", round(RETRY_HZ), POLLS)
+    expect(problems, code, "ok")
+    problems = bench.problems + host.faults + problems
+    record(name, not problems, "; ".join(problems) or
+           f"ERROR {error} at {reference / 1e6:.1f} MHz with the loop open, then lock at {RETRY_HZ / 1e6:.0f} MHz")
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def reference_too_low(dut):
+    await range_case(dut, "reference_too_low", "ff", "low", "reference_low")
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def reference_too_high(dut):
+    await range_case(dut, "reference_too_high", "ss", "high", "reference_high")
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def no_reference_at_start(dut):
+    name = "no_reference_at_start"
+    reference = 225e6
+    bench = Bench(dut, "tt", reference)
+    await bench.start(reference_running=False)
+    host = Host(bench)
+    problems = []
+    code = await host.call("ferry_bring_up", round(reference), POLLS)
+    expect(problems, code, "no_reference")
+
+    # Start the reference and bring the loop up again
+    bench.set_reference(reference)
+    await Timer(200, unit="ns")
+    code = await host.call("ferry_bring_up", round(reference), POLLS)
+    expect(problems, code, "ok")
+    error = await bench.read(ERROR)
+    status = await bench.read(STATUS)
+    if error or not status & LOCKED:
+        problems.append(f"after the reference started: ERROR {error}, STATUS {status:#04x}")
+    problems = bench.problems + host.faults + problems
+    record(name, not problems, "; ".join(problems) or "no reference, then locked once the reference ran")
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def gain_out_of_range(dut):
+    name = "gain_out_of_range"
+    reference = 225e6
+    bench = Bench(dut, "tt", reference)
+    bench.curves = ring_without_gain("tt", 0.1)
+    bench.loop = timestep.Loop(bench.curves, window=ferry_cases.WINDOW_S["tt"])
+    bench, host, code, problems = await error_case(dut, name, "tt", reference, "gain_range", bench)
+    gain = await read_word(bench, GAIN_LOW, GAIN_HIGH)
+    problems = bench.problems + host.faults + problems
+    record(name, not problems, "; ".join(problems) or
+           f"{name_of(code)} with a tenth of the tuning gain, gain count {gain}")
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def lock_poll_exhausted(dut):
+    name = "lock_poll_exhausted"
+    reference = 225e6
+    bench = Bench(dut, "tt", reference)
+    bench.loop.pump_stuck = +1
+    bench, host, code, problems = await error_case(dut, name, "tt", reference, "lock_timeout", bench, SHORT_POLLS)
+    polls = host.status_reads()
+    if not SHORT_POLLS <= polls <= SHORT_POLLS + 10:
+        problems.append(f"{polls} status polls against a budget of {SHORT_POLLS}")
+    restarts = sum(1 for _, state in bench.states if state == STATE_START)
+    problems = bench.problems + host.faults + problems
+    record(name, not problems, "; ".join(problems) or
+           f"{name_of(code)} after {polls} status polls, {restarts} calibration starts")

@@ -1,0 +1,215 @@
+"""Tests of the bring-up driver against a scripted register block"""
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "driver"))
+import driver_bench  # noqa: E402
+import driver_library  # noqa: E402
+from driver_library import READ_HOOK, RESULTS, WRITE_HOOK  # noqa: E402
+from model import trim  # noqa: E402
+
+CTRL, STATUS, ERROR, BAND, PUMP, KCAL_LOW, KCAL_HIGH, ID = 0x0, 0x1, 0x2, 0x3, 0x4, 0x5, 0x6, 0xF
+IDLE, SEARCH_STATE, TRACK_LOCKED, FAIL_ERROR = 0x00, 0x20, 0x81, 0x98
+LOST = 0x02
+POLLS = 50
+
+
+class FakeBlock:
+    """Register block that answers STATUS from a script and keeps every access."""
+
+    def __init__(self, statuses, error=0, identity=0xF3, kcal_mask=0xFF):
+        self.registers = dict.fromkeys(range(16), 0)
+        self.registers[ID] = identity
+        self.statuses = list(statuses)
+        self.error = error
+        self.kcal_mask = kcal_mask
+        self.accesses = []
+
+    def read(self, address):
+        if address == STATUS:
+            value = self.statuses.pop(0) if len(self.statuses) > 1 else self.statuses[0]
+        elif address == ERROR:
+            value = self.error
+        elif address == KCAL_HIGH:
+            value = self.registers[address] & self.kcal_mask
+        else:
+            value = self.registers[address]
+        self.accesses.append(("read", address, value))
+        return value
+
+    def write(self, address, value):
+        self.accesses.append(("write", address, value))
+        if address not in (STATUS, ERROR):
+            self.registers[address] = value
+
+    def writes(self):
+        return [(address, value) for kind, address, value in self.accesses if kind == "write"]
+
+    def count(self, kind, address):
+        return sum(1 for k, a, _ in self.accesses if k == kind and a == address)
+
+
+@pytest.fixture(scope="module")
+def library(tmp_path_factory):
+    return driver_library.load_library(driver_library.build_library(tmp_path_factory.mktemp("driver")))
+
+
+@pytest.fixture
+def attach(library):
+    hooks = []
+
+    def connect(block):
+        read, write = READ_HOOK(block.read), WRITE_HOOK(block.write)
+        hooks.append((read, write))
+        library.ferry_set_access(read, write)
+        return block
+
+    yield connect
+    library.ferry_set_access(READ_HOOK(), WRITE_HOOK())
+
+
+def test_kcal_at_the_three_references(library):
+    assert library.ferry_kcal(200_000_000) == 13654
+    assert library.ferry_kcal(225_000_000) == 12137
+    assert library.ferry_kcal(250_000_000) == 10923
+    assert library.ferry_kcal(100_000_000) == 27308
+
+
+def test_kcal_follows_the_model_trim(library):
+    for step in range(601):
+        reference = 150_000_000 + step * 250_000
+        assert library.ferry_kcal(reference) == trim.kcal_for(reference), reference
+
+
+def test_kcal_out_of_its_register_is_refused(library):
+    assert library.ferry_kcal(0) == 0
+    assert library.ferry_kcal(41_000_000) == 0
+    assert library.ferry_kcal(42_000_000) == 65020
+
+
+def test_bring_up_writes_kcal_with_run_clear(library, attach):
+    block = attach(FakeBlock([IDLE, IDLE, SEARCH_STATE, 0x70, TRACK_LOCKED]))
+    assert library.ferry_bring_up(225_000_000, POLLS) == RESULTS["ok"]
+    assert block.registers[KCAL_LOW] | block.registers[KCAL_HIGH] << 8 == 12137
+    run = True
+    for address, value in block.writes():
+        if address in (KCAL_LOW, KCAL_HIGH, BAND, PUMP):
+            assert not run, f"register {address:#x} written with run set"
+        if address == CTRL:
+            run = bool(value & 1)
+    assert block.writes()[-1] == (CTRL, 0x03)
+    assert (STATUS, LOST) in block.writes() and (ERROR, 0) in block.writes()
+
+
+@pytest.mark.parametrize("error, wanted", [(1, "reference_low"), (2, "reference_high"), (3, "gain_range")])
+def test_each_calibration_error_has_its_result(library, attach, error, wanted):
+    attach(FakeBlock([IDLE, SEARCH_STATE, FAIL_ERROR], error=error))
+    assert library.ferry_bring_up(200_000_000, POLLS) == RESULTS[wanted]
+
+
+def test_no_reference_counts_in_any_state(library, attach):
+    attach(FakeBlock([IDLE, SEARCH_STATE | 0x08], error=4))
+    assert library.ferry_bring_up(200_000_000, POLLS) == RESULTS["no_reference"]
+    attach(FakeBlock([IDLE | 0x08], error=4))
+    assert library.ferry_reset(POLLS) == RESULTS["no_reference"]
+
+
+@pytest.mark.parametrize("error", [0, 5, 6, 7])
+def test_undefined_error_in_the_fail_state(library, attach, error):
+    attach(FakeBlock([IDLE, FAIL_ERROR], error=error))
+    assert library.ferry_bring_up(200_000_000, POLLS) == RESULTS["unknown_error"]
+
+
+def test_error_of_the_last_run_is_ignored_before_start(library, attach):
+    attach(FakeBlock([IDLE, IDLE | 0x08, IDLE | 0x08, 0x10, TRACK_LOCKED], error=2))
+    assert library.ferry_bring_up(250_000_000, POLLS) == RESULTS["ok"]
+
+
+def test_lock_poll_exhausted(library, attach):
+    block = attach(FakeBlock([IDLE, 0x80]))
+    assert library.ferry_bring_up(200_000_000, 37) == RESULTS["lock_timeout"]
+    assert block.count("read", STATUS) == 1 + 37
+
+
+def test_stop_poll_exhausted(library, attach):
+    block = attach(FakeBlock([TRACK_LOCKED]))
+    assert library.ferry_reset(23) == RESULTS["stop_timeout"]
+    assert block.count("read", STATUS) == 23
+
+
+def test_wrong_identity_or_no_access(library, attach):
+    block = attach(FakeBlock([TRACK_LOCKED], identity=0x00))
+    assert library.ferry_bring_up(200_000_000, POLLS) == RESULTS["no_device"]
+    assert block.writes() == []
+    library.ferry_set_access(READ_HOOK(), WRITE_HOOK())
+    assert library.ferry_bring_up(200_000_000, POLLS) == RESULTS["no_device"]
+
+
+def test_kcal_read_back_wrong(library, attach):
+    attach(FakeBlock([IDLE, TRACK_LOCKED], kcal_mask=0x0F))
+    assert library.ferry_bring_up(200_000_000, POLLS) == RESULTS["no_device"]
+
+
+def test_bad_reference_touches_nothing(library, attach):
+    block = attach(FakeBlock([TRACK_LOCKED]))
+    assert library.ferry_bring_up(0, POLLS) == RESULTS["bad_reference"]
+    assert library.ferry_bring_up(40_000_000, POLLS) == RESULTS["bad_reference"]
+    assert library.ferry_set_kcal(0x10000) == RESULTS["bad_reference"]
+    assert block.accesses == []
+
+
+def test_service_leaves_a_locked_loop_alone(library, attach):
+    block = attach(FakeBlock([TRACK_LOCKED]))
+    assert library.ferry_service(POLLS) == RESULTS["ok"]
+    assert block.writes() == []
+
+
+def test_service_relocks_after_a_loss(library, attach):
+    block = attach(FakeBlock([TRACK_LOCKED | LOST, IDLE, 0x10, TRACK_LOCKED]))
+    assert library.ferry_service(POLLS) == RESULTS["ok"]
+    controls = [value for address, value in block.writes() if address == CTRL]
+    assert controls == [0x00, 0x03]
+    assert block.writes().count((STATUS, LOST)) == 2
+
+
+def test_result_names_are_distinct(library):
+    names = [library.ferry_result_name(code).decode() for code in RESULTS.values()]
+    assert len(set(names)) == len(names) == len(RESULTS)
+    assert library.ferry_result_name(-1) == b"unknown result"
+    assert library.ferry_result_name(len(RESULTS)) == b"unknown result"
+
+
+def test_header_codes_match_the_binding():
+    text = driver_library.HEADER.read_text()
+    codes = {name.lower(): int(value) for name, value in re.findall(r"FERRY_([A-Z_]+)\s*=\s*(\d+)", text)}
+    assert codes == RESULTS
+    with pytest.raises(ValueError):
+        driver_library.result_name(len(RESULTS))
+
+
+def test_failure_count():
+    cases = ["a", "b", "c"]
+    assert driver_bench.count_failures(cases, {"a": {"passed": True}, "b": {"passed": False}}) == (2, 1)
+    assert driver_bench.count_failures(cases, {name: {"passed": True} for name in cases}) == (0, 0)
+    assert driver_bench.count_failures(cases, {}) == (3, 3)
+
+
+def test_failure_count_refuses_a_garbled_result():
+    with pytest.raises(ValueError):
+        driver_bench.count_failures(["a"], {"a": {"passed": "yes"}})
+    with pytest.raises(ValueError):
+        driver_bench.count_failures(["a"], {"a": "pass"})
+    with pytest.raises(ValueError):
+        driver_bench.count_failures(["a"], {"a": {"detail": "no verdict"}})
+
+
+def test_broken_source_fails_the_build(tmp_path, monkeypatch):
+    broken = tmp_path / "broken.c"
+    broken.write_text("int ferry_kcal(void) { return }\n")
+    monkeypatch.setattr(driver_library, "SOURCES", [broken])
+    with pytest.raises(RuntimeError):
+        driver_library.build_library(tmp_path / "out")
+    assert not (tmp_path / "out" / driver_library.LIBRARY).exists()

@@ -69,12 +69,13 @@ The jitter is an estimate: ngspice's devices are silent in transient, so the mod
 
 ## Getting started
 
-You need a machine with ngspice 45, xschem, Icarus Verilog 13, the ASAP7 kit under `$PDK_ROOT` and the `signoff` command on the path. `make setup` installs the rest (make and git from Debian, NumPy, SciPy, pytest and cocotb from PyPI).
+You need a machine with ngspice 45, xschem, Icarus Verilog 13, the ASAP7 kit under `$PDK_ROOT` and the `signoff` command on the path. `make setup` installs the rest (make, git and gcc from Debian, NumPy, SciPy, pytest and cocotb from PyPI).
 
 | Command | What it does |
 |---|---|
 | `make setup lock` | Builds the netlists and runs the typical lock run alone (`signoff sim signoff/ferry.toml lock --corner tt`, about 25 minutes) |
 | `make setup logic` | Runs the logic bench alone (cocotb and Icarus, under a minute) |
+| `make setup driver` | Builds the C bring-up driver into `build/driver/lib` and runs its bench against the logic (under a minute) |
 | `make setup check` | Builds the netlists, runs the pytest tests, then `signoff run signoff/ferry.toml` whole at every corner, and prints `signoff/pending` |
 | `make wireloads` | Runs every bench at every corner with the wire load doubled to 0.30 fF (outside CI, about an hour on 8 cores), and writes `doc/wireloads.md` against the last `signoff run` in `build/signoff/ferry/spec` |
 | `make crossings` | Runs each block's shortest bench at the four crossings of the specification's ranges (outside CI; the two passive crossings are corners of their own in `tools/crossings.toml`), and writes `doc/crossings.md` |
@@ -93,7 +94,7 @@ CI runs `.ci/run`, which calls `make setup`, `make netlists` and `make check`.
 
 ## Blocks
 
-Each analog block is one xschem leaf cell under `cells/`, with the reason for each size beside the device. `make` netlists them into `build/netlist/` and adds the wire load (`cwire`) from every local net to `vss` with `tools/wireload.py`. The divider chain and the top level are hand-written SPICE under `spice/`. The logic is SystemVerilog under `rtl/`, described in `rtl/README.md`.
+Each analog block is one xschem leaf cell under `cells/`, with the reason for each size beside the device. `make` netlists them into `build/netlist/` and adds the wire load (`cwire`) from every local net to `vss` with `tools/wireload.py`. The divider chain and the top level are hand-written SPICE under `spice/`. The logic is SystemVerilog under `rtl/`, described in `rtl/README.md`, and its C bring-up driver is under `driver/`, described in `driver/README.md`.
 
 | Cell | Function | Ports |
 |---|---|---|
@@ -125,14 +126,16 @@ A band bit that is high switches its capacitance in, so the band code 4·band2 +
 | `hold` | Command: every band at the middle tap, then the kept bands at the five taps, at 0 and 100 °C and 0.665 and 0.735 V in one stepped transient for each end; each band kept at one end and held at the other three | `hold_margin_mv`, `hold_ugb_mhz` |
 | `lock` | Command: calibration presets from block runs, then the settling run and the check run of each reference (250 and 200 MHz) side by side | `locked`, `power_mw`, `spur_dbc`, `spe_ps`, `model_error_pct`, `window_flag`, and the same with `_200mhz` for the 200 MHz reference |
 | `logic` | Command, no corners: `ferry_ctrl` under cocotb and Icarus, closed around the time-stepped model, and a reset test | `failures`, `unknown_outputs` |
+| `driver` | Command, no corners: the C bring-up driver through ctypes on the APB port of the same closed loop, with the band curves of each corner | `failures` |
 
 Benches drive clocks through two inverters of kit devices from a source with 10 ps edges, load each block with its next stage, and apply ±15 mV of `delvtrand` to matched pairs in the direction that hurts.
 
-Three planted faults in `tests/faults/`, each a patch that `signoff run` applies to a copy of the project (`[[fault]]` in `signoff/ferry.toml`), must each turn a passing row into a failing one:
+Four planted faults in `tests/faults/`, each a patch that `signoff run` applies to a copy of the project (`[[fault]]` in `signoff/ferry.toml`), must each turn a passing row into a failing one:
 
 | Fault | Slip | Row that must fail |
 |---|---|---|
 | `lock_difference_kept.patch` | The lock detector keeps its fb minus reference count while the PFD is held, so a relock starts from the old count | `logic_bench` |
+| `driver_range_swapped.patch` | The driver's result map reports a reference too low as too high, and the reverse | `driver_bench` |
 | `ripple_capacitor_decimal.patch` | The filter's C2 drawn at 4.1 pF in place of 0.41 pF, which moves the loop's second pole down towards its unity-gain frequency (about 21° of margin in the sampled-loop formula at 200 and 250 MHz) | `phase_margin` (model bench) |
 | `lockwin_short_tap.patch` | The lock window's set gate takes its second input from the fifth delay stage, where its first input already is, in place of the eleventh | `lockwin_window` (lockwin bench) |
 
