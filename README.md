@@ -94,7 +94,7 @@ CI runs `.ci/run`, which calls `make setup`, `make netlists` and `make check`.
 
 ## Blocks
 
-Each analog block is one xschem leaf cell under `cells/`, with the reason for each size beside the device. `make` netlists them into `build/netlist/` and adds the wire load (`cwire`) from every local net to `vss` with `tools/wireload.py`. The divider chain and the top level are hand-written SPICE under `spice/`. The logic is SystemVerilog under `rtl/`, described in `rtl/README.md`, and its C bring-up driver is under `driver/`, described in `driver/README.md`.
+Each analog block is one xschem leaf cell under `cells/`, with the reason for each size beside the device. `make` netlists them into `build/netlist/` and adds the wire load (`cwire`) from every local net to `vss` with `tools/wireload.py`. The divider chain and the top level are hand-written SPICE under `spice/`. The logic is SystemVerilog under `rtl/`, described in `rtl/README.md`, and its C bring-up driver is under `driver/`, with its own guide, Bring-up driver.
 
 | Cell | Function | Ports |
 |---|---|---|

@@ -1,6 +1,6 @@
 # Bring-up driver
 
-The bring-up driver starts `ferry_ctrl` from software. It stops the calibration logic, writes the trim constant KCAL for the reference frequency, starts calibration and waits for lock, then keeps the loop locked by restarting calibration after a loss. It is plain C11 with no dynamic allocation and no clock of its own, so every wait is a bounded number of status reads. The register map, the error codes and the calibration itself are described in `rtl/README.md`.
+The bring-up driver starts `ferry_ctrl` from software. It stops the calibration logic, writes the trim constant KCAL for the reference frequency, starts calibration and waits for lock, then keeps the loop locked by restarting calibration after a loss. It is plain C11 with no dynamic allocation and no clock of its own, so every wait is a bounded number of status reads. The register map, the error codes and the calibration itself are described in Calibration and lock control.
 
 The driver reaches the registers only through two functions that your platform provides:
 
@@ -23,7 +23,7 @@ You run `make driver` to build the library into `build/driver/lib` and run the b
 
 ## Functions
 
-Every function that takes `polls` reads STATUS at most that many times in each of its waits. Each poll is one STATUS read, followed by an ERROR read when STATUS.cal_error is set. Size the budget for your bus, because the driver has no notion of time. A start at 200 MHz takes about 5.5 µs from the call to lock, which was 170 polls on the bench's 100 MHz bus with three bus cycles for each access.
+Every function that takes `polls` reads STATUS at most that many times in each of its waits. Each poll is one STATUS read, followed by an ERROR read when STATUS.cal_error is set. Size the budget for your bus, because the driver has no notion of time. A start at 200 MHz took 5.5 to 5.6 µs from the call to lock in the bench, which was 168 to 174 polls on its 100 MHz bus with three bus cycles for each access.
 
 | Function | Action | Returns |
 |---|---|---|
@@ -93,4 +93,19 @@ The unit tests in `tests/test_driver.py` run the library against a scripted regi
 
 ### Last run
 
-RESULTS_PLACEHOLDER
+The figures below come from `signoff sim signoff/ferry.toml driver` on commit 0505648, which took 26 s of wall time on 8 cores shared with other runs (load average 8 to 16). It printed `failures = 0`, and the row `driver_bench` was met. Lock times count from the driver's call, which stops the calibration already running after reset and starts a new one.
+
+| Case | Result |
+|---|---|
+| `clean_tt_200mhz` | KCAL 13654, band 5, gain count 292, code 47, locked 5.52 µs after the call, 170 polls |
+| `clean_tt_250mhz` | KCAL 10923, band 2, gain count 291, code 38, locked 4.59 µs after the call, 139 polls |
+| `clean_ss_200mhz` | KCAL 13654, band 2, gain count 284, code 48, locked 5.46 µs after the call, 168 polls |
+| `clean_ss_250mhz` | KCAL 10923, band 0, gain count 266, code 41, locked 4.68 µs after the call, 142 polls |
+| `clean_ff_200mhz` | KCAL 13654, band 7, gain count 326, code 42, locked 5.64 µs after the call, 174 polls |
+| `clean_ff_250mhz` | KCAL 10923, band 5, gain count 298, code 37, locked 4.47 µs after the call, 135 polls |
+| `loss_and_relock` | Lost flagged, relocked 4.77 µs after the call, code 40 before and after |
+| `reference_too_low` | ERROR 1 at 178.5 MHz with the loop open, then lock at 225 MHz |
+| `reference_too_high` | ERROR 2 at 291.5 MHz with the loop open, then lock at 225 MHz |
+| `no_reference_at_start` | No reference, then lock once the reference ran |
+| `gain_out_of_range` | Gain count 31 with a tenth of the tuning gain |
+| `lock_poll_exhausted` | Lock timeout after 301 status polls (300 in the lock wait, 1 in the reset), with 4 calibration starts |
