@@ -19,6 +19,8 @@ MODEL_ROWS = {"ugb", "phase_margin", "jitter", "jitter_stretch", "lock_time", "h
 BENCH_WORDS = {"vco": "vco bench", "model": "model bench", "lock": "lock bench", "cp": "cp bench",
                "pfd": "pfd bench", "div": "div bench", "buf": "buf bench", "logic": "logic bench",
                "hold": "hold bench", "lockwin": "lockwin bench", "flow": "flow"}
+OTHER_SOURCES = {"logic": "logic bench, RTL under Icarus", "driver": "driver bench, C driver on the RTL under Icarus",
+                 "flow": "flow bench, routed logic"}
 
 
 def pending_rows(root):
@@ -59,10 +61,8 @@ def results_lines(root, spec_folder):
         else:
             least = wireloads.number(min(margins))
         bench = row["figure"].split(".", 1)[0]
-        if bench == "logic":
-            source = "logic bench, RTL under Icarus"
-        elif bench == "flow":
-            source = "flow, not built"
+        if bench in OTHER_SOURCES:
+            source = OTHER_SOURCES[bench]
         else:
             source = BENCH_WORDS.get(bench, bench) + (", model" if row["name"] in MODEL_ROWS else ", schematic")
         if row.get("stretch"):

@@ -13,8 +13,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
-# The benches that make wireloads runs; the logic bench runs the register-transfer logic,
-# on which no wire load bears
+# The benches that make wireloads runs; the logic, driver and flow benches run the
+# register-transfer logic or the routed block, on which the analog nets' wire load does not bear
 WIRE_BENCHES = ("vco", "model", "lock", "cp", "pfd", "div", "buf", "hold", "lockwin")
 LIMIT_FILES = ("signoff/ferry.limits.toml", "signoff/ferry.toml")
 NUMBER = r"[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?"
@@ -280,8 +280,9 @@ def report(base_folder, doubled_folder, root=ROOT):
              "Each figure is the worst at the corner; the margin is its distance inside the limit in the row's "
              "unit, negative outside. Figures come from the schematic, except the rows and lines marked model. "
              "A row whose bench gave no value at some corner is missing from values.csv; its other corners are "
-             "read from the bench's log. The rows of the logic bench are not run at 2×, because no wire load "
-             "bears on the register-transfer logic; the flow's rows have no bench yet.", "",
+             "read from the bench's log. The rows of the logic, driver and flow benches are not run at 2×, "
+             "because the analog nets' wire load does not bear on the register-transfer logic, and the "
+             "flow times the routed block with its own wires.", "",
              *table, ""]
     if misses:
         lines += ["Rows that miss or give no figure at 2×: "

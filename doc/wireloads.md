@@ -2,9 +2,9 @@
 
 # Doubled wire loads
 
-1×: wire load 0.15 fF on each local net, run folders `/tmp/tmp.wAXteVeaTG/ferry/build/signoff/ferry/spec`.
-2×: wire load 0.30 fF (`make wireloads`), run folders `build/wireloads_vco/spec`, `build/wireloads/spec`; where a bench was run again on its own, its folder comes first and is read first.
-Each figure is the worst at the corner; the margin is its distance inside the limit in the row's unit, negative outside. Figures come from the schematic, except the rows and lines marked model. A row whose bench gave no value at some corner is missing from values.csv; its other corners are read from the bench's log. The rows of the logic bench are not run at 2×, because no wire load bears on the register-transfer logic; the flow's rows have no bench yet.
+1×: wire load 0.15 fF on each local net, run folders `build/ci_a465a09/spec`.
+2×: wire load 0.30 fF (`make wireloads`), run folders `build/wireloads/spec`; where a bench was run again on its own, its folder comes first and is read first.
+Each figure is the worst at the corner; the margin is its distance inside the limit in the row's unit, negative outside. Figures come from the schematic, except the rows and lines marked model. A row whose bench gave no value at some corner is missing from values.csv; its other corners are read from the bench's log. The rows of the logic, driver and flow benches are not run at 2×, because the analog nets' wire load does not bear on the register-transfer logic, and the flow times the routed block with its own wires.
 
 | Row | Limit | Corner | 1× | Margin 1× | 2× | Margin 2× | Change |
 |---|---|---|---|---|---|---|---|
@@ -35,21 +35,21 @@ Each figure is the worst at the corner; the margin is its distance inside the li
 | lock_typical | at least 1 | tt | 1 | 0 | 1 | 0 | 0 |
 | lock_every_corner | at least 1 | tt | 1 | 0 | 1 | 0 | 0 |
 | lock_every_corner | at least 1 | ss | 1 | 0 | 1 | 0 | 0 |
-| lock_every_corner | at least 1 | ff | 1 | 0 | none | none | none |
+| lock_every_corner | at least 1 | ff | 1 | 0 | 1 | 0 | 0 |
 | power | at most 20 mW | tt | 2.733 | 17.27 | 2.769 | 17.23 | 0.0363 |
 | power_stretch | at most 14 mW | tt | 2.733 | 11.27 | 2.769 | 11.23 | 0.0363 |
 | spur | at most -32 dBc | tt | −58.81 | 26.81 | −62.71 | 30.71 | −3.9 |
 | spur | at most -32 dBc | ss | −51.51 | 19.51 | −53.91 | 21.91 | −2.4 |
-| spur | at most -32 dBc | ff | −86.49 | 54.49 | none | none | none |
+| spur | at most -32 dBc | ff | −86.49 | 54.49 | −63.43 | 31.43 | 23.06 |
 | spe_lock | -50 to 50 ps | tt | −5.766 | 44.23 | −6.175 | 43.83 | −0.409 |
 | spe_lock | -50 to 50 ps | ss | −14.84 | 35.16 | −15.44 | 34.56 | −0.605 |
-| spe_lock | -50 to 50 ps | ff | −2.676 | 47.32 | none | none | none |
-| spe_pump | -50 to 50 ps | tt | 42.79 | 7.213 | none | none | none |
-| spe_pump | -50 to 50 ps | ss | 58.54 | −8.541 **miss** | none | none | none |
+| spe_lock | -50 to 50 ps | ff | −2.676 | 47.32 | −2.502 | 47.5 | 0.174 |
+| spe_pump | -50 to 50 ps | tt | 42.79 | 7.213 | 51.84 | −1.845 **miss** | 9.058 |
+| spe_pump | -50 to 50 ps | ss | 58.54 | −8.541 **miss** | −67.27 | −17.27 **miss** | −125.8 |
 | spe_pump | -50 to 50 ps | ff | none | none | none | none | none |
 | model_agreement | at most 20 % | tt | 5.55 | 14.45 | 2.76 | 17.24 | −2.79 |
 | model_agreement | at most 20 % | ss | 5.12 | 14.88 | 4.1 | 15.9 | −1.02 |
-| model_agreement | at most 20 % | ff | 6.42 | 13.58 | none | none | none |
+| model_agreement | at most 20 % | ff | 6.42 | 13.58 | 3.76 | 16.24 | −2.66 |
 | pfd_pulse | at least 15 ps | tt | 29.38 | 14.38 | 38.59 | 23.59 | 9.203 |
 | pfd_pulse | at least 15 ps | ss | 39.56 | 24.56 | 52.97 | 37.97 | 13.4 |
 | pfd_pulse | at least 15 ps | ff | 23.44 | 8.442 | 30.12 | 15.12 | 6.677 |
@@ -81,19 +81,19 @@ Each figure is the worst at the corner; the margin is its distance inside the li
 | outer_gain | at least 0.8 | ff | 0.8329 | 0.03287 | 0.8331 | 0.03314 | 0.000271 |
 | lock_200mhz | at least 1 | tt | 1 | 0 | 1 | 0 | 0 |
 | lock_200mhz | at least 1 | ss | 1 | 0 | 1 | 0 | 0 |
-| lock_200mhz | at least 1 | ff | 1 | 0 | none | none | none |
+| lock_200mhz | at least 1 | ff | 1 | 0 | 1 | 0 | 0 |
 | spur_200mhz | at most -32 dBc | tt | −57.61 | 25.61 | −62.7 | 30.7 | −5.09 |
 | spur_200mhz | at most -32 dBc | ss | −48.16 | 16.16 | −48.83 | 16.83 | −0.67 |
-| spur_200mhz | at most -32 dBc | ff | −70.86 | 38.86 | none | none | none |
+| spur_200mhz | at most -32 dBc | ff | −70.86 | 38.86 | −60.79 | 28.79 | 10.07 |
 | spe_200mhz | -50 to 50 ps | tt | −6.282 | 43.72 | −6.783 | 43.22 | −0.501 |
 | spe_200mhz | -50 to 50 ps | ss | −17.43 | 32.57 | −19.31 | 30.69 | −1.879 |
-| spe_200mhz | -50 to 50 ps | ff | −2.877 | 47.12 | none | none | none |
+| spe_200mhz | -50 to 50 ps | ff | −2.877 | 47.12 | −2.575 | 47.42 | 0.302 |
 | window_quiet | at most 0 | tt | 0 | 0 | 0 | 0 | 0 |
 | window_quiet | at most 0 | ss | 0 | 0 | 0 | 0 | 0 |
-| window_quiet | at most 0 | ff | 0 | 0 | none | none | none |
+| window_quiet | at most 0 | ff | 0 | 0 | 0 | 0 | 0 |
 | window_quiet_200mhz | at most 0 | tt | 0 | 0 | 0 | 0 | 0 |
 | window_quiet_200mhz | at most 0 | ss | 0 | 0 | 0 | 0 | 0 |
-| window_quiet_200mhz | at most 0 | ff | 0 | 0 | none | none | none |
+| window_quiet_200mhz | at most 0 | ff | 0 | 0 | 0 | 0 | 0 |
 | hold_margin | at least 0 mV | tt | 115.5 | 115.5 | 113.5 | 113.5 | −2.07 |
 | hold_margin | at least 0 mV | ss | 100.1 | 100.1 | 100.2 | 100.2 | 0.13 |
 | hold_margin | at least 0 mV | ff | 83.32 | 83.32 | 84.36 | 84.36 | 1.04 |
@@ -106,8 +106,9 @@ Each figure is the worst at the corner; the margin is its distance inside the li
 | lockwin_legal | at most 0 | tt | 0 | 0 | 0 | 0 | 0 |
 | lockwin_legal | at most 0 | ss | 0 | 0 | 0 | 0 | 0 |
 | lockwin_legal | at most 0 | ff | 0 | 0 | 0 | 0 | 0 |
+| driver_bench | at most 0 | tt | 0 | 0 | not run | | |
 
-Rows that miss or give no figure at 2×: lock_every_corner at ff, spur at ff, spe_lock at ff, spe_pump at tt, spe_pump at ss, spe_pump at ff, model_agreement at ff, held_band_drift at tt, held_band_drift at ff, lock_200mhz at ff, spur_200mhz at ff, spe_200mhz at ff, window_quiet at ff, window_quiet_200mhz at ff, hold_ugb at ff.
+Rows that miss or give no figure at 2×: spe_pump at tt, spe_pump at ss, spe_pump at ff, held_band_drift at tt, held_band_drift at ff, hold_ugb at ff.
 
 ## The ring and its band bank
 
@@ -244,9 +245,9 @@ Band frequencies (GHz) at the taps 0.23, 0.36, 0.50, 0.64 and 0.77 of vdd, model
 | jitter from the ring bias (ps rms, model) | 0.9 | 0.897 |
 | jitter, total (ps rms, model) | 1.38 | 1.378 |
 | ring and its bias, share of the jitter variance (%, model) | 72.07 | 72 |
-| ring power over the PLL's in lock (%; band 3 at the middle tap against 8 GHz) | 82.4 | none |
+| ring power over the PLL's in lock (%; band 3 at the middle tap against 8 GHz) | 82.4 | 81.96 |
 | ring power, band 3 at the middle tap (mW) | 3.605 | 3.609 |
-| PLL power in lock at 8 GHz (mW) | 4.374 | none |
+| PLL power in lock at 8 GHz (mW) | 4.374 | 4.404 |
 | divider bench's ring, lowest (GHz) | 6.012 | 6.008 |
 | divider bench's ring, highest (GHz) | 14.56 | 14.34 |
 | divider margin above the ring (%) | 40 | 40 |
