@@ -103,3 +103,15 @@ wireloads: netlists
 # Each block's shortest bench under each crossing of the specification's ranges (outside CI)
 crossings: netlists
 	$(PYTHON) tools/crossings.py --run --runs $(BUILD)/crossings --output doc/crossings.md
+
+.PHONY: flow flow-png
+
+FLOW_RESULTS := $(BUILD)/flow/work/results/asap7/ferry_ctrl/base
+
+# Calibration logic through the kit's OpenROAD flow, timed at the slow and fast corners
+flow:
+	$(PYTHON) flow/run.py
+
+# Picture of the block that the last flow run routed
+flow-png:
+	$(PYTHON) flow/routed_png.py $(FLOW_RESULTS)/6_final.gds doc/flow_routed.png
