@@ -1,0 +1,67 @@
+# Calibration logic layout
+
+The calibration logic `ferry_ctrl` is synthesised, placed, given its clock trees and routed on ASAP7 by the kit's stock OpenROAD flow (OpenROAD-flow-scripts in `$FLOW_HOME`, platform `asap7`). Yosys reads the SystemVerilog with `read_slang`. The routed block is then timed at the kit's slow corner (SS, 0.63 V, 100 °C) and fast corner (FF, 0.77 V, 25 °C), one corner to an OpenROAD session, with parasitics extracted by the flow and a 5 % derate on every cell and net, early and late.
+
+You run it with `make flow`, or as the sign-off bench `flow`. The script `flow/run.py` runs each stage of the flow on two cores in `build/flow/work` (under `$SIGNOFF_DIR` when signoff runs it), prints each stage as it ends, and then prints the figures that signoff reads.
+
+| Figure | Meaning |
+|---|---|
+| `setup_slack_ns` | Worst setup slack of the two corners |
+| `hold_slack_ns` | Worst hold slack of the two corners |
+| `violations` | Design rule violations left by the detailed router, plus the nets that break the antenna rule, plus the pins over the Liberty's maximum slew or capacitance at the worse corner |
+
+The script exits non-zero when a stage of the flow fails or when a slack or a count can't be read from the logs. Max fanout is not counted, because the kit's Liberty sets no fanout limit and OpenROAD's count of fanout violations crashes on this block. `make flow-png` draws metals M1 to M7 of the last routed block into `doc/flow_routed.png`.
+
+## Clocks
+
+All times in the constraints are in ps and all loads in fF, as the kit's Liberty uses.
+
+| Clock | Port | Period | Rate |
+|---|---|---|---|
+| `ref_clk` | `ref_clk` | 4000 ps | 250 MHz, the highest reference |
+| `pclk` | `pclk` | 10000 ps | 100 MHz, the bus clock of the logic bench |
+| `div4` | `div4` | 360 ps | ring at 11.1 GHz, divided by 4 |
+| `div16` | `div16` | 1440 ps | ring divided by 16 |
+| `fb` | `fb` | 2880 ps | ring divided by 32 |
+
+The bus clock must run faster than a quarter of the reference for the reference monitor to see every beat, and 100 MHz leaves margin above the 62.5 MHz that a 250 MHz reference needs. The ring reaches about 11 GHz in its top band at ff during the band search, so the three divider clocks are timed at that rate rather than at 8 GHz.
+
+The five clocks are declared asynchronous to each other. Every crossing passes a two-stage synchroniser, the divider counts cross as Gray codes, and KCAL, BAND and PUMP are written with CTRL.run clear. The reset is a false path from its port, because each domain releases it through its own synchroniser.
+
+Each port is given a fifth of its clock's period outside the block, for both the input and the output delay, because the bus master and the analog blocks sit beside the logic. `pe` and the analog controls are timed against `ref_clk`, the APB signals against `pclk`. Inputs are driven by a `BUFx2` and outputs carry 2 fF.
+
+## Flow settings
+
+| Setting | Value | Reason |
+|---|---|---|
+| `CORNER` | `WC` | Synthesis maps at the slow corner, since the flow's default is the fast one |
+| `CORNERS` | `slow fast` | Repair sees both corners |
+| `HOLD_SLACK_MARGIN` | 20 ps | Hold repair keeps a margin at the fast corner |
+| `SKIP_CTS_REPAIR_TIMING`, `POST_CTS_TCL` | 1, `flow/post_cts.tcl` | Repair runs once the clock trees are built, with the constraints read again and the clocks propagated |
+| `ADDER_MAP_FILE` | empty | The kit's half-adder map builds each counter's increment as a ripple chain |
+| `ASAP7_USE_VT` | `SLVT` | The div4 counter meets 360 ps at the slow corner only in the super-low threshold cells |
+| `ABC_CLOCK_PERIOD_IN_PS` | 360 | Synthesis aims at the fastest clock |
+| `CORE_UTILIZATION`, `PLACE_DENSITY` | 50 %, 0.55 | Routes clean in four iterations of the detailed router |
+
+The div4 Gray counter sets the block's speed. It increments a 14-bit count and converts it to Gray code between two registers at 360 ps. The first run, with the kit's regular cells and its adder map, missed setup at the slow corner by 0.485 ns, because the increment was a chain of half adders and hold repair had put buffers into it. Without the adder map it missed by 0.164 ns (a chain of OR gates from abc), and in the super-low threshold cells it meets with 27 ps to spare. These three runs were made by hand with the same constraints.
+
+## Figures
+
+These figures come from `signoff sim signoff/ferry.toml flow` on the flow's files of commit cef5616. The run took 6 min 56 s of wall time on a machine shared with other runs, of which detailed routing took 298 s. Earlier runs by hand under a heavier load took 9 to 11 minutes.
+
+| Figure | Slow corner | Fast corner |
+|---|---|---|
+| Setup slack | 27.4 ps | 175.0 ps |
+| Hold slack | 32.4 ps | 18.6 ps |
+| Pins over maximum slew or capacitance | 0 | 0 |
+| Nets that break the antenna rule | 0 | 0 |
+
+The detailed router left 777, 33, 7 and then 0 violations after its four iterations, so the bench printed `setup_slack_ns = 0.0274`, `hold_slack_ns = 0.0186` and `violations = 0`. The worst setup path is the div4 counter's increment into its Gray register, and the worst hold check is the removal of the bus domain's synchronised reset at a bus register, at the fast corner.
+
+## Layout fault
+
+The fault `flow_fast_corner_only` leaves the flow's corner settings at the stock defaults, as in a configuration started from one of the flow's example designs. Synthesis then maps the logic at the fast corner and the flow repairs its timing there alone, so the div4 counter misses setup at the slow corner, which `logic_setup_slack` catches. Run by hand on a copy of commit cef5616 with the patch applied, the bench printed `setup_slack_ns = -0.0374` (div4 counter into `gray[1]` at the slow corner), `hold_slack_ns = 0.0182` and `violations = 0`.
+
+## Layout versus schematic
+
+The flow's own `make lvs` fails as installed. Run once on this block, it stops while writing the CDL netlist (`cdl.tcl`: `can't read "::env(CDL_FILE)": no such variable`), because the platform names no CDL file for its cells, so KLayout's LVS deck never runs. No LVS is made of this block.
