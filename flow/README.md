@@ -56,7 +56,7 @@ These figures come from `signoff sim signoff/ferry.toml flow` on the flow's file
 | Pins over maximum slew or capacitance | 0 | 0 |
 | Nets that break the antenna rule | 0 | 0 |
 
-The detailed router left 777, 33, 7 and then 0 violations after its four iterations, so the bench printed `setup_slack_ns = 0.0274`, `hold_slack_ns = 0.0186` and `violations = 0`. The worst setup path is the div4 counter's increment into its Gray register, and the worst hold check is the removal of the bus domain's synchronised reset at a bus register, at the fast corner.
+The picture in `doc/flow_routed.png` is of the block routed in this run. The detailed router left 777, 33, 7 and then 0 violations after its four iterations, so the bench printed `setup_slack_ns = 0.0274`, `hold_slack_ns = 0.0186` and `violations = 0`. The worst setup path is the div4 counter's increment into its Gray register, and the worst hold check is the removal of the bus domain's synchronised reset at a bus register, at the fast corner.
 
 ## Layout fault
 
