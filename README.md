@@ -77,6 +77,8 @@ You need a machine with ngspice 45, xschem, Icarus Verilog 13, the ASAP7 kit und
 | `make setup lock` | Builds the netlists and runs the typical lock run alone (`signoff sim signoff/ferry.toml lock --corner tt`, about 25 minutes) |
 | `make setup logic` | Runs the logic bench alone (cocotb and Icarus, under a minute) |
 | `make setup driver` | Builds the C bring-up driver into `build/driver/lib` and runs its bench against the logic (under a minute) |
+| `make flow` | Runs the logic through the kit's OpenROAD flow in `build/flow` and prints its slack and violations (7 to 11 minutes on two cores) |
+| `make flow-png` | Draws the last routed logic into `doc/flow_routed.png` with KLayout |
 | `make setup check` | Builds the netlists, runs the pytest tests, then `signoff run signoff/ferry.toml` whole at every corner, and prints `signoff/pending` |
 | `make wireloads` | Runs every bench at every corner with the wire load doubled to 0.30 fF (outside CI, about an hour on 8 cores), and writes `doc/wireloads.md` against the last `signoff run` in `build/signoff/ferry/spec` |
 | `make crossings` | Runs each block's shortest bench at the four crossings of the specification's ranges (outside CI; the two passive crossings are corners of their own in `tools/crossings.toml`), and writes `doc/crossings.md` |
@@ -128,16 +130,18 @@ A band bit that is high switches its capacitance in, so the band code 4·band2 +
 | `lock` | Command: calibration presets from block runs, then the settling run and the check run of each reference (250 and 200 MHz) side by side | `locked`, `power_mw`, `spur_dbc`, `spe_ps`, `model_error_pct`, `window_flag`, and the same with `_200mhz` for the 200 MHz reference |
 | `logic` | Command, no corners: `ferry_ctrl` under cocotb and Icarus, closed around the time-stepped model, and a reset test | `failures`, `unknown_outputs` |
 | `driver` | Command, no corners: the C bring-up driver through ctypes on the APB port of the same closed loop, with the band curves of each corner | `failures` |
+| `flow` | Command, no corners: `ferry_ctrl` through the kit's OpenROAD flow, routed, then timed at the kit's slow and fast corners with a 5 % derate | `setup_slack_ns`, `hold_slack_ns`, `violations` |
 
 Benches drive clocks through two inverters of kit devices from a source with 10 ps edges, load each block with its next stage, and apply ±15 mV of `delvtrand` to matched pairs in the direction that hurts.
 
-Four planted faults in `tests/faults/`, each a patch that `signoff run` applies to a copy of the project (`[[fault]]` in `signoff/ferry.toml`), must each turn a passing row into a failing one:
+Five planted faults in `tests/faults/`, each a patch that `signoff run` applies to a copy of the project (`[[fault]]` in `signoff/ferry.toml`), must each turn a passing row into a failing one:
 
 | Fault | Slip | Row that must fail |
 |---|---|---|
 | `lock_difference_kept.patch` | The lock detector keeps its fb minus reference count while the PFD is held, so a relock starts from the old count | `logic_bench` |
 | `driver_range_swapped.patch` | The driver's result map reports a reference too low as too high, and the reverse | `driver_bench` |
 | `ripple_capacitor_decimal.patch` | The filter's C2 drawn at 4.1 pF in place of 0.41 pF, which moves the loop's second pole down towards its unity-gain frequency (about 21° of margin in the sampled-loop formula at 200 and 250 MHz) | `phase_margin` (model bench) |
+| `flow_fast_corner_only.patch` | The flow's corner settings left at the stock defaults, so synthesis maps the logic at the fast corner and the flow repairs it there alone | `logic_setup_slack` (flow) |
 | `lockwin_short_tap.patch` | The lock window's set gate takes its second input from the fifth delay stage, where its first input already is, in place of the eleventh | `lockwin_window` (lockwin bench) |
 
 The sign-off run, a clean-clone run of `.ci/run` on cb02952, took 58.3 minutes on 8 cores (17:00 to 17:58), of which the spec check of `signoff run` took 51.3 (3076 s) and the three faults 6.8 (405 s). Signoff runs eight bench runs at a time; the lock bench runs up to eight ngspice processes during its calibration and four after it, the model bench up to five and the other command benches up to two, so the minutes below, from each run's start to its end, were measured on a full machine.
@@ -184,7 +188,7 @@ Each run's CPU time (`settle_cpu_s`, `check_cpu_s`) and wall time (`calibration_
 
 ### Calibration logic
 
-`ferry_ctrl` holds the PFD in reset and the pump code at zero while any preset is on, searches the bands in three binary steps on div16 and keeps the nearer of the last band and its neighbour on div4, checks an outer band at its outer tap before it raises a range error, trims the pump code from the div4 gain count, and releases the PFD on a falling reference edge. The `logic` bench closes the RTL around the time-stepped model (`model/timestep.py`) with the band curves of each corner in `tests/cases/`, which `tools/curves.py` makes from the vco bench's log (`make curves`). Its cases are listed in `rtl/README.md`. The planted fault `tests/faults/lock_difference_kept.patch` keeps the lock detector's count across a release, and the logic bench must catch it.
+`ferry_ctrl` holds the PFD in reset and the pump code at zero while any preset is on, searches the bands in three binary steps on div16 and keeps the nearer of the last band and its neighbour on div4, checks an outer band at its outer tap before it raises a range error, trims the pump code from the div4 gain count, and releases the PFD on a falling reference edge. The `logic` bench closes the RTL around the time-stepped model (`model/timestep.py`) with the band curves of each corner in `tests/cases/`, which `tools/curves.py` makes from the vco bench's log (`make curves`). Its cases are listed in `rtl/README.md`. The planted fault `tests/faults/lock_difference_kept.patch` keeps the lock detector's count across a release, and the logic bench must catch it. The logic's layout, its constraints and its figures are described in `flow/README.md` (Calibration logic layout), and its C bring-up driver in `driver/README.md` (Bring-up driver).
 
 ## Repository
 
@@ -193,6 +197,8 @@ Each run's CPU time (`settle_cpu_s`, `check_cpu_s`) and wall time (`calibration_
 | `cells/` | xschem leaf cells, the project's device symbols and `xschemrc` |
 | `spice/` | Hand-written SPICE above the leaves |
 | `rtl/` | The calibration and lock logic |
+| `flow/` | The logic's OpenROAD flow settings, constraints, run script and figure reader |
+| `driver/` | The C bring-up driver |
 | `benches/` | ngspice decks and command benches, and the behavioural bench models |
 | `ferry/` | Measurement and bench code |
 | `model/` | The phase-domain model: step response, noise, ring noise, integer trim and the time-stepped model |

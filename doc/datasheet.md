@@ -101,6 +101,14 @@ KCAL holds Icp·Kvco at its target for one reference frequency: 13654 at 200 MHz
 | Return to the middle tap and division | 19 |
 | Lock detection | at least 128 |
 
+The C bring-up driver in `driver/` performs this sequence over your platform's `reg_read` and `reg_write`. `ferry_bring_up(reference_hz, polls)` stops the logic, writes KCAL for the reference, starts calibration and polls STATUS a bounded number of times. `ferry_service(polls)` restarts calibration after a loss of lock. Each way that calibration can fail returns its own code: 1 to 4 are the ERROR values, 5 means that the lock poll ran out, and 7 that the block did not answer. The driver bench runs it through ctypes against the logic, closed around the loop model with the band curves of each corner. Clean starts at 200 and 250 MHz at tt, ss and ff, a loss of lock and relock, references too low and too high, a missing reference, a gain out of range and a lock that never comes all give the expected result (`driver_bench`, below). The guide Bring-up driver gives the functions and codes.
+
+## Calibration logic layout
+
+The logic is routed on ASAP7 by the kit's stock OpenROAD flow (`flow/`, bench `flow`) and timed at the kit's slow corner (SS, 0.63 V, 100 °C) and fast corner (FF, 0.77 V, 25 °C) with a 5 % derate. The reference is timed at 250 MHz, the bus clock at 100 MHz and the divider outputs at the rates of a 11.1 GHz ring. The block uses the kit's super-low threshold cells, because the div4 Gray counter must count at 2.8 GHz at the slow corner. The flow's own `make lvs` fails as installed (its CDL step names no file), so no LVS is made of this block. The figures are the rows logic_setup_slack, logic_hold_slack and logic_violations below, and the guide Calibration logic layout gives the constraints and flow settings.
+
+![routed logic](flow_routed.png)
+
 ## Results
 
 Every row of the specification and the project's own rows, at each corner, with the least margin over the corners in the row's unit (negative outside the limit). A figure marked model comes from the loop model fed by schematic block runs at the same corner; every other figure comes from a transistor run of the schematic with the wire load. A range is the least and greatest of the figures that the bench prints at that corner, such as the three references of the model bench. The README shows the same table.
