@@ -249,3 +249,28 @@ In the clean-clone run on cef2505 both open-loop runs at ff stopped ngspice with
 ## sign-off run: 60 minutes of spec with the model bench split in four
 
 The two circuit faults rerun their rows alone after the spec check, and the model bench then runs at every corner, so it had to get shorter. A first cut split its band table into four stepped runs of two bands each, started every ring run at ff at the second step, and split the ring's 30 kicks into two runs side by side. In a local `signoff run` on 056d259 the spec check took 3589 s against 3227 s on f2d3706: the four band runs read 14 windows for 10 points where two had read 24 for 20, so the band table did more work, and the lock bench's calibration at ff, started at 0.5 ps in all 16 of its oscillator runs where only 5 had stopped at 1 ps, took 15.9 minutes against 12.4. The band table now runs one stepped transient a tap, eight bands each with no vctrl step inside (40 windows in all, against 48), the lock bench's oscillator runs keep 1 ps first, and its calibration runs its eight middle-tap runs at once and both references' tap runs at once, where it had run two at a time. Only the model bench's band runs and the lock bench's open-loop runs start at the second step at ff. The clean-clone run on cb02952 then took 58.3 minutes: spec 3076 s, the three faults 405 s, with the lock run at ff starting 10.5 minutes in and taking 41.1.
+
+## lf: held bandwidth at ff, b = 40 at the same trim constant
+
+`hold_ugb` gave 11.12 to 16.29 MHz at ff against 9 to 15 MHz, with 10.55 to 14.21 at tt and 9.55 to 12.86 at ss (sign-off run on a465a09). Two effects add up at ff. The loop gain at a held point lies between 0.80 and 1.23 of its target (0.86 to 1.18 at tt), because the pump current follows the supply of the end where the band is held while its code was trimmed at another end (0.905 to 1.105), and the ring's local gain at the held vctrl lies between 0.87 and 1.11 of the inner-tap gain that the trim measured. The fast R·C (0.416 of nominal) then moves the zero from 2.18 to 5.24 MHz and the third pole from 41 to 99 MHz, and both raise the crossing. At ff the drawn filter with nominal R·C would give 9.92 to 14.63 MHz. These splits come from the hold bench's own calculation (`ferry/hold.py`) repeated on the band curves in that run's log, which gives the bench's figures to the last digit.
+
+The first attempt moved the zero and the pole away from the crossing without touching the trim constant. R1 stayed at 10 kΩ, and C1 = 18.8 pF with C2 = 0.473 pF (b = 40) needs the same Icp·R1·Kvco for a 12 MHz crossing, so KCAL stayed at 13654 at 200 MHz. The `hold` bench at ff gave 10.42 to 15.77 MHz, and the same calculation gives 10.51 to 14.14 at tt and 9.48 to 12.63 at ss. It missed because a fixed trim constant pins the third pole near 35 MHz at tt, and at ff it moves to 83 MHz, where it no longer lowers the crossing of the high-gain points. The filter was drawn back.
+
+## lf: held bandwidth at ff, b = 80 with the zero at 1 MHz
+
+The second attempt put the zero at 0.99 MHz and the third pole at 81 MHz (C1 = 16 pF, C2 = 0.2 pF, R1 = 10 kΩ, c about 12), with KCAL recomputed for a 12 MHz crossing (12865 at 200 MHz). The `hold` bench at ff gave 10.07 to 15.39 MHz, and the same calculation gives 10.44 to 14.38 at tt and 9.95 to 14.00 at ss. The `model` bench at ff gave ugb 11.24 to 13.11 MHz, a phase margin of at least 68.3°, 1.35 ps of jitter and a lock time of 5.45 µs (5.16 µs with the drawn filter). The fast R·C now lifts the crossing less, but with the pole far above the crossing the bandwidth follows the held point's loop gain almost one for one, so the top at ff stays above 15 MHz and the top at ss rises from 12.86 to 14.00 MHz. The filter was drawn back.
+
+## lf: held bandwidth at ff, no practical filter holds it
+
+The third attempt took the best filter of a sweep over C1 from 4 to 20 pF and C2 from 0.1 to 0.9 pF (56 filters, R1 = 10 kΩ, KCAL recomputed for each, all 396 held points at each corner): C1 = 20 pF and C2 = 0.1 pF (b = 200). The `hold` bench at ff gave 9.96 to 15.12 MHz, and the same calculation gives 10.57 to 14.36 at tt and 10.21 to 14.23 at ss. Larger values gain little. With C1 = 40 pF and C2 = 50 fF the top at ff is 14.94 MHz, and with a 1 nF C1 and a 5 fF C2 it is 14.72 MHz, but a C2 of that size is below the parasitic capacitance at vctrl.
+
+A practical passive filter cannot hold the row with the trim aimed at 12 MHz. The drawn filter compresses the loop-gain spread of 1.54 at ff, because the third pole lowers the crossing at high gain and the zero lifts it at low gain, but both move up with the fast R·C. A filter whose zero and pole are far enough away to be insensitive to R·C no longer compresses, and the gain spread alone then spans about 9.7 to 14.8 MHz around 12 MHz. The same calculation gives these what-if ranges with the drawn filter.
+
+| Change | tt (MHz) | ss (MHz) | ff (MHz) |
+|---|---|---|---|
+| None (drawn filter) | 10.55 to 14.21 | 9.55 to 12.86 | 11.12 to 16.29 |
+| Trim that cancels the R·C shift of the bandwidth | 10.55 to 14.21 | 10.26 to 14.20 | 9.92 to 14.63 |
+| Pump current that does not follow vdd | 10.95 to 13.67 | 9.98 to 12.36 | 11.62 to 15.65 |
+| Both | 10.95 to 13.67 | 10.75 to 13.58 | 10.35 to 14.10 |
+
+The filter is drawn as before, and the row stays unmet. Not fixed yet: a trim that measures R·C would hold the row by 2.5 % at the top at ff, and by 6 % together with a pump reference that does not follow the supply. The pump's unit current is set across a resistor of R1's kind, so its charge on C1 over a counted number of reference cycles, read as a gain count against the tap span, gives R1·C1 in reference periods with the supply cancelled. A separate 192-cycle count would add about 1 µs to a lock time of 5.0 to 5.2 µs against 6 µs, so it would have to share the gain measurement's windows.
