@@ -111,11 +111,11 @@ def lf_c1_node():
     text = (Path.cwd() / "build/netlist/lf.spice").read_text()
     for line in text.splitlines():
         fields = line.split()
-        if fields and fields[0].upper().startswith("C") and "7.3p" in line:
+        if fields and fields[0].upper() == "C1":
             nodes = [node for node in fields[1:3] if node != "vss"]
             if len(nodes) == 1:
                 return nodes[0]
-    raise spice.SpiceError("no C1 of 7.3 pF found in the filter netlist")
+    raise spice.SpiceError("no C1 found in the filter netlist")
 
 
 def reference_source(reference, delay):

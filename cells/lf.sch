@@ -23,13 +23,13 @@ C {lab_pin.sym} 0 -50 0 0 {name=l_R1_P sig_type=std_logic lab=vctrl}
 N 0 30 0 50 {lab=vc1}
 C {lab_pin.sym} 0 50 0 0 {name=l_R1_M sig_type=std_logic lab=vc1}
 T {loop filter zero} -40 60 0 0 0.2 0.2 {}
-C {cap.sym} 260 0 0 0 {name=C1 value=\{7.3p*cfac\}}
+C {cap.sym} 260 0 0 0 {name=C1 value=\{16p*cfac\}}
 N 260 -30 260 -50 {lab=vc1}
 C {lab_pin.sym} 260 -50 0 0 {name=l_C1_P sig_type=std_logic lab=vc1}
 N 260 30 260 50 {lab=vss}
 C {lab_pin.sym} 260 50 0 0 {name=l_C1_M sig_type=std_logic lab=vss}
-T {b = C1/C2 = 18} 220 60 0 0 0.2 0.2 {}
-C {cap.sym} 520 0 0 0 {name=C2 value=\{0.41p*cfac\}}
+T {b = C1/C2 = 80} 220 60 0 0 0.2 0.2 {}
+C {cap.sym} 520 0 0 0 {name=C2 value=\{0.2p*cfac\}}
 N 520 -30 520 -50 {lab=vctrl}
 C {lab_pin.sym} 520 -50 0 0 {name=l_C2_P sig_type=std_logic lab=vctrl}
 N 520 30 520 50 {lab=vss}

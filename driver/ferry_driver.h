@@ -39,8 +39,8 @@ void reg_write(uint32_t address, uint8_t value);
 #define FERRY_ID_VALUE          0xF3u
 #define FERRY_REFTIMEOUT_RESET  64u
 
-/* KCAL times the reference frequency, in hertz (13654 at 200 MHz) */
-#define FERRY_KCAL_HZ  2730827122424ull
+/* KCAL times the reference frequency, in hertz (12039 at 200 MHz) */
+#define FERRY_KCAL_HZ  2407874271683ull
 
 /* Results; 1 to 4 equal the ERROR register's codes */
 enum ferry_result {

@@ -6,8 +6,8 @@ import numpy as np
 from scipy.optimize import brentq
 
 R1 = 10e3
-C1 = 7.3e-12
-C2 = 0.41e-12
+C1 = 16e-12
+C2 = 0.2e-12
 DIVIDE = 32
 UNIT_CURRENT = 0.9e-6
 UGB_TARGET = 12e6

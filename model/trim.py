@@ -11,8 +11,13 @@ VDD_TYPICAL = 0.70
 CODE_MAX = 255
 KCAL_MAX = 0xFFFF
 
+# The trim aims below the 12 MHz nominal, because a band held across the operating
+# range moves its loop gain by 0.8 to 1.23 times, and 11.25 MHz centres the held
+# bandwidth in its 9 to 15 MHz window at every corner
+TRIM_UGB = 11.25e6
 
-def kcal_for(reference, ugb=loop.UGB_TARGET):
+
+def kcal_for(reference, ugb=TRIM_UGB):
     """Return the KCAL register value that the driver writes for a reference frequency.
 
     The unit current is a ladder share of vdd across a resistor of R1's kind, so

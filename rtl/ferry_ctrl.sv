@@ -64,7 +64,7 @@ endmodule
 
 module ferry_ctrl #(
     parameter logic [7:0]  ID_VALUE       = 8'hF3,
-    parameter logic [15:0] KCAL_RESET     = 16'd13654,
+    parameter logic [15:0] KCAL_RESET     = 16'd12039,
     parameter logic [7:0]  TIMEOUT_RESET  = 8'd64,
     parameter int          START_CYCLES   = 224,
     parameter int          SWITCH_CYCLES  = 8,

@@ -72,10 +72,10 @@ def attach(library):
 
 
 def test_kcal_at_the_three_references(library):
-    assert library.ferry_kcal(200_000_000) == 13654
-    assert library.ferry_kcal(225_000_000) == 12137
-    assert library.ferry_kcal(250_000_000) == 10923
-    assert library.ferry_kcal(100_000_000) == 27308
+    assert library.ferry_kcal(200_000_000) == 12039
+    assert library.ferry_kcal(225_000_000) == 10702
+    assert library.ferry_kcal(250_000_000) == 9631
+    assert library.ferry_kcal(100_000_000) == 24079
 
 
 def test_kcal_follows_the_model_trim(library):
@@ -86,14 +86,14 @@ def test_kcal_follows_the_model_trim(library):
 
 def test_kcal_out_of_its_register_is_refused(library):
     assert library.ferry_kcal(0) == 0
-    assert library.ferry_kcal(41_000_000) == 0
-    assert library.ferry_kcal(42_000_000) == 65020
+    assert library.ferry_kcal(36_000_000) == 0
+    assert library.ferry_kcal(37_000_000) == 65078
 
 
 def test_bring_up_writes_kcal_with_run_clear(library, attach):
     block = attach(FakeBlock([IDLE, IDLE, SEARCH_STATE, 0x70, TRACK_LOCKED]))
     assert library.ferry_bring_up(225_000_000, POLLS) == RESULTS["ok"]
-    assert block.registers[KCAL_LOW] | block.registers[KCAL_HIGH] << 8 == 12137
+    assert block.registers[KCAL_LOW] | block.registers[KCAL_HIGH] << 8 == 10702
     run = True
     for address, value in block.writes():
         if address in (KCAL_LOW, KCAL_HIGH, BAND, PUMP):
@@ -156,7 +156,7 @@ def test_kcal_read_back_wrong(library, attach):
 def test_bad_reference_touches_nothing(library, attach):
     block = attach(FakeBlock([TRACK_LOCKED]))
     assert library.ferry_bring_up(0, POLLS) == RESULTS["bad_reference"]
-    assert library.ferry_bring_up(40_000_000, POLLS) == RESULTS["bad_reference"]
+    assert library.ferry_bring_up(36_000_000, POLLS) == RESULTS["bad_reference"]
     assert library.ferry_set_kcal(0x10000) == RESULTS["bad_reference"]
     assert block.accesses == []
 

@@ -90,14 +90,14 @@ def test_search_keeps_the_nearest_middle_tap():
     assert hold.kept_bands([middle, middle + 0.2e9], targets=[7.81e9, 6.5e9]) == [0, 3, 4]
 
 
-def test_trimmed_loop_sits_at_twelve_megahertz():
+def test_trimmed_loop_sits_at_the_trim_target():
     ends = [hold.End(0.0, 0.7), hold.End(100.0, 0.7)]
     middles = [linear_end(0.7, 0.0, 3e9)[0], linear_end(0.7, -0.1e9, 3e9)[0]]
     curves = [linear_end(0.7, 0.0, 3e9)[1], linear_end(0.7, -0.1e9, 3e9)[1]]
     points = hold.held_points(ends, middles, curves, targets=[7.2e9])
     for point in points:
         _, ugb, margin = hold.held_bandwidth(point, ends, curves, 1.0, 1.0)
-        assert ugb == pytest.approx(12e6, rel=0.05)
+        assert ugb == pytest.approx(11.25e6, rel=0.05)
         assert margin > 45
 
 
@@ -114,7 +114,7 @@ def test_bandwidth_follows_the_moved_gain_and_supply():
     assert code == trim.pump_code(delta, trim.kcal_for(reference))
     icp = code * 9e-3 * 0.665 / 0.70 / (10e3 * 1.37)
     expected, _ = loop.sampled_margins(icp, 2 * GAIN, reference, r1=10e3 * 1.37,
-                                       c1=7.3e-12 * 1.34, c2=0.41e-12 * 1.34)
+                                       c1=16e-12 * 1.34, c2=0.2e-12 * 1.34)
     assert ugb == pytest.approx(expected, rel=1e-6)
 
     # Compare with the same point at the cold gain

@@ -27,8 +27,8 @@ def test_trim_puts_unity_gain_at_12_mhz():
 
 
 def test_pump_code_follows_the_design_range_and_saturates():
-    assert loop.pump_code(9e9) == pytest.approx(32, abs=1)
-    assert loop.pump_code(1.5e9) == pytest.approx(194, abs=2)
+    assert loop.pump_code(9e9) == pytest.approx(30, abs=1)
+    assert loop.pump_code(1.5e9) == pytest.approx(182, abs=2)
     assert loop.pump_code(0.5e9) == 255
     with pytest.raises(ValueError):
         loop.pump_code(0.0)

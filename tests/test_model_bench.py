@@ -45,7 +45,7 @@ def test_trim_picks_the_nearest_band_and_its_code():
     point = bench.trimmed_band(200e6, LEVELS, table)
     assert point["band"] == 6
     assert point["delta"] == 1630 - 1441
-    assert point["code"] == 72
+    assert point["code"] == 64
     assert point["vctrl"] == pytest.approx(0.35, abs=1e-6)
     assert point["slope"] == pytest.approx(GAIN, rel=1e-6)
 

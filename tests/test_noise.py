@@ -72,7 +72,7 @@ def test_transfers_reach_their_limits():
     assert low["reference"][0] == pytest.approx(loop.DIVIDE ** 2, rel=1e-3)
     assert low["pump"][0] == pytest.approx((2 * math.pi * loop.DIVIDE / icp) ** 2, rel=1e-3)
     assert low["oscillator"][0] < 1e-6
-    assert low["oscillator"][1] == pytest.approx(1, rel=1e-3)
+    assert low["oscillator"][1] == pytest.approx(1, rel=3e-3)
     assert low["vctrl"][1] == pytest.approx((kvco / 1e9) ** 2, rel=1e-2)
     assert low["reference"][1] < 1e-2 * loop.DIVIDE ** 2
 

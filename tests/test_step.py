@@ -39,7 +39,7 @@ def test_first_order_loop_with_a_leading_fb():
 
 def test_settles_to_the_static_error():
     model = step.Loop(ICP, KVCO, REFERENCE)
-    errors = model.response(300e-12, 120, 1e6, -10e-12)
+    errors = model.response(300e-12, 200, 1e6, -10e-12)
     assert errors[0] > 250e-12
     assert errors[-1] == pytest.approx(-10e-12, abs=0.5e-12)
     assert step.settling_cycles(errors, 5e-12, final=-10e-12) < 80
@@ -48,7 +48,7 @@ def test_settles_to_the_static_error():
 def test_settle_time_of_the_nominal_loop():
     model = step.Loop(ICP, KVCO, REFERENCE)
     time = step.settle_time(model, 300e-12, 5e-12)
-    assert 100e-9 < time < 250e-9
+    assert 150e-9 < time < 400e-9
     assert step.settle_time(model, 300e-12, 20e-12) < time
 
 

@@ -16,12 +16,21 @@ def test_trim_holds_the_gain_product():
         high = trim.gain_count(7.0e9 + kvco * trim.TAP_SPAN * vdd, reference)
         code = trim.pump_code(high - low, kcal)
         product = code * trim.UNIT_DROP * vdd / trim.VDD_TYPICAL * kvco
-        assert product == pytest.approx(loop.gain_product_for(), rel=0.03)
+        assert product == pytest.approx(loop.gain_product_for(trim.TRIM_UGB), rel=0.03)
 
 
 def test_kcal_at_200_mhz():
-    assert trim.kcal_for(200e6) == pytest.approx(13654, abs=2)
+    assert trim.kcal_for(200e6) == pytest.approx(12039, abs=2)
     assert trim.kcal_for(250e6) < trim.kcal_for(200e6)
+
+
+def test_trimmed_crossing_sits_below_the_nominal():
+    kvco, reference, vdd = 5e9, 200e6, trim.VDD_TYPICAL
+    delta = trim.gain_count(7.0e9 + kvco * trim.TAP_SPAN * vdd, reference) - trim.gain_count(7.0e9, reference)
+    icp = trim.pump_code(delta, trim.kcal_for(reference)) * trim.UNIT_DROP / loop.R1
+    crossing = loop.unity_gain(icp, kvco)
+    assert crossing == pytest.approx(11.25e6, rel=0.03)
+    assert crossing < 0.97 * loop.UGB_TARGET
 
 
 def test_code_rounds_and_saturates():
