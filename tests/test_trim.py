@@ -37,16 +37,16 @@ def test_code_rounds_and_saturates():
     assert trim.pump_code(10, 104) == 10
     assert trim.pump_code(10, 105) == 11
     assert trim.pump_code(10, 5000) == 255
-    assert trim.pump_code(67, 13654) == 204
+    assert trim.pump_code(67, 12039) == 180
 
 
 def test_garbled_input_fails():
     with pytest.raises(ValueError):
-        trim.pump_code(0, 13654)
+        trim.pump_code(0, 12039)
     with pytest.raises(ValueError):
-        trim.pump_code(-3, 13654)
+        trim.pump_code(-3, 12039)
     with pytest.raises(TypeError):
-        trim.pump_code(67.0, 13654)
+        trim.pump_code(67.0, 12039)
     with pytest.raises(ValueError):
         trim.kcal_for(math.inf)
     with pytest.raises(ValueError):

@@ -274,3 +274,24 @@ A practical passive filter cannot hold the row with the trim aimed at 12 MHz. Th
 | Both | 10.95 to 13.67 | 10.75 to 13.58 | 10.35 to 14.10 |
 
 The filter is drawn as before, and the row stays unmet. Not fixed yet: a trim that measures R·C would hold the row by 2.5 % at the top at ff, and by 6 % together with a pump reference that does not follow the supply. The pump's unit current is set across a resistor of R1's kind, so its charge on C1 over a counted number of reference cycles, read as a gain count against the tap span, gives R1·C1 in reference periods with the supply cancelled. A separate 192-cycle count would add about 1 µs to a lock time of 5.0 to 5.2 µs against 6 µs, so it would have to share the gain measurement's windows.
+
+## lf: held bandwidth centred by the trim, b = 80
+
+With the trim aimed at 12 MHz and the drawn filter, the held points ran from 10.55 to 14.21 MHz at tt, 9.55 to 12.86 MHz at ss and 11.12 to 16.29 MHz at ff (`hold` bench at each corner on 907d9c1). Over the three corners that is a ratio of 1.71, more than the 1.67 of the window, so no trim target could hold the drawn filter. The filter is now C1 = 16 pF, C2 = 0.2 pF and R1 = 10 kΩ (b = 80, the filter of the second attempt), and the trim aims at 11.25 MHz. KCAL is 12039 at 200 MHz, 10702 at 225 MHz and 9631 at 250 MHz.
+
+The target and the filter were chosen on the hold bench's own calculation (`ferry/hold.py`), repeated on the band curves of a `hold` run at each corner, which gives the bench's figures within 0.01 %. The trim target was stepped by 20 kHz from 10.6 to 12.0 MHz for each of 56 filters (C1 from 7.3 to 30 pF, C2 from 0.05 to 0.41 pF). The drawn filter holds at no target, and its best is 0.6 % outside the window at 11.2 MHz (9.11 MHz at ss, 15.09 MHz at ff). Changing C2 alone (0.05 to 0.3 pF) gives at most 1.9 % of margin, and changing C1 alone (up to 30 pF) at most 2.7 %. The b = 80 filter gives 4.1 to 4.6 % between 11.16 and 11.26 MHz, with a phase margin of at least 67.8° at every held point. Larger filters gain under 1 % more (about 5 % at C1 = 16 to 20 pF and C2 = 0.05 to 0.1 pF), at a larger C1 or a smaller C2.
+
+The integer trim moves the code of single held points by 2.5 to 3 % at a time, so the margin against the target is a staircase. With b = 80 it is under 1.7 % up to 11.14 MHz, 4.6 % at 11.16 and 11.18 MHz, 4.1 to 4.2 % from 11.20 to 11.26 MHz, 3.5 to 3.9 % up to 11.34 MHz, 2.6 to 2.7 % up to 11.44 MHz and under 1.8 % above. The target of 11.25 MHz sits in the middle of the widest run above 3.5 % (11.16 to 11.34 MHz), at 4.1 % of margin. The step at 11.16 MHz would give 0.5 % more, but it lies 0.02 MHz from the 1.7 % step below it, and 11.25 MHz is nearer the 12 MHz nominal.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| `hold`, hold_ugb (MHz) | 9.816 to 13.436 | 9.417 to 12.986 | 9.573 to 14.414 |
+| `hold`, hold_margin (mV) | 115.53 | 100.08 | 83.32 |
+| `model`, ugb (MHz) | 11.705 to 11.799 | 11.728 to 11.909 | 10.683 to 12.405 |
+| `model`, phase_margin (°) | 72.91 to 74.26 | 69.89 to 70.90 | 68.15 to 70.24 |
+| `model`, jitter (ps) | 1.674 | 2.171 | 1.397 |
+| `model`, lock_time (µs) | 5.170 | 4.985 | 5.485 |
+
+Each figure comes from `signoff sim signoff/ferry.toml hold` or `model` at that corner on 60da4b2, from schematic band curves. The `lock` bench at tt locked at 250 and 200 MHz, with a static phase error of −9.15 and −9.70 ps, a spur of −47.2 and −45.8 dBc, 2.98 % between the model and the transistors, and 2.73 mW. The trimmed bandwidth in the `model` bench lies above the 11.25 MHz target, because the bench uses the pump current measured at the locked vctrl, the local gain there and the sampled loop, while the trim works from the nominal unit current, the inner-tap gain and the continuous loop.
+
+The change has three costs. The lock time at ff rose from 5.16 to 5.49 µs against 6 µs, because the zero at 1 MHz leaves a slow tail in the step response. The reference spur at tt rose from −58.8 to −47.2 dBc (−57.6 to −45.8 dBc at 200 MHz), because C2 is halved and the third pole moved from 41 to 81 MHz. The preset devices were sized to settle 7.3 pF within about 20 ns at ss, so C1 at 16 pF should take about 45 ns. That still fits the 16 cycles before each gain count and the 19 cycles at the middle tap before the loop closes (76 ns at 250 MHz), but no preset run of the new filter was made. The ripple capacitor fault now draws C2 at 2 pF, and the `model` bench on a patched copy gave phase margins of 40.95° at tt and 31.73° at ss against 45°, so phase_margin fails (50.91° at ff).

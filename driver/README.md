@@ -23,11 +23,11 @@ You run `make driver` to build the library into `build/driver/lib` and run the b
 
 ## Functions
 
-Every function that takes `polls` reads STATUS at most that many times in each of its waits. Each poll is one STATUS read, followed by an ERROR read when STATUS.cal_error is set. Size the budget for your bus, because the driver has no notion of time. A start at 200 MHz took 5.5 to 5.6 µs from the call to lock in the bench, which was 168 to 174 polls on its 100 MHz bus with three bus cycles for each access.
+Every function that takes `polls` reads STATUS at most that many times in each of its waits. Each poll is one STATUS read, followed by an ERROR read when STATUS.cal_error is set. Size the budget for your bus, because the driver has no notion of time. A start at 200 MHz took 5.5 to 6.0 µs from the call to lock in the bench, which was 168 to 186 polls on its 100 MHz bus with three bus cycles for each access.
 
 | Function | Action | Returns |
 |---|---|---|
-| `ferry_kcal(reference_hz)` | Computes KCAL for a reference frequency | KCAL, or 0 when it does not fit in 16 bits (below about 41.7 MHz) |
+| `ferry_kcal(reference_hz)` | Computes KCAL for a reference frequency | KCAL, or 0 when it does not fit in 16 bits (below about 36.7 MHz) |
 | `ferry_reset(polls)` | Checks ID, clears CTRL, BAND and PUMP, restores REFTIMEOUT to 64, clears STATUS.lost and error 4, and waits for the sequencer to read idle | A result code |
 | `ferry_set_kcal(kcal)` | Clears CTRL.run, writes KCAL and reads it back | A result code |
 | `ferry_start()` | Clears STATUS.lost and sets CTRL.run and CTRL.auto_relock | `FERRY_OK` |
@@ -37,7 +37,7 @@ Every function that takes `polls` reads STATUS at most that many times in each o
 | `ferry_service(polls)` | Returns at once when the loop is locked and STATUS.lost is clear, and otherwise calls `ferry_relock` | A result code |
 | `ferry_result_name(result)` | Names a result code | A constant string |
 
-KCAL is 2 730 827 122 424 Hz divided by the reference frequency and rounded to the nearest integer, which gives 13654 at 200 MHz, 12137 at 225 MHz and 10923 at 250 MHz. It equals the model's trim (`model/trim.py`) at every reference from 150 to 300 MHz in steps of 0.25 MHz.
+KCAL is 2 407 874 271 683 Hz divided by the reference frequency and rounded to the nearest integer, which gives 12039 at 200 MHz, 10702 at 225 MHz and 9631 at 250 MHz. It equals the model's trim (`model/trim.py`) at every reference from 150 to 300 MHz in steps of 0.25 MHz. The trim aims the loop at 11.25 MHz rather than the 12 MHz nominal, so that a band held across temperature and supply keeps its bandwidth within 9 to 15 MHz.
 
 ## Result codes
 
@@ -93,19 +93,19 @@ The unit tests in `tests/test_driver.py` run the library against a scripted regi
 
 ### Last run
 
-The figures below come from `signoff sim signoff/ferry.toml driver` on commit 0505648, which took 26 s of wall time on 8 cores shared with other runs (load average 8 to 16). It printed `failures = 0`, and the row `driver_bench` was met. Lock times count from the driver's call, which stops the calibration already running after reset and starts a new one.
+The figures below come from `make driver` on commit 60da4b2, which took 17 s of wall time on 8 cores shared with other runs. It printed `failures = 0`. Lock times count from the driver's call, which stops the calibration already running after reset and starts a new one.
 
 | Case | Result |
 |---|---|
-| `clean_tt_200mhz` | KCAL 13654, band 5, gain count 292, code 47, locked 5.52 µs after the call, 170 polls |
-| `clean_tt_250mhz` | KCAL 10923, band 2, gain count 291, code 38, locked 4.59 µs after the call, 139 polls |
-| `clean_ss_200mhz` | KCAL 13654, band 2, gain count 284, code 48, locked 5.46 µs after the call, 168 polls |
-| `clean_ss_250mhz` | KCAL 10923, band 0, gain count 266, code 41, locked 4.68 µs after the call, 142 polls |
-| `clean_ff_200mhz` | KCAL 13654, band 7, gain count 326, code 42, locked 5.64 µs after the call, 174 polls |
-| `clean_ff_250mhz` | KCAL 10923, band 5, gain count 298, code 37, locked 4.47 µs after the call, 135 polls |
-| `loss_and_relock` | Lost flagged, relocked 4.77 µs after the call, code 40 before and after |
+| `clean_tt_200mhz` | KCAL 12039, band 5, gain count 292, code 41, locked 5.61 µs after the call, 173 polls |
+| `clean_tt_250mhz` | KCAL 9631, band 2, gain count 291, code 33, locked 4.68 µs after the call, 142 polls |
+| `clean_ss_200mhz` | KCAL 12039, band 2, gain count 284, code 42, locked 5.46 µs after the call, 168 polls |
+| `clean_ss_250mhz` | KCAL 9631, band 0, gain count 266, code 36, locked 5.01 µs after the call, 153 polls |
+| `clean_ff_200mhz` | KCAL 12039, band 7, gain count 327, code 37, locked 6.00 µs after the call, 186 polls |
+| `clean_ff_250mhz` | KCAL 9631, band 5, gain count 299, code 32, locked 4.47 µs after the call, 135 polls |
+| `loss_and_relock` | Lost flagged, relocked 4.77 µs after the call, code 36 before and after |
 | `reference_too_low` | ERROR 1 at 178.5 MHz with the loop open, then lock at 225 MHz |
 | `reference_too_high` | ERROR 2 at 291.5 MHz with the loop open, then lock at 225 MHz |
 | `no_reference_at_start` | No reference, then lock once the reference ran |
-| `gain_out_of_range` | Gain count 31 with a tenth of the tuning gain |
+| `gain_out_of_range` | Gain count 30 with a tenth of the tuning gain |
 | `lock_poll_exhausted` | Lock timeout after 301 status polls (300 in the lock wait, 1 in the reset), with 4 calibration starts |

@@ -53,7 +53,7 @@ On every falling edge of the reference the detector reads the synchronised fb co
 | 0x02 | ERROR | 0 none, 1 reference too low, 2 reference too high, 3 gain out of range, 4 no reference (a write clears error 4) |
 | 0x03 | BAND | current band; written value used in manual mode |
 | 0x04 | PUMP | current code; written value used in manual mode |
-| 0x05, 0x06 | KCAL | trim constant, low and high byte, reset 13654 (200 MHz) |
+| 0x05, 0x06 | KCAL | trim constant, low and high byte, reset 12039 (200 MHz) |
 | 0x07, 0x08 | GAIN | last Δ count, low byte and high nibble |
 | 0x09 | REFTIMEOUT | bus cycles without a reference beat before error 4, reset 64 |
 | 0x0F | ID | 0xF3 |
