@@ -294,4 +294,4 @@ The integer trim moves the code of single held points by 2.5 to 3 % at a time, s
 
 Each figure comes from `signoff sim signoff/ferry.toml hold` or `model` at that corner on 60da4b2, from schematic band curves. The `lock` bench at tt locked at 250 and 200 MHz, with a static phase error of −9.15 and −9.70 ps, a spur of −47.2 and −45.8 dBc, 2.98 % between the model and the transistors, and 2.73 mW. The trimmed bandwidth in the `model` bench lies above the 11.25 MHz target, because the bench uses the pump current measured at the locked vctrl, the local gain there and the sampled loop, while the trim works from the nominal unit current, the inner-tap gain and the continuous loop.
 
-The change has three costs. The lock time at ff rose from 5.16 to 5.49 µs against 6 µs, because the zero at 1 MHz leaves a slow tail in the step response. The reference spur at tt rose from −58.8 to −47.2 dBc (−57.6 to −45.8 dBc at 200 MHz), because C2 is halved and the third pole moved from 41 to 81 MHz. The preset devices were sized to settle 7.3 pF within about 20 ns at ss, so C1 at 16 pF should take about 45 ns. That still fits the 16 cycles before each gain count and the 19 cycles at the middle tap before the loop closes (76 ns at 250 MHz), but no preset run of the new filter was made. The ripple capacitor fault now draws C2 at 2 pF, and the `model` bench on a patched copy gave phase margins of 40.95° at tt and 31.73° at ss against 45°, so phase_margin fails (50.91° at ff).
+The change has three costs. The lock time at ff rose from 5.16 to 5.49 µs against 6 µs, because the zero at 1 MHz leaves a slow tail in the step response. The reference spur at tt rose from −58.8 to −47.2 dBc (−57.6 to −45.8 dBc at 200 MHz), because C2 is halved and the third pole moved from 41 to 81 MHz. The presets take about twice as long to settle C1. In scratch runs of `bias` and `lf` alone at ss, C1 came within 1 mV of the tap 50.8 ns after the step from the 0.36 to the 0.64 tap (23.4 ns with 7.3 pF) and 43.6 ns after the step back to the middle tap (20.1 ns). When the gain count starts 16 cycles after its step (64 ns at 250 MHz), C1 is 0.38 mV and vctrl 0.06 mV short, and when the loop closes 19 cycles after the return (76 ns), C1 is 0.11 mV off. The ripple capacitor fault now draws C2 at 2 pF, and the `model` bench on a patched copy gave phase margins of 40.95° at tt and 31.73° at ss against 45°, so phase_margin fails (50.91° at ff).
