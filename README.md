@@ -104,7 +104,7 @@ Each analog block is one xschem leaf cell under `cells/`, with the reason for ea
 | `pfd` | Dynamic tri-state PFD with a delayed reset, held in reset while `en` is low | `ref fb en up upb dn dnb vdd vss` |
 | `bias` | Resistor ladder giving the pump reference and the five preset taps (0.23, 0.36, 0.50, 0.64 and 0.77 of vdd), and the unit current across a resistor of R1's kind | `en vref vbot vlo vmid vhi vtop ibias vdd vss` |
 | `cp` | 8-bit binary-weighted switched-source pump, unit 0.9 µA, with a replica-bias amplifier | `up upb dn dnb code0 … code7 ibias vctrl vdd vss` |
-| `lf` | R1 = 10 kΩ, C1 = 7.3 pF, C2 = 0.41 pF, with transmission-gate presets to the five taps | `vctrl vbot vlo vmid vhi vtop sel0 … sel4 vss vdd` |
+| `lf` | R1 = 10 kΩ, C1 = 16 pF, C2 = 0.2 pF, with transmission-gate presets to the five taps | `vctrl vbot vlo vmid vhi vtop sel0 … sel4 vss vdd` |
 | `vco` | Three-stage current-starved ring with a fixed MOS load and a 3-bit bank of switched MOS capacitors on each stage. A fixed starving current from a weak-inversion reference, with a share of the supply through a resistor, cancels the ring's drift with temperature and supply, and a degenerated V-to-I from vctrl adds the tuning current. Both starving lines (`vbp`, `vbn`) come from one chain of mirrors. The fixed current's gate (`vfix`) is RC-filtered against bias noise, and `settle` shorts the filter resistor through a transmission gate while it is high. The output blends the first and last ring nodes so that their duty errors cancel | `vctrl band0 band1 band2 en settle out out_div vdd vss` |
 | `div2` | TSPC divide-by-2 with true and complement outputs | `clk q qb vdd vss` |
 | `clkbuf` | Inverter chain with true and complement outputs and a cross-coupled stage | `in clk_p clk_n vdd vss` |
@@ -140,7 +140,7 @@ Five planted faults in `tests/faults/`, each a patch that `signoff run` applies 
 |---|---|---|
 | `lock_difference_kept.patch` | The lock detector keeps its fb minus reference count while the PFD is held, so a relock starts from the old count | `logic_bench` |
 | `driver_range_swapped.patch` | The driver's result map reports a reference too low as too high, and the reverse | `driver_bench` |
-| `ripple_capacitor_decimal.patch` | The filter's C2 drawn at 4.1 pF in place of 0.41 pF, which moves the loop's second pole down towards its unity-gain frequency (about 21° of margin in the sampled-loop formula at 200 and 250 MHz) | `phase_margin` (model bench) |
+| `ripple_capacitor_decimal.patch` | The filter's C2 drawn at 2 pF in place of 0.2 pF, which moves the loop's second pole down towards its unity-gain frequency (phase margin 40.95° at tt and 31.73° at ss in the model bench on a patched copy) | `phase_margin` (model bench) |
 | `flow_fast_corner_only.patch` | The flow's corner settings left at the stock defaults, so synthesis maps the logic at the fast corner and the flow repairs it there alone | `logic_setup_slack` (flow) |
 | `lockwin_short_tap.patch` | The lock window's set gate takes its second input from the fifth delay stage, where its first input already is, in place of the eleventh | `lockwin_window` (lockwin bench) |
 

@@ -73,12 +73,12 @@ The sign-off corners are tt (0.7 V, 25 °C, nominal passives), ss (0.665 V, 100 
 | 0x02 | ERROR | 0 none, 1 reference too low, 2 reference too high, 3 gain out of range, 4 no reference (a write clears error 4) |
 | 0x03 | BAND | current band; the written value is used in manual mode |
 | 0x04 | PUMP | current pump code; the written value is used in manual mode |
-| 0x05, 0x06 | KCAL | trim constant, low and high byte, reset 13654 (200 MHz) |
+| 0x05, 0x06 | KCAL | trim constant, low and high byte, reset 12039 (200 MHz) |
 | 0x07, 0x08 | GAIN | last gain count Δ, low byte and high nibble |
 | 0x09 | REFTIMEOUT | bus cycles without a reference beat before error 4, reset 64 |
 | 0x0F | ID | 0xF3 |
 
-KCAL holds Icp·Kvco at its target for one reference frequency: 13654 at 200 MHz, 12137 at 225 MHz and 10923 at 250 MHz (`model/trim.py`, `kcal_for`). Write KCAL, BAND and PUMP with CTRL.run clear, because they cross into the reference domain bit by bit.
+KCAL holds Icp·Kvco at its target for one reference frequency: 12039 at 200 MHz, 10702 at 225 MHz and 9631 at 250 MHz (`model/trim.py`, `kcal_for`). It aims the trimmed unity-gain bandwidth at 11.25 MHz, below the 12 MHz nominal, because a loop trimmed at one end of the temperature and supply range and held at another moves by up to about −15 and +28 % (hold bench), and 11.25 MHz with a filter of C1/C2 = 80 keeps every held point within 9 to 15 MHz at every corner. Write KCAL, BAND and PUMP with CTRL.run clear, because they cross into the reference domain bit by bit.
 
 ## Start-up sequence
 
