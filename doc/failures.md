@@ -252,15 +252,15 @@ The two circuit faults rerun their rows alone after the spec check, and the mode
 
 ## vco: a supply share whose slope rises with heat
 
-The 43 kΩ share resistor was to be replaced by a path whose conductance rises with heat, so that the hot and cold supply shifts meet. A 30 kΩ share moved both shifts by about −0.47 % at tt, so 1 µS of share conductance moves the shift by about 0.047 %, and closing the 0.9 % gap at tt needs a share of about 14 µS at 0 °C and 33 µS at 100 °C (scratch runs of band 3 at the middle tap, six points a corner). DC sweeps of single fins give that ratio only in weak inversion: an lvt p device with 80 mV across it conducts 1.6 times more at 100 °C than at 0 °C with 0.30 V on its gate and 2.9 times with 0.25 V, at every corner within 3 %. Its current rises with its conductance, so the share would lift the fixed current by about 20 % from 0 to 100 °C, far more than the reference can take back. The path was not drawn.
+The 43 kΩ share resistor was to be replaced by a path whose conductance rises with heat, so that the hot and cold supply shifts meet. A 30 kΩ share moved both shifts by about −0.47 % at tt, so 1 µS of share conductance moves the shift by about 0.047 %, and closing the 0.9 % gap at tt needs a share of about 14 µS at 0 °C and 33 µS at 100 °C (scratch runs of band 3 at the middle tap, six points a corner). DC sweeps of single fins give that ratio only in weak inversion: an lvt p device with 80 mV across it conducts 1.6 times more at 100 °C than at 0 °C at a Vsg of 0.30 V and 2.9 times at 0.25 V, at every corner within 3 %. Its current rises with its conductance, so the share would lift the fixed current by about 20 % from 0 to 100 °C, far more than the reference can take back. The path was not drawn.
 
 ## vco: slvt ring inverters with the reference alone
 
-With slvt inverters the ring's supply shift no longer depends on temperature, because their overdrive is large against the fall of Vt with heat. With the 43 kΩ share a 5 % supply drop moved band 3 by +2.31 % cold and +2.28 % hot at tt and +1.79 and +1.99 % at ss, against −0.05 and +0.85 % at tt with lvt inverters. Slvt on one side only left half the gap (0.49 % at tt and 0.82 % at ss with the n side in slvt). The ring with slvt inverters, however, slows by about 5 % from 0 to 100 °C at a fixed starving current, against about 2 % with lvt inverters, and the fixed current was flat over temperature. A 10 kΩ share centred the shifts, and the reference at 8 and 5 fins gave drifts of 1.98, 2.03 and 2.43 % and 1.41, 1.98 and 2.25 % at tt, ss and ff. At 3 fins the reference ran short of headroom at low supply (15.9 µA at 0.95 of vdd against 17.0 µA at 1.0 at ss and 0 °C), and both shifts at ss reached −1.9 and −1.1 %. The best design with the n side in slvt gave 1.56, 0.94 and 1.60 % with a 22 kΩ share and 8 reference fins, but with too little margin and the band 9 % fast (all scratch runs).
+With slvt inverters the ring's supply shift no longer depends on temperature, because their overdrive is large against the fall of Vt with heat. With the 43 kΩ share a 5 % supply drop moved band 3 by +2.31 % cold and +2.28 % hot at tt and +1.79 and +1.99 % at ss, against −0.05 and +0.85 % at tt with lvt inverters. Slvt on one side only left half the gap (0.49 % at tt and 0.82 % at ss with the n side in slvt). The ring with slvt inverters, however, slows by about 5 % from 0 to 100 °C at a fixed starving current, against about 2 % with lvt inverters, and the fixed current was flat over temperature. A 10 kΩ share centred the shifts, and the reference at 8 and 5 fins gave drifts of 1.98, 2.03 and 2.43 % and 1.41, 1.98 and 2.25 % at tt, ss and ff. At 3 fins the reference ran short of headroom at low supply (15.9 µA at 0.95 of vdd against 17.0 µA at 1.0 at ss and 0 °C), and both shifts at ss reached −1.9 and −1.1 %. The best design found with the n side in slvt gave 1.56, 0.94 and 1.60 % with a 22 kΩ share and 8 reference fins, but with too little margin and the band 9 % fast (all scratch runs).
 
 ## vco: held band drift met with slvt inverters and a warmer fixed source
 
-The ring inverters are slvt, and the rest of the ring's slowdown with heat is taken up by the fixed current source. It now runs at under half the current density of its diode (108 fins over 285 Ω against 2 fins over 5.4 kΩ), so the difference of their Vgs grows with heat and the fixed current rises about 2 % from 0 to 100 °C. The reference has 8 fins. The supply share is 6 kΩ, about 15 µA at tt, and its enable switch has 16 fins so that it drops about 6 mV. These values were set by Newton steps on the supply shift, the temperature drift and the frequency at tt, then checked at every corner. With the V-to-I unchanged the outer-tap gain ratio fell to 0.803 at tt, at the 0.23 tap (vco bench). The V-to-I was widened from 240 to 320 fins, which conducts more at the 0.23 tap, and its degeneration was raised from 600 to 630 Ω to take back part of the rise in gain. At 650 Ω the bias noise at ss rose to 27.9 nV/√Hz (scratch `.noise` runs of the model's bias noise deck).
+The ring inverters are slvt, and the rest of the ring's slowdown with heat is taken up by the fixed current source. It now runs at under half the current density of its diode (108 fins over 285 Ω against 2 fins over 5.4 kΩ), so the difference of their Vgs grows with heat. The fixed current then rises by 1.5, 2.1 and 0.4 % from 0 to 100 °C at tt, ss and ff, while the reference current, now from 8 fins, falls by 13 % (scratch runs). The supply share is 6 kΩ, about 15 µA at tt, and its enable switch has 16 fins so that it drops about 6 mV. These values were set by Newton steps on the supply shift, the temperature drift and the frequency at tt, then checked at every corner. With the V-to-I unchanged the outer-tap gain ratio fell to 0.803 at tt, at the 0.23 tap (vco bench). The V-to-I was widened from 240 to 320 fins, which conducts more at the 0.23 tap, and its degeneration was raised from 600 to 630 Ω to take back part of the rise in gain. At 650 Ω the bias noise at ss rose to 27.9 nV/√Hz (scratch `.noise` runs of the model's bias noise deck).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -272,4 +272,4 @@ The ring inverters are slvt, and the rest of the ring's slowdown with heat is ta
 | overlap (%) | 73.6 | 73.6 | 72.6 |
 | oscillator power (mW) | 2.305 | 1.571 | 3.910 |
 
-The figures are from `signoff sim signoff/ferry.toml vco` at each corner (schematic). The inner gain rose by about 6 % at tt (5.80 to 9.49 GHz/V over the bands, against 5.44 to 9.03), and the power at tt by 0.21 mW. The model bench at ss gives 25.06 nV/√Hz of bias noise (was 25.2), a bandwidth of 11.63 to 11.95 MHz, 55.0° of phase margin and 2.34 ps of jitter. The divider keeps its 40 % margin at ff (`div`), and the buffer's duty error at ss rose from 4.17 to 4.55 % against 5 % (`buf`), with the ring's own duty at 50.1 %. The `hold` bench at ff gives 67.1 mV of margin, against 83.3 mV before, at band 7 held at 100 °C and 0.735 V. There vctrl sits 16 mV lower. The likely cause is the larger supply share, which weighs more against the small V-to-I current at a low tap, so that a high supply speeds the ring up there. No run separated it from the other changes.
+The figures are from `signoff sim signoff/ferry.toml vco` at each corner (schematic). The inner gain rose by about 6 % at tt (5.80 to 9.49 GHz/V over the bands, against 5.44 to 9.03), and the power at tt by 0.21 mW. The model bench at ss gives 25.06 nV/√Hz of bias noise (was 25.2), a bandwidth of 11.63 to 11.95 MHz, 55.0° of phase margin and 2.34 ps of jitter. The lock bench at tt, run with two simulations at a time, locks at 250 and 200 MHz with spurs of −57.9 and −56.5 dBc and static errors of −6.2 and −7.0 ps, and the PLL draws 2.93 mW in lock (was 2.73). The divider keeps its 40 % margin at ff (`div`), and the buffer's duty error at ss rose from 4.17 to 4.55 % against 5 % (`buf`), with the ring's own duty at 50.1 %. The `hold` bench at ff gives 67.1 mV of margin, against 83.3 mV before, at band 7 held at 100 °C and 0.735 V. There vctrl sits 16 mV lower. The likely cause is the larger supply share, which weighs more against the small V-to-I current at a low tap, so that a high supply speeds the ring up there. No run separated it from the other changes.
