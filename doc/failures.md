@@ -272,4 +272,4 @@ The ring inverters are slvt, and the rest of the ring's slowdown with heat is ta
 | overlap (%) | 73.6 | 73.6 | 72.6 |
 | oscillator power (mW) | 2.305 | 1.571 | 3.910 |
 
-The figures are from `signoff sim signoff/ferry.toml vco` at each corner (schematic). The inner gain rose by about 6 % at tt (5.80 to 9.49 GHz/V over the bands, against 5.44 to 9.03), and the power at tt by 0.21 mW. The model bench at ss gives 25.06 nV/√Hz of bias noise (was 25.2), a bandwidth of 11.63 to 11.95 MHz, 55.0° of phase margin and 2.34 ps of jitter. The lock bench at tt, run with two simulations at a time, locks at 250 and 200 MHz with spurs of −57.9 and −56.5 dBc and static errors of −6.2 and −7.0 ps, and the PLL draws 2.93 mW in lock (was 2.73). The divider keeps its 40 % margin at ff (`div`), and the buffer's duty error at ss rose from 4.17 to 4.55 % against 5 % (`buf`), with the ring's own duty at 50.1 %. The `hold` bench at ff gives 67.1 mV of margin, against 83.3 mV before, at band 7 held at 100 °C and 0.735 V. There vctrl sits 16 mV lower. The likely cause is the larger supply share, which weighs more against the small V-to-I current at a low tap, so that a high supply speeds the ring up there. No run separated it from the other changes.
+The figures are from `signoff sim signoff/ferry.toml vco` at each corner (schematic). The inner gain rose by about 6 % at tt (5.80 to 9.49 GHz/V over the bands, against 5.44 to 9.03), and the power at tt by 0.21 mW. The model bench at ss gives 25.06 nV/√Hz of bias noise (was 25.2), a bandwidth of 11.63 to 11.95 MHz, 55.0° of phase margin and 2.34 ps of jitter. The lock bench at tt, run with two simulations at a time, locks at 250 and 200 MHz with spurs of −57.9 and −56.5 dBc and static errors of −6.2 and −7.0 ps, and the PLL draws 2.93 mW in lock (was 2.73). The divider keeps its 40 % margin at ff (`div`), and the buffer's duty error at ss rose from 4.17 to 4.55 % against 5 % (`buf`), with the ring's own duty at 50.1 %. The `hold` bench at ff gives 67.1 mV of margin, against 83.3 mV before, at band 7 held at 100 °C and 0.735 V. There vctrl sits 16 mV lower. The likely cause is the larger supply share, which weighs more against the small V-to-I current at a low tap, so that a high supply speeds the ring up there. No run separated it from the other changes. At tt and ss the hold margin rose to 120.2 and 110.4 mV (was 115.5 and 100.1), and the held bandwidth at ff now reaches 15.78 MHz against 15 (was 16.29). The buffer's duty error fell to 2.77 % at tt and 2.03 % at ff.
