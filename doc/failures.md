@@ -295,3 +295,27 @@ The integer trim moves the code of single held points by 2.5 to 3 % at a time, s
 Each figure comes from `signoff sim signoff/ferry.toml hold` or `model` at that corner on 60da4b2, from schematic band curves. The `lock` bench at tt locked at 250 and 200 MHz, with a static phase error of −9.15 and −9.70 ps, a spur of −47.2 and −45.8 dBc, 2.98 % between the model and the transistors, and 2.73 mW. The trimmed bandwidth in the `model` bench lies above the 11.25 MHz target, because the bench uses the pump current measured at the locked vctrl, the local gain there and the sampled loop, while the trim works from the nominal unit current, the inner-tap gain and the continuous loop.
 
 The change has three costs. The lock time at ff rose from 5.16 to 5.49 µs against 6 µs, because the zero at 1 MHz leaves a slow tail in the step response. The reference spur at tt rose from −58.8 to −47.2 dBc (−57.6 to −45.8 dBc at 200 MHz), because C2 is halved and the third pole moved from 41 to 81 MHz. The presets take about twice as long to settle C1. In scratch runs of `bias` and `lf` alone at ss, C1 came within 1 mV of the tap 50.8 ns after the step from the 0.36 to the 0.64 tap (23.4 ns with 7.3 pF) and 43.6 ns after the step back to the middle tap (20.1 ns). When the gain count starts 16 cycles after its step (64 ns at 250 MHz), C1 is 0.38 mV and vctrl 0.06 mV short, and when the loop closes 19 cycles after the return (76 ns), C1 is 0.11 mV off. The ripple capacitor fault now draws C2 at 2 pF, and the `model` bench on a patched copy gave phase margins of 40.95° at tt and 31.73° at ss against 45°, so phase_margin fails (50.91° at ff).
+
+## vco: a supply share whose slope rises with heat
+
+The 43 kΩ share resistor was to be replaced by a path whose conductance rises with heat, so that the hot and cold supply shifts meet. A 30 kΩ share moved both shifts by about −0.47 % at tt, so 1 µS of share conductance moves the shift by about 0.047 %, and closing the 0.9 % gap at tt needs a share of about 14 µS at 0 °C and 33 µS at 100 °C (scratch runs of band 3 at the middle tap, six points a corner). DC sweeps of single fins give that ratio only in weak inversion: an lvt p device with 80 mV across it conducts 1.6 times more at 100 °C than at 0 °C at a Vsg of 0.30 V and 2.9 times at 0.25 V, at every corner within 3 %. Its current rises with its conductance, so the share would lift the fixed current by about 20 % from 0 to 100 °C, far more than the reference can take back. The path was not drawn.
+
+## vco: slvt ring inverters with the reference alone
+
+With slvt inverters the ring's supply shift no longer depends on temperature, because their overdrive is large against the fall of Vt with heat. With the 43 kΩ share a 5 % supply drop moved band 3 by +2.31 % cold and +2.28 % hot at tt and +1.79 and +1.99 % at ss, against −0.05 and +0.85 % at tt with lvt inverters. Slvt on one side only left half the gap (0.49 % at tt and 0.82 % at ss with the n side in slvt). The ring with slvt inverters, however, slows by about 5 % from 0 to 100 °C at a fixed starving current, against about 2 % with lvt inverters, and the fixed current was flat over temperature. A 10 kΩ share centred the shifts, and the reference at 8 and 5 fins gave drifts of 1.98, 2.03 and 2.43 % and 1.41, 1.98 and 2.25 % at tt, ss and ff. At 3 fins the reference ran short of headroom at low supply (15.9 µA at 0.95 of vdd against 17.0 µA at 1.0 at ss and 0 °C), and both shifts at ss reached −1.9 and −1.1 %. The best design found with the n side in slvt gave 1.56, 0.94 and 1.60 % with a 22 kΩ share and 8 reference fins, but with too little margin and the band 9 % fast (all scratch runs).
+
+## vco: held band drift met with slvt inverters and a warmer fixed source
+
+The ring inverters are slvt, and the rest of the ring's slowdown with heat is taken up by the fixed current source. It now runs at under half the current density of its diode (108 fins over 285 Ω against 2 fins over 5.4 kΩ), so the difference of their Vgs grows with heat. The fixed current then rises by 1.5, 2.1 and 0.4 % from 0 to 100 °C at tt, ss and ff, while the reference current, now from 8 fins, falls by 13 % (scratch runs). The supply share is 6 kΩ, about 15 µA at tt, and its enable switch has 16 fins so that it drops about 6 mV. These values were set by Newton steps on the supply shift, the temperature drift and the frequency at tt, then checked at every corner. With the V-to-I unchanged the outer-tap gain ratio fell to 0.803 at tt, at the 0.23 tap (vco bench). The V-to-I was widened from 240 to 320 fins, which conducts more at the 0.23 tap, and its degeneration was raised from 600 to 630 Ω to take back part of the rise in gain. At 650 Ω the bias noise at ss rose to 27.9 nV/√Hz (scratch `.noise` runs of the model's bias noise deck).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| held band drift (%) | 0.952 | 1.130 | 0.999 |
+| supply shift (%) | +0.241 | −0.468 | +0.178 |
+| outer-tap gain ratio | 0.828 | 0.861 | 0.837 |
+| lowest band at 0.23 of vdd (GHz) | 4.593 | 3.794 | 6.074 |
+| highest band at 0.77 of vdd (GHz) | 11.058 | 8.883 | 14.533 |
+| overlap (%) | 73.6 | 73.6 | 72.6 |
+| oscillator power (mW) | 2.305 | 1.571 | 3.910 |
+
+The figures are from `signoff sim signoff/ferry.toml vco` at each corner (schematic). The inner gain rose by about 6 % at tt (5.80 to 9.49 GHz/V over the bands, against 5.44 to 9.03), and the power at tt by 0.21 mW. The model bench at ss gives 25.06 nV/√Hz of bias noise (was 25.2), a bandwidth of 11.63 to 11.95 MHz, 55.0° of phase margin and 2.34 ps of jitter. The lock bench at tt, run with two simulations at a time, locks at 250 and 200 MHz with spurs of −57.9 and −56.5 dBc and static errors of −6.2 and −7.0 ps, and the PLL draws 2.93 mW in lock (was 2.73). The divider keeps its 40 % margin at ff (`div`), and the buffer's duty error at ss rose from 4.17 to 4.55 % against 5 % (`buf`), with the ring's own duty at 50.1 %. The `hold` bench at ff gives 67.1 mV of margin, against 83.3 mV before, at band 7 held at 100 °C and 0.735 V. There vctrl sits 16 mV lower. The likely cause is the larger supply share, which weighs more against the small V-to-I current at a low tap, so that a high supply speeds the ring up there. No run separated it from the other changes. At tt and ss the hold margin rose to 120.2 and 110.4 mV (was 115.5 and 100.1), and the held bandwidth at ff now reaches 15.78 MHz against 15 (was 16.29). The buffer's duty error fell to 2.77 % at tt and 2.03 % at ff.
