@@ -28,8 +28,9 @@ GAIN_WINDOW = (0.5, 2.0)
 DRIVER_DELAY = 5e-12
 
 # Keep the behavioural runs at 2.5 ps. At 5 ps the behavioural divider's output stopped
-# ngspice with "timestep too small" at tt.
-BEHAVIOURAL_STEPS = ["2.5p"]
+# ngspice with "timestep too small" at tt, and at ff with the 16 pF filter the 250 MHz
+# settling run stopped at 2.5 ps in the same source, so a run that stops is repeated at 1 ps.
+BEHAVIOURAL_STEPS = ["2.5p", "1p"]
 
 # Run the check runs at a 2 ps maximum step, which takes about 40 % less CPU than 1 ps.
 # At tt it moved the open-loop frequency by 0.08 % and the gain ratio from 1.22 to 1.24,
