@@ -188,8 +188,8 @@ def bias(sheet, design):
     sheet.newline()
 
 
-DESIGN = {"up_model": "pmos_slvt", "up": (1, 4), "down": (1, 4), "replica": 32, "amp": 16, "buffer": 16, "tail": 16, "output": 128,
-          "sink": 192, "miller": "0.2p*cfac"}
+DESIGN = {"up_model": "pmos_slvt", "up": (1, 4), "down": (1, 4), "replica": 32, "amp": 16, "buffer": 16, "tail": 32, "output": 192,
+          "sink": 192, "miller": "0.1p*cfac"}
 
 
 def schematic(design):
