@@ -66,6 +66,16 @@ Np out in vdd vdd pmos_lvt nfin=3
 """
 
 
+def pfd_enable(vdd):
+    """Return the source that holds the PFD in reset at the operating point and releases it at START.
+
+    With en high from the start, the operating point can settle the PFD's reset loop
+    half way between the rails, and the first edges then resolve it at a step that
+    ngspice cannot take.
+    """
+    return f"vpe pfd_en 0 pwl(0 0 {START:.4g} 0 {START + 20e-12:.4g} {vdd})"
+
+
 def drivers(env, use_pfd, suffix):
     """Return the sources that give up, upb, dn and dnb at zero phase error."""
     vdd = env["vdd"]
@@ -77,7 +87,8 @@ xref1 refsrc refmid vdd 0 kinv
 xref2 refmid ref vdd 0 kinv
 xfb1 fbsrc fbmid vdd 0 kinv
 xfb2 fbmid fb vdd 0 kinv
-xpfd ref fb vdd up upb dn dnb vdd 0 pfd{suffix}
+{pfd_enable(vdd)}
+xpfd ref fb pfd_en up upb dn dnb vdd 0 pfd{suffix}
 """
     lines = []
     for name, high in [("up", True), ("upb", False), ("dn", True), ("dnb", False)]:
