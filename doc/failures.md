@@ -249,3 +249,23 @@ In the clean-clone run on cef2505 both open-loop runs at ff stopped ngspice with
 ## sign-off run: 60 minutes of spec with the model bench split in four
 
 The two circuit faults rerun their rows alone after the spec check, and the model bench then runs at every corner, so it had to get shorter. A first cut split its band table into four stepped runs of two bands each, started every ring run at ff at the second step, and split the ring's 30 kicks into two runs side by side. In a local `signoff run` on 056d259 the spec check took 3589 s against 3227 s on f2d3706: the four band runs read 14 windows for 10 points where two had read 24 for 20, so the band table did more work, and the lock bench's calibration at ff, started at 0.5 ps in all 16 of its oscillator runs where only 5 had stopped at 1 ps, took 15.9 minutes against 12.4. The band table now runs one stepped transient a tap, eight bands each with no vctrl step inside (40 windows in all, against 48), the lock bench's oscillator runs keep 1 ps first, and its calibration runs its eight middle-tap runs at once and both references' tap runs at once, where it had run two at a time. Only the model bench's band runs and the lock bench's open-loop runs start at the second step at ff. The clean-clone run on cb02952 then took 58.3 minutes: spec 3076 s, the three faults 405 s, with the lock run at ff starting 10.5 minutes in and taking 41.1.
+
+## cp: current steering removes the switched-node charge, weak-inversion offsets remain
+
+The pump was redrawn to steer each bit's up and down current either into vctrl or into a node `dump` that a two-stage buffer holds at vctrl, so every source runs all the time and its drain never floats or moves between pulses. Each bit has an output switch and a dump switch on each side, driven by NAND and NOR gates on all four PFD outputs, so the dummy loads on `upb` and `dn` were dropped. The reference, the pmos bias diode and the replica lost the switch replicas on the rail side, and the replica's switches sit between its sources and `rep`. With the sources as before (two pmos of 4 fins a unit, three nmos of 2 fins a unit, in weak inversion) the `cp` bench at ss gave charges of either sign with the offsets (+0.52 and −0.63 fC at code 31 and 0.15 V, where the switched-source pump gave +1.00 and −0.01 fC), so the fixed part from the switched nodes had gone. The offsets still moved up against down by about 70 %, seed 11 at code 255 and 0.15 V had not settled after four cycles (−15.6 fC, −18.9 fC the cycle before), and spe_pump was 97.1 ps (`signoff sim signoff/ferry.toml cp --corner ss` on that cut). Operating points of that cut at ss also put `dump` 9 to 37 mV and `rep` up to 14 mV below vctrl at the top of the window, because neither amplifier could pull its output low enough there.
+
+## cp: steered sources at a gm/Id near 12
+
+The sources are now four devices in series at one fin a unit (pmos SLVT for up, nmos LVT for down), and the reference diode, the pmos bias diode, the replica (32 units) and the buffer's sink are built from the same stacks. The replica amplifier drives `vbp` through a pmos and an nmos mirror, so that `vbp` can swing close to either rail, and the buffer's devices are SLVT. Operating points at code 255 put the offsets' mismatch at ±41 % at ss, ±45 % at tt and ±42 % at ff, `dump` within 15 mV of vctrl and the currents within −6 to +5 % of nominal over the window at every corner. With a 256-fin output device in the buffer the `cp` bench gave 36.5 ps at ss, but its dc sweep at tt stopped for code 63 ("Transient op failed" after source stepping). A scratch run of that dc deck with an ideal buffer converged in every sweep, and so did the dc decks of all three corners with a 128- or 192-fin output device.
+
+## cp: dump buffer too slow for seed 11
+
+With a 128-fin output device the `cp` bench gave 42.6 ps at tt and 51.5 ps at ss, both from seed 11 at code 255 and vctrl = 0.15 V with the offsets weakening up, whose charge was still moving after four cycles (−8.0 fC against −12.1 fC the cycle before at ss). Every other run had settled, and the worst of them was seed 53 at the same point. The buffer's loop, with a 0.2 pF Miller capacitor and a 16-unit tail, took most of a 5 ns cycle to recover from the step in its load current at each pulse. With a 32-unit tail, a 0.1 pF Miller capacitor and a 192-fin output device, seed 11 settles to within 0.02 fC between the last two cycles, and the bench gives 26.4 ps at tt and 32.1 ps at ss (`signoff sim signoff/ferry.toml cp` at each corner).
+
+## cp bench: PFD released halfway between the rails
+
+At ff the runs of seeds 11 and 41 stopped with "timestep too small" at the first reference edge (1.04 ns), with trapezoidal and with gear integration alike, and seed 79 found no operating point, each on its first start-up, so the bench printed ngspice's words and signoff gave no figure, as it had for the switched-source pump. A saved run of seed 11 showed the cause. The deck tied the PFD's `en` to vdd, and its operating point left the reset loop halfway between the rails (`au` 0.39 V, `d0` 0.36 V, `rst` 0.15 V), which resolved during the first nanosecond into a state with `dn` at 0.68 V and `ad` held at 0.31 V, and the run stopped at the first reset after it. The stop needs the PFD's own mismatch: a run with only the PFD's thresholds offset stops, one with only the PFD's at zero runs through, and no single device carries it. The bench now holds `en` low at the operating point and raises it at 0.2 ns, as the lock bench does, so the PFD starts in reset. The bench then runs at ff without a retry and gives 21.3 ps, and tt and ss are unchanged (26.4 and 32.1 ps).
+
+## cp: doubled wire load
+
+At 0.30 fF the `cp` bench gives 36.0 ps at tt, 42.2 ps at ss and −22.9 ps at ff (`signoff sim signoff/ferry.toml cp --at cwire=0.30e-15` at each corner). The charges from the offsets grow by about a third at every level and at both signs, as longer PFD pulses on the heavier nets would make them, but the pulse widths at 0.30 fF were not measured.
