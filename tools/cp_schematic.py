@@ -9,10 +9,10 @@ BITS = 8
 HEADER = "v {xschem version=3.4.6 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 
 NOTES = [
-    "Current-steering charge pump, 8 binary-weighted bits of 0.9 uA at tt. Written by tools/cp_schematic.py; edit that script, not this file.",
+    "Current-steering charge pump, 8 binary-weighted bits of 0.9 uA at tt. Written by tools/cp_schematic.py, so edit the script and not this file.",
     "Every source runs all the time. Each bit steers its up and its down current either into vctrl or into dump, which a unity-gain buffer holds at vctrl, so the source drains never float and never move between pulses.",
-    "Replica bias: the replica branch carries eight units through closed output switches, and the amplifier trims the pmos bias diode until the replica node rep sits at vctrl, so up matches down across the window.",
-    "ibias is sunk here by the diode-connected nmos stack Nrefa to Nrefc: 7.0 uA at tt (eight pump units) from bias, scaling as vdd / rfac.",
+    "Replica bias: the replica branch carries 32 units through closed output switches, and the amplifier trims vbp until the replica node rep sits at vctrl, so up matches down across the window.",
+    "ibias is sunk here by the diode-connected nmos stack Nrefa to Nrefd, 7.0 uA at tt (eight pump units) from bias, scaling as vdd / rfac.",
 ]
 
 PINS = [("ipin", name) for name in ["up", "upb", "dn", "dnb"]]
@@ -112,21 +112,21 @@ def bit(sheet, k, design):
     up_fins, up_series = design["up"]
     down_fins, down_series = design["down"]
     stack(sheet, f"Nupc{k}", design["up_model"], up_fins * units, f"pu{k}", "vbp", "vdd", up_series,
-          f"up source, {units} units at {up_fins} fins, {up_series} in series for a gm/Id near 12")
+          f"up source, {units} units at {up_fins} fin, {up_series} in series for a gm/Id near 14")
     sheet.fet(f"Nupsw{k}", SWITCH["p"], units, "vctrl", f"gp{k}", f"pu{k}",
-              "up output switch, 1 fin a unit")
+              "up output switch, 1 fin a unit like the replica's")
     sheet.fet(f"Nupdp{k}", SWITCH["p"], units, "dump", f"gq{k}", f"pu{k}",
-              "up dump switch, the output switch's twin")
+              "up dump switch, the output switch's twin, so pu sits at one level in both states")
     nand(sheet, f"Nupon{k}", "up", f"code{k}", f"gp{k}", NAND_FINS[k],
          "nand of up and the code bit closes the output switch")
     nor(sheet, f"Nupoff{k}", "upb", f"codeb{k}", f"gq{k}", NOR_FINS[k],
         "nor of upb and the inverted code bit opens the dump switch")
     stack(sheet, f"Ndnc{k}", "nmos_lvt", down_fins * units, f"pd{k}", "ibias", "vss", down_series,
-          f"down source, {units} units at {down_fins} fins, {down_series} in series for a gm/Id near 12")
+          f"down source, {units} units at {down_fins} fin, {down_series} in series for a gm/Id near 14")
     sheet.fet(f"Ndnsw{k}", SWITCH["n"], units, "vctrl", f"gn{k}", f"pd{k}",
-              "down output switch, 1 fin a unit")
+              "down output switch, 1 fin a unit like the replica's")
     sheet.fet(f"Ndndp{k}", SWITCH["n"], units, "dump", f"gd{k}", f"pd{k}",
-              "down dump switch, the output switch's twin")
+              "down dump switch, the output switch's twin, so pd sits at one level in both states")
     nor(sheet, f"Ndnon{k}", "dnb", f"codeb{k}", f"gn{k}", NOR_FINS[k],
         "nor of dnb and the inverted code bit closes the output switch")
     nand(sheet, f"Ndnoff{k}", "dn", f"code{k}", f"gd{k}", NAND_FINS[k],
@@ -142,6 +142,8 @@ def bias(sheet, design):
     down_fins, down_series = design["down"]
     replica = design["replica"]
     sink = design["sink"]
+
+    # Place the reference and bias diodes
     stack(sheet, "Nref", "nmos_lvt", 8 * down_fins, "ibias", "ibias", "vss", down_series,
           "reference diode for ibias, eight units, the stack of a down source")
     sheet.cap("C1", "1p*cfac", "ibias", "vss", "holds the nmos gates against switching kicks")
@@ -152,6 +154,7 @@ def bias(sheet, design):
     sheet.cap("C2", "1p*cfac", "vdd", "vbp", "holds the pmos gates, sets the replica loop's dominant pole")
     sheet.newline()
 
+    # Place the replica and its amplifier
     stack(sheet, "Nrep", design["up_model"], replica * up_fins, "w1", "vbp", "vdd", up_series,
           f"replica up source, {replica} units, large to keep its mismatch small")
     sheet.fet("Nrepsw", SWITCH["p"], replica, "rep", "vss", "w1", "closed up output switch")
@@ -172,33 +175,40 @@ def bias(sheet, design):
     sheet.fet("Namps", "nmos_lvt", design["amp"], "vbp", "dc", "vss")
     sheet.newline()
 
+    # Place the dump buffer
     stack(sheet, "Nbuftail", "nmos_lvt", design["tail"] * down_fins, "tb", "ibias", "vss", down_series,
-          f"dump buffer tail, {design['tail']} units")
+          f"dump buffer tail, {design['tail']} units, so dump recovers from each pulse within the cycle")
     sheet.fet("Nbufa", "nmos_slvt", design["buffer"], "ba", "dump", "tb", "buffer input pair, slvt like the amplifier's")
     sheet.fet("Nbufb", "nmos_slvt", design["buffer"], "bo", "vctrl", "tb")
     sheet.fet("Nbufm", "pmos_slvt", design["buffer"], "ba", "ba", "vdd",
               "buffer mirror load, slvt to keep the pair saturated at the top")
     sheet.fet("Nbufo", "pmos_slvt", design["buffer"], "bo", "ba", "vdd")
     sheet.fet("Nbufp", "pmos_slvt", design["output"], "dump", "bo", "vdd",
-              "output device, sources the sink's current plus any excess of down over up")
+              "output device, 192 fins: 256 stalled the pump bench's dc sweep at tt, 128 left dump 15 mV low at the top")
     stack(sheet, "Nbufs", "nmos_lvt", sink * down_fins, "dump", "ibias", "vss", down_series,
           f"output sink, {sink} units, above the worst excess of up over down with offsets")
-    sheet.cap("C3", design["miller"], "bo", "dump", "Miller capacitor of the buffer")
+    sheet.cap("C3", design["miller"], "bo", "dump", "Miller capacitor, 0.2 pF left dump unsettled after four cycles")
     sheet.cap("C4", "2p*cfac", "dump", "vss", "holds dump through the switching edges")
     sheet.newline()
 
 
-DESIGN = {"up_model": "pmos_slvt", "up": (1, 4), "down": (1, 4), "replica": 32, "amp": 16, "buffer": 16, "tail": 32, "output": 192,
-          "sink": 192, "miller": "0.1p*cfac"}
+DESIGN = {
+    "up_model": "pmos_slvt", "up": (1, 4), "down": (1, 4), "replica": 32, "amp": 16,
+    "buffer": 16, "tail": 32, "output": 192, "sink": 192, "miller": "0.1p*cfac",
+}
 
 
 def schematic(design):
     sheet = Sheet()
+
+    # Place the notes and pins
     for index, text in enumerate(NOTES):
         sheet.note(text, 0, -800 + 40 * index, size=0.3)
     for index, (kind, name) in enumerate(PINS):
         y = 40 * index
         sheet.lines.append(f"C {{{kind}.sym}} -400 {y} 0 0 {{name=p{index + 1} lab={name}}}")
+
+    # Place the bits, then their bias
     for k in range(BITS):
         bit(sheet, k, design)
     bias(sheet, design)
@@ -211,12 +221,16 @@ def main():
     parser.add_argument("--set", action="append", default=[], metavar="KEY=VALUE",
                         help="override one entry of the design, as a Python literal")
     args = parser.parse_args()
+
+    # Apply the overrides
     design = dict(DESIGN)
     for item in args.set:
         key, value = item.split("=", 1)
         if key not in design:
             raise SystemExit(f"unknown design entry {key}")
         design[key] = value if key in ("miller", "up_model") else ast.literal_eval(value)
+
+    # Write the schematic
     args.output.write_text(schematic(design))
     print(f"wrote {args.output}")
 
