@@ -269,3 +269,7 @@ At ff the runs of seeds 11 and 41 stopped with "timestep too small" at the first
 ## cp: doubled wire load
 
 At 0.30 fF the `cp` bench gives 36.0 ps at tt, 42.2 ps at ss and −22.9 ps at ff (`signoff sim signoff/ferry.toml cp --at cwire=0.30e-15` at each corner). The charges from the offsets grow by about a third at every level and at both signs, as longer PFD pulses on the heavier nets would make them, but the pulse widths at 0.30 fF were not measured.
+
+## lock bench: 200 MHz settling run at ff stops with the steered pump
+
+With the steered pump the lock bench locks at tt (−4.9 ps, −61.4 dBc, model error 3.9 %, 3.04 mW) and ss (−7.2 ps, −59.4 dBc, 2.6 %), and at ff both check runs and the 250 MHz settling run finish, but the 200 MHz settling run stops with "timestep too small" at 18.64 ns, naming `xpfd.rst`, so the bench gives no figures at ff (`signoff sim signoff/ferry.toml lock` at each corner). The stop falls in the 2.5 ps step in which fb's edge starts to pull `ad` down to set DN. A save of every node up to that step shows no node ringing from step to step. The same deck runs to its 190 ns stop with gear integration at 2.5 ps and with the trapezoidal rule at 2 ps, and to 20 ns with an ideal voltage follower in place of the dump buffer (scratch runs of the deck that `lock` wrote at ff). The saved run also shows `dump` 30 to 35 mV below vctrl while the UP pulse lifts vctrl across the filter resistor, so each pulse still steps the down sources' drains by that much. Not fixed yet: the cause of the stop is not known, and the buffer does not follow vctrl within a pulse.
