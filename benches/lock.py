@@ -28,8 +28,10 @@ GAIN_WINDOW = (0.5, 2.0)
 DRIVER_DELAY = 5e-12
 
 # Keep the behavioural runs at 2.5 ps. At 5 ps the behavioural divider's output stopped
-# ngspice with "timestep too small" at tt.
-BEHAVIOURAL_STEPS = ["2.5p"]
+# ngspice with "timestep too small" at tt. A run that stops at 2.5 ps runs again at 2 ps,
+# because at ff one 200 MHz settling run stopped at a DN edge that a reference 0.3 ps
+# earlier or later, gear integration or a 2 ps step all took.
+BEHAVIOURAL_STEPS = ["2.5p", "2p"]
 
 # Run the check runs at a 2 ps maximum step, which takes about 40 % less CPU than 1 ps.
 # At tt it moved the open-loop frequency by 0.08 % and the gain ratio from 1.22 to 1.24,

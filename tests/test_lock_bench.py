@@ -40,3 +40,32 @@ def test_figure_names_of_the_second_reference():
     assert lock.figure_name("spe_ps", 200e6, False) == "spe_200mhz_ps"
     assert lock.figure_name("locked", 200e6, False) == "locked_200mhz"
     assert lock.figure_name("spur_dbc", 225e6, False) == "spur_225mhz_dbc"
+
+
+def test_behavioural_run_that_stops_runs_again_at_a_shorter_step(monkeypatch, tmp_path):
+    print("checking the retry of a behavioural run that stops")
+    tried = []
+
+    def stop_at_first_step(deck, folder, name, stop=None, timeout=None):
+        tried.append(deck)
+        if deck == lock.BEHAVIOURAL_STEPS[0]:
+            raise lock.spice.SpiceError(f"{name}: ngspice exit code 1, after 'Timestep too small'")
+        return {}
+
+    monkeypatch.setattr(lock.calibration.spice, "run", stop_at_first_step)
+    used = lock.calibration.run_with_steps(lambda size: size, lock.BEHAVIOURAL_STEPS,
+                                           {"dir": tmp_path}, "settle200", 1e-7)
+    assert used == "2p"
+    assert tried == ["2.5p", "2p"]
+
+
+def test_behavioural_run_that_stops_at_every_step_fails(monkeypatch, tmp_path):
+    print("checking that a behavioural run stopping at every step fails")
+
+    def always_stop(deck, folder, name, stop=None, timeout=None):
+        raise lock.spice.SpiceError(f"{name}: ngspice exit code 1, after 'Timestep too small'")
+
+    monkeypatch.setattr(lock.calibration.spice, "run", always_stop)
+    with pytest.raises(lock.spice.SpiceError):
+        lock.calibration.run_with_steps(lambda size: size, lock.BEHAVIOURAL_STEPS,
+                                        {"dir": tmp_path}, "settle200", 1e-7)
