@@ -272,4 +272,4 @@ At 0.30 fF the `cp` bench gives 36.0 ps at tt, 42.2 ps at ss and −22.9 ps at f
 
 ## lock bench: 200 MHz settling run at ff stops with the steered pump
 
-With the steered pump the lock bench locks at tt (−4.9 ps, −61.4 dBc, model error 3.9 %, 3.04 mW) and ss (−7.2 ps, −59.4 dBc, 2.6 %), and at ff both check runs and the 250 MHz settling run finish, but the 200 MHz settling run stops with "timestep too small" at 18.64 ns, naming `xpfd.rst`, so the bench gives no figures at ff (`signoff sim signoff/ferry.toml lock` at each corner). The stop falls in the 2.5 ps step in which fb's edge starts to pull `ad` down to set DN. A save of every node up to that step shows no node ringing from step to step. The same deck runs to its 190 ns stop with gear integration at 2.5 ps and with the trapezoidal rule at 2 ps, and to 20 ns with an ideal voltage follower in place of the dump buffer (scratch runs of the deck that `lock` wrote at ff). The saved run also shows `dump` 30 to 35 mV below vctrl while the UP pulse lifts vctrl across the filter resistor, so each pulse still steps the down sources' drains by that much. Not fixed yet: the cause of the stop is not known, and the buffer does not follow vctrl within a pulse.
+With the steered pump the lock bench locked at tt and ss, and at ff both check runs and the 250 MHz settling run finished, but the 200 MHz settling run stopped with "timestep too small" at 18.64 ns, naming `xpfd.rst`, so the bench gave no figures at ff (`signoff sim signoff/ferry.toml lock` at each corner). The stop fell in the 2.5 ps step in which fb's edge starts to pull `ad` down to set DN, and a save of every node up to that step showed no node ringing from step to step. The same deck ran to its 190 ns stop with gear integration at 2.5 ps and with the trapezoidal rule at 2 ps, and to 60 ns with the reference source moved by +0.3, −0.3, +0.7, +1.3 or −1.1 ps (scratch runs of the deck that `lock` wrote at ff), so the stop depends on where the edge falls on the step grid rather than on the loop. A behavioural run that stops at 2.5 ps now runs again at 2 ps, and the lock bench then meets every row at ff (−3.1 ps, −67.1 dBc, model error 6.3 %). The saved run also shows `dump` 30 to 35 mV below vctrl while the UP pulse lifts vctrl across the filter resistor, because the buffer cannot follow vctrl within a pulse, so each pulse steps the down sources' drains by that much. The spe_lock figures (−4.9 ps at tt, −7.2 ps at ss) include that charge.
