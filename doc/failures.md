@@ -268,7 +268,7 @@ At ff the runs of seeds 11 and 41 stopped with "timestep too small" at the first
 
 ## cp: doubled wire load
 
-At 0.30 fF the `cp` bench gives 36.0 ps at tt, 42.2 ps at ss and −22.9 ps at ff (`signoff sim signoff/ferry.toml cp --at cwire=0.30e-15` at each corner). The charges from the offsets grow by about a third at every level and at both signs, as longer PFD pulses on the heavier nets would make them, but the pulse widths at 0.30 fF were not measured.
+At 0.30 fF the `cp` bench gives 36.0 ps at tt, 42.2 ps at ss and −22.9 ps at ff (`signoff sim signoff/ferry.toml cp --at cwire=0.30e-15` at each corner). The charges from the offsets grow by about a third at every level and at both signs, as longer PFD pulses on the heavier nets would make them, but the pulse widths at 0.30 fF were not measured. The lock bench at 0.30 fF met every row at all three corners (spe_lock −5.4, −7.7 and −3.1 ps at tt, ss and ff), with the 250 MHz settling run at ff run again at 2 ps after a stop at 2.5 ps.
 
 ## lock bench: 200 MHz settling run at ff stops with the steered pump
 
