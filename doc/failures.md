@@ -254,7 +254,7 @@ The two circuit faults rerun their rows alone after the spec check, and the mode
 
 The pump was redrawn to steer each bit's up and down current either into vctrl or into a node `dump` that a two-stage buffer holds at vctrl, so every source runs all the time and its drain never floats or moves between pulses. Each bit has an output switch and a dump switch on each side, driven by NAND and NOR gates on all four PFD outputs, so the dummy loads on `upb` and `dn` were dropped. The reference, the pmos bias diode and the replica lost the switch replicas on the rail side, and the replica's switches sit between its sources and `rep`. With the sources as before (two pmos of 4 fins a unit, three nmos of 2 fins a unit, in weak inversion) the `cp` bench at ss gave charges of either sign with the offsets (+0.52 and −0.63 fC at code 31 and 0.15 V, where the switched-source pump gave +1.00 and −0.01 fC), so the fixed part from the switched nodes had gone. The offsets still moved up against down by about 70 %, seed 11 at code 255 and 0.15 V had not settled after four cycles (−15.6 fC, −18.9 fC the cycle before), and spe_pump was 97.1 ps (`signoff sim signoff/ferry.toml cp --corner ss` on that cut). Operating points of that cut at ss also put `dump` 9 to 37 mV and `rep` up to 14 mV below vctrl at the top of the window, because neither amplifier could pull its output low enough there.
 
-## cp: steered sources at a gm/Id near 12
+## cp: steered sources at a gm/Id near 14
 
 The sources are now four devices in series at one fin a unit (pmos SLVT for up, nmos LVT for down), and the reference diode, the pmos bias diode, the replica (32 units) and the buffer's sink are built from the same stacks. The replica amplifier drives `vbp` through a pmos and an nmos mirror, so that `vbp` can swing close to either rail, and the buffer's devices are SLVT. Operating points at code 255 put the offsets' mismatch at ±41 % at ss, ±45 % at tt and ±42 % at ff, `dump` within 15 mV of vctrl and the currents within −6 to +5 % of nominal over the window at every corner. With a 256-fin output device in the buffer the `cp` bench gave 36.5 ps at ss, but its dc sweep at tt stopped for code 63 ("Transient op failed" after source stepping). A scratch run of that dc deck with an ideal buffer converged in every sweep, and so did the dc decks of all three corners with a 128- or 192-fin output device.
 
