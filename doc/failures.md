@@ -319,3 +319,27 @@ The ring inverters are slvt, and the rest of the ring's slowdown with heat is ta
 | oscillator power (mW) | 2.305 | 1.571 | 3.910 |
 
 The figures are from `signoff sim signoff/ferry.toml vco` at each corner (schematic). The inner gain rose by about 6 % at tt (5.80 to 9.49 GHz/V over the bands, against 5.44 to 9.03), and the power at tt by 0.21 mW. The model bench at ss gives 25.06 nV/√Hz of bias noise (was 25.2), a bandwidth of 11.63 to 11.95 MHz, 55.0° of phase margin and 2.34 ps of jitter. The lock bench at tt, run with two simulations at a time, locks at 250 and 200 MHz with spurs of −57.9 and −56.5 dBc and static errors of −6.2 and −7.0 ps, and the PLL draws 2.93 mW in lock (was 2.73). The divider keeps its 40 % margin at ff (`div`), and the buffer's duty error at ss rose from 4.17 to 4.55 % against 5 % (`buf`), with the ring's own duty at 50.1 %. The `hold` bench at ff gives 67.1 mV of margin, against 83.3 mV before, at band 7 held at 100 °C and 0.735 V. There vctrl sits 16 mV lower. The likely cause is the larger supply share, which weighs more against the small V-to-I current at a low tap, so that a high supply speeds the ring up there. No run separated it from the other changes. At tt and ss the hold margin rose to 120.2 and 110.4 mV (was 115.5 and 100.1), and the held bandwidth at ff now reaches 15.78 MHz against 15 (was 16.29). The buffer's duty error fell to 2.77 % at tt and 2.03 % at ff.
+
+## cp: current steering removes the switched-node charge, weak-inversion offsets remain
+
+The pump was redrawn to steer each bit's up and down current either into vctrl or into a node `dump` that a two-stage buffer holds at vctrl, so every source runs all the time and its drain never floats or moves between pulses. Each bit has an output switch and a dump switch on each side, driven by NAND and NOR gates on all four PFD outputs, so the dummy loads on `upb` and `dn` were dropped. The reference, the pmos bias diode and the replica lost the switch replicas on the rail side, and the replica's switches sit between its sources and `rep`. With the sources as before (two pmos of 4 fins a unit, three nmos of 2 fins a unit, in weak inversion) the `cp` bench at ss gave charges of either sign with the offsets (+0.52 and −0.63 fC at code 31 and 0.15 V, where the switched-source pump gave +1.00 and −0.01 fC), so the fixed part from the switched nodes had gone. The offsets still moved up against down by about 70 %, seed 11 at code 255 and 0.15 V had not settled after four cycles (−15.6 fC, −18.9 fC the cycle before), and spe_pump was 97.1 ps (`signoff sim signoff/ferry.toml cp --corner ss` on that cut). Operating points of that cut at ss also put `dump` 9 to 37 mV and `rep` up to 14 mV below vctrl at the top of the window, because neither amplifier could pull its output low enough there.
+
+## cp: steered sources at a gm/Id near 14
+
+The sources are now four devices in series at one fin a unit (pmos SLVT for up, nmos LVT for down), and the reference diode, the pmos bias diode, the replica (32 units) and the buffer's sink are built from the same stacks. The replica amplifier drives `vbp` through a pmos and an nmos mirror, so that `vbp` can swing close to either rail, and the buffer's devices are SLVT. Operating points at code 255 put the offsets' mismatch at ±41 % at ss, ±45 % at tt and ±42 % at ff, `dump` within 15 mV of vctrl and the currents within −6 to +5 % of nominal over the window at every corner. With a 256-fin output device in the buffer the `cp` bench gave 36.5 ps at ss, but its dc sweep at tt stopped for code 63 ("Transient op failed" after source stepping). A scratch run of that dc deck with an ideal buffer converged in every sweep, and so did the dc decks of all three corners with a 128- or 192-fin output device.
+
+## cp: dump buffer too slow for seed 11
+
+With a 128-fin output device the `cp` bench gave 42.6 ps at tt and 51.5 ps at ss, both from seed 11 at code 255 and vctrl = 0.15 V with the offsets weakening up, whose charge was still moving after four cycles (−8.0 fC against −12.1 fC the cycle before at ss). Every other run had settled, and the worst of them was seed 53 at the same point. The buffer's loop, with a 0.2 pF Miller capacitor and a 16-unit tail, took most of a 5 ns cycle to recover from the step in its load current at each pulse. With a 32-unit tail, a 0.1 pF Miller capacitor and a 192-fin output device, seed 11 settles to within 0.02 fC between the last two cycles, and the bench gives 26.4 ps at tt and 32.1 ps at ss (`signoff sim signoff/ferry.toml cp` at each corner).
+
+## cp bench: PFD released halfway between the rails
+
+At ff the runs of seeds 11 and 41 stopped with "timestep too small" at the first reference edge (1.04 ns), with trapezoidal and with gear integration alike, and seed 79 found no operating point, each on its first start-up, so the bench printed ngspice's words and signoff gave no figure, as it had for the switched-source pump. A saved run of seed 11 showed the cause. The deck tied the PFD's `en` to vdd, and its operating point left the reset loop halfway between the rails (`au` 0.39 V, `d0` 0.36 V, `rst` 0.15 V), which resolved during the first nanosecond into a state with `dn` at 0.68 V and `ad` held at 0.31 V, and the run stopped at the first reset after it. The stop needs the PFD's own mismatch: a run with only the PFD's thresholds offset stops, one with only the PFD's at zero runs through, and no single device carries it. The bench now holds `en` low at the operating point and raises it at 0.2 ns, as the lock bench does, so the PFD starts in reset. The bench then runs at ff without a retry and gives 21.3 ps, and tt and ss are unchanged (26.4 and 32.1 ps).
+
+## cp: doubled wire load
+
+At 0.30 fF the `cp` bench gives 36.0 ps at tt, 42.2 ps at ss and −22.9 ps at ff (`signoff sim signoff/ferry.toml cp --at cwire=0.30e-15` at each corner). The charges from the offsets grow by about a third at every level and at both signs, as longer PFD pulses on the heavier nets would make them, but the pulse widths at 0.30 fF were not measured. The lock bench at 0.30 fF met every row at all three corners (spe_lock −5.4, −7.7 and −3.1 ps at tt, ss and ff), with the 250 MHz settling run at ff run again at 2 ps after a stop at 2.5 ps.
+
+## lock bench: 200 MHz settling run at ff stops with the steered pump
+
+With the steered pump the lock bench locked at tt and ss, and at ff both check runs and the 250 MHz settling run finished, but the 200 MHz settling run stopped with "timestep too small" at 18.64 ns, naming `xpfd.rst`, so the bench gave no figures at ff (`signoff sim signoff/ferry.toml lock` at each corner). The stop fell in the 2.5 ps step in which fb's edge starts to pull `ad` down to set DN, and a save of every node up to that step showed no node ringing from step to step. The same deck ran to its 190 ns stop with gear integration at 2.5 ps and with the trapezoidal rule at 2 ps, and to 60 ns with the reference source moved by +0.3, −0.3, +0.7, +1.3 or −1.1 ps (scratch runs of the deck that `lock` wrote at ff), so the stop depends on where the edge falls on the step grid rather than on the loop. A behavioural run that stops at 2.5 ps now runs again at 2 ps, and the lock bench then meets every row at ff (−3.1 ps, −67.1 dBc, model error 6.3 %). The saved run also shows `dump` 30 to 35 mV below vctrl while the UP pulse lifts vctrl across the filter resistor, because the buffer cannot follow vctrl within a pulse, so each pulse steps the down sources' drains by that much. The spe_lock figures (−4.9 ps at tt, −7.2 ps at ss) include that charge.
