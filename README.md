@@ -103,7 +103,7 @@ Each analog block is one xschem leaf cell under `cells/`, with the reason for ea
 |---|---|---|
 | `pfd` | Dynamic tri-state PFD with a delayed reset, held in reset while `en` is low | `ref fb en up upb dn dnb vdd vss` |
 | `bias` | Resistor ladder giving the pump reference and the five preset taps (0.23, 0.36, 0.50, 0.64 and 0.77 of vdd), and the unit current across a resistor of R1's kind | `en vref vbot vlo vmid vhi vtop ibias vdd vss` |
-| `cp` | 8-bit binary-weighted switched-source pump, unit 0.9 µA, with a replica-bias amplifier | `up upb dn dnb code0 … code7 ibias vctrl vdd vss` |
+| `cp` | 8-bit binary-weighted current-steering pump, unit 0.9 µA. Every source runs all the time and each bit steers its current into vctrl or into a node that a unity-gain buffer holds at vctrl, so no source node floats between pulses. The sources are four devices in series, and a replica-bias amplifier matches up to down across the window. The schematic is written by `tools/cp_schematic.py` | `up upb dn dnb code0 … code7 ibias vctrl vdd vss` |
 | `lf` | R1 = 10 kΩ, C1 = 16 pF, C2 = 0.2 pF, with transmission-gate presets to the five taps | `vctrl vbot vlo vmid vhi vtop sel0 … sel4 vss vdd` |
 | `vco` | Three-stage current-starved ring with a fixed MOS load and a 3-bit bank of switched MOS capacitors on each stage. The ring's inverters are super-low threshold devices, whose supply shift is the same hot and cold. A fixed starving current from a weak-inversion reference, whose source runs below its diode's current density so that the current rises with heat, cancels the ring's slowing with temperature, a share of the supply through a resistor cancels its supply shift, and a degenerated V-to-I from vctrl adds the tuning current. Both starving lines (`vbp`, `vbn`) come from one chain of mirrors. The fixed current's gate (`vfix`) is RC-filtered against bias noise, and `settle` shorts the filter resistor through a transmission gate while it is high. The output blends the first and last ring nodes so that their duty errors cancel | `vctrl band0 band1 band2 en settle out out_div vdd vss` |
 | `div2` | TSPC divide-by-2 with true and complement outputs | `clk q qb vdd vss` |
