@@ -74,13 +74,13 @@ You need a machine with ngspice 45, xschem, Icarus Verilog 13, the ASAP7 kit und
 
 | Command | What it does |
 |---|---|
-| `make setup lock` | Builds the netlists and runs the typical lock run alone (`signoff sim signoff/ferry.toml lock --corner tt`, about 25 minutes) |
+| `make setup lock` | Builds the netlists and runs the typical lock run alone (`signoff sim signoff/ferry.toml lock --corner tt`, about 7 minutes) |
 | `make setup logic` | Runs the logic bench alone (cocotb and Icarus, under a minute) |
 | `make setup driver` | Builds the C bring-up driver into `build/driver/lib` and runs its bench against the logic (under a minute) |
 | `make flow` | Runs the logic through the kit's OpenROAD flow in `build/flow` and prints its slack and violations (7 to 11 minutes on two cores) |
 | `make flow-png` | Draws the last routed logic into `doc/flow_routed.png` with KLayout |
 | `make setup check` | Builds the netlists, runs the pytest tests, then `signoff run signoff/ferry.toml` whole at every corner, and prints `signoff/pending` |
-| `make wireloads` | Runs every bench at every corner with the wire load doubled to 0.30 fF (outside CI, about an hour on 8 cores), and writes `doc/wireloads.md` against the last `signoff run` in `build/signoff/ferry/spec` |
+| `make wireloads` | Runs every bench at every corner with the wire load doubled to 0.30 fF (outside CI, about 12 minutes on 8 cores), and writes `doc/wireloads.md` against the last `signoff run` in `build/signoff/ferry/spec` |
 | `make crossings` | Runs each block's shortest bench at the four crossings of the specification's ranges (outside CI; the two passive crossings are corners of their own in `tools/crossings.toml`), and writes `doc/crossings.md` |
 
 CI runs `.ci/run`, which calls `make setup`, `make netlists` and `make check`.
@@ -144,22 +144,24 @@ Five planted faults in `tests/faults/`, each a patch that `signoff run` applies 
 | `flow_fast_corner_only.patch` | The flow's corner settings left at the stock defaults, so synthesis maps the logic at the fast corner and the flow repairs it there alone | `logic_setup_slack` (flow) |
 | `lockwin_short_tap.patch` | The lock window's set gate takes its second input from the fifth delay stage, where its first input already is, in place of the eleventh | `lockwin_window` (lockwin bench) |
 
-The sign-off run, a clean-clone run of `.ci/run` on cb02952, took 58.3 minutes on 8 cores (17:00 to 17:58), of which the spec check of `signoff run` took 51.3 (3076 s) and the three faults 6.8 (405 s). Signoff runs eight bench runs at a time; the lock bench runs up to eight ngspice processes during its calibration and four after it, the model bench up to five and the other command benches up to two, so the minutes below, from each run's start to its end, were measured on a full machine.
+The sign-off run, a clean-clone run of `.ci/run` on c678d7c, took 22.4 minutes on 8 cores (21:54 to 22:17), of which the spec check of `signoff run` took 15.8 (945 s) and the five faults 6.5 (387 s), and its last line was SIGNOFF PASS. Signoff runs eight bench runs at a time; the lock bench runs up to eight ngspice processes during its calibration and four after it, the model bench up to five, the flow two cores and the other command benches up to two, so the minutes below, from each run's start to its end, were measured on a full machine. An earlier clean-clone run on cb02952, on a slower machine, took 58.3 minutes for the same benches without the flow and the driver, so allow for the machine.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `lock` | 35.7 | 35.2 | 41.1 |
-| `vco` | 23.0 | 21.4 | 24.2 |
-| `cp` | 26.2 | 25.0 | 16.9 |
-| `model` | 10.6 | 10.2 | 13.9 |
-| `div` | 11.6 | 10.4 | 10.4 |
-| `buf` | 8.3 | 7.7 | 7.4 |
-| `hold` | 7.3 | 6.4 | 5.0 |
-| `pfd` | 5.5 | 5.2 | 4.6 |
-| `lockwin` | 1.5 | 1.7 | 0.8 |
-| `logic` | 1.3 | | |
+| `flow` | 7.9 | | |
+| `lock` | 7.3 | 5.1 | 7.3 |
+| `div` | 4.6 | 4.5 | 4.3 |
+| `cp` | 4.4 | 3.9 | 4.0 |
+| `model` | 1.5 | 4.3 | 3.9 |
+| `vco` | 3.3 | 2.9 | 3.1 |
+| `hold` | 1.3 | 1.1 | 1.7 |
+| `buf` | 1.1 | 0.8 | 1.0 |
+| `logic` | 0.5 | | |
+| `pfd` | 0.4 | 0.4 | 0.4 |
+| `driver` | 0.3 | | |
+| `lockwin` | 0.3 | 0.3 | 0.2 |
 
-The `lock` run at ff started 10.5 minutes in, when the model run at tt had freed a slot, and it set the end of the spec check. At ff the open-loop runs start at 1 ps, where 2 ps stopped ngspice, and the check runs follow at 1 ps. The faults run after the spec check, each row alone at every corner, two corners at a time; the model bench's three corners take most of their 6.8 minutes.
+The `flow` run started 8.0 minutes in, when the first runs had freed their slots, and it set the end of the spec check. At ff the lock bench's open-loop runs start at 1 ps, where 2 ps stopped ngspice, and the check runs follow at 1 ps. The faults run after the spec check, each row alone at every corner, two corners at a time; the layout fault reruns the flow and takes most of their 6.5 minutes.
 
 ### Loop model
 
