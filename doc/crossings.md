@@ -2,7 +2,7 @@
 
 # Crossings
 
-Each block's shortest bench, run once under each crossing of the specification's ranges (`make crossings`, run folder `build/crossings`, with benches run again on their own in `build/crossings_vco`, read first). Blocks and benches: pfd by pfd, bias by model, cp by model, lf by model, vco by vco, div2 by div, clkbuf by buf, lockwin by lockwin.
+Each block's shortest bench, run once under each crossing of the specification's ranges (`make crossings`, run folder `build/crossings`). Blocks and benches: pfd by pfd, bias by model, cp by model, lf by model, vco by vco, div2 by div, clkbuf by buf, lockwin by lockwin.
 
 | Crossing | Configuration | Corner | Settings | What it is |
 |---|---|---|---|---|
@@ -24,23 +24,23 @@ Each cell is the worst figure under the crossing, with its margin inside the lim
 
 | Row | Limit | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|---|
-| band_low | at most 6.4 GHz | 3.748 (2.652) | 5.956 (0.4438) | 6.467 (−0.06695, **miss**) | 2.92 (3.48) |
-| band_high | at least 8 GHz | 9.013 (1.013) | 13.62 (5.616) | 13.21 (5.21) | 8.064 (0.06381) |
-| band_overlap | at least 20 % | 70.17 (50.17) | 66.46 (46.46) | 58.61 (38.61) | 73.49 (53.49) |
-| ugb | 9 to 15 MHz | 11.34 (2.34) | 14.65 (0.348) | 14.76 (0.236) | 11.11 (2.108) |
-| phase_margin | at least 45 deg | 55.99 (10.99) | 56.59 (11.59) | 57.87 (12.87) | 55.66 (10.66) |
-| jitter | at most 5 ps | 2.222 (2.778) | 1.503 (3.497) | 1.267 (3.733) | 2.234 (2.766) |
-| lock_time | at most 6 us | 5.02 (0.98) | 5.13 (0.87) | none | 5.06 (0.94) |
+| band_low | at most 6.4 GHz | 3.737 (2.663) | 5.973 (0.4271) | 6.285 (0.1147) | 3.105 (3.295) |
+| band_high | at least 8 GHz | 9.083 (1.083) | 13.52 (5.524) | 13.34 (5.342) | 7.959 (−0.04069, **miss**) |
+| band_overlap | at least 20 % | 74.5 (54.5) | 70.63 (50.63) | 68.64 (48.64) | 73.89 (53.89) |
+| ugb | 9 to 15 MHz | 10.9 (1.896) | 12.61 (2.388) | 9.583 (0.583) | 10.96 (1.956) |
+| phase_margin | at least 45 deg | 70.95 (25.95) | 68.28 (23.28) | 67.76 (22.76) | 70.97 (25.97) |
+| jitter | at most 5 ps | 2.143 (2.857) | 1.597 (3.403) | 1.393 (3.607) | none |
+| lock_time | at most 6 us | 5 (1) | 5.455 (0.545) | 5.51 (0.49) | 5.45 (0.55) |
 | pfd_pulse | at least 15 ps | 35.88 (20.88) | 28.35 (13.35) | 39.56 (24.56) | 23.44 (8.442) |
-| divider_top | at least 10 % | 40 (30) | 4 (−6, **miss**) | 40 (30) | 40 (30) |
+| divider_top | at least 10 % | 40 (30) | 40 (30) | 40 (30) | 40 (30) |
 | divider_bottom | at least 10 % | 60 (50) | 60 (50) | 60 (50) | 60 (50) |
-| buffer_duty | at most 5 % | none | 2.945 (2.055) | 4.138 (0.8621) | 2.406 (2.594) |
-| buffer_skew | at most 5 ps | none | 1.815 (3.185) | 2.16 (2.84) | 1.459 (3.541) |
-| supply_drift | -1 to 1 % | −0.8898 (0.1102) | −1.336 (−0.3363, **miss**) | −5.053 (−4.053, **miss**) | 3.167 (−2.167, **miss**) |
-| held_band_drift | at most 2 % | 1.267 (0.7329) | 1.916 (0.08395) | 9.124 (−7.124, **miss**) | 7.632 (−5.632, **miss**) |
-| outer_gain | at least 0.8 | 0.7378 (−0.06219, **miss**) | 0.7599 (−0.04011, **miss**) | 0.6396 (−0.1604, **miss**) | 0.8438 (0.04382) |
+| buffer_duty | at most 5 % | 4.788 (0.2123) | 3.05 (1.95) | 4.051 (0.9489) | 2.054 (2.946) |
+| buffer_skew | at most 5 ps | 2.331 (2.669) | 1.815 (3.185) | 2.146 (2.854) | 1.459 (3.541) |
+| supply_drift | -1 to 1 % | −0.4676 (0.5324) | −0.7422 (0.2578) | −2.934 (−1.934, **miss**) | 1.911 (−0.9106, **miss**) |
+| held_band_drift | at most 2 % | 1.13 (0.8705) | 1.056 (0.9441) | 6.334 (−4.334, **miss**) | 5.434 (−3.434, **miss**) |
+| outer_gain | at least 0.8 | 0.7536 (−0.04639, **miss**) | 0.739 (−0.06097, **miss**) | 0.6415 (−0.1585, **miss**) | 0.8406 (0.04055) |
 | lockwin_window | at least 65 ps | 118 (53) | 96 (31) | 122 (57) | 78 (13) |
 | lockwin_legal | at most 0 | 0 (0) | 0 (0) | 0 (0) | 0 (0) |
 
-Rows that miss or give no figure: band_low under ss_fast_passives, lock_time under ss_fast_passives, divider_top under ff_hot_low, buffer_duty under ss_cold, buffer_skew under ss_cold, supply_drift under ff_hot_low, supply_drift under ss_fast_passives, supply_drift under ff_slow_passives, held_band_drift under ss_fast_passives, held_band_drift under ff_slow_passives, outer_gain under ss_cold, outer_gain under ff_hot_low, outer_gain under ss_fast_passives.
+Rows that miss or give no figure: band_high under ff_slow_passives, jitter under ff_slow_passives, supply_drift under ss_fast_passives, supply_drift under ff_slow_passives, held_band_drift under ss_fast_passives, held_band_drift under ff_slow_passives, outer_gain under ss_cold, outer_gain under ff_hot_low, outer_gain under ss_fast_passives.
 

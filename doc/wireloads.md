@@ -2,54 +2,54 @@
 
 # Doubled wire loads
 
-1×: wire load 0.15 fF on each local net, run folders `build/ci_a465a09/spec`.
+1×: wire load 0.15 fF on each local net, run folders `build/ci_c678d7c/spec`.
 2×: wire load 0.30 fF (`make wireloads`), run folders `build/wireloads/spec`; where a bench was run again on its own, its folder comes first and is read first.
 Each figure is the worst at the corner; the margin is its distance inside the limit in the row's unit, negative outside. Figures come from the schematic, except the rows and lines marked model. A row whose bench gave no value at some corner is missing from values.csv; its other corners are read from the bench's log. The rows of the logic, driver and flow benches are not run at 2×, because the analog nets' wire load does not bear on the register-transfer logic, and the flow times the routed block with its own wires.
 
 | Row | Limit | Corner | 1× | Margin 1× | 2× | Margin 2× | Change |
 |---|---|---|---|---|---|---|---|
-| band_low | at most 6.4 GHz | tt | 4.523 | 1.877 | 4.52 | 1.88 | −0.00364 |
-| band_low | at most 6.4 GHz | ss | 3.729 | 2.671 | 3.725 | 2.675 | −0.00408 |
-| band_low | at most 6.4 GHz | ff | 6.013 | 0.387 | 6.009 | 0.3911 | −0.00408 |
-| band_high | at least 8 GHz | tt | 11.05 | 3.053 | 10.86 | 2.856 | −0.1968 |
-| band_high | at least 8 GHz | ss | 8.884 | 0.8838 | 8.709 | 0.7087 | −0.1751 |
-| band_high | at least 8 GHz | ff | 14.58 | 6.576 | 14.35 | 6.35 | −0.2265 |
-| band_overlap | at least 20 % | tt | 70.55 | 50.55 | 71.38 | 51.38 | 0.8216 |
-| band_overlap | at least 20 % | ss | 70.98 | 50.98 | 71.55 | 51.55 | 0.571 |
-| band_overlap | at least 20 % | ff | 69.39 | 49.39 | 70.08 | 50.08 | 0.6913 |
-| ugb | 9 to 15 MHz | tt | 12.64 | 2.358 | 12.57 | 2.428 | −0.07 |
-| ugb | 9 to 15 MHz | ss | 11.77 | 2.773 | 11.65 | 2.647 | −0.126 |
-| ugb | 9 to 15 MHz | ff | 14.15 | 0.853 | 14.13 | 0.866 | −0.013 |
-| phase_margin | at least 45 deg | tt | 60.89 | 15.89 | 60.94 | 15.94 | 0.05 |
-| phase_margin | at least 45 deg | ss | 55.01 | 10.01 | 54.88 | 9.88 | −0.13 |
-| phase_margin | at least 45 deg | ff | 55.87 | 10.87 | 55.88 | 10.88 | 0.01 |
-| jitter | at most 5 ps | tt | 1.7 | 3.3 | 1.691 | 3.309 | −0.009 |
-| jitter | at most 5 ps | ss | 2.297 | 2.703 | 2.244 | 2.756 | −0.053 |
-| jitter | at most 5 ps | ff | 1.38 | 3.62 | 1.378 | 3.622 | −0.002 |
-| jitter_stretch | at most 4 ps | tt | 1.7 | 2.3 | 1.691 | 2.309 | −0.009 |
-| jitter_stretch | at most 4 ps | ss | 2.297 | 1.703 | 2.244 | 1.756 | −0.053 |
-| jitter_stretch | at most 4 ps | ff | 1.38 | 2.62 | 1.378 | 2.622 | −0.002 |
-| lock_time | at most 6 us | tt | 5.08 | 0.92 | 5.105 | 0.895 | 0.025 |
-| lock_time | at most 6 us | ss | 5.01 | 0.99 | 5.02 | 0.98 | 0.01 |
-| lock_time | at most 6 us | ff | 5.155 | 0.845 | 5.175 | 0.825 | 0.02 |
+| band_low | at most 6.4 GHz | tt | 4.593 | 1.807 | 4.589 | 1.811 | −0.00458 |
+| band_low | at most 6.4 GHz | ss | 3.794 | 2.606 | 3.789 | 2.611 | −0.00493 |
+| band_low | at most 6.4 GHz | ff | 6.074 | 0.3264 | 6.069 | 0.3313 | −0.00491 |
+| band_high | at least 8 GHz | tt | 11.06 | 3.058 | 10.88 | 2.877 | −0.1814 |
+| band_high | at least 8 GHz | ss | 8.883 | 0.8828 | 8.72 | 0.72 | −0.1628 |
+| band_high | at least 8 GHz | ff | 14.53 | 6.533 | 14.33 | 6.327 | −0.2068 |
+| band_overlap | at least 20 % | tt | 73.59 | 53.59 | 74.2 | 54.2 | 0.615 |
+| band_overlap | at least 20 % | ss | 73.57 | 53.57 | 73.99 | 53.99 | 0.4201 |
+| band_overlap | at least 20 % | ff | 72.64 | 52.64 | 73.21 | 53.21 | 0.5759 |
+| ugb | 9 to 15 MHz | tt | 11.35 | 2.347 | 11.45 | 2.454 | 0.107 |
+| ugb | 9 to 15 MHz | ss | 11.52 | 2.524 | 11.17 | 2.166 | −0.358 |
+| ugb | 9 to 15 MHz | ff | 9.965 | 0.965 | 9.98 | 0.98 | 0.015 |
+| phase_margin | at least 45 deg | tt | 73.01 | 28.01 | 73.04 | 28.04 | 0.03 |
+| phase_margin | at least 45 deg | ss | 69.93 | 24.93 | 70.06 | 25.06 | 0.13 |
+| phase_margin | at least 45 deg | ff | 67.93 | 22.93 | 67.94 | 22.94 | 0.01 |
+| jitter | at most 5 ps | tt | 1.682 | 3.318 | 1.655 | 3.345 | −0.027 |
+| jitter | at most 5 ps | ss | 2.159 | 2.841 | 2.143 | 2.857 | −0.016 |
+| jitter | at most 5 ps | ff | 1.355 | 3.645 | 1.334 | 3.666 | −0.021 |
+| jitter_stretch | at most 4 ps | tt | 1.682 | 2.318 | 1.655 | 2.345 | −0.027 |
+| jitter_stretch | at most 4 ps | ss | 2.159 | 1.841 | 2.143 | 1.857 | −0.016 |
+| jitter_stretch | at most 4 ps | ff | 1.355 | 2.645 | 1.334 | 2.666 | −0.021 |
+| lock_time | at most 6 us | tt | 4.975 | 1.025 | 4.98 | 1.02 | 0.005 |
+| lock_time | at most 6 us | ss | 4.98 | 1.02 | 4.98 | 1.02 | 0 |
+| lock_time | at most 6 us | ff | 5.545 | 0.455 | 5.57 | 0.43 | 0.025 |
 | lock_typical | at least 1 | tt | 1 | 0 | 1 | 0 | 0 |
 | lock_every_corner | at least 1 | tt | 1 | 0 | 1 | 0 | 0 |
 | lock_every_corner | at least 1 | ss | 1 | 0 | 1 | 0 | 0 |
 | lock_every_corner | at least 1 | ff | 1 | 0 | 1 | 0 | 0 |
-| power | at most 20 mW | tt | 2.733 | 17.27 | 2.769 | 17.23 | 0.0363 |
-| power_stretch | at most 14 mW | tt | 2.733 | 11.27 | 2.769 | 11.23 | 0.0363 |
-| spur | at most -32 dBc | tt | −58.81 | 26.81 | −62.71 | 30.71 | −3.9 |
-| spur | at most -32 dBc | ss | −51.51 | 19.51 | −53.91 | 21.91 | −2.4 |
-| spur | at most -32 dBc | ff | −86.49 | 54.49 | −63.43 | 31.43 | 23.06 |
-| spe_lock | -50 to 50 ps | tt | −5.766 | 44.23 | −6.175 | 43.83 | −0.409 |
-| spe_lock | -50 to 50 ps | ss | −14.84 | 35.16 | −15.44 | 34.56 | −0.605 |
-| spe_lock | -50 to 50 ps | ff | −2.676 | 47.32 | −2.502 | 47.5 | 0.174 |
-| spe_pump | -50 to 50 ps | tt | 42.79 | 7.213 | 51.84 | −1.845 **miss** | 9.058 |
-| spe_pump | -50 to 50 ps | ss | 58.54 | −8.541 **miss** | −67.27 | −17.27 **miss** | −125.8 |
-| spe_pump | -50 to 50 ps | ff | none | none | none | none | none |
-| model_agreement | at most 20 % | tt | 5.55 | 14.45 | 2.76 | 17.24 | −2.79 |
-| model_agreement | at most 20 % | ss | 5.12 | 14.88 | 4.1 | 15.9 | −1.02 |
-| model_agreement | at most 20 % | ff | 6.42 | 13.58 | 3.76 | 16.24 | −2.66 |
+| power | at most 20 mW | tt | 3.242 | 16.76 | 3.276 | 16.72 | 0.0338 |
+| power_stretch | at most 14 mW | tt | 3.242 | 10.76 | 3.276 | 10.72 | 0.0338 |
+| spur | at most -32 dBc | tt | −48.25 | 16.25 | −48.09 | 16.09 | 0.16 |
+| spur | at most -32 dBc | ss | −46.45 | 14.45 | −46.52 | 14.52 | −0.07 |
+| spur | at most -32 dBc | ff | −51.54 | 19.54 | −52.17 | 20.17 | −0.63 |
+| spe_lock | -50 to 50 ps | tt | −8.428 | 41.57 | −8.237 | 41.76 | 0.191 |
+| spe_lock | -50 to 50 ps | ss | −13.47 | 36.53 | −14.38 | 35.62 | −0.917 |
+| spe_lock | -50 to 50 ps | ff | −4.819 | 45.18 | −5.167 | 44.83 | −0.348 |
+| spe_pump | -50 to 50 ps | tt | 26.36 | 23.64 | 36.01 | 13.99 | 9.642 |
+| spe_pump | -50 to 50 ps | ss | 32.12 | 17.88 | 42.2 | 7.796 | 10.08 |
+| spe_pump | -50 to 50 ps | ff | 21.34 | 28.66 | −22.9 | 27.1 | −44.24 |
+| model_agreement | at most 20 % | tt | 2.01 | 17.99 | 1.5 | 18.5 | −0.51 |
+| model_agreement | at most 20 % | ss | 2.25 | 17.75 | 2.33 | 17.67 | 0.08 |
+| model_agreement | at most 20 % | ff | 2.64 | 17.36 | 1.64 | 18.36 | −1 |
 | pfd_pulse | at least 15 ps | tt | 29.38 | 14.38 | 38.59 | 23.59 | 9.203 |
 | pfd_pulse | at least 15 ps | ss | 39.56 | 24.56 | 52.97 | 37.97 | 13.4 |
 | pfd_pulse | at least 15 ps | ff | 23.44 | 8.442 | 30.12 | 15.12 | 6.677 |
@@ -59,47 +59,47 @@ Each figure is the worst at the corner; the margin is its distance inside the li
 | divider_bottom | at least 10 % | tt | 60 | 50 | 60 | 50 | 0 |
 | divider_bottom | at least 10 % | ss | 60 | 50 | 60 | 50 | 0 |
 | divider_bottom | at least 10 % | ff | 60 | 50 | 60 | 50 | 0 |
-| buffer_duty | at most 5 % | tt | 2.87 | 2.13 | 3.235 | 1.765 | 0.3652 |
-| buffer_duty | at most 5 % | ss | 4.171 | 0.8289 | 4.825 | 0.1755 | 0.6534 |
-| buffer_duty | at most 5 % | ff | 2.241 | 2.759 | 2.562 | 2.438 | 0.3215 |
+| buffer_duty | at most 5 % | tt | 2.769 | 2.231 | 3.171 | 1.829 | 0.4019 |
+| buffer_duty | at most 5 % | ss | 4.551 | 0.4493 | 5.191 | −0.1907 **miss** | 0.64 |
+| buffer_duty | at most 5 % | ff | 2.028 | 2.972 | 2.339 | 2.661 | 0.3111 |
 | buffer_skew | at most 5 ps | tt | 1.779 | 3.221 | 2.022 | 2.978 | 0.243 |
-| buffer_skew | at most 5 ps | ss | 2.163 | 2.837 | 2.477 | 2.523 | 0.314 |
-| buffer_skew | at most 5 ps | ff | 1.459 | 3.541 | 1.63 | 3.37 | 0.1713 |
+| buffer_skew | at most 5 ps | ss | 2.162 | 2.838 | 2.476 | 2.524 | 0.314 |
+| buffer_skew | at most 5 ps | ff | 1.459 | 3.541 | 1.631 | 3.369 | 0.172 |
 | logic_bench | at most 0 | tt | 0 | 0 | not run | | |
 | logic_reset | at most 0 | tt | 0 | 0 | not run | | |
-| logic_setup_slack | at least 0 ns | tt | none | none | not run | | |
-| logic_hold_slack | at least 0 ns | tt | none | none | not run | | |
-| logic_violations | at most 0 | tt | none | none | not run | | |
-| supply_drift | -1 to 1 % | tt | 0.8539 | 0.1461 | 0.8362 | 0.1638 | −0.0177 |
-| supply_drift | -1 to 1 % | ss | −0.8898 | 0.1102 | −0.9201 | 0.07992 | −0.03023 |
-| supply_drift | -1 to 1 % | ff | 0.6856 | 0.3144 | 0.6695 | 0.3305 | −0.01609 |
-| held_band_drift | at most 2 % | tt | 2.109 | −0.1085 **miss** | 2.076 | −0.07587 **miss** | −0.03264 |
-| held_band_drift | at most 2 % | ss | 1.267 | 0.7329 | 1.275 | 0.7254 | 0.00755 |
-| held_band_drift | at most 2 % | ff | 2.248 | −0.2475 **miss** | 2.219 | −0.2194 **miss** | −0.02814 |
-| outer_gain | at least 0.8 | tt | 0.8248 | 0.02475 | 0.8249 | 0.02494 | 0.000186 |
-| outer_gain | at least 0.8 | ss | 0.8603 | 0.06031 | 0.8608 | 0.06078 | 0.000469 |
-| outer_gain | at least 0.8 | ff | 0.8329 | 0.03287 | 0.8331 | 0.03314 | 0.000271 |
+| logic_setup_slack | at least 0 ns | tt | 0.0265 | 0.0265 | not run | | |
+| logic_hold_slack | at least 0 ns | tt | 0.0173 | 0.0173 | not run | | |
+| logic_violations | at most 0 | tt | 0 | 0 | not run | | |
+| supply_drift | -1 to 1 % | tt | 0.2414 | 0.7586 | 0.2338 | 0.7662 | −0.00761 |
+| supply_drift | -1 to 1 % | ss | −0.4676 | 0.5324 | −0.4789 | 0.5211 | −0.01122 |
+| supply_drift | -1 to 1 % | ff | 0.1775 | 0.8225 | 0.1683 | 0.8317 | −0.009219 |
+| held_band_drift | at most 2 % | tt | 0.9519 | 1.048 | 0.9186 | 1.081 | −0.03331 |
+| held_band_drift | at most 2 % | ss | 1.13 | 0.8705 | 1.121 | 0.8794 | −0.00888 |
+| held_band_drift | at most 2 % | ff | 0.999 | 1.001 | 0.9986 | 1.001 | −0.000391 |
+| outer_gain | at least 0.8 | tt | 0.8284 | 0.02836 | 0.8284 | 0.02844 | 7.2e−05 |
+| outer_gain | at least 0.8 | ss | 0.8606 | 0.06062 | 0.8609 | 0.06089 | 0.000272 |
+| outer_gain | at least 0.8 | ff | 0.8372 | 0.03721 | 0.8372 | 0.03716 | −4.6e−05 |
 | lock_200mhz | at least 1 | tt | 1 | 0 | 1 | 0 | 0 |
 | lock_200mhz | at least 1 | ss | 1 | 0 | 1 | 0 | 0 |
 | lock_200mhz | at least 1 | ff | 1 | 0 | 1 | 0 | 0 |
-| spur_200mhz | at most -32 dBc | tt | −57.61 | 25.61 | −62.7 | 30.7 | −5.09 |
-| spur_200mhz | at most -32 dBc | ss | −48.16 | 16.16 | −48.83 | 16.83 | −0.67 |
-| spur_200mhz | at most -32 dBc | ff | −70.86 | 38.86 | −60.79 | 28.79 | 10.07 |
-| spe_200mhz | -50 to 50 ps | tt | −6.282 | 43.72 | −6.783 | 43.22 | −0.501 |
-| spe_200mhz | -50 to 50 ps | ss | −17.43 | 32.57 | −19.31 | 30.69 | −1.879 |
-| spe_200mhz | -50 to 50 ps | ff | −2.877 | 47.12 | −2.575 | 47.42 | 0.302 |
+| spur_200mhz | at most -32 dBc | tt | −46.44 | 14.44 | −46.8 | 14.8 | −0.36 |
+| spur_200mhz | at most -32 dBc | ss | −44.33 | 12.33 | −44.39 | 12.39 | −0.06 |
+| spur_200mhz | at most -32 dBc | ff | −52.92 | 20.92 | −52.94 | 20.94 | −0.02 |
+| spe_200mhz | -50 to 50 ps | tt | −8.873 | 41.13 | −9.673 | 40.33 | −0.8 |
+| spe_200mhz | -50 to 50 ps | ss | −14.52 | 35.48 | −15.61 | 34.39 | −1.095 |
+| spe_200mhz | -50 to 50 ps | ff | −4.952 | 45.05 | −4.623 | 45.38 | 0.329 |
 | window_quiet | at most 0 | tt | 0 | 0 | 0 | 0 | 0 |
 | window_quiet | at most 0 | ss | 0 | 0 | 0 | 0 | 0 |
 | window_quiet | at most 0 | ff | 0 | 0 | 0 | 0 | 0 |
 | window_quiet_200mhz | at most 0 | tt | 0 | 0 | 0 | 0 | 0 |
 | window_quiet_200mhz | at most 0 | ss | 0 | 0 | 0 | 0 | 0 |
 | window_quiet_200mhz | at most 0 | ff | 0 | 0 | 0 | 0 | 0 |
-| hold_margin | at least 0 mV | tt | 115.5 | 115.5 | 113.5 | 113.5 | −2.07 |
-| hold_margin | at least 0 mV | ss | 100.1 | 100.1 | 100.2 | 100.2 | 0.13 |
-| hold_margin | at least 0 mV | ff | 83.32 | 83.32 | 84.36 | 84.36 | 1.04 |
-| hold_ugb | 9 to 15 MHz | tt | 14.21 | 0.787 | 14.08 | 0.919 | −0.132 |
-| hold_ugb | 9 to 15 MHz | ss | 9.549 | 0.549 | 9.511 | 0.511 | −0.038 |
-| hold_ugb | 9 to 15 MHz | ff | 16.29 | −1.285 **miss** | 16.3 | −1.296 **miss** | 0.011 |
+| hold_margin | at least 0 mV | tt | 120.2 | 120.2 | 118.8 | 118.8 | −1.43 |
+| hold_margin | at least 0 mV | ss | 110.4 | 110.4 | 107.8 | 107.8 | −2.53 |
+| hold_margin | at least 0 mV | ff | 67.11 | 67.11 | 68.17 | 68.17 | 1.06 |
+| hold_ugb | 9 to 15 MHz | tt | 9.852 | 0.852 | 9.927 | 0.927 | 0.075 |
+| hold_ugb | 9 to 15 MHz | ss | 9.562 | 0.562 | 9.442 | 0.442 | −0.12 |
+| hold_ugb | 9 to 15 MHz | ff | 9.483 | 0.483 | 9.484 | 0.484 | 0.001 |
 | lockwin_window | at least 65 ps | tt | 98 | 33 | 122 | 57 | 24 |
 | lockwin_window | at least 65 ps | ss | 122 | 57 | 150 | 85 | 28 |
 | lockwin_window | at least 65 ps | ff | 78 | 13 | 104 | 39 | 26 |
@@ -108,7 +108,7 @@ Each figure is the worst at the corner; the margin is its distance inside the li
 | lockwin_legal | at most 0 | ff | 0 | 0 | 0 | 0 | 0 |
 | driver_bench | at most 0 | tt | 0 | 0 | not run | | |
 
-Rows that miss or give no figure at 2×: spe_pump at tt, spe_pump at ss, spe_pump at ff, held_band_drift at tt, held_band_drift at ff, hold_ugb at ff.
+Rows that miss or give no figure at 2×: buffer_duty at ss.
 
 ## The ring and its band bank
 
@@ -118,44 +118,44 @@ Band frequencies (GHz) at the taps 0.23, 0.36, 0.50, 0.64 and 0.77 of vdd, model
 
 | Band | 1× | 2× | Change at the middle tap |
 |---|---|---|---|
-| 0 | 7.858 8.546 9.426 10.316 11.056 | 7.723 8.398 9.262 10.134 10.860 | -1.74 % |
-| 1 | 7.149 7.784 8.598 9.424 10.114 | 7.069 7.696 8.500 9.315 9.995 | -1.14 % |
-| 2 | 6.518 7.101 7.851 8.614 9.252 | 6.453 7.028 7.770 8.524 9.155 | -1.03 % |
-| 3 | 6.012 6.552 7.248 7.958 8.552 | 5.980 6.517 7.208 7.913 8.503 | -0.55 % |
-| 4 | 5.529 6.026 6.669 7.324 7.874 | 5.482 5.974 6.610 7.258 7.803 | -0.88 % |
-| 5 | 5.155 5.620 6.220 6.833 7.348 | 5.132 5.594 6.191 6.800 7.312 | -0.47 % |
-| 6 | 4.811 5.245 5.806 6.378 6.859 | 4.792 5.223 5.782 6.351 6.829 | -0.41 % |
-| 7 | 4.523 4.932 5.459 5.998 6.452 | 4.520 4.928 5.454 5.993 6.445 | -0.09 % |
+| 0 | 7.701 8.423 9.341 10.283 11.061 | 7.577 8.287 9.190 10.113 10.880 | -1.62 % |
+| 1 | 7.057 7.724 8.574 9.448 10.170 | 6.981 7.641 8.482 9.346 10.062 | -1.07 % |
+| 2 | 6.477 7.092 7.876 8.686 9.357 | 6.414 7.023 7.800 8.600 9.264 | -0.96 % |
+| 3 | 6.006 6.578 7.309 8.062 8.689 | 5.974 6.543 7.270 8.019 8.642 | -0.53 % |
+| 4 | 5.553 6.081 6.758 7.455 8.035 | 5.507 6.031 6.701 7.391 7.966 | -0.84 % |
+| 5 | 5.199 5.694 6.328 6.981 7.526 | 5.175 5.668 6.299 6.949 7.491 | -0.46 % |
+| 6 | 4.870 5.334 5.927 6.539 7.049 | 4.850 5.312 5.902 6.512 7.020 | -0.42 % |
+| 7 | 4.594 5.031 5.590 6.167 6.649 | 4.589 5.026 5.585 6.162 6.642 | -0.09 % |
 
 | Reference | Figure | 1× | 2× |
 |---|---|---|---|
 | 200 MHz | band | 5 | 5 |
-| 200 MHz | gain count | 291 | 290 |
-| 200 MHz | pump code | 47 | 47 |
-| 200 MHz | unity gain (MHz) | 12.64 | 12.57 |
-| 200 MHz | phase margin (deg) | 60.89 | 60.94 |
+| 200 MHz | gain count | 309 | 307 |
+| 200 MHz | pump code | 39 | 39 |
+| 200 MHz | unity gain (MHz) | 11.58 | 11.53 |
+| 200 MHz | phase margin (deg) | 73.01 | 73.04 |
 | 225 MHz | band | 3 | 3 |
-| 225 MHz | gain count | 300 | 298 |
-| 225 MHz | pump code | 40 | 41 |
-| 225 MHz | unity gain (MHz) | 12.33 | 12.57 |
-| 225 MHz | phase margin (deg) | 61.54 | 61.39 |
+| 225 MHz | gain count | 316 | 315 |
+| 225 MHz | pump code | 34 | 34 |
+| 225 MHz | unity gain (MHz) | 11.48 | 11.45 |
+| 225 MHz | phase margin (deg) | 73.82 | 73.84 |
 | 250 MHz | band | 2 | 2 |
-| 250 MHz | gain count | 290 | 287 |
-| 250 MHz | pump code | 38 | 38 |
-| 250 MHz | unity gain (MHz) | 12.64 | 12.52 |
-| 250 MHz | phase margin (deg) | 61.67 | 61.74 |
+| 250 MHz | gain count | 306 | 303 |
+| 250 MHz | pump code | 31 | 32 |
+| 250 MHz | unity gain (MHz) | 11.35 | 11.6 |
+| 250 MHz | phase margin (deg) | 74.44 | 74.32 |
 
 | Figure | 1× | 2× |
 |---|---|---|
-| jitter from the ring (ps rms, model) | 1.033 | 1.03 |
-| jitter from the ring bias (ps rms, model) | 0.997 | 0.991 |
-| jitter, total (ps rms, model) | 1.7 | 1.691 |
-| ring and its bias, share of the jitter variance (%, model) | 71.32 | 71.45 |
-| ring power over the PLL's in lock (%; band 3 at the middle tap against 8 GHz) | 76.77 | 75.88 |
-| ring power, band 3 at the middle tap (mW) | 2.098 | 2.101 |
-| PLL power in lock at 8 GHz (mW) | 2.733 | 2.769 |
-| divider bench's ring, lowest (GHz) | 4.523 | 4.519 |
-| divider bench's ring, highest (GHz) | 11.05 | 10.85 |
+| jitter from the ring (ps rms, model) | 1.007 | 0.993 |
+| jitter from the ring bias (ps rms, model) | 1.034 | 1.015 |
+| jitter, total (ps rms, model) | 1.682 | 1.655 |
+| ring and its bias, share of the jitter variance (%, model) | 73.63 | 73.61 |
+| ring power over the PLL's in lock (%; band 3 at the middle tap against 8 GHz) | 71.11 | 70.49 |
+| ring power, band 3 at the middle tap (mW) | 2.305 | 2.309 |
+| PLL power in lock at 8 GHz (mW) | 3.242 | 3.276 |
+| divider bench's ring, lowest (GHz) | 4.593 | 4.588 |
+| divider bench's ring, highest (GHz) | 11.05 | 10.87 |
 | divider margin above the ring (%) | 40 | 40 |
 | divider margin below the ring (%) | 60 | 60 |
 
@@ -165,44 +165,44 @@ Band frequencies (GHz) at the taps 0.23, 0.36, 0.50, 0.64 and 0.77 of vdd, model
 
 | Band | 1× | 2× | Change at the middle tap |
 |---|---|---|---|
-| 0 | 6.366 6.928 7.620 8.315 8.884 | 6.244 6.794 7.472 8.153 8.710 | -1.94 % |
-| 1 | 5.815 6.334 6.975 7.621 8.152 | 5.741 6.253 6.885 7.522 8.045 | -1.29 % |
-| 2 | 5.318 5.796 6.387 6.985 7.477 | 5.257 5.730 6.313 6.902 7.388 | -1.16 % |
-| 3 | 4.919 5.364 5.914 6.470 6.929 | 4.889 5.330 5.875 6.428 6.883 | -0.66 % |
-| 4 | 4.534 4.943 5.451 5.965 6.390 | 4.490 4.895 5.397 5.905 6.325 | -0.99 % |
-| 5 | 4.236 4.619 5.095 5.577 5.976 | 4.214 4.595 5.067 5.547 5.942 | -0.55 % |
-| 6 | 3.960 4.318 4.763 5.214 5.587 | 3.941 4.298 4.740 5.189 5.560 | -0.48 % |
-| 7 | 3.730 4.067 4.486 4.912 5.264 | 3.726 4.063 4.481 4.906 5.257 | -0.11 % |
+| 0 | 6.277 6.858 7.571 8.298 8.883 | 6.163 6.733 7.434 8.146 8.721 | -1.81 % |
+| 1 | 5.770 6.308 6.971 7.647 8.194 | 5.698 6.231 6.885 7.553 8.092 | -1.23 % |
+| 2 | 5.308 5.805 6.418 7.045 7.553 | 5.250 5.741 6.347 6.966 7.468 | -1.11 % |
+| 3 | 4.934 5.397 5.969 6.555 7.029 | 4.903 5.363 5.932 6.514 6.985 | -0.62 % |
+| 4 | 4.568 4.997 5.527 6.070 6.510 | 4.524 4.949 5.474 6.011 6.447 | -0.96 % |
+| 5 | 4.283 4.686 5.184 5.694 6.108 | 4.261 4.661 5.157 5.664 6.075 | -0.52 % |
+| 6 | 4.017 4.395 4.862 5.340 5.728 | 3.999 4.374 4.839 5.314 5.701 | -0.47 % |
+| 7 | 3.795 4.151 4.592 5.044 5.410 | 3.790 4.146 4.586 5.037 5.403 | -0.13 % |
 
 | Reference | Figure | 1× | 2× |
 |---|---|---|---|
 | 200 MHz | band | 2 | 2 |
-| 200 MHz | gain count | 285 | 281 |
-| 200 MHz | pump code | 48 | 49 |
-| 200 MHz | unity gain (MHz) | 11.95 | 12.03 |
-| 200 MHz | phase margin (deg) | 55.01 | 54.88 |
+| 200 MHz | gain count | 297 | 294 |
+| 200 MHz | pump code | 41 | 41 |
+| 200 MHz | unity gain (MHz) | 11.85 | 11.74 |
+| 200 MHz | phase margin (deg) | 69.93 | 70.06 |
 | 225 MHz | band | 1 | 0 |
-| 225 MHz | gain count | 274 | 290 |
-| 225 MHz | pump code | 44 | 42 |
-| 225 MHz | unity gain (MHz) | 11.84 | 11.75 |
-| 225 MHz | phase margin (deg) | 55.42 | 55.56 |
+| 225 MHz | gain count | 286 | 301 |
+| 225 MHz | pump code | 37 | 36 |
+| 225 MHz | unity gain (MHz) | 11.52 | 11.69 |
+| 225 MHz | phase margin (deg) | 70.79 | 70.59 |
 | 250 MHz | band | 0 | 0 |
-| 250 MHz | gain count | 266 | 261 |
-| 250 MHz | pump code | 41 | 42 |
-| 250 MHz | unity gain (MHz) | 11.77 | 11.65 |
-| 250 MHz | phase margin (deg) | 55.7 | 55.9 |
+| 250 MHz | gain count | 277 | 272 |
+| 250 MHz | pump code | 35 | 35 |
+| 250 MHz | unity gain (MHz) | 11.55 | 11.17 |
+| 250 MHz | phase margin (deg) | 71.09 | 71.52 |
 
 | Figure | 1× | 2× |
 |---|---|---|
-| jitter from the ring (ps rms, model) | 1.389 | 1.367 |
-| jitter from the ring bias (ps rms, model) | 1.481 | 1.437 |
-| jitter, total (ps rms, model) | 2.297 | 2.244 |
-| ring and its bias, share of the jitter variance (%, model) | 78.14 | 78.12 |
-| ring power over the PLL's in lock (%; band 3 at the middle tap against 8 GHz) | 72.99 | 71.48 |
-| ring power, band 3 at the middle tap (mW) | 1.408 | 1.41 |
-| PLL power in lock at 8 GHz (mW) | 1.929 | 1.973 |
-| divider bench's ring, lowest (GHz) | 3.729 | 3.725 |
-| divider bench's ring, highest (GHz) | 8.878 | 8.705 |
+| jitter from the ring (ps rms, model) | 1.253 | 1.266 |
+| jitter from the ring bias (ps rms, model) | 1.436 | 1.413 |
+| jitter, total (ps rms, model) | 2.159 | 2.143 |
+| ring and its bias, share of the jitter variance (%, model) | 77.92 | 78.37 |
+| ring power over the PLL's in lock (%; band 3 at the middle tap against 8 GHz) | 68.01 | 66.92 |
+| ring power, band 3 at the middle tap (mW) | 1.571 | 1.574 |
+| PLL power in lock at 8 GHz (mW) | 2.31 | 2.351 |
+| divider bench's ring, lowest (GHz) | 3.794 | 3.789 |
+| divider bench's ring, highest (GHz) | 8.878 | 8.717 |
 | divider margin above the ring (%) | 40 | 40 |
 | divider margin below the ring (%) | 60 | 60 |
 
@@ -212,44 +212,44 @@ Band frequencies (GHz) at the taps 0.23, 0.36, 0.50, 0.64 and 0.77 of vdd, model
 
 | Band | 1× | 2× | Change at the middle tap |
 |---|---|---|---|
-| 0 | 10.565 11.450 12.574 13.696 14.594 | 10.406 11.277 12.382 13.485 14.369 | -1.53 % |
-| 1 | 9.602 10.422 11.468 12.517 13.360 | 9.509 10.319 11.353 12.390 13.223 | -1.00 % |
-| 2 | 8.744 9.499 10.465 11.437 12.221 | 8.668 9.415 10.370 11.332 12.107 | -0.91 % |
-| 3 | 8.048 8.748 9.645 10.550 11.281 | 8.011 8.707 9.598 10.498 11.224 | -0.49 % |
-| 4 | 7.393 8.037 8.865 9.701 10.377 | 7.337 7.976 8.796 9.624 10.293 | -0.78 % |
-| 5 | 6.878 7.480 8.252 9.034 9.666 | 6.851 7.450 8.218 8.995 9.624 | -0.41 % |
-| 6 | 6.409 6.969 7.690 8.419 9.009 | 6.385 6.944 7.661 8.387 8.974 | -0.38 % |
-| 7 | 6.014 6.541 7.217 7.902 8.457 | 6.010 6.536 7.212 7.896 8.450 | -0.07 % |
+| 0 | 10.294 11.227 12.411 13.604 14.547 | 10.150 11.072 12.236 13.411 14.343 | -1.41 % |
+| 1 | 9.419 10.286 11.384 12.498 13.385 | 9.330 10.190 11.278 12.381 13.258 | -0.93 % |
+| 2 | 8.635 9.435 10.451 11.484 12.308 | 8.562 9.356 10.361 11.384 12.201 | -0.86 % |
+| 3 | 7.991 8.735 9.680 10.644 11.413 | 7.955 8.689 9.636 10.588 11.360 | -0.45 % |
+| 4 | 7.379 8.068 8.943 9.836 10.549 | 7.327 8.009 8.877 9.762 10.469 | -0.74 % |
+| 5 | 6.896 7.540 8.359 9.194 9.863 | 6.870 7.510 8.326 9.157 9.823 | -0.39 % |
+| 6 | 6.451 7.053 7.818 8.600 9.225 | 6.428 7.027 7.790 8.570 9.192 | -0.36 % |
+| 7 | 6.075 6.641 7.361 8.097 8.687 | 6.070 6.635 7.356 8.091 8.680 | -0.07 % |
 
 | Reference | Figure | 1× | 2× |
 |---|---|---|---|
 | 200 MHz | band | 7 | 7 |
-| 200 MHz | gain count | 327 | 327 |
-| 200 MHz | pump code | 42 | 42 |
-| 200 MHz | unity gain (MHz) | 12.37 | 12.38 |
-| 200 MHz | phase margin (deg) | 55.87 | 55.88 |
+| 200 MHz | gain count | 350 | 349 |
+| 200 MHz | pump code | 34 | 34 |
+| 200 MHz | unity gain (MHz) | 9.965 | 9.98 |
+| 200 MHz | phase margin (deg) | 67.93 | 67.94 |
 | 225 MHz | band | 7 | 7 |
-| 225 MHz | gain count | 290 | 290 |
-| 225 MHz | pump code | 42 | 42 |
-| 225 MHz | unity gain (MHz) | 14.15 | 14.13 |
-| 225 MHz | phase margin (deg) | 57.64 | 57.64 |
-| 250 MHz | band | 5 | 5 |
-| 250 MHz | gain count | 298 | 297 |
-| 250 MHz | pump code | 37 | 37 |
-| 250 MHz | unity gain (MHz) | 13.94 | 13.91 |
-| 250 MHz | phase margin (deg) | 58.21 | 58.2 |
+| 225 MHz | gain count | 311 | 311 |
+| 225 MHz | pump code | 34 | 34 |
+| 225 MHz | unity gain (MHz) | 11.84 | 11.84 |
+| 225 MHz | phase margin (deg) | 69.37 | 69.37 |
+| 250 MHz | band | 6 | 6 |
+| 250 MHz | gain count | 297 | 296 |
+| 250 MHz | pump code | 32 | 33 |
+| 250 MHz | unity gain (MHz) | 11.92 | 12.24 |
+| 250 MHz | phase margin (deg) | 70.23 | 70.28 |
 
 | Figure | 1× | 2× |
 |---|---|---|
-| jitter from the ring (ps rms, model) | 0.75 | 0.75 |
-| jitter from the ring bias (ps rms, model) | 0.9 | 0.897 |
-| jitter, total (ps rms, model) | 1.38 | 1.378 |
-| ring and its bias, share of the jitter variance (%, model) | 72.07 | 72 |
-| ring power over the PLL's in lock (%; band 3 at the middle tap against 8 GHz) | 82.4 | 81.96 |
-| ring power, band 3 at the middle tap (mW) | 3.605 | 3.609 |
-| PLL power in lock at 8 GHz (mW) | 4.374 | 4.404 |
-| divider bench's ring, lowest (GHz) | 6.012 | 6.008 |
-| divider bench's ring, highest (GHz) | 14.56 | 14.34 |
+| jitter from the ring (ps rms, model) | 0.739 | 0.728 |
+| jitter from the ring bias (ps rms, model) | 0.944 | 0.928 |
+| jitter, total (ps rms, model) | 1.355 | 1.334 |
+| ring and its bias, share of the jitter variance (%, model) | 78.28 | 78.18 |
+| ring power over the PLL's in lock (%; band 3 at the middle tap against 8 GHz) | 71.94 | 71.67 |
+| ring power, band 3 at the middle tap (mW) | 3.91 | 3.916 |
+| PLL power in lock at 8 GHz (mW) | 5.436 | 5.463 |
+| divider bench's ring, lowest (GHz) | 6.073 | 6.068 |
+| divider bench's ring, highest (GHz) | 14.52 | 14.32 |
 | divider margin above the ring (%) | 40 | 40 |
 | divider margin below the ring (%) | 60 | 60 |
 
