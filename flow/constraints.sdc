@@ -8,8 +8,8 @@ set bus_period 10000
 create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
 create_clock -name pclk -period $bus_period [get_ports pclk]
 
-# The fastest ring that the logic counts is about 9.0 GHz (band 5 at the 0.64 tap at ff,
-# in the gain measurement for 250 MHz), so the divider outputs are timed at 11.1 GHz.
+# The fastest ring that runs while the logic counts is about 9 GHz (band 4 at the middle
+# tap at ff, the band search's first step), so the divider outputs are timed at 11.1 GHz.
 set ring_period 90
 create_clock -name div4 -period [expr {4 * $ring_period}] [get_ports div4]
 create_clock -name div16 -period [expr {16 * $ring_period}] [get_ports div16]
