@@ -10,7 +10,7 @@ C {opin.sym} -200 80 0 0 {name=p3 lab=clk_n}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=vss}
 T {Input stage} 0 -120 0 0 0.5 0.5 {}
-C {nfet.sym} 0 160 0 0 {name=N0n model=nmos_rvt nfin=2}
+C {nfet.sym} 0 160 0 0 {name=N0n model=nmos_lvt nfin=2}
 N -40 160 -20 160 {lab=in}
 C {lab_pin.sym} -40 160 0 0 {name=l1 lab=in}
 N 20 110 20 130 {lab=a}
@@ -19,7 +19,7 @@ N 20 190 20 210 {lab=vss}
 C {lab_pin.sym} 20 210 0 1 {name=l3 lab=vss}
 N 20 160 40 160 {lab=vss}
 C {lab_pin.sym} 40 160 0 1 {name=l4 lab=vss}
-T {rvt so that a rises and falls alike against the slvt p device} 60 170 0 0 0.2 0.2 {}
+T {lvt, a falls early to centre the duty at ss with T2p and C2n} 60 170 0 0 0.2 0.2 {}
 C {pfet.sym} 0 0 0 0 {name=N0p model=pmos_slvt nfin=2}
 N -40 0 -20 0 {lab=in}
 C {lab_pin.sym} -40 0 0 0 {name=l5 lab=in}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 920 210 0 1 {name=l19 lab=vss}
 N 920 160 940 160 {lab=vss}
 C {lab_pin.sym} 940 160 0 1 {name=l20 lab=vss}
 T {fanout of 4 into the output stage} 960 170 0 0 0.2 0.2 {}
-C {pfet.sym} 900 0 0 0 {name=NT2p model=pmos_slvt nfin=6}
+C {pfet.sym} 900 0 0 0 {name=NT2p model=pmos_slvt nfin=7}
 N 860 0 880 0 {lab=t1}
 C {lab_pin.sym} 860 0 0 0 {name=l21 lab=t1}
 N 920 -50 920 -30 {lab=t2}
@@ -70,7 +70,7 @@ N 920 30 920 50 {lab=vdd}
 C {lab_pin.sym} 920 50 0 1 {name=l23 lab=vdd}
 N 920 0 940 0 {lab=vdd}
 C {lab_pin.sym} 940 0 0 1 {name=l24 lab=vdd}
-T {slvt, as strong per fin as the lvt n device} 960 10 0 0 0.2 0.2 {}
+T {one fin over T2n, takes back the input stage lead at tt and ff} 960 10 0 0 0.2 0.2 {}
 C {nfet.sym} 600 480 0 0 {name=NT3n model=nmos_lvt nfin=24}
 N 560 480 580 480 {lab=t2}
 C {lab_pin.sym} 560 480 0 0 {name=l25 lab=t2}
@@ -112,7 +112,7 @@ C {lab_pin.sym} 1220 50 0 1 {name=l39 lab=a}
 N 1220 0 1240 0 {lab=vdd}
 C {lab_pin.sym} 1240 0 0 1 {name=l40 lab=vdd}
 T {as the n device} 1260 10 0 0 0.2 0.2 {}
-C {nfet.sym} 1500 160 0 0 {name=NC2n model=nmos_lvt nfin=6}
+C {nfet.sym} 1500 160 0 0 {name=NC2n model=nmos_lvt nfin=7}
 N 1460 160 1480 160 {lab=c1}
 C {lab_pin.sym} 1460 160 0 0 {name=l41 lab=c1}
 N 1520 110 1520 130 {lab=c2}
@@ -121,7 +121,7 @@ N 1520 190 1520 210 {lab=vss}
 C {lab_pin.sym} 1520 210 0 1 {name=l43 lab=vss}
 N 1520 160 1540 160 {lab=vss}
 C {lab_pin.sym} 1540 160 0 1 {name=l44 lab=vss}
-T {same as T2} 1560 170 0 0 0.2 0.2 {}
+T {one fin over C2p, as T2p} 1560 170 0 0 0.2 0.2 {}
 C {pfet.sym} 1500 0 0 0 {name=NC2p model=pmos_slvt nfin=6}
 N 1460 0 1480 0 {lab=c1}
 C {lab_pin.sym} 1460 0 0 0 {name=l45 lab=c1}
