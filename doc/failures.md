@@ -343,3 +343,30 @@ At 0.30 fF the `cp` bench gives 36.0 ps at tt, 42.2 ps at ss and −22.9 ps at f
 ## lock bench: 200 MHz settling run at ff stops with the steered pump
 
 With the steered pump the lock bench locked at tt and ss, and at ff both check runs and the 250 MHz settling run finished, but the 200 MHz settling run stopped with "timestep too small" at 18.64 ns, naming `xpfd.rst`, so the bench gave no figures at ff (`signoff sim signoff/ferry.toml lock` at each corner). The stop fell in the 2.5 ps step in which fb's edge starts to pull `ad` down to set DN, and a save of every node up to that step showed no node ringing from step to step. The same deck ran to its 190 ns stop with gear integration at 2.5 ps and with the trapezoidal rule at 2 ps, and to 60 ns with the reference source moved by +0.3, −0.3, +0.7, +1.3 or −1.1 ps (scratch runs of the deck that `lock` wrote at ff), so the stop depends on where the edge falls on the step grid rather than on the loop. A behavioural run that stops at 2.5 ps now runs again at 2 ps, and the lock bench then meets every row at ff (−3.1 ps, −67.1 dBc, model error 6.3 %). The saved run also shows `dump` 30 to 35 mV below vctrl while the UP pulse lifts vctrl across the filter resistor, because the buffer cannot follow vctrl within a pulse, so each pulse steps the down sources' drains by that much. The spe_lock figures (−4.9 ps at tt, −7.2 ps at ss) include that charge.
+
+## clkbuf: thin duty margin at ss after the slvt ring
+
+With the slvt ring the `buf` bench gave 4.55 % of duty error at ss and 5.19 % at ss with the wire load doubled to 0.30 fF, against 5 %. Without offsets `clk_p` ran at 49.10 % and `clk_n` at 50.78 % at ss, while the ring's own duty was 50.10 %, so about 1 % of the error was a fixed offset of the buffer and the rest came from the offsets. Scratch copies of the ss deck with the offsets on one stage at a time moved `clk_p` by ±0.87 % (T1 and C1), ±1.34 % (T2, C2 and K2) and ±1.21 % (T3, C3 and K3), so no single stage dominates.
+
+Larger devices throughout (T1 and C1 at 3 fins, T2 and C2 at 9, K2 at 3, T3 and C3 at 32, K3 at 5) gave 4.39 % at ss and 21 µW more power, and T2 and C2 at 8 fins with a 32-fin output stage gave 4.35 % with 2.76 ps of skew. The swing from the offsets fell only from ±3.58 to ±3.54 %, because the bench puts the same 15 mV on every device whatever its size, and the steeper edges at `t1` and `t2` were paid for with a slower edge at `a`.
+
+## clkbuf: slvt n devices in the buffer
+
+With every n device of the two paths and the cross-coupled pairs in slvt at the same fin counts, the swing from the offsets fell to ±3.24 % at ss, because the larger overdrive makes 15 mV a smaller part of it. The n side was then far stronger than the slvt p side, so `clk_p` fell to 46.06 % without offsets and the duty error reached 7.39 % at ss and 4.19 % at tt (scratch runs of the `buf` deck). Each stage would have to be balanced again with more p fins, and this was not done.
+
+## clkbuf: input stage centred at ss
+
+The fixed offset comes from the input inverter. Its rvt n device loses more drive at ss than the slvt p device, so `a` falls late and `clk_p` is high for too short a time. The ratio of this stage has a strong effect, because `a` drives T1, the pass gate and the gates of C2. An lvt n device moved the duty without offsets by +2.3 % at ss, +1.5 % at tt and +1.1 % at ff, which gave duty errors of 5.19, 3.74 and 3.01 % at ss, tt and ff, and a 3-fin rvt n device moved it by +3.9 % at ss, which gave 6.71 % at ss and 4.97 % at tt (scratch runs). Note that the bench puts no offsets on the input inverter, although its ratio moves both outputs by several per cent a fin.
+
+The input n device is now lvt, and T2p and C2n have 7 fins against 6 on T2n and C2p. The wider T2p and C2n take back 1.1 to 1.5 % at every corner, so the net shift of the duty without offsets is +0.8 % at ss, +0.3 % at tt and under 0.1 % at ff. The figures below are from `signoff sim signoff/ferry.toml buf` at each corner, with `--at cwire=0.30e-15` and `--at temp=0` at ss.
+
+| Figure | tt | ss | ff | ss, 0.30 fF | ss, 0 °C |
+|---|---|---|---|---|---|
+| duty error (%) | 2.54 | 3.65 | 1.98 | 3.96 | 3.90 |
+| duty error before (%) | 2.77 | 4.55 | 2.03 | 5.19 | 4.79 |
+| skew (ps) | 1.92 | 2.38 | 1.59 | 2.70 | 2.48 |
+| skew before (ps) | 1.78 | 2.16 | 1.46 | 2.48 | 2.33 |
+| buffer power (µW) | 230.3 | 214.1 | 263.7 | 215.3 | 211.1 |
+| delay (ps) | 32.4 | 42.4 | 26.6 | 46.8 | 38.5 |
+
+The buffer draws about 0.5 µW more at each corner. The `lock` bench at tt (`signoff sim signoff/ferry.toml lock --corner tt`) met every row, with 3.24 mW for the PLL and a clock duty of 49.84 % at 250 MHz and 50.18 % at 200 MHz in the check runs. Its settling runs use the behavioural oscillator without `clkbuf`, so their static phase error and spur do not depend on this change.
