@@ -369,4 +369,4 @@ The input n device is now lvt, and T2p and C2n have 7 fins against 6 on T2n and 
 | buffer power (µW) | 230.3 | 214.1 | 263.7 | 215.3 | 211.1 |
 | delay (ps) | 32.4 | 42.4 | 26.6 | 46.8 | 38.5 |
 
-The buffer draws about 0.5 µW more at each corner. The `lock` bench at tt (`signoff sim signoff/ferry.toml lock --corner tt`) met every row, with 3.24 mW for the PLL and a clock duty of 49.84 % at 250 MHz and 50.18 % at 200 MHz in the check runs. Its settling runs use the behavioural oscillator without `clkbuf`, so their static phase error and spur do not depend on this change.
+At 0.30 fF the duty error at tt and ff fell from 3.17 to 2.64 % and from 2.34 to 2.20 %, with 2.21 and 1.80 ps of skew (scratch runs of the deck that `buf` writes, with the wire load changed). The buffer draws about 0.5 µW more at each corner. The `lock` bench at tt (`signoff sim signoff/ferry.toml lock --corner tt`) met every row, with 3.24 mW for the PLL and a clock duty of 49.84 % at 250 MHz and 50.18 % at 200 MHz in the check runs. Its settling runs use the behavioural oscillator without `clkbuf`, so their static phase error and spur do not depend on this change.
