@@ -2,7 +2,7 @@
 
 # Doubled wire loads
 
-1×: wire load 0.15 fF on each local net, run folders `build/ci_c678d7c/spec`.
+1×: wire load 0.15 fF on each local net, run folders `build/ci_ec9739b/spec`.
 2×: wire load 0.30 fF (`make wireloads`), run folders `build/wireloads/spec`; where a bench was run again on its own, its folder comes first and is read first.
 Each figure is the worst at the corner; the margin is its distance inside the limit in the row's unit, negative outside. Figures come from the schematic, except the rows and lines marked model. A row whose bench gave no value at some corner is missing from values.csv; its other corners are read from the bench's log. The rows of the logic, driver and flow benches are not run at 2×, because the analog nets' wire load does not bear on the register-transfer logic, and the flow times the routed block with its own wires.
 
@@ -17,17 +17,17 @@ Each figure is the worst at the corner; the margin is its distance inside the li
 | band_overlap | at least 20 % | tt | 73.59 | 53.59 | 74.2 | 54.2 | 0.615 |
 | band_overlap | at least 20 % | ss | 73.57 | 53.57 | 73.99 | 53.99 | 0.4201 |
 | band_overlap | at least 20 % | ff | 72.64 | 52.64 | 73.21 | 53.21 | 0.5759 |
-| ugb | 9 to 15 MHz | tt | 11.35 | 2.347 | 11.45 | 2.454 | 0.107 |
-| ugb | 9 to 15 MHz | ss | 11.52 | 2.524 | 11.17 | 2.166 | −0.358 |
+| ugb | 9 to 15 MHz | tt | 11.35 | 2.346 | 11.45 | 2.453 | 0.107 |
+| ugb | 9 to 15 MHz | ss | 11.52 | 2.523 | 11.16 | 2.165 | −0.358 |
 | ugb | 9 to 15 MHz | ff | 9.965 | 0.965 | 9.98 | 0.98 | 0.015 |
 | phase_margin | at least 45 deg | tt | 73.01 | 28.01 | 73.04 | 28.04 | 0.03 |
 | phase_margin | at least 45 deg | ss | 69.93 | 24.93 | 70.06 | 25.06 | 0.13 |
 | phase_margin | at least 45 deg | ff | 67.93 | 22.93 | 67.94 | 22.94 | 0.01 |
-| jitter | at most 5 ps | tt | 1.682 | 3.318 | 1.655 | 3.345 | −0.027 |
-| jitter | at most 5 ps | ss | 2.159 | 2.841 | 2.143 | 2.857 | −0.016 |
+| jitter | at most 5 ps | tt | 1.868 | 3.132 | 1.655 | 3.345 | −0.213 |
+| jitter | at most 5 ps | ss | 2.24 | 2.76 | 2.224 | 2.776 | −0.016 |
 | jitter | at most 5 ps | ff | 1.355 | 3.645 | 1.334 | 3.666 | −0.021 |
-| jitter_stretch | at most 4 ps | tt | 1.682 | 2.318 | 1.655 | 2.345 | −0.027 |
-| jitter_stretch | at most 4 ps | ss | 2.159 | 1.841 | 2.143 | 1.857 | −0.016 |
+| jitter_stretch | at most 4 ps | tt | 1.868 | 2.132 | 1.655 | 2.345 | −0.213 |
+| jitter_stretch | at most 4 ps | ss | 2.24 | 1.76 | 2.224 | 1.776 | −0.016 |
 | jitter_stretch | at most 4 ps | ff | 1.355 | 2.645 | 1.334 | 2.666 | −0.021 |
 | lock_time | at most 6 us | tt | 4.975 | 1.025 | 4.98 | 1.02 | 0.005 |
 | lock_time | at most 6 us | ss | 4.98 | 1.02 | 4.98 | 1.02 | 0 |
@@ -38,18 +38,18 @@ Each figure is the worst at the corner; the margin is its distance inside the li
 | lock_every_corner | at least 1 | ff | 1 | 0 | 1 | 0 | 0 |
 | power | at most 20 mW | tt | 3.242 | 16.76 | 3.276 | 16.72 | 0.0338 |
 | power_stretch | at most 14 mW | tt | 3.242 | 10.76 | 3.276 | 10.72 | 0.0338 |
-| spur | at most -32 dBc | tt | −48.25 | 16.25 | −48.09 | 16.09 | 0.16 |
+| spur | at most -32 dBc | tt | −48.25 | 16.25 | −48.01 | 16.01 | 0.24 |
 | spur | at most -32 dBc | ss | −46.45 | 14.45 | −46.52 | 14.52 | −0.07 |
-| spur | at most -32 dBc | ff | −51.54 | 19.54 | −52.17 | 20.17 | −0.63 |
-| spe_lock | -50 to 50 ps | tt | −8.428 | 41.57 | −8.237 | 41.76 | 0.191 |
-| spe_lock | -50 to 50 ps | ss | −13.47 | 36.53 | −14.38 | 35.62 | −0.917 |
-| spe_lock | -50 to 50 ps | ff | −4.819 | 45.18 | −5.167 | 44.83 | −0.348 |
+| spur | at most -32 dBc | ff | −52.27 | 20.27 | −52.17 | 20.17 | 0.1 |
+| spe_lock | -50 to 50 ps | tt | −8.429 | 41.57 | −8.256 | 41.74 | 0.173 |
+| spe_lock | -50 to 50 ps | ss | −13.47 | 36.53 | −14.38 | 35.62 | −0.918 |
+| spe_lock | -50 to 50 ps | ff | −4.689 | 45.31 | −5.167 | 44.83 | −0.478 |
 | spe_pump | -50 to 50 ps | tt | 26.36 | 23.64 | 36.01 | 13.99 | 9.642 |
 | spe_pump | -50 to 50 ps | ss | 32.12 | 17.88 | 42.2 | 7.796 | 10.08 |
 | spe_pump | -50 to 50 ps | ff | 21.34 | 28.66 | −22.9 | 27.1 | −44.24 |
 | model_agreement | at most 20 % | tt | 2.01 | 17.99 | 1.5 | 18.5 | −0.51 |
 | model_agreement | at most 20 % | ss | 2.25 | 17.75 | 2.33 | 17.67 | 0.08 |
-| model_agreement | at most 20 % | ff | 2.64 | 17.36 | 1.64 | 18.36 | −1 |
+| model_agreement | at most 20 % | ff | 2.59 | 17.41 | 1.64 | 18.36 | −0.95 |
 | pfd_pulse | at least 15 ps | tt | 29.38 | 14.38 | 38.59 | 23.59 | 9.203 |
 | pfd_pulse | at least 15 ps | ss | 39.56 | 24.56 | 52.97 | 37.97 | 13.4 |
 | pfd_pulse | at least 15 ps | ff | 23.44 | 8.442 | 30.12 | 15.12 | 6.677 |
@@ -59,12 +59,12 @@ Each figure is the worst at the corner; the margin is its distance inside the li
 | divider_bottom | at least 10 % | tt | 60 | 50 | 60 | 50 | 0 |
 | divider_bottom | at least 10 % | ss | 60 | 50 | 60 | 50 | 0 |
 | divider_bottom | at least 10 % | ff | 60 | 50 | 60 | 50 | 0 |
-| buffer_duty | at most 5 % | tt | 2.769 | 2.231 | 3.171 | 1.829 | 0.4019 |
-| buffer_duty | at most 5 % | ss | 4.551 | 0.4493 | 5.191 | −0.1907 **miss** | 0.64 |
-| buffer_duty | at most 5 % | ff | 2.028 | 2.972 | 2.339 | 2.661 | 0.3111 |
-| buffer_skew | at most 5 ps | tt | 1.779 | 3.221 | 2.022 | 2.978 | 0.243 |
-| buffer_skew | at most 5 ps | ss | 2.162 | 2.838 | 2.476 | 2.524 | 0.314 |
-| buffer_skew | at most 5 ps | ff | 1.459 | 3.541 | 1.631 | 3.369 | 0.172 |
+| buffer_duty | at most 5 % | tt | 2.538 | 2.462 | 2.638 | 2.362 | 0.09981 |
+| buffer_duty | at most 5 % | ss | 3.647 | 1.353 | 3.961 | 1.039 | 0.3142 |
+| buffer_duty | at most 5 % | ff | 1.978 | 3.022 | 2.201 | 2.799 | 0.2234 |
+| buffer_skew | at most 5 ps | tt | 1.921 | 3.079 | 2.211 | 2.789 | 0.29 |
+| buffer_skew | at most 5 ps | ss | 2.378 | 2.622 | 2.699 | 2.301 | 0.321 |
+| buffer_skew | at most 5 ps | ff | 1.594 | 3.406 | 1.801 | 3.199 | 0.207 |
 | logic_bench | at most 0 | tt | 0 | 0 | not run | | |
 | logic_reset | at most 0 | tt | 0 | 0 | not run | | |
 | logic_setup_slack | at least 0 ns | tt | 0.0265 | 0.0265 | not run | | |
@@ -84,10 +84,10 @@ Each figure is the worst at the corner; the margin is its distance inside the li
 | lock_200mhz | at least 1 | ff | 1 | 0 | 1 | 0 | 0 |
 | spur_200mhz | at most -32 dBc | tt | −46.44 | 14.44 | −46.8 | 14.8 | −0.36 |
 | spur_200mhz | at most -32 dBc | ss | −44.33 | 12.33 | −44.39 | 12.39 | −0.06 |
-| spur_200mhz | at most -32 dBc | ff | −52.92 | 20.92 | −52.94 | 20.94 | −0.02 |
+| spur_200mhz | at most -32 dBc | ff | −52.93 | 20.93 | −52.94 | 20.94 | −0.01 |
 | spe_200mhz | -50 to 50 ps | tt | −8.873 | 41.13 | −9.673 | 40.33 | −0.8 |
 | spe_200mhz | -50 to 50 ps | ss | −14.52 | 35.48 | −15.61 | 34.39 | −1.095 |
-| spe_200mhz | -50 to 50 ps | ff | −4.952 | 45.05 | −4.623 | 45.38 | 0.329 |
+| spe_200mhz | -50 to 50 ps | ff | −4.953 | 45.05 | −4.623 | 45.38 | 0.33 |
 | window_quiet | at most 0 | tt | 0 | 0 | 0 | 0 | 0 |
 | window_quiet | at most 0 | ss | 0 | 0 | 0 | 0 | 0 |
 | window_quiet | at most 0 | ff | 0 | 0 | 0 | 0 | 0 |
@@ -95,11 +95,11 @@ Each figure is the worst at the corner; the margin is its distance inside the li
 | window_quiet_200mhz | at most 0 | ss | 0 | 0 | 0 | 0 | 0 |
 | window_quiet_200mhz | at most 0 | ff | 0 | 0 | 0 | 0 | 0 |
 | hold_margin | at least 0 mV | tt | 120.2 | 120.2 | 118.8 | 118.8 | −1.43 |
-| hold_margin | at least 0 mV | ss | 110.4 | 110.4 | 107.8 | 107.8 | −2.53 |
+| hold_margin | at least 0 mV | ss | 110.4 | 110.4 | 107.8 | 107.8 | −2.54 |
 | hold_margin | at least 0 mV | ff | 67.11 | 67.11 | 68.17 | 68.17 | 1.06 |
 | hold_ugb | 9 to 15 MHz | tt | 9.852 | 0.852 | 9.927 | 0.927 | 0.075 |
-| hold_ugb | 9 to 15 MHz | ss | 9.562 | 0.562 | 9.442 | 0.442 | −0.12 |
-| hold_ugb | 9 to 15 MHz | ff | 9.483 | 0.483 | 9.484 | 0.484 | 0.001 |
+| hold_ugb | 9 to 15 MHz | ss | 9.562 | 0.562 | 9.441 | 0.441 | −0.121 |
+| hold_ugb | 9 to 15 MHz | ff | 9.482 | 0.482 | 9.484 | 0.484 | 0.002 |
 | lockwin_window | at least 65 ps | tt | 98 | 33 | 122 | 57 | 24 |
 | lockwin_window | at least 65 ps | ss | 122 | 57 | 150 | 85 | 28 |
 | lockwin_window | at least 65 ps | ff | 78 | 13 | 104 | 39 | 26 |
@@ -108,7 +108,7 @@ Each figure is the worst at the corner; the margin is its distance inside the li
 | lockwin_legal | at most 0 | ff | 0 | 0 | 0 | 0 | 0 |
 | driver_bench | at most 0 | tt | 0 | 0 | not run | | |
 
-Rows that miss or give no figure at 2×: buffer_duty at ss.
+Every row holds at 2×.
 
 ## The ring and its band bank
 
@@ -118,9 +118,9 @@ Band frequencies (GHz) at the taps 0.23, 0.36, 0.50, 0.64 and 0.77 of vdd, model
 
 | Band | 1× | 2× | Change at the middle tap |
 |---|---|---|---|
-| 0 | 7.701 8.423 9.341 10.283 11.061 | 7.577 8.287 9.190 10.113 10.880 | -1.62 % |
+| 0 | 7.701 8.423 9.341 10.283 11.061 | 7.577 8.287 9.190 10.115 10.880 | -1.62 % |
 | 1 | 7.057 7.724 8.574 9.448 10.170 | 6.981 7.641 8.482 9.346 10.062 | -1.07 % |
-| 2 | 6.477 7.092 7.876 8.686 9.357 | 6.414 7.023 7.800 8.600 9.264 | -0.96 % |
+| 2 | 6.477 7.092 7.876 8.685 9.357 | 6.414 7.023 7.800 8.600 9.264 | -0.96 % |
 | 3 | 6.006 6.578 7.309 8.062 8.689 | 5.974 6.543 7.270 8.019 8.642 | -0.53 % |
 | 4 | 5.553 6.081 6.758 7.455 8.035 | 5.507 6.031 6.701 7.391 7.966 | -0.84 % |
 | 5 | 5.199 5.694 6.328 6.981 7.526 | 5.175 5.668 6.299 6.949 7.491 | -0.46 % |
@@ -148,10 +148,10 @@ Band frequencies (GHz) at the taps 0.23, 0.36, 0.50, 0.64 and 0.77 of vdd, model
 | Figure | 1× | 2× |
 |---|---|---|
 | jitter from the ring (ps rms, model) | 1.007 | 0.993 |
-| jitter from the ring bias (ps rms, model) | 1.034 | 1.015 |
-| jitter, total (ps rms, model) | 1.682 | 1.655 |
-| ring and its bias, share of the jitter variance (%, model) | 73.63 | 73.61 |
-| ring power over the PLL's in lock (%; band 3 at the middle tap against 8 GHz) | 71.11 | 70.49 |
+| jitter from the ring bias (ps rms, model) | 1.314 | 1.015 |
+| jitter, total (ps rms, model) | 1.868 | 1.655 |
+| ring and its bias, share of the jitter variance (%, model) | 78.54 | 73.61 |
+| ring power over the PLL's in lock (%; band 3 at the middle tap against 8 GHz) | 71.1 | 70.48 |
 | ring power, band 3 at the middle tap (mW) | 2.305 | 2.309 |
 | PLL power in lock at 8 GHz (mW) | 3.242 | 3.276 |
 | divider bench's ring, lowest (GHz) | 4.593 | 4.588 |
@@ -170,7 +170,7 @@ Band frequencies (GHz) at the taps 0.23, 0.36, 0.50, 0.64 and 0.77 of vdd, model
 | 2 | 5.308 5.805 6.418 7.045 7.553 | 5.250 5.741 6.347 6.966 7.468 | -1.11 % |
 | 3 | 4.934 5.397 5.969 6.555 7.029 | 4.903 5.363 5.932 6.514 6.985 | -0.62 % |
 | 4 | 4.568 4.997 5.527 6.070 6.510 | 4.524 4.949 5.474 6.011 6.447 | -0.96 % |
-| 5 | 4.283 4.686 5.184 5.694 6.108 | 4.261 4.661 5.157 5.664 6.075 | -0.52 % |
+| 5 | 4.284 4.686 5.184 5.694 6.108 | 4.261 4.661 5.157 5.664 6.075 | -0.52 % |
 | 6 | 4.017 4.395 4.862 5.340 5.728 | 3.999 4.374 4.839 5.314 5.701 | -0.47 % |
 | 7 | 3.795 4.151 4.592 5.044 5.410 | 3.790 4.146 4.586 5.037 5.403 | -0.13 % |
 
@@ -189,18 +189,18 @@ Band frequencies (GHz) at the taps 0.23, 0.36, 0.50, 0.64 and 0.77 of vdd, model
 | 250 MHz | band | 0 | 0 |
 | 250 MHz | gain count | 277 | 272 |
 | 250 MHz | pump code | 35 | 35 |
-| 250 MHz | unity gain (MHz) | 11.55 | 11.17 |
+| 250 MHz | unity gain (MHz) | 11.55 | 11.16 |
 | 250 MHz | phase margin (deg) | 71.09 | 71.52 |
 
 | Figure | 1× | 2× |
 |---|---|---|
-| jitter from the ring (ps rms, model) | 1.253 | 1.266 |
-| jitter from the ring bias (ps rms, model) | 1.436 | 1.413 |
-| jitter, total (ps rms, model) | 2.159 | 2.143 |
-| ring and its bias, share of the jitter variance (%, model) | 77.92 | 78.37 |
-| ring power over the PLL's in lock (%; band 3 at the middle tap against 8 GHz) | 68.01 | 66.92 |
+| jitter from the ring (ps rms, model) | 1.252 | 1.266 |
+| jitter from the ring bias (ps rms, model) | 1.555 | 1.534 |
+| jitter, total (ps rms, model) | 2.24 | 2.224 |
+| ring and its bias, share of the jitter variance (%, model) | 79.43 | 79.98 |
+| ring power over the PLL's in lock (%; band 3 at the middle tap against 8 GHz) | 67.99 | 66.9 |
 | ring power, band 3 at the middle tap (mW) | 1.571 | 1.574 |
-| PLL power in lock at 8 GHz (mW) | 2.31 | 2.351 |
+| PLL power in lock at 8 GHz (mW) | 2.31 | 2.352 |
 | divider bench's ring, lowest (GHz) | 3.794 | 3.789 |
 | divider bench's ring, highest (GHz) | 8.878 | 8.717 |
 | divider margin above the ring (%) | 40 | 40 |
@@ -214,7 +214,7 @@ Band frequencies (GHz) at the taps 0.23, 0.36, 0.50, 0.64 and 0.77 of vdd, model
 |---|---|---|---|
 | 0 | 10.294 11.227 12.411 13.604 14.547 | 10.150 11.072 12.236 13.411 14.343 | -1.41 % |
 | 1 | 9.419 10.286 11.384 12.498 13.385 | 9.330 10.190 11.278 12.381 13.258 | -0.93 % |
-| 2 | 8.635 9.435 10.451 11.484 12.308 | 8.562 9.356 10.361 11.384 12.201 | -0.86 % |
+| 2 | 8.634 9.435 10.451 11.484 12.308 | 8.562 9.356 10.361 11.384 12.201 | -0.86 % |
 | 3 | 7.991 8.735 9.680 10.644 11.413 | 7.955 8.689 9.636 10.588 11.360 | -0.45 % |
 | 4 | 7.379 8.068 8.943 9.836 10.549 | 7.327 8.009 8.877 9.762 10.469 | -0.74 % |
 | 5 | 6.896 7.540 8.359 9.194 9.863 | 6.870 7.510 8.326 9.157 9.823 | -0.39 % |
@@ -245,9 +245,9 @@ Band frequencies (GHz) at the taps 0.23, 0.36, 0.50, 0.64 and 0.77 of vdd, model
 | jitter from the ring bias (ps rms, model) | 0.944 | 0.928 |
 | jitter, total (ps rms, model) | 1.355 | 1.334 |
 | ring and its bias, share of the jitter variance (%, model) | 78.28 | 78.18 |
-| ring power over the PLL's in lock (%; band 3 at the middle tap against 8 GHz) | 71.94 | 71.67 |
+| ring power over the PLL's in lock (%; band 3 at the middle tap against 8 GHz) | 71.93 | 71.66 |
 | ring power, band 3 at the middle tap (mW) | 3.91 | 3.916 |
-| PLL power in lock at 8 GHz (mW) | 5.436 | 5.463 |
+| PLL power in lock at 8 GHz (mW) | 5.437 | 5.464 |
 | divider bench's ring, lowest (GHz) | 6.073 | 6.068 |
 | divider bench's ring, highest (GHz) | 14.52 | 14.32 |
 | divider margin above the ring (%) | 40 | 40 |

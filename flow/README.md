@@ -24,7 +24,7 @@ All times in the constraints are in ps and all loads in fF, as the kit's Liberty
 | `div16` | `div16` | 1440 ps | ring divided by 16 |
 | `fb` | `fb` | 2880 ps | ring divided by 32 |
 
-The bus clock must run faster than a quarter of the reference for the reference monitor to see every beat, and 100 MHz leaves margin above the 62.5 MHz that a 250 MHz reference needs. The fastest ring that runs while the logic counts is about 9 GHz, band 4 at the middle tap at ff in the first step of the band search (8.94 GHz, model bench at ff in the sign-off run on c678d7c). The three divider clocks are timed at 11.1 GHz, 23 % above it, which also covers a search step on a faster band than the model bench met.
+The bus clock must run faster than a quarter of the reference for the reference monitor to see every beat, and 100 MHz leaves margin above the 62.5 MHz that a 250 MHz reference needs. The fastest ring that runs while the logic counts is about 9 GHz, band 4 at the middle tap at ff in the first step of the band search (8.94 GHz, model bench at ff in the sign-off run on ec9739b). The three divider clocks are timed at 11.1 GHz, 23 % above it, which also covers a search step on a faster band than the model bench met.
 
 The five clocks are declared asynchronous to each other. Every crossing passes a two-stage synchroniser, the divider counts cross as Gray codes, and KCAL, BAND and PUMP are written with CTRL.run clear. The reset is a false path from its port, because each domain releases it through its own synchroniser.
 
