@@ -10,9 +10,9 @@ from flow import figures
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
-SLOW = (CASES / "flow_timing_slow.log").read_text()
-FAST = (CASES / "flow_timing_fast.log").read_text()
-ROUTE = (CASES / "flow_route.log").read_text()
+SLOW = (CASES / "flow_timing_slow.txt").read_text()
+FAST = (CASES / "flow_timing_fast.txt").read_text()
+ROUTE = (CASES / "flow_route.txt").read_text()
 
 
 def test_corner_slacks_in_ns():

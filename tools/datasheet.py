@@ -20,7 +20,7 @@ BENCH_WORDS = {"vco": "vco bench", "model": "model bench", "lock": "lock bench",
                "pfd": "pfd bench", "div": "div bench", "buf": "buf bench", "logic": "logic bench",
                "hold": "hold bench", "lockwin": "lockwin bench", "flow": "flow"}
 OTHER_SOURCES = {"logic": "logic bench, RTL under Icarus", "driver": "driver bench, C driver on the RTL under Icarus",
-                 "flow": "flow bench, routed logic"}
+                 "flow": "flow bench, routed logic with the flow's extracted parasitics"}
 
 
 def pending_rows(root):

@@ -370,3 +370,16 @@ The input n device is now lvt, and T2p and C2n have 7 fins against 6 on T2n and 
 | delay (ps) | 32.4 | 42.4 | 26.6 | 46.8 | 38.5 |
 
 At 0.30 fF the duty error at tt and ff fell from 3.17 to 2.64 % and from 2.34 to 2.20 %, with 2.21 and 1.80 ps of skew (scratch runs of the deck that `buf` writes, with the wire load changed). The buffer draws about 0.5 µW more at each corner. The `lock` bench at tt (`signoff sim signoff/ferry.toml lock --corner tt`) met every row, with 3.24 mW for the PLL and a clock duty of 49.84 % at 250 MHz and 50.18 % at 200 MHz in the check runs. Its settling runs use the behavioural oscillator without `clkbuf`, so their static phase error and spur do not depend on this change.
+
+## lock bench: 250 MHz settling run at ff stops in the behavioural divider
+
+With the 16 pF filter and the slvt ring, the 250 MHz settling run at ff stopped with "timestep too small" at 134.7 ns at its 2.5 ps step, in the behavioural divider's source (`b.xdiv.bfb`), so the lock bench gave no figures at ff (`signoff sim signoff/ferry.toml lock --corner ff`). The same deck ran to its end at a 1 ps step (scratch run of the saved deck). The settling runs now try 2.5, 2 and 1 ps in turn, and the lock bench then met every row at ff. The divider model's steep tanh edge is the likely cause and was left as it is.
+
+## flow: setup missed at the slow corner by the div4 counter
+
+The first runs of the logic through the kit's flow missed setup at the slow corner: by 0.485 ns with the kit's regular cells and its half-adder map, which built the div4 counter's 14-bit increment as a ripple chain, and by 0.164 ns without the map, where abc built a chain of OR gates (runs by hand with the same constraints). With super-low threshold cells and no adder map the block meets at 360 ps with 27 ps to spare (`signoff sim signoff/ferry.toml flow`). The counter's structure in the RTL sets the block's speed and was not changed.
+
+## driver: a stale error read as the new calibration's
+
+After a failed calibration, ERROR still reads the old error for a few bus cycles after CTRL.run is set again, until the sequencer leaves idle. A driver that took any error at once returned the old range error on the retry at 225 MHz in the reference_too_high case (driver bench). The driver now takes errors 1 to 3 only while STATUS.state reads the fail state.
+
