@@ -10,11 +10,13 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ferry.loop import C1, C2, R1, UNIT_CURRENT  # noqa: E402
+from model.trim import VDD_TYPICAL  # noqa: E402
+
 TAPS = [0.23, 0.36, 0.5, 0.64, 0.77]
 BANDS = 8
-UNIT_CURRENT = 0.9e-6
-VDD_TYPICAL = 0.70
-R1, C1, C2 = 10e3, 16e-12, 0.2e-12
 CORNERS = {
     "tt": {"vdd": 0.700, "temp": 25, "rfac": 1.00, "cfac": 1.00},
     "ss": {"vdd": 0.665, "temp": 100, "rfac": 1.37, "cfac": 1.34},
