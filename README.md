@@ -144,24 +144,24 @@ Five planted faults in `tests/faults/`, each a patch that `signoff run` applies 
 | `flow_fast_corner_only.patch` | The flow's corner settings left at the stock defaults, so synthesis maps the logic at the fast corner and the flow repairs it there alone | `logic_setup_slack` (flow) |
 | `lockwin_short_tap.patch` | The lock window's set gate takes its second input from the fifth delay stage, where its first input already is, in place of the eleventh | `lockwin_window` (lockwin bench) |
 
-The sign-off run, a clean-clone run of `.ci/run` on ec9739b, took 18.3 minutes on 8 cores (23:04 to 23:22), of which the spec check of `signoff run` took 12.4 (743 s) and the five faults 5.8 (345 s), and its last line was SIGNOFF PASS. Signoff runs eight bench runs at a time; the lock bench runs up to eight ngspice processes during its calibration and four after it, the model bench up to five, the flow two cores and the other command benches up to two, so the minutes below, from each run's start to its end, were measured on a full machine. An earlier clean-clone run on cb02952, on a slower machine, took 58.3 minutes for the same benches without the flow and the driver, so allow for the machine.
+The last clean-clone run of `.ci/run`, on e81ecb3, took 19.2 minutes on 8 cores (00:07 to 00:26), of which the spec check of `signoff run` took 13.0 (779 s) and the five faults 6.0 (362 s), and its last line was SIGNOFF PASS. The figures in the results table come from the run on ec9739b, whose benches and cells are the same. Signoff runs eight bench runs at a time; the lock bench runs up to eight ngspice processes during its calibration and four after it, the model bench up to five, the flow two cores and the other command benches up to two, so the minutes below, from each run's start to its end in the run on e81ecb3, were measured on a full machine. An earlier clean-clone run on cb02952, on a slower machine, took 58.3 minutes for the same benches without the flow and the driver, so allow for the machine.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `flow` | 6.7 | | |
-| `lock` | 5.2 | 3.5 | 5.2 |
-| `div` | 3.0 | 3.8 | 3.3 |
-| `cp` | 3.4 | 3.4 | 3.5 |
-| `model` | 1.7 | 1.5 | 2.4 |
-| `vco` | 2.2 | 1.8 | 2.1 |
-| `hold` | 1.0 | 0.9 | 1.4 |
-| `buf` | 0.8 | 0.9 | 0.9 |
+| `flow` | 6.9 | | |
+| `lock` | 5.7 | 3.9 | 5.0 |
+| `div` | 3.8 | 2.9 | 2.6 |
+| `cp` | 3.5 | 3.4 | 3.5 |
+| `model` | 1.9 | 1.8 | 2.8 |
+| `vco` | 2.2 | 2.0 | 2.2 |
+| `hold` | 0.8 | 0.7 | 0.9 |
+| `buf` | 0.8 | 0.8 | 0.9 |
 | `logic` | 0.4 | | |
-| `pfd` | 0.3 | 0.3 | 0.3 |
+| `pfd` | 0.3 | 0.3 | 0.4 |
 | `driver` | 0.3 | | |
-| `lockwin` | 0.3 | 0.3 | 0.1 |
+| `lockwin` | 0.2 | 0.3 | 0.1 |
 
-The `flow` run started 5.9 minutes in, when the first runs had freed their slots, and it set the end of the spec check. At ff the lock bench's open-loop runs start at 1 ps, where 2 ps stopped ngspice, and the check runs follow at 1 ps. The faults run after the spec check, each row alone at every corner, two corners at a time; the layout fault reruns the flow and takes 5.7 of their 5.8 minutes.
+The `flow` run started 6.3 minutes in, when the first runs had freed their slots, and it set the end of the spec check. At ff the lock bench's open-loop runs start at 1 ps, where 2 ps stopped ngspice, and the check runs follow at 1 ps. The faults run after the spec check, each row alone at every corner, two corners at a time; the layout fault reruns the flow and takes all of their 6.0 minutes, with the other faults running beside it.
 
 ### Loop model
 
