@@ -76,7 +76,7 @@ def inverter_subckt():
 
 
 def code_levels(code):
-    return ["vdd" if (code >> bit) & 1 else "low" for bit in range(8)]
+    return ["vdd" if (code >> bit) & 1 else "low" for bit in range(trim.CODE_BITS)]
 
 
 def pump_current(env, code, vctrl):

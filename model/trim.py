@@ -8,7 +8,8 @@ GAIN_PRESCALE = 4
 TAP_SPAN = 0.64 - 0.36
 UNIT_DROP = loop.UNIT_CURRENT * loop.R1
 VDD_TYPICAL = 0.70
-CODE_MAX = 255
+CODE_BITS = 6
+CODE_MAX = (1 << CODE_BITS) - 1
 KCAL_MAX = 0xFFFF
 
 # The trim aims below the 12 MHz nominal, because a band held across the operating
@@ -42,7 +43,7 @@ def gain_count(frequency, reference, cycles=GAIN_CYCLES):
 
 
 def pump_code(delta_count, kcal):
-    """Return min(255, round(KCAL / Δcount)) with the logic's integer rounding."""
+    """Return min(CODE_MAX, round(KCAL / Δcount)) with the logic's integer rounding."""
     if not (isinstance(delta_count, int) and isinstance(kcal, int)):
         raise TypeError("the trim works on integer counts")
     if delta_count <= 0 or kcal <= 0:

@@ -1,6 +1,6 @@
 * Ferry-TXclock top level
 .subckt ferry_pll ref clk_p clk_n fb div4 div16 en pfd_en settle clr pe band0 band1 band2
-+ code0 code1 code2 code3 code4 code5 code6 code7 sel0 sel1 sel2 sel3 sel4 vdd vss
++ code0 code1 code2 code3 code4 code5 sel0 sel1 sel2 sel3 sel4 vdd vss
 
 * reference, taps and unit current
 xbias en vref vbot vlo vmid vhi vtop ibias vdd vss bias
@@ -8,7 +8,7 @@ xbias en vref vbot vlo vmid vhi vtop ibias vdd vss bias
 * phase detector and pump
 xpfd ref fb pfd_en up upb dn dnb vdd vss pfd
 xlw up dn clr pe vdd vss lockwin
-xcp up upb dn dnb code0 code1 code2 code3 code4 code5 code6 code7 ibias vctrl vdd vss cp
+xcp up upb dn dnb code0 code1 code2 code3 code4 code5 ibias vctrl vdd vss cp
 
 * filter with presets
 xlf vctrl vbot vlo vmid vhi vtop sel0 sel1 sel2 sel3 sel4 vss vdd lf
