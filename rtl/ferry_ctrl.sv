@@ -77,7 +77,8 @@ module ferry_ctrl #(
     parameter int          SEARCH_TARGET  = 64,
     parameter int          NEAR_TARGET    = 256,
     parameter int          DELTA_FLOOR    = 16,
-    parameter int          CODE_LIMIT     = 306
+    parameter int          CODE_BITS      = 6,
+    parameter int          CODE_LIMIT     = 75
 ) (
     input  logic       rst_n,
 
@@ -92,7 +93,7 @@ module ferry_ctrl #(
     output logic       pfd_en,
     output logic       settle,
     output logic [2:0] band,
-    output logic [7:0] code,
+    output logic [CODE_BITS-1:0] code,
     output logic [4:0] sel,
     output logic       locked,
 
@@ -125,6 +126,9 @@ module ferry_ctrl #(
     localparam logic [4:0] TAP_MIDDLE = 5'b00100;
     localparam logic [4:0] TAP_HIGH   = 5'b01000;
     localparam logic [4:0] TAP_TOP    = 5'b10000;
+
+    localparam int                   CODE_MAX  = (1 << CODE_BITS) - 1;
+    localparam logic [CODE_BITS-1:0] CODE_FULL = '1;
 
     localparam logic [2:0] ERROR_NONE      = 3'd0;
     localparam logic [2:0] ERROR_REF_LOW   = 3'd1;
@@ -169,7 +173,7 @@ module ferry_ctrl #(
     logic [2:0]  error_bus;
     logic [3:0]  state_bus;
     logic [2:0]  band_bus;
-    logic [7:0]  code_bus;
+    logic [CODE_BITS-1:0] code_bus;
     logic [11:0] gain_bus;
     logic        lost_toggle_bus, beat_bus;
 
@@ -179,7 +183,7 @@ module ferry_ctrl #(
     logic        counting;
     logic [1:0]  step;
     logic [2:0]  band_q, band_best;
-    logic [7:0]  code_q, code_cal;
+    logic [CODE_BITS-1:0] code_q, code_cal, code_manual;
     logic [4:0]  sel_q;
     logic        settle_q, cal_done_q;
     logic [2:0]  error_q;
@@ -222,7 +226,7 @@ module ferry_ctrl #(
     ferry_sync #(.WIDTH(3)) error_to_bus (.clk(pclk), .rst_n(rst_bus_n), .d(error_q), .q(error_bus));
     ferry_sync #(.WIDTH(4)) state_to_bus (.clk(pclk), .rst_n(rst_bus_n), .d(state), .q(state_bus));
     ferry_sync #(.WIDTH(3)) band_to_bus (.clk(pclk), .rst_n(rst_bus_n), .d(band_q), .q(band_bus));
-    ferry_sync #(.WIDTH(8)) code_to_bus (.clk(pclk), .rst_n(rst_bus_n), .d(code_q), .q(code_bus));
+    ferry_sync #(.WIDTH(CODE_BITS)) code_to_bus (.clk(pclk), .rst_n(rst_bus_n), .d(code_q), .q(code_bus));
     ferry_sync #(.WIDTH(12)) gain_to_bus (.clk(pclk), .rst_n(rst_bus_n), .d(delta_q), .q(gain_bus));
     ferry_sync #(.WIDTH(1)) lost_to_bus (.clk(pclk), .rst_n(rst_bus_n), .d(lost_toggle), .q(lost_toggle_bus));
     ferry_sync #(.WIDTH(1)) beat_to_bus (.clk(pclk), .rst_n(rst_bus_n), .d(beat), .q(beat_bus));
@@ -299,7 +303,7 @@ module ferry_ctrl #(
                 4'h1: prdata = {state_bus, cal_error_bus | no_ref, cal_done_bus, lost_flag, locked_bus & ~no_ref};
                 4'h2: prdata = {5'b0, no_ref ? ERROR_NO_REF : error_bus};
                 4'h3: prdata = {5'b0, band_bus};
-                4'h4: prdata = code_bus;
+                4'h4: prdata = 8'(code_bus);
                 4'h5: prdata = kcal_low;
                 4'h6: prdata = kcal_high;
                 4'h7: prdata = gain_low;
@@ -318,6 +322,10 @@ module ferry_ctrl #(
     // run clear, and calibration reads KCAL only after its gain windows.
     ferry_sync #(.WIDTH(27)) config_to_ref (.clk(ref_clk), .rst_n(rst_ref_n),
         .d({kcal_reg, pump_reg, band_reg}), .q({kcal_ref, pump_reg_ref, band_reg_ref}));
+
+    // PUMP keeps eight bits on the bus, so a manual code above the pump's full
+    // scale is used as full scale.
+    assign code_manual = pump_reg_ref > 8'(CODE_MAX) ? CODE_FULL : pump_reg_ref[CODE_BITS-1:0];
 
     // Synchronise the calibration counts
     logic [13:0] div4_sync, div4_count;
@@ -590,7 +598,7 @@ module ferry_ctrl #(
                                 error_q <= ERROR_GAIN;
                                 state   <= FAIL;
                             end else begin
-                                code_cal <= quotient > 17'd255 ? 8'd255 : quotient[7:0];
+                                code_cal <= quotient > 17'(CODE_MAX) ? CODE_FULL : quotient[CODE_BITS-1:0];
                             end
                         end else begin
                             numerator <= numerator << 1;
@@ -605,7 +613,7 @@ module ferry_ctrl #(
                         end
                     end else if (timer >= 8'(RETURN_CYCLES - 1) && !hold_ref) begin
                         sel_q      <= '0;
-                        code_q     <= manual_ref ? pump_reg_ref : code_cal;
+                        code_q     <= manual_ref ? code_manual : code_cal;
                         cal_done_q <= 1'b1;
                         state      <= TRACK;
                     end

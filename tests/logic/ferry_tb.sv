@@ -18,7 +18,8 @@ module ferry_tb;
 
     wire        fb, div16, pe_clr, en, pfd_en, settle, locked, pready, pslverr;
     wire  [2:0] band;
-    wire  [7:0] code, prdata;
+    wire  [5:0] code;
+    wire  [7:0] prdata;
     wire  [4:0] sel;
 
     ferry_ctrl dut (
