@@ -39,11 +39,14 @@ def gain_product_for(ugb=UGB_TARGET):
 
 
 def pump_code(kvco, ugb=UGB_TARGET):
-    """Return the 8-bit pump code that trims Icp·R1·Kvco to its target, saturating at 255."""
+    """Return the pump code that trims Icp·R1·Kvco to its target, from 1 to the pump's full scale."""
+    # Import the trim here, because it reads this module's constants when it loads
+    from model import trim
+
     if not (math.isfinite(kvco) and kvco > 0):
         raise ValueError("oscillator gain must be positive and finite")
     code = round(gain_product_for(ugb) / (kvco * UNIT_CURRENT * R1))
-    return int(min(255, max(1, code)))
+    return int(min(trim.CODE_MAX, max(1, code)))
 
 
 def sampled_loop(frequency, icp, kvco, reference, aliases=400, **filter_values):

@@ -92,8 +92,8 @@ def test_search_keeps_the_nearest_middle_tap():
 
 def test_trimmed_loop_sits_at_the_trim_target():
     ends = [hold.End(0.0, 0.7), hold.End(100.0, 0.7)]
-    middles = [linear_end(0.7, 0.0, 3e9)[0], linear_end(0.7, -0.1e9, 3e9)[0]]
-    curves = [linear_end(0.7, 0.0, 3e9)[1], linear_end(0.7, -0.1e9, 3e9)[1]]
+    middles = [linear_end(0.7, 0.0, 6e9)[0], linear_end(0.7, -0.1e9, 6e9)[0]]
+    curves = [linear_end(0.7, 0.0, 6e9)[1], linear_end(0.7, -0.1e9, 6e9)[1]]
     points = hold.held_points(ends, middles, curves, targets=[7.2e9])
     for point in points:
         _, ugb, margin = hold.held_bandwidth(point, ends, curves, 1.0, 1.0)

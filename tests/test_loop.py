@@ -3,6 +3,7 @@ import numpy as np
 import pytest
 
 from ferry import loop
+from model import trim
 
 
 def phase_margin(icp, kvco, **filter_values):
@@ -21,15 +22,16 @@ def test_peak_margin_for_b_18_is_64_2_degrees():
 
 
 def test_trim_puts_unity_gain_at_12_mhz():
-    for kvco in (1.5e9, 4e9, 9e9):
+    for kvco in (5e9, 7e9, 9e9):
         icp = loop.pump_code(kvco) * loop.UNIT_CURRENT
         assert loop.unity_gain(icp, kvco) == pytest.approx(12e6, rel=0.04)
 
 
 def test_pump_code_follows_the_design_range_and_saturates():
     assert loop.pump_code(9e9) == pytest.approx(30, abs=1)
-    assert loop.pump_code(1.5e9) == pytest.approx(182, abs=2)
-    assert loop.pump_code(0.5e9) == 255
+    assert loop.pump_code(5e9) == pytest.approx(55, abs=1)
+    assert loop.pump_code(4e9) == trim.CODE_MAX
+    assert loop.pump_code(0.5e9) == trim.CODE_MAX
     with pytest.raises(ValueError):
         loop.pump_code(0.0)
     with pytest.raises(ValueError):
@@ -41,7 +43,7 @@ def test_pump_code_follows_the_design_range_and_saturates():
 
 
 def test_sampled_loop_matches_the_continuous_loop_far_below_the_reference():
-    icp, kvco = loop.pump_code(4e9) * loop.UNIT_CURRENT, 4e9
+    icp, kvco = loop.pump_code(5e9) * loop.UNIT_CURRENT, 5e9
     continuous = loop.open_loop(1e6, icp, kvco)
     sampled = loop.sampled_loop(1e6, icp, kvco, 250e6)[0]
     assert abs(sampled) == pytest.approx(abs(continuous), rel=0.01)
@@ -57,7 +59,7 @@ def test_sampled_double_integrator_has_its_closed_form():
 
 
 def test_sampling_costs_a_few_degrees_and_more_at_the_slower_reference():
-    icp, kvco = loop.pump_code(4e9) * loop.UNIT_CURRENT, 4e9
+    icp, kvco = loop.pump_code(5e9) * loop.UNIT_CURRENT, 5e9
     crossing = loop.unity_gain(icp, kvco)
     continuous = phase_margin(icp, kvco)
     margins = {}
@@ -70,7 +72,7 @@ def test_sampling_costs_a_few_degrees_and_more_at_the_slower_reference():
 
 def test_sampled_margins_reject_a_loop_too_fast_for_its_reference():
     with pytest.raises(ValueError):
-        loop.sampled_margins(255 * loop.UNIT_CURRENT, 9e9, 20e6)
+        loop.sampled_margins(trim.CODE_MAX * loop.UNIT_CURRENT, 9e9, 20e6)
     with pytest.raises(ValueError):
         loop.sampled_loop(150e6, 1e-6, 1e9, 250e6)
 

@@ -14,7 +14,7 @@ ENV = {"corner": "ss", "vdd": 0.665, "temp": 100.0}
 FILTER = {"r1": 13.7e3, "c1": 9.78e-12, "c2": 0.55e-12}
 
 
-GAIN = 4e9
+GAIN = 8e9
 LEVELS = np.array([0.23, 0.36, 0.5, 0.64, 0.77]) * 0.7
 
 
@@ -44,8 +44,8 @@ def test_trim_picks_the_nearest_band_and_its_code():
     table = straight_table()
     point = bench.trimmed_band(200e6, LEVELS, table)
     assert point["band"] == 6
-    assert point["delta"] == 1630 - 1441
-    assert point["code"] == 64
+    assert point["delta"] == 1724 - 1347
+    assert point["code"] == 32
     assert point["vctrl"] == pytest.approx(0.35, abs=1e-6)
     assert point["slope"] == pytest.approx(GAIN, rel=1e-6)
 

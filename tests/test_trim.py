@@ -10,7 +10,7 @@ from model import trim
 def test_trim_holds_the_gain_product():
     for reference in (200e6, 250e6):
         kcal = trim.kcal_for(reference)
-        kvco = 3e9
+        kvco = 6e9
         vdd = 0.665
         low = trim.gain_count(7.0e9, reference)
         high = trim.gain_count(7.0e9 + kvco * trim.TAP_SPAN * vdd, reference)
@@ -34,10 +34,13 @@ def test_trimmed_crossing_sits_below_the_nominal():
 
 
 def test_code_rounds_and_saturates():
+    assert trim.CODE_MAX == 63
     assert trim.pump_code(10, 104) == 10
     assert trim.pump_code(10, 105) == 11
-    assert trim.pump_code(10, 5000) == 255
-    assert trim.pump_code(67, 12039) == 180
+    assert trim.pump_code(292, 12039) == 41
+    assert trim.pump_code(10, 634) == 63
+    assert trim.pump_code(10, 635) == 63
+    assert trim.pump_code(10, 5000) == 63
 
 
 def test_garbled_input_fails():
