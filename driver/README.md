@@ -48,7 +48,7 @@ Codes 1 to 4 equal the values of the ERROR register.
 | 0 | `FERRY_OK` | The loop is locked |
 | 1 | `FERRY_REFERENCE_LOW` | ERROR 1: even the slowest band runs above the target at its bottom tap |
 | 2 | `FERRY_REFERENCE_HIGH` | ERROR 2: even the fastest band runs below the target at its top tap |
-| 3 | `FERRY_GAIN_RANGE` | ERROR 3: the gain count is below 16 or the pump code would be zero or above 306 |
+| 3 | `FERRY_GAIN_RANGE` | ERROR 3: the gain count is below 16 or the pump code would be zero or above 75 |
 | 4 | `FERRY_NO_REFERENCE` | ERROR 4: no reference beat reached the bus within REFTIMEOUT bus cycles |
 | 5 | `FERRY_LOCK_TIMEOUT` | The lock poll budget ran out with no lock and no error |
 | 6 | `FERRY_STOP_TIMEOUT` | The sequencer did not return to idle within the poll budget after CTRL.run was cleared |

@@ -15,7 +15,7 @@
 | `pfd_en` | out | reference, falling edge | Releases the PFD |
 | `settle` | out | reference | Shorts the ring's bias filter resistor |
 | `band[2:0]` | out | reference | Ring band, 0 fastest |
-| `code[7:0]` | out | reference | Pump code |
+| `code[5:0]` | out | reference | Pump code, binary-weighted, 0 to 63 units |
 | `sel[4:0]` | out | reference | Preset taps 0.23, 0.36, 0.50, 0.64 and 0.77 of vdd |
 | `locked` | out | reference, falling edge | Lock flag of the detector |
 | `pclk`, `psel`, `penable`, `pwrite`, `paddr[3:0]`, `pwdata[7:0]`, `prdata[7:0]`, `pready`, `pslverr` | | bus | APB, no wait states, no errors |
@@ -24,7 +24,7 @@
 
 After reset, or when CTRL.run is set, the sequencer holds vctrl at the middle tap with `settle` high for 224 cycles, which lets the ring's bias filter charge through its shorted resistor (849 ns to 0.2 % at ss in bias-only schematic runs of the vco cell, against 896 ns at 250 MHz). `settle` then falls and three binary steps count div16 over 32 reference cycles against 64, each after 8 cycles for the band to settle. A step keeps its band bit when the count reaches 64, so the search ends on the slowest band that still runs at or above the target. That band and its neighbour across the target are counted on div4 over 32 cycles, and the one nearer 256 is kept. When the kept band is band 0 running below the target, or band 7 running above it, it is counted once more at the 0.77 or 0.23 tap, and only a count still short of 256 (or above it) raises error 2 (or error 1).
 
-The gain is measured on div4 over 192 cycles at the 0.36 and 0.64 taps, each after 16 cycles. The pump code is min(255, (KCAL + Δ/2) div Δ), with the same integer rounding as the model's trim. A restoring divider forms it while vctrl returns to the middle tap for at least 8 cycles. Error 3 is raised when Δ is below 16 or the code would exceed 306 (20 % above 255) or be zero.
+The gain is measured on div4 over 192 cycles at the 0.36 and 0.64 taps, each after 16 cycles. The pump code is min(63, (KCAL + Δ/2) div Δ), with the same integer rounding as the model's trim. A restoring divider forms it while vctrl returns to the middle tap for at least 8 cycles. Error 3 is raised when Δ is below 16 or the quotient would exceed 75 (20 % above 63) or be zero. The code width is the parameter `CODE_BITS` (6), and the limit is `CODE_LIMIT`.
 
 While any preset is on, the pump code is zero and the PFD is held in reset. The loop is closed by clearing the presets and loading the code on one rising edge, and the PFD is released on the next falling edge. On the way back, the code is cleared and the PFD held before any preset goes on.
 
@@ -52,7 +52,7 @@ On every falling edge of the reference the detector reads the synchronised fb co
 | 0x01 | STATUS | 0 locked, 1 lost (sticky, write 1 to clear), 2 cal_done, 3 cal_error, 7:4 state |
 | 0x02 | ERROR | 0 none, 1 reference too low, 2 reference too high, 3 gain out of range, 4 no reference (a write clears error 4) |
 | 0x03 | BAND | current band; written value used in manual mode |
-| 0x04 | PUMP | current code; written value used in manual mode |
+| 0x04 | PUMP | code in use (0 to 63); written value used in manual mode, where a value above 63 is used as 63 |
 | 0x05, 0x06 | KCAL | trim constant, low and high byte, reset 12039 (200 MHz) |
 | 0x07, 0x08 | GAIN | last Δ count, low byte and high nibble |
 | 0x09 | REFTIMEOUT | bus cycles without a reference beat before error 4, reset 64 |
