@@ -47,16 +47,16 @@ The div4 Gray counter sets the block's speed. It increments a 14-bit count and c
 
 ## Figures
 
-These figures come from `signoff sim signoff/ferry.toml flow` on the flow's files of commit cef5616. The run took 6 min 56 s of wall time on a machine shared with other runs, of which detailed routing took 298 s. Earlier runs by hand under a heavier load took 9 to 11 minutes.
+These figures come from `python3 flow/run.py` on the logic of commit e0774d6, whose pump code is six bits wide. The run took 7 min 44 s of wall time on a machine shared with other runs, of which routing took 317 s. Earlier runs under a heavier load took 9 to 11 minutes.
 
 | Figure | Slow corner | Fast corner |
 |---|---|---|
-| Setup slack | 27.4 ps | 175.0 ps |
-| Hold slack | 32.4 ps | 18.6 ps |
+| Setup slack | 27.3 ps | 175.5 ps |
+| Hold slack | 30.8 ps | 18.1 ps |
 | Pins over maximum slew or capacitance | 0 | 0 |
 | Nets that break the antenna rule | 0 | 0 |
 
-The picture in `doc/flow_routed.png` is of the block routed in this run. The detailed router left 777, 33, 7 and then 0 violations after its four iterations, so the bench printed `setup_slack_ns = 0.0274`, `hold_slack_ns = 0.0186` and `violations = 0`. The worst setup path is the div4 counter's increment into its Gray register, and the worst hold check is the removal of the bus domain's synchronised reset at a bus register, at the fast corner.
+The picture in `doc/flow_routed.png` is of the block routed in this run. The detailed router left 709, 46, 38 and then 0 violations after its four iterations, so the script printed `setup_slack_ns = 0.0273`, `hold_slack_ns = 0.0181` and `violations = 0`. The worst setup path is the div4 counter's increment into its count register at the slow corner, and the worst hold check is a bit of the bus domain's gain synchroniser (`gain_to_bus`) at the fast corner.
 
 ## Layout fault
 
