@@ -11,13 +11,14 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from ferry import calibration, loop, measure, pumpcurrent, spice, stepped  # noqa: E402
+from ferry import calibration, loop, measure, pulsed, pumpcurrent, spice, stepped  # noqa: E402
 from model import noise, ring, trim  # noqa: E402
 
 REFERENCES = [200e6, 225e6, 250e6]
 NOISE_REFERENCE = 250e6
 LOCK_REFERENCE = 200e6
 WORKERS = 2
+PULSED_WORKERS = 3
 # The band table runs in five stepped transients side by side, one for each tap with the
 # eight bands, so no window follows a vctrl step and no deck depends on another's share
 BAND_WORKERS = 5
@@ -134,8 +135,8 @@ def jitter_by_source(env, point, icp, filter_values, kick_result, bias, pump):
 def main():
     began = time.monotonic()
     env = spice.corner()
-    print(f"loop model at {env['corner']}: oscillator, pump and bias on transistors, then the sampled loop",
-          flush=True)
+    print(f"loop model at {env['corner']}: oscillator, PFD, pump and bias on transistors, then the sampled loop "
+          f"with the phase detector gain measured in pulses", flush=True)
     filter_values = loop.filter_values(netlist_text(env), env["rfac"], env["cfac"])
     print(f"filter from its netlist: R1 {filter_values['r1'] / 1e3:.2f} kohm, C1 {filter_values['c1'] * 1e12:.3f} pF, "
           f"C2 {filter_values['c2'] * 1e12:.3f} pF", flush=True)
@@ -156,23 +157,38 @@ def main():
             print(f"reference {reference / 1e6:.0f} MHz: no trimmed loop, {error}", flush=True)
             failed.append(f"trim at {reference / 1e6:.0f} MHz")
 
-    # Read the pump current at each locked point
-    def measured(point):
-        return point, pumpcurrent.pump_current(env, point["code"], point["vctrl"])
+    # Measure the phase detector gain in pulses at each locked point
+    cells = netlist_text(env)
 
-    currents = {}
-    with ThreadPoolExecutor(WORKERS) as pool:
-        for point, (up, down) in pool.map(measured, points.values()):
-            currents[point["reference"]] = (up + down) / 2
-            print(f"reference {point['reference'] / 1e6:.0f} MHz: band {point['band']}, gain count "
-                  f"{point['delta']}, code {point['code']}, vctrl {point['vctrl']:.4f} V, local gain "
-                  f"{point['slope'] / 1e9:.3f} GHz/V, pump up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA",
-                  flush=True)
+    def measured(point):
+        name = f"kpd{point['reference'] / 1e6:.0f}"
+        try:
+            return point, pulsed.measure(env["header"], cells, env["vdd"], env["rfac"], env["cfac"], point["code"],
+                                         point["vctrl"], point["reference"], env["dir"] / name, name)
+        except (spice.SpiceError, ValueError) as error:
+            return point, error
+
+    gains = {}
+    with ThreadPoolExecutor(PULSED_WORKERS) as pool:
+        for point, result in pool.map(measured, list(points.values())):
+            reference = point["reference"]
+            label = f"reference {reference / 1e6:.0f} MHz"
+            print(f"{label}: band {point['band']}, gain count {point['delta']}, code {point['code']}, "
+                  f"vctrl {point['vctrl']:.4f} V, local gain {point['slope'] / 1e9:.3f} GHz/V", flush=True)
+            if isinstance(result, Exception):
+                print(f"{label}: no phase detector gain, {result}", flush=True)
+                failed.append(f"phase detector gain at {reference / 1e6:.0f} MHz")
+                del points[reference]
+                continue
+            gains[reference] = result["near"]
+            print("\n".join(pulsed.report(result, label)), flush=True)
+            for key in ("near", "plus", "minus"):
+                print(f"pd_gain_ratio = {result['ratios'][key]:.4f}", flush=True)
 
     # Sampled loop at each reference
     for reference, point in points.items():
         try:
-            ugb, margin = loop.sampled_margins(currents[reference], point["slope"], reference, **filter_values)
+            ugb, margin = loop.sampled_margins(gains[reference], point["slope"], reference, **filter_values)
         except ValueError as error:
             print(f"reference {reference / 1e6:.0f} MHz: no margins, {error}")
             failed.append(f"margins at {reference / 1e6:.0f} MHz")
@@ -184,7 +200,7 @@ def main():
     # Write the band file and run the time-stepped model
     lock_time = None
     if LOCK_REFERENCE in points:
-        unit = currents[LOCK_REFERENCE] / points[LOCK_REFERENCE]["code"]
+        unit = gains[LOCK_REFERENCE] / points[LOCK_REFERENCE]["code"]
         curve_path = env["dir"] / f"band_curves_{env['corner']}.json"
         curve_path.write_text(json.dumps(band_file(env, table, unit, filter_values), indent=1))
         print(f"band curves written to {curve_path}", flush=True)
@@ -198,7 +214,7 @@ def main():
     if NOISE_REFERENCE in points:
         point = points[NOISE_REFERENCE]
         try:
-            estimate = noise_estimate(env, point, currents[NOISE_REFERENCE], filter_values)
+            estimate = noise_estimate(env, point, gains[NOISE_REFERENCE], filter_values)
         except (spice.SpiceError, measure.MeasureError, noise.NoiseDataError, ValueError) as error:
             print(f"noise model failed: {error}")
             failed.append("jitter")

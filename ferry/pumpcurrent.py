@@ -1,9 +1,10 @@
-"""Pump current at a held control voltage"""
+"""Pump noise at a held control voltage"""
 import math
 
 import numpy as np
 
 from ferry import spice
+from model import trim
 
 # Open branches leave nodes between two off devices, which the BSIM-CMG
 # models give no conductance, so every node gets 1 Tohm to ground.
@@ -15,72 +16,19 @@ OPERATING_POINT = "optran 1 0 1 50p 100n 0"
 
 
 def check_point(env, code, vctrl):
-    """Raise unless the code is an 8-bit integer and vctrl lies between the rails."""
-    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 255:
-        raise ValueError(f"pump code {code!r} is not an integer from 0 to 255")
+    """Raise unless the code is a pump code and vctrl lies between the rails."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= trim.CODE_MAX:
+        raise ValueError(f"pump code {code!r} is not an integer from 0 to {trim.CODE_MAX}")
     if not (isinstance(vctrl, (int, float)) and math.isfinite(vctrl) and 0 < vctrl < env["vdd"]):
         raise ValueError(f"vctrl {vctrl!r} does not lie between the rails")
 
 
+def code_ports():
+    return " ".join(f"code{bit}" for bit in range(trim.CODE_BITS))
+
+
 def code_sources(code, vdd):
-    return "\n".join(f"vcode{bit} code{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(8))
-
-
-def pump_deck(env, code, vctrl):
-    """Return the deck that holds vctrl and reads the pump current with UP alone, then UP and DN."""
-    vdd = env["vdd"]
-    return f"""* pump current at code {code}, vctrl {vctrl:.6f} V
-.include {env['header']}
-.include {env['netlist']}
-.option rshunt={RSHUNT}
-vdd vdd 0 {vdd}
-ven en 0 {vdd}
-vup up 0 {vdd}
-vupb upb 0 0
-vdn dn 0 0
-vdnb dnb 0 {vdd}
-{code_sources(code, vdd)}
-vx vctrl 0 {vctrl:.6f}
-xbias en vref vbot vlo vmid vhi vtop ibias vdd 0 bias
-xcp up upb dn dnb code0 code1 code2 code3 code4 code5 code6 code7 ibias vctrl vdd 0 cp
-.control
-{OPERATING_POINT}
-op
-let up_alone = i(vx)
-echo "pump_up = $&up_alone"
-alter vdn dc = {vdd}
-alter vdnb dc = 0
-op
-let up_down = i(vx)
-echo "pump_both = $&up_down"
-.endc
-.end
-"""
-
-
-def currents_from(figures):
-    """Return (i_up, i_dn) in amperes from the printed figures.
-
-    The down current is taken as the difference of the two points, because
-    a point with every up switch open has floating nodes that ngspice solves
-    only slowly. Both currents must be finite and positive.
-    """
-    missing = [name for name in ("pump_up", "pump_both") if name not in figures]
-    if missing:
-        raise spice.SpiceError("pump run printed no " + ", ".join(missing))
-    up = figures["pump_up"]
-    down = up - figures["pump_both"]
-    if not (math.isfinite(up) and math.isfinite(down) and up > 0 and down > 0):
-        raise spice.SpiceError(f"pump run gave up {up} A and down {down} A")
-    return up, down
-
-
-def pump_current(env, code, vctrl):
-    """Return the up and down currents (A) of the pump at one code with its output held at vctrl."""
-    check_point(env, code, vctrl)
-    name = f"pump_c{code}_v{round(vctrl * 1e4)}"
-    figures = spice.run(pump_deck(env, code, vctrl), env["dir"] / name, name, timeout=600)
-    return currents_from(figures)
+    return "\n".join(f"vcode{bit} code{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(trim.CODE_BITS))
 
 
 def pump_noise_deck(env, code, vctrl, frequencies):
@@ -106,7 +54,7 @@ vdnb dnb 0 0
 vx vctrl 0 {vctrl:.6f} ac 1
 hprobe probe 0 vx 1
 xbias en vref vbot vlo vmid vhi vtop ibias vdd 0 bias
-xcp up upb dn dnb code0 code1 code2 code3 code4 code5 code6 code7 ibias vctrl vdd 0 cp
+xcp up upb dn dnb {code_ports()} ibias vctrl vdd 0 cp
 .control
 set wr_singlescale
 set wr_vecnames
