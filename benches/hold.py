@@ -9,9 +9,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ferry import hold, measure, spice, stepped  # noqa: E402
+from ferry import hold, measure, pulsed, spice, stepped  # noqa: E402
 
 WORKERS = 2
+GAIN_LEVELS = (0.23, 0.50, 0.77)
+GAIN_REFERENCE = 225e6
 
 
 def end_header(env, end, name):
@@ -41,6 +43,41 @@ def run_ends(env, ends, points_for, name):
         jobs = [pool.submit(run_points, env, end, points_for(end), f"{name}{index}")
                 for index, end in enumerate(ends)]
         return [job.result() for job in jobs]
+
+
+def cell_text(env):
+    """Return the bench's cells with their includes read in."""
+    parts = []
+    for line in Path(env["netlist"]).read_text().splitlines():
+        if line.lower().startswith(".include"):
+            parts.append(Path(line.split(None, 1)[1].strip().strip('"')).read_text())
+        else:
+            parts.append(line)
+    return "\n".join(parts)
+
+
+def gain_tables(env, ends, codes):
+    """Measure the gain ratio near zero in pulses at each end, code and level, two runs at a time."""
+    cells = cell_text(env)
+    jobs = [(index, code, fraction) for index in range(len(ends)) for code in codes for fraction in GAIN_LEVELS]
+
+    def run(job):
+        index, code, fraction = job
+        end = ends[index]
+        name = f"kpd{index}_c{code}_l{round(fraction * 100)}"
+        header = end_header(env, end, name)
+        result = pulsed.measure(header, cells, end.vdd, env["rfac"], env["cfac"], code, fraction * end.vdd,
+                                GAIN_REFERENCE, Path(env["dir"]) / name, name, errors=pulsed.NEAR_ERRORS)
+        print(f"hold {end}: code {code}, vctrl {fraction * end.vdd:.4f} V: Kpd {result['near'] * 1e6:.2f} uA, "
+              f"ratio {result['ratios']['near']:.3f} to {result['nominal'] * 1e6:.2f} uA nominal", flush=True)
+        return job, result["ratios"]["near"]
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        ratios = dict(pool.map(run, jobs))
+    return [hold.GainTable(tuple(codes), tuple(fraction * end.vdd for fraction in GAIN_LEVELS),
+                           tuple(tuple(ratios[(index, code, fraction)] for fraction in GAIN_LEVELS)
+                                 for code in codes))
+            for index, end in enumerate(ends)]
 
 
 def ghz(values):
@@ -82,10 +119,19 @@ def main():
     print(f"hold: least margin at {worst.target / 1e9:.2f} GHz, band {worst.band} kept at "
           f"{ends[worst.kept_at]} and held at {ends[worst.moved_to]}, vctrl {worst.vctrl:.4f} V")
 
+    # Measure the phase detector gain at the span of trimmed codes
+    # The held bandwidth takes Kpd measured in pulses through the PFD and pump, never code
+    # times unit, because the charge a cycle departs from the DC current near zero error.
+    codes = sorted(set(hold.code_span(hold.held_code(point, ends, curves) for point in points)))
+    print(f"hold: the held bandwidth takes the phase detector gain measured in pulses (+-5 ps) at codes "
+          + " and ".join(map(str, codes)) + " and vctrl " + ", ".join(f"{level:.2f}" for level in GAIN_LEVELS)
+          + " of vdd at each end, interpolated in vctrl and code for each held point", flush=True)
+    tables = gain_tables(env, ends, codes)
+
     # Bandwidth at every held point
     bandwidths = []
     for point in points:
-        code, ugb, margin = hold.held_bandwidth(point, ends, curves, env["rfac"], env["cfac"])
+        code, ugb, margin = hold.held_bandwidth(point, ends, curves, env["rfac"], env["cfac"], tables)
         bandwidths.append((ugb, point, code, margin))
     low = min(bandwidths, key=lambda item: item[0])
     high = max(bandwidths, key=lambda item: item[0])

@@ -162,20 +162,77 @@ def trimmed_code(curve, vdd, target):
     return trim.pump_code(high - low, trim.kcal_for(reference))
 
 
-def held_bandwidth(point, ends, curves, rfac, cfac):
+def held_code(point, ends, curves):
+    """Return the pump code that calibration set at the end where the point's band was kept."""
+    kept = ends[point.kept_at]
+    return trimmed_code(curves[point.kept_at][point.band], kept.vdd, point.target)
+
+
+def code_span(codes):
+    """Return the smallest and largest of the held points' codes."""
+    codes = list(codes)
+    if not codes:
+        raise HoldError("no trimmed codes")
+    return min(codes), max(codes)
+
+
+@dataclass(frozen=True)
+class GainTable:
+    """Phase detector gain over the nominal current at one end, measured in pulses.
+
+    ratios[i][j] is the ratio at codes[i] and levels[j], levels in volts, rising.
+    """
+    codes: tuple
+    levels: tuple
+    ratios: tuple
+
+
+def check_table(table):
+    """Return the codes, levels and ratios of a gain table as arrays, checked."""
+    codes = np.asarray(table.codes, dtype=float)
+    levels = np.asarray(table.levels, dtype=float)
+    ratios = np.asarray(table.ratios, dtype=float)
+    if codes.ndim != 1 or codes.size not in (1, 2) or levels.ndim != 1 or levels.size < 2:
+        raise HoldError("a gain table needs one or two codes and at least two levels")
+    if ratios.shape != (codes.size, levels.size):
+        raise HoldError(f"gain ratios of shape {ratios.shape} for {codes.size} codes and {levels.size} levels")
+    if not (np.all(np.isfinite(ratios)) and np.all(ratios > 0)):
+        raise HoldError("a gain ratio is not finite and positive")
+    if np.any(np.diff(levels) <= 0) or np.any(np.diff(codes) <= 0):
+        raise HoldError("gain table levels and codes must rise")
+    return codes, levels, ratios
+
+
+def gain_ratio(table, code, vctrl):
+    """Return the gain ratio at a code and vctrl, linear in each between the measured points.
+
+    A vctrl beyond the outer levels takes the ratio of the nearer one, and so does a code
+    beyond the measured codes.
+    """
+    codes, levels, ratios = check_table(table)
+    along = [np.interp(vctrl, levels, row) for row in ratios]
+    if codes.size == 1:
+        return float(along[0])
+    return float(np.interp(code, codes, along))
+
+
+def held_bandwidth(point, ends, curves, rfac, cfac, tables):
     """Return the pump code, unity-gain frequency (Hz) and phase margin at a held point.
 
-    Icp·R1 follows the supply of the end it moved to, because the unit current is a
+    The phase detector gain is the nominal current of the code at the end it moved to,
+    times the ratio measured in pulses there (tables[moved_to]) at the point's code and
+    vctrl. The nominal Icp·R1 follows that end's supply, because the unit current is a
     ladder share of vdd across a resistor of R1's kind.
     """
     if not (np.isfinite(rfac) and rfac > 0 and np.isfinite(cfac) and cfac > 0):
         raise HoldError("rfac and cfac must be finite and positive")
-    kept = ends[point.kept_at]
+    if len(tables) != len(ends):
+        raise HoldError(f"{len(tables)} gain tables for {len(ends)} ends")
     moved = ends[point.moved_to]
-    code = trimmed_code(curves[point.kept_at][point.band], kept.vdd, point.target)
+    code = held_code(point, ends, curves)
     r1 = loop.R1 * rfac
-    icp = code * trim.UNIT_DROP * moved.vdd / trim.VDD_TYPICAL / r1
-    ugb, margin = loop.sampled_margins(icp, point.gain, point.target / loop.DIVIDE,
+    nominal = code * trim.UNIT_DROP * moved.vdd / trim.VDD_TYPICAL / r1
+    kpd = nominal * gain_ratio(tables[point.moved_to], code, point.vctrl)
+    ugb, margin = loop.sampled_margins(kpd, point.gain, point.target / loop.DIVIDE,
                                        r1=r1, c1=loop.C1 * cfac, c2=loop.C2 * cfac)
     return code, ugb, margin
-

@@ -96,7 +96,7 @@ def test_trimmed_loop_sits_at_the_trim_target():
     curves = [linear_end(0.7, 0.0, 3e9)[1], linear_end(0.7, -0.1e9, 3e9)[1]]
     points = hold.held_points(ends, middles, curves, targets=[7.2e9])
     for point in points:
-        _, ugb, margin = hold.held_bandwidth(point, ends, curves, 1.0, 1.0)
+        _, ugb, margin = hold.held_bandwidth(point, ends, curves, 1.0, 1.0, unit_tables(ends))
         assert ugb == pytest.approx(11.25e6, rel=0.05)
         assert margin > 45
 
@@ -105,7 +105,7 @@ def test_bandwidth_follows_the_moved_gain_and_supply():
     ends, middles, curves = two_ends(gain_b=2 * GAIN)
     points = hold.held_points(ends, middles, curves, targets=[7.0e9])
     point = [p for p in points if p.moved_to == 1][0]
-    code, ugb, _ = hold.held_bandwidth(point, ends, curves, 1.37, 1.34)
+    code, ugb, _ = hold.held_bandwidth(point, ends, curves, 1.37, 1.34, unit_tables(ends))
 
     # Rebuild the trim cold and the loop hot by hand
     reference = 7.0e9 / 32
@@ -120,8 +120,62 @@ def test_bandwidth_follows_the_moved_gain_and_supply():
     # Compare with the same point at the cold gain
     ends, middles, curves = two_ends()
     same = [p for p in hold.held_points(ends, middles, curves, targets=[7.0e9]) if p.moved_to == 1][0]
-    _, single, _ = hold.held_bandwidth(same, ends, curves, 1.37, 1.34)
+    _, single, _ = hold.held_bandwidth(same, ends, curves, 1.37, 1.34, unit_tables(ends))
     assert ugb / single > 1.6
+
+
+def unit_tables(ends, ratio=1.0):
+    return [hold.GainTable((1, 63), (0.23 * end.vdd, 0.5 * end.vdd, 0.77 * end.vdd), ((ratio,) * 3,) * 2)
+            for end in ends]
+
+
+def test_bandwidth_takes_the_measured_gain_of_the_end_it_moved_to():
+    ends, middles, curves = two_ends()
+    point = [p for p in hold.held_points(ends, middles, curves, targets=[7.0e9]) if p.moved_to == 1][0]
+    _, nominal, _ = hold.held_bandwidth(point, ends, curves, 1.0, 1.0, unit_tables(ends))
+    halved = [unit_tables(ends)[0], unit_tables(ends, 0.5)[1]]
+    _, half, _ = hold.held_bandwidth(point, ends, curves, 1.0, 1.0, halved)
+    _, other, _ = hold.held_bandwidth(point, ends, curves, 1.0, 1.0, [unit_tables(ends, 0.5)[0], unit_tables(ends)[1]])
+    assert half / nominal == pytest.approx(0.5, rel=0.15)
+    assert other == pytest.approx(nominal, rel=1e-9)
+    with pytest.raises(hold.HoldError):
+        hold.held_bandwidth(point, ends, curves, 1.0, 1.0, unit_tables(ends)[:1])
+
+
+def test_gain_ratio_is_linear_in_vctrl_and_code():
+    table = hold.GainTable((10, 50), (0.2, 0.4, 0.6), ((0.8, 1.0, 1.2), (1.0, 1.1, 0.9)))
+    assert hold.gain_ratio(table, 10, 0.4) == pytest.approx(1.0)
+    assert hold.gain_ratio(table, 10, 0.3) == pytest.approx(0.9)
+    assert hold.gain_ratio(table, 50, 0.5) == pytest.approx(1.0)
+    assert hold.gain_ratio(table, 30, 0.2) == pytest.approx(0.9)
+    assert hold.gain_ratio(table, 20, 0.5) == pytest.approx(0.75 * 1.1 + 0.25 * 1.0)
+
+    # Hold the outer levels and codes beyond the measured span
+    assert hold.gain_ratio(table, 10, 0.1) == pytest.approx(0.8)
+    assert hold.gain_ratio(table, 60, 0.7) == pytest.approx(0.9)
+    single = hold.GainTable((31,), (0.2, 0.6), ((0.9, 1.1),))
+    assert hold.gain_ratio(single, 5, 0.4) == pytest.approx(1.0)
+
+
+def test_code_span_in_both_orders():
+    assert hold.code_span([12, 40, 25]) == (12, 40)
+    assert hold.code_span([40, 25, 12]) == (12, 40)
+    with pytest.raises(hold.HoldError):
+        hold.code_span([])
+
+
+@pytest.mark.parametrize("table", [
+    hold.GainTable((10, 50), (0.2, 0.4, 0.6), ((0.8, math.nan, 1.2), (1.0, 1.1, 0.9))),
+    hold.GainTable((10, 50), (0.2, 0.4, 0.6), ((0.8, 0.0, 1.2), (1.0, 1.1, 0.9))),
+    hold.GainTable((10, 50), (0.2, 0.4, 0.6), ((0.8, 1.0, 1.2),)),
+    hold.GainTable((50, 10), (0.2, 0.4, 0.6), ((0.8, 1.0, 1.2), (1.0, 1.1, 0.9))),
+    hold.GainTable((10, 50), (0.6, 0.4, 0.2), ((0.8, 1.0, 1.2), (1.0, 1.1, 0.9))),
+    hold.GainTable((10, 50), (0.2,), ((0.8,), (1.0,))),
+    hold.GainTable((), (0.2, 0.4), ()),
+])
+def test_garbled_gain_tables_raise(table):
+    with pytest.raises(hold.HoldError):
+        hold.gain_ratio(table, 20, 0.3)
 
 
 @pytest.mark.parametrize("garble", ["nan", "falling", "missing", "inf", "empty"])
