@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ferry import calibration, loop, measure, pumpcurrent, spice  # noqa: E402
+from ferry import calibration, loop, measure, pulsed, spice  # noqa: E402
 from ferry.calibration import band_bits, corner_steps, run_with_steps  # noqa: E402
 from model import step, trim  # noqa: E402
 
@@ -79,11 +79,26 @@ def code_levels(code):
     return ["vdd" if (code >> bit) & 1 else "low" for bit in range(trim.CODE_BITS)]
 
 
-def pump_current(env, code, vctrl):
-    """Return the pump current per pulse, measured on transistors at the locked vctrl."""
-    up, down = pumpcurrent.pump_current(env, code, vctrl)
-    print(f"pump current at {vctrl:.4f} V: UP {up * 1e6:.2f} uA, DN {down * 1e6:.2f} uA (transistor run)")
-    return (up + down) / 2
+def cell_text(env):
+    """Return the bench's cells with their includes read in."""
+    parts = []
+    for line in Path(env["netlist"]).read_text().splitlines():
+        if line.lower().startswith(".include"):
+            parts.append(Path(line.split(None, 1)[1].strip().strip('"')).read_text())
+        else:
+            parts.append(line)
+    return "\n".join(parts)
+
+
+def phase_detector_gain(env, reference, code, vctrl, name):
+    """Return the phase detector gain near zero, measured in pulses at the locked code and vctrl."""
+    label = f"{name} MHz pulsed run"
+    result = pulsed.measure(env["header"], cell_text(env), env["vdd"], env["rfac"], env["cfac"], code, vctrl,
+                            reference, env["dir"] / f"kpd{name}", f"kpd{name}", errors=pulsed.NEAR_ERRORS)
+    print("\n".join(pulsed.report(result, label)))
+    print(f"{name} MHz: the step model takes Kpd {result['near'] * 1e6:.2f} uA near zero "
+          f"(transistor run in pulses)")
+    return result["near"]
 
 
 def choose_presets(env, reference, middle, name):
@@ -103,8 +118,8 @@ def choose_presets(env, reference, middle, name):
 
 
 def loop_model(env, reference, presets):
-    """Return the step model of the loop at the corner's pump current, filter and ring gain."""
-    icp = pump_current(env, presets["code"], presets["vctrl"])
+    """Return the step model of the loop at the corner's phase detector gain, filter and ring gain."""
+    icp = phase_detector_gain(env, reference, presets["code"], presets["vctrl"], presets["name"])
     netlist = (Path.cwd() / "build/netlist/lf.spice").read_text()
     filter_values = loop.filter_values(netlist, env["rfac"], env["cfac"])
     return step.Loop(icp, presets["kvco"], reference, divide=DIVIDE, **filter_values)

@@ -69,3 +69,24 @@ def test_behavioural_run_that_stops_at_every_step_fails(monkeypatch, tmp_path):
     with pytest.raises(lock.spice.SpiceError):
         lock.calibration.run_with_steps(lambda size: size, lock.BEHAVIOURAL_STEPS,
                                         {"dir": tmp_path}, "settle200", 1e-7)
+
+
+def test_step_model_takes_the_gain_measured_in_pulses(monkeypatch, tmp_path):
+    print("checking that the step model's gain comes from the pulsed run at the locked point")
+    (tmp_path / "cells.spice").write_text(".subckt lf a vss\nC1 a vss 16p\n.ends\n")
+    (tmp_path / "netlist.spice").write_text(f".include {tmp_path / 'cells.spice'}\n")
+    env = {"header": tmp_path / "header.spice", "netlist": tmp_path / "netlist.spice", "vdd": 0.735,
+           "rfac": 0.63, "cfac": 0.66, "dir": tmp_path}
+    asked = {}
+
+    def measured(header, cells, vdd, rfac, cfac, code, vctrl, reference, folder, name, errors):
+        asked.update(cells=cells, vdd=vdd, code=code, vctrl=vctrl, reference=reference, errors=errors)
+        return {"near": 41.5e-6, "plus": None, "minus": None, "table": {0.0: 0.0, 5e-12: 0.2e-15, -5e-12: -0.2e-15},
+                "offset": 0.0, "slopes": {5e-12: 41.5e-6}, "nominal": 40e-6, "code": code, "vctrl": vctrl,
+                "ratios": {"near": 41.5 / 40}}
+
+    monkeypatch.setattr(lock.pulsed, "measure", measured)
+    assert lock.phase_detector_gain(env, 200e6, 34, 0.3012, "200") == 41.5e-6
+    assert (asked["code"], asked["vctrl"], asked["reference"]) == (34, 0.3012, 200e6)
+    assert asked["errors"] == lock.pulsed.NEAR_ERRORS
+    assert ".subckt lf a vss" in asked["cells"] and ".include" not in asked["cells"]
