@@ -270,14 +270,14 @@ run or test that covers each item now.
        R1, C1 and C2; at ff the top bandwidth moves from 14.32 to about
        14.97 MHz.
      - Minor
-     - The pump current is measured on the ``bias`` and ``cp`` cells at the
-       code and the locked vctrl (``ferry/pumpcurrent.py``), R1, C1 and C2 are
-       read from the filter's netlist, and the code comes from the logic's
-       integer trim (``model/trim.py``), in the model bench and the lock
-       benches.
-     - The ``model`` bench (rows ``ugb`` and ``phase_margin``),
-       ``tests/test_pumpcurrent.py``, ``tests/test_loop.py`` and
-       ``tests/test_trim.py``.
+     - The phase detector gain is measured in pulses through the ``pfd``,
+       ``cp``, ``bias``, ``lf`` and ``lockwin`` cells at the code and the
+       locked vctrl (``ferry/pulsed.py``), R1, C1 and C2 are read from the
+       filter's netlist, and the code comes from the logic's integer trim
+       (``model/trim.py``), in the model, hold and lock benches.
+     - The ``model`` bench (rows ``ugb``, ``phase_margin`` and
+       ``pd_gain_ratio``), ``tests/test_pulsed.py``, ``tests/test_loop.py``
+       and ``tests/test_trim.py``.
    * - T1
      - Code faults the tests let through: a worst-pick tested in one order, a
        mismatch without its absolute value, a lock band doubled, a power

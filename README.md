@@ -165,13 +165,26 @@ The `flow` run started 6.3 minutes in, when the first runs had freed their slots
 
 ### Loop model
 
-The `model` bench measures all eight bands at the five taps on transistors at its corner, in five stepped transients side by side, one for each tap with the eight bands (`ferry/stepped.py`). At ff they start at a 0.5 ps maximum step, where a 1 ps step stopped ngspice, and elsewhere at 1 ps. A stepped run holds each (band, vctrl) point for a 1.6 ns window and reads it after 0.4 ns. Each of the model bench's runs holds one tap, so only the band steps between its windows. Where a stepped run steps vctrl too, as in the hold bench, its points run grouped by vctrl, because the ring's bias lines follow a vctrl step with a time constant near 0.55 ns at ss, and the first point after each vctrl step runs twice, with only its second window read. For each reference (200, 225 and 250 MHz) it keeps the band nearest 32 times the reference and sets the pump code from the div4 gain count between the 0.36 and 0.64 taps with the logic's integer trim (`model/trim.py`). It then measures the pump's up and down currents at that code and the locked vctrl on the `bias` and `cp` cells, and reads R1, C1 and C2 from the filter's netlist with the corner's spread. `ferry/loop.py` gives the unity-gain bandwidth and phase margin of the sampled loop, the sum of the continuous gain's aliases at multiples of the reference.
+The `model` bench measures all eight bands at the five taps on transistors at its corner, in five stepped transients side by side, one for each tap with the eight bands (`ferry/stepped.py`). At ff they start at a 0.5 ps maximum step, where a 1 ps step stopped ngspice, and elsewhere at 1 ps. A stepped run holds each (band, vctrl) point for a 1.6 ns window and reads it after 0.4 ns. Each of the model bench's runs holds one tap, so only the band steps between its windows. Where a stepped run steps vctrl too, as in the hold bench, its points run grouped by vctrl, because the ring's bias lines follow a vctrl step with a time constant near 0.55 ns at ss, and the first point after each vctrl step runs twice, with only its second window read. For each reference (200, 225 and 250 MHz) it keeps the band nearest 32 times the reference and sets the pump code from the div4 gain count between the 0.36 and 0.64 taps with the logic's integer trim (`model/trim.py`). It then measures the phase detector gain Kpd in pulses at that code and the locked vctrl (`ferry/pulsed.py`), and reads R1, C1 and C2 from the filter's netlist with the corner's spread. `ferry/loop.py` gives the unity-gain bandwidth and phase margin of the sampled loop, the sum of the continuous gain's aliases at multiples of the reference, with Kpd in place of the pump current. The jitter transfers and the unit current in the band curve file (Kpd over the code) take the same Kpd.
+
+### Phase detector gain
+
+Kpd is the filter charge a cycle for each second of phase error, as the real `pfd`, `cp`, `bias`, `lf` and `lockwin` cells deliver it in pulses. The pulsed deck drives the reference and fb through two inverters each with 10 ps edges, holds the PFD in reset until 0.2 ns, and loads vctrl with the `vco` cell, held with en, settle and the band bits low so that its ring stands still while vctrl still drives the V-to-I gate. The filter starts at the locked vctrl on both capacitors. One transient runs three warm-up cycles, then each phase error (fb minus reference, so a positive error charges vctrl) for two cycles between two-cycle blocks at zero error. The charge of a cycle is C1 and C2 times their voltage changes between samples taken a quarter period before each reference edge. Each error's charge is that of its block's last cycle, less the mean of the zero blocks on either side, because the pump's bias drifts by about 0.01 fC a cycle in the first tens of nanoseconds after release. A run with a missing cycle, an fb edge more than 1 ps from its aim, a non-finite sample, an early stop or a charge that does not rise with the error gives no figure.
+
+| Figure | Errors | Definition |
+|---|---|---|
+| Kpd near zero | ±5 ps | (q(+5 ps) − q(−5 ps)) / 10 ps |
+| Kpd above zero | 0, +50 ps | (q(+50 ps) − q(0)) / 50 ps |
+| Kpd below zero | −50 ps, 0 | (q(0) − q(−50 ps)) / 50 ps |
+| pd_gain_ratio | | each Kpd over the nominal code × unit current of the trim at the corner's supply and rfac |
+
+The model bench runs ±2, ±5, ±10, ±20 and ±50 ps at each reference's locked point, three runs side by side, logs the charge table and the symmetric slopes, and prints `pd_gain_ratio` three times a reference. The model uses Kpd near zero. The lock bench's step model and the hold bench run ±5 ps alone.
 
 At 8.0 GHz the bench estimates the jitter from 10 kHz to 100 MHz (`model/noise.py`). The sources are the reference (−130 dBc/Hz at 10 kHz falling 10 dB a decade to a −150 dBc/Hz floor, where the specification gives only the two figures), the pump's `.noise` scaled by its 40 ps reset pulse, R1's thermal noise, the ring's bias noise referred to vctrl, and the ring's own noise (`model/ring.py`). The divider's and the PFD's own noise are not modelled. The bench writes the corner's band curve file and runs the time-stepped model on it (`python3 -m model.timestep`), which runs `ferry_ctrl` under cocotb and Icarus from reset release to lock with a 200 MHz reference and gives `lock_time_us`.
 
 ### Held band
 
-The loop must hold lock over the whole operating range without a new band search, because a search stops the transmit clock. The `hold` bench takes, for each target from 6.4 to 8.0 GHz in 50 MHz steps, the band that the search keeps at each of the four ends of 0 to 100 °C and ±5 % supply, holds it while the die moves to each other end, and prints the least distance of the vctrl that holds the target from the pump window (0.15 V to vdd − 0.15 V). A target beyond the held band's taps counts as negative. It also gives the bandwidth at each held point with the pump code trimmed at the end where the band was kept (`ferry/hold.py`).
+The loop must hold lock over the whole operating range without a new band search, because a search stops the transmit clock. The `hold` bench takes, for each target from 6.4 to 8.0 GHz in 50 MHz steps, the band that the search keeps at each of the four ends of 0 to 100 °C and ±5 % supply, holds it while the die moves to each other end, and prints the least distance of the vctrl that holds the target from the pump window (0.15 V to vdd − 0.15 V). A target beyond the held band's taps counts as negative. It also gives the bandwidth at each held point with the pump code trimmed at the end where the band was kept (`ferry/hold.py`). Kpd there is the nominal current of that code at the end it moved to, times the ratio of Kpd to nominal measured in pulses near zero at that end. The bench measures the ratio at each end at 0.23, 0.50 and 0.77 of its supply and at the smallest and largest trimmed codes of the held points (24 pulsed runs, two at a time), and interpolates it linearly in vctrl and code.
 
 ### Lock run
 
@@ -182,7 +195,7 @@ The lock bench runs a 250 MHz and a 200 MHz reference (targets 8.0 and 6.4 GHz) 
 
 `locked` is 1 only when both runs pass. The settling run must lock: over the measured window, every reference edge pairs with exactly one fb edge, the phase error stays inside a 5 ps band, and the mean fb period equals the reference period within 0.1 %. The check run must show the right count (ten fb edges for ten reference edges, each within half a period, and 32 clock edges in every fb period) and a correction of the right size: each cycle's change of the fb edge is fitted against the earlier phase errors, weighted by the filter's sharing of each pump pulse between C2 and C1, and the fitted gain a cycle must lie within 0.5 to 2 times the model's Icp·R1·Kvco/(N·fref). An open loop gives a gain near zero, a reversed ring gain a negative one, and a divide-by-31 or 33 fails the count.
 
-`model_error_pct` compares the step model with both runs. The model is fitted to each run's measured phase errors with the initial phase step and frequency error as free parameters and the settling run's static error, and the figure is the larger of the two largest differences, in % of each run's initial step. The settling run's ring carries the model's own gain, so only the check run can show an error in the ring's gain. The pump current is measured on the `bias` and `cp` cells at the code and the locked vctrl (`ferry/pumpcurrent.py`), and R1, C1 and C2 are read from the filter's netlist with the corner's spread.
+`model_error_pct` compares the step model with both runs. The model is fitted to each run's measured phase errors with the initial phase step and frequency error as free parameters and the settling run's static error, and the figure is the larger of the two largest differences, in % of each run's initial step. The settling run's ring carries the model's own gain, so only the check run can show an error in the ring's gain. The model's Kpd is measured in pulses near zero (±5 ps) at the code and the locked vctrl (`ferry/pulsed.py`), and R1, C1 and C2 are read from the filter's netlist with the corner's spread.
 
 The four runs of the two references go side by side, so the bench runs up to four ngspice processes after its calibration, and up to eight during it. The 250 MHz figures carry the plain names, and the 200 MHz figures carry `_200mhz` before their unit (`spe_200mhz_ps`, `locked_200mhz`).
 
