@@ -28,9 +28,13 @@ SAMPLE_PHASE = -0.25
 TOLERANCES = "reltol=1e-5 vntol=1e-8"
 MAX_STEP = "20p"
 
-# Find the operating point by a transient ramp, because gmin stepping fails here. A run
-# that fails goes again with a direct first iteration, as the pump bench's runs do.
-STARTS = ("optran 0 0 1 50p 100n 0", "optran 1 0 1 50p 100n 0")
+# Find the operating point by a 10 ns transient ramp, because gmin stepping fails here.
+# Keep source stepping off: with it the operating point dropped the .ic on the filter
+# and started vctrl near 0 V. A run that fails goes again with a direct first iteration.
+STARTS = ("optran 0 0 0 50p 10n 0", "optran 1 0 0 50p 10n 0")
+
+# The filter must start this close to the vctrl asked for.
+START_TOLERANCE = 5e-3
 
 # The applied fb edge must lie this close to its aim at the PFD's inputs.
 EDGE_TOLERANCE = 1e-12
@@ -328,6 +332,12 @@ def measure(header, cells, vdd, rfac, cfac, code, vctrl, reference, folder, name
     for column in ("time", "v(ref)", "v(fb)", "v(vctrl)", node):
         if column not in wave:
             raise PulsedError(f"{name}: no {column} in the waveform")
+
+    samples = sample_times(edges, period)
+    for column in ("v(vctrl)", node):
+        start = float(np.interp(samples[0], wave["time"], wave[column]))
+        if not abs(start - vctrl) <= START_TOLERANCE:
+            raise PulsedError(f"{name}: {column} starts at {start:.4f} V, not at {vctrl:.4f} V")
 
     applied = edge_errors(wave["time"], wave["v(ref)"], wave["v(fb)"], vdd, edges, period)
     worst = int(np.argmax(np.abs(applied - per_cycle)))

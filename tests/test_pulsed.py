@@ -190,7 +190,7 @@ def test_edge_errors_read_fb_minus_reference():
 def fake_run(monkeypatch, truncate=0, garble=None, fb_error_at=None):
     """Make spice.run write a synthetic waveform for the deck that it is given."""
     def run(deck, folder, name, stop=None, timeout=None):
-        time, node, control, edges, per_cycle = synthetic_wave(step=1e-12)
+        time, node, control, edges, per_cycle = synthetic_wave(step=2.5e-12)
         delays = per_cycle.copy()
         if fb_error_at is not None:
             delays[fb_error_at] += 3e-12
@@ -203,6 +203,8 @@ def fake_run(monkeypatch, truncate=0, garble=None, fb_error_at=None):
         header = "time v(ref) v(fb) v(vctrl) v(xlf.vc1)"
         if garble == "no node":
             header = "time v(ref) v(fb) v(vctrl) v(xlf.other)"
+        if garble == "filter at 0 V":
+            table[:, 3:] -= 0.34
         if garble == "no vctrl":
             header = "time v(ref) v(fb) v(other) v(xlf.vc1)"
         folder.mkdir(parents=True, exist_ok=True)
@@ -226,7 +228,7 @@ def test_measure_gives_the_ratio_to_the_nominal_current(monkeypatch, tmp_path):
 
 
 @pytest.mark.parametrize("fault", [
-    {"truncate": 1500}, {"garble": "nan"}, {"garble": "no node"}, {"garble": "no vctrl"},
+    {"truncate": 1500}, {"garble": "nan"}, {"garble": "filter at 0 V"}, {"garble": "no node"}, {"garble": "no vctrl"},
     {"fb_error_at": 4}, {"fb_error_at": 41},
 ])
 def test_a_missing_or_garbled_run_fails(monkeypatch, tmp_path, fault):
