@@ -9,7 +9,7 @@ from model import trim
 
 NEAR_ERRORS = (5e-12, -5e-12)
 ERRORS = (2e-12, -2e-12, 5e-12, -5e-12, 10e-12, -10e-12, 20e-12, -20e-12, 50e-12, -50e-12)
-WARMUP = 3
+WARMUP = 2
 CYCLES = 2
 EDGE = 10e-12
 RELEASE = 0.2e-9
@@ -28,10 +28,15 @@ SAMPLE_PHASE = -0.25
 TOLERANCES = "reltol=1e-5 vntol=1e-8"
 MAX_STEP = "20p"
 
-# Find the operating point by a 10 ns transient ramp, because gmin stepping fails here.
-# Keep source stepping off: with it the operating point dropped the .ic on the filter
-# and started vctrl near 0 V. A run that fails goes again with a direct first iteration.
-STARTS = ("optran 0 0 0 50p 10n 0", "optran 1 0 0 50p 10n 0")
+# Find the operating point by a 100 ns transient ramp, because gmin stepping fails here.
+# Keep source stepping off, because with it the operating point dropped the .ic on the
+# filter and started vctrl near 0 V. A 10 ns ramp left the pump's bias some 60 ns from
+# settled at tt. A run that fails goes again with a direct first iteration.
+STARTS = ("optran 0 0 0 50p 100n 0", "optran 1 0 0 50p 100n 0")
+
+# A zero-error charge may depart from the mean of its neighbouring ones by at most this
+# share of the +-5 ps charge difference. A steady drift cancels in each baseline.
+BASELINE_SPREAD = 0.25
 
 # The filter must start this close to the vctrl asked for.
 START_TOLERANCE = 5e-3
@@ -276,6 +281,11 @@ def error_charges(charges, per_cycle, blocks):
         low, high = falling[0]
         raise PulsedError(f"the charge does not rise from {low * 1e12:+g} ps to {high * 1e12:+g} ps "
                           f"({table[low] * 1e15:+.4f} to {table[high] * 1e15:+.4f} fC over the baseline)")
+    if NEAR in table and -NEAR in table and len(zeros) > 2:
+        bend = max(abs(zeros[i] - (zeros[i - 1] + zeros[i + 1]) / 2) for i in range(1, len(zeros) - 1))
+        if bend > BASELINE_SPREAD * (table[NEAR] - table[-NEAR]):
+            raise PulsedError(f"the zero-error charge departs by {bend * 1e15:.4f} fC from the mean of its "
+                              f"neighbours, so the pump had not settled")
     return table, float(np.mean(zeros))
 
 

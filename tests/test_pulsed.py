@@ -143,6 +143,17 @@ def test_baseline_takes_the_zero_blocks_on_either_side():
         pulsed.error_charges(rising, per_cycle, [(0, 1), (5, 3), (5, 2)])
 
 
+def test_a_pump_still_settling_fails():
+    print("reading a run whose zero-error charge swings while the pump's bias settles")
+    per_cycle = [0, 0, 5e-12, 5e-12, 0, 0, -5e-12, -5e-12, 0, 0]
+    blocks = [(0, 1), (5e-12, 3), (0, 5), (-5e-12, 7), (0, 9)]
+    settled = [0, 0.0, 0, 1.0, 0, 0.05, 0, -1.0, 0, 0.1]
+    assert pulsed.error_charges(settled, per_cycle, blocks)[0][5e-12] == pytest.approx(0.975)
+    swinging = [0, 0.0, 0, 1.0, 0, 0.8, 0, -1.0, 0, 0.0]
+    with pytest.raises(pulsed.PulsedError, match="settled"):
+        pulsed.error_charges(swinging, per_cycle, blocks)
+
+
 def test_deck_places_fb_late_by_the_error():
     print("reading the fb source of the deck")
     text = pulsed.deck("header.spice", CELLS, VDD, 5, 0.35, REFERENCE, "kpd", errors=(20e-12, -20e-12))
