@@ -31,8 +31,10 @@ MAX_STEP = "20p"
 # Find the operating point by a 100 ns transient ramp, because gmin stepping fails here.
 # Keep source stepping off, because with it the operating point dropped the .ic on the
 # filter and started vctrl near 0 V. A 10 ns ramp left the pump's bias some 60 ns from
-# settled at tt. A run that fails goes again with a direct first iteration.
-STARTS = ("optran 0 0 0 50p 100n 0", "optran 1 0 0 50p 100n 0")
+# settled at tt. Steps of 0.2 ns reached the same point as 50 ps at ff in 5 s against 13 s,
+# and a 1 ns step failed, so a run that fails goes again at 50 ps, then with a direct
+# first iteration.
+STARTS = ("optran 0 0 0 0.2n 100n 0", "optran 0 0 0 50p 100n 0", "optran 1 0 0 50p 100n 0")
 
 # A zero-error charge may depart from the mean of its neighbouring ones by at most this
 # share of the +-5 ps charge difference. A steady drift cancels in each baseline.
@@ -336,7 +338,7 @@ def measure(header, cells, vdd, rfac, cfac, code, vctrl, reference, folder, name
         except spice.SpiceError as error:
             if attempt == len(STARTS) - 1:
                 raise
-            print(f"{name}: {error}; running again from a direct first iteration", flush=True)
+            print(f"{name}: {error}; running again with the next ramp to the operating point", flush=True)
     wave = spice.read_wrdata(folder / f"{name}.dat")
     node = f"v(xlf.{c1_node(cells, suffix)})"
     for column in ("time", "v(ref)", "v(fb)", "v(vctrl)", node):
