@@ -4,6 +4,7 @@ import math
 import numpy as np
 
 from ferry import spice
+from model import trim
 
 # Open branches leave nodes between two off devices, which the BSIM-CMG
 # models give no conductance, so every node gets 1 Tohm to ground.
@@ -15,15 +16,15 @@ OPERATING_POINT = "optran 1 0 1 50p 100n 0"
 
 
 def check_point(env, code, vctrl):
-    """Raise unless the code is an 8-bit integer and vctrl lies between the rails."""
-    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 255:
-        raise ValueError(f"pump code {code!r} is not an integer from 0 to 255")
+    """Raise unless the code is a pump code and vctrl lies between the rails."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= trim.CODE_MAX:
+        raise ValueError(f"pump code {code!r} is not an integer from 0 to {trim.CODE_MAX}")
     if not (isinstance(vctrl, (int, float)) and math.isfinite(vctrl) and 0 < vctrl < env["vdd"]):
         raise ValueError(f"vctrl {vctrl!r} does not lie between the rails")
 
 
 def code_sources(code, vdd):
-    return "\n".join(f"vcode{bit} code{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(8))
+    return "\n".join(f"vcode{bit} code{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(trim.CODE_BITS))
 
 
 def pump_deck(env, code, vctrl):
@@ -42,7 +43,7 @@ vdnb dnb 0 {vdd}
 {code_sources(code, vdd)}
 vx vctrl 0 {vctrl:.6f}
 xbias en vref vbot vlo vmid vhi vtop ibias vdd 0 bias
-xcp up upb dn dnb code0 code1 code2 code3 code4 code5 code6 code7 ibias vctrl vdd 0 cp
+xcp up upb dn dnb code0 code1 code2 code3 code4 code5 ibias vctrl vdd 0 cp
 .control
 {OPERATING_POINT}
 op
@@ -106,7 +107,7 @@ vdnb dnb 0 0
 vx vctrl 0 {vctrl:.6f} ac 1
 hprobe probe 0 vx 1
 xbias en vref vbot vlo vmid vhi vtop ibias vdd 0 bias
-xcp up upb dn dnb code0 code1 code2 code3 code4 code5 code6 code7 ibias vctrl vdd 0 cp
+xcp up upb dn dnb code0 code1 code2 code3 code4 code5 ibias vctrl vdd 0 cp
 .control
 set wr_singlescale
 set wr_vecnames

@@ -13,7 +13,8 @@ def test_deck_sets_the_code_bits_and_holds_vctrl():
     print("checking the pump deck")
     deck = pumpcurrent.pump_deck(ENV, 5, 0.3125)
     levels = dict(re.findall(r"^vcode(\d) code\d 0 (\S+)$", deck, re.MULTILINE))
-    assert levels == {"0": "0.7", "1": "0", "2": "0.7", "3": "0", "4": "0", "5": "0", "6": "0", "7": "0"}
+    assert levels == {"0": "0.7", "1": "0", "2": "0.7", "3": "0", "4": "0", "5": "0"}
+    assert re.search(r" code5 ibias vctrl vdd 0 cp$", deck, re.MULTILINE)
     assert re.search(r"^vx vctrl 0 0\.312500$", deck, re.MULTILINE)
     assert re.search(r"^vup up 0 0\.7$", deck, re.MULTILINE)
     assert re.search(r"^vdn dn 0 0$", deck, re.MULTILINE)
@@ -45,7 +46,7 @@ def test_missing_or_wrong_currents_fail(figures):
 
 
 @pytest.mark.parametrize("code, vctrl", [
-    (256, 0.35), (-1, 0.35), (3.0, 0.35), (True, 0.35), (None, 0.35),
+    (64, 0.35), (256, 0.35), (-1, 0.35), (3.0, 0.35), (True, 0.35), (None, 0.35),
     (31, math.nan), (31, math.inf), (31, 0.0), (31, 0.7), (31, -0.1), (31, "0.35"),
 ])
 def test_out_of_range_points_fail_before_a_run(code, vctrl):
