@@ -31,10 +31,10 @@ MAX_STEP = "20p"
 # Find the operating point by a 100 ns transient ramp, because gmin stepping fails here.
 # Keep source stepping off, because with it the operating point dropped the .ic on the
 # filter and started vctrl near 0 V. A 10 ns ramp left the pump's bias some 60 ns from
-# settled at tt. Steps of 0.2 ns reached the same point as 50 ps at ff in 5 s against 13 s,
-# and a 1 ns step failed, so a run that fails goes again at 50 ps, then with a direct
+# settled at tt. Steps of 0.2 ns failed on the six-bit pump at tt and ss, so the ramp
+# takes 50 ps steps, and a run that fails goes again at 0.2 ns, then with a direct
 # first iteration.
-STARTS = ("optran 0 0 0 0.2n 100n 0", "optran 0 0 0 50p 100n 0", "optran 1 0 0 50p 100n 0")
+STARTS = ("optran 0 0 0 50p 100n 0", "optran 0 0 0 0.2n 100n 0", "optran 1 0 0 50p 100n 0")
 
 # A zero-error charge may depart from the mean of its neighbouring ones by at most this
 # share of the +-5 ps charge difference. A steady drift cancels in each baseline.

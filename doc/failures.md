@@ -383,3 +383,7 @@ The first runs of the logic through the kit's flow missed setup at the slow corn
 
 After a failed calibration, ERROR still reads the old error for a few bus cycles after CTRL.run is set again, until the sequencer leaves idle. A driver that took any error at once returned the old range error on the retry at 225 MHz in the reference_too_high case (driver bench). The driver now takes errors 1 to 3 only while STATUS.state reads the fail state.
 
+
+## pulsed deck: filter started near 0 V, then a pump not yet settled
+
+The first runs of the pulsed deck (scratch runs on the eight-bit pump with its two top code bits tied low) found the operating point by a 100 ns ramp with source stepping, which dropped the `.ic` on vctrl and the C1 node, so the filter started near 1 mV and the charge at −50 ps came out at 0.27 of the nominal current. A 10 ns ramp without source stepping kept the `.ic`, but it left the pump's bias far from settled: at tt, code 34 and 0.35 V, `ibias` rose from 0.06 to 0.32 V over the first 60 ns and the charge at zero error swung by ±0.7 fC a cycle. The operating point is now a 100 ns ramp at 50 ps steps without source stepping (0.2 ns steps reached the same point on the eight-bit pump but failed on the six-bit pump). The deck's reader fails a run whose filter starts more than 5 mV from the asked vctrl, and a run in which a zero-error charge departs from the mean of its neighbours by more than a quarter of the ±5 ps charge.
