@@ -12,7 +12,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ferry import hold, measure, pulsed, spice, stepped  # noqa: E402
 
 WORKERS = 2
-GAIN_LEVELS = (0.23, 0.50, 0.77)
 GAIN_REFERENCE = 225e6
 
 
@@ -56,28 +55,29 @@ def cell_text(env):
     return "\n".join(parts)
 
 
-def gain_tables(env, ends, codes):
+def gain_tables(env, ends, codes, levels):
     """Measure the gain ratio near zero in pulses at each end, code and level, two runs at a time."""
     cells = cell_text(env)
-    jobs = [(index, code, fraction) for index in range(len(ends)) for code in codes for fraction in GAIN_LEVELS]
+    jobs = [(index, code, step) for index in range(len(ends)) for code in codes for step in range(len(levels[index]))]
 
     def run(job):
-        index, code, fraction = job
+        index, code, step = job
         end = ends[index]
-        name = f"kpd{index}_c{code}_l{round(fraction * 100)}"
+        vctrl = levels[index][step]
+        name = f"kpd{index}_c{code}_l{step}"
         header = end_header(env, end, name)
-        result = pulsed.measure(header, cells, end.vdd, env["rfac"], env["cfac"], code, fraction * end.vdd,
+        result = pulsed.measure(header, cells, end.vdd, env["rfac"], env["cfac"], code, vctrl,
                                 GAIN_REFERENCE, Path(env["dir"]) / name, name, errors=pulsed.NEAR_ERRORS)
-        print(f"hold {end}: code {code}, vctrl {fraction * end.vdd:.4f} V: Kpd {result['near'] * 1e6:.2f} uA, "
+        print(f"hold {end}: code {code}, vctrl {vctrl:.4f} V: Kpd {result['near'] * 1e6:.2f} uA, "
               f"ratio {result['ratios']['near']:.3f} to {result['nominal'] * 1e6:.2f} uA nominal", flush=True)
         return job, result["ratios"]["near"]
 
     with ThreadPoolExecutor(WORKERS) as pool:
         ratios = dict(pool.map(run, jobs))
-    return [hold.GainTable(tuple(codes), tuple(fraction * end.vdd for fraction in GAIN_LEVELS),
-                           tuple(tuple(ratios[(index, code, fraction)] for fraction in GAIN_LEVELS)
+    return [hold.GainTable(tuple(codes), tuple(levels[index]),
+                           tuple(tuple(ratios[(index, code, step)] for step in range(len(levels[index])))
                                  for code in codes))
-            for index, end in enumerate(ends)]
+            for index in range(len(ends))]
 
 
 def ghz(values):
@@ -119,14 +119,19 @@ def main():
     print(f"hold: least margin at {worst.target / 1e9:.2f} GHz, band {worst.band} kept at "
           f"{ends[worst.kept_at]} and held at {ends[worst.moved_to]}, vctrl {worst.vctrl:.4f} V")
 
-    # Measure the phase detector gain at the span of trimmed codes
+    # Measure the phase detector gain over the span of trimmed codes and held vctrl
     # The held bandwidth takes Kpd measured in pulses through the PFD and pump, never code
     # times unit, because the charge a cycle departs from the DC current near zero error.
+    # The levels span the held points at each end rather than the outer taps, because at
+    # 0.23 of vdd the pump's zero-error charge was still settling after 12 cycles at tt.
     codes = sorted(set(hold.code_span(hold.held_code(point, ends, curves) for point in points)))
-    print(f"hold: the held bandwidth takes the phase detector gain measured in pulses (+-5 ps) at codes "
-          + " and ".join(map(str, codes)) + " and vctrl " + ", ".join(f"{level:.2f}" for level in GAIN_LEVELS)
-          + " of vdd at each end, interpolated in vctrl and code for each held point", flush=True)
-    tables = gain_tables(env, ends, codes)
+    levels = [hold.gain_levels(points, ends, index) for index in range(len(ends))]
+    print("hold: the held bandwidth takes the phase detector gain measured in pulses (+-5 ps) at codes "
+          + " and ".join(map(str, codes)) + ", at the least, middle and greatest held vctrl of each end ("
+          + "; ".join(f"{end}: " + " ".join(f"{level:.3f}" for level in end_levels) + " V"
+                      for end, end_levels in zip(ends, levels))
+          + "), interpolated in vctrl and code for each held point", flush=True)
+    tables = gain_tables(env, ends, codes, levels)
 
     # Bandwidth at every held point
     bandwidths = []

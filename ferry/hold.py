@@ -176,6 +176,23 @@ def code_span(codes):
     return min(codes), max(codes)
 
 
+def gain_levels(points, ends, index, span=0.02):
+    """Return three vctrl levels from the least to the greatest held vctrl at one end.
+
+    The levels are held inside the pump window and at least span apart end to end.
+    """
+    held = [point.vctrl for point in points if point.moved_to == index]
+    if not held or not all(np.isfinite(held)):
+        raise HoldError(f"no held point at {ends[index]}")
+    vdd = ends[index].vdd
+    low = min(max(min(held), WINDOW_EDGE), vdd - WINDOW_EDGE)
+    high = max(min(max(held), vdd - WINDOW_EDGE), WINDOW_EDGE)
+    middle = (low + high) / 2
+    if high - low < span:
+        low, high = middle - span / 2, middle + span / 2
+    return (low, middle, high)
+
+
 @dataclass(frozen=True)
 class GainTable:
     """Phase detector gain over the nominal current at one end, measured in pulses.
