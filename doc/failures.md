@@ -387,3 +387,16 @@ After a failed calibration, ERROR still reads the old error for a few bus cycles
 ## pulsed deck: filter started near 0 V, then a pump not yet settled
 
 The first runs of the pulsed deck (scratch runs on the eight-bit pump with its two top code bits tied low) found the operating point by a 100 ns ramp with source stepping, which dropped the `.ic` on vctrl and the C1 node, so the filter started near 1 mV and the charge at −50 ps came out at 0.27 of the nominal current. A 10 ns ramp without source stepping kept the `.ic`, but it left the pump's bias far from settled: at tt, code 34 and 0.35 V, `ibias` rose from 0.06 to 0.32 V over the first 60 ns and the charge at zero error swung by ±0.7 fC a cycle. The operating point is now a 100 ns ramp at 50 ps steps without source stepping (0.2 ns steps reached the same point on the eight-bit pump but failed on the six-bit pump). The deck's reader fails a run whose filter starts more than 5 mV from the asked vctrl, and a run in which a zero-error charge departs from the mean of its neighbours by more than a quarter of the ±5 ps charge.
+
+## model: bandwidth below 9 MHz with Kpd measured in pulses
+
+With the phase detector gain measured in pulses in place of the pump's DC current, the model bench on the first cut of the six-bit switched-source pump missed `ugb` at tt (8.83 MHz at 225 MHz) and at ff (8.43 MHz at 200 MHz), and `pd_gain_ratio` at every corner (`signoff sim signoff/ferry.toml model` at tt, ss and ff, model from schematic block runs). The pump delivers less charge than its nominal current near zero error and much less below zero at −50 ps, and at zero error it leaves +0.10 to +0.37 fC a cycle on the filter, so DN is the weaker side in the reset overlap.
+
+| Kpd over nominal, 200 / 225 / 250 MHz | tt | ss | ff |
+|---|---|---|---|
+| near zero (±5 ps) | 0.774 / 0.755 / 0.942 | 0.824 / 0.875 / 0.890 | 0.820 / 0.792 / 0.792 |
+| 0 to +50 ps | 1.010 / 1.000 / 1.065 | 1.005 / 1.049 / 1.064 | 0.940 / 1.011 / 1.023 |
+| −50 to 0 ps | 0.452 / 0.473 / 0.609 | 0.436 / 0.471 / 0.486 | 0.586 / 0.475 / 0.471 |
+| unity gain (MHz) | 9.09 / 8.83 / 10.82 | 9.54 / 9.80 / 9.97 | 8.43 / 9.50 / 9.52 |
+
+The fix belongs to the pump cell. The model, the trim and the limits were left as they are.
