@@ -169,7 +169,7 @@ The `model` bench measures all eight bands at the five taps on transistors at it
 
 ### Phase detector gain
 
-Kpd is the filter charge a cycle for each second of phase error, as the real `pfd`, `cp`, `bias`, `lf` and `lockwin` cells deliver it in pulses. The pulsed deck drives the reference and fb through two inverters each with 10 ps edges, holds the PFD in reset until 0.2 ns, and loads vctrl with the `vco` cell, held with en, settle and the band bits low so that its ring stands still while vctrl still drives the V-to-I gate. The filter starts at the locked vctrl on both capacitors. One transient runs three warm-up cycles, then each phase error (fb minus reference, so a positive error charges vctrl) for two cycles between two-cycle blocks at zero error. The charge of a cycle is C1 and C2 times their voltage changes between samples taken a quarter period before each reference edge. Each error's charge is that of its block's last cycle, less the mean of the zero blocks on either side, because the pump's bias drifts by about 0.01 fC a cycle in the first tens of nanoseconds after release. A run with a missing cycle, an fb edge more than 1 ps from its aim, a non-finite sample, an early stop or a charge that does not rise with the error gives no figure.
+Kpd is the filter charge a cycle for each second of phase error, as the real `pfd`, `cp`, `bias`, `lf` and `lockwin` cells deliver it in pulses. The pulsed deck drives the reference and fb through two inverters each with 10 ps edges, holds the PFD in reset until 0.2 ns, and loads vctrl with the `vco` cell, held with en, settle and the band bits low so that its ring stands still while vctrl still drives the V-to-I gate. The filter starts at the locked vctrl on both capacitors. The operating point comes from a 100 ns ramp without source stepping, which keeps the filter's initial condition and settles the pump's bias. One transient then runs two warm-up cycles, then each phase error (fb minus reference, so a positive error charges vctrl) for two cycles between two-cycle blocks at zero error, at a 20 ps maximum step with reltol 1e-5 and vntol 10 nV. The charge of a cycle is C1 and C2 times their voltage changes between samples taken a quarter period before each reference edge. Each error's charge is that of its block's last cycle, less the mean of the zero blocks on either side, which cancels a steady drift of the pump's bias. A run with a missing cycle, an fb edge more than 1 ps from its aim, a filter that starts more than 5 mV from its vctrl, a non-finite sample, an early stop, a charge that does not rise with the error, or a zero-error charge that departs from the mean of its neighbours by more than a quarter of the ±5 ps charge gives no figure. At tt on the six-bit pump (code 34, 0.336 V, 225 MHz) a 5 ps maximum step moved the ±5 ps charges by under 0.001 fC and Kpd near zero by 0.6 %, and the ±2 ps charges by up to 0.006 fC, so the ±2 ps slope is logged but not used.
 
 | Figure | Errors | Definition |
 |---|---|---|
