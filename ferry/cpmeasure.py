@@ -10,12 +10,64 @@ SIGMA_VT = 0.025
 OFFSET = 0.015
 SEEDS = [11, 23, 37, 41, 53, 67, 79, 97]
 
-# Matched groups of the pump pushed apart by the offset, as (cell, name pattern, sign).
-# A positive sign makes the up current stronger against the down current.
+# Matched devices pushed apart by the offset, as (cell, name pattern, sign). A positive
+# sign with offset sign +1 makes the device stronger, and every entry is chosen so that
+# +1 gives more up charge than down charge. In cp the bit sources face the replica
+# sources and the ibias diode, and the amplifier's pair and its second stage move rep
+# above vctrl (its loads are resistors, with no threshold). The buffers and the PFD
+# lengthen UP at upb and shorten DN at dn.
 OFFSET_GROUPS = [
-    ("cp", r"^nupc", +1),
-    ("cp", r"^ndnc", -1),
-    ("cp", r"^nampa$", -1),
+    ("cp", r"^nus\d", +1),
+    ("cp", r"^nrus", -1),
+    ("cp", r"^nds\d", -1),
+    ("cp", r"^nrds", +1),
+    ("cp", r"^nref", +1),
+    ("cp", r"^nina$", -1),
+    ("cp", r"^ninb$", +1),
+    ("cp", r"^nmra$", -1),
+    ("cp", r"^nmrb$", +1),
+    ("cp", r"^nmrc$", -1),
+    ("cp", r"^nmrd$", +1),
+    ("cp", r"^nbu1p$", +1),
+    ("cp", r"^nbu1n$", -1),
+    ("cp", r"^nbu2p$", -1),
+    ("cp", r"^nbu2n$", +1),
+    ("cp", r"^nbd1p$", +1),
+    ("cp", r"^nbd1n$", -1),
+    ("cp", r"^nbd2p$", -1),
+    ("cp", r"^nbd2n$", +1),
+    ("pfd", r"^nnau$", +1),
+    ("pfd", r"^nnad$", -1),
+    ("pfd", r"^nnbu$", +1),
+    ("pfd", r"^nnbd$", -1),
+    ("pfd", r"^nnru$", -1),
+    ("pfd", r"^nnrd$", +1),
+    ("pfd", r"^npau$", -1),
+    ("pfd", r"^npad$", +1),
+    ("pfd", r"^npcu$", +1),
+    ("pfd", r"^npcd$", -1),
+    ("pfd", r"^npru$", +1),
+    ("pfd", r"^nprd$", -1),
+    ("pfd", r"^nnor1$", -1),
+    ("pfd", r"^nnor2$", +1),
+    ("pfd", r"^nnor3$", +1),
+    ("pfd", r"^nnor4$", -1),
+    ("pfd", r"^ntgun$", +1),
+    ("pfd", r"^ntgdn$", -1),
+    ("pfd", r"^ntgup$", +1),
+    ("pfd", r"^ntgdp$", -1),
+    ("pfd", r"^nopup$", +1),
+    ("pfd", r"^nopdp$", -1),
+    ("pfd", r"^nopun$", -1),
+    ("pfd", r"^nopdn$", +1),
+    ("pfd", r"^nbfup$", +1),
+    ("pfd", r"^nbfun$", -1),
+    ("pfd", r"^nonup$", -1),
+    ("pfd", r"^nonun$", +1),
+    ("pfd", r"^nbfdp$", -1),
+    ("pfd", r"^nbfdn$", +1),
+    ("pfd", r"^nondp$", +1),
+    ("pfd", r"^nondn$", -1),
 ]
 
 
@@ -89,28 +141,17 @@ def seeded(seed):
     return np.random.default_rng(seed)
 
 
-def period_charge(time, current, start, stop):
-    """Return the integral of current over start..stop, by the trapezoid rule."""
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
-        raise ValueError("time and current must be equal 1-D arrays")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
-        raise ValueError("waveform holds NaN or inf")
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise ValueError("window outside the waveform")
-    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
-    values = np.interp(grid, time, current)
-    return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2)
+def static_phase_error(charge, gain):
+    """Return the fb-minus-reference offset at which the net charge a cycle cancels.
 
-
-def static_phase_error(charge, icp):
-    """Return the ref-to-fb offset that cancels a net charge per cycle."""
-    if not (math.isfinite(charge) and math.isfinite(icp)):
-        raise ValueError("charge and current must be finite")
-    if icp <= 0:
-        raise ValueError("pump current must be positive")
-    return -charge / icp
+    charge is the filter's charge a cycle at zero phase error and gain the phase
+    detector gain (A, charge a cycle over phase error) in the same run.
+    """
+    if not (math.isfinite(charge) and math.isfinite(gain)):
+        raise ValueError("charge and gain must be finite")
+    if gain <= 0:
+        raise ValueError("phase detector gain must be positive")
+    return -charge / gain
 
 
 def worst_signed(values):
@@ -118,14 +159,31 @@ def worst_signed(values):
     return measure.worst_magnitude(values)
 
 
-def mismatch_pct(up, down):
-    """Return the up/down mismatch in percent of their mean."""
-    if not (math.isfinite(up) and math.isfinite(down)):
-        raise ValueError("currents must be finite")
-    mean = (up + down) / 2
-    if mean <= 0:
-        raise ValueError("currents must be positive")
-    return 100.0 * abs(up - down) / mean
+def hurting_signs(errors):
+    """Return, for each condition, the offset sign whose static phase error is larger.
+
+    errors maps (sign, condition) to a static phase error. Both signs must be
+    there for every condition.
+    """
+    conditions = {condition for _, condition in errors}
+    signs = {}
+    for condition in sorted(conditions, key=repr):
+        pair = [errors.get((sign, condition)) for sign in (+1, -1)]
+        if any(value is None or not math.isfinite(value) for value in pair):
+            raise ValueError(f"condition {condition!r} lacks a finite error at both offset signs")
+        signs[condition] = +1 if abs(pair[0]) >= abs(pair[1]) else -1
+    if not signs:
+        raise ValueError("no static phase errors")
+    return signs
+
+
+def worst_condition(errors):
+    """Return the key of the largest static phase error by magnitude."""
+    if not errors:
+        raise ValueError("no static phase errors")
+    if not all(math.isfinite(value) for value in errors.values()):
+        raise ValueError("a static phase error is not finite")
+    return max(errors, key=lambda key: abs(errors[key]))
 
 
 def nominal_current(code, vdd, rfac, unit=0.9e-6, vdd_typical=0.70):

@@ -28,10 +28,12 @@ SAMPLE_PHASE = -0.25
 TOLERANCES = "reltol=1e-5 vntol=1e-8"
 MAX_STEP = "20p"
 
-# Find the operating point by a 10 ns transient ramp, because gmin stepping fails here.
+# Find the operating point by a 100 ns transient ramp, because gmin stepping fails here.
 # Keep source stepping off: with it the operating point dropped the .ic on the filter
 # and started vctrl near 0 V. A run that fails goes again with a direct first iteration.
-STARTS = ("optran 0 0 0 50p 10n 0", "optran 1 0 0 50p 10n 0")
+# The ramp is long because the pump's replica amplifier slews vbp down from vdd at about
+# 4 mV/ns: after 10 ns vbp still sat near vdd, and the charge a cycle drifted for 15 cycles.
+STARTS = ("optran 0 0 0 50p 100n 0", "optran 1 0 0 50p 100n 0")
 
 # The filter must start this close to the vctrl asked for.
 START_TOLERANCE = 5e-3
@@ -309,17 +311,18 @@ def gains(table):
 
 
 def measure(header, cells, vdd, rfac, cfac, code, vctrl, reference, folder, name, suffix="",
-            errors=ERRORS, max_step=MAX_STEP, tolerances=TOLERANCES, timeout=1800):
+            errors=ERRORS, max_step=MAX_STEP, tolerances=TOLERANCES, timeout=1800,
+            warmup=WARMUP, cycles=CYCLES):
     """Run the pulsed deck and return its charge table, gains and ratios to the nominal current."""
     check_point(vdd, code, vctrl)
     period = 1 / reference
     filter_values = cell_filter(cells, suffix, rfac, cfac)
-    edges, per_cycle, blocks = schedule(reference, errors)
+    edges, per_cycle, blocks = schedule(reference, errors, warmup, cycles)
     stop = sample_times(edges, period)[-1] + 0.05e-9
     folder = Path(folder)
     for attempt, start in enumerate(STARTS):
-        text = deck(header, cells, vdd, code, vctrl, reference, name, suffix, errors, max_step=max_step,
-                    tolerances=tolerances, start=start)
+        text = deck(header, cells, vdd, code, vctrl, reference, name, suffix, errors, warmup, cycles,
+                    max_step=max_step, tolerances=tolerances, start=start)
         try:
             spice.run(text, folder, name, stop=stop, timeout=timeout)
             break
