@@ -1,6 +1,7 @@
 """Tests of the charge pump measurements"""
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -65,7 +66,6 @@ def test_offsets_push_up_against_down():
 
 def test_every_group_names_a_device_of_its_cell():
     print("checking that each offset group matches a device of the drawn cells")
-    from pathlib import Path
     names = {}
     for cell in ("cp", "pfd"):
         path = Path(__file__).resolve().parent.parent / "cells" / f"{cell}.sch"

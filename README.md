@@ -1,6 +1,6 @@
 # Ferry-TXclock
 
-Ferry-TXclock is the transmit clock PLL of a multi-lane serializer. It multiplies a 200 to 250 MHz reference by 32 to give 6.4 to 8.0 GHz, with true and complement outputs into the serializer's 20 fF load. It is a type-II third-order charge-pump PLL on the ASAP7 predictive FinFET kit, at 0.7 V ±5 % and 0 to 100 °C. The ring's gain spreads several times over corners, so the loop is held in place by calibration: a band search picks one of eight ring bands, and a gain measurement of that band sets an 8-bit pump code that holds Icp·Kvco constant. The pump's unit current is set by a voltage across a resistor of the same kind as R1, so Icp·R1 does not move with the resistor spread.
+Ferry-TXclock is the transmit clock PLL of a multi-lane serializer. It multiplies a 200 to 250 MHz reference by 32 to give 6.4 to 8.0 GHz, with true and complement outputs into the serializer's 20 fF load. It is a type-II third-order charge-pump PLL on the ASAP7 predictive FinFET kit, at 0.7 V ±5 % and 0 to 100 °C. The ring's gain spreads several times over corners, so the loop is held in place by calibration: a band search picks one of eight ring bands, and a gain measurement of that band sets a 6-bit pump code that holds Icp·Kvco constant. The pump's unit current is set by a voltage across a resistor of the same kind as R1, so Icp·R1 does not move with the resistor spread.
 
 This is a pre-layout design. Every figure below comes from schematic simulation in ngspice, unless it says otherwise.
 
@@ -8,7 +8,7 @@ This is a pre-layout design. Every figure below comes from schematic simulation 
 
 ```
  ref ──► pfd ──up/dn──► cp ──► lf (R1 C1 C2, presets) ──vctrl──► vco (ring, 3-bit bank) ──► clkbuf ──► clk_p, clk_n
-          ▲              ▲ code[7:0]      ▲ preset                    │ band[2:0]
+          ▲              ▲ code[5:0]      ▲ preset                    │ band[2:0]
           │            bias ──────────────┘ taps                      ▼
           └──── fb ◄─────── div32 (5 × div2, TSPC) ◄──────────────── ring
                               │ div4, div16
@@ -103,14 +103,14 @@ Each analog block is one xschem leaf cell under `cells/`, with the reason for ea
 |---|---|---|
 | `pfd` | Dynamic tri-state PFD with a delayed reset, held in reset while `en` is low | `ref fb en up upb dn dnb vdd vss` |
 | `bias` | Resistor ladder giving the pump reference and the five preset taps (0.23, 0.36, 0.50, 0.64 and 0.77 of vdd), and the unit current across a resistor of R1's kind | `en vref vbot vlo vmid vhi vtop ibias vdd vss` |
-| `cp` | 8-bit binary-weighted current-steering pump, unit 0.9 µA. Every source runs all the time and each bit steers its current into vctrl or into a node that a unity-gain buffer holds at vctrl, so no source node floats between pulses. The sources are four devices in series, and a replica-bias amplifier matches up to down across the window. The schematic is written by `tools/cp_schematic.py` | `up upb dn dnb code0 … code7 ibias vctrl vdd vss` |
+| `cp` | 6-bit binary-weighted switched-source pump, unit 0.9 µA. Each bit's up branch runs from vdd through a static code switch and a pulse switch to the source of its current source, whose drain is vctrl, and its down branch is the mirror image. The up sources are six pmos_slvt in series and the down sources eight nmos_lvt, one fin a unit. A two-inverter buffer in front of each switch bank, with dummy inverters on `up` and `dnb`, gives each PFD output the same 2+2-fin load at every code. A replica branch and a two-stage amplifier with resistor loads hold `rep` at vctrl through `vbp`, so up matches down across the window | `up upb dn dnb code0 … code5 ibias vctrl vdd vss` |
 | `lf` | R1 = 10 kΩ, C1 = 16 pF, C2 = 0.2 pF, with transmission-gate presets to the five taps | `vctrl vbot vlo vmid vhi vtop sel0 … sel4 vss vdd` |
 | `vco` | Three-stage current-starved ring with a fixed MOS load and a 3-bit bank of switched MOS capacitors on each stage. The ring's inverters are super-low threshold devices, whose supply shift is the same hot and cold. A fixed starving current from a weak-inversion reference, whose source runs below its diode's current density so that the current rises with heat, cancels the ring's slowing with temperature, a share of the supply through a resistor cancels its supply shift, and a degenerated V-to-I from vctrl adds the tuning current. Both starving lines (`vbp`, `vbn`) come from one chain of mirrors. The fixed current's gate (`vfix`) is RC-filtered against bias noise, and `settle` shorts the filter resistor through a transmission gate while it is high. The output blends the first and last ring nodes so that their duty errors cancel | `vctrl band0 band1 band2 en settle out out_div vdd vss` |
 | `div2` | TSPC divide-by-2 with true and complement outputs | `clk q qb vdd vss` |
 | `clkbuf` | Inverter chain with true and complement outputs and a cross-coupled stage | `in clk_p clk_n vdd vss` |
 | `lockwin` | Phase window: compares the widths of UP and DN through a chain of double-length inverters and sets `pe` when they differ by more than the window, cleared by `clr` | `up dn clr pe vdd vss` |
 | `div32` | Five `div2` stages, with taps at 4 and 16 for calibration (SPICE) | `clk fb div4 div16 vdd vss` |
-| `ferry_pll` | The top level (SPICE) | `ref clk_p clk_n fb div4 div16 en pfd_en settle clr pe band0 … band2 code0 … code7 sel0 … sel4 vdd vss` |
+| `ferry_pll` | The top level (SPICE) | `ref clk_p clk_n fb div4 div16 en pfd_en settle clr pe band0 … band2 code0 … code5 sel0 … sel4 vdd vss` |
 | `ferry_ctrl` | Calibration and lock logic with an APB register block (SystemVerilog) | see `rtl/README.md` |
 
 A band bit that is high switches its capacitance in, so the band code 4·band2 + 2·band1 + band0 runs from the fastest band (0) to the slowest (7). Resistors and capacitors are ideal elements scaled by the corner's `rfac` and `cfac`. The behavioural oscillator and divider in `benches/models/` are bench models only, and never stand in the product.
@@ -124,7 +124,7 @@ A band bit that is high switches its capacitance in, so the band code 4·band2 +
 | `buf` | Deck: `clkbuf` driven from the ring at the band and tap nearest 8.0 GHz, into 20 fF on each output, with ±15 mV offsets on the ring's starving devices and the buffer's pairs | `duty_error_pct`, `skew_ps` |
 | `lockwin` | Deck: UP and DN width differences either way, searched in 10 and 2 ps steps | `window_ps`, `pe_at_50ps` |
 | `div` | Command: the ring's range at the corner, then `div32` driven above and below it | `top_margin_pct`, `bottom_margin_pct` |
-| `cp` | Command: the pump's net charge a cycle at equal phases, with offsets and mismatch seeds | `spe_ps` |
+| `cp` | Command: pulsed runs of the PFD, pump, bias, filter, phase window and the ring's gate load at codes 31 and 41 and three vctrl levels, with offsets and mismatch seeds; the charge a cycle at zero phase error over Kpd at ±5 ps from the same run | `spe_ps` |
 | `model` | Command: every band at the five taps on transistors, the pump current at the locked point, the noise runs, then the sampled loop, the jitter estimate and the time-stepped lock | `ugb_mhz`, `pm_deg`, `jitter_ps`, `lock_time_us`, `bias_noise_nv` |
 | `hold` | Command: every band at the middle tap, then the kept bands at the five taps, at 0 and 100 °C and 0.665 and 0.735 V in one stepped transient for each end; each band kept at one end and held at the other three | `hold_margin_mv`, `hold_ugb_mhz` |
 | `lock` | Command: calibration presets from block runs, then the settling run and the check run of each reference (250 and 200 MHz) side by side | `locked`, `power_mw`, `spur_dbc`, `spe_ps`, `model_error_pct`, `window_flag`, and the same with `_200mhz` for the 200 MHz reference |
@@ -169,7 +169,7 @@ The `model` bench measures all eight bands at the five taps on transistors at it
 
 ### Phase detector gain
 
-Kpd is the filter charge a cycle for each second of phase error, as the real `pfd`, `cp`, `bias`, `lf` and `lockwin` cells deliver it in pulses. The pulsed deck drives the reference and fb through two inverters each with 10 ps edges, holds the PFD in reset until 0.2 ns, and loads vctrl with the `vco` cell, held with en, settle and the band bits low so that its ring stands still while vctrl still drives the V-to-I gate. The filter starts at the locked vctrl on both capacitors. One transient runs three warm-up cycles, then each phase error (fb minus reference, so a positive error charges vctrl) for two cycles between two-cycle blocks at zero error. The charge of a cycle is C1 and C2 times their voltage changes between samples taken a quarter period before each reference edge. Each error's charge is that of its block's last cycle, less the mean of the zero blocks on either side, because the pump's bias drifts by about 0.01 fC a cycle in the first tens of nanoseconds after release. A run with a missing cycle, an fb edge more than 1 ps from its aim, a non-finite sample, an early stop or a charge that does not rise with the error gives no figure.
+Kpd is the filter charge a cycle for each second of phase error, as the real `pfd`, `cp`, `bias`, `lf` and `lockwin` cells deliver it in pulses. The pulsed deck drives the reference and fb through two inverters each with 10 ps edges, finds its operating point by a 100 ns transient ramp, holds the PFD in reset until 0.2 ns, and loads vctrl with the `vco` cell, held with en, settle and the band bits low so that its ring stands still while vctrl still drives the V-to-I gate. The filter starts at the locked vctrl on both capacitors. One transient runs three warm-up cycles, then each phase error (fb minus reference, so a positive error charges vctrl) for two cycles between two-cycle blocks at zero error. The charge of a cycle is C1 and C2 times their voltage changes between samples taken a quarter period before each reference edge. Each error's charge is that of its block's last cycle, less the mean of the zero blocks on either side, because the pump's bias drifts by about 0.01 fC a cycle in the first tens of nanoseconds after release. A run with a missing cycle, an fb edge more than 1 ps from its aim, a non-finite sample, an early stop or a charge that does not rise with the error gives no figure.
 
 | Figure | Errors | Definition |
 |---|---|---|
@@ -181,6 +181,12 @@ Kpd is the filter charge a cycle for each second of phase error, as the real `pf
 The model bench runs ±2, ±5, ±10, ±20 and ±50 ps at each reference's locked point, three runs side by side, logs the charge table and the symmetric slopes, and prints `pd_gain_ratio` three times a reference. The model uses Kpd near zero. The lock bench's step model and the hold bench run ±5 ps alone.
 
 At 8.0 GHz the bench estimates the jitter from 10 kHz to 100 MHz (`model/noise.py`). The sources are the reference (−130 dBc/Hz at 10 kHz falling 10 dB a decade to a −150 dBc/Hz floor, where the specification gives only the two figures), the pump's `.noise` scaled by its 40 ps reset pulse, R1's thermal noise, the ring's bias noise referred to vctrl, and the ring's own noise (`model/ring.py`). The divider's and the PFD's own noise are not modelled. The bench writes the corner's band curve file and runs the time-stepped model on it (`python3 -m model.timestep`), which runs `ferry_ctrl` under cocotb and Icarus from reset release to lock with a 200 MHz reference and gives `lock_time_us`.
+
+### Pump mismatch
+
+The `cp` bench gives the specification's static phase error from pump mismatch (`spe_ps`, row `spe_pump`). It runs the pulsed deck of the phase detector gain at a 200 MHz reference, where leakage over the longer cycle counts most, at codes 31 and 41 (the smallest and largest that the trim uses at the three corners) and at vctrl 0.15 V, vdd/2 and vdd − 0.15 V. Each run warms up for four cycles, because the replica loop and the switched-source nodes reach their periodic state in three to five, and then steps through 0, +5, 0, −5 and 0 ps, one cycle each. Its static phase error is minus the mean charge of the zero cycles over Kpd near zero from the same run, so a positive charge at zero error gives a negative figure (fb ahead of the reference).
+
+Every matched pair of the pump and the PFD carries ±15 mV of `delvtrand` (`OFFSET_GROUPS` in `ferry/cpmeasure.py`): each bit's up source against the replica up source, each down source against the replica down source and the `ibias` diode, the amplifier's input pair and second stage, the two buffer chains, and the PFD's UP and DN paths. Sign +1 makes up charge grow against down charge. Both signs run at every code and level, then eight mismatch seeds (σ = 25 mV/√nfin on every device of every cell) run in the hurting direction at each code's worst level. The figure is the largest static phase error of all 28 runs, with its sign. Two runs go side by side, and the bench took 6.4 minutes at tt.
 
 ### Held band
 

@@ -6,13 +6,13 @@ This is a pre-layout design. Nothing analog is drawn yet, so every figure comes 
 
 ## What the IP is
 
-A type-II third-order charge-pump PLL. A dynamic tri-state PFD drives an 8-bit binary-weighted current-steering pump into a passive R1/C1/C2 filter (10 kΩ, 16 pF, 0.2 pF). The filter's vctrl tunes a three-stage current-starved ring with a 3-bit band bank. Five TSPC divide-by-2 stages divide by 32, and an inverter-chain buffer drives true and complement outputs into the serializer's 20 fF load on each.
+A type-II third-order charge-pump PLL. A dynamic tri-state PFD drives a 6-bit binary-weighted switched-source pump into a passive R1/C1/C2 filter (10 kΩ, 16 pF, 0.2 pF). The filter's vctrl tunes a three-stage current-starved ring with a 3-bit band bank. Five TSPC divide-by-2 stages divide by 32, and an inverter-chain buffer drives true and complement outputs into the serializer's 20 fF load on each.
 
 The ring's gain spreads several times over corners, so the loop is held in place by calibration. The calibration logic picks one of the eight bands by counting the divided ring against the reference. It then measures that band's gain between two preset vctrl taps and sets the pump code so that Icp·Kvco, and with it the bandwidth and the phase margin, stays at its target. The pump's unit current is set by a voltage across a resistor of R1's kind, so Icp·R1 does not move with the resistor spread. The loop is designed for a 12 MHz unity-gain bandwidth with C1/C2 = 18.
 
 ```
  ref ──► pfd ──up/dn──► cp ──► lf (R1 C1 C2, presets) ──vctrl──► vco (ring, 3-bit bank) ──► clkbuf ──► clk_p, clk_n
-          ▲   │ up/dn    ▲ code[7:0]      ▲ preset                    │ band[2:0]
+          ▲   │ up/dn    ▲ code[5:0]      ▲ preset                    │ band[2:0]
           │   ▼        bias ──────────────┘ taps                      ▼
           │ lockwin ──pe──► ferry_ctrl ◄── div4, div16, fb ◄── div32 (5 × div2, TSPC) ◄── ring
           └──── fb ◄──────────────────────────────────────────────┘
@@ -33,7 +33,7 @@ The ring's gain spreads several times over corners, so the loop is held in place
 | `clr` | in | Clears the phase window flag |
 | `pe` | out | Phase window flag: UP and DN widths differ by more than the window |
 | `band0` … `band2` | in | Ring band, 0 fastest, 7 slowest |
-| `code0` … `code7` | in | Pump code |
+| `code0` … `code5` | in | Pump code |
 | `sel0` … `sel4` | in | Filter presets to 0.23, 0.36, 0.50, 0.64 and 0.77 of vdd |
 | `vdd`, `vss` | supply | 0.7 V ±5 % |
 

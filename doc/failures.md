@@ -383,3 +383,19 @@ The first runs of the logic through the kit's flow missed setup at the slow corn
 
 After a failed calibration, ERROR still reads the old error for a few bus cycles after CTRL.run is set again, until the sequencer leaves idle. A driver that took any error at once returned the old range error on the retry at 225 MHz in the reference_too_high case (driver bench). The driver now takes errors 1 to 3 only while STATUS.state reads the fail state.
 
+
+## cp: switched-source pump with the steered pump's replica amplifier
+
+The first cut of the switched-source pump (six bits, up sources of six pmos_slvt and down sources of eight nmos_lvt in series, one fin a unit) kept the replica amplifier of the steered pump, whose diode loads give its first stage a gain near 1. Under the ±15 mV offsets on its pair, loads and mirrors, dc operating points put `rep` 105 to 125 mV from vctrl at every corner. At the ends of the window one replica source then left saturation and the loop starved the other side: up fell to 0.26 of nominal at vctrl 0.15 V and rose to 2.9 at 0.55 V at tt, and the `cp` bench gave +186 ps at tt (code 31, 0.15 V, offsets weakening up). Its first stage now has 30 kΩ resistor loads (a gain near 3, and no threshold to mismatch) and a 64-fin slvt pair, which hold `rep` within 42 to 61 mV of vctrl under the offsets at tt, ss and ff (dc operating points at code 31). A 16-fin pair left up at 0.02 of nominal at vctrl 0.15 V at ff with the offsets, because the pair's tail had no headroom there. A 50 kΩ load or a smaller compensation capacitor made the replica loop ring.
+
+## cp: replica loop latched with its capacitor on vdd
+
+With Cz from vdd to `vbp`, a run that starts from a transient ramp starts `vbp` at vdd. At vctrl 0.15 V `rep` then fell to 0 V, the amplifier's nmos pair had no tail current left, and the loop stayed there: UP delivered almost no charge, Kpd was 0.50 of nominal and the static phase error +108 ps at tt with no offsets (pulsed run at code 31). Cz now goes to vss, so `vbp` starts low with the up sources on, and the same run gives −11 ps. At the other levels the pulsed deck's 10 ns operating-point ramp also left `vbp` near vdd, and the charge a cycle drifted for 15 cycles while the amplifier slewed it at about 4 mV/ns, so the ramp is now 100 ns.
+
+## cp: down sources above a gm/Id of 10
+
+Eight nmos_lvt in series give the down unit a gm/Id of 12.3 at tt, 11.9 at ss and 10.8 at ff at mid window (unit stack alone, drain at vdd/2). Twelve in series give 9.9, 9.8 and 8.5, but left 0.898 of the mid-window current at 0.15 V at ss before the switches' drop, outside the 10 % of the pump window, so eight were kept. With eight, the down current at 0.15 V is 0.914, 0.938 and 0.900 of code × unit at tt, ss and ff (dc runs of `bias` and `cp` at codes 31, 41 and 63), and a 15 mV offset moves a down source by about 18 %.
+
+## cp: static phase error over the limit with the offsets
+
+With the resistor-loaded amplifier and Cz on vss the `cp` bench gave −74.5 ps at tt, from seed 97 at code 41 and vctrl 0.15 V with the offsets strengthening up (−54.5 ps with the offsets alone). The offsets on the bit sources against the replica sources move up against down by a factor near 2, and the charge of that mismatch over the overlap of UP and DN at the switches sets most of the error. A second buffer stage that ends each pulse fast (12 fins on the ending edge, 4 on the starting edge) shortens the overlap and gives −41.1 ps for the worst offset run at tt; skewing the first stage as well gave −20.6 ps but put Kpd at 1.4 of nominal near zero, because the switches no longer opened fully.
