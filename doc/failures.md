@@ -399,3 +399,5 @@ Eight nmos_lvt in series give the down unit a gm/Id of 12.3 at tt, 11.9 at ss an
 ## cp: static phase error over the limit with the offsets
 
 With the resistor-loaded amplifier and Cz on vss the `cp` bench gave −74.5 ps at tt, from seed 97 at code 41 and vctrl 0.15 V with the offsets strengthening up (−54.5 ps with the offsets alone). The offsets on the bit sources against the replica sources move up against down by a factor near 2, and the charge of that mismatch over the overlap of UP and DN at the switches sets most of the error. A second buffer stage that ends each pulse fast (12 fins on the ending edge, 4 on the starting edge) shortens the overlap and gives −41.1 ps for the worst offset run at tt; skewing the first stage as well gave −20.6 ps but put Kpd at 1.4 of nominal near zero, because the switches no longer opened fully.
+
+With that buffer the bench gives −57.7 ps at tt, −165.3 ps at ss and −30.2 ps at ff (`signoff sim signoff/ferry.toml cp` at each corner), every worst case at vctrl 0.15 V with the offsets strengthening up; the offsets alone give −44.3, −58.1 and −25.1 ps. At ss, seed 97 at code 41 puts Kpd near zero at 0.27 of nominal. In that run `rep` sat 150 mV above vctrl, because the amplifier's nmos pair has little tail headroom at 0.15 V and 100 °C, and each pulse kicked `vbp` up by 76 mV and `ibias` down by 66 mV through the switched-source nodes, since `ibias` has no capacitor and Rz isolates Cz from `vbp` for the length of a pulse. The same run with the symmetric 8+8 second stage gave −215.5 ps, so the buffer is not the cause. A scratch run with 1 pF on `ibias` and 0.2 pF on `vbp` held the bias lines but gave Kpd 2.7 of nominal and −94.4 ps. Not fixed yet: the amplifier needs an input stage that works with both inputs near 0.15 V at ss (an added pmos pair), and the bias lines need holding against the kicks.
