@@ -321,17 +321,18 @@ def gains(table):
 
 
 def measure(header, cells, vdd, rfac, cfac, code, vctrl, reference, folder, name, suffix="",
-            errors=ERRORS, max_step=MAX_STEP, tolerances=TOLERANCES, timeout=1800):
+            errors=ERRORS, max_step=MAX_STEP, tolerances=TOLERANCES, timeout=1800,
+            warmup=WARMUP, cycles=CYCLES):
     """Run the pulsed deck and return its charge table, gains and ratios to the nominal current."""
     check_point(vdd, code, vctrl)
     period = 1 / reference
     filter_values = cell_filter(cells, suffix, rfac, cfac)
-    edges, per_cycle, blocks = schedule(reference, errors)
+    edges, per_cycle, blocks = schedule(reference, errors, warmup, cycles)
     stop = sample_times(edges, period)[-1] + 0.05e-9
     folder = Path(folder)
     for attempt, start in enumerate(STARTS):
-        text = deck(header, cells, vdd, code, vctrl, reference, name, suffix, errors, max_step=max_step,
-                    tolerances=tolerances, start=start)
+        text = deck(header, cells, vdd, code, vctrl, reference, name, suffix, errors, warmup, cycles,
+                    max_step=max_step, tolerances=tolerances, start=start)
         try:
             spice.run(text, folder, name, stop=stop, timeout=timeout)
             break
