@@ -418,3 +418,9 @@ Eight nmos_lvt in series give the down unit a gm/Id of 12.3 at tt, 11.9 at ss an
 With the resistor-loaded amplifier and Cz on vss the `cp` bench gave −74.5 ps at tt, from seed 97 at code 41 and vctrl 0.15 V with the offsets strengthening up (−54.5 ps with the offsets alone). The offsets on the bit sources against the replica sources move up against down by a factor near 2, and the charge of that mismatch over the overlap of UP and DN at the switches sets most of the error. A second buffer stage that ends each pulse fast (12 fins on the ending edge, 4 on the starting edge) shortens the overlap and gives −41.1 ps for the worst offset run at tt; skewing the first stage as well gave −20.6 ps but put Kpd at 1.4 of nominal near zero, because the switches no longer opened fully.
 
 With that buffer the bench gives −57.7 ps at tt, −165.3 ps at ss and −30.2 ps at ff (`signoff sim signoff/ferry.toml cp` at each corner), every worst case at vctrl 0.15 V with the offsets strengthening up; the offsets alone give −44.3, −58.1 and −25.1 ps. At ss, seed 97 at code 41 puts Kpd near zero at 0.27 of nominal. In that run `rep` sat 150 mV above vctrl, because the amplifier's nmos pair has little tail headroom at 0.15 V and 100 °C, and each pulse kicked `vbp` up by 76 mV and `ibias` down by 66 mV through the switched-source nodes, since `ibias` has no capacitor and Rz isolates Cz from `vbp` for the length of a pulse. The same run with the symmetric 8+8 second stage gave −215.5 ps, so the buffer is not the cause. A scratch run with 1 pF on `ibias` and 0.2 pF on `vbp` held the bias lines but gave Kpd 2.7 of nominal and −94.4 ps. Not fixed yet: the amplifier needs an input stage that works with both inputs near 0.15 V at ss (an added pmos pair), and the bias lines need holding against the kicks.
+
+## cp: bias lines and amplifier gain mended, zero-error charge left negative
+
+Each pump pulse kicked `ibias` down and `vbp` up through the switched-source nodes, and at ss with seed 97 the replica amplifier held `rep` 65 to 72 mV above vctrl over the whole window (dc operating points), because its 30 kΩ loads gave the first stage a gain under 2, too little to divide the second stage's offsets. Both are mended: 0.3 pF from `ibias` to vss, and 45 kΩ loads. In scratch pulsed runs of the worst case before (ss, seed 97, code 41, vctrl 0.15 V, offsets strengthening up), the capacitor alone took the static phase error from −165.3 to −51.2 ps, and with the 45 kΩ loads to −29.1 ps, at −15.1 ps at tt and −10.2 ps at ff. Holding `vbp` as well made things worse: 0.1 pF on `vbp` gave −79.2 ps and Rz cut to 500 Ω −62.5 ps. Degenerating the output mirror with 40 kΩ moved nothing, because its current is only 0.24 µA, and 60 kΩ loads gave the same as 45 kΩ.
+
+The `cp` bench then gave +75.4 ps at ss (seed 41, code 41, vctrl 0.515 V, offsets weakening up) and +54.3 ps at tt (seed 67, code 41, 0.55 V), against the specification's ±50 ps (`signoff sim signoff/ferry.toml cp`, schematic). The worst case has moved to the top of the window, because the charge a cycle at zero error is negative without offsets (the mean of the two offset signs is −0.6 to −0.9 fC at the top at tt and ss), so the offsets weakening up add to it. When a pulse ends, each switched node keeps drawing charge through its source until the source cuts off, and the down side releases more: at the top of the window the up node can fall only to vctrl, 0.15 V below vdd, while the down node rises by the full gate drive. Doubling the up pulse switches moved the mean by only +0.2 fC (scratch runs at tt, code 41, 0.55 V).
