@@ -7,7 +7,7 @@ Vfb sfb 0 PULSE(0 {vdd} 1n 10p 10p 1.99n 4n)
 Vlag slag 0 PULSE(0 {vdd} 1.05n 10p 10p 1.99n 4n)
 Vslow sslow 0 PULSE(0 {vdd} 1.5n 10p 10p 1.99n 4n)
 Von son 0 PWL(0 0 0.5n 0 0.51n {vdd})
-Vlate slate 0 PWL(0 0 17.3n 0 17.31n {vdd})
+Vlate slate 0 PWL(0 0 9.3n 0 9.31n {vdd})
 
 * buffer each source through two kit inverters
 Xref1 0 vdd sref ref1 INVx1_ASAP7_75t_R
@@ -22,95 +22,148 @@ Xon1 0 vdd son on1 INVx1_ASAP7_75t_R
 Xon2 0 vdd on1 on INVx1_ASAP7_75t_R
 Xlate1 0 vdd slate late1 INVx1_ASAP7_75t_R
 Xlate2 0 vdd late1 late INVx1_ASAP7_75t_R
+Cref ref 0 {cwire}
+Cfb fb 0 {cwire}
+Clag lag 0 {cwire}
+Cslow slow 0 {cwire}
+Con on 0 {cwire}
+Clate late 0 {cwire}
+Cref1 ref1 0 {cwire}
+Cfb1 fb1 0 {cwire}
+Clag1 lag1 0 {cwire}
+Cslow1 slow1 0 {cwire}
+Con1 on1 0 {cwire}
+Clate1 late1 0 {cwire}
 
-* compare at zero phase error, offsets shortening UP
-Xdut ref fb on up upb dn dnb vdd 0 pfd
-* hold en low for four cycles of 500 ps ref lead, then raise it
+* static pump codes 41 and 31, the largest and smallest that the trim gives
+Vc41b0 c41b0 0 {vdd}
+Vc41b1 c41b1 0 0
+Vc41b2 c41b2 0 0
+Vc41b3 c41b3 0 {vdd}
+Vc41b4 c41b4 0 0
+Vc41b5 c41b5 0 {vdd}
+Vc31b0 c31b0 0 {vdd}
+Vc31b1 c31b1 0 {vdd}
+Vc31b2 c31b2 0 {vdd}
+Vc31b3 c31b3 0 {vdd}
+Vc31b4 c31b4 0 {vdd}
+Vc31b5 c31b5 0 0
+Cc41b0 c41b0 0 {cwire}
+Cc41b1 c41b1 0 {cwire}
+Cc41b2 c41b2 0 {cwire}
+Cc41b3 c41b3 0 {cwire}
+Cc41b4 c41b4 0 {cwire}
+Cc41b5 c41b5 0 {cwire}
+Cc31b0 c31b0 0 {cwire}
+Cc31b1 c31b1 0 {cwire}
+Cc31b2 c31b2 0 {cwire}
+Cc31b3 c31b3 0 {cwire}
+Cc31b4 c31b4 0 {cwire}
+Cc31b5 c31b5 0 {cwire}
+
+* load of one PFD as in the top level: pump with its bias and filter, and the phase-window detector
+.subckt pfdload up upb dn dnb code0 code1 code2 code3 code4 code5 vdd vss
+Xbias vdd vref vbot vlo vmid vhi vtop ibias vdd vss bias
+Xcp up upb dn dnb code0 code1 code2 code3 code4 code5 ibias vctrl vdd vss cp
+Xlf vctrl vbot vlo vmid vhi vtop vss vss vss vss vss vss vdd lf
+Xlw up dn vdd pe vdd vss lockwin
+Cvref vref vss {cwire}
+Cvbot vbot vss {cwire}
+Cvlo vlo vss {cwire}
+Cvmid vmid vss {cwire}
+Cvhi vhi vss {cwire}
+Cvtop vtop vss {cwire}
+Cibias ibias vss {cwire}
+Cvctrl vctrl vss {cwire}
+Cpe pe vss {cwire}
+.ends
+
+* zero phase error, offsets shortening UP at both codes
+Xu41 ref fb on up_u41 upb_u41 dn_u41 dnb_u41 vdd 0 pfd
+Xlu41 up_u41 upb_u41 dn_u41 dnb_u41 c41b0 c41b1 c41b2 c41b3 c41b4 c41b5 vdd 0 pfdload
+Xu31 ref fb on up_u31 upb_u31 dn_u31 dnb_u31 vdd 0 pfd
+Xlu31 up_u31 upb_u31 dn_u31 dnb_u31 c31b0 c31b1 c31b2 c31b3 c31b4 c31b5 vdd 0 pfdload
+
+* zero phase error, offsets shortening DN
+Xd41 ref fb on up_d41 upb_d41 dn_d41 dnb_d41 vdd 0 pfd
+Xld41 up_d41 upb_d41 dn_d41 dnb_d41 c41b0 c41b1 c41b2 c41b3 c41b4 c41b5 vdd 0 pfdload
+
+* hold en low for three cycles of 500 ps ref lead, then raise it
 Xhold ref slow late hup hupb hdn hdnb vdd 0 pfd
+Xlhold hup hupb hdn hdnb c41b0 c41b1 c41b2 c41b3 c41b4 c41b5 vdd 0 pfdload
+
 * compare with a 50 ps ref lead
 Xlead ref lag on lup lupb ldn ldnb vdd 0 pfd
+Xllead lup lupb ldn ldnb c41b0 c41b1 c41b2 c41b3 c41b4 c41b5 vdd 0 pfdload
 
-* load every output with pump switch gates, up and dn also with the phase-window detector
-.subckt pfdload a vdd vss nfin=3
-Np y a vdd vdd pmos_lvt nfin={nfin}
-Nn y a vss vss nmos_lvt nfin={nfin}
-Cw a vss {cwire}
-.ends
-Xl1 up vdd 0 pfdload nfin=3
-Xl2 upb vdd 0 pfdload nfin=3
-Xl3 dn vdd 0 pfdload nfin=3
-Xl4 dnb vdd 0 pfdload nfin=3
-Xw1 up vdd 0 pfdload nfin=1
-Xw2 dn vdd 0 pfdload nfin=1
-Xl5 hup vdd 0 pfdload nfin=3
-Xl6 hupb vdd 0 pfdload nfin=3
-Xl7 hdn vdd 0 pfdload nfin=3
-Xl8 hdnb vdd 0 pfdload nfin=3
-Xw3 hup vdd 0 pfdload nfin=1
-Xw4 hdn vdd 0 pfdload nfin=1
-Xl9 lup vdd 0 pfdload nfin=3
-Xl10 lupb vdd 0 pfdload nfin=3
-Xl11 ldn vdd 0 pfdload nfin=3
-Xl12 ldnb vdd 0 pfdload nfin=3
-Xw5 lup vdd 0 pfdload nfin=1
-Xw6 ldn vdd 0 pfdload nfin=1
+* wire on every PFD output
+Cup_u41 up_u41 0 {cwire}
+Cupb_u41 upb_u41 0 {cwire}
+Cdn_u41 dn_u41 0 {cwire}
+Cdnb_u41 dnb_u41 0 {cwire}
+Cup_u31 up_u31 0 {cwire}
+Cupb_u31 upb_u31 0 {cwire}
+Cdn_u31 dn_u31 0 {cwire}
+Cdnb_u31 dnb_u31 0 {cwire}
+Cup_d41 up_d41 0 {cwire}
+Cupb_d41 upb_d41 0 {cwire}
+Cdn_d41 dn_d41 0 {cwire}
+Cdnb_d41 dnb_d41 0 {cwire}
+Chup hup 0 {cwire}
+Chupb hupb 0 {cwire}
+Chdn hdn 0 {cwire}
+Chdnb hdnb 0 {cwire}
+Clup lup 0 {cwire}
+Clupb lupb 0 {cwire}
+Cldn ldn 0 {cwire}
+Cldnb ldnb 0 {cwire}
+
+* start every filter at mid-rail
+.ic v(xlu41.vctrl)={vdd/2} v(xlu31.vctrl)={vdd/2} v(xld41.vctrl)={vdd/2}
++ v(xlhold.vctrl)={vdd/2} v(xllead.vctrl)={vdd/2}
 
 .control
-* offset each matched pair by 15 mV so that UP gets shorter
+* offset each matched pair by 15 mV in the direction that shortens UP, or DN
 * (a positive delvtrand makes either device type stronger)
-alter @n.xdut.nnau[delvtrand]=-0.015
-alter @n.xdut.nnad[delvtrand]=0.015
-alter @n.xdut.nnbu[delvtrand]=-0.015
-alter @n.xdut.nnbd[delvtrand]=0.015
-alter @n.xdut.nnru[delvtrand]=0.015
-alter @n.xdut.nnrd[delvtrand]=-0.015
-alter @n.xdut.npau[delvtrand]=0.015
-alter @n.xdut.npad[delvtrand]=-0.015
-alter @n.xdut.npcu[delvtrand]=-0.015
-alter @n.xdut.npcd[delvtrand]=0.015
-alter @n.xdut.npru[delvtrand]=-0.015
-alter @n.xdut.nprd[delvtrand]=0.015
-alter @n.xdut.nnor1[delvtrand]=0.015
-alter @n.xdut.nnor2[delvtrand]=-0.015
-alter @n.xdut.nnor3[delvtrand]=-0.015
-alter @n.xdut.nnor4[delvtrand]=0.015
-alter @n.xdut.ntgun[delvtrand]=-0.015
-alter @n.xdut.ntgdn[delvtrand]=0.015
-alter @n.xdut.ntgup[delvtrand]=-0.015
-alter @n.xdut.ntgdp[delvtrand]=0.015
-alter @n.xdut.nopup[delvtrand]=-0.015
-alter @n.xdut.nopdp[delvtrand]=0.015
-alter @n.xdut.nopun[delvtrand]=0.015
-alter @n.xdut.nopdn[delvtrand]=-0.015
+foreach device nnau nnbu nnrd npad npcu npru nnor2 nnor3 ntgun ntgup nopup nopdn
+  alter n.xu41.$device delvtrand = -0.015
+  alter n.xu31.$device delvtrand = -0.015
+  alter n.xd41.$device delvtrand = 0.015
+end
+foreach device nnad nnbd nnru npau npcd nprd nnor1 nnor4 ntgdn ntgdp nopdp nopun
+  alter n.xu41.$device delvtrand = 0.015
+  alter n.xu31.$device delvtrand = 0.015
+  alter n.xd41.$device delvtrand = -0.015
+end
 
-tran 1p 24n
+tran 1p 14n
 
 * take the threshold at half the supply and check the stop time
 let th = mean(v(vdd))/2
 let bad = 0
-if time[length(time)-1] < 23.99n
+if time[length(time)-1] < 13.99n
   let bad = bad + 1
 end
 
-* find the shortest UP and DN over cycles 2 to 5
-let upmin = 1
-let dnmin = 1
-foreach k 2 3 4 5
-  let w = -1
-  meas tran w trig v(up) val=$&th rise=$k targ v(up) val=$&th fall=$k > /dev/null
-  if w < 0
-    let bad = bad + 1
-  end
-  if w < upmin
-    let upmin = w
-  end
-  let w = -1
-  meas tran w trig v(dn) val=$&th rise=$k targ v(dn) val=$&th fall=$k > /dev/null
-  if w < 0
-    let bad = bad + 1
-  end
-  if w < dnmin
-    let dnmin = w
+* find the shortest UP and DN of each compare in cycles 2 and 3
+let pulse = 1
+foreach pair u41 u31 d41
+  foreach out up dn
+    let least = 1
+    foreach k 2 3
+      let w = -1
+      meas tran w trig v({$out}_{$pair}) val=$&th rise=$k targ v({$out}_{$pair}) val=$&th fall=$k > /dev/null
+      if w < 0
+        let bad = bad + 1
+      end
+      if w < least
+        let least = w
+      end
+    end
+    let {$out}_{$pair}_ps = least*1e12
+    if least < pulse
+      let pulse = least
+    end
   end
 end
 
@@ -147,51 +200,36 @@ if w < 0
   let bad = bad + 1
 end
 
-* measure complement edge offsets in cycle 3
+* measure complement edge offsets of every compare in cycles 2 and 3
 let skew = 0
-let w = 1
-meas tran w trig v(up) val=$&th rise=3 targ v(upb) val=$&th fall=3 > /dev/null
-if w > 1e-9
-  let bad = bad + 1
-end
-if abs(w) > skew
-  let skew = abs(w)
-end
-let w = 1
-meas tran w trig v(up) val=$&th fall=3 targ v(upb) val=$&th rise=3 > /dev/null
-if w > 1e-9
-  let bad = bad + 1
-end
-if abs(w) > skew
-  let skew = abs(w)
-end
-let w = 1
-meas tran w trig v(dn) val=$&th rise=3 targ v(dnb) val=$&th fall=3 > /dev/null
-if w > 1e-9
-  let bad = bad + 1
-end
-if abs(w) > skew
-  let skew = abs(w)
-end
-let w = 1
-meas tran w trig v(dn) val=$&th fall=3 targ v(dnb) val=$&th rise=3 > /dev/null
-if w > 1e-9
-  let bad = bad + 1
-end
-if abs(w) > skew
-  let skew = abs(w)
+foreach pair u41 u31 d41
+  foreach out up dn
+    foreach k 2 3
+      let w = 1
+      meas tran w trig v({$out}_{$pair}) val=$&th rise=$k targ v({$out}b_{$pair}) val=$&th fall=$k > /dev/null
+      if w > 1e-9
+        let bad = bad + 1
+      end
+      if abs(w) > skew
+        let skew = abs(w)
+      end
+      let w = 1
+      meas tran w trig v({$out}_{$pair}) val=$&th fall=$k targ v({$out}b_{$pair}) val=$&th rise=$k > /dev/null
+      if w > 1e-9
+        let bad = bad + 1
+      end
+      if abs(w) > skew
+        let skew = abs(w)
+      end
+    end
+  end
 end
 
 * print figures only when every measure succeeded
 if bad > 0
   echo "pfd bench: $&bad measures failed, no figures printed"
 else
-  let up_ps = upmin*1e12
-  let dn_ps = dnmin*1e12
-  let pulse_ps = up_ps
-  if dn_ps < up_ps
-    let pulse_ps = dn_ps
-  end
+  let pulse_ps = pulse*1e12
   let en_first_pulse_ps = first*1e12
   let lead_sign = 0
   if lup > ldn
@@ -199,16 +237,20 @@ else
   end
   let lead_up_ps = lup*1e12
   let lead_dn_ps = ldn*1e12
+  let skew_ps = skew*1e12
   echo "pulse_ps = $&pulse_ps"
-  echo "up_ps = $&up_ps"
-  echo "dn_ps = $&dn_ps"
+  echo "up_u41_ps = $&up_u41_ps"
+  echo "dn_u41_ps = $&dn_u41_ps"
+  echo "up_u31_ps = $&up_u31_ps"
+  echo "dn_u31_ps = $&dn_u31_ps"
+  echo "up_d41_ps = $&up_d41_ps"
+  echo "dn_d41_ps = $&dn_d41_ps"
+  echo "skew_ps = $&skew_ps"
   echo "en_low_pulses = $&held"
   echo "en_first_pulse_ps = $&en_first_pulse_ps"
   echo "lead_up_ps = $&lead_up_ps"
   echo "lead_dn_ps = $&lead_dn_ps"
   echo "lead_sign = $&lead_sign"
-  let skew_ps = skew*1e12
-  echo "skew_ps = $&skew_ps"
 end
 .endc
 .end
