@@ -1,7 +1,10 @@
 PFD pulse width, reset hold and sign bench
 
-* drive supply and sources
-Vdd vdd 0 {vdd}
+* ramp the supply and the code bits from zero and start the run without an operating point,
+* because gmin and source stepping both fail on the five pumps together at ff
+Vdd vdd 0 PWL(0 0 200p {vdd})
+
+* drive the clock and enable sources
 Vref sref 0 PULSE(0 {vdd} 1n 10p 10p 1.99n 4n)
 Vfb sfb 0 PULSE(0 {vdd} 1n 10p 10p 1.99n 4n)
 Vlag slag 0 PULSE(0 {vdd} 1.05n 10p 10p 1.99n 4n)
@@ -34,19 +37,25 @@ Clag1 lag1 0 {cwire}
 Cslow1 slow1 0 {cwire}
 Con1 on1 0 {cwire}
 Clate1 late1 0 {cwire}
+Csref sref 0 {cwire}
+Csfb sfb 0 {cwire}
+Cslag slag 0 {cwire}
+Csslow sslow 0 {cwire}
+Cson son 0 {cwire}
+Cslate slate 0 {cwire}
 
-* static pump codes 41 and 31, the largest and smallest that the trim gives
-Vc41b0 c41b0 0 {vdd}
+* hold the pump codes at 41 and 31, the largest and smallest that the trim gives
+Vc41b0 c41b0 0 PWL(0 0 200p {vdd})
 Vc41b1 c41b1 0 0
 Vc41b2 c41b2 0 0
-Vc41b3 c41b3 0 {vdd}
+Vc41b3 c41b3 0 PWL(0 0 200p {vdd})
 Vc41b4 c41b4 0 0
-Vc41b5 c41b5 0 {vdd}
-Vc31b0 c31b0 0 {vdd}
-Vc31b1 c31b1 0 {vdd}
-Vc31b2 c31b2 0 {vdd}
-Vc31b3 c31b3 0 {vdd}
-Vc31b4 c31b4 0 {vdd}
+Vc41b5 c41b5 0 PWL(0 0 200p {vdd})
+Vc31b0 c31b0 0 PWL(0 0 200p {vdd})
+Vc31b1 c31b1 0 PWL(0 0 200p {vdd})
+Vc31b2 c31b2 0 PWL(0 0 200p {vdd})
+Vc31b3 c31b3 0 PWL(0 0 200p {vdd})
+Vc31b4 c31b4 0 PWL(0 0 200p {vdd})
 Vc31b5 c31b5 0 0
 Cc41b0 c41b0 0 {cwire}
 Cc41b1 c41b1 0 {cwire}
@@ -61,7 +70,8 @@ Cc31b3 c31b3 0 {cwire}
 Cc31b4 c31b4 0 {cwire}
 Cc31b5 c31b5 0 {cwire}
 
-* load of one PFD as in the top level: pump with its bias and filter, and the phase-window detector
+* load each PFD as the top level does, with a pump, its bias and filter, and the phase-window detector
+* (clr is held high, because only the detector's input gates matter here)
 .subckt pfdload up upb dn dnb code0 code1 code2 code3 code4 code5 vdd vss
 Xbias vdd vref vbot vlo vmid vhi vtop ibias vdd vss bias
 Xcp up upb dn dnb code0 code1 code2 code3 code4 code5 ibias vctrl vdd vss cp
@@ -78,13 +88,14 @@ Cvctrl vctrl vss {cwire}
 Cpe pe vss {cwire}
 .ends
 
-* zero phase error, offsets shortening UP at both codes
+* compare at zero phase error, offsets shortening UP, at both codes
 Xu41 ref fb on up_u41 upb_u41 dn_u41 dnb_u41 vdd 0 pfd
 Xlu41 up_u41 upb_u41 dn_u41 dnb_u41 c41b0 c41b1 c41b2 c41b3 c41b4 c41b5 vdd 0 pfdload
 Xu31 ref fb on up_u31 upb_u31 dn_u31 dnb_u31 vdd 0 pfd
 Xlu31 up_u31 upb_u31 dn_u31 dnb_u31 c31b0 c31b1 c31b2 c31b3 c31b4 c31b5 vdd 0 pfdload
 
-* zero phase error, offsets shortening DN
+* compare at zero phase error, offsets shortening DN
+* (the pump buffers its inputs, so every code gives the PFD the same load)
 Xd41 ref fb on up_d41 upb_d41 dn_d41 dnb_d41 vdd 0 pfd
 Xld41 up_d41 upb_d41 dn_d41 dnb_d41 c41b0 c41b1 c41b2 c41b3 c41b4 c41b5 vdd 0 pfdload
 
@@ -96,7 +107,7 @@ Xlhold hup hupb hdn hdnb c41b0 c41b1 c41b2 c41b3 c41b4 c41b5 vdd 0 pfdload
 Xlead ref lag on lup lupb ldn ldnb vdd 0 pfd
 Xllead lup lupb ldn ldnb c41b0 c41b1 c41b2 c41b3 c41b4 c41b5 vdd 0 pfdload
 
-* wire on every PFD output
+* add the wire load on every PFD output
 Cup_u41 up_u41 0 {cwire}
 Cupb_u41 upb_u41 0 {cwire}
 Cdn_u41 dn_u41 0 {cwire}
@@ -118,9 +129,10 @@ Clupb lupb 0 {cwire}
 Cldn ldn 0 {cwire}
 Cldnb ldnb 0 {cwire}
 
-* start every filter at mid-rail
-.ic v(xlu41.vctrl)={vdd/2} v(xlu31.vctrl)={vdd/2} v(xld41.vctrl)={vdd/2}
-+ v(xlhold.vctrl)={vdd/2} v(xllead.vctrl)={vdd/2}
+* start every filter at mid-rail on both capacitors
+.ic v(xlu41.vctrl)={vdd/2} v(xlu41.xlf.vc1)={vdd/2} v(xlu31.vctrl)={vdd/2} v(xlu31.xlf.vc1)={vdd/2}
++ v(xld41.vctrl)={vdd/2} v(xld41.xlf.vc1)={vdd/2} v(xlhold.vctrl)={vdd/2} v(xlhold.xlf.vc1)={vdd/2}
++ v(xllead.vctrl)={vdd/2} v(xllead.xlf.vc1)={vdd/2}
 
 .control
 * offset each matched pair by 15 mV in the direction that shortens UP, or DN
@@ -136,10 +148,10 @@ foreach device nnad nnbd nnru npau npcd nprd nnor1 nnor4 ntgdn ntgdp nopdp nopun
   alter n.xd41.$device delvtrand = -0.015
 end
 
-tran 1p 14n
+tran 1p 14n uic
 
-* take the threshold at half the supply and check the stop time
-let th = mean(v(vdd))/2
+* take the threshold at half the final supply and check the stop time
+let th = v(vdd)[length(time)-1]/2
 let bad = 0
 if time[length(time)-1] < 13.99n
   let bad = bad + 1
@@ -152,7 +164,7 @@ foreach pair u41 u31 d41
     let least = 1
     foreach k 2 3
       let w = -1
-      meas tran w trig v({$out}_{$pair}) val=$&th rise=$k targ v({$out}_{$pair}) val=$&th fall=$k > /dev/null
+      meas tran w trig v({$out}_{$pair}) val=$&th td=0.5n rise=$k targ v({$out}_{$pair}) val=$&th td=0.5n fall=$k > /dev/null
       if w < 0
         let bad = bad + 1
       end
@@ -177,7 +189,7 @@ let held = mean(edges)*length(edges)
 let first = 0
 foreach out hup hdn
   let w = -1
-  meas tran w trig v($out) val=$&th rise=1 targ v($out) val=$&th fall=1 > /dev/null
+  meas tran w trig v($out) val=$&th td=0.5n rise=1 targ v($out) val=$&th td=0.5n fall=1 > /dev/null
   if w < 0
     let bad = bad + 1
   end
@@ -188,34 +200,35 @@ end
 
 * compare UP with DN at the 50 ps lead
 let w = -1
-meas tran w trig v(lup) val=$&th rise=3 targ v(lup) val=$&th fall=3 > /dev/null
+meas tran w trig v(lup) val=$&th td=0.5n rise=3 targ v(lup) val=$&th td=0.5n fall=3 > /dev/null
 let lup = w
 if w < 0
   let bad = bad + 1
 end
 let w = -1
-meas tran w trig v(ldn) val=$&th rise=3 targ v(ldn) val=$&th fall=3 > /dev/null
+meas tran w trig v(ldn) val=$&th td=0.5n rise=3 targ v(ldn) val=$&th td=0.5n fall=3 > /dev/null
 let ldn = w
 if w < 0
   let bad = bad + 1
 end
 
 * measure complement edge offsets of every compare in cycles 2 and 3
+* (edges count from 0.5 ns, after the complement outputs rise with the supply)
 let skew = 0
 foreach pair u41 u31 d41
   foreach out up dn
     foreach k 2 3
       let w = 1
-      meas tran w trig v({$out}_{$pair}) val=$&th rise=$k targ v({$out}b_{$pair}) val=$&th fall=$k > /dev/null
-      if w > 1e-9
+      meas tran w trig v({$out}_{$pair}) val=$&th td=0.5n rise=$k targ v({$out}b_{$pair}) val=$&th td=0.5n fall=$k > /dev/null
+      if abs(w) > 1e-9
         let bad = bad + 1
       end
       if abs(w) > skew
         let skew = abs(w)
       end
       let w = 1
-      meas tran w trig v({$out}_{$pair}) val=$&th fall=$k targ v({$out}b_{$pair}) val=$&th rise=$k > /dev/null
-      if w > 1e-9
+      meas tran w trig v({$out}_{$pair}) val=$&th td=0.5n fall=$k targ v({$out}b_{$pair}) val=$&th td=0.5n rise=$k > /dev/null
+      if abs(w) > 1e-9
         let bad = bad + 1
       end
       if abs(w) > skew

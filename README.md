@@ -120,7 +120,7 @@ A band bit that is high switches its capacitance in, so the band code 4·band2 +
 | Bench | Kind | Figures |
 |---|---|---|
 | `vco` | Deck: all eight bands at the five taps, loaded with their next stages, and band 3 at the middle tap at 0 and 100 °C and 0.95, 1 and 1.05 of vdd | `f_low_ghz`, `f_high_ghz`, `overlap_pct`, `supply_shift_pct`, `drift_pct`, `outer_gain_ratio` |
-| `pfd` | Deck: zero phase error at 250 MHz with ±15 mV offsets, and `en` held low | `pulse_ps`, `en_low_pulses` |
+| `pfd` | Deck: each PFD drives a `cp` with its own `bias` and `lf`, and a `lockwin`, as in the top level. Zero phase error at 250 MHz at codes 41 and 31 with ±15 mV offsets shortening UP and at code 41 shortening DN, `en` held low, and a 50 ps lead | `pulse_ps`, `skew_ps`, `en_low_pulses` |
 | `buf` | Deck: `clkbuf` driven from the ring at the band and tap nearest 8.0 GHz, into 20 fF on each output, with ±15 mV offsets on the ring's starving devices and the buffer's pairs | `duty_error_pct`, `skew_ps` |
 | `lockwin` | Deck: UP and DN width differences either way, searched in 10 and 2 ps steps | `window_ps`, `pe_at_50ps` |
 | `div` | Command: the ring's range at the corner, then `div32` driven above and below it | `top_margin_pct`, `bottom_margin_pct` |

@@ -383,3 +383,11 @@ The first runs of the logic through the kit's flow missed setup at the slow corn
 
 After a failed calibration, ERROR still reads the old error for a few bus cycles after CTRL.run is set again, until the sequencer leaves idle. A driver that took any error at once returned the old range error on the retry at 225 MHz in the reference_too_high case (driver bench). The driver now takes errors 1 to 3 only while STATUS.state reads the fail state.
 
+
+## pfd bench: inverter loads lighter than the pump's gates
+
+The bench loaded each PFD output with one 3-fin inverter, and up and dn also with a 1-fin inverter for the phase-window detector, while the steered pump put the NAND and NOR gates of every bit on all four outputs. With the steered pump on each output (codes 41 and 31 with the top two code bits low), each pump with its own bias, filter and `lockwin`, the shortest UP pulse at tt fell from 29.4 to 20.6 ps and the true-to-complement skew rose from 2.2 to 5.4 ps (scratch run of the loaded deck on the steered pump, tt only). The switched-source pump buffers each input with one inverter of 2 + 2 fins, so its load no longer grows with the number of bits, and the bench now drives every PFD into its own pump, bias, filter and `lockwin`. The deck then took about 6 minutes a corner against 0.3, most of it in the device models of the five pumps and detectors, so its run was cut from 24 to 14 ns. The compares are read in cycles 2 and 3, and `en` is held low for three cycles in place of four. Both lengths gave the same figures on the steered pump.
+
+## pfd bench: no operating point with five pumps at ff
+
+At ff the loaded deck found no operating point. Gmin stepping fails on the pump at every corner, and source stepping, which converged at tt and ss and at ff for any one or two of the five loads, failed with all five. ngspice's transient operating point (`optran`, with and without a supply ramp) stopped at its first step in the first drive inverter, with the kit cell and with an inverter of kit devices alike, and larger fixed gmin and source step counts did not help. The deck now ramps the supply and the code bits from zero over 200 ps and starts the transient without an operating point (`uic`), with both filter capacitors set to mid-rail by `.ic`. The complement outputs then rise with the supply, which moved the skew measure's edge count by one cycle and gave 4000 ps at ff. Edges are now counted from 0.5 ns, and a complement offset of more than 1 ns fails the run.
