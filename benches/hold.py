@@ -127,7 +127,7 @@ def main():
     codes = sorted(set(hold.code_span(hold.held_code(point, ends, curves) for point in points)))
     levels = [hold.gain_levels(points, ends, index) for index in range(len(ends))]
     print("hold: the held bandwidth takes the phase detector gain measured in pulses (+-5 ps) at codes "
-          + " and ".join(map(str, codes)) + ", at the least, middle and greatest held vctrl of each end ("
+          + " and ".join(map(str, codes)) + ", at the least and greatest held vctrl of each end ("
           + "; ".join(f"{end}: " + " ".join(f"{level:.3f}" for level in end_levels) + " V"
                       for end, end_levels in zip(ends, levels))
           + "), interpolated in vctrl and code for each held point", flush=True)

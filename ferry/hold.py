@@ -177,9 +177,11 @@ def code_span(codes):
 
 
 def gain_levels(points, ends, index, span=0.02):
-    """Return three vctrl levels from the least to the greatest held vctrl at one end.
+    """Return the least and the greatest held vctrl at one end.
 
-    The levels are held inside the pump window and at least span apart end to end.
+    The levels are held inside the pump window and at least span apart. On the first
+    cut of the six-bit pump at tt the ratio at the middle level lay within 1.5 % of the
+    line between these two at every end and code, so the middle run was dropped.
     """
     held = [point.vctrl for point in points if point.moved_to == index]
     if not held or not all(np.isfinite(held)):
@@ -190,7 +192,7 @@ def gain_levels(points, ends, index, span=0.02):
     middle = (low + high) / 2
     if high - low < span:
         low, high = middle - span / 2, middle + span / 2
-    return (low, middle, high)
+    return (low, high)
 
 
 @dataclass(frozen=True)

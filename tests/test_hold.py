@@ -252,14 +252,14 @@ def test_gain_levels_span_the_held_points_of_each_end():
     ends = [hold.End(0.0, 0.735), hold.End(100.0, 0.665)]
     point = lambda vctrl, moved_to: hold.HeldPoint(7e9, 1 - moved_to, moved_to, 3, vctrl, 5e9, 0.1, True)
     points = [point(0.30, 0), point(0.42, 0), point(0.36, 0), point(0.40, 1), point(0.28, 1)]
-    assert hold.gain_levels(points, ends, 0) == pytest.approx((0.30, 0.36, 0.42))
-    assert hold.gain_levels(points[::-1], ends, 0) == pytest.approx((0.30, 0.36, 0.42))
-    assert hold.gain_levels(points, ends, 1) == pytest.approx((0.28, 0.34, 0.40))
+    assert hold.gain_levels(points, ends, 0) == pytest.approx((0.30, 0.42))
+    assert hold.gain_levels(points[::-1], ends, 0) == pytest.approx((0.30, 0.42))
+    assert hold.gain_levels(points, ends, 1) == pytest.approx((0.28, 0.40))
 
     # Hold the levels inside the pump window and at least 20 mV apart
     beyond = [point(0.05, 1), point(0.60, 1)]
-    assert hold.gain_levels(beyond, ends, 1) == pytest.approx((0.15, 0.3325, 0.515))
+    assert hold.gain_levels(beyond, ends, 1) == pytest.approx((0.15, 0.515))
     single = [point(0.35, 0)]
-    assert hold.gain_levels(single, ends, 0) == pytest.approx((0.34, 0.35, 0.36))
+    assert hold.gain_levels(single, ends, 0) == pytest.approx((0.34, 0.36))
     with pytest.raises(hold.HoldError):
         hold.gain_levels(single, ends, 1)
