@@ -419,6 +419,14 @@ With the resistor-loaded amplifier and Cz on vss the `cp` bench gave −74.5 ps 
 
 With that buffer the bench gives −57.7 ps at tt, −165.3 ps at ss and −30.2 ps at ff (`signoff sim signoff/ferry.toml cp` at each corner), every worst case at vctrl 0.15 V with the offsets strengthening up; the offsets alone give −44.3, −58.1 and −25.1 ps. At ss, seed 97 at code 41 puts Kpd near zero at 0.27 of nominal. In that run `rep` sat 150 mV above vctrl, because the amplifier's nmos pair has little tail headroom at 0.15 V and 100 °C, and each pulse kicked `vbp` up by 76 mV and `ibias` down by 66 mV through the switched-source nodes, since `ibias` has no capacitor and Rz isolates Cz from `vbp` for the length of a pulse. The same run with the symmetric 8+8 second stage gave −215.5 ps, so the buffer is not the cause. A scratch run with 1 pF on `ibias` and 0.2 pF on `vbp` held the bias lines but gave Kpd 2.7 of nominal and −94.4 ps. Not fixed yet: the amplifier needs an input stage that works with both inputs near 0.15 V at ss (an added pmos pair), and the bias lines need holding against the kicks.
 
+## pfd bench: inverter loads lighter than the pump's gates
+
+The bench loaded each PFD output with one 3-fin inverter, and up and dn also with a 1-fin inverter for the phase-window detector, while the steered pump put the NAND and NOR gates of every bit on all four outputs. With the steered pump on each output (codes 41 and 31 with the top two code bits low), each pump with its own bias, filter and `lockwin`, the shortest UP pulse at tt fell from 29.4 to 20.6 ps and the true-to-complement skew rose from 2.2 to 5.4 ps (scratch run of the loaded deck on the steered pump, tt only). The switched-source pump buffers each input with one inverter of 2 + 2 fins, so its load no longer grows with the number of bits, and the bench now drives every PFD into its own pump, bias, filter and `lockwin`. The deck then took about 6 minutes a corner against 0.3, most of it in the device models of the five pumps and detectors, so its run was cut from 24 to 14 ns. The compares are read in cycles 2 and 3, and `en` is held low for three cycles in place of four. Both lengths gave the same figures on the steered pump.
+
+## pfd bench: no operating point with five pumps at ff
+
+At ff the loaded deck found no operating point. Gmin stepping fails on the pump at every corner, and source stepping, which converged at tt and ss and at ff for any one or two of the five loads, failed with all five. ngspice's transient operating point (`optran`, with and without a supply ramp) stopped at its first step in the first drive inverter, with the kit cell and with an inverter of kit devices alike, and larger fixed gmin and source step counts did not help. The deck now ramps the supply and the code bits from zero over 200 ps and starts the transient without an operating point (`uic`), with both filter capacitors set to mid-rail by `.ic`. The complement outputs then rise with the supply, which moved the skew measure's edge count by one cycle and gave 4000 ps at ff. Edges are now counted from 0.5 ns, and a complement offset of more than 1 ns fails the run.
+
 ## cp: bias lines and amplifier gain mended, zero-error charge left negative
 
 Each pump pulse kicked `ibias` down and `vbp` up through the switched-source nodes, and at ss with seed 97 the replica amplifier held `rep` 65 to 72 mV above vctrl over the whole window (dc operating points), because its 30 kΩ loads gave the first stage a gain under 2, too little to divide the second stage's offsets. Both are mended: 0.3 pF from `ibias` to vss, and 45 kΩ loads. In scratch pulsed runs of the worst case before (ss, seed 97, code 41, vctrl 0.15 V, offsets strengthening up), the capacitor alone took the static phase error from −165.3 to −51.2 ps, and with the 45 kΩ loads to −29.1 ps, at −15.1 ps at tt and −10.2 ps at ff. Holding `vbp` as well made things worse: 0.1 pF on `vbp` gave −79.2 ps and Rz cut to 500 Ω −62.5 ps. Degenerating the output mirror with 40 kΩ moved nothing, because its current is only 0.24 µA, and 60 kΩ loads gave the same as 45 kΩ.
