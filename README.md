@@ -103,7 +103,7 @@ Each analog block is one xschem leaf cell under `cells/`, with the reason for ea
 |---|---|---|
 | `pfd` | Dynamic tri-state PFD with a delayed reset, held in reset while `en` is low | `ref fb en up upb dn dnb vdd vss` |
 | `bias` | Resistor ladder giving the pump reference and the five preset taps (0.23, 0.36, 0.50, 0.64 and 0.77 of vdd), and the unit current across a resistor of R1's kind | `en vref vbot vlo vmid vhi vtop ibias vdd vss` |
-| `cp` | 6-bit binary-weighted switched-source pump, unit 0.9 µA. Each bit's up branch runs from vdd through a static code switch and a pulse switch to the source of its current source, whose drain is vctrl, and its down branch is the mirror image. The up sources are six pmos_slvt in series and the down sources eight nmos_lvt, one fin a unit. A two-inverter buffer in front of each switch bank, with dummy inverters on `up` and `dnb`, gives each PFD output the same 2+2-fin load at every code. A replica branch and a two-stage amplifier with resistor loads hold `rep` at vctrl through `vbp`, so up matches down across the window | `up upb dn dnb code0 … code5 ibias vctrl vdd vss` |
+| `cp` | 6-bit binary-weighted switched-source pump, unit 0.9 µA. Each bit's up branch runs from vdd through a static code switch and a pulse switch to the source of its current source, whose drain is vctrl, and its down branch is the mirror image. The up sources are six pmos_slvt in series and the down sources eight nmos_lvt, one fin a unit. A two-inverter buffer in front of each switch bank, with dummy inverters on `up` and `dnb`, gives each PFD output the same 2+2-fin load at every code. A replica branch and a two-stage amplifier with 45 kΩ loads hold `rep` at vctrl through `vbp`, so up matches down across the window. A 0.3 pF capacitor holds `ibias`, the down sources' gate, against the kicks of the switched nodes | `up upb dn dnb code0 … code5 ibias vctrl vdd vss` |
 | `lf` | R1 = 10 kΩ, C1 = 16 pF, C2 = 0.2 pF, with transmission-gate presets to the five taps | `vctrl vbot vlo vmid vhi vtop sel0 … sel4 vss vdd` |
 | `vco` | Three-stage current-starved ring with a fixed MOS load and a 3-bit bank of switched MOS capacitors on each stage. The ring's inverters are super-low threshold devices, whose supply shift is the same hot and cold. A fixed starving current from a weak-inversion reference, whose source runs below its diode's current density so that the current rises with heat, cancels the ring's slowing with temperature, a share of the supply through a resistor cancels its supply shift, and a degenerated V-to-I from vctrl adds the tuning current. Both starving lines (`vbp`, `vbn`) come from one chain of mirrors. The fixed current's gate (`vfix`) is RC-filtered against bias noise, and `settle` shorts the filter resistor through a transmission gate while it is high. The output blends the first and last ring nodes so that their duty errors cancel | `vctrl band0 band1 band2 en settle out out_div vdd vss` |
 | `div2` | TSPC divide-by-2 with true and complement outputs | `clk q qb vdd vss` |
@@ -186,7 +186,7 @@ At 8.0 GHz the bench estimates the jitter from 10 kHz to 100 MHz (`model/noise.p
 
 The `cp` bench gives the specification's static phase error from pump mismatch (`spe_ps`, row `spe_pump`). It runs the pulsed deck of the phase detector gain at a 200 MHz reference, where leakage over the longer cycle counts most, at codes 31 and 41 (the smallest and largest that the trim uses at the three corners) and at vctrl 0.15 V, vdd/2 and vdd − 0.15 V. Each run warms up for four cycles, because the replica loop and the switched-source nodes reach their periodic state in three to five, and then steps through 0, +5, 0, −5 and 0 ps, one cycle each. Its static phase error is minus the mean charge of the zero cycles over Kpd near zero from the same run, so a positive charge at zero error gives a negative figure (fb ahead of the reference).
 
-Every matched pair of the pump and the PFD carries ±15 mV of `delvtrand` (`OFFSET_GROUPS` in `ferry/cpmeasure.py`): each bit's up source against the replica up source, each down source against the replica down source and the `ibias` diode, the amplifier's input pair and second stage, the two buffer chains, and the PFD's UP and DN paths. Sign +1 makes up charge grow against down charge. Both signs run at every code and level, then eight mismatch seeds (σ = 25 mV/√nfin on every device of every cell) run in the hurting direction at each code's worst level. The figure is the largest static phase error of all 28 runs, with its sign. Two runs go side by side, and the bench took 6.2, 5.9 and 6.2 minutes at tt, ss and ff in `signoff sim` runs on the present cell. It gives −57.7 ps at tt, −165.3 ps at ss and −30.2 ps at ff, so `spe_pump` is open (Design failures, cp: static phase error over the limit with the offsets).
+Every matched pair of the pump and the PFD carries ±15 mV of `delvtrand` (`OFFSET_GROUPS` in `ferry/cpmeasure.py`): each bit's up source against the replica up source, each down source against the replica down source and the `ibias` diode, the amplifier's input pair and second stage, the two buffer chains, and the PFD's UP and DN paths. Sign +1 makes up charge grow against down charge. Both signs run at every code and level, then eight mismatch seeds (σ = 25 mV/√nfin on every device of every cell) run in the hurting direction at each code's worst level. The figure is the largest static phase error of all 28 runs, with its sign. Two runs go side by side, and the bench took 6.5, 6.4 and 6.8 minutes at tt, ss and ff in `signoff sim` runs on 90eb594. It gives +54.3 ps at tt, +75.4 ps at ss and +37.6 ps at ff, so `spe_pump` is open at tt and ss. Every worst case is at code 41 at the top of the window with the offsets weakening up, because the pump leaves a negative charge a cycle at zero error there before any offset (Design failures, cp: bias lines and amplifier gain mended, zero-error charge left negative).
 
 ### Held band
 
