@@ -432,3 +432,5 @@ At ff the loaded deck found no operating point. Gmin stepping fails on the pump 
 Each pump pulse kicked `ibias` down and `vbp` up through the switched-source nodes, and at ss with seed 97 the replica amplifier held `rep` 65 to 72 mV above vctrl over the whole window (dc operating points), because its 30 kΩ loads gave the first stage a gain under 2, too little to divide the second stage's offsets. Both are mended: 0.3 pF from `ibias` to vss, and 45 kΩ loads. In scratch pulsed runs of the worst case before (ss, seed 97, code 41, vctrl 0.15 V, offsets strengthening up), the capacitor alone took the static phase error from −165.3 to −51.2 ps, and with the 45 kΩ loads to −29.1 ps, at −15.1 ps at tt and −10.2 ps at ff. Holding `vbp` as well made things worse: 0.1 pF on `vbp` gave −79.2 ps and Rz cut to 500 Ω −62.5 ps. Degenerating the output mirror with 40 kΩ moved nothing, because its current is only 0.24 µA, and 60 kΩ loads gave the same as 45 kΩ.
 
 The `cp` bench then gave +75.4 ps at ss (seed 41, code 41, vctrl 0.515 V, offsets weakening up) and +54.3 ps at tt (seed 67, code 41, 0.55 V), against the specification's ±50 ps (`signoff sim signoff/ferry.toml cp`, schematic). The worst case has moved to the top of the window, because the charge a cycle at zero error is negative without offsets (the mean of the two offset signs is −0.6 to −0.9 fC at the top at tt and ss), so the offsets weakening up add to it. When a pulse ends, each switched node keeps drawing charge through its source until the source cuts off, and the down side releases more: at the top of the window the up node can fall only to vctrl, 0.15 V below vdd, while the down node rises by the full gate drive. Doubling the up pulse switches moved the mean by only +0.2 fC (scratch runs at tt, code 41, 0.55 V).
+
+On the same cut the phase detector gain came out too high near zero error, where it had been too low: the model bench gave Kpd near zero at 1.221, 1.144 and 1.403 of nominal at 200, 225 and 250 MHz at tt and 1.307 to 1.316 at ss, against 1.02 to 1.13 at ±50 ps, with `ugb` 13.3 to 16.0 MHz at tt and 14.3 to 14.9 MHz at ss (`signoff sim signoff/ferry.toml model`, model from schematic block runs), and the hold bench gave `hold_ugb` up to 17.4 MHz at tt with Kpd ratios up to 1.51 at 100 °C and 0.735 V. The excess near zero is about 8 µA at codes 30 to 43 and fades by ±20 ps, so it does not scale with the code. The slow 4-fin starting edges of the second buffer stages were the cause: with 8 fins on each, a scratch pulsed run at tt, code 31, 0.365 V and 250 MHz gave 1.234, 1.088 and 1.081 in place of 1.403, 1.103 and 1.123. A 0.1 pF `ibias` capacitor gave 1.087 in place of 1.144 at 225 MHz, which alone was not enough. The model bench was not run at ff on this cut.
