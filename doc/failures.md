@@ -434,3 +434,7 @@ Each pump pulse kicked `ibias` down and `vbp` up through the switched-source nod
 The `cp` bench then gave +75.4 ps at ss (seed 41, code 41, vctrl 0.515 V, offsets weakening up) and +54.3 ps at tt (seed 67, code 41, 0.55 V), against the specification's ±50 ps (`signoff sim signoff/ferry.toml cp`, schematic). The worst case has moved to the top of the window, because the charge a cycle at zero error is negative without offsets (the mean of the two offset signs is −0.6 to −0.9 fC at the top at tt and ss), so the offsets weakening up add to it. When a pulse ends, each switched node keeps drawing charge through its source until the source cuts off, and the down side releases more: at the top of the window the up node can fall only to vctrl, 0.15 V below vdd, while the down node rises by the full gate drive. Doubling the up pulse switches moved the mean by only +0.2 fC (scratch runs at tt, code 41, 0.55 V).
 
 On the same cut the phase detector gain came out too high near zero error, where it had been too low: the model bench gave Kpd near zero at 1.221, 1.144 and 1.403 of nominal at 200, 225 and 250 MHz at tt and 1.307 to 1.316 at ss, against 1.02 to 1.13 at ±50 ps, with `ugb` 13.3 to 16.0 MHz at tt and 14.3 to 14.9 MHz at ss (`signoff sim signoff/ferry.toml model`, model from schematic block runs), and the hold bench gave `hold_ugb` up to 17.4 MHz at tt with Kpd ratios up to 1.51 at 100 °C and 0.735 V. The excess near zero is about 8 µA at codes 30 to 43 and fades by ±20 ps, so it does not scale with the code. The slow 4-fin starting edges of the second buffer stages were the cause: with 8 fins on each, a scratch pulsed run at tt, code 31, 0.365 V and 250 MHz gave 1.234, 1.088 and 1.081 in place of 1.403, 1.103 and 1.123. A 0.1 pF `ibias` capacitor gave 1.087 in place of 1.144 at 225 MHz, which alone was not enough. The model bench was not run at ff on this cut.
+
+## cp: faster starting edges cost static phase error
+
+With 8-fin starting edges in both second buffer stages (9fa7ab7), the model bench at tt met `pd_gain_ratio` (1.002 to 1.234) and `ugb` (12.7 to 14.1 MHz), but the longer overlap at the switches made the pump bench worse: +89.4 ps at ss and +64.7 ps at tt (seed 67, code 41, top of the window, offsets weakening up), against +75.4 and +54.3 ps with 4-fin edges (`signoff sim signoff/ferry.toml cp` and `model`, schematic and model). The offsets alone give +81.1 and +60.4 ps. In scratch runs at tt, code 41, 0.55 V with offsets weakening up, the offsets of the bit and replica sources alone gave −1.77 fC a cycle and those of the amplifier alone −1.10 fC, against about −0.9 fC with no offsets, so the sources' offsets over the overlap set most of the spread. Binary-weighted capacitors on the up switched nodes (0.12 fF a unit) moved the mean charge by +0.8 fC at the top of the window but by +1.3 fC at the bottom, which then failed with the offsets strengthening up (−84.0 ps at ss, code 31, 0.15 V), because the up node swings furthest at the bottom. Not fixed yet: the sources need a lower gm/Id, or the overlap at the switches must shorten without a slow start, and the zero-error charge needs a correction that follows vctrl.
