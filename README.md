@@ -178,7 +178,7 @@ Kpd is the filter charge a cycle for each second of phase error, as the real `pf
 | Kpd below zero | −50 ps, 0 | (q(0) − q(−50 ps)) / 50 ps |
 | pd_gain_ratio | | each Kpd over the nominal code × unit current of the trim at the corner's supply and rfac |
 
-The model bench runs ±2, ±5, ±10, ±20 and ±50 ps at each reference's locked point, three runs side by side, logs the charge table and the symmetric slopes, and prints `pd_gain_ratio` three times a reference. The model uses Kpd near zero. The lock bench's step model and the hold bench run ±5 ps alone.
+The model bench runs ±2, ±5, ±10, ±20 and ±50 ps at each reference's locked point, three runs side by side, logs the charge table and the symmetric slopes, and prints `pd_gain_ratio` three times a reference. The model uses Kpd near zero. The lock bench's step model and the hold bench run ±5 ps alone. On 9fa7ab7 the model bench gives every `pd_gain_ratio` within 1.002 to 1.234 at tt, 1.059 to 1.189 at ss and 0.922 to 1.103 at ff, with Kpd near zero at 1.091 to 1.234, 1.154 to 1.189 and 0.996 to 1.040 of nominal (`signoff sim signoff/ferry.toml model` at each corner, model from schematic block runs).
 
 At 8.0 GHz the bench estimates the jitter from 10 kHz to 100 MHz (`model/noise.py`). The sources are the reference (−130 dBc/Hz at 10 kHz falling 10 dB a decade to a −150 dBc/Hz floor, where the specification gives only the two figures), the pump's `.noise` scaled by its 40 ps reset pulse, R1's thermal noise, the ring's bias noise referred to vctrl, and the ring's own noise (`model/ring.py`). The divider's and the PFD's own noise are not modelled. The bench writes the corner's band curve file and runs the time-stepped model on it (`python3 -m model.timestep`), which runs `ferry_ctrl` under cocotb and Icarus from reset release to lock with a 200 MHz reference and gives `lock_time_us`.
 
@@ -186,7 +186,7 @@ At 8.0 GHz the bench estimates the jitter from 10 kHz to 100 MHz (`model/noise.p
 
 The `cp` bench gives the specification's static phase error from pump mismatch (`spe_ps`, row `spe_pump`). It runs the pulsed deck of the phase detector gain at a 200 MHz reference, where leakage over the longer cycle counts most, at codes 31 and 41 (the smallest and largest that the trim uses at the three corners) and at vctrl 0.15 V, vdd/2 and vdd − 0.15 V. Each run warms up for four cycles, because the replica loop and the switched-source nodes reach their periodic state in three to five, and then steps through 0, +5, 0, −5 and 0 ps, one cycle each. Its static phase error is minus the mean charge of the zero cycles over Kpd near zero from the same run, so a positive charge at zero error gives a negative figure (fb ahead of the reference).
 
-Every matched pair of the pump and the PFD carries ±15 mV of `delvtrand` (`OFFSET_GROUPS` in `ferry/cpmeasure.py`): each bit's up source against the replica up source, each down source against the replica down source and the `ibias` diode, the amplifier's input pair and second stage, the two buffer chains, and the PFD's UP and DN paths. Sign +1 makes up charge grow against down charge. Both signs run at every code and level, then eight mismatch seeds (σ = 25 mV/√nfin on every device of every cell) run in the hurting direction at each code's worst level. The figure is the largest static phase error of all 28 runs, with its sign. Two runs go side by side, and the bench took 6.5, 6.4 and 6.8 minutes at tt, ss and ff in `signoff sim` runs on 90eb594. It gives +54.3 ps at tt, +75.4 ps at ss and +37.6 ps at ff, so `spe_pump` is open at tt and ss. Every worst case is at code 41 at the top of the window with the offsets weakening up, because the pump leaves a negative charge a cycle at zero error there before any offset (Design failures, cp: bias lines and amplifier gain mended, zero-error charge left negative).
+Every matched pair of the pump and the PFD carries ±15 mV of `delvtrand` (`OFFSET_GROUPS` in `ferry/cpmeasure.py`): each bit's up source against the replica up source, each down source against the replica down source and the `ibias` diode, the amplifier's input pair and second stage, the two buffer chains, and the PFD's UP and DN paths. Sign +1 makes up charge grow against down charge. Both signs run at every code and level, then eight mismatch seeds (σ = 25 mV/√nfin on every device of every cell) run in the hurting direction at each code's worst level. The figure is the largest static phase error of all 28 runs, with its sign. Two runs go side by side, and the bench took 6.5 and 6.2 minutes at tt and ss in `signoff sim` runs on 9fa7ab7. It gives +64.7 ps at tt and +89.4 ps at ss, so `spe_pump` is open. Both worst cases are at seed 67, code 41, at the top of the window with the offsets weakening up, because the pump leaves −0.6 to −0.9 fC a cycle at zero error there before any offset, and the sources' offsets over the overlap of UP and DN at the switches spread the charge by about ±1.2 fC (Design failures, cp: faster starting edges cost static phase error).
 
 ### Held band
 
