@@ -190,7 +190,7 @@ Every matched pair of the pump and the PFD carries ±15 mV of `delvtrand` (`OFFS
 
 ### Held band
 
-The loop must hold lock over the whole operating range without a new band search, because a search stops the transmit clock. The `hold` bench takes, for each target from 6.4 to 8.0 GHz in 50 MHz steps, the band that the search keeps at each of the four ends of 0 to 100 °C and ±5 % supply, holds it while the die moves to each other end, and prints the least distance of the vctrl that holds the target from the pump window (0.15 V to vdd − 0.15 V). A target beyond the held band's taps counts as negative. It also gives the bandwidth at each held point with the pump code trimmed at the end where the band was kept (`ferry/hold.py`). Kpd there is the nominal current of that code at the end it moved to, times the ratio of Kpd to nominal measured in pulses near zero at that end. The bench measures the ratio at each end at the least, middle and greatest vctrl of the points held there and at the smallest and largest trimmed codes of the held points (24 pulsed runs, two at a time), and interpolates it linearly in vctrl and code. It does not measure at the outer taps, because at 0.23 of vdd the pump's zero-error charge was still settling after 12 cycles at tt, which the pulsed deck's baseline check rejects.
+The loop must hold lock over the whole operating range without a new band search, because a search stops the transmit clock. The `hold` bench takes, for each target from 6.4 to 8.0 GHz in 50 MHz steps, the band that the search keeps at each of the four ends of 0 to 100 °C and ±5 % supply, holds it while the die moves to each other end, and prints the least distance of the vctrl that holds the target from the pump window (0.15 V to vdd − 0.15 V). A target beyond the held band's taps counts as negative. It also gives the bandwidth at each held point with the pump code trimmed at the end where the band was kept (`ferry/hold.py`). Kpd there is the nominal current of that code at the end it moved to, times the ratio of Kpd to nominal measured in pulses near zero at that end. The bench measures the ratio at each end at the least and greatest vctrl of the points held there and at the smallest and largest trimmed codes of the held points (16 pulsed runs, two at a time), and interpolates it linearly in vctrl and code. It does not measure at the outer taps, because at 0.23 of vdd the pump's zero-error charge was still settling after 12 cycles at tt, which the pulsed deck's baseline check rejects.
 
 ### Lock run
 

@@ -86,7 +86,7 @@ KCAL holds Icp·Kvco at its target for one reference frequency: 12039 at 200 MHz
 2. For another reference, clear CTRL.run, write KCAL for that reference, and set CTRL.run.
 3. The logic raises `en` and holds vctrl at the middle tap with `settle` high for 224 reference cycles, while the ring's bias filter charges.
 4. A binary band search counts div16 against the reference; the band nearer the target is then chosen on div4.
-5. The gain of that band is counted on div4 at the 0.36 and 0.64 taps, and the pump code is min(255, round(KCAL / Δ)).
+5. The gain of that band is counted on div4 at the 0.36 and 0.64 taps, and the pump code is min(63, round(KCAL / Δ)).
 6. The presets are cleared and the code loaded on one reference edge, and the PFD is released on the next falling edge.
 7. STATUS.locked rises after 128 consecutive cycles with the fb count equal to the reference count and `pe` low. Poll it with a bound: the loop model gives lock within 6 µs of reset release at a 200 MHz reference at every corner.
 8. On a loss of lock, STATUS.lost is set and, with CTRL.auto_relock, calibration starts again. ERROR reads 1 or 2 when no band reaches the target (reference too low or too high), 3 when the gain count is out of range, and 4 when no reference arrives.
