@@ -438,3 +438,5 @@ On the same cut the phase detector gain came out too high near zero error, where
 ## cp: faster starting edges cost static phase error
 
 With 8-fin starting edges in both second buffer stages (9fa7ab7), the model bench met `pd_gain_ratio` (1.002 to 1.234 at tt, 1.059 to 1.189 at ss, 0.922 to 1.103 at ff) and `ugb` (12.7 to 14.1, 13.1 to 13.2 and 10.2 to 12.4 MHz), but the longer overlap at the switches made the pump bench worse: +89.4 ps at ss, +64.7 ps at tt and +45.1 ps at ff (seed 67, code 41, top of the window, offsets weakening up), against +75.4, +54.3 and +37.6 ps with 4-fin edges (`signoff sim signoff/ferry.toml cp` and `model`, schematic and model). The offsets alone give +81.1 and +60.4 ps. In scratch runs at tt, code 41, 0.55 V with offsets weakening up, the offsets of the bit and replica sources alone gave −1.77 fC a cycle and those of the amplifier alone −1.10 fC, against about −0.9 fC with no offsets, so the sources' offsets over the overlap set most of the spread. Binary-weighted capacitors on the up switched nodes (0.12 fF a unit) moved the mean charge by +0.8 fC at the top of the window but by +1.3 fC at the bottom, which then failed with the offsets strengthening up (−84.0 ps at ss, code 31, 0.15 V), because the up node swings furthest at the bottom. Not fixed yet: the sources need a lower gm/Id, or the overlap at the switches must shorten without a slow start, and the zero-error charge needs a correction that follows vctrl.
+
+On the same cut the hold bench gave `hold_ugb` 12.0 to 15.9 MHz at tt against the project's 9 to 15 MHz (`signoff sim signoff/ferry.toml hold --corner tt`, model from schematic block runs), where the first cut of the bias lines gave up to 17.4 MHz. Its Kpd ratio near zero reaches 1.385 to 1.398 of nominal at code 30 at 100 °C and 0.735 V, and 1.197 to 1.230 at code 43, so a near-zero excess of about 11 µA that does not follow the code is left at the hot, high-supply end. Not fixed yet.
