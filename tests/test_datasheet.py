@@ -57,3 +57,27 @@ def test_crossings_list_a_missing_run_as_a_miss(tmp_path):
     assert ("lockwin_window", name) in misses
     assert all(isinstance(runs[other], wireloads.RunError) for other, *_ in crossings.CROSSINGS[1:])
     assert ("lockwin_window", crossings.CROSSINGS[1][0]) in misses
+
+
+MODEL_LOG = """reference 200 MHz: band 5, gain count 309, code 39, vctrl 0.3607 V, local gain 6.734 GHz/V
+reference 200 MHz: code 39, vctrl 0.3607 V, nominal 35.10 uA; +0.2134 fC a cycle at zero error, and over that
+reference 200 MHz: Kpd 27.17 uA near zero (ratio 0.774), 35.44 uA from 0 to +50 ps (1.010), 15.86 uA from -50 to 0 ps (0.452)
+reference 250 MHz: code 31, vctrl 0.3647 V, nominal 27.90 uA; +0.0967 fC a cycle at zero error, and over that
+reference 250 MHz: Kpd 26.28 uA near zero (ratio 0.942), 29.71 uA from 0 to +50 ps (1.065), 16.99 uA from -50 to 0 ps (0.609)
+"""
+
+
+def test_pump_points_read_each_reference_and_fail_on_a_gap(tmp_path):
+    print("the pump's locked points and gains from a model bench log")
+    log = tmp_path / "command.log"
+    log.write_text(MODEL_LOG)
+    points = datasheet.pump_points(log)
+    assert list(points) == [200, 250]
+    assert points[200] == (39, 0.3607, 35.10, 27.17, 35.44, 15.86)
+    assert points[250][3:] == (26.28, 29.71, 16.99)
+    log.write_text("\n".join(line for line in MODEL_LOG.splitlines() if "250 MHz: Kpd" not in line))
+    with pytest.raises(ValueError):
+        datasheet.pump_points(log)
+    log.write_text("nothing here\n")
+    with pytest.raises(ValueError):
+        datasheet.pump_points(log)

@@ -2,6 +2,7 @@
 """Fill the generated parts of the datasheet and the README from one sign-off run.
 
 The results table goes into both files, so that they show the same figures; the
+pump's table of Kpd at the locked codes comes from the model bench's logs, and the
 doubled wire load and crossing tables, which tools/wireloads.py and tools/crossings.py
 write, go into the datasheet. Each part stands between a begin and an end marker.
 """
@@ -76,6 +77,38 @@ def results_lines(root, spec_folder):
     return lines
 
 
+POINT_LINE = re.compile(r"^reference (\d+) MHz: code (\d+), vctrl ([0-9.]+) V, nominal ([0-9.]+) uA;")
+GAIN_LINE = re.compile(r"^reference (\d+) MHz: Kpd ([0-9.]+) uA near zero \(ratio [0-9.]+\), ([0-9.]+) uA from 0 to "
+                       r"\+50 ps \([0-9.]+\), ([0-9.]+) uA from -50 to 0 ps \([0-9.]+\)$")
+
+
+def pump_points(log):
+    """Return {reference MHz: (code, vctrl, nominal, near, plus, minus)} from a model bench log, currents in uA."""
+    points, gains = {}, {}
+    for line in Path(log).read_text().splitlines():
+        match = POINT_LINE.match(line)
+        if match:
+            points[int(match.group(1))] = (int(match.group(2)), float(match.group(3)), float(match.group(4)))
+        match = GAIN_LINE.match(line)
+        if match:
+            gains[int(match.group(1))] = tuple(float(match.group(index)) for index in (2, 3, 4))
+    if not points or set(points) != set(gains):
+        raise ValueError(f"{log}: the pulsed runs of some reference gave no code or no gains")
+    return {reference: points[reference] + gains[reference] for reference in sorted(points)}
+
+
+def pump_lines(spec_folder):
+    """Return the Markdown table of Kpd at each corner's locked codes, from the model bench's logs."""
+    lines = ["| Corner | Reference | Code | vctrl (V) | Code × unit (µA) | Kpd near zero (µA) | 0 to +50 ps (µA) "
+             "| −50 to 0 ps (µA) |", "|---|---|---|---|---|---|---|---|"]
+    for corner in wireloads.CORNERS:
+        log = Path(spec_folder) / "model" / corner / "command.log"
+        for reference, (code, vctrl, nominal, near, plus, minus) in pump_points(log).items():
+            lines.append(f"| {corner} | {reference} MHz | {code} | {vctrl:.3f} | {nominal:.2f} | {near:.2f} | "
+                         f"{plus:.2f} | {minus:.2f} |")
+    return lines
+
+
 def replace_part(text, name, body):
     """Return text with the lines between the part's begin and end markers replaced by body."""
     pattern = re.compile(r"(<!-- begin " + re.escape(name) + r"[^>]*-->\n).*?(<!-- end " + re.escape(name) + r" -->)",
@@ -111,6 +144,7 @@ def main(argv=None):
         for path in (args.readme, args.datasheet):
             text = replace_part(Path(path).read_text(), "results", table)
             if path == args.datasheet:
+                text = replace_part(text, "pump", "\n".join(pump_lines(Path(args.run))))
                 text = replace_part(text, "wireloads", generated_body(args.wireloads))
                 text = replace_part(text, "crossings", generated_body(args.crossings))
             Path(path).write_text(text)

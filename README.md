@@ -125,7 +125,7 @@ A band bit that is high switches its capacitance in, so the band code 4·band2 +
 | `lockwin` | Deck: UP and DN width differences either way, searched in 10 and 2 ps steps | `window_ps`, `pe_at_50ps` |
 | `div` | Command: the ring's range at the corner, then `div32` driven above and below it | `top_margin_pct`, `bottom_margin_pct` |
 | `cp` | Command: pulsed runs of the PFD, pump, bias, filter, phase window and the ring's gate load at codes 31 and 41 and three vctrl levels, with offsets and mismatch seeds; the charge a cycle at zero phase error over Kpd at ±5 ps from the same run | `spe_ps` |
-| `model` | Command: every band at the five taps on transistors, the pump current at the locked point, the noise runs, then the sampled loop, the jitter estimate and the time-stepped lock | `ugb_mhz`, `pm_deg`, `jitter_ps`, `lock_time_us`, `bias_noise_nv` |
+| `model` | Command: every band at the five taps on transistors, the phase detector gain in pulses at each locked point, the noise runs, then the sampled loop, the jitter estimate and the time-stepped lock | `ugb_mhz`, `pm_deg`, `jitter_ps`, `lock_time_us`, `pd_gain_ratio`, `bias_noise_nv` |
 | `hold` | Command: every band at the middle tap, then the kept bands at the five taps, at 0 and 100 °C and 0.665 and 0.735 V in one stepped transient for each end; each band kept at one end and held at the other three | `hold_margin_mv`, `hold_ugb_mhz` |
 | `lock` | Command: calibration presets from block runs, then the settling run and the check run of each reference (250 and 200 MHz) side by side | `locked`, `power_mw`, `spur_dbc`, `spe_ps`, `model_error_pct`, `window_flag`, and the same with `_200mhz` for the 200 MHz reference |
 | `logic` | Command, no corners: `ferry_ctrl` under cocotb and Icarus, closed around the time-stepped model, and a reset test | `failures`, `unknown_outputs` |
