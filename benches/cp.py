@@ -79,16 +79,17 @@ def main():
         for job, error, result in pool.map(pulsed_run, jobs):
             errors[job], results[job] = error, result
 
-    # Run the seeds in the hurting direction at each code's worst level
+    # Run the seeds in the hurting direction at the worst code and level of the offsets
+    # The seeds run at one condition only, because the pulsed runs set the bench's
+    # minutes. In the clean-clone run on c6c7d61, with seeds at each code's worst level,
+    # the worst seed fell at the worst offset condition's code and level at every corner.
     signs = cpmeasure.hurting_signs({(sign, (code, index)): value
                                      for (sign, _, code, index), value in errors.items()})
     offsets_worst = cpmeasure.worst_condition(errors)
-    seed_jobs = []
-    for code in CODES:
-        index = max(range(len(levels)), key=lambda i: abs(errors[(signs[(code, i)], None, code, i)]))
-        print(f"code {code}: seeds at vctrl {levels[index]:.3f} V with offset sign {signs[(code, index)]:+d}",
-              flush=True)
-        seed_jobs += [(signs[(code, index)], seed, code, index) for seed in cpmeasure.SEEDS]
+    _, _, code, index = offsets_worst
+    print(f"code {code}: seeds at vctrl {levels[index]:.3f} V with offset sign {signs[(code, index)]:+d}",
+          flush=True)
+    seed_jobs = [(signs[(code, index)], seed, code, index) for seed in cpmeasure.SEEDS]
     with ThreadPoolExecutor(WORKERS) as pool:
         for job, error, result in pool.map(pulsed_run, seed_jobs):
             errors[job], results[job] = error, result

@@ -186,7 +186,7 @@ At 8.0 GHz the bench estimates the jitter from 10 kHz to 100 MHz (`model/noise.p
 
 The `cp` bench gives the specification's static phase error from pump mismatch (`spe_ps`, row `spe_pump`). It runs the pulsed deck of the phase detector gain at a 200 MHz reference, where leakage over the longer cycle counts most, at codes 31 and 41 (the smallest and largest that the trim uses at the three corners) and at vctrl 0.15 V, vdd/2 and vdd − 0.15 V. Each run warms up for four cycles, because the replica loop and the switched-source nodes reach their periodic state in three to five, and then steps through 0, +5, 0, −5 and 0 ps, one cycle each. Its static phase error is minus the mean charge of the zero cycles over Kpd near zero from the same run, so a positive charge at zero error gives a negative figure (fb ahead of the reference).
 
-Every matched pair of the pump and the PFD carries ±15 mV of `delvtrand` (`OFFSET_GROUPS` in `ferry/cpmeasure.py`): each bit's up source against the replica up source, each down source against the replica down source and the `ibias` diode, the amplifier's input pair and second stage, the two buffer chains, and the PFD's UP and DN paths. Sign +1 makes up charge grow against down charge. Both signs run at every code and level, then eight mismatch seeds (σ = 25 mV/√nfin on every device of every cell) run in the hurting direction at each code's worst level. The figure is the largest static phase error of all 28 runs, with its sign. Two runs go side by side, and the bench took 6.5, 6.2 and 7.5 minutes at tt, ss and ff in `signoff sim` runs on 9fa7ab7. It gives +64.7 ps at tt, +89.4 ps at ss and +45.1 ps at ff, so `spe_pump` is open at tt and ss. Both worst cases are at seed 67, code 41, at the top of the window with the offsets weakening up, because the pump leaves −0.6 to −0.9 fC a cycle at zero error there before any offset, and the sources' offsets over the overlap of UP and DN at the switches spread the charge by about ±1.2 fC (Design failures, cp: faster starting edges cost static phase error).
+Every matched pair of the pump and the PFD carries ±15 mV of `delvtrand` (`OFFSET_GROUPS` in `ferry/cpmeasure.py`): each bit's up source against the replica up source, each down source against the replica down source and the `ibias` diode, the amplifier's input pair and second stage, the two buffer chains, and the PFD's UP and DN paths. Sign +1 makes up charge grow against down charge. Both signs run at every code and level, then eight mismatch seeds (σ = 25 mV/√nfin on every device of every cell) run in the hurting direction at the code and level of the worst offset run. The figure is the largest static phase error of all 20 runs, with its sign. Two runs go side by side, and the bench took 6.5, 6.2 and 7.5 minutes at tt, ss and ff in `signoff sim` runs on 9fa7ab7. It gives +64.7 ps at tt, +89.4 ps at ss and +45.1 ps at ff, so `spe_pump` is open at tt and ss. Both worst cases are at seed 67, code 41, at the top of the window with the offsets weakening up, because the pump leaves −0.6 to −0.9 fC a cycle at zero error there before any offset, and the sources' offsets over the overlap of UP and DN at the switches spread the charge by about ±1.2 fC (Design failures, cp: faster starting edges cost static phase error).
 
 ### Held band
 
