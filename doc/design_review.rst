@@ -368,3 +368,69 @@ run or test that covers each item now.
      - The model is compared also with the all-transistor check run.
      - The lock benches' ``model_error_pct``, the larger of the two
        comparisons.
+
+The design as it stood at its first sign-off was reviewed on its netlists,
+benches and measurement code, with short decks and logic cases of the
+reviewers' own at single corners (items E1 to E12). The rows below are the
+items that the pump, the PFD's load and the loop gain in pulses answer; the
+others are open and are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The ``pfd`` bench loaded each output with a 3-fin inverter, while
+       ``up`` drove 102 fins of pump gating and ``lockwin``. With two real
+       pumps at code 255 the pulse at ff was 9.67 ps against 15 ps, with 6.6
+       to 11.3 ps of true-to-complement skew.
+     - Serious
+     - The pump has a two-inverter buffer in front of each switch bank and
+       dummy inverters on ``up`` and ``dnb``, so every PFD output sees 2+2
+       fins at any code. The ``pfd`` bench drives a real ``cp``, ``bias``,
+       ``lf`` and ``lockwin`` with the wire load from every PFD, at codes 31
+       and 41 with offsets shortening UP and at 41 shortening DN.
+     - The ``pfd`` bench (row ``pfd_pulse``, and ``skew_ps``): 29.6, 40.0 and 23.6 ps at tt, ss and ff with 1.2, 1.9 and 1.1 ps of skew.
+   * - E2
+     - The PFD and pump delivered 0.78 of Icp·40 ps at ff, 200 MHz and the
+       locked point, which put the bandwidth near 7.9 MHz, while the model
+       took the DC current and gave 9.97 MHz.
+     - Serious
+     - Kpd is measured in pulses through the real PFD, pump, bias, filter,
+       ``lockwin`` and the ring's gate load at each locked code and vctrl
+       (``ferry/pulsed.py``), at ±2 to ±50 ps, and the model, hold and lock
+       benches take Kpd near zero in place of any DC current. A project row
+       holds Kpd near zero and at ±50 ps each way to 0.8 to 1.25 of the
+       nominal code × unit current.
+     - ``tests/test_pulsed.py``; the ``model`` bench (rows ``pd_gain_ratio``,
+       ``ugb``, ``phase_margin``, ``jitter``, ``lock_time``), the ``hold``
+       bench (``hold_ugb``) and the ``lock`` bench's step model: the ratio lies in 1.00 to 1.23 at tt, 1.06 to 1.19 at ss and 0.92 to
+       1.10 at ff, the bandwidth in 10.2 to 14.1 MHz; ``hold_ugb`` is open
+       (15.9 MHz at tt).
+   * - E5
+     - The pump was a current-steering pump written by a script, not the
+       switched-source pump that the specification names, and no record
+       said so.
+     - Serious
+     - ``cp`` is a six-bit binary-weighted switched-source pump with replica
+       bias, drawn by hand: each bit runs from the rail through a static
+       code switch and a pulse switch to its source. Its full scale of 63
+       units follows the codes that the trim uses (31 to 41 at the three
+       corners), and the logic's trim saturates there. The script is gone.
+     - ``cells/cp.sch``; the ``cp`` bench (row ``spe_pump``, open) and the
+       logic and driver benches with the six-bit trim.
+   * - E6
+     - The pump bench left matched pairs without offsets and held vctrl
+       with an ideal source.
+     - Serious
+     - Every matched pair of the pump, its replica amplifier, its buffers
+       and the PFD carries ±15 mV in the direction that hurts, with eight
+       mismatch seeds, and the pump drives the real filter preset to each end
+       of the pump window with the ring's V-to-I gate as its load.
+     - The ``cp`` bench (row ``spe_pump``): +64.7, +89.4 and +45.1 ps at tt, ss and ff,
+       so the row is open after three recorded cuts.

@@ -2,7 +2,7 @@
 
 Transmit clock PLL for the serializer of a multi-lane serial-link transmitter: 6.4 to 8.0 GHz from a 200 to 250 MHz reference, divide ratio 32, on the ASAP7 predictive FinFET kit at 0.7 V ±5 % and 0 to 100 °C.
 
-This is a pre-layout design. Nothing analog is drawn yet, so every figure comes from schematic simulation in ngspice with an estimated wire load of 0.15 fF on each local net, or from the loop model fed by schematic runs where it says model. The sign-off verdict is SIGNOFF PASS, and the misses that runs outside CI found are listed under Open items, each with its figure.
+This is a pre-layout design. Nothing analog is drawn yet, so every figure comes from schematic simulation in ngspice with an estimated wire load of 0.15 fF on each local net, or from the loop model fed by schematic runs where it says model. The sign-off verdict is SIGNOFF OPEN: three rows miss in CI (spe_pump, hold_ugb and model_agreement at ss) and stand in `signoff/pending` with their figures, and the misses that runs outside CI found are listed under Open items as well.
 
 ## What the IP is
 
@@ -189,7 +189,7 @@ All plots come from the sign-off run named above the results, and `tools/plots.p
 
 Nothing analog is drawn on ASAP7, so the layout's effect is judged by doubling the estimated wire load on every local net, from 0.15 fF to 0.30 fF. `make wireloads` runs every bench at every corner at 0.30 fF (outside CI), and `tools/wireloads.py` writes `doc/wireloads.md`, which this section repeats.
 
-The 1× figures are the sign-off run's (a clean-clone run of `.ci/run` on ec9739b). The 2× figures come from `make wireloads` on the same benches and cells, run beside `make crossings` on a machine with nothing else on it.
+This section and the next were made on ec9739b, with the current-steering pump, the PFD benched into inverter loads and the model fed by the pump's DC current, and have not been run again on the switched-source pump. The ring, divider, buffer and phase window are unchanged since, but the pump's, the PFD's and the loop model's rows below are those of the earlier design. The 1× figures are the sign-off run's on ec9739b (a clean-clone run of `.ci/run`). The 2× figures come from `make wireloads` on the same benches and cells, run beside `make crossings` on a machine with nothing else on it.
 
 What the doubled load moves (model bench's band table, schematic): at the middle tap the fastest band slows by 1.6 % at tt, 1.8 % at ss and 1.4 % at ff, and the slowest band by about 0.1 %, so the band steps shrink a little and the overlap grows. The trim follows. The gain count moves by at most 5, except at ss where the 225 MHz target moves from band 1 to band 0 (gain count 286 to 301), the pump code by at most one step, the bandwidth after trim by at most 0.38 MHz and the phase margin by at most 0.4° (model). The ring and its bias stay at 74 to 78 % of the jitter variance (model), the ring stays at 67 to 72 % of the PLL's power in lock, the PLL's power in lock at tt rises from 3.242 to 3.276 mW, and the divider keeps its 40 % margin above the ring's new range. The pump's static phase error grows by about a third at every corner (spe_pump 36.0 ps at tt and 42.2 ps at ss), which leaves 7.8 ps of margin at ss. The buffer's duty error at ss rises from 3.65 to 3.96 % against 5 %, and the held loop's bandwidth keeps at least 0.44 MHz of margin at every corner. No row misses at 0.30 fF.
 
@@ -504,4 +504,12 @@ Rows that miss or give no figure: band_high under ff_slow_passives, jitter under
 
 ## Open items
 
-Every row of the specification and every project row is met in the sign-off run, whose last line is SIGNOFF PASS. `signoff/pending`, which CI prints, lists what runs outside CI found and is not mended yet: the crossing misses above (crossing_band_high, crossing_outer_gain, crossing_ring_drift). No row misses at the doubled wire load.
+`signoff/pending`, which CI prints, lists every row that misses, with its figure and cause. In the sign-off run three rows miss:
+
+| Row | Figure | Limit | Cause |
+|---|---|---|---|
+| spe_pump | +64.7 ps at tt, +89.4 ps at ss (+45.1 ps at ff, met) | ±50 ps | Without offsets the pump leaves −0.6 to −0.9 fC a cycle at zero error at the top of the window, and the sources' offsets over the overlap of UP and DN at the switches spread it by about ±1.2 fC. Three cuts are recorded in the design failures |
+| hold_ugb | 15.9 MHz at tt | 9 to 15 MHz | Kpd near zero rises to 1.4 of nominal at code 30 at 100 °C and 0.735 V |
+| model_agreement | 20.56 % at ss | at most 20 % | The all-transistor check run corrects 1.82 times faster than the model there |
+
+The crossing misses above (crossing_band_high, crossing_outer_gain, crossing_ring_drift) are listed too. The doubled wire loads and the crossings have not been run again on the switched-source pump.

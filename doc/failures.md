@@ -440,3 +440,11 @@ On the same cut the phase detector gain came out too high near zero error, where
 With 8-fin starting edges in both second buffer stages (9fa7ab7), the model bench met `pd_gain_ratio` (1.002 to 1.234 at tt, 1.059 to 1.189 at ss, 0.922 to 1.103 at ff) and `ugb` (12.7 to 14.1, 13.1 to 13.2 and 10.2 to 12.4 MHz), but the longer overlap at the switches made the pump bench worse: +89.4 ps at ss, +64.7 ps at tt and +45.1 ps at ff (seed 67, code 41, top of the window, offsets weakening up), against +75.4, +54.3 and +37.6 ps with 4-fin edges (`signoff sim signoff/ferry.toml cp` and `model`, schematic and model). The offsets alone give +81.1 and +60.4 ps. In scratch runs at tt, code 41, 0.55 V with offsets weakening up, the offsets of the bit and replica sources alone gave −1.77 fC a cycle and those of the amplifier alone −1.10 fC, against about −0.9 fC with no offsets, so the sources' offsets over the overlap set most of the spread. Binary-weighted capacitors on the up switched nodes (0.12 fF a unit) moved the mean charge by +0.8 fC at the top of the window but by +1.3 fC at the bottom, which then failed with the offsets strengthening up (−84.0 ps at ss, code 31, 0.15 V), because the up node swings furthest at the bottom. Not fixed yet: the sources need a lower gm/Id, or the overlap at the switches must shorten without a slow start, and the zero-error charge needs a correction that follows vctrl.
 
 On the same cut the hold bench gave `hold_ugb` 12.0 to 15.9 MHz at tt against the project's 9 to 15 MHz (`signoff sim signoff/ferry.toml hold --corner tt`, model from schematic block runs), where the first cut of the bias lines gave up to 17.4 MHz. Its Kpd ratio near zero reaches 1.385 to 1.398 of nominal at code 30 at 100 °C and 0.735 V, and 1.197 to 1.230 at code 43, so a near-zero excess of about 11 µA that does not follow the code is left at the hot, high-supply end. Not fixed yet.
+
+## lock bench: check run's gain above the window at ff before the ibias capacitor
+
+On the switched-source pump before the capacitor on `ibias` (0e2bd6f), the lock bench at ff (`signoff sim signoff/ferry.toml lock --corner ff`) gave a check-run gain a cycle of 0.435 at 250 MHz against the model's 0.211, a ratio of 2.06 against the window of 0.5 to 2, so `locked` read 0 at ff. The model took Kpd near zero, which the kicks on `ibias` held at about 0.8 of nominal, while the check run's 40 ps start sits where the pump delivered close to its nominal charge. With the capacitor on `ibias` and the faster starting edges, Kpd near zero came up to 1.00 to 1.04 of nominal at ff, and the clean-clone run on c6c7d61 gave ratios of 1.47 and 0.84 at ff and locked at every corner.
+
+## lock bench: model agreement at ss just over 20 %
+
+In the clean-clone run on c6c7d61 the lock bench gave `model_error_pct` of 20.56 % at ss against 20 %, from the all-transistor check run at 250 MHz, whose fitted gain a cycle was 1.82 of the model's. The settling run at the same corner agreed within 3.19 %, and every other comparison within 9.6 %. The step model takes Kpd near zero (±5 ps), and the check run starts 40 ps off lock, so the difference between the pump's charge near zero and at tens of picoseconds reaches the comparison directly. It is not mended, and the row stands in `signoff/pending`.
