@@ -373,7 +373,8 @@ The design as it stood at its first sign-off was reviewed on its netlists,
 benches and measurement code, with short decks and logic cases of the
 reviewers' own at single corners (items E1 to E12). The rows below are the
 items that the pump, the PFD's load and the loop gain in pulses answer; the
-others are open and are listed in ``signoff/pending``.
+others are not built yet. The figures come from the clean-clone run of
+``.ci/run`` on 9644e75.
 
 .. list-table::
    :header-rows: 1
