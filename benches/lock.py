@@ -10,9 +10,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ferry import calibration, loop, measure, pulsed, spice  # noqa: E402
+from ferry import calibration, measure, pulsed, spice  # noqa: E402
 from ferry.calibration import band_bits, corner_steps, run_with_steps  # noqa: E402
-from model import step, trim  # noqa: E402
+from model import loop, step, trim  # noqa: E402
 
 DIVIDE = loop.DIVIDE
 PHASE_STEP = 300e-12
@@ -121,7 +121,7 @@ def loop_model(env, reference, presets):
     """Return the step model of the loop at the corner's phase detector gain, filter and ring gain."""
     icp = phase_detector_gain(env, reference, presets["code"], presets["vctrl"], presets["name"])
     netlist = (Path.cwd() / "build/netlist/lf.spice").read_text()
-    filter_values = loop.filter_values(netlist, env["rfac"], env["cfac"])
+    filter_values = spice.filter_values(netlist, env["rfac"], env["cfac"])
     return step.Loop(icp, presets["kvco"], reference, divide=DIVIDE, **filter_values)
 
 

@@ -11,8 +11,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from ferry import calibration, loop, measure, pulsed, pumpcurrent, spice, stepped  # noqa: E402
-from model import noise, ring, trim  # noqa: E402
+from ferry import calibration, measure, pulsed, pumpcurrent, ring, spice, stepped  # noqa: E402
+from model import loop, noise, trim  # noqa: E402
 
 REFERENCES = [200e6, 225e6, 250e6]
 NOISE_REFERENCE = 250e6
@@ -137,7 +137,7 @@ def main():
     env = spice.corner()
     print(f"loop model at {env['corner']}: oscillator, PFD, pump and bias on transistors, then the sampled loop "
           f"with the phase detector gain measured in pulses", flush=True)
-    filter_values = loop.filter_values(netlist_text(env), env["rfac"], env["cfac"])
+    filter_values = spice.filter_values(netlist_text(env), env["rfac"], env["cfac"])
     print(f"filter from its netlist: R1 {filter_values['r1'] / 1e3:.2f} kohm, C1 {filter_values['c1'] * 1e12:.3f} pF, "
           f"C2 {filter_values['c2'] * 1e12:.3f} pF", flush=True)
 

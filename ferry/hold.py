@@ -5,8 +5,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
-from ferry import loop
-from model import trim
+from model import loop, trim
 
 TAPS = np.array([0.23, 0.36, 0.50, 0.64, 0.77])
 MIDDLE = 2

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from ferry import cpmeasure, loop, spice
-from model import trim
+from ferry import cpmeasure, spice
+from model import loop, trim
 
 NEAR_ERRORS = (5e-12, -5e-12)
 ERRORS = (2e-12, -2e-12, 5e-12, -5e-12, 10e-12, -10e-12, 20e-12, -20e-12, 50e-12, -50e-12)
@@ -130,7 +130,7 @@ def cell_filter(cells, suffix, rfac, cfac):
                 line = " ".join(fields)
             lines.append(line)
         cells = "\n".join(lines)
-    return loop.filter_values(cells, rfac, cfac)
+    return spice.filter_values(cells, rfac, cfac)
 
 
 def deck(header, cells, vdd, code, vctrl, reference, name, suffix="", errors=ERRORS,

@@ -3,7 +3,7 @@ import math
 
 import numpy as np
 
-from ferry import loop
+from model import loop
 
 BOLTZMANN = 1.380649e-23
 

@@ -5,7 +5,7 @@ import numpy as np
 from scipy.linalg import expm
 from scipy.optimize import brentq, least_squares
 
-from ferry import loop
+from model import loop
 
 
 class StepError(ValueError):

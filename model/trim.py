@@ -1,7 +1,7 @@
 """Integer pump trim of the calibration logic"""
 import math
 
-from ferry import loop
+from model import loop
 
 GAIN_CYCLES = 192
 GAIN_PRESCALE = 4

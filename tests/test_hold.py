@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ferry import hold, loop, spice
-from model import trim
+from ferry import hold, spice
+from model import loop, trim
 
 GAIN = 10e9
 CENTRES = 7.8e9 - 0.4e9 * np.arange(8)

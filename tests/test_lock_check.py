@@ -2,8 +2,8 @@
 import numpy as np
 import pytest
 
-from ferry import loop, measure
-from model import step
+from ferry import measure
+from model import loop, step
 
 REFERENCE = 250e6
 PERIOD = 1 / REFERENCE

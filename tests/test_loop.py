@@ -2,8 +2,8 @@
 import numpy as np
 import pytest
 
-from ferry import loop
-from model import trim
+from ferry import spice
+from model import loop, trim
 
 
 def phase_margin(icp, kvco, **filter_values):
@@ -98,11 +98,11 @@ def test_peak_margin_formula_for_b_18():
 
 def test_filter_is_read_from_the_netlist_with_its_spread():
     print("reading the filter from a netlist")
-    values = loop.filter_values(LF, 1.37, 0.66)
+    values = spice.filter_values(LF, 1.37, 0.66)
     assert values["r1"] == pytest.approx(13.7e3)
     assert values["c1"] == pytest.approx(7.3e-12 * 0.66)
     assert values["c2"] == pytest.approx(0.41e-12 * 0.66)
-    plain = loop.filter_values(LF.replace("{10k*rfac}", "22meg").replace("{0.41p*cfac}", "1e-13"), 2, 2)
+    plain = spice.filter_values(LF.replace("{10k*rfac}", "22meg").replace("{0.41p*cfac}", "1e-13"), 2, 2)
     assert plain["r1"] == pytest.approx(22e6)
     assert plain["c2"] == pytest.approx(1e-13)
 
@@ -118,5 +118,5 @@ def test_filter_is_read_from_the_netlist_with_its_spread():
 def test_unreadable_filter_fails(change):
     print(f"reading a filter with {change}")
     with pytest.raises(ValueError):
-        loop.filter_values(LF.replace(*change), 1.0, 1.0)
-    assert loop.spice_number("7.3p") == pytest.approx(7.3e-12)
+        spice.filter_values(LF.replace(*change), 1.0, 1.0)
+    assert spice.spice_number("7.3p") == pytest.approx(7.3e-12)

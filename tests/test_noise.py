@@ -4,8 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from ferry import loop
-from model import noise
+from model import loop, noise
 
 GRID = np.logspace(3, 9, 61)
 

@@ -5,7 +5,8 @@ import re
 import numpy as np
 import pytest
 
-from ferry import cpmeasure, loop, pulsed, spice
+from ferry import cpmeasure, pulsed, spice
+from model import loop
 
 REFERENCE = 200e6
 PERIOD = 1 / REFERENCE

@@ -2,8 +2,7 @@
 import numpy as np
 import pytest
 
-from ferry import measure, spice
-from model import ring
+from ferry import measure, ring, spice
 
 PERIOD = 125e-12
 VDD = 0.7

@@ -2,8 +2,7 @@
 import numpy as np
 import pytest
 
-from ferry import loop
-from model import step
+from model import loop, step
 
 REFERENCE = 250e6
 KVCO = 4e9

@@ -3,8 +3,7 @@ import math
 
 import pytest
 
-from ferry import loop
-from model import trim
+from model import loop, trim
 
 
 def test_trim_holds_the_gain_product():

@@ -12,7 +12,7 @@ from scipy.interpolate import PchipInterpolator
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ferry.loop import C1, C2, R1, UNIT_CURRENT  # noqa: E402
+from model.loop import C1, C2, R1, UNIT_CURRENT  # noqa: E402
 from model.trim import VDD_TYPICAL  # noqa: E402
 
 TAPS = [0.23, 0.36, 0.5, 0.64, 0.77]

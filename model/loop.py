@@ -1,6 +1,5 @@
 """Loop constants of the type-II third-order charge-pump PLL"""
 import math
-import re
 
 import numpy as np
 from scipy.optimize import brentq
@@ -72,50 +71,3 @@ def sampled_margins(icp, kvco, reference, **filter_values):
     crossing = brentq(gain, low, high, xtol=1.0)
     margin = 180 + np.angle(sampled_loop(crossing, icp, kvco, reference, **filter_values)[0], deg=True)
     return crossing, float(margin)
-
-
-SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-               "n": 1e-9, "p": 1e-12, "f": 1e-15}
-SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$")
-SPICE_VALUE = re.compile(r"^\{?\s*([^*{}\s]+)\s*(?:\*\s*([a-z_]\w*))?\s*\}?$")
-
-
-def spice_number(text):
-    """Return the value of a SPICE number with its scale suffix (10k, 7.3p, 1e-12)."""
-    match = SPICE_NUMBER.match(text.strip().lower())
-    if not match:
-        raise ValueError(f"not a SPICE number: {text!r}")
-    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
-
-
-def filter_values(text, rfac, cfac):
-    """Return R1, C1 and C2 of the lf subcircuit in a netlist text, with the corner's spread.
-
-    Each value must be a number, or a number times rfac or cfac in braces.
-    """
-    factors = {"rfac": rfac, "cfac": cfac}
-    inside = False
-    found = {}
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        head = fields[0].lower()
-        if head == ".subckt":
-            inside = len(fields) > 1 and fields[1].lower() == "lf"
-        elif head == ".ends":
-            inside = False
-        elif inside and head in ("r1", "c1", "c2"):
-            if head in found or len(fields) < 4:
-                raise ValueError(f"lf: unreadable or repeated {fields[0]}")
-            match = SPICE_VALUE.match(" ".join(fields[3:]).lower())
-            if not match or (match.group(2) and match.group(2) not in factors):
-                raise ValueError(f"lf: unreadable value of {fields[0]}: {' '.join(fields[3:])}")
-            scale = factors[match.group(2)] if match.group(2) else 1.0
-            found[head] = spice_number(match.group(1)) * scale
-    missing = [name for name in ("r1", "c1", "c2") if name not in found]
-    if missing:
-        raise ValueError("lf: no " + ", ".join(missing))
-    if not all(math.isfinite(value) and value > 0 for value in found.values()):
-        raise ValueError(f"lf: values must be positive and finite, got {found}")
-    return found

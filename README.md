@@ -166,7 +166,7 @@ The lock bench at tt set the end of most of the spec check, and the hold and flo
 
 ### Loop model
 
-The `model` bench measures all eight bands at the five taps on transistors at its corner, in five stepped transients side by side, one for each tap with the eight bands (`ferry/stepped.py`). At ff they start at a 0.5 ps maximum step, where a 1 ps step stopped ngspice, and elsewhere at 1 ps. A stepped run holds each (band, vctrl) point for a 1.6 ns window and reads it after 0.4 ns. Each of the model bench's runs holds one tap, so only the band steps between its windows. Where a stepped run steps vctrl too, as in the hold bench, its points run grouped by vctrl, because the ring's bias lines follow a vctrl step with a time constant near 0.55 ns at ss, and the first point after each vctrl step runs twice, with only its second window read. For each reference (200, 225 and 250 MHz) it keeps the band nearest 32 times the reference and sets the pump code from the div4 gain count between the 0.36 and 0.64 taps with the logic's integer trim (`model/trim.py`). It then measures the phase detector gain Kpd in pulses at that code and the locked vctrl (`ferry/pulsed.py`), and reads R1, C1 and C2 from the filter's netlist with the corner's spread. `ferry/loop.py` gives the unity-gain bandwidth and phase margin of the sampled loop, the sum of the continuous gain's aliases at multiples of the reference, with Kpd in place of the pump current. The jitter transfers and the unit current in the band curve file (Kpd over the code) take the same Kpd.
+The `model` bench measures all eight bands at the five taps on transistors at its corner, in five stepped transients side by side, one for each tap with the eight bands (`ferry/stepped.py`). At ff they start at a 0.5 ps maximum step, where a 1 ps step stopped ngspice, and elsewhere at 1 ps. A stepped run holds each (band, vctrl) point for a 1.6 ns window and reads it after 0.4 ns. Each of the model bench's runs holds one tap, so only the band steps between its windows. Where a stepped run steps vctrl too, as in the hold bench, its points run grouped by vctrl, because the ring's bias lines follow a vctrl step with a time constant near 0.55 ns at ss, and the first point after each vctrl step runs twice, with only its second window read. For each reference (200, 225 and 250 MHz) it keeps the band nearest 32 times the reference and sets the pump code from the div4 gain count between the 0.36 and 0.64 taps with the logic's integer trim (`model/trim.py`). It then measures the phase detector gain Kpd in pulses at that code and the locked vctrl (`ferry/pulsed.py`), and reads R1, C1 and C2 from the filter's netlist with the corner's spread. `model/loop.py` gives the unity-gain bandwidth and phase margin of the sampled loop, the sum of the continuous gain's aliases at multiples of the reference, with Kpd in place of the pump current. The jitter transfers and the unit current in the band curve file (Kpd over the code) take the same Kpd.
 
 ### Phase detector gain
 
@@ -181,7 +181,7 @@ Kpd is the filter charge a cycle for each second of phase error, as the real `pf
 
 The model bench runs ±2, ±5, ±10, ±20 and ±50 ps at each reference's locked point, three runs side by side, logs the charge table and the symmetric slopes, and prints `pd_gain_ratio` three times a reference. The model uses Kpd near zero. The lock bench's step model and the hold bench run ±5 ps alone. In the clean-clone run on 9644e75 the model bench gives every `pd_gain_ratio` within 1.002 to 1.234 at tt, 1.059 to 1.189 at ss and 0.922 to 1.103 at ff, with Kpd near zero at 1.091 to 1.234, 1.154 to 1.189 and 0.996 to 1.040 of nominal (schematic pulsed runs).
 
-At 8.0 GHz the bench estimates the jitter from 10 kHz to 100 MHz (`model/noise.py`). The sources are the reference (−130 dBc/Hz at 10 kHz falling 10 dB a decade to a −150 dBc/Hz floor, where the specification gives only the two figures), the pump's `.noise` scaled by its 40 ps reset pulse, R1's thermal noise, the ring's bias noise referred to vctrl, and the ring's own noise (`model/ring.py`). The divider's and the PFD's own noise are not modelled. The bench writes the corner's band curve file and runs the time-stepped model on it (`python3 -m model.timestep`), which runs `ferry_ctrl` under cocotb and Icarus from reset release to lock with a 200 MHz reference and gives `lock_time_us`.
+At 8.0 GHz the bench estimates the jitter from 10 kHz to 100 MHz (`model/noise.py`). The sources are the reference (−130 dBc/Hz at 10 kHz falling 10 dB a decade to a −150 dBc/Hz floor, where the specification gives only the two figures), the pump's `.noise` scaled by its 40 ps reset pulse, R1's thermal noise, the ring's bias noise referred to vctrl, and the ring's own noise (`ferry/ring.py`). The divider's and the PFD's own noise are not modelled. The bench writes the corner's band curve file and runs the time-stepped model on it (`python3 -m model.timestep`), which runs `ferry_ctrl` under cocotb and Icarus from reset release to lock with a 200 MHz reference and gives `lock_time_us`.
 
 ### Pump mismatch
 
