@@ -97,10 +97,10 @@ def band_file(env, table, unit_current, filter_values):
 
 def run_timestep(curve_path):
     """Run the time-stepped model on the band file and return its lock time, or None when absent."""
-    if not (ROOT / "model" / "timestep.py").is_file():
-        print("lock time: model/timestep.py is not in this tree, so no lock time was modelled")
+    if not (ROOT / "ferry" / "closed_loop.py").is_file():
+        print("lock time: ferry/closed_loop.py is not in this tree, so no lock time was modelled")
         return None
-    command = [sys.executable, "-m", "model.timestep", "--curves", str(curve_path),
+    command = [sys.executable, "-m", "ferry.closed_loop", "--curves", str(curve_path),
                "--reference", f"{LOCK_REFERENCE / 1e6:g}e6"]
     print("lock time: " + " ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)

@@ -1,10 +1,6 @@
 """Time-stepped loop model"""
-import argparse
 import json
 import math
-import pathlib
-import sys
-import tempfile
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
@@ -19,10 +15,9 @@ FIXED_SHARE = 0.7
 WINDOW_S = 80e-12
 WINDOW_TAIL_S = 60e-12
 DIVIDE = 32
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
-def _finite_positive(value, name):
+def finite_positive(value, name):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise ValueError(f"{name} must be a number")
     if not (math.isfinite(value) and value > 0):
@@ -57,10 +52,10 @@ def check_curves(data):
             raise ValueError(f"band {band} must hold {len(TAPS)} frequencies or null")
         for value in row:
             if value is not None:
-                _finite_positive(value, f"band {band} frequency")
+                finite_positive(value, f"band {band} frequency")
     checked = dict(data)
     for key in ("vdd", "unit_current_a", "r1", "c1", "c2"):
-        checked[key] = _finite_positive(data[key], key)
+        checked[key] = finite_positive(data[key], key)
     return checked
 
 
@@ -221,98 +216,3 @@ class Loop:
     def reset_pfd(self):
         self.state = 0
         self.episode_start = None
-
-
-def _known(signal):
-    """Read a control as an integer, taking an unknown value as zero before reset."""
-    value = signal.value
-    return int(value) if value.is_resolvable else 0
-
-
-async def close_loop(dut, loop):
-    """Run the model against the RTL: read its outputs at each edge, drive the ring back."""
-    import cocotb
-    from cocotb.triggers import First, RisingEdge, Timer
-    from cocotb.utils import get_sim_time
-
-    ref = dut.ref_clk
-    fb = dut.fb
-    pfd_en = dut.pfd_en
-    generation = 0
-
-    async def drop_set(mark):
-        await Timer(round(WINDOW_TAIL_S * 1e15), unit="fs")
-        if mark == generation:
-            dut.pe_set.value = 0
-
-    while True:
-        ref_rise = RisingEdge(ref)
-        fb_rise = RisingEdge(fb)
-        release = pfd_en.value_change
-        fired = await First(ref_rise, fb_rise, release)
-        now = get_sim_time("fs") * 1e-15
-
-        # Read the inputs that held since the last edge
-        code = _known(dut.code)
-        enabled = 1 - _known(dut.pfd_en) if fired is release else _known(dut.pfd_en)
-        sel = [(_known(dut.sel) >> i) & 1 for i in range(5)]
-        en = _known(dut.en)
-        settle = _known(dut.settle)
-        band = _known(dut.band)
-        loop.advance(now, code, enabled, sel, en, settle)
-
-        # Apply the PFD edge and the phase window
-        width = None
-        if fired is ref_rise:
-            width = loop.ref_edge(enabled)
-        elif fired is fb_rise:
-            width = loop.fb_edge(enabled)
-        else:
-            loop.reset_pfd()
-        if (width is not None and width > loop.window) or loop.excess() > loop.window:
-            generation += 1
-            dut.pe_set.value = 1
-            if width is not None:
-                cocotb.start_soon(drop_set(generation))
-        elif loop.state == 0 and int(dut.pe_set.value):
-            generation += 1
-            cocotb.start_soon(drop_set(generation))
-
-        # Retune the ring for the next interval
-        hertz = loop.ring_hz(band, en)
-        dut.div4_half_ps.value = 2e12 / hertz if hertz > 0 else 0.0
-
-
-def run_lock_time(curves, reference, build_dir=None):
-    """Run the RTL under cocotb and Icarus from reset release to lock, return microseconds."""
-    # The cocotb runner and the cases live with the logic bench
-    sys.path.insert(0, str(ROOT / "tests" / "logic"))
-    import bench
-
-    with tempfile.TemporaryDirectory(prefix="ferry-timestep-") as scratch:
-        folder = pathlib.Path(build_dir or pathlib.Path(scratch) / "build")
-        results = bench.run_cases(["lock_time"], folder,
-                                  {"FERRY_CURVES": str(pathlib.Path(curves).resolve()),
-                                   "FERRY_REFERENCE": repr(float(reference))},
-                                  log_file=folder / "sim.log")
-    record = results.get("lock_time")
-    if not record or not record.get("passed") or record.get("lock_time_us") is None:
-        raise RuntimeError(f"the loop did not lock: {record}")
-    return record["lock_time_us"]
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="lock time of the RTL closed around the loop model")
-    parser.add_argument("--curves", required=True)
-    parser.add_argument("--reference", type=float, default=200e6)
-    args = parser.parse_args(argv)
-    load_curves(args.curves)
-    _finite_positive(args.reference, "reference")
-    print(f"timestep: {args.curves} at {args.reference / 1e6:.1f} MHz", flush=True)
-    lock_time = run_lock_time(args.curves, args.reference)
-    print(f"lock_time_us = {lock_time:.3f}", flush=True)
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

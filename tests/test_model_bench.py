@@ -93,9 +93,9 @@ def test_missing_time_stepped_model_gives_no_lock_time(tmp_path, monkeypatch):
 
 
 def fake_timestep(root, body):
-    (root / "model").mkdir()
-    (root / "model" / "__init__.py").write_text("")
-    (root / "model" / "timestep.py").write_text(body)
+    (root / "ferry").mkdir()
+    (root / "ferry" / "__init__.py").write_text("")
+    (root / "ferry" / "closed_loop.py").write_text(body)
 
 
 def test_lock_time_is_read_from_the_time_stepped_model(tmp_path, monkeypatch):

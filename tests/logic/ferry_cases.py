@@ -11,6 +11,7 @@ from cocotb.utils import get_sim_time
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from ferry import closed_loop  # noqa: E402
 from model import timestep, trim  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -65,7 +66,7 @@ class Bench:
         dut.penable.value = 0
         dut.pwrite.value = 0
         dut.pe_set.value = 0
-        cocotb.start_soon(timestep.close_loop(dut, self.loop))
+        cocotb.start_soon(closed_loop.close_loop(dut, self.loop))
         cocotb.start_soon(self.watch_presets())
         cocotb.start_soon(self.watch_release())
         cocotb.start_soon(self.watch_states())

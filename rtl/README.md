@@ -62,7 +62,7 @@ KCAL, BAND and PUMP are synchronised bit by bit, so you must write them with CTR
 
 ## Bench
 
-You run the logic bench with `make logic` (or as the sign-off bench `logic`). It runs the RTL under cocotb and Icarus with the loop closed around the time-stepped model in `model/timestep.py`, using the band curves in `tests/cases/`. Every case also checks that no preset is on while the code is nonzero or the PFD is released, and that the PFD is released while the reference is low. The bench prints each case as it runs, then `failures` and the reset test's `unknown_outputs`.
+You run the logic bench with `make logic` (or as the sign-off bench `logic`). It runs the RTL under cocotb and Icarus with the loop closed around the time-stepped model in `model/timestep.py` (`ferry/closed_loop.py` drives it from the RTL's edges), using the band curves in `tests/cases/`. Every case also checks that no preset is on while the code is nonzero or the PFD is released, and that the PFD is released while the reference is low. The bench prints each case as it runs, then `failures` and the reset test's `unknown_outputs`.
 
 | Case | What it checks |
 |---|---|
@@ -79,4 +79,4 @@ You run the logic bench with `make logic` (or as the sign-off bench `logic`). It
 
 The reset test holds reset with and without clocks, releases it, reads every register, and counts each output that is ever unknown.
 
-To get the lock time at one corner, run `python3 -m model.timestep --curves FILE --reference 200e6`. It runs the same RTL from reset release to lock with one curve file and prints `lock_time_us`.
+To get the lock time at one corner, run `python3 -m ferry.closed_loop --curves FILE --reference 200e6`. It runs the same RTL from reset release to lock with one curve file and prints `lock_time_us`.
