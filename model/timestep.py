@@ -122,6 +122,7 @@ class Loop:
         self.episode_start = None
         self.pump_stuck = 0
         self.pinned_hz = None
+        self.ring_scale = 1.0
 
     # Integrate the filter with the pump current and the preset source
     def _filter(self, dt, current, tap):
@@ -177,7 +178,7 @@ class Loop:
         if self.pinned_hz is not None:
             return self.pinned_hz
         scale = 1.0 - FIXED_SHARE * (1.0 - self.bias)
-        return self.curves.frequency(band, self.vctrl) * scale
+        return self.curves.frequency(band, self.vctrl) * scale * self.ring_scale
 
     # Step the tri-state PFD
     def ref_edge(self, pfd_en):
