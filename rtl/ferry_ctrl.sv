@@ -65,7 +65,7 @@ endmodule
 module ferry_ctrl #(
     parameter logic [7:0]  ID_VALUE       = 8'hF3,
     parameter logic [15:0] KCAL_RESET     = 16'd12039,
-    parameter logic [7:0]  TIMEOUT_RESET  = 8'd64,
+    parameter logic [7:0]  TIMEOUT_RESET  = 8'd16,
     parameter int          START_CYCLES   = 224,
     parameter int          SWITCH_CYCLES  = 8,
     parameter int          TAP_CYCLES     = 16,
@@ -73,7 +73,7 @@ module ferry_ctrl #(
     parameter int          GAIN_CYCLES    = 192,
     parameter int          RETURN_CYCLES  = 8,
     parameter int          LOCK_CYCLES    = 128,
-    parameter int          PE_CYCLES      = 16,
+    parameter int          PE_CYCLES      = 128,
     parameter int          SEARCH_TARGET  = 64,
     parameter int          NEAR_TARGET    = 256,
     parameter int          DELTA_FLOOR    = 16,
@@ -176,6 +176,7 @@ module ferry_ctrl #(
     logic [CODE_BITS-1:0] code_bus;
     logic [11:0] gain_bus;
     logic        lost_toggle_bus, beat_bus;
+    logic        ref_lost;
 
     // Reference domain state
     state_t      state;
@@ -193,14 +194,16 @@ module ferry_ctrl #(
     logic [2:0]  beat_count;
     logic        lock_fault, locked_q;
     logic        open_q;
+    logic        rst_loop_n;
 
     // Lock detector
     logic [7:0] fb_meta, fb_sync, fb_value, fb_previous, fb_step;
     logic       pe_sample, released, started;
     logic [7:0] difference, difference_next;
     logic [7:0] clean_count;
-    logic [4:0] pe_count;
+    logic [7:0] pe_count;
     logic       pfd_en_q;
+    logic       slip, pe_timeout, lose_lock;
 
     // Divider of the trim
     logic [16:0] quotient, numerator;
@@ -222,47 +225,89 @@ module ferry_ctrl #(
     assign bus_write = psel & penable & pwrite;
 
     ferry_sync #(.WIDTH(1)) locked_to_bus (.clk(pclk), .rst_n(rst_bus_n), .d(locked_q), .q(locked_bus));
-    ferry_sync #(.WIDTH(1)) done_to_bus (.clk(pclk), .rst_n(rst_bus_n), .d(cal_done_q), .q(cal_done_bus));
-    ferry_sync #(.WIDTH(3)) error_to_bus (.clk(pclk), .rst_n(rst_bus_n), .d(error_q), .q(error_bus));
-    ferry_sync #(.WIDTH(4)) state_to_bus (.clk(pclk), .rst_n(rst_bus_n), .d(state), .q(state_bus));
-    ferry_sync #(.WIDTH(3)) band_to_bus (.clk(pclk), .rst_n(rst_bus_n), .d(band_q), .q(band_bus));
-    ferry_sync #(.WIDTH(CODE_BITS)) code_to_bus (.clk(pclk), .rst_n(rst_bus_n), .d(code_q), .q(code_bus));
-    ferry_sync #(.WIDTH(12)) gain_to_bus (.clk(pclk), .rst_n(rst_bus_n), .d(delta_q), .q(gain_bus));
     ferry_sync #(.WIDTH(1)) lost_to_bus (.clk(pclk), .rst_n(rst_bus_n), .d(lost_toggle), .q(lost_toggle_bus));
     ferry_sync #(.WIDTH(1)) beat_to_bus (.clk(pclk), .rst_n(rst_bus_n), .d(beat), .q(beat_bus));
 
+    // Hand the multi-bit status over as one word. The held word stays still from
+    // the request toggle until the bus has taken it, so no field is read mid-change.
+    localparam int STATUS_BITS = 4 + 3 + 1 + 3 + CODE_BITS + 12;
+
+    logic [STATUS_BITS-1:0] status_ref, status_held, status_bus;
+    logic                   status_request, status_request_bus, status_taken, status_taken_ref;
+
+    assign status_ref = {state, error_q, cal_done_q, band_q, code_q, delta_q};
+
+    always_ff @(posedge ref_clk or negedge rst_ref_n)
+        if (!rst_ref_n) begin
+            status_held    <= '0;
+            status_request <= 1'b0;
+        end else if (status_taken_ref == status_request) begin
+            status_held    <= status_ref;
+            status_request <= ~status_request;
+        end
+
+    ferry_sync #(.WIDTH(1)) request_to_bus (.clk(pclk), .rst_n(rst_bus_n), .d(status_request), .q(status_request_bus));
+
+    always_ff @(posedge pclk or negedge rst_bus_n)
+        if (!rst_bus_n) begin
+            status_bus   <= '0;
+            status_taken <= 1'b0;
+        end else if (status_request_bus != status_taken) begin
+            status_bus   <= status_held;
+            status_taken <= status_request_bus;
+        end
+
+    ferry_sync #(.WIDTH(1)) taken_to_ref (.clk(ref_clk), .rst_n(rst_ref_n), .d(status_taken), .q(status_taken_ref));
+
+    assign {state_bus, error_bus, cal_done_bus, band_bus, code_bus, gain_bus} = status_bus;
     assign cal_error_bus = error_bus != ERROR_NONE;
 
     // Watch for reference beats and lost toggles
-    logic       beat_seen, lost_seen;
+    logic       beat_seen, lost_seen, beat_changed, ref_lost_next;
     logic [7:0] idle_count;
+
+    assign beat_changed  = beat_bus != beat_seen;
+    assign ref_lost_next = !beat_changed && idle_count >= timeout_reg;
 
     always_ff @(posedge pclk or negedge rst_bus_n)
         if (!rst_bus_n) begin
             beat_seen  <= 1'b0;
             lost_seen  <= 1'b0;
             idle_count <= '0;
+            ref_lost   <= 1'b0;
             no_ref     <= 1'b0;
             lost_flag  <= 1'b0;
         end else begin
             beat_seen <= beat_bus;
             lost_seen <= lost_toggle_bus;
+            ref_lost  <= ref_lost_next;
 
-            if (beat_bus != beat_seen)
-                idle_count <= '0;
+            // Start from three because a beat spends up to three bus cycles in the
+            // synchroniser and the edge detector before it is seen here.
+            if (beat_changed)
+                idle_count <= 8'd3;
             else if (idle_count != 8'hFF)
                 idle_count <= idle_count + 1'b1;
 
             if (bus_write && paddr == 4'h2)
                 no_ref <= 1'b0;
-            else if (idle_count >= timeout_reg)
+            else if (ref_lost_next)
                 no_ref <= 1'b1;
 
             if (bus_write && paddr == 4'h1 && pwdata[1])
                 lost_flag <= 1'b0;
-            else if (lost_toggle_bus != lost_seen || (idle_count >= timeout_reg && locked_bus && !no_ref))
+            else if (lost_toggle_bus != lost_seen || (ref_lost_next && !ref_lost && locked_bus))
                 lost_flag <= 1'b1;
         end
+
+    // Open the loop at once when the reference is lost. The flag resets the
+    // sequencer and the lock detector without their clock and is released through
+    // a synchroniser once beats return, so calibration runs again from the start.
+    logic loop_rst_n;
+
+    assign loop_rst_n = rst_n & ~ref_lost;
+
+    ferry_reset_sync loop_reset (.clk(ref_clk), .rst_n(loop_rst_n), .rst_sync_n(rst_loop_n));
 
     // Write the control registers
     always_ff @(posedge pclk or negedge rst_bus_n)
@@ -329,22 +374,24 @@ module ferry_ctrl #(
 
     // Synchronise the calibration counts
     logic [13:0] div4_sync, div4_count;
-    logic [11:0] div16_sync;
-    logic [13:0] div16_count;
+    logic [11:0] div16_sync, div16_count;
 
     ferry_sync #(.WIDTH(14)) div4_to_ref (.clk(ref_clk), .rst_n(rst_ref_n), .d(div4_gray), .q(div4_sync));
     ferry_sync #(.WIDTH(12)) div16_to_ref (.clk(ref_clk), .rst_n(rst_ref_n), .d(div16_gray), .q(div16_sync));
 
     assign div4_count  = gray_to_binary(div4_sync);
-    assign div16_count = gray_to_binary({2'b00, div16_sync});
+    assign div16_count = 12'(gray_to_binary({2'b00, div16_sync}));
 
     // Pick the window's counter and its result
     logic        use_div16;
+    logic [11:0] search_count;
     logic [13:0] window_now, window_count;
 
+    // Subtract in the counter's own width, so a window across its wrap reads true
     assign use_div16    = state == SEARCH;
-    assign window_now   = use_div16 ? {2'b00, div16_count[11:0]} : div4_count;
-    assign window_count = window_now - count_start;
+    assign search_count = div16_count - count_start[11:0];
+    assign window_now   = use_div16 ? {2'b00, div16_count} : div4_count;
+    assign window_count = use_div16 ? {2'b00, search_count} : div4_count - count_start;
 
     // Toggle a beat for the bus-side reference monitor
     always_ff @(posedge ref_clk or negedge rst_ref_n)
@@ -387,8 +434,8 @@ module ferry_ctrl #(
     assign distance_best = count_best >= near_target ? count_best - near_target : near_target - count_best;
 
     // Step the sequencer
-    always_ff @(posedge ref_clk or negedge rst_ref_n)
-        if (!rst_ref_n) begin
+    always_ff @(posedge ref_clk or negedge rst_loop_n)
+        if (!rst_loop_n) begin
             state       <= IDLE;
             timer       <= '0;
             counting    <= 1'b0;
@@ -662,8 +709,15 @@ module ferry_ctrl #(
 
     assign difference_next = difference + fb_step - 8'd1;
 
-    always_ff @(negedge ref_clk or negedge rst_ref_n)
-        if (!rst_ref_n) begin
+    // A slip of two cycles drops the loop at once. A phase window miss during
+    // acquisition is expected, and once locked pe must last for about 4/wz of the
+    // filter, so the loop can recover from a step that it is able to follow.
+    assign slip       = $signed(difference_next) >= 2 || $signed(difference_next) <= -2;
+    assign pe_timeout = locked_q && pe_sample && pe_count == 8'(PE_CYCLES - 1);
+    assign lose_lock  = pfd_en_q && started && locked_q && (slip || pe_timeout);
+
+    always_ff @(negedge ref_clk or negedge rst_loop_n)
+        if (!rst_loop_n) begin
             fb_meta     <= '0;
             fb_sync     <= '0;
             fb_previous <= '0;
@@ -676,7 +730,6 @@ module ferry_ctrl #(
             pe_count    <= '0;
             locked_q    <= 1'b0;
             lock_fault  <= 1'b0;
-            lost_toggle <= 1'b0;
         end else begin
             fb_meta   <= fb_gray;
             fb_sync   <= fb_meta;
@@ -700,7 +753,7 @@ module ferry_ctrl #(
                 difference  <= difference_next;
 
                 if (pe_sample)
-                    pe_count <= pe_count == 5'(PE_CYCLES) ? pe_count : pe_count + 1'b1;
+                    pe_count <= pe_count == 8'(PE_CYCLES) ? pe_count : pe_count + 1'b1;
                 else
                     pe_count <= '0;
 
@@ -709,20 +762,23 @@ module ferry_ctrl #(
                 else
                     clean_count <= '0;
 
-                // A phase window miss during acquisition is expected, so pe only
-                // drops a loop that was already locked.
-                if ($signed(difference_next) >= 2 || $signed(difference_next) <= -2
-                    || (locked_q && pe_sample && pe_count == 5'(PE_CYCLES - 1))) begin
+                if (slip || pe_timeout) begin
                     lock_fault <= 1'b1;
-                    if (locked_q)
-                        lost_toggle <= ~lost_toggle;
-                    locked_q <= 1'b0;
+                    locked_q   <= 1'b0;
                 end else if (!lock_fault && difference_next == '0 && !pe_sample
                              && clean_count == 8'(LOCK_CYCLES - 1)) begin
                     locked_q <= 1'b1;
                 end
             end
         end
+
+    // Toggle lost on a loss of lock, outside the loop reset so that opening the
+    // loop never toggles it
+    always_ff @(negedge ref_clk or negedge rst_ref_n)
+        if (!rst_ref_n)
+            lost_toggle <= 1'b0;
+        else if (lose_lock)
+            lost_toggle <= ~lost_toggle;
 
     // Clear pe for the low half of every reference cycle
     logic clear_fall, clear_rise;

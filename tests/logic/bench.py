@@ -13,7 +13,9 @@ CASES = [
     "midpoint_fast_side", "midpoint_slow_side", "lowest_gain_ss", "ff_200mhz",
     "offset_half_percent", "pump_stuck", "no_reference_before_start",
     "no_reference_while_locked", "relock_code", "reference_too_low",
-    "reference_too_high", "counts_from_release",
+    "reference_too_high", "counts_from_release", "window_across_wrap",
+    "no_reference_opens_loop", "reference_step_one_percent", "ring_step_five_percent",
+    "slip_flagged_at_once",
 ]
 
 

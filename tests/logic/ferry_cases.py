@@ -5,7 +5,7 @@ import pathlib
 import sys
 
 import cocotb
-from cocotb.triggers import First, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -511,6 +511,245 @@ async def counts_from_release(dut):
     problems = bench.problems + problems
     record(name, not problems, "; ".join(problems) or
            "lock " + " and ".join(f"{d:.0f}" for d in delays) + " cycles after release")
+
+
+STATE_SEARCH, STATE_NEAR, STATE_RANGE, STATE_GAIN_LOW, STATE_GAIN_HIGH = 2, 3, 4, 5, 6
+DIV16_WRAP, DIV4_WRAP = 1 << 12, 1 << 14
+
+
+class WrapWatch:
+    """Record each calibration window's counter and whether it crossed the wrap, and
+    optionally preload the counter just before each window so that it does."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.preload = False
+        self.crossed = {"div16": 0, "div4": 0}
+        self.windows = {"div16": 0, "div4": 0}
+
+    def counter(self, state):
+        if state == STATE_SEARCH:
+            return "div16", self.dut.dut.div16_counter, DIV16_WRAP, 40
+        return "div4", self.dut.dut.div4_counter, DIV4_WRAP, 200
+
+    async def run(self):
+        top = self.dut.dut
+        start = None
+        while True:
+            await First(top.state.value_change, top.counting.value_change)
+            await ReadOnly()
+            state, counting = int(top.state.value), int(top.counting.value)
+            if state not in (STATE_SEARCH, STATE_NEAR, STATE_RANGE, STATE_GAIN_LOW, STATE_GAIN_HIGH):
+                start = None
+                continue
+            name, block, wrap, margin = self.counter(state)
+            if counting and start is None:
+                start = (name, int(top.count_start.value) % wrap)
+            elif not counting:
+                if start is not None:
+                    # The window has just ended, read where its counter got to
+                    now = int(top.window_now.value) % (DIV16_WRAP if start[0] == "div16" else DIV4_WRAP)
+                    self.windows[start[0]] += 1
+                    if now < start[1]:
+                        self.crossed[start[0]] += 1
+                    start = None
+                if self.preload:
+                    # Set the counter a little short of its wrap while the window settles
+                    await Timer(1, unit="ps")
+                    value = wrap - margin
+                    block.count.value = value
+                    block.gray.value = value ^ (value >> 1)
+
+
+@cocotb.test()
+async def window_across_wrap(dut):
+    name = "window_across_wrap"
+    reference = 250e6
+    bench = Bench(dut, "ss", reference)
+    watch = WrapWatch(dut)
+    cocotb.start_soon(watch.run())
+    await bench.start()
+    await bench.write_kcal(trim.kcal_for(reference))
+    problems = []
+    runs = []
+    for preload in (False, True):
+        watch.preload = preload
+        watch.crossed = {"div16": 0, "div4": 0}
+        watch.windows = {"div16": 0, "div4": 0}
+        if preload:
+            # Calibrate again with every window set across its counter's wrap
+            await bench.write(CTRL, 0)
+            await Timer(200, unit="ns")
+            await bench.write(CTRL, RUN | AUTO_RELOCK)
+            await Timer(100, unit="ns")
+        locked_at = await bench.wait_locked(10.0)
+        band = await bench.read(BAND)
+        code = await bench.read(PUMP)
+        gain = await bench.read(GAIN_LOW) | (await bench.read(GAIN_HIGH)) << 8
+        label = "across the wrap" if preload else "clear of the wrap"
+        print(f"window_across_wrap: {label}: band {band}, code {code}, gain count {gain}, "
+              f"crossed {watch.crossed} of {watch.windows} windows", flush=True)
+        if locked_at is None:
+            problems.append(f"no lock {label}")
+        runs.append((band, code, gain, dict(watch.crossed), dict(watch.windows)))
+    clear, across = runs
+    if clear[3]["div16"] or clear[3]["div4"]:
+        problems.append(f"the first calibration already crossed a wrap {clear[3]}")
+    if across[3]["div16"] < 3 or across[3]["div16"] != across[4]["div16"]:
+        problems.append(f"{across[3]['div16']} of {across[4]['div16']} search windows across the div16 wrap")
+    if across[3]["div4"] < 2 or across[3]["div4"] != across[4]["div4"]:
+        problems.append(f"{across[3]['div4']} of {across[4]['div4']} div4 windows across its wrap")
+    if across[0] != clear[0] or across[1] != clear[1]:
+        problems.append(f"band {across[0]} and code {across[1]} across the wrap against {clear[0]} and {clear[1]}")
+    problems = bench.problems + problems
+    record(name, not problems, "; ".join(problems) or
+           f"band {across[0]}, code {across[1]} with {across[3]['div16']} search and {across[3]['div4']} div4 "
+           f"windows across the wrap, as without", band=across[0], code=across[1])
+
+
+@cocotb.test()
+async def no_reference_opens_loop(dut):
+    name = "no_reference_opens_loop"
+    reference = 225e6
+    bench, locked_at = await lock_case(dut, name, "tt", reference, trim.kcal_for(reference))
+    problems = list(bench.problems)
+    if locked_at is None:
+        record(name, False, "no lock before the reference stopped")
+        return
+    timeout = await bench.read(REFTIMEOUT)
+    last_edge = [now_us()]
+    dropped = {}
+
+    async def watch_edges():
+        while True:
+            await dut.ref_clk.value_change
+            last_edge[0] = now_us()
+
+    async def watch_port(port, opened):
+        while True:
+            await ReadOnly()
+            if opened(int(getattr(dut, port).value)):
+                dropped[port] = now_us()
+                return
+            await getattr(dut, port).value_change
+
+    # Stop the reference and time each port against its last edge
+    cocotb.start_soon(watch_edges())
+    bench.set_reference(0.0)
+    for port in ("pfd_en", "code", "locked"):
+        cocotb.start_soon(watch_port(port, lambda value: value == 0))
+    await Timer(round((timeout + 20) * PCLK_NS), unit="ns")
+    limit = (timeout + 2) * PCLK_NS * 1e-3
+    for port in ("pfd_en", "code", "locked"):
+        if port not in dropped:
+            problems.append(f"{port} still on {(now_us() - last_edge[0]) * 1e3:.0f} ns after the last reference edge")
+        elif dropped[port] - last_edge[0] > limit:
+            problems.append(f"{port} off {(dropped[port] - last_edge[0]) * 1e3:.0f} ns after the last reference edge, "
+                            f"limit {limit * 1e3:.0f} ns")
+    opened_ns = max((dropped.get(port, now_us()) - last_edge[0]) * 1e3 for port in ("pfd_en", "code", "locked"))
+    print(f"no_reference_opens_loop: loop open {opened_ns:.0f} ns after the last reference edge, "
+          f"REFTIMEOUT {timeout}", flush=True)
+    error = await bench.read(ERROR)
+    if error != 4:
+        problems.append(f"ERROR {error} with the reference stopped")
+
+    # Start the reference again and wait for lock at the ports
+    bench.set_reference(reference)
+    restarted_at = now_us()
+    await Timer(200, unit="ns")
+    await bench.write(ERROR, 0)
+    relocked_at = await bench.wait_locked(10.0)
+    error = await bench.read(ERROR)
+    status = await bench.read(STATUS)
+    if relocked_at is None or not int(dut.pfd_en.value) or not int(dut.code.value):
+        problems.append("no lock at the ports after the reference restarted")
+    if not status & 0x1 or error:
+        problems.append(f"after the restart: STATUS {status:#04x}, ERROR {error}")
+    problems = bench.problems + problems
+    record(name, not problems, "; ".join(problems) or
+           f"ports open {opened_ns:.0f} ns after the last edge (limit {limit * 1e3:.0f} ns), "
+           f"relock {relocked_at - restarted_at:.2f} us after the restart", open_ns=opened_ns)
+
+
+async def disturbance_case(dut, name, label, disturb, reference=225e6, settle_us=6.0):
+    """Lock, apply a disturbance that the loop can follow, and check that lock holds."""
+    bench, locked_at = await lock_case(dut, name, "tt", reference, trim.kcal_for(reference))
+    problems = list(bench.problems)
+    if locked_at is None:
+        record(name, False, "no lock before the step")
+        return
+    longest = [0]
+    fell = []
+
+    async def watch_pe():
+        count = dut.dut.pe_count
+        while True:
+            await count.value_change
+            longest[0] = max(longest[0], int(count.value))
+
+    async def watch_lock():
+        await FallingEdge(dut.locked)
+        fell.append(now_us())
+
+    cocotb.start_soon(watch_pe())
+    cocotb.start_soon(watch_lock())
+    stepped_at = now_us()
+    disturb(bench)
+    await Timer(round(settle_us * 1e3), unit="ns")
+    status = await bench.read(STATUS)
+    if fell:
+        problems.append(f"locked fell {fell[0] - stepped_at:.3f} us after the step")
+    if bench.started_since(stepped_at):
+        problems.append("calibration restarted")
+    if status & 0x2:
+        problems.append("lost flagged")
+    if not int(dut.locked.value):
+        problems.append("not locked at the end")
+    problems = bench.problems + problems
+    record(name, not problems, "; ".join(problems) or
+           f"{label}: lock held, longest pe run {longest[0]} cycles, vctrl {bench.loop.vctrl:.3f} V",
+           pe_run=longest[0])
+
+
+@cocotb.test()
+async def reference_step_one_percent(dut):
+    await disturbance_case(dut, "reference_step_one_percent", "reference 1 % up",
+                           lambda bench: bench.set_reference(bench.reference * 1.01))
+
+
+@cocotb.test()
+async def ring_step_five_percent(dut):
+    def step(bench):
+        bench.loop.ring_scale = 1.05
+    await disturbance_case(dut, "ring_step_five_percent", "ring 5 % fast", step)
+
+
+@cocotb.test()
+async def slip_flagged_at_once(dut):
+    name = "slip_flagged_at_once"
+    reference = 225e6
+    bench, locked_at = await lock_case(dut, name, "tt", reference, trim.kcal_for(reference))
+    problems = list(bench.problems)
+    if locked_at is None:
+        record(name, False, "no lock before the step")
+        return
+    # Pin the ring 30 % fast so that fb gains two cycles within a few references
+    stepped_at = now_us()
+    bench.loop.pinned_hz = reference * timestep.DIVIDE * 1.3
+    limit = 32
+    timeout = Timer(round(limit * 1e9 / reference), unit="ns")
+    cycles = None
+    if await First(FallingEdge(dut.locked), timeout) is not timeout:
+        cycles = (now_us() - stepped_at) * reference * 1e-6
+    await Timer(200, unit="ns")
+    status = await bench.read(STATUS)
+    if cycles is None:
+        problems.append(f"locked still high {limit} reference cycles after the step")
+    if not status & 0x2:
+        problems.append("lost not flagged")
+    problems = bench.problems + problems
+    record(name, not problems, "; ".join(problems) or
+           f"locked fell {cycles:.0f} reference cycles after a 30 % step, lost flagged")
 
 
 @cocotb.test()

@@ -40,7 +40,7 @@ While any preset is on, the pump code is zero and the PFD is held in reset. The 
 
 ## Lock detection
 
-On every falling edge of the reference the detector reads the synchronised fb count and `pe`. The running difference of fb and reference cycles starts from zero at the release and is not cleared until the PFD is held again. Lock is asserted after 128 consecutive cycles with the difference at zero and `pe` low. The loop is taken as lost when the difference reaches ±2, or, once locked, when `pe` is set in 16 consecutive cycles. A loss sets STATUS.lost and, with CTRL.auto_relock, restarts calibration. A run of `pe` during acquisition is expected, so it does not restart calibration before lock.
+On every falling edge of the reference the detector reads the synchronised fb count and `pe`. The running difference of fb and reference cycles starts from zero at the release and is not cleared until the PFD is held again. Lock is asserted after 128 consecutive cycles with the difference at zero and `pe` low. The loop is taken as lost at once when the difference reaches ±2, which catches a slip within a few cycles. Once locked it is also taken as lost when `pe` is set in 128 consecutive cycles. That is about 4/ωz of the filter (R1 = 10 kΩ, C1 = 16 pF, 640 ns, 128 cycles at 200 MHz), so the loop can ride out a step that it is able to follow, such as a 1 % step of the reference or a 5 % step of the ring. A loss sets STATUS.lost and, with CTRL.auto_relock, restarts calibration. A run of `pe` during acquisition is expected, so it does not restart calibration before lock.
 
 `pe_clr` is high from each falling edge to the next rising edge. Note that `lockwin` holds its set input for its own tail delay after the later pulse edge, so an excess that starts while `pe_clr` is high is still caught once it falls.
 
@@ -55,10 +55,12 @@ On every falling edge of the reference the detector reads the synchronised fb co
 | 0x04 | PUMP | code in use (0 to 63); written value used in manual mode, where a value above 63 is used as 63 |
 | 0x05, 0x06 | KCAL | trim constant, low and high byte, reset 12039 (200 MHz) |
 | 0x07, 0x08 | GAIN | last Δ count, low byte and high nibble |
-| 0x09 | REFTIMEOUT | bus cycles without a reference beat before error 4, reset 64 |
+| 0x09 | REFTIMEOUT | bus cycles without a reference beat before error 4, reset 16 |
 | 0x0F | ID | 0xF3 |
 
-KCAL, BAND and PUMP are synchronised bit by bit, so you must write them with CTRL.run clear. The reference domain toggles a beat every 8 reference cycles, so the bus clock must run faster than a quarter of the reference. When no beat arrives within REFTIMEOUT bus cycles, ERROR reads 4, STATUS.locked reads 0, and a loop that was locked is marked lost.
+KCAL, BAND and PUMP are synchronised bit by bit, so you must write them with CTRL.run clear. STATUS, ERROR, BAND, PUMP and GAIN cross to the bus together as one word through a request and acknowledge handshake, so a read never mixes fields from two reference cycles.
+
+The reference domain toggles a beat every 8 reference cycles, so the bus clock must run faster than a quarter of the reference. When no beat arrives within REFTIMEOUT bus cycles (160 ns at a 100 MHz bus with the reset value, against a lock time of 6 µs), ERROR reads 4, STATUS.locked reads 0, and a loop that was locked is marked lost. The same flag opens the loop at once without the reference clock: it resets the sequencer and the lock detector asynchronously, so `pfd_en`, `code` and `locked` fall within two bus cycles of the timeout. The reset is released through a synchroniser on the reference clock once beats return, and calibration then runs again from the start.
 
 ## Bench
 
@@ -76,6 +78,11 @@ You run the logic bench with `make logic` (or as the sign-off bench `logic`). It
 | `relock_code` | Loss of lock from a 30 % frequency step, relock with the same code (±1) |
 | `reference_too_low`, `reference_too_high` | 5 % beyond the outer band at its outer tap (ff low, ss high): error 1 or 2, loop left open |
 | `counts_from_release` | Lock 128 to 320 cycles after each release, for the first lock and after a restart |
+| `window_across_wrap` | At ss and 250 MHz, calibration again with the div16 and div4 counters preloaded so that every search window and at least two div4 windows cross their wrap: the same band and code as without |
+| `no_reference_opens_loop` | Reference stopped in lock at tt: `pfd_en`, `code` and `locked` low within REFTIMEOUT plus two bus cycles of the last reference edge, error 4, lock at the ports once the reference returns |
+| `reference_step_one_percent` | Reference 1 % up while locked: lock held, no restart, lost not set |
+| `ring_step_five_percent` | Ring 5 % fast while locked, the shift of a 5 % supply step: lock held, no restart, lost not set |
+| `slip_flagged_at_once` | Ring pinned 30 % fast while locked: `locked` falls within 32 reference cycles and lost is set |
 
 The reset test holds reset with and without clocks, releases it, reads every register, and counts each output that is ever unknown.
 
