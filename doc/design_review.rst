@@ -61,9 +61,9 @@ A second review of the plan added the cases S1 to S3, again by reading alone.
      - Serious
      - Registers on the bus clock, and a reference monitor that sets error 4
        and clears locked.
-     - The logic-bench cases ``no_reference_before_start`` and
-       ``no_reference_while_locked``. The driver's cases are not built yet
-       (pending, ``driver``).
+     - The logic-bench cases ``no_reference_before_start``,
+       ``no_reference_while_locked`` and ``no_reference_opens_loop``, and the
+       driver-bench case ``no_reference_at_start``.
    * - R6
      - On relock the old pump code fights the preset and the new code comes out
        33 % high.
@@ -435,3 +435,44 @@ others are not built yet. The figures come from the clean-clone run of
        of the pump window with the ring's V-to-I gate as its load.
      - The ``cp`` bench (row ``spe_pump``): +64.7, +89.4 and +45.1 ps at tt, ss and ff,
        so the row is open after three recorded cuts.
+   * - E8
+     - A supply step while locked moves the ring by several per cent before
+       the bias filter follows, and ``pe`` for 16 cycles dropped the loop: a
+       1.1 % frequency step already held ``pe`` for 20 cycles at tt.
+     - Serious
+     - The lock detector drops the loop at once on a slip of two cycles, and
+       once locked on ``pe`` in 128 consecutive cycles, about 4/ωz of the
+       filter, so the loop rides out a step that it can follow. The supply
+       term's path to the ring is not changed yet.
+     - The logic-bench cases ``reference_step_one_percent``,
+       ``ring_step_five_percent`` (5 % on the ring, the shift of a 5 %
+       supply step at tt) and ``slip_flagged_at_once``. The supply step bench
+       on the ring itself is not built yet.
+   * - E9
+     - A band-search window across the div16 counter's wrap read about 12300,
+       and the search kept band 3 at ss and 250 MHz.
+     - Serious
+     - Each window count is taken in its own counter's width (12 bits for
+       div16, 14 for div4).
+     - The logic-bench case ``window_across_wrap``: the counters are preset
+       short of their wrap before every window, and the band and code come
+       out as in the calibration that crosses no wrap.
+   * - E10
+     - With the reference stopped, ``locked``, ``pfd_en`` and the pump code
+       stayed on, and only STATUS showed the loss.
+     - Serious
+     - The bus-side monitor's no-reference flag resets the sequencer and the
+       lock detector asynchronously, released through a reset synchroniser on
+       the reference clock. REFTIMEOUT resets to 16 bus cycles.
+     - The logic-bench case ``no_reference_opens_loop``, which times
+       ``pfd_en``, ``code`` and ``locked`` against the last reference edge
+       (limit REFTIMEOUT plus two bus cycles).
+   * - E11
+     - ``ferry_service`` restarted calibration whenever STATUS.lost was set,
+       even when the logic had already relocked, which stopped the clock for
+       another 4.85 µs.
+     - Serious
+     - With STATUS.locked and STATUS.lost both set, ``ferry_service`` clears
+       lost and returns ``FERRY_RELOCKED`` without a restart.
+     - The driver-bench case ``service_after_relock`` and
+       ``tests/test_driver.py``.

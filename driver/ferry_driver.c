@@ -14,6 +14,7 @@ static const char *const result_names[] = {
     "no device",
     "bad reference",
     "unknown error",
+    "relocked",
 };
 
 uint32_t ferry_kcal(uint32_t reference_hz)
@@ -157,6 +158,12 @@ int ferry_service(uint32_t polls)
 
     if ((status & FERRY_STATUS_LOCKED) && !(status & FERRY_STATUS_LOST))
         return FERRY_OK;
+
+    /* The logic has already relocked by itself, so only the flag is cleared */
+    if (status & FERRY_STATUS_LOCKED) {
+        reg_write(FERRY_STATUS, FERRY_STATUS_LOST);
+        return FERRY_RELOCKED;
+    }
     return ferry_relock(polls);
 }
 

@@ -37,7 +37,7 @@ void reg_write(uint32_t address, uint8_t value);
 #define FERRY_STATE_FAIL   9u
 
 #define FERRY_ID_VALUE          0xF3u
-#define FERRY_REFTIMEOUT_RESET  64u
+#define FERRY_REFTIMEOUT_RESET  16u
 
 /* KCAL times the reference frequency, in hertz (12039 at 200 MHz) */
 #define FERRY_KCAL_HZ  2407874271683ull
@@ -53,7 +53,8 @@ enum ferry_result {
     FERRY_STOP_TIMEOUT    = 6,
     FERRY_NO_DEVICE       = 7,
     FERRY_BAD_REFERENCE   = 8,
-    FERRY_UNKNOWN_ERROR   = 9
+    FERRY_UNKNOWN_ERROR   = 9,
+    FERRY_RELOCKED        = 10
 };
 
 /* Host access layer (ferry_access.c) */

@@ -168,11 +168,17 @@ def test_service_leaves_a_locked_loop_alone(library, attach):
 
 
 def test_service_relocks_after_a_loss(library, attach):
-    block = attach(FakeBlock([TRACK_LOCKED | LOST, IDLE, 0x10, TRACK_LOCKED]))
+    block = attach(FakeBlock([SEARCH_STATE | LOST, IDLE, 0x10, TRACK_LOCKED]))
     assert library.ferry_service(POLLS) == RESULTS["ok"]
     controls = [value for address, value in block.writes() if address == CTRL]
     assert controls == [0x00, 0x03]
     assert block.writes().count((STATUS, LOST)) == 2
+
+
+def test_service_keeps_a_loop_that_relocked_by_itself(library, attach):
+    block = attach(FakeBlock([TRACK_LOCKED | LOST, TRACK_LOCKED]))
+    assert library.ferry_service(POLLS) == RESULTS["relocked"]
+    assert block.writes() == [(STATUS, LOST)]
 
 
 def test_result_names_are_distinct(library):

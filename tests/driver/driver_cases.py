@@ -220,6 +220,44 @@ async def loss_and_relock(dut):
            f"lost flagged, relocked {returned_at - called_at:.2f} us after the call, code {first} then {second}")
 
 
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def service_after_relock(dut):
+    name = "service_after_relock"
+    reference = 225e6
+    bench = Bench(dut, "tt", reference)
+    await bench.start()
+    host = Host(bench)
+    problems = []
+    code = await host.call("ferry_bring_up", round(reference), POLLS)
+    expect(problems, code, "ok")
+
+    # Drop lock with the ring 30 % fast and let the logic relock by itself
+    bench.loop.pinned_hz = reference * timestep.DIVIDE * 1.3
+    if not await bench.wait_state([STATE_START], 2.0):
+        problems.append("no loss of lock with the ring 30 % fast")
+    bench.loop.pinned_hz = None
+    if await bench.wait_locked(10.0) is None:
+        problems.append("the logic did not relock by itself")
+    status = await bench.read(STATUS)
+    if status & (LOCKED | LOST) != LOCKED | LOST:
+        problems.append(f"STATUS {status:#04x} before the service call, expected locked and lost")
+
+    # Service the loop, which must only clear the flag
+    called_at = now_us()
+    code = await host.call("ferry_service", POLLS)
+    returned_at = now_us()
+    expect(problems, code, "relocked")
+    await Timer(500, unit="ns")
+    if bench.started_since(called_at):
+        problems.append("the driver restarted calibration of a locked loop")
+    status = await bench.read(STATUS)
+    if status & (LOCKED | LOST) != LOCKED or not int(dut.locked.value):
+        problems.append(f"STATUS {status:#04x} after the service call")
+    problems = bench.problems + host.faults + problems
+    record(name, not problems, "; ".join(problems) or
+           f"relocked by the logic, lost cleared {returned_at - called_at:.3f} us after the call, no restart")
+
 async def error_case(dut, name, corner, reference, wanted, bench=None, polls=POLLS):
     bench = bench or Bench(dut, corner, reference)
     await bench.start()

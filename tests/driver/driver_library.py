@@ -21,6 +21,7 @@ RESULTS = {
     "no_device": 7,
     "bad_reference": 8,
     "unknown_error": 9,
+    "relocked": 10,
 }
 
 READ_HOOK = ctypes.CFUNCTYPE(ctypes.c_uint8, ctypes.c_uint32)

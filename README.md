@@ -210,7 +210,7 @@ Each run's CPU time (`settle_cpu_s`, `check_cpu_s`) and wall time (`calibration_
 
 ### Calibration logic
 
-`ferry_ctrl` holds the PFD in reset and the pump code at zero while any preset is on, searches the bands in three binary steps on div16 and keeps the nearer of the last band and its neighbour on div4, checks an outer band at its outer tap before it raises a range error, trims the pump code from the div4 gain count, and releases the PFD on a falling reference edge. The `logic` bench closes the RTL around the time-stepped model (`model/timestep.py`) with the band curves of each corner in `tests/cases/`, which `tools/curves.py` makes from the vco bench's log (`make curves`). Its cases are listed in `rtl/README.md`. The planted fault `tests/faults/lock_difference_kept.patch` keeps the lock detector's count across a release, and the logic bench must catch it. The logic's layout, its constraints and its figures are described in `flow/README.md` (Calibration logic layout), and its C bring-up driver in `driver/README.md` (Bring-up driver).
+`ferry_ctrl` holds the PFD in reset and the pump code at zero while any preset is on, searches the bands in three binary steps on div16 and keeps the nearer of the last band and its neighbour on div4, checks an outer band at its outer tap before it raises a range error, trims the pump code from the div4 gain count, and releases the PFD on a falling reference edge. Each window count is taken in its own counter's width, so a window across a counter's wrap reads true. A lost reference opens the loop at once from the bus side, and a loss of lock waits for 128 cycles of `pe` while a slip of two cycles drops the loop at once. STATUS and the fields read with it cross to the bus as one word through a handshake. The `logic` bench closes the RTL around the time-stepped model (`model/timestep.py`) with the band curves of each corner in `tests/cases/`, which `tools/curves.py` makes from the vco bench's log (`make curves`). Its cases are listed in `rtl/README.md`. The planted fault `tests/faults/lock_difference_kept.patch` keeps the lock detector's count across a release, and the logic bench must catch it. The logic's layout, its constraints and its figures are described in `flow/README.md` (Calibration logic layout), and its C bring-up driver in `driver/README.md` (Bring-up driver).
 
 ## Repository
 

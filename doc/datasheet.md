@@ -97,7 +97,7 @@ The sign-off corners are tt (0.7 V, 25 °C, nominal passives), ss (0.665 V, 100 
 | 0x04 | PUMP | current pump code; the written value is used in manual mode |
 | 0x05, 0x06 | KCAL | trim constant, low and high byte, reset 12039 (200 MHz) |
 | 0x07, 0x08 | GAIN | last gain count Δ, low byte and high nibble |
-| 0x09 | REFTIMEOUT | bus cycles without a reference beat before error 4, reset 64 |
+| 0x09 | REFTIMEOUT | bus cycles without a reference beat before error 4, reset 16 |
 | 0x0F | ID | 0xF3 |
 
 KCAL holds Icp·Kvco at its target for one reference frequency: 12039 at 200 MHz, 10702 at 225 MHz and 9631 at 250 MHz (`model/trim.py`, `kcal_for`). It aims the trimmed unity-gain bandwidth at 11.25 MHz, below the 12 MHz nominal, because a loop trimmed at one end of the temperature and supply range and held at another moves by up to about −16 and +25 %, and 11.25 MHz with a filter of C1/C2 = 80 keeps every held point within 9 to 15 MHz at every corner (hold_ugb 9.85 to 13.30 MHz at tt, 9.56 to 12.91 at ss and 9.48 to 14.02 at ff, hold bench, model on schematic band curves, sign-off run on ec9739b). Write KCAL, BAND and PUMP with CTRL.run clear, because they cross into the reference domain bit by bit.
@@ -111,7 +111,7 @@ KCAL holds Icp·Kvco at its target for one reference frequency: 12039 at 200 MHz
 5. The gain of that band is counted on div4 at the 0.36 and 0.64 taps, and the pump code is min(63, round(KCAL / Δ)).
 6. The presets are cleared and the code loaded on one reference edge, and the PFD is released on the next falling edge.
 7. STATUS.locked rises after 128 consecutive cycles with the fb count equal to the reference count and `pe` low. Poll it with a bound: the loop model gives lock within 6 µs of reset release at a 200 MHz reference at every corner.
-8. On a loss of lock, STATUS.lost is set and, with CTRL.auto_relock, calibration starts again. ERROR reads 1 or 2 when no band reaches the target (reference too low or too high), 3 when the gain count is out of range, and 4 when no reference arrives.
+8. The loop is taken as lost at once when the fb count slips two cycles from the reference count, and, once locked, when `pe` is set in 128 consecutive cycles (about 4/ωz of the filter), so a step that the loop can follow, such as 1 % on the reference or 5 % on the ring, keeps lock. On a loss of lock, STATUS.lost is set and, with CTRL.auto_relock, calibration starts again. When no reference beat reaches the bus within REFTIMEOUT bus cycles, the loop is opened at once without the reference clock (`pfd_en` low, the pump code zero and `locked` low), and calibration runs again from the start when the reference returns. ERROR reads 1 or 2 when no band reaches the target (reference too low or too high), 3 when the gain count is out of range, and 4 when no reference arrives.
 
 | Phase at 200 MHz | Reference cycles |
 |---|---|
@@ -123,7 +123,7 @@ KCAL holds Icp·Kvco at its target for one reference frequency: 12039 at 200 MHz
 | Return to the middle tap and division | 19 |
 | Lock detection | at least 128 |
 
-The C bring-up driver in `driver/` performs this sequence over your platform's `reg_read` and `reg_write`. `ferry_bring_up(reference_hz, polls)` stops the logic, writes KCAL for the reference, starts calibration and polls STATUS a bounded number of times. `ferry_service(polls)` restarts calibration after a loss of lock. Each way that calibration can fail returns its own code: 1 to 4 are the ERROR values, 5 means that the lock poll ran out, and 7 that the block did not answer. The driver bench runs it through ctypes against the logic, closed around the loop model with the band curves of each corner. Clean starts at 200 and 250 MHz at tt, ss and ff, a loss of lock and relock, references too low and too high, a missing reference, a gain out of range and a lock that never comes all give the expected result (`driver_bench`, below). The guide Bring-up driver gives the functions and codes.
+The C bring-up driver in `driver/` performs this sequence over your platform's `reg_read` and `reg_write`. `ferry_bring_up(reference_hz, polls)` stops the logic, writes KCAL for the reference, starts calibration and polls STATUS a bounded number of times. `ferry_service(polls)` clears STATUS.lost when the logic has already relocked by itself, and restarts calibration after a loss of lock otherwise. Each way that calibration can fail returns its own code: 1 to 4 are the ERROR values, 5 means that the lock poll ran out, and 7 that the block did not answer. The driver bench runs it through ctypes against the logic, closed around the loop model with the band curves of each corner. Clean starts at 200 and 250 MHz at tt, ss and ff, a loss of lock and relock, a service call after the logic has relocked by itself, references too low and too high, a missing reference, a gain out of range and a lock that never comes all give the expected result (`driver_bench`, below). The guide Bring-up driver gives the functions and codes.
 
 ## Calibration logic layout
 

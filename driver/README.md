@@ -28,13 +28,13 @@ Every function that takes `polls` reads STATUS at most that many times in each o
 | Function | Action | Returns |
 |---|---|---|
 | `ferry_kcal(reference_hz)` | Computes KCAL for a reference frequency | KCAL, or 0 when it does not fit in 16 bits (below about 36.7 MHz) |
-| `ferry_reset(polls)` | Checks ID, clears CTRL, BAND and PUMP, restores REFTIMEOUT to 64, clears STATUS.lost and error 4, and waits for the sequencer to read idle | A result code |
+| `ferry_reset(polls)` | Checks ID, clears CTRL, BAND and PUMP, restores REFTIMEOUT to its reset value of 16, clears STATUS.lost and error 4, and waits for the sequencer to read idle | A result code |
 | `ferry_set_kcal(kcal)` | Clears CTRL.run, writes KCAL and reads it back | A result code |
 | `ferry_start()` | Clears STATUS.lost and sets CTRL.run and CTRL.auto_relock | `FERRY_OK` |
 | `ferry_wait_lock(polls)` | Polls STATUS until locked or a calibration error | A result code |
 | `ferry_bring_up(reference_hz, polls)` | Runs the whole bring-up sequence below | A result code |
 | `ferry_relock(polls)` | Restarts calibration with the KCAL already written and waits for lock | A result code |
-| `ferry_service(polls)` | Returns at once when the loop is locked and STATUS.lost is clear, and otherwise calls `ferry_relock` | A result code |
+| `ferry_service(polls)` | Returns at once when the loop is locked and STATUS.lost is clear, clears STATUS.lost when the loop is locked again after a loss, and otherwise calls `ferry_relock` | A result code |
 | `ferry_result_name(result)` | Names a result code | A constant string |
 
 KCAL is 2 407 874 271 683 Hz divided by the reference frequency and rounded to the nearest integer, which gives 12039 at 200 MHz, 10702 at 225 MHz and 9631 at 250 MHz. It equals the model's trim (`model/trim.py`) at every reference from 150 to 300 MHz in steps of 0.25 MHz. The trim aims the loop at 11.25 MHz rather than the 12 MHz nominal, so that a band held across temperature and supply keeps its bandwidth within 9 to 15 MHz.
@@ -55,6 +55,7 @@ Codes 1 to 4 equal the values of the ERROR register.
 | 7 | `FERRY_NO_DEVICE` | ID did not read 0xF3, or KCAL did not read back as written |
 | 8 | `FERRY_BAD_REFERENCE` | The reference frequency gives a KCAL of zero or above 65535 |
 | 9 | `FERRY_UNKNOWN_ERROR` | The sequencer failed with ERROR reading 0, 5, 6 or 7 |
+| 10 | `FERRY_RELOCKED` | From `ferry_service`: the loop lost lock and the logic relocked it by itself, so only STATUS.lost was cleared |
 
 Codes 1 to 3 are taken only while STATUS.state reads the fail state (9). An error of the previous calibration still reads for a few bus cycles after CTRL.run is set, until the sequencer leaves idle, so the driver ignores STATUS.cal_error before then. Error 4 is taken in any state.
 
@@ -64,7 +65,7 @@ Codes 1 to 3 are taken only while STATUS.state reads the fail state (9). An erro
 
 1. Compute KCAL from the reference frequency and refuse a reference whose KCAL does not fit.
 2. Read ID and compare it with 0xF3.
-3. Write CTRL to 0, which opens the loop and stops calibration, then write BAND and PUMP to 0 and REFTIMEOUT to 64.
+3. Write CTRL to 0, which opens the loop and stops calibration, then write BAND and PUMP to 0 and REFTIMEOUT to 16.
 4. Write 1 to STATUS.lost and write ERROR to clear error 4.
 5. Poll STATUS until the state reads idle (0), returning `FERRY_NO_REFERENCE` when ERROR reads 4.
 6. Write CTRL to 0 again, then KCAL low and high bytes, and read both back.
@@ -73,7 +74,7 @@ Codes 1 to 3 are taken only while STATUS.state reads the fail state (9). An erro
 
 KCAL, BAND and PUMP cross into the reference domain bit by bit, so the driver writes them only while CTRL.run is clear, and step 5 makes sure that the sequencer is idle before KCAL is written.
 
-With auto_relock set, the logic restarts calibration by itself after a loss of lock, and STATUS.lost stays set until software clears it. Call `ferry_service` periodically. It leaves a locked loop alone and otherwise runs a full restart through `ferry_relock`, which clears the flag and returns once the loop is locked again or calibration fails.
+With auto_relock set, the logic restarts calibration by itself after a loss of lock, and STATUS.lost stays set until software clears it. Call `ferry_service` periodically. It leaves a locked loop alone. When STATUS reads locked and lost together, the logic has already recalibrated and relocked, so the driver clears the flag and returns `FERRY_RELOCKED` without stopping the clock again. Otherwise it runs a full restart through `ferry_relock`, which clears the flag and returns once the loop is locked again or calibration fails.
 
 ## Bench
 
