@@ -53,9 +53,16 @@ $(NETLIST)/models/%.spice: benches/models/%.spice
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-# Typical lock run alone
+# Typical lock run alone, following the bench's progress file while signoff runs it
+LOCK_LOG := $(BUILD)/signoff/ferry.sim.lock/spec/lock/tt/progress.log
+LOCK_PROGRESS := ^(lock runs|calibration|band |[0-9]+ MHz: band|settling run|check run|model against|total_wall)
+
 lock: netlists
-	signoff sim signoff/ferry.toml lock --corner tt
+	@rm -f $(LOCK_LOG)
+	@signoff sim signoff/ferry.toml lock --corner tt > $(BUILD)/lock_signoff.txt 2>&1 & sim=$$!; \
+	while kill -0 $$sim 2>/dev/null && [ ! -f $(LOCK_LOG) ]; do sleep 1; done; \
+	tail -n +1 -F --pid=$$sim $(LOCK_LOG) 2>/dev/null | grep --line-buffered -E '$(LOCK_PROGRESS)'; \
+	wait $$sim; status=$$?; cat $(BUILD)/lock_signoff.txt; exit $$status
 
 # Whole sign-off, then the open items
 signoff: netlists

@@ -318,6 +318,7 @@ def settling_run(env, reference, presets, settle):
     delay, release = reference_timing(reference, step_edge)
     stop = round((step_edge + settle + WINDOW + period / 2) * 1e12) * 1e-12
     name = f"settle{presets['name']}"
+    print(f"settling run at {reference / 1e6:.0f} MHz: started, {stop * 1e9:.0f} ns of simulated time")
     run_with_steps(lambda size: behavioural_deck(env, reference, presets, delay, release, stop, size, name),
                    BEHAVIOURAL_STEPS, env, name, stop)
     cpu = cpu_seconds(env, name)
@@ -338,6 +339,7 @@ def settling_run(env, reference, presets, settle):
     locked, window_error = measure.lock_decision(window_ref, window_fb, period, LOCK_BAND, FREQUENCY_TOLERANCE)
     result = {"locked": locked, "cpu": cpu, "edges": edges, "errors": errors,
               "wall": (time.monotonic() - started) / 60}
+    print(f"settling run at {reference / 1e6:.0f} MHz: ended after {result['wall']:.1f} min")
     print(f"settling run at {reference / 1e6:.0f} MHz: phase error {errors[0] * 1e12:.1f} ps at the step, "
           f"{errors[-1] * 1e12:.2f} ps at the end, locked {locked}")
     if locked:
@@ -370,6 +372,7 @@ def check_run(env, reference, presets, model):
     locked_point = np.array([presets["vctrl"], presets["vctrl"]])
     probe_stop = round((CHECK_START + 1.5 * period + 0.1e-9) * 1e12) * 1e-12
     name = f"check{presets['name']}"
+    print(f"check run at {reference / 1e6:.0f} MHz: started with the open-loop run")
     used = run_with_steps(deck(locked_point, 1e-9, None, probe_stop, f"{name}_open"),
                           corner_steps(env, CHECK_STEPS), env, f"{name}_open", probe_stop)
     cpu = cpu_seconds(env, f"{name}_open")
@@ -430,8 +433,10 @@ def check_run(env, reference, presets, model):
     # phase window flag after release
     released = time_axis > release + period / 2
     window_flag = int(np.max(wave["v(pe)"][released]) > vdd / 2)
+    wall = (time.monotonic() - started) / 60
+    print(f"check run at {reference / 1e6:.0f} MHz: ended after {wall:.1f} min")
     return {"verdict": verdict, "errors": errors, "edges": reference_edges, "power": power, "duty": duty, "cpu": cpu,
-            "window_flag": window_flag, "name": name, "wall": (time.monotonic() - started) / 60}
+            "window_flag": window_flag, "name": name, "wall": wall}
 
 
 def compare(model, name, edges, measured, static, folder):
@@ -506,19 +511,42 @@ def report(env, reference, presets, model, settled, checked, first):
     show("locked", int(settled["locked"] and verdict["locked"]))
 
 
+class Progress:
+    """Write to several streams and flush each at once."""
+
+    def __init__(self, *streams):
+        self.streams = streams
+
+    def write(self, text):
+        for stream in self.streams:
+            stream.write(text)
+            stream.flush()
+        return len(text)
+
+    def flush(self):
+        for stream in self.streams:
+            stream.flush()
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--reference", type=float, nargs="+", default=[250e6, 200e6])
     args = parser.parse_args()
+
     env = spice.corner()
     references = args.reference
     started = time.monotonic()
     env["dir"].mkdir(parents=True, exist_ok=True)
+
+    # Copy every line to progress.log as it is printed, because signoff keeps the
+    # bench's output until the bench ends
+    sys.stdout = Progress(sys.stdout, open(env["dir"] / "progress.log", "w"))
     (env["dir"] / "ngspice_cpu.sh").write_text(CPU_SCRIPT)
     print(f"lock runs at {env['corner']}, {env['vdd']} V, {env['temp']} C, references "
           + " and ".join(f"{reference / 1e6:.0f} MHz" for reference in references))
 
     # band choice from one set of middle-tap runs, then each reference's calibration and model
+    print("calibration: every band at the middle tap")
     middle = calibration.middle_tap_bands(env, workers=MIDDLE_WORKERS)
     for band, frequency in enumerate(middle):
         print(f"band {band} at the middle tap: {frequency / 1e9:.3f} GHz")

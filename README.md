@@ -75,7 +75,7 @@ You need a machine with ngspice 45, xschem, Icarus Verilog 13, the ASAP7 kit und
 
 | Command | What it does |
 |---|---|
-| `make setup lock` | Builds the netlists and runs the typical lock run alone (`signoff sim signoff/ferry.toml lock --corner tt`, about 7 minutes) |
+| `make setup lock` | Builds the netlists and runs the typical lock run alone (`signoff sim signoff/ferry.toml lock --corner tt`, about 29 minutes). It prints the bench's progress as it goes (the calibration, each run's start and end with its minutes) from the bench's `progress.log`, then signoff's rows |
 | `make setup logic` | Runs the logic bench alone (cocotb and Icarus, under a minute) |
 | `make setup driver` | Builds the C bring-up driver into `build/driver/lib` and runs its bench against the logic (under a minute) |
 | `make flow` | Runs the logic through the kit's OpenROAD flow in `build/flow` and prints its slack and violations (7 to 11 minutes on two cores) |
