@@ -372,9 +372,10 @@ run or test that covers each item now.
 The design as it stood at its first sign-off was reviewed on its netlists,
 benches and measurement code, with short decks and logic cases of the
 reviewers' own at single corners (items E1 to E12). The rows below are the
-items that the pump, the PFD's load and the loop gain in pulses answer; the
-others are not built yet. The figures come from the clean-clone run of
-``.ci/run`` on 9644e75.
+items answered so far. E3, E4 and E7 are not built yet, nor are the supply
+step of E8 and most of E12. The figures of E1 to E6 come from the clean-clone
+run of ``.ci/run`` on 9644e75, and the cases of E8 to E12 from the logic and
+driver benches on d1f9b12.
 
 .. list-table::
    :header-rows: 1
@@ -476,3 +477,14 @@ others are not built yet. The figures come from the clean-clone run of
        lost and returns ``FERRY_RELOCKED`` without a restart.
      - The driver-bench case ``service_after_relock`` and
        ``tests/test_driver.py``.
+   * - E12
+     - Minor items: the old KCAL kept on a relock after a reference change,
+       a driver poll budget counted in reads, a restart of a calibration that
+       reset had already started, STATUS fields crossing to the bus bit by
+       bit, and the time-stepped model's held vctrl and typed constants.
+     - Minor
+     - STATUS, ERROR, BAND, PUMP and GAIN cross to the bus as one word
+       through a request and acknowledge handshake. The other items are not
+       built yet.
+     - The logic bench, whose every case reads STATUS through the
+       handshake.
