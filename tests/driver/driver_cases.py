@@ -174,16 +174,30 @@ async def clean_ff_250mhz(dut):
     await clean_case(dut, "clean_ff_250mhz", "ff", 250e6)
 
 
-@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
-async def loss_and_relock(dut):
-    name = "loss_and_relock"
-    reference = 225e6
+async def locked_at_tt(dut, reference):
+    """Bring the loop up through the driver at tt, return the bench, host and problems."""
     bench = Bench(dut, "tt", reference)
     await bench.start()
     host = Host(bench)
     problems = []
     code = await host.call("ferry_bring_up", round(reference), POLLS)
     expect(problems, code, "ok")
+    return bench, host, problems
+
+
+async def drop_lock(bench, reference, problems):
+    """Push the ring 30 % fast until the logic drops lock, then let it go."""
+    bench.loop.pinned_hz = reference * timestep.DIVIDE * 1.3
+    if not await bench.wait_state([STATE_START], 2.0):
+        problems.append("no loss of lock with the ring 30 % fast")
+    bench.loop.pinned_hz = None
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def loss_and_relock(dut):
+    name = "loss_and_relock"
+    reference = 225e6
+    bench, host, problems = await locked_at_tt(dut, reference)
     first = await bench.read(PUMP)
 
     # Check that a loop in lock is left alone
@@ -193,11 +207,7 @@ async def loss_and_relock(dut):
     if bench.started_since(before):
         problems.append("calibration restarted while in lock")
 
-    # Push the ring 30 % fast until the logic drops lock, then let it go
-    bench.loop.pinned_hz = reference * timestep.DIVIDE * 1.3
-    if not await bench.wait_state([STATE_START], 2.0):
-        problems.append("no loss of lock with the ring 30 % fast")
-    bench.loop.pinned_hz = None
+    await drop_lock(bench, reference, problems)
     status = await bench.read(STATUS)
     if not status & LOST:
         problems.append(f"STATUS {status:#04x} without lost before the relock")
@@ -220,23 +230,14 @@ async def loss_and_relock(dut):
            f"lost flagged, relocked {returned_at - called_at:.2f} us after the call, code {first} then {second}")
 
 
-
 @cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
 async def service_after_relock(dut):
     name = "service_after_relock"
     reference = 225e6
-    bench = Bench(dut, "tt", reference)
-    await bench.start()
-    host = Host(bench)
-    problems = []
-    code = await host.call("ferry_bring_up", round(reference), POLLS)
-    expect(problems, code, "ok")
+    bench, host, problems = await locked_at_tt(dut, reference)
 
-    # Drop lock with the ring 30 % fast and let the logic relock by itself
-    bench.loop.pinned_hz = reference * timestep.DIVIDE * 1.3
-    if not await bench.wait_state([STATE_START], 2.0):
-        problems.append("no loss of lock with the ring 30 % fast")
-    bench.loop.pinned_hz = None
+    # Drop lock and let the logic relock by itself
+    await drop_lock(bench, reference, problems)
     if await bench.wait_locked(10.0) is None:
         problems.append("the logic did not relock by itself")
     status = await bench.read(STATUS)
