@@ -21,10 +21,12 @@ STEP_EDGE = 2
 WINDOW = 64e-9
 CHECK_CYCLES = 10
 CHECK_START = 3e-9
+WARMUP_CYCLES = 3
+BALANCE_RUNS = 3
 SETTLE_BAND = 5e-12
 LOCK_BAND = 5e-12
 FREQUENCY_TOLERANCE = 1e-3
-GAIN_WINDOW = (0.5, 2.0)
+GAIN_WINDOW = (0.8, 1.2)
 DRIVER_DELAY = 5e-12
 
 # Keep the behavioural runs at 2.5 ps. At 5 ps the behavioural divider's output stopped
@@ -91,14 +93,32 @@ def cell_text(env):
 
 
 def phase_detector_gain(env, reference, code, vctrl, name):
-    """Return the phase detector gain near zero, measured in pulses at the locked code and vctrl."""
-    label = f"{name} MHz pulsed run"
-    result = pulsed.measure(env["header"], cell_text(env), env["vdd"], env["rfac"], env["cfac"], code, vctrl,
-                            reference, env["dir"] / f"kpd{name}", f"kpd{name}", errors=pulsed.NEAR_ERRORS)
-    print("\n".join(pulsed.report(result, label)))
-    print(f"{name} MHz: the step model takes Kpd {result['near'] * 1e6:.2f} uA near zero "
-          f"(transistor run in pulses)")
-    return result["near"]
+    """Return the phase detector gain and the error at which the pump's charge balances.
+
+    A first pulsed run at +-5 ps gives the charge at zero error, from which the balance
+    is estimated. A second run adds 5 ps either side of that estimate, which gives the
+    gain where the locked loop runs, and runs again where the balance falls outside.
+    """
+    def run(errors, tag):
+        result = pulsed.measure(env["header"], cell_text(env), env["vdd"], env["rfac"], env["cfac"], code, vctrl,
+                                reference, env["dir"] / f"kpd{name}{tag}", f"kpd{name}{tag}", errors=errors)
+        print("\n".join(pulsed.report(result, f"{name} MHz pulsed run{tag}")))
+        return result
+
+    near = run(pulsed.NEAR_ERRORS, "")
+    estimate = -near["offset"] / near["near"]
+    for attempt in range(BALANCE_RUNS):
+        low, high = pulsed.locked_errors(estimate)
+        around = run(pulsed.NEAR_ERRORS + (low, high), f"_locked{attempt}")
+        estimate = pulsed.balance_error(around["table"], around["offset"])
+        if low <= estimate <= high:
+            break
+        print(f"{name} MHz: the balance at {estimate * 1e12:+.2f} ps lies outside the run's "
+              f"{low * 1e12:+.1f} to {high * 1e12:+.1f} ps, so the run goes again around it")
+    balance, gain = pulsed.balance(around["table"], around["offset"], low, high)
+    print(f"{name} MHz: the pump's charge balances at {balance * 1e12:+.2f} ps, and the step model takes "
+          f"Kpd {gain * 1e6:.2f} uA there ({near['near'] * 1e6:.2f} uA near zero, transistor runs in pulses)")
+    return gain, balance
 
 
 def choose_presets(env, reference, middle, name):
@@ -119,7 +139,8 @@ def choose_presets(env, reference, middle, name):
 
 def loop_model(env, reference, presets):
     """Return the step model of the loop at the corner's phase detector gain, filter and ring gain."""
-    icp = phase_detector_gain(env, reference, presets["code"], presets["vctrl"], presets["name"])
+    icp, balance = phase_detector_gain(env, reference, presets["code"], presets["vctrl"], presets["name"])
+    presets["balance"] = balance
     netlist = (Path.cwd() / "build/netlist/lf.spice").read_text()
     filter_values = spice.filter_values(netlist, env["rfac"], env["cfac"])
     return step.Loop(icp, presets["kvco"], reference, divide=DIVIDE, **filter_values)
@@ -140,6 +161,23 @@ def lf_c1_node():
 def reference_source(reference, delay):
     period = 1 / reference
     return [f"vref refsrc 0 pulse(0 {{vdd}} {delay:.6e} 10p 10p {period / 2 - 10e-12:.6e} {period:.6e})",
+            "xd1 refsrc refmid vdd 0 drive_inv",
+            "xd2 refmid ref vdd 0 drive_inv",
+            "cw1 ref 0 {cwire}", "cw3 refmid 0 {cwire}"]
+
+
+def stepped_reference(reference, delay, step_edge, phase_step, stop, vdd):
+    """Return the reference source whose edges from step_edge on come phase_step early.
+
+    delay places the source's edges as reference_timing gives them, and step_edge is
+    the time at the PFD of the first stepped edge.
+    """
+    period = 1 / reference
+    count = int(np.ceil((stop - delay) / period)) + 1
+    edges = delay + period * np.arange(count)
+    steps = np.where(edges + DRIVER_DELAY + 5e-12 >= step_edge + phase_step - period / 2, -phase_step, 0.0)
+    points = pulsed.source_pwl(edges, steps, period, vdd)
+    return [f"vref refsrc 0 pwl({points})",
             "xd1 refsrc refmid vdd 0 drive_inv",
             "xd2 refmid ref vdd 0 drive_inv",
             "cw1 ref 0 {cwire}", "cw3 refmid 0 {cwire}"]
@@ -200,7 +238,7 @@ def supplies():
     return ["vsup vdd 0 {vdd}", "vpll vddpll 0 {vdd}", "vlow low 0 0"]
 
 
-def behavioural_deck(env, reference, presets, delay, release, stop, step_size, name):
+def behavioural_deck(env, reference, presets, source, release, stop, step_size, name):
     """Deck of the loop with the fitted oscillator and divider models, pump side on transistors.
 
     It starts from the operating point at full supply, with the filter at the locked
@@ -214,7 +252,7 @@ def behavioural_deck(env, reference, presets, delay, release, stop, step_size, n
              f".include {root / 'build/netlist/models/vco_behav.spice'}",
              f".include {root / 'build/netlist/models/div_behav.spice'}",
              *supplies(), "ven en 0 {vdd}", pfd_enable(release)]
-    lines += reference_source(reference, delay)
+    lines += source
     lines += pump_side(code)
     lines += [f"xvco vctrl en phase ring vddpll 0 vco_behav fcenter={fcenter:.6e} "
               f"vcenter={vctrl:.6f} kslope={kvco:.6e} kcurve=0 edges=0",
@@ -247,7 +285,7 @@ def pump_operating_point(env, reference, presets):
     return preset
 
 
-def transistor_deck(env, reference, presets, start, delay, release, stop, step_size, name):
+def transistor_deck(env, reference, presets, start, source, release, stop, step_size, name):
     """Deck of the whole loop on transistors at full supply, from the given vctrl and C1.
 
     The pump side starts from its operating point. The ring's enable rises after the
@@ -260,7 +298,7 @@ def transistor_deck(env, reference, presets, start, delay, release, stop, step_s
     lines = [f"* whole loop on transistors {name}", includes(env), inverter_subckt(),
              *supplies(), "ven en 0 {vdd}", "vsettle settle 0 {vdd}",
              pfd_enable(release), window_clear(release)]
-    lines += reference_source(reference, delay)
+    lines += source
     lines += [("xpll ref clk_p clk_n fb div4 div16 en pfd_en settle clr pe " + " ".join(bits) + " "
                + " ".join(code_levels(code)) + " low low low low low vddpll 0 ferry_pll"),
               "cp clk_p 0 {20f}", "cn clk_n 0 {20f}", "cw2 fb 0 {cwire}",
@@ -310,19 +348,29 @@ def settle_time(model):
 
 
 def settling_run(env, reference, presets, settle):
-    """Settle a 300 ps reference phase step with the behavioural oscillator and divider."""
+    """Settle a 300 ps reference phase step with the behavioural oscillator and divider.
+
+    The PFD is released with fb behind the reference by the pump's balance error, so
+    that the pump runs a few cycles in lock before the step.
+    """
     vdd = env["vdd"]
     period = 1 / reference
     started = time.monotonic()
-    step_edge = (STEP_EDGE + 0.75) * period - PHASE_STEP
-    delay, release = reference_timing(reference, step_edge)
+    first = (STEP_EDGE + 0.75) * period - presets["balance"]
+    step_edge = first + WARMUP_CYCLES * period - PHASE_STEP
+    delay, release = reference_timing(reference, first)
     stop = round((step_edge + settle + WINDOW + period / 2) * 1e12) * 1e-12
+    source = stepped_reference(reference, delay, step_edge, PHASE_STEP, stop, vdd)
     name = f"settle{presets['name']}"
     print(f"settling run at {reference / 1e6:.0f} MHz: started, {stop * 1e9:.0f} ns of simulated time")
-    run_with_steps(lambda size: behavioural_deck(env, reference, presets, delay, release, stop, size, name),
+    run_with_steps(lambda size: behavioural_deck(env, reference, presets, source, release, stop, size, name),
                    BEHAVIOURAL_STEPS, env, name, stop)
     cpu = cpu_seconds(env, name)
     wave = spice.read_wrdata(env["dir"] / f"{name}.dat")
+
+    # ring frequency before the release, from the fb edges
+    feedback = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2)
+    frequency = measure.edge_frequency(feedback, 0.0, release, divide=DIVIDE) - DIVIDE * reference
 
     edges, errors = phase_errors(wave, vdd, step_edge - period / 4, stop)
     np.savetxt(env["dir"] / f"{name}_phase_error.txt", np.column_stack([edges, errors]),
@@ -331,19 +379,19 @@ def settling_run(env, reference, presets, settle):
     # Measure reference edges that lie half a period or more before the stop, so that
     # each one's fb edge is in the record.
     window_end = stop - period / 2
-    window_ref = measure.edges_in(edges, window_end - WINDOW, window_end)
+    inside = (edges >= window_end - WINDOW) & (edges < window_end)
+    window_ref = edges[inside]
     if window_ref.size < 4:
         raise measure.MeasureError("too few reference edges in the settling run's window")
-    window_fb = measure.edges_in(measure.crossings(wave["time"], wave["v(fb)"], vdd / 2),
-                                 window_ref[0] - period / 2, window_ref[-1] + period / 2)
+    window_fb = measure.edges_in(feedback, window_ref[0] - period / 2, window_ref[-1] + period / 2)
     locked, window_error = measure.lock_decision(window_ref, window_fb, period, LOCK_BAND, FREQUENCY_TOLERANCE)
-    result = {"locked": locked, "cpu": cpu, "edges": edges, "errors": errors,
-              "wall": (time.monotonic() - started) / 60}
+    result = {"locked": locked, "cpu": cpu, "edges": edges, "errors": errors, "window": np.nonzero(inside)[0],
+              "frequency": frequency, "wall": (time.monotonic() - started) / 60}
     print(f"settling run at {reference / 1e6:.0f} MHz: ended after {result['wall']:.1f} min")
-    print(f"settling run at {reference / 1e6:.0f} MHz: phase error {errors[0] * 1e12:.1f} ps at the step, "
-          f"{errors[-1] * 1e12:.2f} ps at the end, locked {locked}")
+    print(f"settling run at {reference / 1e6:.0f} MHz: ring {frequency / 1e6:+.3f} MHz off before the release, "
+          f"phase error {errors[0] * 1e12:.1f} ps at the step, {errors[-1] * 1e12:.2f} ps at the end, locked {locked}")
     if locked:
-        result["spe"] = float(np.mean(window_error))
+        result["window_mean"] = float(np.mean(window_error))
         result["settling"] = measure.settling_time(edges, errors, SETTLE_BAND, step_edge)
         result["spur"] = measure.phase_spur_dbc(wave["time"], wave["v(phase)"], reference,
                                                 window_ref[0], window_ref[-1])
@@ -359,21 +407,26 @@ def open_loop_frequency(wave, vdd, window):
 
 
 def check_run(env, reference, presets, model):
-    """Run ten reference cycles on transistors alone, from the model's locked point and 40 ps off."""
+    """Run ten reference cycles on transistors alone after a 40 ps step from the pump's balance.
+
+    The PFD is released with fb behind the reference by the balance error and runs a
+    few cycles there, because the pump's first pulses after a release carry more charge
+    than its periodic state. Then the reference steps 40 ps ahead.
+    """
     vdd = env["vdd"]
     period = 1 / reference
     target = DIVIDE * reference
     started = time.monotonic()
     presets = dict(presets, operating_point=pump_operating_point(env, reference, presets))
-    deck = lambda start, delay, release, stop, name: (lambda size: transistor_deck(
-        env, reference, presets, start, delay, release, stop, size, name))
+    deck = lambda start, source, release, stop, name: (lambda size: transistor_deck(
+        env, reference, presets, start, source, release, stop, size, name))
 
     # open loop from the calibrated vctrl
     locked_point = np.array([presets["vctrl"], presets["vctrl"]])
     probe_stop = round((CHECK_START + 1.5 * period + 0.1e-9) * 1e12) * 1e-12
     name = f"check{presets['name']}"
     print(f"check run at {reference / 1e6:.0f} MHz: started with the open-loop run")
-    used = run_with_steps(deck(locked_point, 1e-9, None, probe_stop, f"{name}_open"),
+    used = run_with_steps(deck(locked_point, reference_source(reference, 1e-9), None, probe_stop, f"{name}_open"),
                           corner_steps(env, CHECK_STEPS), env, f"{name}_open", probe_stop)
     cpu = cpu_seconds(env, f"{name}_open")
     wave = spice.read_wrdata(env["dir"] / f"{name}_open.dat")
@@ -383,8 +436,8 @@ def check_run(env, reference, presets, model):
     print(f"check run at {reference / 1e6:.0f} MHz: the open loop runs at {frequency / 1e9:.4f} GHz, {error / 1e6:+.2f} MHz from the target; "
           f"vctrl and C1 start {-error / presets['kvco'] * 1e3:+.2f} mV off the calibrated point")
 
-    # Move fb by the phase that the frequency change adds from the ring's start, and put
-    # the first reference edge CHECK_OFFSET ahead of it.
+    # Move fb by the phase that the frequency change adds from the ring's start, put the
+    # first reference edge the balance error ahead of it and the stepped one CHECK_OFFSET more.
     feedback = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2)
     references = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2)
     later = feedback[feedback > CHECK_START + period / 2]
@@ -392,22 +445,28 @@ def check_run(env, reference, presets, model):
         raise spice.SpiceError("no feedback or reference edge in the open-loop run")
     driver = (references[0] - 1e-9 - 5e-12) % period
     first_fb = later[0] + error / target * later[0]
-    first = first_fb - CHECK_OFFSET
+    first = first_fb - presets["balance"]
+    step_edge = first + WARMUP_CYCLES * period - CHECK_OFFSET
     delay, release = reference_timing(reference, first, driver)
-    stop = round((first + (CHECK_CYCLES - 0.25) * period) * 1e12) * 1e-12
+    stop = round((step_edge + (CHECK_CYCLES - 0.25) * period) * 1e12) * 1e-12
+    source = stepped_reference(reference, delay, step_edge, CHECK_OFFSET, stop, vdd)
     # Start the check at the step that the open-loop run finished, whose frequency it corrects
-    run_with_steps(deck(start, delay, release, stop, name), CHECK_STEPS[CHECK_STEPS.index(used):], env, name, stop)
+    run_with_steps(deck(start, source, release, stop, name), CHECK_STEPS[CHECK_STEPS.index(used):], env, name, stop)
     cpu += cpu_seconds(env, name)
     wave = spice.read_wrdata(env["dir"] / f"{name}.dat")
     time_axis = wave["time"]
 
-    # count and correction
-    last = first + (CHECK_CYCLES - 0.5) * period
-    reference_edges = measure.edges_in(measure.crossings(time_axis, wave["v(ref)"], vdd / 2),
-                                       first - period / 4, last)
-    feedback_edges = measure.edges_in(measure.crossings(time_axis, wave["v(fb)"], vdd / 2),
-                                      first - period / 2, last + period / 2)
+    # ring frequency before the release
     clock_edges = measure.crossings(time_axis, wave["v(clk_p)"], vdd / 2)
+    residual = measure.edge_frequency(clock_edges, CHECK_START / 2, release, least=16) - target
+    print(f"check run at {reference / 1e6:.0f} MHz: the ring runs {residual / 1e6:+.3f} MHz off the target before the release")
+
+    # count and correction from the step on
+    last = step_edge + (CHECK_CYCLES - 0.5) * period
+    reference_edges = measure.edges_in(measure.crossings(time_axis, wave["v(ref)"], vdd / 2),
+                                       step_edge - period / 4, last)
+    feedback_edges = measure.edges_in(measure.crossings(time_axis, wave["v(fb)"], vdd / 2),
+                                      step_edge - period / 2, last + period / 2)
     verdict = measure.lock_check(reference_edges, feedback_edges, clock_edges, period, DIVIDE,
                                  model.gain_per_cycle(), model.r1, model.c1, model.c2, *GAIN_WINDOW)
     try:
@@ -423,7 +482,7 @@ def check_run(env, reference, presets, model):
           f"(ratio {verdict['ratio']:.2f}), static error {verdict['static'] * 1e12:.1f} ps")
 
     # power and duty over the last eight cycles
-    window = (first + 1.5 * period, first + 9.5 * period)
+    window = (step_edge + 1.5 * period, step_edge + 9.5 * period)
     power = measure.mean_power(time_axis, wave["i(vpll)"], vdd, *window)
     clock = measure.edges_in(clock_edges, *window)
     inside = (time_axis >= window[0]) & (time_axis <= window[1])
@@ -436,18 +495,17 @@ def check_run(env, reference, presets, model):
     wall = (time.monotonic() - started) / 60
     print(f"check run at {reference / 1e6:.0f} MHz: ended after {wall:.1f} min")
     return {"verdict": verdict, "errors": errors, "edges": reference_edges, "power": power, "duty": duty, "cpu": cpu,
-            "window_flag": window_flag, "name": name, "wall": wall}
+            "window_flag": window_flag, "name": name, "wall": wall, "frequency": residual}
 
 
-def compare(model, name, edges, measured, static, folder):
-    """Fit the model to one run's response, save both, and return the error in % of the step."""
-    frequency, modelled, _ = step.fit_response(model, measured, static)
-    error = step.model_error_pct(model, measured, static)
+def compare(model, name, edges, measured, static, frequency, folder):
+    """Start the model from one run's first error and frequency, save both, and return the error in % of the step."""
+    error, modelled = step.model_error(model, measured, static, frequency)
     np.savetxt(folder / f"{name}_model.txt", np.column_stack([edges, measured, modelled]),
-               header=f"{name} run against the model: reference edge (s), measured and modelled "
-                      f"phase error (s), fitted initial frequency error {frequency:.6e} Hz")
-    print(f"model against the {name} run: {error:.2f} % of the step, initial frequency error "
-          f"{frequency / 1e6:+.2f} MHz, static error {static * 1e12:.2f} ps")
+               header=f"{name} run against the model: reference edge (s), measured and modelled phase error (s); "
+                      f"static error {static:.6e} s and frequency error {frequency:.6e} Hz from the runs")
+    print(f"model against the {name} run: {error:.2f} % of the step, from {measured[0] * 1e12:.2f} ps, "
+          f"frequency error {frequency / 1e6:+.3f} MHz, static error {static * 1e12:.2f} ps")
     return error
 
 
@@ -455,13 +513,15 @@ def model_agreement(env, model, settled, checked):
     """Return the larger model error of the settling and check runs, in % of each run's step.
 
     Both take the static error of the settling run, whose pump and PFD are those of the
-    check run, and fit their own initial frequency error.
+    check run, and each its own first error and its ring's frequency before the release.
     """
     suffix = checked["name"][len("check"):]
-    errors = [compare(model, f"settling{suffix}", settled["edges"], settled["errors"], settled["spe"], env["dir"])]
+    errors = [compare(model, f"settling{suffix}", settled["edges"], settled["errors"], settled["spe"],
+                      settled["frequency"], env["dir"])]
     if checked["errors"] is None:
         return None
-    errors.append(compare(model, f"check{suffix}", checked["edges"], checked["errors"], settled["spe"], env["dir"]))
+    errors.append(compare(model, f"check{suffix}", checked["edges"], checked["errors"], settled["spe"],
+                          checked["frequency"], env["dir"]))
     return measure.worst_magnitude(errors)
 
 
@@ -500,6 +560,11 @@ def report(env, reference, presets, model, settled, checked, first):
     show("power_mw", f"{checked['power'] * 1e3:.4f}")
     show("clock_duty_pct", f"{checked['duty']:.3f}")
     if settled["locked"]:
+        # Take the model's remaining tail off the window's mean
+        settled["spe"] = step.settled_error(model, settled["errors"], settled["window"], settled["frequency"])
+        print(f"static error at {reference / 1e6:.0f} MHz: {settled['window_mean'] * 1e12:.3f} ps over the window, "
+              f"{settled['spe'] * 1e12:.3f} ps with the model's tail taken off, "
+              f"{presets['balance'] * 1e12:.3f} ps where the pump's pulsed charge balances")
         show("spe_ps", f"{settled['spe'] * 1e12:.3f}")
         show("settling_ns", f"{settled['settling'] * 1e9:.2f}")
         show("spur_dbc", f"{settled['spur']:.2f}")

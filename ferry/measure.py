@@ -91,6 +91,14 @@ def edges_in(edges, start, stop):
     return edges[(edges >= start) & (edges < stop)]
 
 
+def edge_frequency(edges, start, stop, divide=1, least=2):
+    """Return divide times the mean rate of the edges in [start, stop)."""
+    edges = edges_in(_finite_edges(edges), start, stop)
+    if edges.size < max(least, 2):
+        raise MeasureError(f"{edges.size} edges in the window, fewer than {max(least, 2)}")
+    return divide * (edges.size - 1) / (edges[-1] - edges[0])
+
+
 def mean_power(time, current, vdd, start, stop):
     """Return the mean power drawn from a supply over [start, stop].
 

@@ -320,6 +320,48 @@ def gains(table):
     return result
 
 
+def balance_error(table, offset):
+    """Return the error at which a cycle's whole charge is zero, by linear interpolation."""
+    errors = np.array(sorted(table), dtype=float)
+    total = np.array([offset + table[error] for error in errors])
+    if not np.all(np.isfinite(total)) or errors.size < 2:
+        raise PulsedError("the charge table has too few or non-finite charges")
+    if np.any(np.diff(total) <= 0):
+        raise PulsedError("the charge does not rise with the error")
+    if not total[0] <= 0 <= total[-1]:
+        raise PulsedError(f"the charge does not cross zero between {errors[0] * 1e12:+g} and "
+                          f"{errors[-1] * 1e12:+g} ps, so the run misses the locked point")
+    return float(np.interp(0.0, total, errors))
+
+
+def balance(table, offset, low, high):
+    """Return the error at which a cycle's whole charge is zero, and the gain there.
+
+    offset is the charge a cycle at zero error and table each error's charge over it.
+    The gain is the slope between the run errors low and high, which must hold the
+    balance between them, so a locked loop's own gain is taken.
+    """
+    if low not in table or high not in table or not low < high:
+        raise PulsedError(f"the table holds no run at {low * 1e12:+g} and {high * 1e12:+g} ps")
+    static = balance_error(table, offset)
+    if not low <= static <= high:
+        raise PulsedError(f"the balance at {static * 1e12:+.2f} ps lies outside {low * 1e12:+g} to {high * 1e12:+g} ps")
+    gain = (table[high] - table[low]) / (high - low)
+    return static, float(gain)
+
+
+def locked_errors(static, span=NEAR, step=0.1e-12):
+    """Return the two errors span either side of an expected balance, on a step grid."""
+    if not math.isfinite(static):
+        raise PulsedError("the expected balance is not finite")
+    centre = round(static / step) * step
+    # Keep clear of the zero and +-span errors that the run already holds
+    while any(abs(error - taken) < step / 2 for error in (centre - span, centre + span)
+              for taken in (0.0, span, -span)):
+        centre += step
+    return (centre - span, centre + span)
+
+
 def measure(header, cells, vdd, rfac, cfac, code, vctrl, reference, folder, name, suffix="",
             errors=ERRORS, max_step=MAX_STEP, tolerances=TOLERANCES, timeout=1800,
             warmup=WARMUP, cycles=CYCLES):

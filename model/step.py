@@ -69,9 +69,10 @@ class Loop:
     def response(self, phase_step, cycles, frequency_error=0.0, static_error=0.0):
         """Return the phase error (fb minus reference, s) at each of cycles reference edges.
 
-        The reference steps ahead of fb by phase_step at edge 0. frequency_error (Hz of
-        the ring) sets C1 and vctrl off the locked point at the step, and static_error
-        is the error at which the pump's charge balances, so the loop settles there.
+        Were the pump idle, the first fb edge would lie phase_step after the first
+        reference edge, measured from the static error. frequency_error (Hz of the ring) sets C1 and vctrl off the
+        locked point from the start, and static_error is the error at which the pump's
+        charge balances, so the loop settles there and every error is offset by it.
         """
         for name, value in [("phase_step", phase_step), ("frequency_error", frequency_error),
                             ("static_error", static_error)]:
@@ -81,9 +82,15 @@ class Loop:
             raise StepError("the phase step must be under half a reference period")
         if cycles < 2:
             raise StepError("at least two cycles are needed")
+        # Place the first fb edge at phase_step after the first reference edge, with the
+        # ring running off its locked frequency from the start
         offset = frequency_error / self.kvco
         start = -self.period / 4
-        state = np.array([offset, offset, (start - phase_step - static_error) * self.reference])
+        speed = 1 + frequency_error / (self.divide * self.reference)
+        if speed <= 0:
+            raise StepError("the frequency error stops the ring")
+        lag = start + (phase_step - start) * speed
+        state = np.array([offset, offset, (start - lag) * self.reference])
         time = start
         errors = []
         for edge in range(cycles):
@@ -130,37 +137,63 @@ def settle_time(model, phase_step, band, cycles=200, frequency_error=0.0):
     return settling_cycles(errors, band, final=0.0) * model.period
 
 
-def fit_response(model, measured, static_error=0.0):
-    """Fit the initial frequency error and the phase step to a measured response.
+def pinned_response(model, first_error, cycles, frequency_error=0.0, static_error=0.0):
+    """Return the response whose first error, pump included, is first_error."""
+    target = first_error - static_error
+    phase_step = target
+    for _ in range(20):
+        errors = model.response(phase_step, cycles, frequency_error, static_error)
+        miss = errors[0] - first_error
+        if abs(miss) < 1e-16:
+            return errors
+        # Take the slope from a small second step, since the first pulse is nearly linear
+        probe = model.response(phase_step + 1e-13, 2, frequency_error, static_error)[0]
+        slope = (probe - errors[0]) / 1e-13
+        if not slope > 0:
+            raise StepError("the first error does not follow the phase step")
+        phase_step -= miss / slope
+    raise StepError("no phase step gives the first error")
 
-    measured holds the phase error at consecutive reference edges from the step on.
-    Returns (frequency_error in Hz, model errors, largest difference in s).
+
+def model_error(model, measured, static_error, frequency_error):
+    """Return the largest difference between a run and the model in % of its first error, and the model.
+
+    The model starts from the run's own first error and its measured frequency error,
+    so nothing is fitted.
     """
     measured = np.asarray(measured, dtype=float)
     if measured.ndim != 1 or measured.size < 4 or not np.all(np.isfinite(measured)):
         raise StepError("the measured response must be a finite 1-D list of at least four values")
     if not math.isfinite(static_error):
         raise StepError("static_error must be finite")
-    scale = max(abs(measured[0] - static_error), 1e-12)
-
-    def residual(values):
-        step, frequency_error = values[0] * scale, values[1] * 1e6
-        modelled = model.response(step, measured.size, frequency_error, static_error)
-        return (modelled - measured) / scale
-
-    fit = least_squares(residual, [1.0, 0.0], x_scale=[0.1, 1.0], diff_step=1e-4)
-    step, frequency_error = fit.x[0] * scale, fit.x[1] * 1e6
-    modelled = model.response(step, measured.size, frequency_error, static_error)
-    return float(frequency_error), modelled, float(np.max(np.abs(modelled - measured)))
-
-
-def model_error_pct(model, measured, static_error=0.0):
-    """Return the largest model error as a share of the initial step, in %."""
-    _, _, difference = fit_response(model, measured, static_error)
-    step = abs(np.asarray(measured, dtype=float)[0] - static_error)
-    if step == 0:
+    first = measured[0] - static_error
+    if first == 0:
         raise StepError("the measured response has no step")
-    return 100 * difference / step
+    modelled = pinned_response(model, measured[0], measured.size, frequency_error, static_error)
+    return 100 * float(np.max(np.abs(modelled - measured))) / abs(first), modelled
+
+
+def settled_error(model, measured, window, frequency_error=0.0, rounds=20):
+    """Return the static error of a run whose window still holds the model's slow tail.
+
+    window selects the cycles of measured that are averaged. The model's own error over
+    the window, from the run's first error less the static error, is taken off the
+    mean, and the two are solved together.
+    """
+    measured = np.asarray(measured, dtype=float)
+    if measured.ndim != 1 or measured.size < 4 or not np.all(np.isfinite(measured)):
+        raise StepError("the measured response must be a finite 1-D list of at least four values")
+    window = np.asarray(window)
+    if window.size == 0 or window.min() < 1 or window.max() >= measured.size:
+        raise StepError("the window must lie within the measured cycles, after the first")
+    static_error = float(np.mean(measured[window]))
+    for _ in range(rounds):
+        tail = pinned_response(model, measured[0] - static_error, measured.size, frequency_error)
+        update = float(np.mean(measured[window] - tail[window]))
+        if abs(update - static_error) < 1e-15:
+            return update
+        static_error = update
+    raise StepError("the static error and the model's tail did not converge")
 
 
 def quiet_time(model, phase_step, window, spread, cycles=400):

@@ -2,6 +2,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -72,21 +73,36 @@ def test_behavioural_run_that_stops_at_every_step_fails(monkeypatch, tmp_path):
 
 
 def test_step_model_takes_the_gain_measured_in_pulses(monkeypatch, tmp_path):
-    print("checking that the step model's gain comes from the pulsed run at the locked point")
+    print("checking that the step model's gain comes from the pulsed run at the pump's balance")
     (tmp_path / "cells.spice").write_text(".subckt lf a vss\nC1 a vss 16p\n.ends\n")
     (tmp_path / "netlist.spice").write_text(f".include {tmp_path / 'cells.spice'}\n")
     env = {"header": tmp_path / "header.spice", "netlist": tmp_path / "netlist.spice", "vdd": 0.735,
            "rfac": 0.63, "cfac": 0.66, "dir": tmp_path}
-    asked = {}
+    asked = []
+
+    # 25 uA a second up to 10 ps, 40 uA beyond, and -0.65 fC a cycle at zero error
+    def charge(error):
+        knee = 10e-12
+        if abs(error) <= knee:
+            return 25e-6 * error
+        return np.sign(error) * (25e-6 * knee + 40e-6 * (abs(error) - knee))
 
     def measured(header, cells, vdd, rfac, cfac, code, vctrl, reference, folder, name, errors):
-        asked.update(cells=cells, vdd=vdd, code=code, vctrl=vctrl, reference=reference, errors=errors)
-        return {"near": 41.5e-6, "plus": None, "minus": None, "table": {0.0: 0.0, 5e-12: 0.2e-15, -5e-12: -0.2e-15},
-                "offset": 0.0, "slopes": {5e-12: 41.5e-6}, "nominal": 40e-6, "code": code, "vctrl": vctrl,
-                "ratios": {"near": 41.5 / 40}}
+        asked.append(dict(cells=cells, code=code, vctrl=vctrl, reference=reference, errors=errors))
+        table = {0.0: 0.0, **{error: charge(error) for error in errors}}
+        return {"near": 25e-6, "plus": None, "minus": None, "table": table, "offset": -0.65e-15,
+                "slopes": {5e-12: 25e-6}, "nominal": 24e-6, "code": code, "vctrl": vctrl,
+                "ratios": {"near": 25 / 24}}
 
     monkeypatch.setattr(lock.pulsed, "measure", measured)
-    assert lock.phase_detector_gain(env, 200e6, 34, 0.3012, "200") == 41.5e-6
-    assert (asked["code"], asked["vctrl"], asked["reference"]) == (34, 0.3012, 200e6)
-    assert asked["errors"] == lock.pulsed.NEAR_ERRORS
-    assert ".subckt lf a vss" in asked["cells"] and ".include" not in asked["cells"]
+    gain, balance = lock.phase_detector_gain(env, 200e6, 34, 0.3012, "200")
+    assert gain == pytest.approx(40e-6, rel=1e-6)
+    assert balance == pytest.approx(10e-12 + 0.4e-15 / 40e-6, abs=0.05e-12)
+    # the first run around 26 ps finds the balance below it and runs again around 19.9 ps
+    assert [(call["code"], call["vctrl"], call["reference"]) for call in asked] == [(34, 0.3012, 200e6)] * 3
+    assert asked[0]["errors"] == lock.pulsed.NEAR_ERRORS
+    low, high = asked[1]["errors"][2:]
+    assert low == pytest.approx(21e-12) and high == pytest.approx(31e-12)
+    low, high = asked[2]["errors"][2:]
+    assert low == pytest.approx(14.9e-12) and high == pytest.approx(24.9e-12)
+    assert ".subckt lf a vss" in asked[0]["cells"] and ".include" not in asked[0]["cells"]

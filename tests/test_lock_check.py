@@ -14,7 +14,7 @@ FILTER = (loop.R1, loop.C1, loop.C2)
 
 def closed_loop_edges(kvco=KVCO, frequency_error=2e6, static=-8e-12, cycles=10):
     model = step.Loop(ICP, kvco, REFERENCE)
-    errors = model.response(40e-12 + static, cycles, frequency_error, static)
+    errors = model.response(40e-12, cycles, frequency_error, static)
     reference = 5e-9 + np.arange(cycles) * PERIOD
     return reference, reference + errors
 

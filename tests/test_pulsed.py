@@ -315,3 +315,43 @@ def test_out_of_range_points_fail_before_a_run(code, vctrl):
     print(f"asking for code {code!r} at {vctrl!r}")
     with pytest.raises(ValueError):
         pulsed.deck("header.spice", CELLS, VDD, code, vctrl, REFERENCE, "kpd")
+
+
+def test_balance_finds_the_locked_point_and_its_own_gain():
+    print("checking the balance error and the gain taken around it")
+    table = {0.0: 0.0, 20e-12: 0.6e-15, 30e-12: 1.0e-15}
+    static, gain = pulsed.balance(table, -0.8e-15, 20e-12, 30e-12)
+    assert static == pytest.approx(25e-12, abs=0.01e-12)
+    assert gain == pytest.approx(40e-6, rel=1e-9)
+    # a positive charge at zero error balances on the leading side
+    mirrored = {0.0: 0.0, -20e-12: -0.6e-15, -30e-12: -1.0e-15}
+    static, gain = pulsed.balance(mirrored, 0.8e-15, -30e-12, -20e-12)
+    assert static == pytest.approx(-25e-12, abs=0.01e-12)
+    assert gain == pytest.approx(40e-6, rel=1e-9)
+
+
+def test_balance_outside_the_run_or_garbled_fails():
+    table = {0.0: 0.0, 5e-12: 0.1e-15, -5e-12: -0.1e-15, 20e-12: 0.6e-15, 30e-12: 1.0e-15}
+    with pytest.raises(pulsed.PulsedError):
+        pulsed.balance(table, -0.3e-15, 20e-12, 30e-12)
+    with pytest.raises(pulsed.PulsedError):
+        pulsed.balance(table, -1.2e-15, 20e-12, 30e-12)
+    with pytest.raises(pulsed.PulsedError):
+        pulsed.balance(table, -0.8e-15, 20e-12, 25e-12)
+    with pytest.raises(pulsed.PulsedError):
+        pulsed.balance({0.0: 0.0, 20e-12: 0.6e-15, 30e-12: 0.5e-15}, -0.55e-15, 20e-12, 30e-12)
+    with pytest.raises(pulsed.PulsedError):
+        pulsed.balance({0.0: 0.0, 20e-12: float("nan"), 30e-12: 1.0e-15}, -0.8e-15, 20e-12, 30e-12)
+
+
+def test_locked_errors_straddle_the_balance():
+    low, high = pulsed.locked_errors(25.93e-12)
+    assert low == pytest.approx(20.9e-12) and high == pytest.approx(30.9e-12)
+    low, high = pulsed.locked_errors(-12.04e-12)
+    assert low == pytest.approx(-17.0e-12) and high == pytest.approx(-7.0e-12)
+    for estimate in (0.0, 5e-12, -10e-12):
+        low, high = pulsed.locked_errors(estimate)
+        assert min(abs(low - taken) for taken in (0.0, 5e-12, -5e-12)) > 0.05e-12
+        assert min(abs(high - taken) for taken in (0.0, 5e-12, -5e-12)) > 0.05e-12
+    with pytest.raises(pulsed.PulsedError):
+        pulsed.locked_errors(float("nan"))

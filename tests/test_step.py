@@ -61,21 +61,59 @@ def test_settling_cycles_of_a_known_list():
         step.settling_cycles(np.array([1.0, np.nan, 0.0]), 5.0)
 
 
-def test_fit_recovers_the_frequency_error():
+def test_pinned_response_starts_at_the_first_error():
+    model = step.Loop(ICP, KVCO, REFERENCE)
+    for frequency_error in (-4e6, 0.0, 3e6):
+        errors = step.pinned_response(model, 32e-12, 10, frequency_error, -8e-12)
+        assert errors[0] == pytest.approx(32e-12, abs=1e-15)
+        assert errors[-1] < 20e-12
+    unpinned = model.response(40e-12, 10, 3e6, -8e-12)
+    assert unpinned[0] < 32e-12
+
+
+def test_model_error_is_small_for_the_model_itself():
     model = step.Loop(ICP, KVCO, REFERENCE)
     measured = model.response(300e-12, 40, 3e6, -5e-12)
-    frequency_error, modelled, difference = step.fit_response(model, measured, -5e-12)
-    assert frequency_error == pytest.approx(3e6, rel=0.02)
-    assert difference < 0.5e-12
-    assert step.model_error_pct(model, measured, -5e-12) < 1
+    error, modelled = step.model_error(model, measured, -5e-12, 3e6)
+    assert error < 0.1
+    assert modelled == pytest.approx(measured, abs=1e-14)
 
 
-def test_model_error_shows_a_wrong_ring_gain():
+def test_model_error_shows_a_low_loop_gain():
+    model = step.Loop(ICP, KVCO, REFERENCE)
+    for share in (0.54, 0.25):
+        slow = step.Loop(share * ICP, KVCO, REFERENCE)
+        check = slow.response(40e-12, 10, 2e6, -8e-12)
+        assert step.model_error(model, check, -8e-12, 2e6)[0] > 20
+        settling = slow.response(300e-12, 60, 0.0, -8e-12)
+        assert step.model_error(model, settling, -8e-12, 0.0)[0] > 20
+    right = model.response(40e-12, 10, 2e6, -8e-12)
+    assert step.model_error(model, right, -8e-12, 2e6)[0] < 5
+
+
+def test_model_error_shows_a_wrong_ring_gain_or_frequency():
     model = step.Loop(ICP, KVCO, REFERENCE)
     measured = step.Loop(ICP, 2 * KVCO, REFERENCE).response(300e-12, 40, 0.0)
-    assert step.model_error_pct(model, measured) > 20
+    assert step.model_error(model, measured, 0.0, 0.0)[0] > 20
     small = step.Loop(ICP, 2 * KVCO, REFERENCE).response(40e-12, 10, 0.0)
-    assert step.model_error_pct(model, small) > 20
+    assert step.model_error(model, small, 0.0, 0.0)[0] > 20
+    drifting = model.response(40e-12, 10, 8e6)
+    assert step.model_error(model, drifting, 0.0, 0.0)[0] > 20
+    assert step.model_error(model, drifting, 0.0, -8e6)[0] > step.model_error(model, drifting, 0.0, 0.0)[0]
+
+
+def test_settled_error_takes_off_the_tail():
+    model = step.Loop(ICP, KVCO, REFERENCE)
+    measured = model.response(300e-12, 40, 0.0, -8e-12)
+    window = np.arange(11, 28)
+    assert abs(np.mean(measured[window]) + 8e-12) > 1e-12
+    assert step.settled_error(model, measured, window) == pytest.approx(-8e-12, abs=0.05e-12)
+    rising = model.response(300e-12, 40, 0.0, 6e-12)
+    assert step.settled_error(model, rising, window) == pytest.approx(6e-12, abs=0.05e-12)
+    with pytest.raises(step.StepError):
+        step.settled_error(model, measured, np.arange(30, 45))
+    with pytest.raises(step.StepError):
+        step.settled_error(model, measured[:3], [1])
 
 
 def test_bad_values_raise():
@@ -89,9 +127,11 @@ def test_bad_values_raise():
     with pytest.raises(step.StepError):
         model.response(3e-9, 10)
     with pytest.raises(step.StepError):
-        step.fit_response(model, [1e-12, np.nan, 0.0, 0.0])
+        step.model_error(model, [1e-12, np.nan, 0.0, 0.0], 0.0, 0.0)
     with pytest.raises(step.StepError):
-        step.fit_response(model, [])
+        step.model_error(model, [], 0.0, 0.0)
+    with pytest.raises(step.StepError):
+        step.model_error(model, [0.0, 1e-12, 0.0, 0.0], 0.0, 0.0)
 
 
 def test_quiet_time_of_the_nominal_loop():
