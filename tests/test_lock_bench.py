@@ -106,3 +106,24 @@ def test_step_model_takes_the_gain_measured_in_pulses(monkeypatch, tmp_path):
     low, high = asked[2]["errors"][2:]
     assert low == pytest.approx(14.9e-12) and high == pytest.approx(24.9e-12)
     assert ".subckt lf a vss" in asked[0]["cells"] and ".include" not in asked[0]["cells"]
+
+def test_stepped_reference_moves_the_edges_from_the_step_on():
+    print("checking the reference source's phase step")
+    reference, vdd = 250e6, 0.7
+    period = 1 / reference
+    first = 11e-9 - 27e-12
+    step_edge = first + 3 * period - 40e-12
+    delay, _ = lock.reference_timing(reference, first)
+    lines = lock.stepped_reference(reference, delay, step_edge, 40e-12, 40e-9, vdd)
+    values = [float(value) for value in lines[0].split("pwl(")[1].rstrip(")").split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    assert np.all(np.diff(times) >= 0)
+    # each rise starts where the level leaves 0 for vdd; it reaches the PFD 5 ps plus the drivers later
+    rises = times[1:][(levels[:-1] == 0) & (levels[1:] == vdd)] - lock.pulsed.EDGE
+    arrivals = rises + lock.DRIVER_DELAY + 5e-12
+    before = arrivals[arrivals < step_edge - period / 2]
+    after = arrivals[arrivals >= step_edge - period / 2]
+    assert np.min(np.abs(before - first)) == pytest.approx(0, abs=1e-15)
+    assert after[0] == pytest.approx(step_edge, abs=1e-15)
+    assert np.diff(after) == pytest.approx(np.full(after.size - 1, period), abs=1e-15)
+    assert after[0] - before[-1] == pytest.approx(period - 40e-12, abs=1e-15)

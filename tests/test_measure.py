@@ -193,3 +193,24 @@ def test_worst_magnitude_keeps_sign_in_either_order():
         measure.worst_magnitude([])
     with pytest.raises(measure.MeasureError):
         measure.worst_magnitude([1.0, np.nan])
+
+
+def test_edge_frequency_of_a_known_clock():
+    edges = 1e-9 + np.arange(20) / 8e9
+    assert measure.edge_frequency(edges, 0.0, 1.0) == pytest.approx(8e9, rel=1e-9)
+    feedback = 1e-9 + np.arange(5) / 250e6
+    assert measure.edge_frequency(feedback, 0.0, 1.0, divide=32) == pytest.approx(8e9, rel=1e-9)
+    # only the edges inside the window count
+    assert measure.edge_frequency(np.append(edges, 5e-9), 0.0, 4e-9) == pytest.approx(8e9, rel=1e-9)
+
+
+def test_edge_frequency_with_too_few_or_garbled_edges_fails():
+    edges = 1e-9 + np.arange(20) / 8e9
+    with pytest.raises(measure.MeasureError):
+        measure.edge_frequency(edges[:1], 0.0, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_frequency(edges, 0.0, 1.0, least=32)
+    garbled = edges.copy()
+    garbled[3] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.edge_frequency(garbled, 0.0, 1.0)
