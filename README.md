@@ -179,7 +179,7 @@ Kpd is the filter charge a cycle for each second of phase error, as the real `pf
 | Kpd below zero | −50 ps, 0 | (q(0) − q(−50 ps)) / 50 ps |
 | pd_gain_ratio | | each Kpd over the nominal code × unit current of the trim at the corner's supply and rfac |
 
-The model bench runs ±2, ±5, ±10, ±20 and ±50 ps at each reference's locked point, three runs side by side, logs the charge table and the symmetric slopes, and prints `pd_gain_ratio` three times a reference. The model uses Kpd near zero. The lock bench's step model and the hold bench run ±5 ps alone. In the clean-clone run on 9644e75 the model bench gives every `pd_gain_ratio` within 1.002 to 1.234 at tt, 1.059 to 1.189 at ss and 0.922 to 1.103 at ff, with Kpd near zero at 1.091 to 1.234, 1.154 to 1.189 and 0.996 to 1.040 of nominal (schematic pulsed runs).
+The model bench runs ±2, ±5, ±10, ±20 and ±50 ps at each reference's locked point, three runs side by side, logs the charge table and the symmetric slopes, and prints `pd_gain_ratio` three times a reference. The model uses Kpd near zero. The hold bench runs ±5 ps alone. The lock bench's step model takes Kpd where the locked loop runs, as described under Lock run. In the clean-clone run on 9644e75 the model bench gives every `pd_gain_ratio` within 1.002 to 1.234 at tt, 1.059 to 1.189 at ss and 0.922 to 1.103 at ff, with Kpd near zero at 1.091 to 1.234, 1.154 to 1.189 and 0.996 to 1.040 of nominal (schematic pulsed runs).
 
 At 8.0 GHz the bench estimates the jitter from 10 kHz to 100 MHz (`model/noise.py`). The sources are the reference (−130 dBc/Hz at 10 kHz falling 10 dB a decade to a −150 dBc/Hz floor, where the specification gives only the two figures), the pump's `.noise` scaled by its 40 ps reset pulse, R1's thermal noise, the ring's bias noise referred to vctrl, and the ring's own noise (`ferry/ring.py`). The divider's and the PFD's own noise are not modelled. The bench writes the corner's band curve file and runs the time-stepped model on it (`python3 -m ferry.closed_loop`), which runs `ferry_ctrl` under cocotb and Icarus from reset release to lock with a 200 MHz reference and gives `lock_time_us`.
 
@@ -197,12 +197,14 @@ The loop must hold lock over the whole operating range without a new band search
 
 The lock bench runs a 250 MHz and a 200 MHz reference (targets 8.0 and 6.4 GHz) in one command, so that both start at once. It first runs short block simulations at its corner, as calibration would: all eight bands at the middle tap side by side, once for both references, to pick the band nearest 32 times each reference, then that band at the other four taps, both references at once. Each run is its own deck, so how many run at once moves no figure. The middle-tap run is shared by the band choice and the band's curve. The pump code comes from the logic's integer trim (`model/trim.py`) on the div4 counts at the 0.36 and 0.64 taps, and the locked vctrl and the local gain there come from the band's cubic fit. The step model of `model/step.py` (the sampled loop with the corner's pump current, filter and local gain) then gives the settling time, and two runs go side by side:
 
-1. The settling run. The bias, PFD, pump and filter are transistors, and the oscillator and divider are the behavioural models of `benches/models/`, fitted to the band's local gain. The deck starts from its DC operating point at full supply, with the filter at the locked vctrl and the ring model's phase at zero, so the fb edges fall at known times and no alignment run is needed. The PFD is released on the reference's falling edge half a period before the first reference edge, which leads fb by 300 ps. The run lasts as long as the model needs to hold its error within 2.5 ps over a 64 ns window, and is measured over that window. It gives `spe_ps`, `settling_ns` and `spur_dbc`. The spur is read from the ring model's phase node (`v(phase)`), because fb samples the phase once a reference period and folds a reference ripple to DC.
-2. The check run. The whole of `ferry_pll`, `lockwin` included, is transistors, at full supply from the start. The pump side starts from its operating point at the locked vctrl, and each divider stage from one static state. The ring starts from its settled bias with `en` and `settle` high, and one ring node is held low for the operating point only, so that it starts at once. The open-loop run uses a 2 ps maximum step (1 ps if ngspice stops; at ff, where it stopped in both open-loop runs, it starts at 1 ps), and the check run starts at the step the open-loop run finished. The 2 ps step at tt moved the open-loop frequency by 0.08 % and the check's gain ratio from 1.22 to 1.24 against 1 ps (`signoff sim` runs of the lock bench at tt on the released cells). One open-loop run measures the ring's frequency, vctrl and C1 are moved by that error over the local gain, and the reference is placed 40 ps ahead of the predicted fb edge. The check run then releases the PFD on a falling reference edge and runs ten reference cycles. It gives `power_mw` and `clock_duty_pct` over its last eight cycles, and `window_flag`, which is 1 if `lockwin` sets `pe` at any time after the release (its clear is held until the release and low after it, so that any set is kept, where the sequencer clears it every cycle).
+The locked loop does not run at zero phase error. The pump leaves a charge a cycle at zero error (−0.65 fC at ss and 250 MHz), so it balances where the error makes up for it, +27.2 ps at ss and 250 MHz (schematic pulsed runs of the lock bench at ss). The step model therefore takes Kpd at that balance. A first pulsed run at ±5 ps gives the charge at zero error and an estimate of the balance, and a second run adds the errors 5 ps either side of it. The balance is where the whole charge of a cycle crosses zero, and Kpd is the slope between those two errors. A balance outside them runs again around it, up to three times. The pump's first pulses after the PFD's release carry more charge than its periodic state (at ss and 250 MHz, 1.00 fC against 0.31 fC on the first pulse at 40 ps and 0.33 against 0.12 fC on the second, read off the filter's capacitors in a 160 ns run of the check deck that released the PFD 40 ps off at once, schematic), so both runs release the PFD with fb behind the reference by the balance, run three cycles there, and then step the reference ahead.
 
-`locked` is 1 only when both runs pass. The settling run must lock: over the measured window, every reference edge pairs with exactly one fb edge, the phase error stays inside a 5 ps band, and the mean fb period equals the reference period within 0.1 %. The check run must show the right count (ten fb edges for ten reference edges, each within half a period, and 32 clock edges in every fb period) and a correction of the right size: each cycle's change of the fb edge is fitted against the earlier phase errors, weighted by the filter's sharing of each pump pulse between C2 and C1, and the fitted gain a cycle must lie within 0.5 to 2 times the model's Icp·R1·Kvco/(N·fref). An open loop gives a gain near zero, a reversed ring gain a negative one, and a divide-by-31 or 33 fails the count.
+1. The settling run. The bias, PFD, pump and filter are transistors, and the oscillator and divider are the behavioural models of `benches/models/`, fitted to the band's local gain. The behavioural divider drives fb through the divider's own two output inverters, so the PFD sees the real edge. The deck starts from its DC operating point at full supply, with the filter at the locked vctrl and the ring model's phase at zero, so the fb edges fall at known times and no alignment run is needed. The PFD is released on the reference's falling edge half a period before the first reference edge, and after the three cycles at the balance the reference steps 300 ps ahead. The run lasts as long as the model needs to hold its error within 2.5 ps over a 64 ns window, and is measured over that window. The window still holds the loop's slow tail, so `spe_ps` is the window's mean less the model's own error over the same cycles, solved together with the static error from which the model settles. It also gives `settling_ns` and `spur_dbc`. The spur is read from the ring model's phase node (`v(phase)`), because fb samples the phase once a reference period and folds a reference ripple to DC.
+2. The check run. The whole of `ferry_pll`, `lockwin` included, is transistors, at full supply from the start. The pump side starts from its operating point at the locked vctrl, and each divider stage from one static state. The ring starts from its settled bias with `en` and `settle` high, and one ring node is held low for the operating point only, so that it starts at once. The open-loop run uses a 2 ps maximum step (1 ps if ngspice stops; at ff, where it stopped in both open-loop runs, it starts at 1 ps), and the check run starts at the step the open-loop run finished. The 2 ps step at tt moved the open-loop frequency by 0.08 % and the check's gain ratio from 1.22 to 1.24 against 1 ps (`signoff sim` runs of the lock bench at tt on the released cells). One open-loop run measures the ring's frequency, vctrl and C1 are moved by that error over the local gain, and the reference is placed the balance ahead of the predicted fb edge. The check run then releases the PFD on a falling reference edge, runs three cycles at the balance, steps the reference 40 ps ahead and runs ten reference cycles from the step. It gives `power_mw` and `clock_duty_pct` over eight of those cycles, and `window_flag`, which is 1 if `lockwin` sets `pe` at any time after the release (its clear is held until the release and low after it, so that any set is kept, where the sequencer clears it every cycle).
 
-`model_error_pct` compares the step model with both runs. The model is fitted to each run's measured phase errors with the initial phase step and frequency error as free parameters and the settling run's static error, and the figure is the larger of the two largest differences, in % of each run's initial step. The settling run's ring carries the model's own gain, so only the check run can show an error in the ring's gain. The model's Kpd is measured in pulses near zero (±5 ps) at the code and the locked vctrl (`ferry/pulsed.py`), and R1, C1 and C2 are read from the filter's netlist with the corner's spread.
+`locked` is 1 only when both runs pass. The settling run must lock: over the measured window, every reference edge pairs with exactly one fb edge, the phase error stays inside a 5 ps band, and the mean fb period equals the reference period within 0.1 %. The check run must show the right count (ten fb edges for ten reference edges, each within half a period, and 32 clock edges in every fb period) and a correction of the right size: each cycle's change of the fb edge is fitted against the earlier phase errors, weighted by the filter's sharing of each pump pulse between C2 and C1, and the fitted gain a cycle must lie within 0.8 to 1.2 times the model's Icp·R1·Kvco/(N·fref), the specification's 20 % agreement on a phase step (`check_gain_ratio`, project rows `check_gain` and `check_gain_200mhz`). An open loop gives a gain near zero, a reversed ring gain a negative one, and a divide-by-31 or 33 fails the count.
+
+`model_error_pct` compares the step model with both runs, and nothing is fitted. The model starts from each run's first measured error after the step and from its ring's frequency error before the release (the fb edges of the settling run, the clock edges of the check run from 1.5 ns to the release), and settles to the settling run's `spe_ps`. The figure is the larger of the two largest differences, in % of each run's first error less the static error. The settling run's ring carries the model's own gain, so only the check run can show an error in the ring's gain. A loop with 0.54 or 0.25 of the model's gain scores over 20 % and the model's own response under 5 % (`tests/test_step.py`). The model's Kpd is measured in pulses at the balance (`ferry/pulsed.py`), and R1, C1 and C2 are read from the filter's netlist with the corner's spread. The 200 MHz figure is held by the project row `model_agreement_200mhz` to the same 20 %.
 
 The four runs of the two references go side by side, so the bench runs up to four ngspice processes after its calibration, and up to eight during it. The 250 MHz figures carry the plain names, and the 200 MHz figures carry `_200mhz` before their unit (`spe_200mhz_ps`, `locked_200mhz`).
 
