@@ -48,8 +48,9 @@ def now_us():
 class Bench:
     """One closed loop: the RTL, the model and the checks that hold in every case."""
 
-    def __init__(self, dut, corner, reference):
+    def __init__(self, dut, corner, reference, bus_ns=PCLK_NS):
         self.dut = dut
+        self.bus_ns = bus_ns
         self.curves = timestep.load_curves(CURVES[corner])
         self.loop = timestep.Loop(self.curves, window=WINDOW_S[corner])
         self.reference = reference
@@ -61,7 +62,7 @@ class Bench:
         dut = self.dut
         dut.rst_n.value = 0
         dut.ref_half_ps.value = 0.5e12 / self.reference if reference_running else 0.0
-        dut.pclk_half_ps.value = PCLK_NS * 500.0
+        dut.pclk_half_ps.value = self.bus_ns * 500.0
         dut.psel.value = 0
         dut.penable.value = 0
         dut.pwrite.value = 0
@@ -374,7 +375,7 @@ async def no_reference_before_start(dut):
     readback = await bench.read(KCAL_LOW) | (await bench.read(KCAL_HIGH)) << 8
     if readback != kcal:
         problems.append(f"KCAL read back {readback} against {kcal}")
-    await Timer(round(80 * PCLK_NS), unit="ns")
+    await Timer(round(80 * bench.bus_ns), unit="ns")
     error = await bench.read(ERROR)
     status = await bench.read(STATUS)
     if error != 4:
@@ -403,7 +404,7 @@ async def no_reference_while_locked(dut):
         problems.append("no lock before the reference stopped")
     else:
         bench.set_reference(0.0)
-        await Timer(round(80 * PCLK_NS), unit="ns")
+        await Timer(round(80 * bench.bus_ns), unit="ns")
         status = await bench.read(STATUS)
         error = await bench.read(ERROR)
         if status & 0x1:
@@ -638,8 +639,8 @@ async def no_reference_opens_loop(dut):
     bench.set_reference(0.0)
     for port in ("pfd_en", "code", "locked"):
         cocotb.start_soon(watch_port(port, lambda value: value == 0))
-    await Timer(round((timeout + 20) * PCLK_NS), unit="ns")
-    limit = (timeout + 2) * PCLK_NS * 1e-3
+    await Timer(round((timeout + 20) * bench.bus_ns), unit="ns")
+    limit = (timeout + 2) * bench.bus_ns * 1e-3
     for port in ("pfd_en", "code", "locked"):
         if port not in dropped:
             problems.append(f"{port} still on {(now_us() - last_edge[0]) * 1e3:.0f} ns after the last reference edge")
