@@ -4,9 +4,10 @@
 
 #include <stdint.h>
 
-/* Register access, provided by the platform */
+/* Register access and a free-running microsecond clock, provided by the platform */
 uint8_t reg_read(uint32_t address);
 void reg_write(uint32_t address, uint8_t value);
+uint32_t ferry_time_us(void);
 
 /* Register map */
 #define FERRY_CTRL        0x00u
@@ -37,7 +38,7 @@ void reg_write(uint32_t address, uint8_t value);
 #define FERRY_STATE_FAIL   9u
 
 #define FERRY_ID_VALUE          0xF3u
-#define FERRY_REFTIMEOUT_RESET  16u
+#define FERRY_REFTIMEOUT_MAX    255u
 
 /* KCAL times the reference frequency, in hertz (12039 at 200 MHz) */
 #define FERRY_KCAL_HZ  2407874271683ull
@@ -54,25 +55,28 @@ enum ferry_result {
     FERRY_NO_DEVICE       = 7,
     FERRY_BAD_REFERENCE   = 8,
     FERRY_UNKNOWN_ERROR   = 9,
-    FERRY_RELOCKED        = 10
+    FERRY_RELOCKED        = 10,
+    FERRY_BAD_BUS         = 11
 };
 
 /* Host access layer (ferry_access.c) */
 typedef uint8_t (*ferry_read_fn)(uint32_t address);
 typedef void (*ferry_write_fn)(uint32_t address, uint8_t value);
-void ferry_set_access(ferry_read_fn read, ferry_write_fn write);
+typedef uint32_t (*ferry_time_fn)(void);
+void ferry_set_access(ferry_read_fn read, ferry_write_fn write, ferry_time_fn time);
 
 /* Bring-up */
 uint32_t ferry_kcal(uint32_t reference_hz);
-int ferry_reset(uint32_t polls);
+uint32_t ferry_reftimeout(uint32_t reference_hz, uint32_t bus_hz);
+int ferry_reset(uint32_t reftimeout, uint32_t budget_us);
 int ferry_set_kcal(uint32_t kcal);
 int ferry_start(void);
-int ferry_wait_lock(uint32_t polls);
-int ferry_bring_up(uint32_t reference_hz, uint32_t polls);
+int ferry_wait_lock(uint32_t budget_us);
+int ferry_bring_up(uint32_t reference_hz, uint32_t bus_hz, uint32_t budget_us);
 
 /* Lock upkeep */
-int ferry_relock(uint32_t polls);
-int ferry_service(uint32_t polls);
+int ferry_relock(uint32_t reference_hz, uint32_t bus_hz, uint32_t budget_us);
+int ferry_service(uint32_t budget_us);
 
 const char *ferry_result_name(int result);
 

@@ -14,15 +14,18 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
 import ferry_cases  # noqa: E402
-from driver_library import READ_HOOK, RESULTS, WRITE_HOOK, load_library  # noqa: E402
+from driver_library import READ_HOOK, RESULTS, TIME_HOOK, WRITE_HOOK, load_library  # noqa: E402
 from ferry_cases import (  # noqa: E402
-    BAND, CTRL, ERROR, GAIN_HIGH, GAIN_LOW, KCAL_HIGH, KCAL_LOW, PUMP, RUN, STATE_START, STATUS,
-    Bench, now_us, outer_reference, record)
+    BAND, CTRL, ERROR, GAIN_HIGH, GAIN_LOW, KCAL_HIGH, KCAL_LOW, LOCK_LIMIT_US, PCLK_NS, PUMP, REFTIMEOUT,
+    RUN, STATE_START, STATUS, Bench, now_us, outer_reference, record)
 from model import timestep, trim  # noqa: E402
 
-POLLS = 1000
-SHORT_POLLS = 300
+BUDGET_US = 20
+SHORT_BUDGET_US = 9
 RETRY_HZ = 225e6
+RESET_KCAL = 12039
+FAST_BUS_NS = PCLK_NS / 6
+ALONE_US = 3
 CASE_LIMIT_US = 80
 LOCKED, LOST = 0x1, 0x2
 CROSSED_BITWISE = {KCAL_LOW: "KCAL", KCAL_HIGH: "KCAL", BAND: "BAND", PUMP: "PUMP"}
@@ -47,12 +50,15 @@ class Host:
     def __init__(self, bench):
         self.bench = bench
         self.library = library()
+        self.bus_hz = round(1e9 / bench.bus_ns)
         self.reads = collections.Counter()
         self.faults = []
         self.run = True
+        self.run_writes = []
         self.read_hook = READ_HOOK(self._read)
         self.write_hook = WRITE_HOOK(self._write)
-        self.library.ferry_set_access(self.read_hook, self.write_hook)
+        self.time_hook = TIME_HOOK(self._time)
+        self.library.ferry_set_access(self.read_hook, self.write_hook, self.time_hook)
 
     # A callback must not raise into C, so an access that fails is kept and read as zero
     def _read(self, address):
@@ -73,6 +79,19 @@ class Host:
             resume(self.bench.write)(address, value)
         except BaseException as error:  # noqa: BLE001
             self.faults.append(f"write {address:#x}: {error!r}")
+        if address == CTRL and value & RUN:
+            self.run_writes.append(now_us())
+
+    # Whole microseconds of simulation time, read in the simulator's own thread
+    def _time(self):
+        async def clock():
+            return int(now_us()) & 0xFFFFFFFF
+
+        try:
+            return resume(clock)()
+        except BaseException as error:  # noqa: BLE001
+            self.faults.append(f"time: {error!r}")
+            return 0
 
     async def call(self, name, *arguments):
         """Run one driver function in its own thread, return its result code."""
@@ -117,31 +136,54 @@ def ring_without_gain(corner, share):
     return timestep.check_curves({**curves, "bands_hz": rows})
 
 
+def reftimeout_for(reference, bus_hz):
+    """Return the REFTIMEOUT that covers four reference beats of eight cycles."""
+    return -(-32 * bus_hz // round(reference))
+
+
+def calibration_starts(bench):
+    return sum(1 for _, state in bench.states if state == STATE_START)
+
+
 # Clean start at one corner and reference
-async def clean_case(dut, name, corner, reference):
-    bench = Bench(dut, corner, reference)
+async def clean_case(dut, name, corner, reference, bus_ns=PCLK_NS):
+    bench = Bench(dut, corner, reference, bus_ns)
     await bench.start()
     host = Host(bench)
     called_at = now_us()
-    code = await host.call("ferry_bring_up", round(reference), POLLS)
+    code = await host.call("ferry_bring_up", round(reference), host.bus_hz, BUDGET_US)
     returned_at = now_us()
+    lock_us = returned_at - called_at
     problems = []
     expect(problems, code, "ok")
     if not int(dut.locked.value):
         problems.append("locked low when the driver returned")
+    if lock_us > LOCK_LIMIT_US:
+        problems.append(f"locked {lock_us:.2f} us after the call, limit {LOCK_LIMIT_US:.0f} us")
     kcal = trim.kcal_for(reference)
     written = await read_word(bench, KCAL_LOW, KCAL_HIGH)
     if written != kcal:
         problems.append(f"KCAL {written} against {kcal}")
+    timeout = await bench.read(REFTIMEOUT)
+    if timeout != reftimeout_for(reference, host.bus_hz):
+        problems.append(f"REFTIMEOUT {timeout} against {reftimeout_for(reference, host.bus_hz)}")
     gain = await read_word(bench, GAIN_LOW, GAIN_HIGH)
     pump = await bench.read(PUMP)
     if gain <= 0 or pump != trim.pump_code(gain, kcal):
         problems.append(f"code {pump} for gain count {gain}")
+
+    # Check that the calibration started by reset was kept when its KCAL was right
+    starts = calibration_starts(bench)
+    kept = kcal == RESET_KCAL and bus_ns == PCLK_NS
+    if kept and starts != 1:
+        problems.append(f"{starts} calibration starts where the one from reset had the right KCAL")
+    elif kcal != RESET_KCAL and starts != 2:
+        problems.append(f"{starts} calibration starts where KCAL had to be written")
     problems = bench.problems + host.faults + problems
     record(name, not problems, "; ".join(problems) or
-           f"KCAL {written}, band {int(dut.band.value)}, gain count {gain}, code {pump}, "
-           f"locked {returned_at - called_at:.2f} us after the call, {host.status_reads()} status polls",
-           kcal=written, code=pump, lock_us=returned_at - called_at)
+           f"KCAL {written}, REFTIMEOUT {timeout}, band {int(dut.band.value)}, gain count {gain}, code {pump}, "
+           f"locked {lock_us:.2f} us after the call (limit {LOCK_LIMIT_US:.0f} us), {starts} calibration starts, "
+           f"{host.status_reads()} status polls", kcal=written, band=int(dut.band.value), code=pump, lock_us=lock_us)
 
 
 @cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
@@ -174,13 +216,18 @@ async def clean_ff_250mhz(dut):
     await clean_case(dut, "clean_ff_250mhz", "ff", 250e6)
 
 
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def clean_tt_200mhz_fast_bus(dut):
+    await clean_case(dut, "clean_tt_200mhz_fast_bus", "tt", 200e6, FAST_BUS_NS)
+
+
 async def locked_at_tt(dut, reference):
     """Bring the loop up through the driver at tt, return the bench, host and problems."""
     bench = Bench(dut, "tt", reference)
     await bench.start()
     host = Host(bench)
     problems = []
-    code = await host.call("ferry_bring_up", round(reference), POLLS)
+    code = await host.call("ferry_bring_up", round(reference), host.bus_hz, BUDGET_US)
     expect(problems, code, "ok")
     return bench, host, problems
 
@@ -202,7 +249,7 @@ async def loss_and_relock(dut):
 
     # Check that a loop in lock is left alone
     before = now_us()
-    code = await host.call("ferry_service", POLLS)
+    code = await host.call("ferry_service", BUDGET_US)
     expect(problems, code, "ok")
     if bench.started_since(before):
         problems.append("calibration restarted while in lock")
@@ -214,7 +261,7 @@ async def loss_and_relock(dut):
 
     # Relock through the driver
     called_at = now_us()
-    code = await host.call("ferry_service", POLLS)
+    code = await host.call("ferry_service", BUDGET_US)
     returned_at = now_us()
     expect(problems, code, "ok")
     if not bench.started_since(called_at):
@@ -246,7 +293,7 @@ async def service_after_relock(dut):
 
     # Service the loop, which must only clear the flag
     called_at = now_us()
-    code = await host.call("ferry_service", POLLS)
+    code = await host.call("ferry_service", BUDGET_US)
     returned_at = now_us()
     expect(problems, code, "relocked")
     await Timer(500, unit="ns")
@@ -259,11 +306,76 @@ async def service_after_relock(dut):
     record(name, not problems, "; ".join(problems) or
            f"relocked by the logic, lost cleared {returned_at - called_at:.3f} us after the call, no restart")
 
-async def error_case(dut, name, corner, reference, wanted, bench=None, polls=POLLS):
+
+
+async def reset_logic(dut):
+    """Pulse the logic's reset while the loop model runs on."""
+    dut.rst_n.value = 0
+    await Timer(50, unit="ns")
+    dut.rst_n.value = 1
+
+
+async def calibration(bench):
+    band = await bench.read(BAND)
+    gain = await read_word(bench, GAIN_LOW, GAIN_HIGH)
+    code = await bench.read(PUMP)
+    kcal = await read_word(bench, KCAL_LOW, KCAL_HIGH)
+    return band, gain, code, kcal
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def relock_new_reference(dut):
+    name = "relock_new_reference"
+    references = (200e6, 250e6)
+    bench = Bench(dut, "ff", references[0])
+    await bench.start()
+    host = Host(bench)
+    problems = []
+
+    # Bring up at each reference, the second after a reset of the logic
+    fresh = {}
+    for reference in references:
+        if fresh:
+            await reset_logic(dut)
+            bench.set_reference(reference)
+        code = await host.call("ferry_bring_up", round(reference), host.bus_hz, BUDGET_US)
+        expect(problems, code, "ok")
+        fresh[reference] = await calibration(bench)
+
+    # Change the reference and leave the logic alone for a while, then relock through the driver.
+    # The loop can follow the step within its band and hold lock with the old code, so the
+    # driver must not wait for a loss.
+    figures = []
+    for reference in references:
+        bench.set_reference(reference)
+        await Timer(ALONE_US * 1000, unit="ns")
+        alone = (int(dut.band.value), int(dut.code.value), int(dut.locked.value), bench.loop.vctrl)
+        called_at = now_us()
+        code = await host.call("ferry_relock", round(reference), host.bus_hz, BUDGET_US)
+        returned_at = now_us()
+        expect(problems, code, "ok")
+        band, gain, pump, kcal = await calibration(bench)
+        want_band, _, want_code, _ = fresh[reference]
+        label = f"{reference / 1e6:.0f} MHz"
+        if not int(dut.locked.value):
+            problems.append(f"locked low after the relock at {label}")
+        if kcal != trim.kcal_for(reference):
+            problems.append(f"KCAL {kcal} at {label} against {trim.kcal_for(reference)}")
+        if gain <= 0 or pump != trim.pump_code(gain, trim.kcal_for(reference)):
+            problems.append(f"code {pump} for gain count {gain} at {label}")
+        if band != want_band or abs(pump - want_code) > 1:
+            problems.append(f"band {band} and code {pump} at {label} against {want_band} and {want_code} from a fresh bring-up")
+        figures.append(f"{label}: band {alone[0]} code {alone[1]} locked {alone[2]} vctrl {alone[3]:.3f} V "
+                       f"{ALONE_US} us after the change, driver relock to band {band} code {pump} in "
+                       f"{returned_at - called_at:.2f} us, fresh bring-up band {want_band} code {want_code}")
+    problems = bench.problems + host.faults + problems
+    record(name, not problems, "; ".join(problems) or "; ".join(figures))
+
+async def error_case(dut, name, corner, reference, wanted, bench=None, budget_us=BUDGET_US):
     bench = bench or Bench(dut, corner, reference)
     await bench.start()
     host = Host(bench)
-    code = await host.call("ferry_bring_up", round(reference), polls)
+    code = await host.call("ferry_bring_up", round(reference), host.bus_hz, budget_us)
     problems = []
     expect(problems, code, wanted)
     if int(dut.locked.value):
@@ -280,7 +392,7 @@ async def range_case(dut, name, corner, side, wanted):
 
     # Bring the loop up again at a reference in range, past the error of the failed run
     bench.set_reference(RETRY_HZ)
-    code = await host.call("ferry_bring_up", round(RETRY_HZ), POLLS)
+    code = await host.call("ferry_bring_up", round(RETRY_HZ), host.bus_hz, BUDGET_US)
     expect(problems, code, "ok")
     problems = bench.problems + host.faults + problems
     record(name, not problems, "; ".join(problems) or
@@ -305,13 +417,13 @@ async def no_reference_at_start(dut):
     await bench.start(reference_running=False)
     host = Host(bench)
     problems = []
-    code = await host.call("ferry_bring_up", round(reference), POLLS)
+    code = await host.call("ferry_bring_up", round(reference), host.bus_hz, BUDGET_US)
     expect(problems, code, "no_reference")
 
     # Start the reference and bring the loop up again
     bench.set_reference(reference)
     await Timer(200, unit="ns")
-    code = await host.call("ferry_bring_up", round(reference), POLLS)
+    code = await host.call("ferry_bring_up", round(reference), host.bus_hz, BUDGET_US)
     expect(problems, code, "ok")
     error = await bench.read(ERROR)
     status = await bench.read(STATUS)
@@ -335,17 +447,33 @@ async def gain_out_of_range(dut):
            f"{name_of(code)} with a tenth of the tuning gain, gain count {gain}")
 
 
-@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
-async def lock_poll_exhausted(dut):
-    name = "lock_poll_exhausted"
+async def budget_case(dut, name, bus_ns):
     reference = 225e6
-    bench = Bench(dut, "tt", reference)
+    bench = Bench(dut, "tt", reference, bus_ns)
     bench.loop.pump_stuck = +1
-    bench, host, code, problems = await error_case(dut, name, "tt", reference, "lock_timeout", bench, SHORT_POLLS)
-    polls = host.status_reads()
-    if not SHORT_POLLS <= polls <= SHORT_POLLS + 10:
-        problems.append(f"{polls} status polls against a budget of {SHORT_POLLS}")
-    restarts = sum(1 for _, state in bench.states if state == STATE_START)
+    bench, host, code, problems = await error_case(dut, name, "tt", reference, "lock_timeout", bench,
+                                                   SHORT_BUDGET_US)
+    returned_at = now_us()
+
+    # Time the lock wait from the write that started calibration
+    waited = returned_at - host.run_writes[-1] if host.run_writes else None
+    if waited is None:
+        problems.append("calibration never started")
+    elif not SHORT_BUDGET_US < waited <= SHORT_BUDGET_US + 1.1:
+        problems.append(f"lock wait of {waited:.2f} us against a budget of {SHORT_BUDGET_US} us")
+    restarts = calibration_starts(bench)
     problems = bench.problems + host.faults + problems
     record(name, not problems, "; ".join(problems) or
-           f"{name_of(code)} after {polls} status polls, {restarts} calibration starts")
+           f"{name_of(code)} after a lock wait of {waited:.2f} us (budget {SHORT_BUDGET_US} us) on a "
+           f"{host.bus_hz / 1e6:.0f} MHz bus, {host.status_reads()} status polls, {restarts} calibration starts",
+           waited_us=waited, polls=host.status_reads())
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def lock_budget_exhausted(dut):
+    await budget_case(dut, "lock_budget_exhausted", PCLK_NS)
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def lock_budget_fast_bus(dut):
+    await budget_case(dut, "lock_budget_fast_bus", FAST_BUS_NS)

@@ -22,20 +22,24 @@ RESULTS = {
     "bad_reference": 8,
     "unknown_error": 9,
     "relocked": 10,
+    "bad_bus": 11,
 }
 
 READ_HOOK = ctypes.CFUNCTYPE(ctypes.c_uint8, ctypes.c_uint32)
 WRITE_HOOK = ctypes.CFUNCTYPE(None, ctypes.c_uint32, ctypes.c_uint8)
+TIME_HOOK = ctypes.CFUNCTYPE(ctypes.c_uint32)
 
 SIGNATURES = {
-    "ferry_set_access": ([READ_HOOK, WRITE_HOOK], None),
+    "ferry_set_access": ([READ_HOOK, WRITE_HOOK, TIME_HOOK], None),
+    "ferry_time_us": ([], ctypes.c_uint32),
     "ferry_kcal": ([ctypes.c_uint32], ctypes.c_uint32),
-    "ferry_reset": ([ctypes.c_uint32], ctypes.c_int),
+    "ferry_reftimeout": ([ctypes.c_uint32, ctypes.c_uint32], ctypes.c_uint32),
+    "ferry_reset": ([ctypes.c_uint32, ctypes.c_uint32], ctypes.c_int),
     "ferry_set_kcal": ([ctypes.c_uint32], ctypes.c_int),
     "ferry_start": ([], ctypes.c_int),
     "ferry_wait_lock": ([ctypes.c_uint32], ctypes.c_int),
-    "ferry_bring_up": ([ctypes.c_uint32, ctypes.c_uint32], ctypes.c_int),
-    "ferry_relock": ([ctypes.c_uint32], ctypes.c_int),
+    "ferry_bring_up": ([ctypes.c_uint32, ctypes.c_uint32, ctypes.c_uint32], ctypes.c_int),
+    "ferry_relock": ([ctypes.c_uint32, ctypes.c_uint32, ctypes.c_uint32], ctypes.c_int),
     "ferry_service": ([ctypes.c_uint32], ctypes.c_int),
     "ferry_result_name": ([ctypes.c_int], ctypes.c_char_p),
 }
