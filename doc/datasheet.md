@@ -123,7 +123,7 @@ KCAL holds Icp·Kvco at its target for one reference frequency: 12039 at 200 MHz
 | Return to the middle tap and division | 19 |
 | Lock detection | at least 128 |
 
-The C bring-up driver in `driver/` performs this sequence over your platform's `reg_read` and `reg_write`. `ferry_bring_up(reference_hz, polls)` stops the logic, writes KCAL for the reference, starts calibration and polls STATUS a bounded number of times. `ferry_service(polls)` clears STATUS.lost when the logic has already relocked by itself, and restarts calibration after a loss of lock otherwise. Each way that calibration can fail returns its own code: 1 to 4 are the ERROR values, 5 means that the lock poll ran out, and 7 that the block did not answer. The driver bench runs it through ctypes against the logic, closed around the loop model with the band curves of each corner. Clean starts at 200 and 250 MHz at tt, ss and ff, a loss of lock and relock, a service call after the logic has relocked by itself, references too low and too high, a missing reference, a gain out of range and a lock that never comes all give the expected result (`driver_bench`, below). The guide Bring-up driver gives the functions and codes.
+The C bring-up driver in `driver/` performs this sequence over your platform's `reg_read`, `reg_write` and microsecond clock `ferry_time_us`. `ferry_bring_up(reference_hz, bus_hz, budget_us)` writes REFTIMEOUT for the bus, keeps the calibration that reset started when its KCAL is right for the reference, and otherwise stops the logic, writes KCAL, starts calibration and polls STATUS for at most the budget. `ferry_relock(reference_hz, bus_hz, budget_us)` recalibrates with the KCAL of a new reference. `ferry_service(budget_us)` clears STATUS.lost when the logic has already relocked by itself, and restarts calibration after a loss of lock otherwise. Each way that calibration can fail returns its own code: 1 to 4 are the ERROR values, 5 means that the lock wait ran out of its budget, and 7 that the block did not answer. The driver bench runs it through ctypes against the logic, closed around the loop model with the band curves of each corner. Clean starts at 200 and 250 MHz at tt, ss and ff within 6 µs of the call, a start on a bus six times faster, a loss of lock and relock, a service call after the logic has relocked by itself, a relock after the reference changes, references too low and too high, a missing reference, a gain out of range and a lock that never comes on both buses all give the expected result (`driver_bench`, below). The guide Bring-up driver gives the functions and codes.
 
 ## Calibration logic layout
 
