@@ -130,19 +130,25 @@ The unit tests in `tests/test_driver.py` run the library against a scripted regi
 
 ### Last run
 
-The figures below come from `make driver` on commit 60da4b2, which took 17 s of wall time on 8 cores shared with other runs. It printed `failures = 0`. Lock times count from the driver's call, which stops the calibration already running after reset and starts a new one.
+The figures below come from `make driver` on commit 43b9e0a, which took 29 s of wall time on 8 cores shared with other runs. They are from the RTL closed around the time-stepped loop model, with the band curves of the vco bench's schematic runs. It printed `failures = 0`. Lock times count from the driver's call, which comes right after reset.
 
 | Case | Result |
 |---|---|
-| `clean_tt_200mhz` | KCAL 12039, band 5, gain count 292, code 41, locked 5.61 µs after the call, 173 polls |
-| `clean_tt_250mhz` | KCAL 9631, band 2, gain count 291, code 33, locked 4.68 µs after the call, 142 polls |
-| `clean_ss_200mhz` | KCAL 12039, band 2, gain count 284, code 42, locked 5.46 µs after the call, 168 polls |
-| `clean_ss_250mhz` | KCAL 9631, band 0, gain count 266, code 36, locked 5.01 µs after the call, 153 polls |
-| `clean_ff_200mhz` | KCAL 12039, band 7, gain count 327, code 37, locked 6.00 µs after the call, 186 polls |
-| `clean_ff_250mhz` | KCAL 9631, band 5, gain count 299, code 32, locked 4.47 µs after the call, 135 polls |
-| `loss_and_relock` | Lost flagged, relocked 4.77 µs after the call, code 36 before and after |
-| `reference_too_low` | ERROR 1 at 178.5 MHz with the loop open, then lock at 225 MHz |
+| `clean_tt_200mhz` | KCAL 12039, REFTIMEOUT 16, band 5, gain count 310, code 39, locked 5.01 µs after the call, 1 calibration start, 161 polls |
+| `clean_tt_250mhz` | KCAL 9631, REFTIMEOUT 13, band 2, gain count 306, code 31, locked 4.68 µs after the call, 2 calibration starts, 138 polls |
+| `clean_ss_200mhz` | KCAL 12039, REFTIMEOUT 16, band 2, gain count 298, code 40, locked 5.01 µs after the call, 1 calibration start, 161 polls |
+| `clean_ss_250mhz` | KCAL 9631, REFTIMEOUT 13, band 0, gain count 277, code 35, locked 5.19 µs after the call, 2 calibration starts, 155 polls |
+| `clean_ff_200mhz` | KCAL 12039, REFTIMEOUT 16, band 7, gain count 348, code 35, locked 5.58 µs after the call, 1 calibration start, 180 polls |
+| `clean_ff_250mhz` | KCAL 9631, REFTIMEOUT 13, band 6, gain count 297, code 32, locked 4.65 µs after the call, 2 calibration starts, 137 polls |
+| `clean_tt_200mhz_fast_bus` | KCAL 12039, REFTIMEOUT 96, band 5, gain count 308, code 39, locked 4.98 µs after the call, 1 calibration start, 991 polls |
+| `loss_and_relock` | Lost flagged, relocked 4.77 µs after the call, code 34 before and after |
+| `service_after_relock` | Relocked by the logic, lost cleared 0.060 µs after the call, no restart |
+| `relock_new_reference` | To 200 MHz: band 6, code 32 and locked 3 µs after the change, band 7 and code 34 after the relock (5.99 µs), as the fresh bring-up. To 250 MHz: band 7, code 34 and locked after the change, band 6 and code 32 after the relock (4.49 µs), as the fresh bring-up |
+| `reference_too_low` | ERROR 1 at 180.3 MHz with the loop open, then lock at 225 MHz |
 | `reference_too_high` | ERROR 2 at 291.5 MHz with the loop open, then lock at 225 MHz |
 | `no_reference_at_start` | No reference, then lock once the reference ran |
-| `gain_out_of_range` | Gain count 30 with a tenth of the tuning gain |
-| `lock_poll_exhausted` | Lock timeout after 301 status polls (300 in the lock wait, 1 in the reset), with 4 calibration starts |
+| `gain_out_of_range` | Gain count 32 with a tenth of the tuning gain |
+| `lock_budget_exhausted` | Lock timeout after a lock wait of 9.78 µs against 9 µs, 327 polls, 4 calibration starts |
+| `lock_budget_fast_bus` | Lock timeout after a lock wait of 9.84 µs against 9 µs, 1970 polls, 4 calibration starts |
+
+On the 600 MHz bus a start took 991 polls, so the count of 1000 polls that the driver used before as its budget would have run out after about 5 µs.
