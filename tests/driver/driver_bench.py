@@ -14,9 +14,10 @@ from driver_library import build_library  # noqa: E402
 
 CASES = [
     "clean_tt_200mhz", "clean_tt_250mhz", "clean_ss_200mhz", "clean_ss_250mhz",
-    "clean_ff_200mhz", "clean_ff_250mhz", "clean_tt_200mhz_fast_bus", "loss_and_relock",
-    "service_after_relock", "relock_new_reference", "reference_too_low", "reference_too_high",
-    "no_reference_at_start", "gain_out_of_range", "lock_budget_exhausted", "lock_budget_fast_bus",
+    "clean_ff_200mhz", "clean_ff_250mhz", "clean_tt_200mhz_fast_bus", "late_start_fast_bus",
+    "loss_and_relock", "service_after_relock", "relock_new_reference", "reference_too_low",
+    "reference_too_high", "no_reference_at_start", "gain_out_of_range", "lock_budget_exhausted",
+    "lock_budget_fast_bus",
 ]
 
 

@@ -26,6 +26,7 @@ RETRY_HZ = 225e6
 RESET_KCAL = 12039
 FAST_BUS_NS = PCLK_NS / 6
 ALONE_US = 3
+LATE_START_US = 2
 CASE_LIMIT_US = 80
 LOCKED, LOST = 0x1, 0x2
 CROSSED_BITWISE = {KCAL_LOW: "KCAL", KCAL_HIGH: "KCAL", BAND: "BAND", PUMP: "PUMP"}
@@ -219,6 +220,36 @@ async def clean_ff_250mhz(dut):
 @cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
 async def clean_tt_200mhz_fast_bus(dut):
     await clean_case(dut, "clean_tt_200mhz_fast_bus", "tt", 200e6, FAST_BUS_NS)
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def late_start_fast_bus(dut):
+    name = "late_start_fast_bus"
+    reference = 200e6
+    bench = Bench(dut, "tt", reference, FAST_BUS_NS)
+    await bench.start()
+    host = Host(bench)
+
+    # Leave the reset value of REFTIMEOUT in place for a while, which is shorter than a beat here
+    await Timer(LATE_START_US * 1000, unit="ns")
+    error = await bench.read(ERROR)
+    starts = calibration_starts(bench)
+
+    called_at = now_us()
+    code = await host.call("ferry_bring_up", round(reference), host.bus_hz, BUDGET_US)
+    returned_at = now_us()
+    problems = []
+    expect(problems, code, "ok")
+    if not int(dut.locked.value):
+        problems.append("locked low when the driver returned")
+    final_error = await bench.read(ERROR)
+    if final_error:
+        problems.append(f"ERROR {final_error} after the bring-up")
+    problems = bench.problems + host.faults + problems
+    record(name, not problems, "; ".join(problems) or
+           f"ERROR {error} and {starts} calibration starts {LATE_START_US} us after reset, "
+           f"then locked {returned_at - called_at:.2f} us after the call with ERROR clear",
+           error_before=error, starts_before=starts)
 
 
 async def locked_at_tt(dut, reference):

@@ -32,7 +32,7 @@ The bus-side reference monitor raises error 4, and opens the loop, when no refer
 
 REFTIMEOUT = ceil(32 · f_bus / f_ref),
 
-which covers four beats (16 at 100 MHz and 200 MHz, 96 at 600 MHz and 200 MHz). It refuses a bus that is not faster than a quarter of the reference, which the monitor needs, and a bus for which REFTIMEOUT would exceed 255 (above 1.59 GHz at 200 MHz), with `FERRY_BAD_BUS`. The driver writes REFTIMEOUT before it stops or checks anything else. Note that until then a bus above about 400 MHz sees a running reference as lost, so error 4 is raised and the logic restarts calibration over and over. On a 600 MHz bus at 200 MHz and tt, a scratch case of the driver bench read error 4 and 50 calibration starts 2 µs after reset, and the bring-up then restarted calibration and locked 5.10 µs after the call. Call `ferry_bring_up` soon after reset on such a bus.
+which covers four beats (16 at 100 MHz and 200 MHz, 96 at 600 MHz and 200 MHz). It refuses a bus that is not faster than a quarter of the reference, which the monitor needs, and a bus for which REFTIMEOUT would exceed 255 (above 1.59 GHz at 200 MHz), with `FERRY_BAD_BUS`. The driver writes REFTIMEOUT before it stops or checks anything else. Note that until then a bus above about 400 MHz at 200 MHz (500 MHz at 250 MHz) sees a running reference as lost, so error 4 is raised and the logic restarts calibration over and over. The bring-up clears the error and restarts calibration once REFTIMEOUT is right (case `late_start_fast_bus`), but lock then comes only about 5 µs after the call, so call `ferry_bring_up` soon after reset on such a bus.
 
 ## Register use
 
@@ -42,7 +42,7 @@ which covers four beats (16 at 100 MHz and 200 MHz, 96 at 600 MHz and 200 MHz). 
 | CTRL | Checked for run and auto_relock alone before a running calibration is kept | 0 to stop, 0x03 (run and auto_relock) to start |
 | STATUS | Polled in every wait | 1 to bit 1, which clears lost, at every start |
 | ERROR | When STATUS.cal_error is set | 0 before a start, which clears error 4 |
-| BAND, PUMP | Never | 0 while stopped, so that manual mode would find them cleared |
+| BAND, PUMP | Never | 0 while stopped |
 | KCAL | Compared before a running calibration is kept, and read back after every write | With CTRL.run clear |
 | REFTIMEOUT | Never | First, by `ferry_bring_up`, `ferry_relock` and `ferry_reset` |
 
@@ -116,6 +116,7 @@ The bench (`tests/driver/driver_bench.py`, sign-off bench `driver`) builds the l
 |---|---|---|
 | `clean_tt_200mhz` to `clean_ff_250mhz` | tt, ss, ff | Bring-up at 200 and 250 MHz right after reset, on a 100 MHz bus: `FERRY_OK`, locked within 6 µs of the call, KCAL read back equal to the model's trim, REFTIMEOUT equal to ceil(32 · f_bus / f_ref), and the pump code equal to the trim of the measured gain count. At 200 MHz the calibration that reset started must be the only one, and at 250 MHz the driver must restart it once |
 | `clean_tt_200mhz_fast_bus` | tt | The same at 200 MHz on a 600 MHz bus with the same budget in microseconds (REFTIMEOUT 96) |
+| `late_start_fast_bus` | tt | Bring-up at 200 MHz on a 600 MHz bus 2 µs after reset, while the reset value of REFTIMEOUT has flagged the reference as lost: `FERRY_OK`, locked, ERROR clear |
 | `loss_and_relock` | tt | Lock at 225 MHz, `ferry_service` leaves it alone, then the ring is held 30 % fast until the logic drops lock. `ferry_service` restarts calibration and returns `FERRY_OK` with STATUS.lost clear and the pump code within 1 of the first |
 | `service_after_relock` | tt | The logic relocks by itself after a loss: `ferry_service` returns `FERRY_RELOCKED`, clears STATUS.lost and starts no calibration |
 | `relock_new_reference` | ff | Bring-up at 200 MHz, then at 250 MHz after a reset of the logic. The reference is changed to 200 MHz and, 3 µs later, `ferry_relock` is called, then the same back to 250 MHz. Each relock must return `FERRY_OK` with the new KCAL, the code equal to the trim of its gain count, the band of the fresh bring-up at that reference and its code within 1 |
@@ -151,4 +152,4 @@ The figures below come from `make driver` on commit 43b9e0a, which took 29 s of 
 | `lock_budget_exhausted` | Lock timeout after a lock wait of 9.78 µs against 9 µs, 327 polls, 4 calibration starts |
 | `lock_budget_fast_bus` | Lock timeout after a lock wait of 9.84 µs against 9 µs, 1970 polls, 4 calibration starts |
 
-On the 600 MHz bus a start took 991 polls, so the count of 1000 polls that the driver used before as its budget would have run out after about 5 µs.
+On the 600 MHz bus the same start took 991 polls in 4.98 µs, about six times the polls of the 100 MHz bus in the same time, so a budget counted in polls would have to be sized for each bus.
