@@ -131,7 +131,7 @@ The unit tests in `tests/test_driver.py` run the library against a scripted regi
 
 ### Last run
 
-The figures below come from `make driver` on commit 43b9e0a, which took 29 s of wall time on 8 cores shared with other runs. They are from the RTL closed around the time-stepped loop model, with the band curves of the vco bench's schematic runs. It printed `failures = 0`. Lock times count from the driver's call, which comes right after reset.
+The figures below come from `make driver` on commit 1ec6c38, which took 29 s of wall time on 8 cores shared with other runs. They are from the RTL closed around the time-stepped loop model, with the band curves of the vco bench's schematic runs. It printed `failures = 0`. Lock times count from the driver's call, which comes right after reset.
 
 | Case | Result |
 |---|---|
@@ -142,6 +142,7 @@ The figures below come from `make driver` on commit 43b9e0a, which took 29 s of 
 | `clean_ff_200mhz` | KCAL 12039, REFTIMEOUT 16, band 7, gain count 348, code 35, locked 5.58 µs after the call, 1 calibration start, 180 polls |
 | `clean_ff_250mhz` | KCAL 9631, REFTIMEOUT 13, band 6, gain count 297, code 32, locked 4.65 µs after the call, 2 calibration starts, 137 polls |
 | `clean_tt_200mhz_fast_bus` | KCAL 12039, REFTIMEOUT 96, band 5, gain count 308, code 39, locked 4.98 µs after the call, 1 calibration start, 991 polls |
+| `late_start_fast_bus` | ERROR 4 and 50 calibration starts 2 µs after reset, then locked 5.08 µs after the call with ERROR clear |
 | `loss_and_relock` | Lost flagged, relocked 4.77 µs after the call, code 34 before and after |
 | `service_after_relock` | Relocked by the logic, lost cleared 0.060 µs after the call, no restart |
 | `relock_new_reference` | To 200 MHz: band 6, code 32 and locked 3 µs after the change, band 7 and code 34 after the relock (5.99 µs), as the fresh bring-up. To 250 MHz: band 7, code 34 and locked after the change, band 6 and code 32 after the relock (4.49 µs), as the fresh bring-up |
@@ -149,7 +150,7 @@ The figures below come from `make driver` on commit 43b9e0a, which took 29 s of 
 | `reference_too_high` | ERROR 2 at 291.5 MHz with the loop open, then lock at 225 MHz |
 | `no_reference_at_start` | No reference, then lock once the reference ran |
 | `gain_out_of_range` | Gain count 32 with a tenth of the tuning gain |
-| `lock_budget_exhausted` | Lock timeout after a lock wait of 9.78 µs against 9 µs, 327 polls, 4 calibration starts |
-| `lock_budget_fast_bus` | Lock timeout after a lock wait of 9.84 µs against 9 µs, 1970 polls, 4 calibration starts |
+| `lock_budget_exhausted` | Lock timeout after a lock wait of 9.63 µs against 9 µs, 322 polls, 4 calibration starts |
+| `lock_budget_fast_bus` | Lock timeout after a lock wait of 9.85 µs against 9 µs, 1971 polls, 4 calibration starts |
 
 On the 600 MHz bus the same start took 991 polls in 4.98 µs, about six times the polls of the 100 MHz bus in the same time, so a budget counted in polls would have to be sized for each bus.
