@@ -78,7 +78,7 @@ Codes 1 to 4 equal the values of the ERROR register.
 | 4 | `FERRY_NO_REFERENCE` | ERROR 4: no reference beat reached the bus within REFTIMEOUT bus cycles |
 | 5 | `FERRY_LOCK_TIMEOUT` | The lock wait ran out of its budget with no lock and no error |
 | 6 | `FERRY_STOP_TIMEOUT` | The sequencer did not return to idle within the budget after CTRL.run was cleared |
-| 7 | `FERRY_NO_DEVICE` | ID did not read 0xF3, or KCAL did not read back as written |
+| 7 | `FERRY_NO_DEVICE` | ID did not read 0xF3 (as with a host layer that misses a hook), or KCAL did not read back as written |
 | 8 | `FERRY_BAD_REFERENCE` | The reference frequency gives a KCAL of zero or above 65535 |
 | 9 | `FERRY_UNKNOWN_ERROR` | The sequencer failed with ERROR reading 0, 5, 6 or 7 |
 | 10 | `FERRY_RELOCKED` | From `ferry_service`: the loop lost lock and the logic relocked it by itself, so only STATUS.lost was cleared |
