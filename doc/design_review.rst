@@ -484,7 +484,17 @@ driver benches on d1f9b12.
        bit, and the time-stepped model's held vctrl and typed constants.
      - Minor
      - STATUS, ERROR, BAND, PUMP and GAIN cross to the bus as one word
-       through a request and acknowledge handshake. The other items are not
-       built yet.
+       through a request and acknowledge handshake. ``ferry_relock`` takes
+       the new reference and writes its KCAL with run clear. Every driver
+       wait has a budget in microseconds from the platform's
+       ``ferry_time_us``, and the driver writes REFTIMEOUT as
+       ceil(32 · bus / reference) for the bus that it is told. A calibration
+       that reset started with the right KCAL is kept.
      - The logic bench, whose every case reads STATUS through the
-       handshake.
+       handshake. The driver-bench cases ``relock_new_reference`` (ff, 250
+       to 200 MHz and back, band and code as a fresh bring-up),
+       ``clean_tt_200mhz_fast_bus``, ``lock_budget_fast_bus`` and
+       ``late_start_fast_bus`` (a bus six times faster), and the six
+       ``clean_*`` cases, which fail on a lock later than 6 µs after the
+       bring-up call at each corner and reference, or on a second
+       calibration start at 200 MHz.

@@ -3,7 +3,7 @@ import math
 
 import numpy as np
 from scipy.linalg import expm
-from scipy.optimize import brentq, least_squares
+from scipy.optimize import brentq, minimize_scalar
 
 from model import loop
 
@@ -171,6 +171,28 @@ def model_error(model, measured, static_error, frequency_error):
         raise StepError("the measured response has no step")
     modelled = pinned_response(model, measured[0], measured.size, frequency_error, static_error)
     return 100 * float(np.max(np.abs(modelled - measured))) / abs(first), modelled
+
+
+def gain_ratio_fit(model, measured, static_error, frequency_error, bounds=(0.05, 5.0)):
+    """Return the share of the model's gain a cycle that best follows a run.
+
+    The pump current alone is scaled, and the model starts from the run's first error
+    and frequency error and settles to static_error, so the one figure fitted is the
+    gain. A share at either bound means that no gain within them follows the run.
+    """
+    measured = np.asarray(measured, dtype=float)
+    if measured.ndim != 1 or measured.size < 4 or not np.all(np.isfinite(measured)):
+        raise StepError("the measured response must be a finite 1-D list of at least four values")
+    if not (math.isfinite(static_error) and math.isfinite(frequency_error)):
+        raise StepError("the static and frequency errors must be finite")
+
+    def misfit(share):
+        scaled = Loop(model.icp * share, model.kvco, model.reference, model.r1, model.c1, model.c2, model.divide)
+        modelled = pinned_response(scaled, measured[0], measured.size, frequency_error, static_error)
+        return float(np.sum((modelled - measured) ** 2))
+
+    result = minimize_scalar(misfit, bounds=bounds, method="bounded", options={"xatol": 1e-4})
+    return float(result.x)
 
 
 def settled_error(model, measured, window, frequency_error=0.0, rounds=20):

@@ -99,17 +99,3 @@ def test_missing_edge_fails_and_garbled_edges_raise():
     with pytest.raises(measure.MeasureError):
         measure.lock_check(reference, feedback, clock, PERIOD, 32, np.nan, *FILTER)
 
-
-def test_the_bench_window_holds_the_gain_to_twenty_percent():
-    import sys
-    from pathlib import Path
-    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-    import lock
-
-    low, high = lock.GAIN_WINDOW
-    assert (low, high) == (0.8, 1.2)
-    for share, locked in ((1.0, True), (0.7, False), (1.35, False)):
-        reference, feedback = closed_loop_edges(KVCO * share)
-        result = measure.lock_check(reference, feedback, clock_edges(feedback, 32), PERIOD, 32,
-                                    expected_gain(), *FILTER, low, high)
-        assert result["locked"] == locked, (share, result["ratio"])

@@ -145,3 +145,23 @@ def test_quiet_time_of_the_nominal_loop():
     assert np.ptp(errors[first - 1:first + 16]) > 2.5e-12
     with pytest.raises(step.StepError):
         step.quiet_time(model, 300e-12, 64e-9, 0.0)
+
+
+def test_gain_ratio_fit_recovers_the_share_of_the_gain():
+    model = step.Loop(ICP, KVCO, REFERENCE)
+    for share in (1.0, 0.54, 0.25, 1.3):
+        measured = step.Loop(share * ICP, KVCO, REFERENCE).response(40e-12, 10, 2e6, 12e-12)
+        assert step.gain_ratio_fit(model, measured, 12e-12, 2e6) == pytest.approx(share, rel=0.01)
+    # a ring gain that is twice too high reads as twice the gain
+    fast = step.Loop(ICP, 2 * KVCO, REFERENCE).response(40e-12, 10, 0.0, 12e-12)
+    assert step.gain_ratio_fit(model, fast, 12e-12, 0.0) == pytest.approx(2.0, rel=0.05)
+
+
+def test_gain_ratio_fit_of_an_open_loop_or_garbled_run():
+    model = step.Loop(ICP, KVCO, REFERENCE)
+    drifting = 40e-12 + np.arange(10) * 0.5e-12
+    assert step.gain_ratio_fit(model, drifting, 0.0, 0.0) < 0.1
+    with pytest.raises(step.StepError):
+        step.gain_ratio_fit(model, [40e-12, np.nan, 1e-12, 0.0], 0.0, 0.0)
+    with pytest.raises(step.StepError):
+        step.gain_ratio_fit(model, [40e-12, 30e-12, 20e-12], 0.0, 0.0)
