@@ -372,10 +372,10 @@ run or test that covers each item now.
 The design as it stood at its first sign-off was reviewed on its netlists,
 benches and measurement code, with short decks and logic cases of the
 reviewers' own at single corners (items E1 to E12). The rows below are the
-items answered so far. E3, E4 and E7 are not built yet, nor are the supply
-step of E8 and most of E12. The figures of E1 to E6 come from the clean-clone
-run of ``.ci/run`` on 9644e75, and the cases of E8 to E12 from the logic and
-driver benches on d1f9b12.
+items answered so far. E7 is not built yet, nor is the supply step of E8.
+The figures of E1, E2, E5 and E6 come from the clean-clone run of ``.ci/run``
+on 9644e75, those of E3 and E4 from ``signoff sim`` runs of the lock bench at
+each corner, and the cases of E8 to E12 from the logic and driver benches.
 
 .. list-table::
    :header-rows: 1
@@ -414,6 +414,36 @@ driver benches on d1f9b12.
        bench (``hold_ugb``) and the ``lock`` bench's step model: the ratio lies in 1.00 to 1.23 at tt, 1.06 to 1.19 at ss and 0.92 to
        1.10 at ff, the bandwidth in 10.2 to 14.1 MHz; ``hold_ugb`` is open
        (15.9 MHz at tt).
+   * - E3
+     - The model agreement could not fail: the initial phase and frequency
+       error were fitted freely, the settling run's ring carried the model's
+       own gain, and no row held the 200 MHz figure. A loop with 0.54 or 0.25
+       of the model's gain scored 4 to 15 %.
+     - Serious
+     - The model starts from each run's first error and its ring's frequency
+       before the release, and settles to the settling run's static error,
+       so nothing is fitted. The check run steps the reference 40 ps from the
+       pump's balance after three cycles there, because the pump's first
+       pulses after a release carry up to three times its periodic charge,
+       and the model takes Kpd at that balance. The check run's gain a cycle,
+       fitted with the step model from the same starting point, must lie
+       within 0.8 to 1.2 of the model's at both references.
+     - ``tests/test_step.py`` (0.54 and 0.25 of the gain score over 20 %, the
+       model's own response under 5 %); the ``lock`` bench's rows
+       ``model_agreement``, ``model_agreement_200mhz``, ``check_gain`` and
+       ``check_gain_200mhz``.
+   * - E4
+     - The settling run's window opened on the loop's slow tail, 44 ns after
+       the step at ss, where the model was still −11.6 ps off zero, so
+       ``spe_lock`` was mostly the tail.
+     - Serious
+     - The static error is the window's mean less the model's own error over
+       the same cycles, solved together with the static error that the model
+       settles to (``step.settled_error``).
+     - ``tests/test_step.py``; the ``lock`` bench's ``spe_ps``, which at ss
+       moved from 12.7 ps over the window to 24.5 ps with the tail taken off,
+       against 27.2 ps where the pump's pulsed charge balances (``signoff
+       sim`` run of the lock bench at ss, schematic).
    * - E5
      - The pump was a current-steering pump written by a script, not the
        switched-source pump that the specification names, and no record

@@ -202,7 +202,9 @@ The locked loop does not run at zero phase error. The pump leaves a charge a cyc
 1. The settling run. The bias, PFD, pump and filter are transistors, and the oscillator and divider are the behavioural models of `benches/models/`, fitted to the band's local gain. The behavioural divider drives fb through the divider's own two output inverters, so the PFD sees the real edge. The deck starts from its DC operating point at full supply, with the filter at the locked vctrl and the ring model's phase at zero, so the fb edges fall at known times and no alignment run is needed. The PFD is released on the reference's falling edge half a period before the first reference edge, and after the three cycles at the balance the reference steps 300 ps ahead. The run lasts as long as the model needs to hold its error within 2.5 ps over a 64 ns window, and is measured over that window. The window still holds the loop's slow tail, so `spe_ps` is the window's mean less the model's own error over the same cycles, solved together with the static error from which the model settles. It also gives `settling_ns` and `spur_dbc`. The spur is read from the ring model's phase node (`v(phase)`), because fb samples the phase once a reference period and folds a reference ripple to DC.
 2. The check run. The whole of `ferry_pll`, `lockwin` included, is transistors, at full supply from the start. The pump side starts from its operating point at the locked vctrl, and each divider stage from one static state. The ring starts from its settled bias with `en` and `settle` high, and one ring node is held low for the operating point only, so that it starts at once. The open-loop run uses a 2 ps maximum step (1 ps if ngspice stops; at ff, where it stopped in both open-loop runs, it starts at 1 ps), and the check run starts at the step the open-loop run finished. The 2 ps step at tt moved the open-loop frequency by 0.08 % and the check's gain ratio from 1.22 to 1.24 against 1 ps (`signoff sim` runs of the lock bench at tt on the released cells). One open-loop run measures the ring's frequency, vctrl and C1 are moved by that error over the local gain, and the reference is placed the balance ahead of the predicted fb edge. The check run then releases the PFD on a falling reference edge, runs three cycles at the balance, steps the reference 40 ps ahead and runs ten reference cycles from the step. It gives `power_mw` and `clock_duty_pct` over eight of those cycles, and `window_flag`, which is 1 if `lockwin` sets `pe` at any time after the release (its clear is held until the release and low after it, so that any set is kept, where the sequencer clears it every cycle).
 
-`locked` is 1 only when both runs pass. The settling run must lock: over the measured window, every reference edge pairs with exactly one fb edge, the phase error stays inside a 5 ps band, and the mean fb period equals the reference period within 0.1 %. The check run must show the right count (ten fb edges for ten reference edges, each within half a period, and 32 clock edges in every fb period) and a correction of the right size: each cycle's change of the fb edge is fitted against the earlier phase errors, weighted by the filter's sharing of each pump pulse between C2 and C1, and the fitted gain a cycle must lie within 0.8 to 1.2 times the model's Icp·R1·Kvco/(N·fref), the specification's 20 % agreement on a phase step (`check_gain_ratio`, project rows `check_gain` and `check_gain_200mhz`). An open loop gives a gain near zero, a reversed ring gain a negative one, and a divide-by-31 or 33 fails the count.
+`locked` is 1 only when both runs pass. The settling run must lock: over the measured window, every reference edge pairs with exactly one fb edge, the phase error stays inside a 5 ps band, and the mean fb period equals the reference period within 0.1 %. The check run must show the right count (ten fb edges for ten reference edges, each within half a period, and 32 clock edges in every fb period) and a correction of the right size: each cycle's change of the fb edge is fitted against the earlier phase errors, weighted by the filter's sharing of each pump pulse between C2 and C1, and the fitted gain a cycle must lie within 0.5 to 2 times the model's Icp·R1·Kvco/(N·fref) (`check_fit_ratio`). An open loop gives a gain near zero, a reversed ring gain a negative one, and a divide-by-31 or 33 fails the count.
+
+The specification's 20 % agreement on a phase step is held on the check run's gain separately (`check_gain_ratio`, project rows `check_gain` and `check_gain_200mhz`, 0.8 to 1.2). The step model is started from the check run's first error and frequency error and settles to the settling run's `spe_ps`, and only its pump current is scaled until it follows the run best in least squares (`step.gain_ratio_fit`). On the model's own response with 0.25, 0.54, 1 and 1.3 of its gain it returns the share within 1 % (`tests/test_step.py`). The linear fit of the lock decision also returns the model's own gain within 3 % on the model's response, but on the check runs, where it takes the static error from ten cycles itself, it read 1.10 to 1.20 in the `signoff sim` runs of the lock bench at tt, ss and ff on this design, while the model itself followed those runs within 2.2 to 9.2 %.
 
 `model_error_pct` compares the step model with both runs, and nothing is fitted. The model starts from each run's first measured error after the step and from its ring's frequency error before the release (the fb edges of the settling run, the clock edges of the check run from 1.5 ns to the release), and settles to the settling run's `spe_ps`. The figure is the larger of the two largest differences, in % of each run's first error less the static error. The settling run's ring carries the model's own gain, so only the check run can show an error in the ring's gain. A loop with 0.54 or 0.25 of the model's gain scores over 20 % and the model's own response under 5 % (`tests/test_step.py`). The model's Kpd is measured in pulses at the balance (`ferry/pulsed.py`), and R1, C1 and C2 are read from the filter's netlist with the corner's spread. The 200 MHz figure is held by the project row `model_agreement_200mhz` to the same 20 %.
 
