@@ -37,7 +37,7 @@ def tuning_curves(run_log, vdd, output, title=None):
 
 
 def lock_transient(phase_file, output):
-    """Plot the phase error after the 300 ps reference step, with the fitted model where given."""
+    """Plot the phase error after the 300 ps reference step, with the model started from the run where given."""
     data = np.loadtxt(phase_file, ndmin=2)
     if data.shape[0] < 8 or data.shape[1] not in (2, 3) or not np.all(np.isfinite(data)):
         raise SystemExit(f"{phase_file}: expected at least eight rows of two or three finite columns")
@@ -45,7 +45,7 @@ def lock_transient(phase_file, output):
     after = (data[:, 0] - data[0, 0]) * 1e9
     axes.plot(after, data[:, 1] * 1e12, marker=".", linestyle="none", label="settling run")
     if data.shape[1] == 3:
-        axes.plot(after, data[:, 2] * 1e12, label="model, fitted")
+        axes.plot(after, data[:, 2] * 1e12, label="model from the run's first error")
         axes.legend(fontsize=8)
     axes.set_xlabel("time after the step (ns)")
     axes.set_ylabel("fb minus reference (ps)")
