@@ -216,6 +216,12 @@ if bad = 0
     let b = b + 1
   end
 end
+
+* Bias filter and preset settling in a second circuit, on the same header
+shell sh -c "sed -n '2,/^.include cells.spice/p' run.sp > settle_head.spice"
+shell sh -c "echo .include build/netlist/lf.spice >> settle_head.spice"
+shell sh -c "echo .include build/netlist/bias.spice >> settle_head.spice"
+source benches/vco_settle.sp
 .endc
 
 .end
