@@ -15,6 +15,64 @@ def _known(signal):
     return int(value) if value.is_resolvable else 0
 
 
+class Div4:
+    """The testbench's div4 toggle, steered so its edges fall where the model's phase puts them.
+
+    The testbench reads the half period when it starts each wait, and a write lands at the
+    end of its time step, after the wait that began there. So each write sets the half
+    period after the next edge, which is already fixed.
+    """
+
+    def __init__(self, signal):
+        self.signal = signal
+        self.used = 0.0
+        self.written = 0.0
+        self.written_at = None
+        self.next_edge = None
+        self.base = 0.0
+        self.edges = 0
+        self.started_at = None
+
+    def write(self, now, half):
+        if half != self.written:
+            self.signal.value = half * 1e12
+            self.written = half
+            self.written_at = now
+
+    def settle_writes(self, now):
+        """Take the value that the testbench uses for a wait that starts now."""
+        if self.written_at is not None and self.written_at < now:
+            self.used = self.written
+
+    def retune(self, loop, now, toggled, inputs):
+        """Write the half period that puts the edge after the next at the model's phase."""
+        self.settle_writes(now)
+        if toggled:
+            self.edges += 1
+            self.next_edge = now + self.used if self.used > 0 else None
+        hertz = loop.ring_hz(inputs["band"], inputs["en"])
+        if hertz <= 0:
+            self.write(now, 0.0)
+            return
+        shortest = 0.1 * timestep.HALF_TURN / hertz
+        if self.next_edge is None or self.started_at == now:
+            # Start a stopped toggle: its first edge comes one half turn from now
+            self.base = loop.phase
+            self.edges = 0
+            wait = loop.time_to_phase(self.base + timestep.HALF_TURN, **inputs)
+            self.write(now, max(wait, shortest))
+            self.used = self.written
+            self.next_edge = now + self.written
+            self.started_at = now
+            return
+        if self.next_edge <= now + 0.5e-15:
+            # The toggle due now has not been seen yet, and its own event will retune
+            return
+        target = self.base + (self.edges + 2) * timestep.HALF_TURN
+        wait = loop.time_to_phase(target, **inputs)
+        self.write(now, max(now + wait - self.next_edge, shortest))
+
+
 async def close_loop(dut, loop):
     """Run the model against the RTL: read its outputs at each edge, drive the ring back."""
     import cocotb
@@ -24,6 +82,7 @@ async def close_loop(dut, loop):
     ref = dut.ref_clk
     fb = dut.fb
     pfd_en = dut.pfd_en
+    div4 = Div4(dut.div4_half_ps)
     generation = 0
 
     async def drop_set(mark):
@@ -35,7 +94,8 @@ async def close_loop(dut, loop):
         ref_rise = RisingEdge(ref)
         fb_rise = RisingEdge(fb)
         release = pfd_en.value_change
-        fired = await First(ref_rise, fb_rise, release)
+        toggle = dut.div4.value_change
+        fired = await First(ref_rise, fb_rise, release, toggle)
         now = get_sim_time("fs") * 1e-15
 
         # Read the inputs that held since the last edge
@@ -45,7 +105,7 @@ async def close_loop(dut, loop):
         en = _known(dut.en)
         settle = _known(dut.settle)
         band = _known(dut.band)
-        loop.advance(now, code, enabled, sel, en, settle)
+        loop.advance(now, code, enabled, sel, en, settle, band=band)
 
         # Apply the PFD edge and the phase window
         width = None
@@ -53,20 +113,21 @@ async def close_loop(dut, loop):
             width = loop.ref_edge(enabled)
         elif fired is fb_rise:
             width = loop.fb_edge(enabled)
-        else:
+        elif fired is release:
             loop.reset_pfd()
-        if (width is not None and width > loop.window) or loop.excess() > loop.window:
-            generation += 1
-            dut.pe_set.value = 1
-            if width is not None:
+        if fired is not toggle:
+            if (width is not None and width > loop.window) or loop.excess() > loop.window:
+                generation += 1
+                dut.pe_set.value = 1
+                if width is not None:
+                    cocotb.start_soon(drop_set(generation))
+            elif loop.state == 0 and int(dut.pe_set.value):
+                generation += 1
                 cocotb.start_soon(drop_set(generation))
-        elif loop.state == 0 and int(dut.pe_set.value):
-            generation += 1
-            cocotb.start_soon(drop_set(generation))
 
-        # Retune the ring for the next interval
-        hertz = loop.ring_hz(band, en)
-        dut.div4_half_ps.value = 2e12 / hertz if hertz > 0 else 0.0
+        # Steer the ring's next edges from the state after this one
+        inputs = {"code": code, "pfd_en": _known(dut.pfd_en), "sel": sel, "en": en, "settle": settle, "band": band}
+        div4.retune(loop, now, fired is toggle, inputs)
 
 
 def run_lock_time(curves, reference, build_dir=None):

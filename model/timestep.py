@@ -7,14 +7,12 @@ from scipy.interpolate import PchipInterpolator
 
 TAPS = (0.23, 0.36, 0.50, 0.64, 0.77)
 BANDS = 8
-PRESET_OHMS = 300.0
-BIAS_POLE_HZ = 170e3
-# Bias filter with its resistor shorted: 849 ns to 0.2 % at ss, about 6.2 time constants
-BIAS_SHORT_S = 140e-9
 FIXED_SHARE = 0.7
 WINDOW_S = 80e-12
 WINDOW_TAIL_S = 60e-12
 DIVIDE = 32
+# Ring cycles in one half period of div4
+HALF_TURN = 2.0
 
 
 def finite_positive(value, name):
@@ -54,8 +52,16 @@ def check_curves(data):
             if value is not None:
                 finite_positive(value, f"band {band} frequency")
     checked = dict(data)
-    for key in ("vdd", "unit_current_a", "r1", "c1", "c2"):
+    for key in ("vdd", "unit_current_a", "r1", "c1", "c2", "bias_pole_hz", "bias_short_s"):
+        if key not in data:
+            raise ValueError(f"band curve file has no {key!r}")
         checked[key] = finite_positive(data[key], key)
+    if "preset_ohms" not in data:
+        raise ValueError("band curve file has no 'preset_ohms'")
+    preset = data["preset_ohms"]
+    if not isinstance(preset, list) or len(preset) != len(TAPS):
+        raise ValueError(f"preset_ohms must hold one resistance for each of the {len(TAPS)} taps")
+    checked["preset_ohms"] = [finite_positive(value, "preset resistance") for value in preset]
     return checked
 
 
@@ -113,10 +119,14 @@ class Loop:
         self.c1 = curves["c1"]
         self.c2 = curves["c2"]
         self.unit = curves["unit_current_a"]
+        self.bias_pole_hz = curves["bias_pole_hz"]
+        self.bias_short_s = curves["bias_short_s"]
+        self.preset_ohms = list(curves["preset_ohms"])
         self.window = window
         self.vctrl = 0.0
         self.vc1 = 0.0
         self.bias = 0.0
+        self.phase = 0.0
         self.time = 0.0
         self.state = 0
         self.episode_start = None
@@ -124,29 +134,73 @@ class Loop:
         self.pinned_hz = None
         self.ring_scale = 1.0
 
-    # Integrate the filter with the pump current and the preset source
-    def _filter(self, dt, current, tap):
+    def filter_tau(self):
+        """Return the time constant in which the charge on C2 shares out to C1 through R1."""
+        return self.r1 * self.c1 * self.c2 / (self.c1 + self.c2)
+
+    # Filter state after dt with the pump current and the preset source
+    def _filter_at(self, dt, current, tap):
         if tap is None:
             # Add the charge to C1 and C2 and decay their difference through R1
             total = self.c1 * self.vc1 + self.c2 * self.vctrl + current * dt
-            tau = self.r1 * self.c1 * self.c2 / (self.c1 + self.c2)
+            tau = self.filter_tau()
             final = current * tau / self.c2
-            across = final + (self.vctrl - self.vc1 - final) * math.exp(-dt / tau)
+            across = final + (self.vctrl - self.vc1 - final) * np.exp(-dt / tau)
             vc1 = (total - self.c2 * across) / (self.c1 + self.c2)
             vctrl = vc1 + across
         else:
+            # The preset's conductance is shared in proportion to C1 and C2, so an
+            # empty filter settles to the tap in R·(C1 + C2) as the settle circuit measures
             g1 = 1.0 / self.r1
-            gp = 1.0 / PRESET_OHMS
+            gp = 1.0 / self.preset_ohms[TAPS.index(tap)]
+            gp1 = gp * self.c1 / (self.c1 + self.c2)
+            gp2 = gp * self.c2 / (self.c1 + self.c2)
             source = tap * self.vdd
-            a = np.array([[-(g1 + gp) / self.c2, g1 / self.c2],
-                          [g1 / self.c1, -(g1 + gp) / self.c1]])
-            b = np.array([(current + gp * source) / self.c2, gp * source / self.c1])
+            a = np.array([[-(g1 + gp2) / self.c2, g1 / self.c2],
+                          [g1 / self.c1, -(g1 + gp1) / self.c1]])
+            b = np.array([(current + gp2 * source) / self.c2, gp1 * source / self.c1])
             final = -np.linalg.solve(a, b)
             rates, vectors = np.linalg.eig(a)
             start = np.linalg.solve(vectors, np.array([self.vctrl, self.vc1]) - final)
-            vctrl, vc1 = final + vectors @ (np.exp(rates * dt) * start)
-        self.vctrl = min(max(float(vctrl), 0.0), self.vdd)
-        self.vc1 = min(max(float(vc1), 0.0), self.vdd)
+            times = np.atleast_1d(dt)
+            states = final[:, None] + vectors @ (np.exp(np.outer(rates, times)) * start[:, None])
+            vctrl, vc1 = states[0], states[1]
+            if np.ndim(dt) == 0:
+                vctrl, vc1 = vctrl[0], vc1[0]
+        return np.clip(vctrl, 0.0, self.vdd), np.clip(vc1, 0.0, self.vdd)
+
+    def _bias_at(self, dt, en, settle):
+        target = 1.0 if en else 0.0
+        tau = self.bias_short_s if settle else 1.0 / (2 * math.pi * self.bias_pole_hz)
+        return target + (self.bias - target) * np.exp(-dt / tau)
+
+    def _hz(self, band, vctrl, bias):
+        if self.pinned_hz is not None:
+            return self.pinned_hz
+        scale = 1.0 - FIXED_SHARE * (1.0 - bias)
+        return self.curves.frequency(band, vctrl) * scale * self.ring_scale
+
+    def _turns(self, dt, current, tap, band, en, settle):
+        """Return the ring cycles run over dt from the present state, by Simpson's rule."""
+        if not en or dt <= 0:
+            return 0.0
+        steps = 2 * max(1, min(128, math.ceil(dt / (0.5 * self.filter_tau()))))
+        times = np.linspace(0.0, dt, steps + 1)
+        vctrl, _ = self._filter_at(times, current, tap)
+        bias = self._bias_at(times, en, settle)
+        hertz = np.array([self._hz(band, volts, share) for volts, share in zip(vctrl, bias)])
+        weights = np.ones(steps + 1)
+        weights[1:-1:2] = 4.0
+        weights[2:-1:2] = 2.0
+        return float(dt / (3 * steps) * np.dot(weights, hertz))
+
+    @staticmethod
+    def _tap(sel):
+        tap = None
+        for index, bit in enumerate(sel):
+            if bit:
+                tap = TAPS[index]
+        return tap
 
     def pump_current(self, code, pfd_en):
         """Return the pump's output current for the PFD state and code."""
@@ -156,29 +210,52 @@ class Loop:
             return 0.0
         return self.state * code * self.unit
 
-    def advance(self, now, code, pfd_en, sel, en, settle):
-        """Integrate from the last event to now with the inputs that held over it."""
+    def advance(self, now, code, pfd_en, sel, en, settle, band=None):
+        """Integrate from the last event to now with the inputs that held over it.
+
+        With band given, the ring's phase (cycles) is integrated over the interval too.
+        """
         dt = now - self.time
         if dt < 0:
             raise ValueError("time runs backwards")
         if dt > 0:
-            tap = None
-            for index, bit in enumerate(sel):
-                if bit:
-                    tap = TAPS[index]
-            self._filter(dt, self.pump_current(code, pfd_en), tap)
-            target = 1.0 if en else 0.0
-            tau = BIAS_SHORT_S if settle else 1.0 / (2 * math.pi * BIAS_POLE_HZ)
-            self.bias = target + (self.bias - target) * math.exp(-dt / tau)
+            tap = self._tap(sel)
+            current = self.pump_current(code, pfd_en)
+            if band is not None:
+                self.phase += self._turns(dt, current, tap, band, en, settle)
+            vctrl, vc1 = self._filter_at(dt, current, tap)
+            self.vctrl, self.vc1 = float(vctrl), float(vc1)
+            self.bias = float(self._bias_at(dt, en, settle))
         self.time = now
+
+    def time_to_phase(self, target, code, pfd_en, sel, en, settle, band):
+        """Return how long after now the ring's phase reaches target (cycles), the inputs held.
+
+        Returns None while the ring is stopped.
+        """
+        if self.ring_hz(band, en) <= 0:
+            return None
+        needed = target - self.phase
+        if needed <= 0:
+            return 0.0
+        tap = self._tap(sel)
+        current = self.pump_current(code, pfd_en)
+        # The frequency moves little within a few ring cycles, so a few fixed-point steps converge
+        dt = needed / self.ring_hz(band, en)
+        for _ in range(6):
+            turns = self._turns(dt, current, tap, band, en, settle)
+            if turns <= 0:
+                return None
+            step = dt * needed / turns
+            if abs(step - dt) <= 1e-6 * dt:
+                return step
+            dt = step
+        return dt
 
     def ring_hz(self, band, en):
         if not en:
             return 0.0
-        if self.pinned_hz is not None:
-            return self.pinned_hz
-        scale = 1.0 - FIXED_SHARE * (1.0 - self.bias)
-        return self.curves.frequency(band, self.vctrl) * scale * self.ring_scale
+        return self._hz(band, self.vctrl, self.bias)
 
     # Step the tri-state PFD
     def ref_edge(self, pfd_en):

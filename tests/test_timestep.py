@@ -4,15 +4,26 @@ import math
 
 import pytest
 
+from ferry import closed_loop
 from model import timestep
 
 TAPS = [0.23, 0.36, 0.5, 0.64, 0.77]
+PRESET_OHMS = [300.0, 350.0, 400.0, 450.0, 500.0]
+# Ring gain of band 0 in the curves below, Hz/V
+GAIN = 9.6e9 * 0.9 / 0.7
 
 
 def curves():
     bands = [[9.6e9 * 0.9 ** band * (1 + 0.9 * (tap - 0.5)) for tap in TAPS] for band in range(8)]
     return timestep.check_curves({"corner": "tt", "vdd": 0.7, "temp": 25, "taps": TAPS, "bands_hz": bands,
-                                  "unit_current_a": 1e-6, "r1": 10e3, "c1": 7.3e-12, "c2": 0.41e-12})
+                                  "unit_current_a": 1e-6, "r1": 10e3, "c1": 7.3e-12, "c2": 0.41e-12,
+                                  "bias_pole_hz": 26.5e3, "bias_short_s": 30e-9, "preset_ohms": PRESET_OHMS})
+
+
+def settled(loop, volts=0.35):
+    loop.vctrl = loop.vc1 = volts
+    loop.bias = 1.0
+    return loop
 
 
 def test_taps_give_their_frequencies():
@@ -72,15 +83,26 @@ def test_preset_pulls_both_nodes_to_the_tap():
     assert loop.vc1 == pytest.approx(0.64 * 0.7, abs=1e-6)
 
 
+@pytest.mark.parametrize("tap", range(5))
+def test_preset_settles_in_its_own_time_constant(tap):
+    loop = timestep.Loop(curves())
+    tau = PRESET_OHMS[tap] * (7.3e-12 + 0.41e-12)
+    sel = [int(index == tap) for index in range(5)]
+    loop.advance(tau, 0, 0, sel, 1, 1)
+    target = TAPS[tap] * 0.7
+    assert loop.vc1 == pytest.approx(target * (1 - math.exp(-1)), rel=1e-6)
+    assert loop.vctrl == pytest.approx(target * (1 - math.exp(-1)), rel=1e-6)
+
+
 def test_bias_settles_fast_only_while_shorted():
     first = timestep.Loop(curves())
-    first.advance(timestep.BIAS_SHORT_S, 0, 0, [0, 0, 1, 0, 0], 1, 1)
+    first.advance(30e-9, 0, 0, [0, 0, 1, 0, 0], 1, 1)
     assert first.bias == pytest.approx(1 - math.exp(-1), rel=1e-9)
     shorted = timestep.Loop(curves())
     shorted.advance(1e-6, 0, 0, [0, 0, 1, 0, 0], 1, 1)
     assert shorted.bias > 0.999
     filtered = timestep.Loop(curves())
-    tau = 1 / (2 * math.pi * 170e3)
+    tau = 1 / (2 * math.pi * 26.5e3)
     filtered.advance(tau, 0, 0, [0, 0, 1, 0, 0], 1, 0)
     assert filtered.bias == pytest.approx(1 - math.exp(-1), rel=1e-9)
     assert filtered.ring_hz(3, 1) < shorted.ring_hz(3, 1)
@@ -104,6 +126,14 @@ def test_time_never_runs_backwards():
     lambda d: d["bands_hz"][2].__setitem__(1, float("nan")),
     lambda d: d.__setitem__("taps", [0.23, 0.36, 0.64, 0.77]),
     lambda d: d.__setitem__("r1", "10k"),
+    lambda d: d.pop("bias_pole_hz"),
+    lambda d: d.pop("bias_short_s"),
+    lambda d: d.pop("preset_ohms"),
+    lambda d: d.__setitem__("bias_pole_hz", 0.0),
+    lambda d: d.__setitem__("bias_short_s", float("nan")),
+    lambda d: d.__setitem__("preset_ohms", 300.0),
+    lambda d: d.__setitem__("preset_ohms", PRESET_OHMS[:4]),
+    lambda d: d["preset_ohms"].__setitem__(2, -300.0),
 ])
 def test_garbled_curves_raise(change):
     data = copy.deepcopy(curves())
@@ -125,6 +155,79 @@ def test_falling_curve_raises():
     with pytest.raises(ValueError):
         timestep.Loop(data)
 
+
+
+def test_phase_runs_at_the_ring_frequency():
+    loop = settled(timestep.Loop(curves()))
+    loop.advance(10e-9, 0, 1, [0] * 5, 1, 0, band=0)
+    assert loop.phase == pytest.approx(loop.ring_hz(0, 1) * 10e-9, rel=1e-9)
+
+
+def test_pulse_adds_the_proportional_phase_once():
+    # A charge Q adds Q·R1·(C1/(C1+C2))^2 volt-seconds above its integral share, not Q/C2 held a cycle
+    charge = 200e-6 * 20e-12
+    share = 7.3 / 7.71
+    quiet = settled(timestep.Loop(curves()))
+    pulsed = settled(timestep.Loop(curves()))
+    pulsed.state = +1
+    pulsed.advance(20e-12, 200, 1, [0] * 5, 1, 0, band=0)
+    pulsed.state = 0
+    quiet.advance(20e-12, 0, 1, [0] * 5, 1, 0, band=0)
+    for loop in (quiet, pulsed):
+        loop.advance(100e-9, 0, 1, [0] * 5, 1, 0, band=0)
+    integral = GAIN * charge / 7.71e-12 * (100e-9 + 10e-12)
+    proportional = GAIN * charge * 10e3 * share ** 2
+    assert pulsed.phase - quiet.phase - integral == pytest.approx(proportional, rel=1e-3)
+
+
+def test_time_to_phase_lands_on_the_target():
+    loop = settled(timestep.Loop(curves()))
+    loop.vctrl = 0.4
+    target = loop.phase + 2.0
+    wait = loop.time_to_phase(target, code=0, pfd_en=1, sel=[0] * 5, en=1, settle=0, band=2)
+    loop.advance(wait, 0, 1, [0] * 5, 1, 0, band=2)
+    assert loop.phase == pytest.approx(target, abs=1e-6)
+    assert loop.time_to_phase(target + 1, code=0, pfd_en=1, sel=[0] * 5, en=0, settle=0, band=2) is None
+
+
+class Register:
+    """The testbench's div4 half period, in ps, written by the closure."""
+
+    def __init__(self):
+        self.writes = []
+        self.now = 0.0
+
+    @property
+    def value(self):
+        return self.writes[-1][1] if self.writes else 0.0
+
+    @value.setter
+    def value(self, half_ps):
+        self.writes.append((self.now, half_ps * 1e-12))
+
+    def used_at(self, time):
+        """Return the half period that a wait starting at time reads: the last write before it."""
+        earlier = [value for when, value in self.writes if when < time - 1e-18]
+        return earlier[-1] if earlier else 0.0
+
+
+def test_div4_edges_follow_the_integrated_phase():
+    # vctrl relaxes after a pulse while the toggle runs, so every edge needs its own half period
+    loop = settled(timestep.Loop(curves()))
+    loop.vctrl = 0.45
+    register = Register()
+    div4 = closed_loop.Div4(register)
+    inputs = {"code": 0, "pfd_en": 1, "sel": [0] * 5, "en": 1, "settle": 0, "band": 1}
+    div4.retune(loop, 0.0, False, inputs)
+    base = loop.phase
+    edge = register.value
+    for count in range(1, 200):
+        register.now = edge
+        loop.advance(edge, 0, 1, [0] * 5, 1, 0, band=1)
+        # The second wait starts before any write can reach it, so the second edge is held to a looser bound
+        assert loop.phase - base == pytest.approx(2.0 * count, abs=1e-6 if count != 2 else 0.05)
+        div4.retune(loop, edge, True, inputs)
+        edge += register.used_at(edge)
 
 
 def test_rtl_kcal_reset_is_the_200mhz_trim():
