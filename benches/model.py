@@ -12,7 +12,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from ferry import calibration, measure, pulsed, pumpcurrent, ring, spice, stepped  # noqa: E402
-from model import loop, noise, trim  # noqa: E402
+from model import loop, noise, timestep, trim  # noqa: E402
+from tools import curves  # noqa: E402
 
 REFERENCES = [200e6, 225e6, 250e6]
 NOISE_REFERENCE = 250e6
@@ -85,14 +86,33 @@ def trimmed_band(reference, levels, table):
             "vctrl": float(vctrl), "slope": slope}
 
 
-def band_file(env, table, unit_current, filter_values):
+def band_file(env, table, unit_current, filter_values, settling):
     """Return the band curve file of the corner, every band at every tap."""
     table = check_table(table)
     if not (np.isfinite(unit_current) and unit_current > 0):
         raise ValueError(f"unit current {unit_current} A is not finite and positive")
-    return {"corner": env["corner"], "vdd": env["vdd"], "temp": env["temp"], "taps": TAP_ORDER,
-            "bands_hz": [[float(value) for value in row] for row in table],
-            "unit_current_a": float(unit_current), **filter_values}
+    record = {"corner": env["corner"], "vdd": env["vdd"], "temp": env["temp"], "taps": TAP_ORDER,
+              "bands_hz": [[float(value) for value in row] for row in table],
+              "unit_current_a": float(unit_current), **filter_values, **settling}
+    timestep.check_curves(record)
+    return record
+
+
+def settle_keys(lines, filter_values):
+    """Return the band file's settling keys from the settle circuit's log lines."""
+    pole, short, preset = curves.parse_settling(lines)
+    capacitance = filter_values["c1"] + filter_values["c2"]
+    return {"bias_pole_hz": pole, "bias_short_s": short, "preset_ohms": [tau / capacitance for tau in preset]}
+
+
+def settle_constants(env, filter_values):
+    """Run the oscillator bench's settle circuit at the corner and return the band file's settling keys."""
+    folder = env["dir"] / "settle"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "settle_head.spice").write_text(f"* corner header and cells\n.include {env['header']}\n"
+                                              f".include {env['netlist']}\n")
+    spice.run((ROOT / "benches" / "vco_settle.sp").read_text(), folder, "settle")
+    return settle_keys((folder / "settle.log").read_text().splitlines(), filter_values)
 
 
 def run_timestep(curve_path):
@@ -201,10 +221,19 @@ def main():
     lock_time = None
     if LOCK_REFERENCE in points:
         unit = gains[LOCK_REFERENCE] / points[LOCK_REFERENCE]["code"]
-        curve_path = env["dir"] / f"band_curves_{env['corner']}.json"
-        curve_path.write_text(json.dumps(band_file(env, table, unit, filter_values), indent=1))
-        print(f"band curves written to {curve_path}", flush=True)
-        lock_time = run_timestep(curve_path)
+        print("settle circuit: bias filter pole, shorted bias and presets", flush=True)
+        try:
+            settling = settle_constants(env, filter_values)
+        except (spice.SpiceError, ValueError) as error:
+            print(f"settle circuit failed: {error}", flush=True)
+            settling = None
+        if settling is not None:
+            print(f"bias pole {settling['bias_pole_hz'] / 1e3:.2f} kHz, shorted bias {settling['bias_short_s'] * 1e9:.1f} ns, "
+                  "preset " + " ".join(f"{value:.0f}" for value in settling["preset_ohms"]) + " ohm", flush=True)
+            curve_path = env["dir"] / f"band_curves_{env['corner']}.json"
+            curve_path.write_text(json.dumps(band_file(env, table, unit, filter_values, settling), indent=1))
+            print(f"band curves written to {curve_path}", flush=True)
+            lock_time = run_timestep(curve_path)
     if lock_time is None:
         failed.append("lock time")
     else:

@@ -12,6 +12,8 @@ SPEC.loader.exec_module(bench)
 
 ENV = {"corner": "ss", "vdd": 0.665, "temp": 100.0}
 FILTER = {"r1": 13.7e3, "c1": 9.78e-12, "c2": 0.55e-12}
+SETTLING = {"bias_pole_hz": 14.6e3, "bias_short_s": 62e-9, "preset_ohms": [470.0, 600.0, 680.0, 650.0, 550.0]}
+SETTLE_LOG = Path(__file__).resolve().parent / "cases" / "vco_settle_tt.log"
 
 
 GAIN = 8e9
@@ -27,7 +29,7 @@ def straight_table():
 def test_band_file_holds_every_band_at_every_tap():
     print("writing a band file")
     table = straight_table()
-    data = bench.band_file(ENV, table, 0.91e-6, FILTER)
+    data = bench.band_file(ENV, table, 0.91e-6, FILTER, SETTLING)
     assert data["taps"] == [0.23, 0.36, 0.5, 0.64, 0.77]
     assert len(data["bands_hz"]) == 8
     assert data["bands_hz"][0] == pytest.approx(list(table[0]))
@@ -37,6 +39,32 @@ def test_band_file_holds_every_band_at_every_tap():
     assert (data["corner"], data["vdd"], data["temp"]) == ("ss", 0.665, 100.0)
     assert data["unit_current_a"] == 0.91e-6
     assert data["r1"] == 13.7e3 and data["c2"] == 0.55e-12
+    assert data["bias_pole_hz"] == 14.6e3 and data["preset_ohms"][2] == 680.0
+
+
+def test_settle_log_gives_the_band_file_keys():
+    print("reading the settle circuit's lines")
+    keys = bench.settle_keys(SETTLE_LOG.read_text().splitlines(), FILTER)
+    assert keys["bias_pole_hz"] == pytest.approx(26.4279e3)
+    assert keys["bias_short_s"] == pytest.approx(32.6571e-9)
+    assert keys["preset_ohms"][0] == pytest.approx(5.45474e-9 / 10.33e-12)
+    assert keys["preset_ohms"][4] == pytest.approx(6.33086e-9 / 10.33e-12)
+
+
+@pytest.mark.parametrize("drop", ["vco bias pole", "vco bias time constant", "vco preset to 0.64"])
+def test_settle_log_without_a_line_raises(drop):
+    print(f"reading the settle circuit's lines without '{drop}'")
+    lines = [line for line in SETTLE_LOG.read_text().splitlines() if drop not in line]
+    with pytest.raises(ValueError):
+        bench.settle_keys(lines, FILTER)
+
+
+@pytest.mark.parametrize("key", sorted(SETTLING))
+def test_band_file_without_settling_raises(key):
+    print(f"writing a band file without {key}")
+    settling = {name: value for name, value in SETTLING.items() if name != key}
+    with pytest.raises(ValueError):
+        bench.band_file(ENV, straight_table(), 0.91e-6, FILTER, settling)
 
 
 def test_trim_picks_the_nearest_band_and_its_code():
@@ -74,7 +102,7 @@ def test_garbled_band_table_raises(garble):
     else:
         table = np.array([])
     with pytest.raises((ValueError, TypeError)):
-        bench.band_file(ENV, table, 0.91e-6, FILTER)
+        bench.band_file(ENV, table, 0.91e-6, FILTER, SETTLING)
     with pytest.raises((ValueError, TypeError)):
         bench.trimmed_band(200e6, LEVELS, table)
 
@@ -83,7 +111,7 @@ def test_garbled_band_table_raises(garble):
 def test_bad_unit_current_raises(current):
     print(f"writing a band file with a unit current of {current} A")
     with pytest.raises(ValueError):
-        bench.band_file(ENV, straight_table(), current, FILTER)
+        bench.band_file(ENV, straight_table(), current, FILTER, SETTLING)
 
 
 def test_missing_time_stepped_model_gives_no_lock_time(tmp_path, monkeypatch):
