@@ -90,22 +90,33 @@ async def close_loop(dut, loop):
         if mark == generation:
             dut.pe_set.value = 0
 
+    def controls():
+        sel = _known(dut.sel)
+        return {"code": _known(dut.code), "pfd_en": _known(dut.pfd_en), "sel": [(sel >> i) & 1 for i in range(5)],
+                "en": _known(dut.en), "settle": _known(dut.settle), "band": _known(dut.band)}
+
+    # Each div4 toggle advances the model and places the edge after next
+    async def follow_toggles():
+        toggle = dut.div4.value_change
+        while True:
+            await toggle
+            now = get_sim_time("fs") * 1e-15
+            held = controls()
+            loop.advance(now, held["code"], held["pfd_en"], held["sel"], held["en"], held["settle"], band=held["band"])
+            div4.retune(loop, now, True, held)
+
+    cocotb.start_soon(follow_toggles())
     while True:
         ref_rise = RisingEdge(ref)
         fb_rise = RisingEdge(fb)
         release = pfd_en.value_change
-        toggle = dut.div4.value_change
-        fired = await First(ref_rise, fb_rise, release, toggle)
+        fired = await First(ref_rise, fb_rise, release)
         now = get_sim_time("fs") * 1e-15
 
         # Read the inputs that held since the last edge
-        code = _known(dut.code)
-        enabled = 1 - _known(dut.pfd_en) if fired is release else _known(dut.pfd_en)
-        sel = [(_known(dut.sel) >> i) & 1 for i in range(5)]
-        en = _known(dut.en)
-        settle = _known(dut.settle)
-        band = _known(dut.band)
-        loop.advance(now, code, enabled, sel, en, settle, band=band)
+        held = controls()
+        enabled = 1 - held["pfd_en"] if fired is release else held["pfd_en"]
+        loop.advance(now, held["code"], enabled, held["sel"], held["en"], held["settle"], band=held["band"])
 
         # Apply the PFD edge and the phase window
         width = None
@@ -113,21 +124,19 @@ async def close_loop(dut, loop):
             width = loop.ref_edge(enabled)
         elif fired is fb_rise:
             width = loop.fb_edge(enabled)
-        elif fired is release:
+        else:
             loop.reset_pfd()
-        if fired is not toggle:
-            if (width is not None and width > loop.window) or loop.excess() > loop.window:
-                generation += 1
-                dut.pe_set.value = 1
-                if width is not None:
-                    cocotb.start_soon(drop_set(generation))
-            elif loop.state == 0 and int(dut.pe_set.value):
-                generation += 1
+        if (width is not None and width > loop.window) or loop.excess() > loop.window:
+            generation += 1
+            dut.pe_set.value = 1
+            if width is not None:
                 cocotb.start_soon(drop_set(generation))
+        elif loop.state == 0 and int(dut.pe_set.value):
+            generation += 1
+            cocotb.start_soon(drop_set(generation))
 
         # Steer the ring's next edges from the state after this one
-        inputs = {"code": code, "pfd_en": _known(dut.pfd_en), "sel": sel, "en": en, "settle": settle, "band": band}
-        div4.retune(loop, now, fired is toggle, inputs)
+        div4.retune(loop, now, False, held)
 
 
 def run_lock_time(curves, reference, build_dir=None):

@@ -1,4 +1,5 @@
 """Time-stepped loop model"""
+import bisect
 import json
 import math
 
@@ -71,6 +72,7 @@ class BandCurves:
     def __init__(self, curves):
         self.vdd = curves["vdd"]
         self.fits = []
+        self._pieces = {}
         for row in curves["bands_hz"]:
             if row is None or any(value is None for value in row):
                 self.fits.append(None)
@@ -85,13 +87,24 @@ class BandCurves:
         fit = self.fits[band]
         if fit is None:
             raise ValueError(f"band {band} was not measured")
-        low, high = fit.x[0], fit.x[-1]
+        if band not in self._pieces:
+            slope = fit.derivative()
+            low, high = float(fit.x[0]), float(fit.x[-1])
+            ends = (float(fit(low)), float(slope(low)), float(fit(high)), float(slope(high)))
+            self._pieces[band] = ([float(x) for x in fit.x], fit.c.T.tolist(), ends)
+        edges, pieces, (at_low, slope_low, at_high, slope_high) = self._pieces[band]
+
         # Extend past the outer taps on the end slopes
-        if vctrl < low:
-            return float(max(fit(low) + fit.derivative()(low) * (vctrl - low), 0.0))
-        if vctrl > high:
-            return float(fit(high) + fit.derivative()(high) * (vctrl - high))
-        return float(fit(vctrl))
+        if vctrl < edges[0]:
+            return max(at_low + slope_low * (vctrl - edges[0]), 0.0)
+        if vctrl > edges[-1]:
+            return at_high + slope_high * (vctrl - edges[-1])
+
+        # Evaluate the piece's cubic, as the PCHIP fit does, without its array overhead
+        index = min(bisect.bisect_right(edges, vctrl) - 1, len(pieces) - 1)
+        across = vctrl - edges[index]
+        a, b, c, d = pieces[index]
+        return ((a * across + b) * across + c) * across + d
 
     def vctrl_for(self, band, hertz):
         """Return the vctrl at which a band runs at a frequency, inside the taps."""
@@ -138,16 +151,19 @@ class Loop:
         """Return the time constant in which the charge on C2 shares out to C1 through R1."""
         return self.r1 * self.c1 * self.c2 / (self.c1 + self.c2)
 
-    # Filter state after dt with the pump current and the preset source
-    def _filter_at(self, dt, current, tap):
+    # Filter state at each of the times after now, with the pump current and the preset source
+    def _filter_at(self, times, current, tap):
         if tap is None:
             # Add the charge to C1 and C2 and decay their difference through R1
-            total = self.c1 * self.vc1 + self.c2 * self.vctrl + current * dt
             tau = self.filter_tau()
             final = current * tau / self.c2
-            across = final + (self.vctrl - self.vc1 - final) * np.exp(-dt / tau)
-            vc1 = (total - self.c2 * across) / (self.c1 + self.c2)
-            vctrl = vc1 + across
+            charge = self.c1 * self.vc1 + self.c2 * self.vctrl
+            vctrl, vc1 = [], []
+            for dt in times:
+                across = final + (self.vctrl - self.vc1 - final) * math.exp(-dt / tau)
+                lower = (charge + current * dt - self.c2 * across) / (self.c1 + self.c2)
+                vc1.append(lower)
+                vctrl.append(lower + across)
         else:
             # The preset's conductance is shared in proportion to C1 and C2, so an
             # empty filter settles to the tap in R·(C1 + C2) as the settle circuit measures
@@ -162,17 +178,15 @@ class Loop:
             final = -np.linalg.solve(a, b)
             rates, vectors = np.linalg.eig(a)
             start = np.linalg.solve(vectors, np.array([self.vctrl, self.vc1]) - final)
-            times = np.atleast_1d(dt)
             states = final[:, None] + vectors @ (np.exp(np.outer(rates, times)) * start[:, None])
-            vctrl, vc1 = states[0], states[1]
-            if np.ndim(dt) == 0:
-                vctrl, vc1 = vctrl[0], vc1[0]
-        return np.clip(vctrl, 0.0, self.vdd), np.clip(vc1, 0.0, self.vdd)
+            vctrl, vc1 = states[0].tolist(), states[1].tolist()
+        return ([min(max(value, 0.0), self.vdd) for value in vctrl],
+                [min(max(value, 0.0), self.vdd) for value in vc1])
 
-    def _bias_at(self, dt, en, settle):
+    def _bias_at(self, times, en, settle):
         target = 1.0 if en else 0.0
         tau = self.bias_short_s if settle else 1.0 / (2 * math.pi * self.bias_pole_hz)
-        return target + (self.bias - target) * np.exp(-dt / tau)
+        return [target + (self.bias - target) * math.exp(-dt / tau) for dt in times]
 
     def _hz(self, band, vctrl, bias):
         if self.pinned_hz is not None:
@@ -185,14 +199,14 @@ class Loop:
         if not en or dt <= 0:
             return 0.0
         steps = 2 * max(1, min(128, math.ceil(dt / (0.5 * self.filter_tau()))))
-        times = np.linspace(0.0, dt, steps + 1)
+        times = [dt * index / steps for index in range(steps + 1)]
         vctrl, _ = self._filter_at(times, current, tap)
         bias = self._bias_at(times, en, settle)
-        hertz = np.array([self._hz(band, volts, share) for volts, share in zip(vctrl, bias)])
-        weights = np.ones(steps + 1)
-        weights[1:-1:2] = 4.0
-        weights[2:-1:2] = 2.0
-        return float(dt / (3 * steps) * np.dot(weights, hertz))
+        total = 0.0
+        for index, (volts, share) in enumerate(zip(vctrl, bias)):
+            weight = 1.0 if index in (0, steps) else (4.0 if index % 2 else 2.0)
+            total += weight * self._hz(band, volts, share)
+        return dt / (3 * steps) * total
 
     @staticmethod
     def _tap(sel):
@@ -223,9 +237,9 @@ class Loop:
             current = self.pump_current(code, pfd_en)
             if band is not None:
                 self.phase += self._turns(dt, current, tap, band, en, settle)
-            vctrl, vc1 = self._filter_at(dt, current, tap)
-            self.vctrl, self.vc1 = float(vctrl), float(vc1)
-            self.bias = float(self._bias_at(dt, en, settle))
+            vctrl, vc1 = self._filter_at([dt], current, tap)
+            self.vctrl, self.vc1 = vctrl[0], vc1[0]
+            self.bias = self._bias_at([dt], en, settle)[0]
         self.time = now
 
     def time_to_phase(self, target, code, pfd_en, sel, en, settle, band):

@@ -35,6 +35,21 @@ def test_taps_give_their_frequencies():
     assert loop.curves.frequency(0, 0.35) > loop.curves.frequency(1, 0.35)
 
 
+def test_frequency_follows_the_pchip_fit_and_its_end_slopes():
+    import numpy as np
+    data = copy.deepcopy(curves())
+    data["bands_hz"][2] = [6.0e9, 6.9e9, 7.5e9, 8.4e9, 8.6e9]
+    loop = timestep.Loop(data)
+    fit = loop.curves.fits[2]
+    for volts in np.linspace(0.161, 0.5389, 37):
+        assert loop.curves.frequency(2, volts) == pytest.approx(float(fit(volts)), rel=1e-12)
+    low, high = float(fit.x[0]), float(fit.x[-1])
+    low_slope = float(fit.derivative()(low))
+    high_slope = float(fit.derivative()(high))
+    assert loop.curves.frequency(2, 0.10) == pytest.approx(6.0e9 - low_slope * (low - 0.10), rel=1e-12)
+    assert loop.curves.frequency(2, 0.60) == pytest.approx(8.6e9 + high_slope * (0.60 - high), rel=1e-12)
+
+
 def test_vctrl_for_inverts_the_curve():
     loop = timestep.Loop(curves())
     volts = loop.curves.vctrl_for(3, 7.0e9)
