@@ -39,7 +39,8 @@ vsel4 s4 0 {abs(seltap-0.77) < 0.001 ? vdd : 0}
 .ic v(pvctrl)=0 v(xlf.vc1)=0
 
 .control
-* bias filter seen from fxd, small signal at the operating point
+* Bias filter seen from fxd, small signal at the settled point. The start-up from en
+* is not run here, because the ring would set the time step for a microsecond.
 ac dec 40 1 10g
 let flow = 0
 let fhigh = 0

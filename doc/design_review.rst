@@ -186,8 +186,12 @@ run or test that covers each item now.
        its resistor is shorted through a transmission gate while ``settle`` is
        high. The filter then settles to 0.2 % in 444 ns at tt, 849 ns at ss
        and 192 ns at ff (bias-only scratch runs), so the sequencer holds
-       ``settle`` for 224 reference cycles and the time-stepped model carries a
-       140 ns time constant while it is shorted.
+       ``settle`` for 224 reference cycles. The time-stepped model takes the
+       filter's pole and its shorted time constant from the ``vco`` bench's
+       settle circuit at each corner. Both are small-signal values at the
+       settled point, seen from the fixed current's source (shorted 32.7 ns at
+       tt, 62.0 ns at ss and 14.5 ns at ff). That is about half the time
+       constant that those start-up runs imply, their time to 0.2 % over 6.2.
      - The ``model`` bench prints ``bias_noise_nv`` at each corner and the
        ``jitter`` row.
    * - D3
@@ -484,7 +488,13 @@ driver benches on d1f9b12.
        bit, and the time-stepped model's held vctrl and typed constants.
      - Minor
      - STATUS, ERROR, BAND, PUMP and GAIN cross to the bus as one word
-       through a request and acknowledge handshake. The other items are not
-       built yet.
+       through a request and acknowledge handshake. The time-stepped model
+       integrates the ring's phase while vctrl relaxes through R1 and places
+       each div4 edge at that phase, and it reads the bias pole, the shorted
+       bias time constant and each tap's preset resistance from the band
+       curve file, which the ``vco`` bench's settle circuit measures at each
+       corner. The other items are not built yet.
      - The logic bench, whose every case reads STATUS through the
-       handshake.
+       handshake, and ``tests/test_timestep_step.py``, which holds the
+       time-stepped model's phase step response to the sampled model's at
+       each corner.
