@@ -60,6 +60,9 @@ class Div4:
             self.base = loop.phase
             self.edges = 0
             wait = loop.time_to_phase(self.base + timestep.HALF_TURN, **inputs)
+            if wait is None:
+                self.write(now, 0.0)
+                return
             self.write(now, max(wait, shortest))
             self.used = self.written
             self.next_edge = now + self.written
@@ -70,6 +73,10 @@ class Div4:
             return
         target = self.base + (self.edges + 2) * timestep.HALF_TURN
         wait = loop.time_to_phase(target, **inputs)
+        if wait is None:
+            # The ring stalls before the target, so the toggle stops after its next edge
+            self.write(now, 0.0)
+            return
         self.write(now, max(now + wait - self.next_edge, shortest))
 
 
