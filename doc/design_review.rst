@@ -186,8 +186,12 @@ run or test that covers each item now.
        its resistor is shorted through a transmission gate while ``settle`` is
        high. The filter then settles to 0.2 % in 444 ns at tt, 849 ns at ss
        and 192 ns at ff (bias-only scratch runs), so the sequencer holds
-       ``settle`` for 224 reference cycles and the time-stepped model carries a
-       140 ns time constant while it is shorted.
+       ``settle`` for 224 reference cycles. The time-stepped model takes the
+       filter's pole and its shorted time constant from the ``vco`` bench's
+       settle circuit at each corner. Both are small-signal values at the
+       settled point, seen from the fixed current's source (shorted 32.7 ns at
+       tt, 62.0 ns at ss and 14.5 ns at ff). That is about half the time
+       constant that those start-up runs imply, their time to 0.2 % over 6.2.
      - The ``model`` bench prints ``bias_noise_nv`` at each corner and the
        ``jitter`` row.
    * - D3
@@ -519,7 +523,12 @@ each corner, and the cases of E8 to E12 from the logic and driver benches.
        wait has a budget in microseconds from the platform's
        ``ferry_time_us``, and the driver writes REFTIMEOUT as
        ceil(32 · bus / reference) for the bus that it is told. A calibration
-       that reset started with the right KCAL is kept.
+       that reset started with the right KCAL is kept. The time-stepped model
+       integrates the ring's phase while vctrl relaxes through R1 and places
+       each div4 edge at that phase, and it reads the bias pole, the shorted
+       bias time constant and each tap's preset resistance from the band
+       curve file, which the ``vco`` bench's settle circuit measures at each
+       corner.
      - The logic bench, whose every case reads STATUS through the
        handshake. The driver-bench cases ``relock_new_reference`` (ff, 250
        to 200 MHz and back, band and code as a fresh bring-up),
@@ -527,4 +536,6 @@ each corner, and the cases of E8 to E12 from the logic and driver benches.
        ``late_start_fast_bus`` (a bus six times faster), and the six
        ``clean_*`` cases, which fail on a lock later than 6 µs after the
        bring-up call at each corner and reference, or on a second
-       calibration start at 200 MHz.
+       calibration start at 200 MHz. ``tests/test_timestep_step.py`` holds
+       the time-stepped model's phase step response to the sampled model's
+       at each corner.

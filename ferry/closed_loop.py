@@ -15,6 +15,71 @@ def _known(signal):
     return int(value) if value.is_resolvable else 0
 
 
+class Div4:
+    """The testbench's div4 toggle, steered so its edges fall where the model's phase puts them.
+
+    The testbench reads the half period when it starts each wait, and a write lands at the
+    end of its time step, after the wait that began there. So each write sets the half
+    period after the next edge, which is already fixed.
+    """
+
+    def __init__(self, signal):
+        self.signal = signal
+        self.used = 0.0
+        self.written = 0.0
+        self.written_at = None
+        self.next_edge = None
+        self.base = 0.0
+        self.edges = 0
+        self.started_at = None
+
+    def write(self, now, half):
+        if half != self.written:
+            self.signal.value = half * 1e12
+            self.written = half
+            self.written_at = now
+
+    def settle_writes(self, now):
+        """Take the value that the testbench uses for a wait that starts now."""
+        if self.written_at is not None and self.written_at < now:
+            self.used = self.written
+
+    def retune(self, loop, now, toggled, inputs):
+        """Write the half period that puts the edge after the next at the model's phase."""
+        self.settle_writes(now)
+        if toggled:
+            self.edges += 1
+            self.next_edge = now + self.used if self.used > 0 else None
+        hertz = loop.ring_hz(inputs["band"], inputs["en"])
+        if hertz <= 0:
+            self.write(now, 0.0)
+            return
+        shortest = 0.1 * timestep.HALF_TURN / hertz
+        if self.next_edge is None or self.started_at == now:
+            # Start a stopped toggle: its first edge comes one half turn from now
+            self.base = loop.phase
+            self.edges = 0
+            wait = loop.time_to_phase(self.base + timestep.HALF_TURN, **inputs)
+            if wait is None:
+                self.write(now, 0.0)
+                return
+            self.write(now, max(wait, shortest))
+            self.used = self.written
+            self.next_edge = now + self.written
+            self.started_at = now
+            return
+        if self.next_edge <= now + 0.5e-15:
+            # The toggle due now has not been seen yet, and its own event will retune
+            return
+        target = self.base + (self.edges + 2) * timestep.HALF_TURN
+        wait = loop.time_to_phase(target, **inputs)
+        if wait is None:
+            # The ring stalls before the target, so the toggle stops after its next edge
+            self.write(now, 0.0)
+            return
+        self.write(now, max(now + wait - self.next_edge, shortest))
+
+
 async def close_loop(dut, loop):
     """Run the model against the RTL: read its outputs at each edge, drive the ring back."""
     import cocotb
@@ -24,6 +89,7 @@ async def close_loop(dut, loop):
     ref = dut.ref_clk
     fb = dut.fb
     pfd_en = dut.pfd_en
+    div4 = Div4(dut.div4_half_ps)
     generation = 0
 
     async def drop_set(mark):
@@ -31,6 +97,22 @@ async def close_loop(dut, loop):
         if mark == generation:
             dut.pe_set.value = 0
 
+    def controls():
+        sel = _known(dut.sel)
+        return {"code": _known(dut.code), "pfd_en": _known(dut.pfd_en), "sel": [(sel >> i) & 1 for i in range(5)],
+                "en": _known(dut.en), "settle": _known(dut.settle), "band": _known(dut.band)}
+
+    # Each div4 toggle advances the model and places the edge after next
+    async def follow_toggles():
+        toggle = dut.div4.value_change
+        while True:
+            await toggle
+            now = get_sim_time("fs") * 1e-15
+            held = controls()
+            loop.advance(now, held["code"], held["pfd_en"], held["sel"], held["en"], held["settle"], band=held["band"])
+            div4.retune(loop, now, True, held)
+
+    cocotb.start_soon(follow_toggles())
     while True:
         ref_rise = RisingEdge(ref)
         fb_rise = RisingEdge(fb)
@@ -39,13 +121,9 @@ async def close_loop(dut, loop):
         now = get_sim_time("fs") * 1e-15
 
         # Read the inputs that held since the last edge
-        code = _known(dut.code)
-        enabled = 1 - _known(dut.pfd_en) if fired is release else _known(dut.pfd_en)
-        sel = [(_known(dut.sel) >> i) & 1 for i in range(5)]
-        en = _known(dut.en)
-        settle = _known(dut.settle)
-        band = _known(dut.band)
-        loop.advance(now, code, enabled, sel, en, settle)
+        held = controls()
+        enabled = 1 - held["pfd_en"] if fired is release else held["pfd_en"]
+        loop.advance(now, held["code"], enabled, held["sel"], held["en"], held["settle"], band=held["band"])
 
         # Apply the PFD edge and the phase window
         width = None
@@ -64,9 +142,8 @@ async def close_loop(dut, loop):
             generation += 1
             cocotb.start_soon(drop_set(generation))
 
-        # Retune the ring for the next interval
-        hertz = loop.ring_hz(band, en)
-        dut.div4_half_ps.value = 2e12 / hertz if hertz > 0 else 0.0
+        # Steer the ring's next edges from the state after this one
+        div4.retune(loop, now, False, held)
 
 
 def run_lock_time(curves, reference, build_dir=None):
