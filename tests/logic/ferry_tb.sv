@@ -42,27 +42,9 @@ module ferry_tb;
     end
 
     // Ring after the first two dividers, retuned by the model at each edge
-    real     div4_done = 0.0;
-    real     div4_segment = 0.0;
-    realtime div4_since = 0.0;
-
-    always begin : div4_ring
-        div4_since   = $realtime;
-        div4_segment = div4_half_ps;
-        if (div4_segment > 0.0) begin
-            #((div4_done < 1.0 ? 1.0 - div4_done : 0.0) * div4_segment) div4 = ~div4;
-            div4_done = 0.0;
-        end else
-            @(div4_half_ps);
-    end
-
-    // Apply a new half period at once. The share of the half period already run is
-    // kept and the rest is timed at the new rate, because a delay in progress would
-    // otherwise hold the old rate until the next edge.
-    always @(div4_half_ps) begin
-        if (div4_segment > 0.0)
-            div4_done = div4_done + ($realtime - div4_since) / div4_segment;
-        disable div4_ring;
+    always begin
+        if (div4_half_ps > 0.0) #(div4_half_ps) div4 = ~div4;
+        else @(div4_half_ps);
     end
 
     always @(posedge div4)
