@@ -29,6 +29,7 @@ ALONE_US = 3
 LATE_START_US = 2
 CASE_LIMIT_US = 80
 LOCKED, LOST = 0x1, 0x2
+STATUS_CROSSING_READS = 16
 CROSSED_BITWISE = {KCAL_LOW: "KCAL", KCAL_HIGH: "KCAL", BAND: "BAND", PUMP: "PUMP"}
 
 _library = None
@@ -285,10 +286,14 @@ async def loss_and_relock(dut):
     if bench.started_since(before):
         problems.append("calibration restarted while in lock")
 
+    # Read STATUS until lost crosses to the bus, which takes a few bus cycles through the handshake
     await drop_lock(bench, reference, problems)
-    status = await bench.read(STATUS)
-    if not status & LOST:
-        problems.append(f"STATUS {status:#04x} without lost before the relock")
+    for _ in range(STATUS_CROSSING_READS):
+        status = await bench.read(STATUS)
+        if status & LOST:
+            break
+    else:
+        problems.append(f"STATUS {status:#04x} without lost in {STATUS_CROSSING_READS} reads before the relock")
 
     # Relock through the driver
     called_at = now_us()
