@@ -448,3 +448,11 @@ On the switched-source pump before the capacitor on `ibias` (0e2bd6f), the lock 
 ## lock bench: model agreement at ss just over 20 %
 
 In the clean-clone run on c6c7d61 the lock bench gave `model_error_pct` of 20.56 % at ss against 20 %, from the all-transistor check run at 250 MHz, whose fitted gain a cycle was 1.82 of the model's. The settling run at the same corner agreed within 3.19 %, and every other comparison within 9.6 %. The step model takes Kpd near zero (±5 ps), and the check run starts 40 ps off lock, so the difference between the pump's charge near zero and at tens of picoseconds reaches the comparison directly. It is not mended, and the row stands in `signoff/pending`.
+
+## lock bench: the check run's first pulses after the release
+
+The 20.56 % above was not a gain error of the loop. The pump leaves about −0.65 fC a cycle at zero error at ss, so the locked loop balances near +27 ps, and the check run's 40 ps start was only 13 ps from lock. Its first pulse after the release put 1.00 fC on the filter against 0.31 fC in the pump's periodic state at that error, and the second 0.33 against 0.12 fC (charges read off C1 and C2 in a 160 ns run of the ss check deck at 250 MHz, schematic), because the switched-source nodes start from the idle state. The fitted gain read that excess as 1.82 of the model's. Both lock runs now release the PFD at the pump's balance, run three cycles there and then step the reference, the model takes Kpd at the balance, and the settling run's static error has the model's tail taken off. The lock bench at ss then gave 7.13 and 8.41 % at 250 and 200 MHz, and the check run's gain fitted with the step model 0.876 and 0.870 (`signoff sim signoff/ferry.toml lock --corner ss`).
+
+## logic bench: two fixes of the div4 timing that undid each other
+
+The testbench took a new div4 half period only at the edge after the one in progress. One change made it take effect at once, and another, made at the same time, made the closed loop write each half period for the edge after next, as the old testbench took it. Together they put every div4 edge a half period off: the logic bench failed 13 of 17 cases and the driver bench 12, mostly with a reference-too-high error at 250 MHz. The testbench went back to its old timing, which the closed loop is written for, and both benches passed.
