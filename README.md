@@ -199,7 +199,7 @@ The lock bench runs a 250 MHz and a 200 MHz reference (targets 8.0 and 6.4 GHz) 
 
 The locked loop does not run at zero phase error. The pump leaves a charge a cycle at zero error (−0.65 fC at ss and 250 MHz), so it balances where the error makes up for it, +27.2 ps at ss and 250 MHz (schematic pulsed runs of the lock bench at ss). The step model therefore takes Kpd at that balance. A first pulsed run at ±5 ps gives the charge at zero error and an estimate of the balance, and a second run adds the errors 5 ps either side of it. The balance is where the whole charge of a cycle crosses zero, and Kpd is the slope between those two errors. A balance outside them runs again around it, up to three times. The pump's first pulses after the PFD's release carry more charge than its periodic state (at ss and 250 MHz, 1.00 fC against 0.31 fC on the first pulse at 40 ps and 0.33 against 0.12 fC on the second, read off the filter's capacitors in a 160 ns run of the check deck that released the PFD 40 ps off at once, schematic), so both runs release the PFD with fb behind the reference by the balance, run three cycles there, and then step the reference ahead.
 
-1. The settling run. The bias, PFD, pump and filter are transistors, and the oscillator and divider are the behavioural models of `benches/models/`, fitted to the band's local gain. The behavioural divider drives fb through the divider's own two output inverters, so the PFD sees the real edge. The deck starts from its DC operating point at full supply, with the filter at the locked vctrl and the ring model's phase at zero, so the fb edges fall at known times and no alignment run is needed. The PFD is released on the reference's falling edge half a period before the first reference edge, and after the three cycles at the balance the reference steps 300 ps ahead. The run lasts as long as the model needs to hold its error within 2.5 ps over a 64 ns window, and is measured over that window. The window still holds the loop's slow tail, so `spe_ps` is the window's mean less the model's own error over the same cycles, solved together with the static error from which the model settles. It also gives `settling_ns` and `spur_dbc`. The spur is read from the ring model's phase node (`v(phase)`), because fb samples the phase once a reference period and folds a reference ripple to DC.
+1. The settling run. The bias, PFD, pump and filter are transistors, and the oscillator and divider are the behavioural models of `benches/models/`, fitted to the band's local gain. The deck starts from its DC operating point at full supply, with the filter at the locked vctrl and the ring model's phase at zero, so the fb edges fall at known times and no alignment run is needed. The PFD is released on the reference's falling edge half a period before the first reference edge, and after the three cycles at the balance the reference steps 300 ps ahead. The run lasts as long as the model needs to hold its error within 2.5 ps over a 64 ns window, and is measured over that window. The window still holds the loop's slow tail, so `spe_ps` is the window's mean less the model's own error over the same cycles, solved together with the static error from which the model settles. It also gives `settling_ns` and `spur_dbc`. The spur is read from the ring model's phase node (`v(phase)`), because fb samples the phase once a reference period and folds a reference ripple to DC.
 2. The check run. The whole of `ferry_pll`, `lockwin` included, is transistors, at full supply from the start. The pump side starts from its operating point at the locked vctrl, and each divider stage from one static state. The ring starts from its settled bias with `en` and `settle` high, and one ring node is held low for the operating point only, so that it starts at once. The open-loop run uses a 2 ps maximum step (1 ps if ngspice stops; at ff, where it stopped in both open-loop runs, it starts at 1 ps), and the check run starts at the step the open-loop run finished. The 2 ps step at tt moved the open-loop frequency by 0.08 % and the check's gain ratio from 1.22 to 1.24 against 1 ps (`signoff sim` runs of the lock bench at tt on the released cells). One open-loop run measures the ring's frequency, vctrl and C1 are moved by that error over the local gain, and the reference is placed the balance ahead of the predicted fb edge. The check run then releases the PFD on a falling reference edge, runs three cycles at the balance, steps the reference 40 ps ahead and runs ten reference cycles from the step. It gives `power_mw` and `clock_duty_pct` over eight of those cycles, and `window_flag`, which is 1 if `lockwin` sets `pe` at any time after the release (its clear is held until the release and low after it, so that any set is kept, where the sequencer clears it every cycle).
 
 `locked` is 1 only when both runs pass. The settling run must lock: over the measured window, every reference edge pairs with exactly one fb edge, the phase error stays inside a 5 ps band, and the mean fb period equals the reference period within 0.1 %. The check run must show the right count (ten fb edges for ten reference edges, each within half a period, and 32 clock edges in every fb period) and a correction of the right size: each cycle's change of the fb edge is fitted against the earlier phase errors, weighted by the filter's sharing of each pump pulse between C2 and C1, and the fitted gain a cycle must lie within 0.5 to 2 times the model's Icp·R1·Kvco/(N·fref) (`check_fit_ratio`). An open loop gives a gain near zero, a reversed ring gain a negative one, and a divide-by-31 or 33 fails the count.

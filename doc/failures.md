@@ -456,3 +456,7 @@ The 20.56 % above was not a gain error of the loop. The pump leaves about −0.6
 ## logic bench: two fixes of the div4 timing that undid each other
 
 The testbench took a new div4 half period only at the edge after the one in progress. One change made it take effect at once, and another, made at the same time, made the closed loop write each half period for the edge after next, as the old testbench took it. Together they put every div4 edge a half period off: the logic bench failed 13 of 17 cases and the driver bench 12, mostly with a reference-too-high error at 250 MHz. The testbench went back to its old timing, which the closed loop is written for, and both benches passed.
+
+## lock bench: behavioural divider with the real output stage
+
+The behavioural divider's fb rises in 14.9 ps at 250 MHz against 6.8 ps from the transistor divider at ss, and a settling run with a three times faster tanh edge moved the window's error by about +2.7 ps (runs of the ss settling deck, schematic). Driving fb through the divider's own two output inverters from the behavioural source made the settling runs stop with "timestep too small" at 2.5 and 2 ps at tt and ff in a clean-clone run, so they ran at 1 ps and the lock bench ran far past its share of the CI time. The plain behavioural fb edge was kept, and the difference stays in the static error that the check run's comparison takes from the settling run.
