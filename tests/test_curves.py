@@ -5,7 +5,7 @@ import pytest
 
 from tools import curves
 
-SETTLE_LOG = Path(__file__).parent / "cases" / "vco_settle_tt.log"
+SETTLE_LOG = Path(__file__).parent / "cases" / "vco_settle_tt.txt"
 SETTLE = [
     "vco bias pole with settle low: 26.5 kHz",
     "vco bias time constant with settle high: 30 ns",

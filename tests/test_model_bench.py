@@ -13,7 +13,7 @@ SPEC.loader.exec_module(bench)
 ENV = {"corner": "ss", "vdd": 0.665, "temp": 100.0}
 FILTER = {"r1": 13.7e3, "c1": 9.78e-12, "c2": 0.55e-12}
 SETTLING = {"bias_pole_hz": 14.6e3, "bias_short_s": 62e-9, "preset_ohms": [470.0, 600.0, 680.0, 650.0, 550.0]}
-SETTLE_LOG = Path(__file__).resolve().parent / "cases" / "vco_settle_tt.log"
+SETTLE_LOG = Path(__file__).resolve().parent / "cases" / "vco_settle_tt.txt"
 
 
 GAIN = 8e9
