@@ -23,7 +23,9 @@ N 1520 240 2020 240 {lab=vss}
 C {lab_pin.sym} -40 240 0 0 {name=l2 lab=vss}
 C {pfet.sym} 0 -180 2 1 {name=N1 model=pmos_lvt nfin=1}
 N 20 -240 20 -210 {lab=vdd}
-N 20 -150 20 -130 {lab=#net1}
+N 20 -150 20 -140 {lab=s1}
+N 20 -140 20 -130 {lab=s1}
+C {lab_pin.sym} 20 -140 0 0 {name=l26 lab=s1}
 N -20 -180 -100 -180 {lab=x}
 N -100 -180 -100 -20 {lab=x}
 N -100 -20 -100 60 {lab=x}
@@ -66,7 +68,9 @@ N 540 -180 540 -200 {lab=vdd}
 C {lab_pin.sym} 540 -200 0 1 {name=l11 lab=vdd}
 T {1 fin: precharge of b, clock load} 640 -180 0 0 0.2 0.2 {}
 C {nfet.sym} 500 60 0 0 {name=N5 model=nmos_lvt nfin=1}
-N 520 90 520 110 {lab=#net2}
+N 520 90 520 100 {lab=s2}
+N 520 100 520 110 {lab=s2}
+C {lab_pin.sym} 520 100 0 0 {name=l27 lab=s2}
 N 520 60 540 60 {lab=vss}
 N 540 60 540 80 {lab=vss}
 C {lab_pin.sym} 540 80 0 1 {name=l12 lab=vss}
@@ -92,7 +96,9 @@ N 1040 -180 1040 -200 {lab=vdd}
 C {lab_pin.sym} 1040 -200 0 1 {name=l16 lab=vdd}
 T {1 fin: x pull-up, still divides above 20 GHz at ss} 1140 -180 0 0 0.2 0.2 {}
 C {nfet.sym} 1000 60 0 0 {name=N8 model=nmos_lvt nfin=1}
-N 1020 90 1020 110 {lab=#net3}
+N 1020 90 1020 100 {lab=s3}
+N 1020 100 1020 110 {lab=s3}
+C {lab_pin.sym} 1020 100 0 0 {name=l28 lab=s3}
 N 1020 60 1040 60 {lab=vss}
 N 1040 60 1040 80 {lab=vss}
 C {lab_pin.sym} 1040 80 0 1 {name=l17 lab=vss}
