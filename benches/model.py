@@ -29,6 +29,10 @@ BAND_WORKERS = 5
 # the pump's share of the jitter is not understated.
 RESET_PULSE = 40e-12
 
+# Only the +-5 and +-50 ps blocks give figures. The +-2 ps pair still runs first, because the
+# +-5 ps charges depend on the pump's history. Without it Kpd near zero moved by up to 1.9 % at tt.
+PULSED_ERRORS = (2e-12, -2e-12, 5e-12, -5e-12, 50e-12, -50e-12)
+
 NOISE_GRID = np.logspace(3, 9, 121)
 TAP_ORDER = sorted(calibration.TAPS.values())
 MIDDLE = 2
@@ -184,7 +188,8 @@ def main():
         name = f"kpd{point['reference'] / 1e6:.0f}"
         try:
             return point, pulsed.measure(env["header"], cells, env["vdd"], env["rfac"], env["cfac"], point["code"],
-                                         point["vctrl"], point["reference"], env["dir"] / name, name)
+                                         point["vctrl"], point["reference"], env["dir"] / name, name,
+                                         errors=PULSED_ERRORS)
         except (spice.SpiceError, ValueError) as error:
             return point, error
 

@@ -83,6 +83,26 @@ def test_trim_picks_the_nearest_band_and_its_code():
     assert bench.trimmed_band(8.75e9 / 32, LEVELS, table)["band"] == 0
 
 
+def test_pulsed_errors_give_every_figure():
+    print("checking the pulsed errors of the model bench")
+    errors = bench.PULSED_ERRORS
+    pulsed = bench.pulsed
+    assert {pulsed.NEAR, -pulsed.NEAR, pulsed.FAR, -pulsed.FAR} <= set(errors)
+    _, per_cycle, blocks = pulsed.schedule(200e6, errors)
+
+    # Run the same cycles as the full set up to the end of the -5 ps block
+    full_cycles, full_blocks = pulsed.schedule(200e6, pulsed.ERRORS)[1:]
+    lead = [index for error, index in blocks if error == -pulsed.NEAR][0]
+    assert list(per_cycle[:lead + 1]) == list(full_cycles[:lead + 1])
+
+    # Give the gains from a charge table of the schedule
+    table = {error: error * 36e-6 for error, _ in blocks}
+    result = pulsed.gains(table)
+    assert result["near"] == pytest.approx(36e-6)
+    assert result["plus"] == pytest.approx(36e-6)
+    assert result["minus"] == pytest.approx(36e-6)
+
+
 @pytest.mark.parametrize("garble", ["nan", "inf", "null", "seven bands", "four taps", "falling", "empty"])
 def test_garbled_band_table_raises(garble):
     print(f"writing a band file from a garbled table ({garble})")
