@@ -34,7 +34,14 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)post_cts.tcl
 export FERRY_SDC = $(FLOW_DIR)constraints.sdc
 
-export CORE_UTILIZATION = 50
+# Spread the cells so that the detailed router clears its violations
+# in four iterations and never reaches its slow stubborn-tile passes
+export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 1
-export PLACE_DENSITY = 0.55
+export PLACE_DENSITY = 0.50
+
+# Route from the access points that global routing stored. These are the
+# stock arguments plus -no_pin_access, which skips a second pin access pass
+# that gives the same points.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
