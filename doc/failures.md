@@ -460,3 +460,7 @@ The testbench took a new div4 half period only at the edge after the one in prog
 ## lock bench: behavioural divider with the real output stage
 
 The behavioural divider's fb rises in 14.9 ps at 250 MHz against 6.8 ps from the transistor divider at ss, and a settling run with a three times faster tanh edge moved the window's error by about +2.7 ps (runs of the ss settling deck, schematic). Driving fb through the divider's own two output inverters from the behavioural source made the settling runs stop with "timestep too small" at 2.5 and 2 ps at tt and ff in a clean-clone run, so they ran at 1 ps and the lock bench ran far past its share of the CI time. The plain behavioural fb edge was kept, and the difference stays in the static error that the check run's comparison takes from the settling run.
+
+## flow: detailed routing reached the stubborn-tile passes
+
+At 50 % utilisation and a placement density of 0.55 the detailed router left 844, 56, 29, 7 and 7 violations and cleared the last seven only in a stubborn-tile pass, which alone took 333 s of CPU time and 3.1 GB. The bench took 1077 s of CPU time, 847 s of it in detailed routing. At 45 % and 0.50 it routes clean in four iterations (837, 45, 19, 0), and detailed routing reuses the access points that global routing stored. The bench then took 845 s of CPU time on a more heavily loaded machine, 547 s of it in detailed routing. The placement moved, so the slacks moved too: setup 29.8 to 30.6 ps at the slow corner and 176.4 to 177.4 ps at the fast one, hold 33.5 to 33.9 ps at the slow corner and 19.7 to 20.0 ps at the fast one (`signoff sim signoff/ferry.toml flow --corner tt`).

@@ -41,26 +41,29 @@ Each port is given a fifth of its clock's period outside the block, for both the
 | `ADDER_MAP_FILE` | empty | The kit's half-adder map builds each counter's increment as a ripple chain |
 | `ASAP7_USE_VT` | `SLVT` | The div4 counter meets 360 ps at the slow corner only in the super-low threshold cells |
 | `ABC_CLOCK_PERIOD_IN_PS` | 360 | Synthesis aims at the fastest clock |
-| `CORE_UTILIZATION`, `PLACE_DENSITY` | 50 %, 0.55 | Routes clean in four iterations of the detailed router |
+| `CORE_UTILIZATION`, `PLACE_DENSITY` | 45 %, 0.50 | Routes clean in four iterations of the detailed router, before its slow stubborn-tile passes |
+| `DETAILED_ROUTE_ARGS` | the stock arguments and `-no_pin_access` | The detailed router takes the access points that global routing stored instead of computing them again |
 
 The div4 Gray counter sets the block's speed. It increments a 14-bit count and converts it to Gray code between two registers at 360 ps. The first run, with the kit's regular cells and its adder map, missed setup at the slow corner by 0.485 ns, because the increment was a chain of half adders and hold repair had put buffers into it. Without the adder map it missed by 0.164 ns (a chain of OR gates from abc), and in the super-low threshold cells it meets with 27 ps to spare. These three runs were made by hand with the same constraints.
 
 ## Figures
 
-These figures come from `python3 flow/run.py` on the logic of commit e0774d6, whose pump code is six bits wide. The run took 7 min 44 s of wall time on a machine shared with other runs, of which routing took 317 s. Earlier runs under a heavier load took 9 to 11 minutes.
+These figures come from the sign-off run of the `flow` bench at tt on the logic of commit 5b92286, with the placement and routing settings above. The run took 23 min of wall time on a heavily loaded machine, of which routing took 983 s, and 845 s of CPU time.
 
 | Figure | Slow corner | Fast corner |
 |---|---|---|
-| Setup slack | 27.3 ps | 175.5 ps |
-| Hold slack | 30.8 ps | 18.1 ps |
+| Setup slack | 30.6 ps | 177.4 ps |
+| Hold slack | 33.9 ps | 20.0 ps |
 | Pins over maximum slew or capacitance | 0 | 0 |
 | Nets that break the antenna rule | 0 | 0 |
 
-The picture in `doc/flow_routed.png` is of the block routed in this run. The detailed router left 709, 46, 38 and then 0 violations after its four iterations, so the script printed `setup_slack_ns = 0.0273`, `hold_slack_ns = 0.0181` and `violations = 0`. The worst setup path is the div4 counter's increment into its count register at the slow corner, and the worst hold check is a bit of the bus domain's gain synchroniser (`gain_to_bus`) at the fast corner.
+The detailed router left 837, 45, 19 and then 0 violations after its four iterations, so the script printed `setup_slack_ns = 0.0306`, `hold_slack_ns = 0.0200` and `violations = 0`. The worst setup path is the div4 counter's increment into its count register (`count[2]` to `count[13]`) at the slow corner, and the worst hold check is a bit of the reference domain's configuration synchroniser (`config_to_ref`) at the fast corner. The picture in `doc/flow_routed.png` is of an earlier run on commit e0774d6, at 50 % utilisation.
+
+With the earlier settings (50 % utilisation, a placement density of 0.55 and a second pin access pass) the same logic routed clean only in the router's stubborn-tile passes, after 844, 56, 29, 7 and 7 violations. The bench then took 1077 s of CPU time, of which detailed routing took 847 s, and printed a setup slack of 29.8 ps and a hold slack of 19.7 ps.
 
 ## Layout fault
 
-The fault `flow_fast_corner_only` leaves the flow's corner settings at the stock defaults, as in a configuration started from one of the flow's example designs. Synthesis then maps the logic at the fast corner and the flow repairs its timing there alone, so the div4 counter misses setup at the slow corner, which `logic_setup_slack` catches. Run by hand on a copy of commit cef5616 with the patch applied, the bench printed `setup_slack_ns = -0.0374` (div4 counter into `gray[1]` at the slow corner), `hold_slack_ns = 0.0182` and `violations = 0`.
+The fault `flow_fast_corner_only` leaves the flow's corner settings at the stock defaults, as in a configuration started from one of the flow's example designs. Synthesis then maps the logic at the fast corner and the flow repairs its timing there alone, so the div4 counter misses setup at the slow corner, which `logic_setup_slack` catches. Run on a copy of the flow settings above with the patch applied, the bench printed `setup_slack_ns = -0.0316` (div4 counter into `count[13]` at the slow corner), `hold_slack_ns = 0.0165` and `violations = 0`.
 
 ## Layout versus schematic
 
