@@ -34,6 +34,9 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)post_cts.tcl
 export FERRY_SDC = $(FLOW_DIR)constraints.sdc
 
+# Skip the flow's stage reports, which no figure reads
+export SKIP_REPORT_METRICS = 1
+
 # Spread the cells so that the detailed router clears its violations
 # in four iterations and never reaches its slow stubborn-tile passes
 export CORE_UTILIZATION = 45

@@ -463,4 +463,4 @@ The behavioural divider's fb rises in 14.9 ps at 250 MHz against 6.8 ps from the
 
 ## flow: detailed routing reached the stubborn-tile passes
 
-At 50 % utilisation and a placement density of 0.55 the detailed router left 844, 56, 29, 7 and 7 violations and cleared the last seven only in a stubborn-tile pass, which alone took 333 s of CPU time and 3.1 GB. The bench took 1077 s of CPU time, 847 s of it in detailed routing. At 45 % and 0.50 it routes clean in four iterations (837, 45, 19, 0), and detailed routing reuses the access points that global routing stored. The bench then took 845 s of CPU time on a more heavily loaded machine, 547 s of it in detailed routing. The placement moved, so the slacks moved too: setup 29.8 to 30.6 ps at the slow corner and 176.4 to 177.4 ps at the fast one, hold 33.5 to 33.9 ps at the slow corner and 19.7 to 20.0 ps at the fast one (`signoff sim signoff/ferry.toml flow --corner tt`).
+At 50 % utilisation and a placement density of 0.55 the detailed router left 844, 56, 29, 7 and 7 violations and cleared the last seven only in a stubborn-tile pass, which alone took about 330 s of CPU time and 3.1 GB. The bench took 1042 s of CPU time and 606 s of wall time, 810 s of the CPU time in detailed routing. At 45 % and 0.50 it routes clean in four iterations (837, 45, 19, 0). Detailed routing also reuses the access points that global routing stored, and the flow's stage reports are skipped. The bench then took 630 s of CPU time and 398 s of wall time, 426 s of the CPU time in detailed routing. The placement moved, so the slacks moved too: setup from 29.8 to 30.6 ps at the slow corner and from 176.4 to 177.4 ps at the fast one, hold from 33.5 to 33.9 ps at the slow corner and from 19.7 to 20.0 ps at the fast one. Both runs were sign-off runs of the flow bench at tt on the same shared machine (`signoff sim signoff/ferry.toml flow --corner tt`).

@@ -42,13 +42,14 @@ Each port is given a fifth of its clock's period outside the block, for both the
 | `ASAP7_USE_VT` | `SLVT` | The div4 counter meets 360 ps at the slow corner only in the super-low threshold cells |
 | `ABC_CLOCK_PERIOD_IN_PS` | 360 | Synthesis aims at the fastest clock |
 | `CORE_UTILIZATION`, `PLACE_DENSITY` | 45 %, 0.50 | Routes clean in four iterations of the detailed router, before its slow stubborn-tile passes |
+| `SKIP_REPORT_METRICS` | 1 | No figure reads the flow's own stage reports, since every figure comes from `flow/signoff_timing.tcl` |
 | `DETAILED_ROUTE_ARGS` | the stock arguments and `-no_pin_access` | The detailed router takes the access points that global routing stored instead of computing them again |
 
 The div4 Gray counter sets the block's speed. It increments a 14-bit count and converts it to Gray code between two registers at 360 ps. The first run, with the kit's regular cells and its adder map, missed setup at the slow corner by 0.485 ns, because the increment was a chain of half adders and hold repair had put buffers into it. Without the adder map it missed by 0.164 ns (a chain of OR gates from abc), and in the super-low threshold cells it meets with 27 ps to spare. These three runs were made by hand with the same constraints.
 
 ## Figures
 
-These figures come from the sign-off run of the `flow` bench at tt on the logic of commit 5b92286, with the placement and routing settings above. The run took 23 min of wall time on a heavily loaded machine, of which routing took 983 s, and 845 s of CPU time.
+These figures come from the sign-off run of the `flow` bench at tt on the logic of commit 5b92286, with the placement and routing settings above. The run took 6 min 38 s of wall time and 630 s of CPU time on a machine shared with other runs, and routing took 277 s of the wall time.
 
 | Figure | Slow corner | Fast corner |
 |---|---|---|
