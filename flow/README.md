@@ -60,7 +60,7 @@ These figures come from the sign-off run of the `flow` bench at tt on the logic 
 
 The detailed router left 837, 45, 19 and then 0 violations after its four iterations, so the script printed `setup_slack_ns = 0.0306`, `hold_slack_ns = 0.0200` and `violations = 0`. The worst setup path is the div4 counter's increment into its count register (`count[2]` to `count[13]`) at the slow corner, and the worst hold check is a bit of the reference domain's configuration synchroniser (`config_to_ref`) at the fast corner. The picture in `doc/flow_routed.png` is of an earlier run on commit e0774d6, at 50 % utilisation.
 
-With the earlier settings (50 % utilisation, a placement density of 0.55 and a second pin access pass) the same logic routed clean only in the router's stubborn-tile passes, after 844, 56, 29, 7 and 7 violations. The bench then took 1077 s of CPU time, of which detailed routing took 847 s, and printed a setup slack of 29.8 ps and a hold slack of 19.7 ps.
+With the earlier settings (50 % utilisation, a placement density of 0.55 and a second pin access pass) the same logic routed clean only in the router's stubborn-tile passes, after 844, 56, 29, 7 and 7 violations. The bench then took 1042 s of CPU time, of which detailed routing took 810 s, and printed a setup slack of 29.8 ps and a hold slack of 19.7 ps.
 
 ## Layout fault
 
