@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ferry import calibration, measure, pulsed, spice  # noqa: E402
-from ferry.calibration import band_bits, corner_steps, run_with_steps  # noqa: E402
+from ferry.calibration import band_bits, run_with_steps  # noqa: E402
 from model import loop, step, trim  # noqa: E402
 
 DIVIDE = loop.DIVIDE
@@ -39,8 +39,7 @@ BEHAVIOURAL_STEPS = ["2.5p", "2p", "1p"]
 
 # Run the check runs at a 2 ps maximum step, which takes about 40 % less CPU than 1 ps.
 # At tt it moved the open-loop frequency by 0.08 % and the gain ratio from 1.22 to 1.24,
-# and the open-loop run at the same step calibrates the frequency error away. At ff the
-# ring stopped ngspice at 2 ps in both open-loop runs, so there both runs start at 1 ps.
+# and the open-loop run at the same step calibrates the frequency error away.
 CHECK_STEPS = ["2p", "1p"]
 
 # The calibration runs are each their own deck, so they run side by side: all eight bands
@@ -304,6 +303,9 @@ def transistor_deck(env, reference, presets, start, source, release, stop, step_
               "cp clk_p 0 {20f}", "cn clk_n 0 {20f}", "cw2 fb 0 {cwire}",
               "xl1 fb fbl vdd 0 drive_inv", "xl2 div4 div4l vdd 0 drive_inv",
               "xl3 div16 div16l vdd 0 drive_inv",
+              # Load the load inverters' outputs too. Left bare, the trapezoidal rule rang on
+              # them at a 2 ps step (fbl reached 0.74 V) and ngspice stopped with "timestep too small".
+              "cw4 fbl 0 {cwire}", "cw5 div4l 0 {cwire}", "cw6 div16l 0 {cwire}",
               # Start the ring from its settled bias, which its vfix filter takes up to about 850 ns to reach
               f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xlf.{c1})={vc1:.6f} v(xpll.xvco.ring0)=0"]
     lines.append(divider_state("xpll.xdiv.", vdd_level=env["vdd"]))
@@ -427,7 +429,7 @@ def check_run(env, reference, presets, model):
     name = f"check{presets['name']}"
     print(f"check run at {reference / 1e6:.0f} MHz: started with the open-loop run")
     used = run_with_steps(deck(locked_point, reference_source(reference, 1e-9), None, probe_stop, f"{name}_open"),
-                          corner_steps(env, CHECK_STEPS), env, f"{name}_open", probe_stop)
+                          CHECK_STEPS, env, f"{name}_open", probe_stop)
     cpu = cpu_seconds(env, f"{name}_open")
     wave = spice.read_wrdata(env["dir"] / f"{name}_open.dat")
     frequency = open_loop_frequency(wave, vdd, (CHECK_START / 2, probe_stop))

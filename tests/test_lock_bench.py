@@ -127,3 +127,19 @@ def test_stepped_reference_moves_the_edges_from_the_step_on():
     assert after[0] == pytest.approx(step_edge, abs=1e-15)
     assert np.diff(after) == pytest.approx(np.full(after.size - 1, period), abs=1e-15)
     assert after[0] - before[-1] == pytest.approx(period - 40e-12, abs=1e-15)
+
+
+def test_every_load_inverter_output_carries_a_wire(monkeypatch):
+    print("checking that no inverter output of the transistor deck is left bare")
+    monkeypatch.setattr(lock, "includes", lambda env: "")
+    monkeypatch.setattr(lock, "lf_c1_node", lambda: "vc1")
+    presets = {"band": 2, "code": 31, "operating_point": {"ibias": 0.31, "xcp.vmid": 0.35}}
+    source = lock.reference_source(250e6, 1e-9)
+    deck = lock.transistor_deck({"vdd": 0.7}, 250e6, presets, (0.3646, 0.3646), source, None,
+                                9.1e-9, "2p", "check250_open")
+    lines = deck.splitlines()
+    outputs = [line.split()[2] for line in lines if line.endswith("drive_inv") and line.startswith("x")]
+    assert outputs == ["refmid", "ref", "fbl", "div4l", "div16l"]
+    for node in outputs:
+        assert any(line.split()[:3][1:] == [node, "0"] and line.startswith("c") for line in lines), node
+    assert ".tran 0.5p 9.100000e-09 0 2p" in lines

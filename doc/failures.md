@@ -460,3 +460,22 @@ The testbench took a new div4 half period only at the edge after the one in prog
 ## lock bench: behavioural divider with the real output stage
 
 The behavioural divider's fb rises in 14.9 ps at 250 MHz against 6.8 ps from the transistor divider at ss, and a settling run with a three times faster tanh edge moved the window's error by about +2.7 ps (runs of the ss settling deck, schematic). Driving fb through the divider's own two output inverters from the behavioural source made the settling runs stop with "timestep too small" at 2.5 and 2 ps at tt and ff in a clean-clone run, so they ran at 1 ps and the lock bench ran far past its share of the CI time. The plain behavioural fb edge was kept, and the difference stays in the static error that the check run's comparison takes from the settling run.
+
+## lock bench: check runs stopped at a 2 ps step on the load inverters
+
+At tt the 250 MHz check run stopped with "timestep too small" at 8.2 ns with a 2 ps step, and the 200 MHz open-loop run at 0.23 ns, so both ran again at 1 ps. ngspice named `refmid`, but an added 1 fF there did not move the stop. The saved nodes of the open-loop run showed the cause: `fbl`, the output of the inverter that loads fb, rang up to 0.74 V under the trapezoidal rule just before the stop, because the three load inverters' outputs carried no capacitance beyond the devices' own. A larger `itl4`, a smaller gmin or a 1 TΩ or 1 GΩ shunt on every node only moved the stop or let one of the two decks through. With the wire capacitance on `fbl`, `div4l` and `div16l` every check and open-loop run at tt finished at 2 ps.
+
+The check figures moved, mostly at 250 MHz, where the sign-off run on 277d01a had run the open-loop run at 2 ps and the check run at 1 ps, so the ring ran 4.7 MHz off the target before the release. Now both run at the same step and the ring runs within 0.3 MHz.
+
+| Figure at tt | 250 MHz before | 250 MHz after | 200 MHz before | 200 MHz after |
+|---|---|---|---|---|
+| Ring off target before release (MHz) | +4.735 | −0.287 | −0.077 | −0.109 |
+| First error after the step (ps) | 43.82 | 51.63 | 58.64 | 58.87 |
+| Static error of the check run (ps) | −2.9 | 5.6 | 18.2 | 19.7 |
+| `check_fit_ratio` | 1.127 | 1.100 | 1.139 | 1.132 |
+| `check_gain_ratio` | 0.986 | 1.013 | 0.982 | 0.966 |
+| Model against the check run (%) | 2.16 | 1.08 | 5.79 | 6.67 |
+| `power_mw` | 2.9239 | 2.9260 | 2.8692 | 2.8705 |
+| `clock_duty_pct` | 49.864 | 49.839 | 50.183 | 50.162 |
+
+`model_error_pct` stays 2.51 and 6.78, set by the settling runs, and every other figure is unchanged (`signoff sim signoff/ferry.toml lock --corner tt`, before and after).
