@@ -9,6 +9,18 @@ TAPS = {"vbot": 0.23, "vlo": 0.36, "vmid": 0.50, "vhi": 0.64, "vtop": 0.77}
 OSCILLATOR_STOP = 6e-9
 WORKERS = 2
 
+# Stop each oscillator run after 22 cycles at the lowest frequency expected there,
+# because its figure only needs rising edges 8 to 19 and the time points before the stop
+# are those of a full-length run. At the middle tap the floor is 4.2 GHz for band 7 and
+# 0.93 of the next band's floor for each faster band (4.59 GHz and 0.92 to 0.94 at ss).
+# The outer taps' floors are 0.7 and 0.85 of the band's middle-tap frequency below it
+# (0.82 and 0.90 at tt) and the middle-tap frequency above it. A run that falls short
+# runs again to the full stop.
+STOP_CYCLES = 22
+SLOWEST_MIDDLE = 4.2e9
+BAND_RATIO = 0.93
+TAP_FLOORS = (0.70, 0.85, 1.0, 1.0, 1.0)
+
 # Each run retries with a smaller step after ngspice stops with "timestep too small",
 # which the kit's models do now and then at a fixed step.
 TRANSISTOR_STEPS = ["1p", "0.5p"]
@@ -52,7 +64,7 @@ def run_with_steps(deck_for, steps, env, name, stop):
     raise spice.SpiceError(f"{name}: no step given")
 
 
-def oscillator_deck(env, band, vctrl, name, step):
+def oscillator_deck(env, band, vctrl, name, step, stop=OSCILLATOR_STOP):
     """Deck of one oscillator with its buffer and a divider-sized load."""
     bits = ["{vdd}" if bit else "0" for bit in band_bits(band)]
     lines = [f"* oscillator point {name}", includes(env),
@@ -68,38 +80,62 @@ def oscillator_deck(env, band, vctrl, name, step):
              "Ndp divl div vdd vdd pmos_lvt nfin=2",
              # Start from the settled bias, which the ring's vfix filter takes up to about 850 ns to reach
              ".ic v(xvco.ring0)=0"]
-    lines += [f".tran {step} {OSCILLATOR_STOP}", ".control", "set wr_singlescale",
+    lines += [f".tran {step} {stop:g}", ".control", "set wr_singlescale",
               "set wr_vecnames", "run", f"wrdata {name}.dat v(out)",
               "let tend = time[length(time)-1]", 'echo "tran_end = $&tend"',
               ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def oscillator_frequency(env, band, vctrl, name):
+def oscillator_frequency(env, band, vctrl, name, stop=OSCILLATOR_STOP):
     """Return the frequency of one (band, vctrl) point from rising edges 8 to 18."""
-    run_with_steps(lambda step: oscillator_deck(env, band, vctrl, name, step),
-                   TRANSISTOR_STEPS, env, name, OSCILLATOR_STOP)
+    run_with_steps(lambda step: oscillator_deck(env, band, vctrl, name, step, stop),
+                   TRANSISTOR_STEPS, env, name, stop)
     wave = spice.read_wrdata(env["dir"] / f"{name}.dat")
     edges = measure.crossings(wave["time"], wave["v(out)"], env["vdd"] / 2)
+
+    # Run a short run again to the full stop when edge 19 is missing, because the
+    # time points of the last interval before a stop differ from a longer run's.
+    if edges.size < 20 and stop < OSCILLATOR_STOP:
+        print(f"{name}: {edges.size} edges before {stop * 1e9:.2f} ns, running to {OSCILLATOR_STOP * 1e9:.0f} ns")
+        return oscillator_frequency(env, band, vctrl, name)
     if edges.size < 19:
         raise spice.SpiceError(f"{name}: band {band} at {vctrl:.3f} V gave only {edges.size} edges")
     return 10 / (edges[18] - edges[8])
 
 
-def oscillator_frequencies(env, points, name, workers=WORKERS):
+def oscillator_frequencies(env, points, name, workers=WORKERS, stops=None):
     """Return the frequency of each (band, vctrl) point, workers runs at a time.
 
     Each run is its own deck, so the figures do not depend on how many run at once.
     """
+    if stops is None:
+        stops = [OSCILLATOR_STOP] * len(points)
     with ThreadPoolExecutor(workers) as pool:
-        jobs = [pool.submit(oscillator_frequency, env, band, vctrl, f"{name}{index}")
-                for index, (band, vctrl) in enumerate(points)]
+        jobs = [pool.submit(oscillator_frequency, env, band, vctrl, f"{name}{index}", stop)
+                for index, ((band, vctrl), stop) in enumerate(zip(points, stops))]
         return np.array([job.result() for job in jobs])
+
+
+def run_stop(floor):
+    """Return the stop that holds STOP_CYCLES cycles at the floor, on a 10 ps grid."""
+    return min(OSCILLATOR_STOP, np.ceil(STOP_CYCLES / floor / 10e-12) * 10e-12)
+
+
+def middle_stop(band):
+    """Return the stop of a band's middle-tap run."""
+    return run_stop(SLOWEST_MIDDLE / BAND_RATIO ** (7 - band))
+
+
+def tap_stop(middle, tap):
+    """Return the stop of an outer tap's run from the band's middle-tap frequency."""
+    return run_stop(TAP_FLOORS[tap] * middle)
 
 
 def middle_tap_bands(env, workers=WORKERS):
     """Return the frequency of every band at the middle tap."""
-    return oscillator_frequencies(env, [(band, TAPS["vmid"] * env["vdd"]) for band in range(8)], "bands", workers)
+    return oscillator_frequencies(env, [(band, TAPS["vmid"] * env["vdd"]) for band in range(8)], "bands", workers,
+                                  stops=[middle_stop(band) for band in range(8)])
 
 
 def band_curve(env, band, name, middle=None, workers=WORKERS):
@@ -114,7 +150,8 @@ def band_curve(env, band, name, middle=None, workers=WORKERS):
     if not (np.isfinite(middle) and middle > 0):
         raise spice.SpiceError(f"band {band} has no middle-tap frequency to reuse")
     outer = [0, 1, 3, 4]
-    measured = oscillator_frequencies(env, [(band, levels[index]) for index in outer], name, workers)
+    measured = oscillator_frequencies(env, [(band, levels[index]) for index in outer], name, workers,
+                                      stops=[tap_stop(middle, index) for index in outer])
     curve = np.empty(levels.size)
     curve[outer] = measured
     curve[2] = middle
