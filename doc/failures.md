@@ -463,9 +463,9 @@ The behavioural divider's fb rises in 14.9 ps at 250 MHz against 6.8 ps from the
 
 ## lock bench: check runs stopped at a 2 ps step on the load inverters
 
-At tt the 250 MHz check run stopped with "timestep too small" at 8.2 ns with a 2 ps step, and the 200 MHz open-loop run at 0.23 ns, so both ran again at 1 ps. ngspice named `refmid`, but an added 1 fF there did not move the stop. The saved nodes of the open-loop run showed the cause: `fbl`, the output of the inverter that loads fb, rang up to 0.74 V under the trapezoidal rule just before the stop, because the three load inverters' outputs carried no capacitance beyond the devices' own. A larger `itl4`, a smaller gmin or a 1 TΩ or 1 GΩ shunt on every node only moved the stop or let one of the two decks through. With the wire capacitance on `fbl`, `div4l` and `div16l` every check and open-loop run at tt finished at 2 ps.
+At tt the 250 MHz check run stopped with "timestep too small" at 8.2 ns with a 2 ps step, and the 200 MHz open-loop run at 0.23 ns, so both ran again at 1 ps. ngspice named `refmid`, but an added 1 fF there did not move the stop. The saved nodes of the open-loop run showed the cause: `fbl`, the output of the inverter that loads fb, rang up to 0.74 V under the trapezoidal rule just before the stop, because the three load inverters' outputs carried no capacitance beyond the devices' own. A larger `itl4`, a smaller gmin or a 1 TΩ or 1 GΩ shunt on every node only moved the stop or let one of the two decks through. With the wire capacitance on `fbl`, `div4l` and `div16l` every check and open-loop run at tt finished at 2 ps. At ff, where both open-loop runs had stopped at 2 ps, all four runs finished at 2 ps as well, so the check runs no longer start at 1 ps there (`signoff sim signoff/ferry.toml lock --corner ff`).
 
-The check figures moved, mostly at 250 MHz, where the sign-off run on 277d01a had run the open-loop run at 2 ps and the check run at 1 ps, so the ring ran 4.7 MHz off the target before the release. Now both run at the same step and the ring runs within 0.3 MHz.
+The check figures moved, mostly at 250 MHz, where the earlier sign-off run had run the open-loop run at 2 ps and the check run at 1 ps, so the ring ran 4.7 MHz off the target before the release. Now both run at the same step and the ring runs within 0.3 MHz.
 
 | Figure at tt | 250 MHz before | 250 MHz after | 200 MHz before | 200 MHz after |
 |---|---|---|---|---|
