@@ -35,11 +35,11 @@ def band_bits(band):
 
 
 # At ff the kit's models stopped ngspice with "timestep too small" at the first step in
-# both stepped band runs of the model bench and both open-loop check runs of the lock
-# bench in the sign-off run on f2d3706, and each failed attempt cost minutes, so those
-# runs start at the second step at ff. The lock bench's oscillator runs stopped in 5 of 16
-# and the hold bench's stepped runs in none, so they keep their first step: started at
-# 0.5 ps, the lock bench's calibration at ff took 15.9 minutes against 12.4.
+# both stepped band runs of the model bench in the sign-off run on f2d3706, and each
+# failed attempt cost minutes, so those runs start at the second step at ff. The lock
+# bench's oscillator runs stopped in 5 of 16 and the hold bench's stepped runs in none,
+# so they keep their first step: started at 0.5 ps, the lock bench's calibration at ff
+# took 15.9 minutes against 12.4.
 SECOND_STEP_CORNERS = ("ff",)
 
 
