@@ -483,3 +483,9 @@ The check figures moved, mostly at 250 MHz, where the earlier sign-off run had r
 | `clock_duty_pct` | 49.864 | 49.839 | 50.183 | 50.162 |
 
 `model_error_pct` stays 2.51 and 6.78, set by the settling runs, and every other figure is unchanged (`signoff sim signoff/ferry.toml lock --corner tt`, before and after).
+
+## pulsed deck: the 100 ns ramp leaves the pump's bias short of settled
+
+The pulsed deck reaches its operating point by a 100 ns transient ramp, which does not settle the replica loop. At tt, code 41, vctrl 0.15 V with the offsets weakening up (`cp` bench), `vbp` ended the ramp 2.9 mV below its DC value, 0.9 mV after a 200 ns ramp and 0.3 mV after 400 ns, and the ramp lifts vctrl by about 0.5 mV above the asked level before the schedule starts. The same run gave Kpd 32.56 µA from the 100 ns ramp, 31.99 µA from a 400 ns ramp, 31.97 µA from a 1 µs ramp and 31.31 µA from a DC operating point at 0.150 V with vctrl held by a source and the PFD in reset (single decks of the `cp` bench at tt).
+
+A start from that DC point, given to the transient as `.ic` on every node, needs no ramp and took the `cp` bench from 521 to 349 CPU-seconds at tt. It moved the static phase errors by up to 2.0 ps and Kpd by up to 3.8 % (`spe_ps` 64.675 to 63.580 ps, `kpd_ratio_min` 0.8747 to 0.8485), and the `hold` bench's Kpd ratios by up to 1.3 % (`hold_ugb_mhz` 12.024 to 15.878 against 12.097 to 15.862 MHz), all `signoff sim` runs at tt. That is more than the benches' resolution, and the start was not run at ss and ff or in the `model` and `lock` benches, where `pd_gain_ratio` stands at 1.234 against 1.25 at tt and `check_gain_ratio_200mhz` at 0.86 against 0.8 at ff. The ramp was kept, and the settled start stands in the open items until it is taken with the pump's repair, which measures these figures again.
