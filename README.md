@@ -169,11 +169,11 @@ Signoff runs eight bench runs at a time, and the lock bench runs up to eight ngs
 
 The faults rerun their rows' benches: the logic and driver benches once, the lock window deck and the model bench at every corner (about 25 CPU-minutes for the model bench), and the flow once.
 
-Three cuts brought the run down from 355 CPU-minutes on 277d01a, with the same figures within each bench's resolution (`signoff sim` runs at tt before and after):
+Three cuts brought the run down from 355 CPU-minutes on 277d01a (`signoff sim` runs at tt before and after). The model bench's and the flow's figures stayed within their resolution, and the lock bench's too, but for its check run, whose gain ratio moved by up to 0.027 for the reason given:
 
 | Cut | CPU at tt | Figures |
 |---|---|---|
-| Lock bench: the outputs of the inverters that load fb, div4 and div16 carry the wire load, so the open-loop and check runs finish at 2 ps at every corner where they fell back to 1 ps at tt and started at 1 ps at ff; each calibration ring run stops after the edges it reads | 2122 to 1518 s | every figure the same but the check run's: `check_gain_ratio` 0.986 to 1.013 at 250 MHz and 0.982 to 0.966 at 200 MHz, `power_mw` +0.07 %, because at 250 MHz the old check run had fallen back to 1 ps after its open-loop run had calibrated the ring at 2 ps (Design failures, lock bench: check runs stopped at a 2 ps step on the load inverters) |
+| Lock bench: the outputs of the inverters that load fb, div4 and div16 carry the wire load, so the open-loop and check runs finish at 2 ps, where they fell back to 1 ps at tt and started at 1 ps at ff; each calibration ring run stops after the edges it reads | 2122 to 1518 s | every figure the same but the check run's: `check_gain_ratio` 0.986 to 1.013 at 250 MHz and 0.982 to 0.966 at 200 MHz, `power_mw` +0.07 %, because at 250 MHz the old check run had fallen back to 1 ps after its open-loop run had calibrated the ring at 2 ps (Design failures, lock bench: check runs stopped at a 2 ps step on the load inverters) |
 | Model bench: the pulsed runs step through ±2, ±5 and ±50 ps, leaving out ±10 and ±20 ps, whose slopes were logged only | 598 to 511 s | `pd_gain_ratio` moved by at most 0.17 %, every other figure the same |
 | Flow: 45 % utilisation and a placement density of 0.50, so that detailed routing clears in four iterations, without a second pin access pass or the flow's own stage reports | 1042 to 630 s | setup slack 0.0298 to 0.0306 ns, hold slack 0.0197 to 0.0200 ns, no violations (Design failures, flow: detailed routing reached the stubborn-tile passes) |
 
