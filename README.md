@@ -78,10 +78,10 @@ You need a machine with ngspice 45, xschem, Icarus Verilog 13, the ASAP7 kit und
 
 | Command | What it does |
 |---|---|
-| `make setup lock` | Builds the netlists and runs the typical lock run alone (`signoff sim signoff/ferry.toml lock --corner tt`, 17.4 minutes in the last clean-clone run, on a fully loaded machine). It prints the bench's progress as it goes (the calibration, each run's start and end with its minutes) from the bench's `progress.log`, then signoff's rows |
+| `make setup lock` | Builds the netlists and runs the typical lock run alone (`signoff sim signoff/ferry.toml lock --corner tt`, 18.2 minutes in the last clean-clone run, on a fully loaded machine). It prints the bench's progress as it goes (the calibration, each run's start and end with its minutes) from the bench's `progress.log`, then signoff's rows |
 | `make setup logic` | Runs the logic bench alone (cocotb and Icarus, under a minute) |
 | `make setup driver` | Builds the C bring-up driver into `build/driver/lib` and runs its bench against the logic (under a minute) |
-| `make flow` | Runs the logic through the kit's OpenROAD flow in `build/flow` and prints its slack and violations (7.8 minutes on two cores in the last clean-clone run) |
+| `make flow` | Runs the logic through the kit's OpenROAD flow in `build/flow` and prints its slack and violations (8.3 minutes on two cores in the last clean-clone run) |
 | `make flow-png` | Draws the last routed logic into `doc/flow_routed.png` with KLayout |
 | `make setup check` | Builds the netlists, runs the pytest tests, then `signoff run signoff/ferry.toml` whole at every corner, and prints `signoff/pending` |
 | `make wireloads` | Runs every bench at every corner with the wire load doubled to 0.30 fF (outside CI, about 12 minutes on 8 cores), and writes `doc/wireloads.md` against the last `signoff run` in `build/signoff/ferry/spec` |
@@ -148,24 +148,24 @@ Five planted faults in `tests/faults/`, each a patch that `signoff run` applies 
 | `flow_fast_corner_only.patch` | The flow's corner settings left at the stock defaults, so synthesis maps the logic at the fast corner and the flow repairs it there alone | `logic_setup_slack` (flow) |
 | `lockwin_short_tap.patch` | The lock window's set gate takes its second input from the fifth delay stage, where its first input already is, in place of the eleventh | `lockwin_window` (lockwin bench) |
 
-The last clean-clone run of `.ci/run`, on 4b6efe7 with an empty HOME, took 39.8 minutes on 8 cores and 274.5 CPU-minutes (user 272.3, sys 2.2, from `time bash .ci/run`), of which the spec check of `signoff run` took 30.5 minutes (1830 s) and the five faults 9.0 (542 s). Its last line was SIGNOFF OPEN, with exit code 0: the two rows that missed (spe_pump and hold_ugb) stand in `signoff/pending`, and every fault was caught. The figures in the results table and the plots come from this run. The CPU time is over the 240 CPU-minutes that a two-core machine allows in the 120 minutes of CI, and the wall time over the specification's 30-minute aim, so both stand in `signoff/pending`.
+The last clean-clone run of `.ci/run`, on 139a4c6 with an empty HOME, took 40.7 minutes on 8 cores and 286.6 CPU-minutes (user 284.3, sys 2.3, from `time bash .ci/run`), of which the spec check of `signoff run` took 31.7 minutes (1904 s) and the five faults 8.8 (527 s). Its last line was SIGNOFF OPEN, with exit code 0: the two rows that missed (spe_pump and hold_ugb) stand in `signoff/pending`, and every fault was caught. It gave the same values.csv as the clean-clone run on 4b6efe7, the same design without this page's and the datasheet's regenerated figures, which took 39.8 minutes and 274.5 CPU-minutes (user 272.3, sys 2.2). The figures in the results table and the plots come from the run on 4b6efe7. The CPU time is over the 240 CPU-minutes that a two-core machine allows in the 120 minutes of CI, and the wall time over the specification's 30-minute aim, so both stand in `signoff/pending`.
 
-Signoff runs eight bench runs at a time, and the lock bench runs up to eight ngspice processes during its calibration and four after it, the model bench up to five, the flow two cores and the other command benches up to two, so the machine ran fully loaded for most of the spec check. The wall minutes below run from the first to the last file written in each run's folder in that run, so they are those of a full machine. The CPU-minutes are those of each bench run alone at tt with `signoff sim signoff/ferry.toml BENCH --corner tt` under `/usr/bin/time`, with the other benches running beside it, on 277d01a (before) and on the benches as they stand (after, where the bench changed). CPU time on this machine grows with its load, by up to a third for the same run.
+Signoff runs eight bench runs at a time, and the lock bench runs up to eight ngspice processes during its calibration and four after it, the model bench up to five, the flow two cores and the other command benches up to two, so the machine ran fully loaded for most of the spec check. The wall minutes below run from the first to the last file written in each run's folder in the run on 139a4c6, so they are those of a full machine. The CPU-minutes are those of each bench run alone at tt with `signoff sim signoff/ferry.toml BENCH --corner tt` under `/usr/bin/time`, with the other benches running beside it, on 277d01a (before) and on the benches as they stand (after, where the bench changed). CPU time on this machine grows with its load, by up to a third for the same run.
 
 | Bench | Wall tt | Wall ss | Wall ff | CPU at tt, 277d01a | CPU at tt, now | Where the time goes |
 |---|---|---|---|---|---|---|
-| `lock` | 17.4 | 17.0 | 17.8 | 35.4 | 25.3 | settling runs 9.5, all-transistor open-loop and check runs 10.9 (19.0 at 1 ps), calibration and pulsed runs the rest |
-| `pfd` | 10.1 | 9.9 | 7.7 | 5.0 | 5.0 | one deck with the five pumps |
-| `cp` | 9.9 | 9.3 | 9.5 | 9.2 | 9.2 | 20 pulsed runs of about 25 CPU-seconds, a third of each in the 100 ns ramp to the operating point |
-| `vco` | 8.5 | 8.0 | 8.9 | 4.0 | 4.0 | 46 transients in one deck |
-| `hold` | 7.9 | 7.3 | 8.6 | 13.9 | 13.9 | 16 pulsed runs (about 60 %), eight stepped ring runs |
-| `flow` | 7.8 | | | 17.9 | 10.5 | detailed routing (7.1 after, 13.5 before) |
-| `model` | 6.2 | 6.0 | 7.5 | 9.0 | 8.5 | three pulsed runs, five stepped ring runs, two ring noise runs |
-| `div` | 4.1 | 4.2 | 4.4 | 4.6 | 4.6 | 28 divider runs above and below the ring |
-| `buf` | 3.5 | 3.2 | 3.4 | 2.1 | 2.1 | one deck |
-| `driver` | 3.5 | | | 3.3 | 3.3 | the closed loop under Icarus |
-| `logic` | 3.3 | | | 2.5 | 2.5 | the closed loop under Icarus |
-| `lockwin` | 0.7 | 1.0 | 0.6 | 0.5 | 0.5 | one deck |
+| `lock` | 18.2 | 18.1 | 18.7 | 35.4 | 25.3 | settling runs 9.5, all-transistor open-loop and check runs 10.9 (19.0 at 1 ps), calibration and pulsed runs the rest |
+| `pfd` | 10.4 | 10.4 | 8.1 | 5.0 | 5.0 | one deck with the five pumps |
+| `cp` | 10.1 | 9.6 | 9.9 | 9.2 | 9.2 | 20 pulsed runs of about 25 CPU-seconds, a third of each in the 100 ns ramp to the operating point |
+| `vco` | 8.9 | 8.4 | 9.5 | 4.0 | 4.0 | 46 transients in one deck |
+| `hold` | 8.5 | 8.0 | 9.0 | 13.9 | 13.9 | 16 pulsed runs (about 60 %), eight stepped ring runs |
+| `flow` | 8.3 |  |  | 17.9 | 10.5 | detailed routing (7.1 after, 13.5 before) |
+| `model` | 7.0 | 6.6 | 8.0 | 9.0 | 8.5 | three pulsed runs, five stepped ring runs, two ring noise runs |
+| `div` | 4.3 | 4.5 | 4.5 | 4.6 | 4.6 | 28 divider runs above and below the ring |
+| `buf` | 3.3 | 3.2 | 3.3 | 2.1 | 2.1 | one deck |
+| `driver` | 3.6 |  |  | 3.3 | 3.3 | the closed loop under Icarus |
+| `logic` | 3.6 |  |  | 2.5 | 2.5 | the closed loop under Icarus |
+| `lockwin` | 0.7 | 1.0 | 0.5 | 0.5 | 0.5 | one deck |
 
 The faults rerun their rows' benches: the logic and driver benches once, the lock window deck and the model bench at every corner (about 25 CPU-minutes for the model bench), and the flow once.
 

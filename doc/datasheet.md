@@ -526,4 +526,4 @@ Rows that miss or give no figure: band_high under ff_slow_passives, jitter under
 | spe_pump | +64.7 ps at tt, +89.4 ps at ss (+45.1 ps at ff, met) | ±50 ps | Without offsets the pump leaves −0.6 to −0.9 fC a cycle at zero error at the top of the window, and the sources' offsets over the overlap of UP and DN at the switches spread it by about ±1.2 fC. Three cuts are recorded in the design failures |
 | hold_ugb | 15.9 MHz at tt | 9 to 15 MHz | Kpd near zero rises to 1.4 of nominal at code 30 at 100 °C and 0.735 V |
 
-The list also holds what is not yet built as the specification asks: the `cp` bench's static phase error is the zero-error charge over the slope at zero, not a balance bracketed by two runs; the pulsed runs start from a 100 ns ramp that leaves the pump's bias short of settled; `vco` is not yet drawn with wires. CI took 274.5 CPU-minutes and 39.8 minutes on 8 cores, over the 240 CPU-minutes that a two-core machine allows and the specification's 30-minute aim. The crossing misses above (crossing_band_high, crossing_outer_gain, crossing_ring_drift) are listed too. The doubled wire loads and the crossings have not been run again on the switched-source pump.
+The list also holds what is not yet built as the specification asks: the `cp` bench's static phase error is the zero-error charge over the slope at zero, not a balance bracketed by two runs; the pulsed runs start from a 100 ns ramp that leaves the pump's bias short of settled; `vco` is not yet drawn with wires. CI took 274.5 and 286.6 CPU-minutes and 39.8 and 40.7 minutes on 8 cores in the clean-clone runs on 4b6efe7 and 139a4c6, over the 240 CPU-minutes that a two-core machine allows and the specification's 30-minute aim. The crossing misses above (crossing_band_high, crossing_outer_gain, crossing_ring_drift) are listed too. The doubled wire loads and the crossings have not been run again on the switched-source pump.
