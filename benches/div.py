@@ -7,9 +7,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ferry import divmeasure, spice  # noqa: E402
 
-# Fine steps up to the limit, coarser beyond it
-TOP_RATIOS = [1.00 + 0.02 * index for index in range(11)] + [1.25, 1.30, 1.35, 1.40]
-BOTTOM_RATIOS = [0.95 - 0.05 * index for index in range(12)]
+# Steps of a tenth of the ring's frequency, so the 10 % limit falls on a point
+TOP_RATIOS = [1.00, 1.10, 1.20, 1.30, 1.40]
+BOTTOM_RATIOS = [0.90, 0.80, 0.70, 0.60, 0.50, 0.40]
 RING_HIGH = (0, 0.77)
 RING_LOW = (7, 0.23)
 RING_STOP = 5e-9
