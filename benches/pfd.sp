@@ -148,12 +148,15 @@ foreach device nnad nnbd nnru npau npcd nprd nnor1 nnor4 ntgdn ntgdp nopdp nopun
   alter n.xd41.$device delvtrand = -0.015
 end
 
-tran 1p 14n uic
+* The last edge read is the end of the first pulse after en rises, just after the ref
+* edge at 13 ns. A 2.5 ps maximum step moved no figure by more than 0.4 ps against 1 ps
+* at any corner, where 5 ps moved lead_up_ps by 1.3 ps at tt.
+tran 1p 13.5n 0 2.5p uic
 
 * take the threshold at half the final supply and check the stop time
 let th = v(vdd)[length(time)-1]/2
 let bad = 0
-if time[length(time)-1] < 13.99n
+if time[length(time)-1] < 13.49n
   let bad = bad + 1
 end
 
