@@ -36,27 +36,61 @@ let target = 8e9
 let cycles = 8
 let settle = 0.6e-9
 
-* Pick the band nearest 8 GHz at the middle tap
+* Pick the band nearest 8 GHz at the middle tap, slowest band first
+* Each run stops a period after its last edge at the frequency of the band run before
+* it, which is slower, and runs again to 2 ns if that leaves an edge out.
 let best = 1e20
 let chosen = 0
-foreach k 0 1 2 3 4 5 6 7
-  alterparam band = $k
-  alterparam tap = 0.5
-  reset
-  tran 1p 2n
-  let last = time[length(time)-1]
-  if last < 2e-9*0.999
-    tran 0.5p 2n 0 0.5p
+let bound = 0
+let stop = 2e-9
+let tries = 0
+let fmiddle = vector(8) * 0
+foreach k 7 6 5 4 3 2 1 0
+  setplot const
+  let stop = 2e-9
+  if bound > 0
+    let stop = 0.4e-9 + 5/bound
   end
-  let half = 0.5*v(vring)[0]
-  let t1 = 0
-  let t2 = 0
-  meas tran t1 when v(in)=$&half rise=1 from=0.4n > /dev/null
-  meas tran t2 when v(in)=$&half rise=4 from=0.4n > /dev/null
+  if stop > 2e-9
+    let stop = 2e-9
+  end
+  let tries = 0
+  while const.tries < 2
+    setplot const
+    alterparam band = $k
+    alterparam tap = 0.5
+    reset
+    tran 1p $&stop
+    let last = time[length(time)-1]
+    if last < const.stop*0.999
+      setplot const
+      tran 0.5p $&stop 0 0.5p
+    end
+    let last = time[length(time)-1]
+    let half = 0.5*v(vring)[0]
+    let t1 = 0
+    let t2 = 0
+    meas tran t1 when v(in)=$&half rise=1 from=0.4n > /dev/null
+    meas tran t2 when v(in)=$&half rise=4 from=0.4n > /dev/null
+    let const.tries = const.tries + 1
+    if t1 > 0 and t2 > t1 and last >= const.stop*0.999
+      let const.tries = 2
+    else
+      if const.stop < 2e-9*0.999
+        echo "band $k short of its edges, rerun to 2 ns"
+        let const.stop = 2e-9
+      else
+        let const.tries = 2
+      end
+    end
+  end
+  let const.bound = 0
   if t1 > 0 and t2 > t1
     let freq = 3/(t2 - t1)
+    let const.bound = freq
+    let const.fmiddle[$k] = freq
     echo "band $k at the middle tap: $&freq Hz"
-    if abs(freq - target) < const.best
+    if abs(freq - target) <= const.best
       let const.best = abs(freq - target)
       let const.chosen = $k
     end
@@ -67,28 +101,64 @@ end
 setplot const
 set band = "$&chosen"
 
-* Pick the tap of that band nearest 8 GHz
+* Pick the tap of that band nearest 8 GHz, taking the middle tap from the band's run
+* above, with stops as there from the tap below
 let best = 1e20
 let chosen_tap = 0.5
+let bound = 0
 foreach t 0.23 0.36 0.5 0.64 0.77
-  alterparam band = $band
-  alterparam tap = $t
-  reset
-  tran 1p 2n
-  let last = time[length(time)-1]
-  if last < 2e-9*0.999
-    tran 0.5p 2n 0 0.5p
+  setplot const
+  let freq = 0
+  if $t = 0.5
+    let freq = fmiddle[chosen]
+  else
+    let stop = 2e-9
+    if bound > 0
+      let stop = 0.4e-9 + 5/bound
+    end
+    if stop > 2e-9
+      let stop = 2e-9
+    end
+    let tries = 0
+    while const.tries < 2
+      setplot const
+      alterparam band = $band
+      alterparam tap = $t
+      reset
+      tran 1p $&stop
+      let last = time[length(time)-1]
+      if last < const.stop*0.999
+        setplot const
+        tran 0.5p $&stop 0 0.5p
+      end
+      let last = time[length(time)-1]
+      let half = 0.5*v(vring)[0]
+      let t1 = 0
+      let t2 = 0
+      meas tran t1 when v(in)=$&half rise=1 from=0.4n > /dev/null
+      meas tran t2 when v(in)=$&half rise=4 from=0.4n > /dev/null
+      let const.tries = const.tries + 1
+      if t1 > 0 and t2 > t1 and last >= const.stop*0.999
+        let const.tries = 2
+      else
+        if const.stop < 2e-9*0.999
+          echo "tap $t short of its edges, rerun to 2 ns"
+          let const.stop = 2e-9
+        else
+          let const.tries = 2
+        end
+      end
+    end
+    if t1 > 0 and t2 > t1
+      let const.freq = 3/(t2 - t1)
+    end
   end
-  let half = 0.5*v(vring)[0]
-  let t1 = 0
-  let t2 = 0
-  meas tran t1 when v(in)=$&half rise=1 from=0.4n > /dev/null
-  meas tran t2 when v(in)=$&half rise=4 from=0.4n > /dev/null
-  if t1 > 0 and t2 > t1
-    let freq = 3/(t2 - t1)
-    if abs(freq - target) < const.best
-      let const.best = abs(freq - target)
-      let const.chosen_tap = $t
+  setplot const
+  let bound = freq
+  if freq > 0
+    if abs(freq - target) < best
+      let best = abs(freq - target)
+      let chosen_tap = $t
     end
   else
     echo "Error: band $band tap $t gave no frequency"
