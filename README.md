@@ -155,14 +155,14 @@ Signoff runs eight bench runs at a time, and the lock bench runs up to eight ngs
 | Bench | Wall tt | Wall ss | Wall ff | CPU at tt, 277d01a | CPU at tt, now | Where the time goes |
 |---|---|---|---|---|---|---|
 | `lock` | 18.2 | 18.1 | 18.7 | 35.4 | 25.3 | settling runs 9.5, all-transistor open-loop and check runs 10.9 (19.0 at 1 ps), calibration and pulsed runs the rest |
-| `pfd` | 10.4 | 10.4 | 8.1 | 5.0 | 5.0 | one deck with the five pumps |
+| `pfd` | 10.4 | 10.4 | 8.1 | 5.0 | 2.1 | one deck with the five pumps, 5548 time points at a 2.5 ps step |
 | `cp` | 10.1 | 9.6 | 9.9 | 9.2 | 9.2 | 20 pulsed runs of about 25 CPU-seconds, a third of each in the 100 ns ramp to the operating point |
-| `vco` | 8.9 | 8.4 | 9.5 | 4.0 | 4.0 | 46 transients in one deck |
+| `vco` | 8.9 | 8.4 | 9.5 | 4.0 | 2.4 | 46 transients in one deck, each stopped a period after its last edge read |
 | `hold` | 8.5 | 8.0 | 9.0 | 13.9 | 13.9 | 16 pulsed runs (about 60 %), eight stepped ring runs |
 | `flow` | 8.3 |  |  | 17.9 | 10.5 | detailed routing (7.1 after, 13.5 before) |
 | `model` | 7.0 | 6.6 | 8.0 | 9.0 | 8.5 | three pulsed runs, five stepped ring runs, two ring noise runs |
-| `div` | 4.3 | 4.5 | 4.5 | 4.6 | 4.6 | 28 divider runs above and below the ring |
-| `buf` | 3.3 | 3.2 | 3.3 | 2.1 | 2.1 | one deck |
+| `div` | 4.3 | 4.5 | 4.5 | 4.6 | 2.2 | 11 divider runs above and below the ring, one at 8 GHz for power and the ring's two ends |
+| `buf` | 3.3 | 3.2 | 3.3 | 2.1 | 1.6 | one deck, about 70 % in the seven offset runs at 0.5 ps |
 | `driver` | 3.6 |  |  | 3.3 | 3.3 | the closed loop under Icarus |
 | `logic` | 3.6 |  |  | 2.5 | 2.5 | the closed loop under Icarus |
 | `lockwin` | 0.7 | 1.0 | 0.5 | 0.5 | 0.5 | one deck |
@@ -178,6 +178,17 @@ Three cuts brought the run down from 355 CPU-minutes on 277d01a (`signoff sim` r
 | Flow: 45 % utilisation and a placement density of 0.50, so that detailed routing clears in four iterations, without a second pin access pass or the flow's own stage reports | 1042 to 630 s | setup slack 0.0298 to 0.0306 ns, hold slack 0.0197 to 0.0200 ns, no violations (Design failures, flow: detailed routing reached the stubborn-tile passes) |
 
 A start of the pulsed runs from a DC operating point in place of the 100 ns ramp took the `cp` bench from 521 to 349 CPU-seconds, but it moved Kpd by up to 3.8 % and static phase errors by up to 2 ps, because the ramp leaves the pump's bias short of settled. It was not taken (Design failures, pulsed deck: the 100 ns ramp leaves the pump's bias short of settled).
+
+Four block benches were cut after that run. Each was run at tt, ss and ff against the figures of the clean-clone run on e6021a2. The CPU-seconds at tt before and after come from runs on the same loaded machine, with the old decks run under `ngspice -b` in copies of that run's folders and the old divider bench under `signoff sim`:
+
+| Cut | CPU at tt | Figures |
+|---|---|---|
+| PFD bench: a 2.5 ps maximum step, where ngspice took the 1 ps print step as the largest, and a stop at 13.5 ns in place of 14 ns | 307 to 123 s | every figure within 0.33 ps: `pulse_ps` 29.63 to 29.57 at tt, 39.98 to 40.09 at ss and 23.57 to 23.56 at ff, `skew_ps` 1.157 to 1.199, 1.945 to 1.940 and 1.128 to 1.108, `lead_up_ps` and `lead_dn_ps` up by 0.13 to 0.32 ps (Design failures, pfd bench: the 1 ps step kept after the loads were added) |
+| Oscillator bench: the grid runs from the slowest band and tap, and each run stops a period after its seventh edge at the frequency of the slower point run before it (the tap below, or the band below at the bottom tap). Each held run stops a period after its ninth edge at band 3's frequency at the bottom tap. A run short of its edges runs again to the full stop | 240 to 145 s | every figure and band line the same |
+| Divider bench: both sweeps step by a tenth of the ring's frequency, 1.0 to 1.4 above it and 0.9 to 0.4 below it, so the 10 % limit and the last points stay on the sweep (11 runs in place of 27) | 267 to 131 s | every figure the same, and every point passed at every corner, so both margins stay lower bounds |
+| Buffer bench: the band search runs from the slowest band and the tap search from the lowest tap, each run stopping a period after its fourth edge at the frequency of the run before it, and the middle tap comes from the band search | 120 to 97 s | every figure the same |
+
+The oscillator grid keeps its 1.25 ps step. A fixed 2.5 ps step took the deck from 145 to 104 CPU-seconds at tt but moved `f_high_ghz` by 0.23 %, `kvco_max_ghz_per_v` by 0.56 % and `out_duty_pct` by 0.12 points (scratch run at tt). A step of 50 a cycle at each point was not tried, because neighbouring taps would then carry different step errors into the secant gains of the outer gain ratio. The buffer bench keeps 0.5 ps in its seven offset runs, because 1 ps saved 18 CPU-seconds at tt but moved `ring_offset_move` by 1.7 % (scratch run at tt).
 
 ### Loop model
 

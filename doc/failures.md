@@ -489,3 +489,7 @@ The check figures moved, mostly at 250 MHz, where the earlier sign-off run had r
 The pulsed deck reaches its operating point by a 100 ns transient ramp, which does not settle the replica loop. At tt, code 41, vctrl 0.15 V with the offsets weakening up (`cp` bench), `vbp` ended the ramp 2.9 mV below its DC value, 0.9 mV after a 200 ns ramp and 0.3 mV after 400 ns, and the ramp lifts vctrl by about 0.5 mV above the asked level before the schedule starts. The same run gave Kpd 32.56 µA from the 100 ns ramp, 31.99 µA from a 400 ns ramp, 31.97 µA from a 1 µs ramp and 31.31 µA from a DC operating point at 0.150 V with vctrl held by a source and the PFD in reset (single decks of the `cp` bench at tt).
 
 A start from that DC point, given to the transient as `.ic` on every node, needs no ramp and took the `cp` bench from 521 to 349 CPU-seconds at tt. It moved the static phase errors by up to 2.0 ps and Kpd by up to 3.8 % (`spe_ps` 64.675 to 63.580 ps, `kpd_ratio_min` 0.8747 to 0.8485), and the `hold` bench's Kpd ratios by up to 1.3 % (`hold_ugb_mhz` 12.024 to 15.878 against 12.097 to 15.862 MHz), all `signoff sim` runs at tt. That is more than the benches' resolution, and the start was not run at ss and ff or in the `model` and `lock` benches, where `pd_gain_ratio` stands at 1.234 against 1.25 at tt and `check_gain_ratio_200mhz` at 0.86 against 0.8 at ff. The ramp was kept, and the settled start stands in the open items until it is taken with the pump's repair, which measures these figures again.
+
+## pfd bench: the 1 ps step kept after the loads were added
+
+The deck's 1 ps maximum step dates from the first bench, which stopped at ff with a 2 ps step (pfd bench: time step too small at ff). `tran` was given no maximum step, so ngspice took the 1 ps print step as the largest, and the five loaded PFDs took 14152 time points at tt. With the pumps, filters and wire loads of the present deck, a 2.5 ps maximum step ran through at tt, ss and ff in 5548 time points to a 13.5 ns stop and moved no figure by more than 0.32 ps (`lead_up_ps` 71.19 to 71.51 ps at ff), while a 5 ps step moved `lead_up_ps` by 1.3 ps, `lead_dn_ps` by 1.0 ps and `skew_ps` by 0.37 ps (scratch run of the deck at tt). The deck now runs at 2.5 ps and stops at 13.5 ns, 0.45 ns after the ref edge that ends the last pulse it reads (`signoff sim signoff/ferry.toml pfd` at each corner).
