@@ -67,8 +67,12 @@ while phase < 2
   alter @n.xshort.nx2p[delvtrand]=-0.015
   alter @n.xshort.nx3p[delvtrand]=-0.015
   alter @n.xshort.nx4p[delvtrand]=-0.015
-  tran 1p 1.2n
-  if time[length(time)-1] < 1.199n
+  * Stop 0.4 ns after both pulses end (they start at 400 ps and the longer one lasts
+  * the difference and the 30 ps overlap), where pe has sat at a rail since 0.8 ns at
+  * every corner.
+  let stop = 0.83e-9 + step*1e-12
+  tran 1p $&stop
+  if time[length(time)-1] < stop*0.999
     let bad = bad + 1
   end
 

@@ -165,7 +165,7 @@ Signoff runs eight bench runs at a time, and the lock bench runs up to eight ngs
 | `buf` | 3.3 | 3.2 | 3.3 | 2.1 | 1.6 | one deck, about 70 % in the seven offset runs at 0.5 ps |
 | `driver` | 3.6 |  |  | 3.3 | 3.3 | the closed loop under Icarus |
 | `logic` | 3.6 |  |  | 2.5 | 2.5 | the closed loop under Icarus |
-| `lockwin` | 0.7 | 1.0 | 0.5 | 0.5 | 0.5 | one deck |
+| `lockwin` | 0.7 | 1.0 | 0.5 | 0.5 | 0.4 | one deck of 9 to 11 short runs |
 
 The faults rerun their rows' benches: the logic and driver benches once, the lock window deck and the model bench at every corner (about 25 CPU-minutes for the model bench), and the flow once.
 
@@ -179,7 +179,7 @@ Three cuts brought the run down from 355 CPU-minutes on 277d01a (`signoff sim` r
 
 A start of the pulsed runs from a DC operating point in place of the 100 ns ramp took the `cp` bench from 521 to 349 CPU-seconds, but it moved Kpd by up to 3.8 % and static phase errors by up to 2 ps, because the ramp leaves the pump's bias short of settled. It was not taken (Design failures, pulsed deck: the 100 ns ramp leaves the pump's bias short of settled).
 
-Four block benches were cut after that run. Each was run at tt, ss and ff against the figures of the clean-clone run on e6021a2. The CPU-seconds at tt before and after come from runs on the same loaded machine, with the old decks run under `ngspice -b` in copies of that run's folders and the old divider bench under `signoff sim`:
+Five block benches were cut after that run. Each was run at tt, ss and ff against the figures of the clean-clone run on e6021a2. The CPU-seconds at tt before and after come from runs on the same loaded machine, with the old decks run under `ngspice -b` in copies of that run's folders and the old divider bench under `signoff sim`:
 
 | Cut | CPU at tt | Figures |
 |---|---|---|
@@ -187,6 +187,7 @@ Four block benches were cut after that run. Each was run at tt, ss and ff agains
 | Oscillator bench: the grid runs from the slowest band and tap, and each run stops a period after its seventh edge at the frequency of the slower point run before it (the tap below, or the band below at the bottom tap). Each held run stops a period after its ninth edge at band 3's frequency at the bottom tap. A run short of its edges runs again to the full stop | 240 to 145 s | every figure and band line the same |
 | Divider bench: both sweeps step by a tenth of the ring's frequency, 1.0 to 1.4 above it and 0.9 to 0.4 below it, so the 10 % limit and the last points stay on the sweep (11 runs in place of 27) | 267 to 131 s | every figure the same, and every point passed at every corner, so both margins stay lower bounds |
 | Buffer bench: the band search runs from the slowest band and the tap search from the lowest tap, each run stopping a period after its fourth edge at the frequency of the run before it, and the middle tap comes from the band search | 120 to 97 s | every figure the same |
+| Lock window bench: each run stops 0.4 ns after both pulses end, where it stopped at 1.2 ns. `pe` had settled at a rail by 0.8 ns at every corner, on both sides of the window's edge and at 50 and 400 ps (scratch runs) | 27.6 to 25.1 s | every figure and every search step the same, and the planted fault `lockwin_short_tap.patch` gives the same search and figures at every corner |
 
 The oscillator grid keeps its 1.25 ps step. A fixed 2.5 ps step took the deck from 145 to 104 CPU-seconds at tt but moved `f_high_ghz` by 0.23 %, `kvco_max_ghz_per_v` by 0.56 % and `out_duty_pct` by 0.12 points (scratch run at tt). A step of 50 a cycle at each point was not tried, because neighbouring taps would then carry different step errors into the secant gains of the outer gain ratio. The buffer bench keeps 0.5 ps in its seven offset runs, because 1 ps saved 18 CPU-seconds at tt but moved `ring_offset_move` by 1.7 % (scratch run at tt).
 
