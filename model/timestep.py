@@ -146,25 +146,16 @@ class Loop:
         self.pump_stuck = 0
         self.pinned_hz = None
         self.ring_scale = 1.0
+        self._presets = {}
 
     def filter_tau(self):
         """Return the time constant in which the charge on C2 shares out to C1 through R1."""
         return self.r1 * self.c1 * self.c2 / (self.c1 + self.c2)
 
-    # Filter state at each of the times after now, with the pump current and the preset source
-    def _filter_at(self, times, current, tap):
-        if tap is None:
-            # Add the charge to C1 and C2 and decay their difference through R1
-            tau = self.filter_tau()
-            final = current * tau / self.c2
-            charge = self.c1 * self.vc1 + self.c2 * self.vctrl
-            vctrl, vc1 = [], []
-            for dt in times:
-                across = final + (self.vctrl - self.vc1 - final) * math.exp(-dt / tau)
-                lower = (charge + current * dt - self.c2 * across) / (self.c1 + self.c2)
-                vc1.append(lower)
-                vctrl.append(lower + across)
-        else:
+    def _preset_solution(self, current, tap):
+        """Return the preset network's final state, rates, eigenvectors and their inverse."""
+        key = (current, tap)
+        if key not in self._presets:
             # The preset's conductance is shared in proportion to C1 and C2, so an
             # empty filter settles to the tap in R·(C1 + C2) as the settle circuit measures
             g1 = 1.0 / self.r1
@@ -177,11 +168,38 @@ class Loop:
             b = np.array([(current + gp2 * source) / self.c2, gp1 * source / self.c1])
             final = -np.linalg.solve(a, b)
             rates, vectors = np.linalg.eig(a)
-            start = np.linalg.solve(vectors, np.array([self.vctrl, self.vc1]) - final)
-            states = final[:, None] + vectors @ (np.exp(np.outer(rates, times)) * start[:, None])
-            vctrl, vc1 = states[0].tolist(), states[1].tolist()
-        return ([min(max(value, 0.0), self.vdd) for value in vctrl],
-                [min(max(value, 0.0), self.vdd) for value in vc1])
+            self._presets[key] = (final.tolist(), [float(rate) for rate in rates], vectors.tolist(),
+                                  np.linalg.inv(vectors).tolist())
+        return self._presets[key]
+
+    # Filter state at each of the times after now, with the pump current and the preset source
+    def _filter_at(self, times, current, tap):
+        vctrl, vc1 = [], []
+        if tap is None:
+            # Add the charge to C1 and C2 and decay their difference through R1
+            tau = self.filter_tau()
+            final = current * tau / self.c2
+            charge = self.c1 * self.vc1 + self.c2 * self.vctrl
+            for dt in times:
+                across = final + (self.vctrl - self.vc1 - final) * math.exp(-dt / tau)
+                lower = (charge + current * dt - self.c2 * across) / (self.c1 + self.c2)
+                vc1.append(lower)
+                vctrl.append(lower + across)
+        else:
+            # Decay each mode of the preset network from the present state
+            (final_top, final_low), (rate_0, rate_1), ((v00, v01), (v10, v11)), ((w00, w01), (w10, w11)) = \
+                self._preset_solution(current, tap)
+            top, low = self.vctrl - final_top, self.vc1 - final_low
+            mode_0 = w00 * top + w01 * low
+            mode_1 = w10 * top + w11 * low
+            for dt in times:
+                part_0 = math.exp(rate_0 * dt) * mode_0
+                part_1 = math.exp(rate_1 * dt) * mode_1
+                vctrl.append(final_top + (v00 * part_0 + v01 * part_1))
+                vc1.append(final_low + (v10 * part_0 + v11 * part_1))
+        vdd = self.vdd
+        return ([min(max(value, 0.0), vdd) for value in vctrl],
+                [min(max(value, 0.0), vdd) for value in vc1])
 
     def _bias_at(self, times, en, settle):
         target = 1.0 if en else 0.0

@@ -109,6 +109,28 @@ def test_preset_settles_in_its_own_time_constant(tap):
     assert loop.vctrl == pytest.approx(target * (1 - math.exp(-1)), rel=1e-6)
 
 
+@pytest.mark.parametrize("current", [0.0, 2e-6, -3e-6])
+def test_preset_follows_the_matrix_exponential(current):
+    import numpy as np
+    from scipy.linalg import expm
+
+    loop = timestep.Loop(curves())
+    loop.vctrl, loop.vc1 = 0.52, 0.18
+    g1, c1, c2 = 1 / 10e3, 7.3e-12, 0.41e-12
+    gp = 1 / PRESET_OHMS[1]
+    share1, share2 = gp * c1 / (c1 + c2), gp * c2 / (c1 + c2)
+    source = 0.36 * 0.7
+    a = np.array([[-(g1 + share2) / c2, g1 / c2], [g1 / c1, -(g1 + share1) / c1]])
+    b = np.array([(current + share2 * source) / c2, share1 * source / c1])
+    final = -np.linalg.solve(a, b)
+    times = [0.0, 0.3e-9, 2e-9, 40e-9]
+    vctrl, vc1 = loop._filter_at(times, current, 0.36)
+    for time, top, low in zip(times, vctrl, vc1):
+        want = np.clip(final + expm(a * time) @ (np.array([0.52, 0.18]) - final), 0.0, 0.7)
+        assert top == pytest.approx(want[0], rel=1e-12, abs=1e-15)
+        assert low == pytest.approx(want[1], rel=1e-12, abs=1e-15)
+
+
 def test_bias_settles_fast_only_while_shorted():
     first = timestep.Loop(curves())
     first.advance(30e-9, 0, 0, [0, 0, 1, 0, 0], 1, 1)
