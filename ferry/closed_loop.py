@@ -9,10 +9,18 @@ from model import timestep
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
+RESOLVED = str.maketrans("LHlh", "0101")
+
+
 def _known(signal):
     """Read a control as an integer, taking an unknown value as zero before reset."""
-    value = signal.value
-    return int(value) if value.is_resolvable else 0
+    # Read the simulator's bit string directly, because building a LogicArray for each
+    # control at every ring edge took about as long as the model's own step
+    bits = signal._handle.get_signal_val_binstr().translate(RESOLVED)
+    try:
+        return int(bits, 2)
+    except ValueError:
+        return 0
 
 
 class Div4:
@@ -97,10 +105,12 @@ async def close_loop(dut, loop):
         if mark == generation:
             dut.pe_set.value = 0
 
+    code, sel, en, settle, band = dut.code, dut.sel, dut.en, dut.settle, dut.band
+
     def controls():
-        sel = _known(dut.sel)
-        return {"code": _known(dut.code), "pfd_en": _known(dut.pfd_en), "sel": [(sel >> i) & 1 for i in range(5)],
-                "en": _known(dut.en), "settle": _known(dut.settle), "band": _known(dut.band)}
+        bits = _known(sel)
+        return {"code": _known(code), "pfd_en": _known(pfd_en), "sel": [(bits >> i) & 1 for i in range(5)],
+                "en": _known(en), "settle": _known(settle), "band": _known(band)}
 
     # Each div4 toggle advances the model and places the edge after next
     async def follow_toggles():

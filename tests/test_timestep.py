@@ -131,6 +131,23 @@ def test_preset_follows_the_matrix_exponential(current):
         assert low == pytest.approx(want[1], rel=1e-12, abs=1e-15)
 
 
+class Port:
+    """A simulator handle that returns a fixed bit string."""
+
+    def __init__(self, bits):
+        self.get_signal_val_binstr = lambda: bits
+
+
+class Signal:
+    def __init__(self, bits):
+        self._handle = Port(bits)
+
+
+@pytest.mark.parametrize("bits, value", [("000101", 5), ("1", 1), ("0", 0), ("0X1", 0), ("ZZ", 0), ("HL", 2)])
+def test_controls_read_unknown_as_zero(bits, value):
+    assert closed_loop._known(Signal(bits)) == value
+
+
 def test_bias_settles_fast_only_while_shorted():
     first = timestep.Loop(curves())
     first.advance(30e-9, 0, 0, [0, 0, 1, 0, 0], 1, 1)
