@@ -32,10 +32,14 @@ def run_cases(names, build_dir, env=None, log_file=None, module="ferry_cases", t
     runner.build(sources=SOURCES, hdl_toplevel="ferry_tb", build_dir=build_dir,
                  timescale=("1ps", "1fs"), build_args=["-g2012"], always=True, log_file=log_file)
     path = os.pathsep.join([str(ROOT), str(HERE), os.environ.get("PYTHONPATH", "")])
+
+    # Rewrite the asserts of the case module alone, because rewriting numpy and scipy as
+    # they import took about 2 CPU-seconds at each simulator start
+    rewrite = {"COCOTB_REWRITE_ASSERTION_FILES": f"{module}.py"}
     runner.test(test_module=module, hdl_toplevel="ferry_tb", testcase=list(names),
                 build_dir=build_dir, test_dir=test_dir, seed=1,
                 results_xml=str(build_dir / "results.xml"), log_file=log_file,
-                extra_env={"FERRY_RESULTS": str(results), "PYTHONPATH": path, **(env or {})})
+                extra_env={"FERRY_RESULTS": str(results), "PYTHONPATH": path, **rewrite, **(env or {})})
     if not results.exists():
         return {}
     with open(results) as handle:
