@@ -127,4 +127,5 @@ flow:
 
 # Picture of the block that the last flow run routed
 flow-png:
+	$(PYTHON) flow/run.py --finish
 	$(PYTHON) flow/routed_png.py $(FLOW_RESULTS)/6_final.gds doc/flow_routed.png

@@ -12,11 +12,15 @@ import figures
 
 FLOW_DIR = Path(__file__).resolve().parent
 ROOT = FLOW_DIR.parent
-STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
+# Stop at the detailed router's own result. The flow's fill cells, density fill, final
+# report and GDS give no figure, and the extraction below sees the same wires.
+STAGES = {"synth": "synth", "floorplan": "floorplan", "place": "place", "cts": "cts", "route": "5_2_route"}
 # The kit's slow and fast Liberty, read from the platform and not from the flow's own corners
 CORNERS = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES"}
 RESULTS = "results/asap7/ferry_ctrl/base"
 LOGS = "logs/asap7/ferry_ctrl/base"
+ROUTED = "5_2_route.odb"
+PARASITICS = "5_2_route.spef"
 
 
 class FlowError(Exception):
@@ -44,39 +48,56 @@ def flow_environment():
     return environment
 
 
-def run_stages(work, log_path):
-    with open(log_path, "w") as log:
-        for stage in STAGES:
+def run_stages(work, log_path, stages=STAGES, mode="w"):
+    with open(log_path, mode) as log:
+        for stage, target in stages.items():
             print(f"flow: {stage}", flush=True)
             start = time.monotonic()
-            result = subprocess.run(make_command(work, stage), stdout=log, stderr=subprocess.STDOUT,
+            result = subprocess.run(make_command(work, target), stdout=log, stderr=subprocess.STDOUT,
                                     env=flow_environment(), cwd=ROOT)
             print(f"flow: {stage} took {time.monotonic() - start:.0f} s", flush=True)
             if result.returncode != 0:
                 raise FlowError(f"the flow failed at {stage} (exit code {result.returncode}), see {log_path}")
 
 
-def corner_libraries(work, corner):
-    name = CORNERS[corner]
+def flow_variable(work, name):
     result = subprocess.run(make_command(work, f"print-{name}") + ["-s"], capture_output=True,
                             text=True, env=flow_environment(), cwd=ROOT)
     for line in result.stdout.splitlines():
         if line.startswith(f"{name}:"):
-            libraries = line.split(":", 1)[1].split()
-            if libraries:
-                return libraries
+            values = line.split(":", 1)[1].split()
+            if values:
+                return values
     raise FlowError(f"the flow gives no {name}")
+
+
+def extract_parasitics(work, output):
+    results = work / RESULTS
+    if not (results / ROUTED).is_file():
+        raise FlowError(f"the flow left no {ROUTED}")
+
+    environment = dict(flow_environment(), FERRY_ODB=str(results / ROUTED),
+                       FERRY_RCX_RULES=flow_variable(work, "RCX_RULES")[0],
+                       FERRY_SPEF=str(results / PARASITICS))
+    log_path = output / "extraction.log"
+    print("flow: extraction", flush=True)
+    with open(log_path, "w") as log:
+        result = subprocess.run(["openroad", "-threads", "2", "-no_init", "-no_splash", "-exit",
+                                 str(FLOW_DIR / "extraction.tcl")],
+                                stdout=log, stderr=subprocess.STDOUT, env=environment, cwd=ROOT)
+    if result.returncode != 0 or not (results / PARASITICS).is_file():
+        raise FlowError(f"extraction failed (exit code {result.returncode}), see {log_path}")
 
 
 def time_corner(work, corner, output):
     results = work / RESULTS
-    for name in ("6_final.odb", "6_final.spef"):
+    for name in (ROUTED, PARASITICS):
         if not (results / name).is_file():
             raise FlowError(f"the flow left no {name}")
 
     environment = dict(flow_environment(), FERRY_CORNER=corner,
-                       FERRY_LIBERTY=" ".join(corner_libraries(work, corner)),
-                       FERRY_ODB=str(results / "6_final.odb"), FERRY_SPEF=str(results / "6_final.spef"),
+                       FERRY_LIBERTY=" ".join(flow_variable(work, CORNERS[corner])),
+                       FERRY_ODB=str(results / ROUTED), FERRY_SPEF=str(results / PARASITICS),
                        FERRY_SDC=str(FLOW_DIR / "constraints.sdc"))
     log_path = output / f"timing_{corner}.log"
     print(f"flow: timing at the {corner} corner", flush=True)
@@ -92,10 +113,22 @@ def time_corner(work, corner, output):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=None, help="run folder (default build/flow)")
+    parser.add_argument("--finish", action="store_true",
+                        help="run the flow's finish stage on the last routed block, for its GDS")
     arguments = parser.parse_args()
 
     output = (arguments.out or default_output()).resolve()
     work = output / "work"
+    if arguments.finish:
+        try:
+            if not (work / RESULTS / ROUTED).is_file():
+                raise FlowError(f"no routed block in {work}")
+            run_stages(work, output / "flow.log", {"finish": "finish"}, mode="a")
+        except (FlowError, OSError) as error:
+            print(f"flow: {error}", flush=True)
+            return 1
+        return 0
+
     start = time.monotonic()
     try:
         # Start from an empty run folder
@@ -103,6 +136,7 @@ def main():
             shutil.rmtree(work)
         work.mkdir(parents=True)
         run_stages(work, output / "flow.log")
+        extract_parasitics(work, output)
 
         # Time both corners, then read the router's count
         logs = {corner: time_corner(work, corner, output) for corner in CORNERS}

@@ -1,8 +1,8 @@
 # Calibration logic layout
 
-The calibration logic `ferry_ctrl` is synthesised, placed, given its clock trees and routed on ASAP7 by the kit's stock OpenROAD flow (OpenROAD-flow-scripts in `$FLOW_HOME`, platform `asap7`). Yosys reads the SystemVerilog with `read_slang`. The routed block is then timed at the kit's slow corner (SS, 0.63 V, 100 °C) and fast corner (FF, 0.77 V, 25 °C), one corner to an OpenROAD session, with parasitics extracted by the flow and a 5 % derate on every cell and net, early and late.
+The calibration logic `ferry_ctrl` is synthesised, placed, given its clock trees and routed on ASAP7 by the kit's stock OpenROAD flow (OpenROAD-flow-scripts in `$FLOW_HOME`, platform `asap7`). Yosys reads the SystemVerilog with `read_slang`. The routed block is then timed at the kit's slow corner (SS, 0.63 V, 100 °C) and fast corner (FF, 0.77 V, 25 °C), one corner to an OpenROAD session, with parasitics extracted by OpenRCX with the kit's rules and a 5 % derate on every cell and net, early and late.
 
-You run it with `make flow`, or as the sign-off bench `flow`. The script `flow/run.py` runs each stage of the flow on two cores in `build/flow/work` (under `$SIGNOFF_DIR` when signoff runs it), prints each stage as it ends, and then prints the figures that signoff reads.
+You run it with `make flow`, or as the sign-off bench `flow`. The script `flow/run.py` runs each stage of the flow on two cores in `build/flow/work` (under `$SIGNOFF_DIR` when signoff runs it), prints each stage as it ends, and then prints the figures that signoff reads. It stops after detailed routing and extracts the parasitics of the routed block itself (`flow/extraction.tcl`), because the flow's finish stage adds only filler cells, a GDS, IR drop and its own reports, none of which a figure reads. The extraction is the finish stage's own, with the same rules on the same wires, and the SPEF differs from the finish stage's only in the filler names of its name map.
 
 | Figure | Meaning |
 |---|---|
@@ -10,7 +10,7 @@ You run it with `make flow`, or as the sign-off bench `flow`. The script `flow/r
 | `hold_slack_ns` | Worst hold slack of the two corners |
 | `violations` | Design rule violations left by the detailed router, plus the nets that break the antenna rule, plus the pins over the Liberty's maximum slew or capacitance at the worse corner |
 
-The script exits non-zero when a stage of the flow fails or when a slack or a count can't be read from the logs. Max fanout is not counted, because the kit's Liberty sets no fanout limit and OpenROAD's count of fanout violations crashes on this block. `make flow-png` draws metals M1 to M7 of the last routed block into `doc/flow_routed.png`.
+The script exits non-zero when a stage of the flow fails or when a slack or a count can't be read from the logs. Max fanout is not counted, because the kit's Liberty sets no fanout limit and OpenROAD's count of fanout violations crashes on this block. `make flow-png` runs the flow's finish stage on the last routed block (`flow/run.py --finish`) and draws metals M1 to M7 of its GDS into `doc/flow_routed.png`.
 
 ## Clocks
 
