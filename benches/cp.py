@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Charge pump bench"""
+import atexit
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -109,6 +110,7 @@ def main():
 
 
 if __name__ == "__main__":
+    atexit.register(spice.report_cpu)
     try:
         main()
     except (spice.SpiceError, OSError, ValueError) as error:

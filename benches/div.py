@@ -1,4 +1,5 @@
 """Divider range bench"""
+import atexit
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -226,6 +227,7 @@ def main():
 
 
 if __name__ == "__main__":
+    atexit.register(spice.report_cpu)
     try:
         main()
     except (spice.SpiceError, divmeasure.MeasureError) as error:

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Held-band bench"""
+import atexit
 import re
 import sys
 import time
@@ -155,6 +156,7 @@ def main():
 
 
 if __name__ == "__main__":
+    atexit.register(spice.report_cpu)
     try:
         sys.exit(main())
     except (spice.SpiceError, measure.MeasureError, hold.HoldError, ValueError) as error:

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Closed-loop lock run"""
+import atexit
 import argparse
 import re
 import sys
@@ -644,6 +645,7 @@ def main():
 
 
 if __name__ == "__main__":
+    atexit.register(spice.report_cpu)
     try:
         sys.exit(main())
     except (spice.SpiceError, measure.MeasureError, step.StepError) as error:

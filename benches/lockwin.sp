@@ -124,5 +124,8 @@ else
     end
   end
 end
+
+* CPU time for the bench time table
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

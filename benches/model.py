@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Loop model after trim"""
+import atexit
 import json
 import subprocess
 import sys
@@ -306,6 +307,7 @@ def save_profile(env, frequency, shares):
 
 
 if __name__ == "__main__":
+    atexit.register(spice.report_cpu)
     try:
         sys.exit(main())
     except (spice.SpiceError, measure.MeasureError, OSError, ValueError) as error:

@@ -2,6 +2,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -26,6 +27,14 @@ def osdi_path():
     if not path.is_file():
         raise SpiceError(f"missing {path}")
     return path
+
+
+def report_cpu():
+    """Print the CPU seconds of this process and of every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"bench_cpu_s = {seconds:.1f}", flush=True)
 
 
 def corner():

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Ferry-TXclock logic flow run"""
 import argparse
+import atexit
 import os
 import shutil
 import subprocess
@@ -11,6 +12,8 @@ from pathlib import Path
 import figures
 
 FLOW_DIR = Path(__file__).resolve().parent
+sys.path.insert(0, str(FLOW_DIR.parent))
+from ferry import spice  # noqa: E402
 ROOT = FLOW_DIR.parent
 STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
 # The kit's slow and fast Liberty, read from the platform and not from the flow's own corners
@@ -128,4 +131,5 @@ def main():
 
 
 if __name__ == "__main__":
+    atexit.register(spice.report_cpu)
     sys.exit(main())

@@ -1,5 +1,6 @@
 """Bring-up driver bench"""
 import argparse
+import atexit
 import os
 import pathlib
 import sys
@@ -8,9 +9,11 @@ import tempfile
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
+sys.path.insert(0, str(ROOT))
 
 import bench as logic_bench  # noqa: E402
 from driver_library import build_library  # noqa: E402
+from ferry import spice  # noqa: E402
 
 CASES = [
     "clean_tt_200mhz", "clean_tt_250mhz", "clean_ss_200mhz", "clean_ss_250mhz",
@@ -77,4 +80,5 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
+    atexit.register(spice.report_cpu)
     sys.exit(main())

@@ -1,4 +1,5 @@
 """Calibration logic bench"""
+import atexit
 import json
 import os
 import pathlib
@@ -7,6 +8,9 @@ import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(ROOT))
+from ferry import spice  # noqa: E402
+
 SOURCES = [ROOT / "rtl" / "ferry_ctrl.sv", HERE / "ferry_tb.sv"]
 
 CASES = [
@@ -70,4 +74,5 @@ def main():
 
 
 if __name__ == "__main__":
+    atexit.register(spice.report_cpu)
     sys.exit(main())
