@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Ferry-TXclock logic flow run"""
 import argparse
+import atexit
 import os
 import shutil
 import subprocess
@@ -11,6 +12,8 @@ from pathlib import Path
 import figures
 
 FLOW_DIR = Path(__file__).resolve().parent
+sys.path.insert(0, str(FLOW_DIR.parent))
+from ferry import spice  # noqa: E402
 ROOT = FLOW_DIR.parent
 # Stop at the detailed router's own result. The flow's fill cells, density fill, final
 # report and GDS give no figure, and the extraction below sees the same wires.
@@ -162,4 +165,5 @@ def main():
 
 
 if __name__ == "__main__":
+    atexit.register(spice.report_cpu)
     sys.exit(main())
