@@ -1,5 +1,6 @@
 """Phase detector gain in pulses"""
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -28,13 +29,25 @@ SAMPLE_PHASE = -0.25
 TOLERANCES = "reltol=1e-5 vntol=1e-8"
 MAX_STEP = "20p"
 
-# Find the operating point by a 100 ns transient ramp, because gmin stepping fails here.
+# Without a DC point, ramp to the operating point for 100 ns, because gmin stepping fails here.
 # Keep source stepping off, because with it the operating point dropped the .ic on the
 # filter and started vctrl near 0 V. A 10 ns ramp left the pump's bias some 60 ns from
 # settled at tt. Steps of 0.2 ns failed on the six-bit pump at tt and ss, so the ramp
 # takes 50 ps steps, and a run that fails goes again at 0.2 ns, then with a direct
 # first iteration.
 STARTS = ("optran 0 0 0 50p 100n 0", "optran 0 0 0 0.2n 100n 0", "optran 1 0 0 50p 100n 0")
+
+# Start first from a DC operating point with vctrl held by a source, given to the
+# transient as .ic on every node, so that its direct iteration converges at once and
+# no ramp runs. Should that iteration fail, ngspice still ramps for 100 ns.
+PRESET_START = "optran 1 0 0 50p 100n 0"
+
+# Find the DC point by source stepping at ngspice's default tolerances, because at
+# reltol 1e-5 it failed too. It fails on some runs with Sparse and on others with KLU,
+# so both are tried. Gmin stepping and ngspice's own transient fallback (by the zero
+# optran step) are turned off, because on runs where they failed they took 8 s and over
+# a minute, longer than the ramp.
+OP_ATTEMPTS = (("", "optran 1 0 1 0 1u 0"), ("klu", "optran 1 0 1 0 1u 0"))
 
 # A zero-error charge may depart from the mean of its neighbouring ones by at most this
 # share of the +-5 ps charge difference. A steady drift cancels in each baseline.
@@ -133,26 +146,17 @@ def cell_filter(cells, suffix, rfac, cfac):
     return spice.filter_values(cells, rfac, cfac)
 
 
-def deck(header, cells, vdd, code, vctrl, reference, name, suffix="", errors=ERRORS,
-         warmup=WARMUP, cycles=CYCLES, max_step=MAX_STEP, tolerances=TOLERANCES, start=STARTS[0]):
-    """Return the deck that runs the PFD, pump and filter through the error schedule.
-
-    The ring is the V-to-I gate load on vctrl, with en, settle and the band bits low,
-    so that it does not run. The PFD is released at RELEASE, and the filter starts at
-    vctrl on both of its capacitors.
-    """
-    check_point(vdd, code, vctrl)
+def circuit(title, header, cells, vdd, code, reference, suffix, errors, warmup, cycles, options):
+    """Return the PFD, pump, filter and ring gate load with their sources, without analysis."""
     period = 1 / reference
     edges, per_cycle, _ = schedule(reference, errors, warmup, cycles)
-    stop = sample_times(edges, period)[-1] + 0.05e-9
-    node = c1_node(cells, suffix)
     bits = " ".join("vdd" if code >> bit & 1 else "low" for bit in range(trim.CODE_BITS))
     loads = "\n".join(f"cw_{net} {net} 0 {{cwire}}" for net in BENCH_NETS)
-    return f"""* phase detector gain in pulses {name}
+    return f"""{title}
 .include {header}
 {cells}
 {kit_inverter()}
-.option rshunt={RSHUNT} {tolerances}
+.option rshunt={RSHUNT} {options}
 vdd vdd 0 {vdd}
 vlow low 0 0
 
@@ -176,7 +180,31 @@ xcp up upb dn dnb {bits} ibias vctrl vdd 0 cp{suffix}
 xlf vctrl vbot vlo vmid vhi vtop low low low low low 0 vdd lf{suffix}
 xvco vctrl low low low low low ring ring_div vdd 0 vco{suffix}
 {loads}
-.ic v(vctrl)={vctrl:.6f} v(xlf.{node})={vctrl:.6f}
+"""
+
+
+def deck(header, cells, vdd, code, vctrl, reference, name, suffix="", errors=ERRORS,
+         warmup=WARMUP, cycles=CYCLES, max_step=MAX_STEP, tolerances=TOLERANCES, start=STARTS[0],
+         preset=None):
+    """Return the deck that runs the PFD, pump and filter through the error schedule.
+
+    The ring is the V-to-I gate load on vctrl, with en, settle and the band bits low,
+    so that it does not run. The PFD is released at RELEASE, and the filter starts at
+    vctrl on both of its capacitors. A preset operating point ({node: volts}) is given
+    as .ic on each of its nodes.
+    """
+    check_point(vdd, code, vctrl)
+    period = 1 / reference
+    edges, _, _ = schedule(reference, errors, warmup, cycles)
+    stop = sample_times(edges, period)[-1] + 0.05e-9
+    node = c1_node(cells, suffix)
+    body = circuit(f"* phase detector gain in pulses {name}", header, cells, vdd, code, reference,
+                   suffix, errors, warmup, cycles, tolerances)
+    held = {"vctrl", f"xlf.{node}".lower()}
+    nodes = sorted(key for key in (preset or {}) if key.lower() not in held)
+    presets = "".join(".ic " + " ".join(f"v({key})={preset[key]:.9g}" for key in nodes[first:first + 8]) + "\n"
+                      for first in range(0, len(nodes), 8))
+    return body + f"""{presets}.ic v(vctrl)={vctrl:.6f} v(xlf.{node})={vctrl:.6f}
 
 .save v(ref) v(fb) v(vctrl) v(xlf.{node})
 .tran 0.5p {stop:.6e} 0 {max_step}
@@ -191,6 +219,44 @@ echo "tran_end = $&tend"
 .endc
 .end
 """
+
+
+def operating_point(header, cells, vdd, code, vctrl, reference, folder, name, suffix="", errors=ERRORS,
+                    warmup=WARMUP, cycles=CYCLES, timeout=120):
+    """Return the DC operating point of the pulsed deck with vctrl held, as {node: volts}.
+
+    The PFD is in reset and both clocks are low, as at the start of the transient.
+    """
+    check_point(vdd, code, vctrl)
+    folder = Path(folder)
+    node = f"xlf.{c1_node(cells, suffix)}".lower()
+    pattern = re.compile(r"^\s*([a-z0-9_.]+)\s*=\s*([-+0-9.eE]+)\s*$", re.IGNORECASE)
+    for attempt, (options, command) in enumerate(OP_ATTEMPTS):
+        body = circuit(f"* operating point of the pulsed deck {name}", header, cells, vdd, code, reference,
+                       suffix, errors, warmup, cycles, options)
+        text = body + f"vhold vctrl 0 {vctrl:.6f}\n.control\n{command}\nop\nprint all\n.endc\n.end\n"
+        try:
+            spice.run(text, folder, name, timeout=timeout)
+            break
+        except spice.SpiceError as error:
+            if attempt == len(OP_ATTEMPTS) - 1:
+                raise
+            print(f"{name}: {error}; trying the next way to the operating point", flush=True)
+
+    # Read every node voltage of the print
+    log = folder / f"{name}.log"
+    if not log.is_file():
+        raise PulsedError(f"{name}: no log of the operating point")
+    values = {}
+    for line in log.read_text().splitlines():
+        match = pattern.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    if not all(math.isfinite(value) for value in values.values()):
+        raise PulsedError(f"{name}: the operating point holds NaN or inf")
+    if "ibias" not in values or node not in values or not any(key.startswith("xcp.") for key in values):
+        raise PulsedError(f"{name}: the operating point gave no pump, bias or filter nodes")
+    return values
 
 
 def check_point(vdd, code, vctrl):
@@ -372,14 +438,25 @@ def measure(header, cells, vdd, rfac, cfac, code, vctrl, reference, folder, name
     edges, per_cycle, blocks = schedule(reference, errors, warmup, cycles)
     stop = sample_times(edges, period)[-1] + 0.05e-9
     folder = Path(folder)
-    for attempt, start in enumerate(STARTS):
+
+    # Find the operating point with vctrl held
+    try:
+        preset = operating_point(header, cells, vdd, code, vctrl, reference, folder, f"{name}_op", suffix,
+                                 errors, warmup, cycles)
+        starts = [(PRESET_START, preset)] + [(start, None) for start in STARTS]
+    except spice.SpiceError as error:
+        print(f"{name}: {error}; ramping to the operating point instead", flush=True)
+        starts = [(start, None) for start in STARTS]
+
+    # Run the schedule, falling back to the ramps
+    for attempt, (start, preset) in enumerate(starts):
         text = deck(header, cells, vdd, code, vctrl, reference, name, suffix, errors, warmup, cycles,
-                    max_step=max_step, tolerances=tolerances, start=start)
+                    max_step=max_step, tolerances=tolerances, start=start, preset=preset)
         try:
             spice.run(text, folder, name, stop=stop, timeout=timeout)
             break
         except spice.SpiceError as error:
-            if attempt == len(STARTS) - 1:
+            if attempt == len(starts) - 1:
                 raise
             print(f"{name}: {error}; running again with the next ramp to the operating point", flush=True)
     wave = spice.read_wrdata(folder / f"{name}.dat")

@@ -259,6 +259,97 @@ def test_a_run_that_stops_early_fails(monkeypatch, tmp_path):
         pulsed.measure("header.spice", CELLS, VDD, 1.0, 1.0, 34, 0.35, REFERENCE, tmp_path, "kpd")
 
 
+OPERATING_POINT = {"vctrl": 0.35, "xlf.vc1": 0.35, "ibias": 0.3613, "vref": 0.2768, "xcp.vbp": 0.4085,
+                   "xcp.net1": 0.2679, "xvco.vbp": 0.7}
+
+
+def point_log(values):
+    """Return ngspice's 'print all' lines for a dict of node voltages, with a branch current."""
+    lines = ["Doing analysis at TEMP = 25.000000 and TNOM = 27.000000", "vdd#branch = -4.8e-04"]
+    return "\n".join(f"{node} = {value:.12e}" for node, value in values.items()) + "\n" + "\n".join(lines) + "\n"
+
+
+def test_operating_point_holds_vctrl_and_reads_every_node(monkeypatch, tmp_path):
+    print("finding the operating point with vctrl held, the first way failing")
+    decks = []
+
+    def run(deck, folder, name, stop=None, timeout=None):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise spice.SpiceError(f"{name}: ngspice said 'Error: The operating point could not be simulated'")
+        (folder / f"{name}.log").write_text(point_log(OPERATING_POINT))
+        return {}
+    monkeypatch.setattr(spice, "run", run)
+    values = pulsed.operating_point("header.spice", CELLS, VDD, 34, 0.35, REFERENCE, tmp_path, "kpd_op")
+    assert values == pytest.approx(OPERATING_POINT)
+    assert len(decks) == 2
+    assert re.search(r"^\.option rshunt=\S+ klu$", decks[1], re.MULTILINE)
+    for text, (options, command) in zip(decks, pulsed.OP_ATTEMPTS):
+        assert re.search(r"^vhold vctrl 0 0\.350000$", text, re.MULTILINE)
+        assert re.search(r"^vpe pfd_en 0 pwl\(0 0 ", text, re.MULTILINE)
+        assert "reltol" not in text and ".tran" not in text and ".ic" not in text
+        assert re.search(rf"^{re.escape(command)}\nop\nprint all$", text, re.MULTILINE)
+
+
+def test_an_operating_point_that_never_converges_fails(monkeypatch, tmp_path):
+    print("finding an operating point that no way reaches")
+    def run(deck, folder, name, stop=None, timeout=None):
+        raise spice.SpiceError(f"{name}: ngspice said 'Error: The operating point could not be simulated'")
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SpiceError, match="operating point"):
+        pulsed.operating_point("header.spice", CELLS, VDD, 34, 0.35, REFERENCE, tmp_path, "kpd_op")
+
+
+def test_an_operating_point_without_the_pump_fails(monkeypatch, tmp_path):
+    print("reading an operating point that lacks the pump's nodes")
+    def run(deck, folder, name, stop=None, timeout=None):
+        (folder / f"{name}.log").write_text(point_log({"vctrl": 0.35, "xlf.vc1": 0.35}))
+        return {}
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(pulsed.PulsedError, match="no pump"):
+        pulsed.operating_point("header.spice", CELLS, VDD, 34, 0.35, REFERENCE, tmp_path, "kpd_op")
+
+
+def test_deck_starts_every_node_from_a_preset():
+    print("building the deck from a preset operating point")
+    preset = dict(OPERATING_POINT, vctrl=0.351, **{"xlf.vc1": 0.352})
+    text = pulsed.deck("header.spice", CELLS, VDD, 34, 0.35, REFERENCE, "kpd", start=pulsed.PRESET_START,
+                       preset=preset)
+    given = dict(re.findall(r"v\(([a-z0-9_.]+)\)=([-+0-9.e]+)", "\n".join(
+        line for line in text.splitlines() if line.startswith(".ic"))))
+    assert set(given) == set(OPERATING_POINT)
+    assert float(given["vctrl"]) == 0.35 and float(given["xlf.vc1"]) == 0.35
+    assert float(given["xcp.vbp"]) == pytest.approx(0.4085, abs=1e-9)
+    assert re.search(rf"^{re.escape(pulsed.PRESET_START)}$", text, re.MULTILINE)
+    assert "reltol=1e-5" in text
+
+
+def test_measure_starts_from_the_operating_point_and_falls_back_to_the_ramps(monkeypatch, tmp_path):
+    print("measuring with the preset start, then with a failed one")
+    fake_run(monkeypatch)
+    waveform = spice.run
+    starts = []
+
+    def run(deck, folder, name, stop=None, timeout=None):
+        if name.endswith("_op"):
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / f"{name}.log").write_text(point_log(OPERATING_POINT))
+            return {}
+        starts.append((re.search(r"^optran .*$", deck, re.MULTILINE).group(0), "v(xcp.vbp)" in deck))
+        if failing and len(starts) == 1:
+            raise spice.SpiceError(f"{name}: ngspice said 'timestep too small'")
+        return waveform(deck, folder, name, stop, timeout)
+    monkeypatch.setattr(spice, "run", run)
+    failing = False
+    result = pulsed.measure("header.spice", CELLS, VDD, 1.0, 1.0, 34, 0.35, REFERENCE, tmp_path, "kpd")
+    assert starts == [(pulsed.PRESET_START, True)]
+    assert result["near"] == pytest.approx(31e-6, rel=0.01)
+    starts.clear()
+    failing = True
+    pulsed.measure("header.spice", CELLS, VDD, 1.0, 1.0, 34, 0.35, REFERENCE, tmp_path, "kpd")
+    assert starts == [(pulsed.PRESET_START, True), (pulsed.STARTS[0], False)]
+
+
 def test_a_near_run_gives_the_near_gain_alone():
     print("taking gains from a run at 0 and +-5 ps")
     gains = pulsed.gains({0.0: 0.0, 5e-12: 0.16e-15, -5e-12: -0.14e-15})

@@ -484,8 +484,19 @@ The check figures moved, mostly at 250 MHz, where the earlier sign-off run had r
 
 `model_error_pct` stays 2.51 and 6.78, set by the settling runs, and every other figure is unchanged (`signoff sim signoff/ferry.toml lock --corner tt`, before and after).
 
-## pulsed deck: the 100 ns ramp leaves the pump's bias short of settled
+## pulsed deck: the 100 ns ramp left the pump's bias short of settled
 
-The pulsed deck reaches its operating point by a 100 ns transient ramp, which does not settle the replica loop. At tt, code 41, vctrl 0.15 V with the offsets weakening up (`cp` bench), `vbp` ended the ramp 2.9 mV below its DC value, 0.9 mV after a 200 ns ramp and 0.3 mV after 400 ns, and the ramp lifts vctrl by about 0.5 mV above the asked level before the schedule starts. The same run gave Kpd 32.56 µA from the 100 ns ramp, 31.99 µA from a 400 ns ramp, 31.97 µA from a 1 µs ramp and 31.31 µA from a DC operating point at 0.150 V with vctrl held by a source and the PFD in reset (single decks of the `cp` bench at tt).
+The 100 ns ramp to the operating point does not settle the replica loop. At tt, code 41, vctrl 0.15 V with the offsets weakening up (`cp` bench), `vbp` ended the ramp 2.9 mV below its DC value, and longer ramps left it 0.9 mV short after 200 ns and 0.3 mV after 400 ns. The ramp also lifts vctrl by about 0.5 mV above the asked level before the schedule starts. The pulsed deck now starts from a DC operating point with vctrl held by a source and the PFD in reset, given to the transient as `.ic` on every node, so that the transient's first iteration converges and no ramp runs. The DC point is found by source stepping at ngspice's default tolerances, with Sparse and then KLU, because each failed on runs where the other converged. A run whose DC point fails ramps as before. In back-to-back runs at tt the `cp` bench fell from 521 to 349 CPU-seconds and the `hold` bench from 784 to 733.
 
-A start from that DC point, given to the transient as `.ic` on every node, needs no ramp and took the `cp` bench from 521 to 349 CPU-seconds at tt. It moved the static phase errors by up to 2.0 ps and Kpd by up to 3.8 % (`spe_ps` 64.675 to 63.580 ps, `kpd_ratio_min` 0.8747 to 0.8485), and the `hold` bench's Kpd ratios by up to 1.3 % (`hold_ugb_mhz` 12.024 to 15.878 against 12.097 to 15.862 MHz), all `signoff sim` runs at tt. That is more than the benches' resolution, and the start was not run at ss and ff or in the `model` and `lock` benches, where `pd_gain_ratio` stands at 1.234 against 1.25 at tt and `check_gain_ratio_200mhz` at 0.86 against 0.8 at ff. The ramp was kept, and the settled start stands in the open items until it is taken with the pump's repair, which measures these figures again.
+Because the bias no longer settles during the schedule, the charge a cycle at zero error moved by up to 0.04 fC and the static phase errors by up to 2.0 ps (`signoff sim` of the `cp` and `hold` benches at tt, before and after):
+
+| Figure | Ramp | DC point |
+|---|---|---|
+| spe_ps | 64.675 | 63.580 |
+| spe_offsets_ps | 60.398 | 59.325 |
+| kpd_ratio_min | 0.8747 | 0.8485 |
+| kpd_ratio_max | 1.3682 | 1.3699 |
+| hold_margin_mv | 120.19 | 120.19 |
+| hold_ugb_mhz | 12.024 to 15.878 | 12.097 to 15.862 |
+
+Kpd moved by less than 1 % in most runs, but by 2.6 % and 3.8 % at vctrl 0.15 V with the offsets weakening up (codes 31 and 41), which sets the new kpd_ratio_min, and by 1.3 % in the `hold` bench (code 30, 0.394 V, 100 °C and 0.665 V). At the bottom of the window Kpd follows the start state closely. The run at code 41 gave 32.56 µA from the 100 ns ramp, 31.99 µA from a 400 ns ramp, 31.97 µA from a 1 µs ramp, 31.74 µA from the DC point at the 1 µs ramp's vctrl (0.1505 V) and 31.31 µA from the DC point at 0.150 V.
