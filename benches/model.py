@@ -54,9 +54,12 @@ def band_table(env):
     """Return the five tap voltages and every band's frequency at each, from stepped transients."""
     levels = np.array(TAP_ORDER) * env["vdd"]
     decks = [[(band, level) for band in range(BANDS)] for level in levels]
+    # Keep the oscillator runs' steps and the 1.6 ns windows, because a band table 0.03 % off
+    # moved gain counts by one, and at 250 MHz at tt that took the pump code from 31 to 32
+    # and pd_gain_ratio from 1.234 to 1.052
     with ThreadPoolExecutor(BAND_WORKERS) as pool:
         jobs = [pool.submit(stepped.point_frequencies, env, env["header"], env["vdd"], points, f"bands{index}",
-                            calibration.corner_steps(env, stepped.STEPS))
+                            calibration.corner_steps(env, stepped.STEPS), stepped.WINDOW)
                 for index, points in enumerate(decks)]
         # One column a tap, one row a band
         values = np.column_stack([job.result() for job in jobs])

@@ -10,42 +10,68 @@ START = 0.2e-9
 WINDOW = 1.6e-9
 SETTLE = 0.4e-9
 EDGE = 20e-12
+
+# A deck held at one vctrl steps only the band bits, after which the ring settles within
+# the 0.4 ns, so its windows are shorter. At 1.3 ns a window still holds three edges
+# after settling down to 3.4 GHz, against 3.79 GHz for the slowest band at ss.
+BAND_WINDOW = 1.3e-9
+
+# Each corner's steps, first to last. The first gives at least 50 steps a cycle of the
+# fastest band that the hold bench runs there (9.5, 9.4 and 12.4 GHz at tt, ss and ff),
+# and a run whose fastest window breaks that rule goes again at the next step.
+CORNER_STEPS = {"tt": ["1.5p", "1p", "0.5p"], "ss": ["2p", "1p", "0.5p"], "ff": ["1p", "0.5p"]}
 STEPS = ["1p", "0.5p"]
+CYCLE_STEPS = 50
 
 
 class SteppedError(ValueError):
     """A stepped run or waveform that cannot give a frequency per window."""
 
 
-def stepped_source(values):
+def stepped_source(values, window=WINDOW):
     """Return a PWL that holds each value for one window, with short steps between."""
     if len(values) == 0:
         raise SteppedError("no values to step through")
     pairs = [(0.0, values[0])]
     for index in range(1, len(values)):
-        boundary = START + index * WINDOW
+        boundary = START + index * window
         pairs += [(boundary - EDGE, values[index - 1]), (boundary, values[index])]
     return "pwl(" + " ".join(f"{moment * 1e12:.1f}p {value:.6f}" for moment, value in pairs) + ")"
 
 
-def stop_time(count):
-    return round((START + count * WINDOW) * 1e12) * 1e-12
+def stop_time(count, window=WINDOW):
+    return round((START + count * window) * 1e12) * 1e-12
 
 
-def window_starts(count):
-    return START + WINDOW * np.arange(count)
+def window_starts(count, window=WINDOW):
+    return START + window * np.arange(count)
 
 
-def stepped_deck(header, netlist, vdd, points, name, step):
+def deck_window(points):
+    """Return the window of a deck: the short one when every point shares one vctrl."""
+    return BAND_WINDOW if len({vctrl for _, vctrl in points}) == 1 else WINDOW
+
+
+def corner_steps(env):
+    return list(CORNER_STEPS.get(env.get("corner"), STEPS))
+
+
+def step_seconds(step):
+    if not step.endswith("p"):
+        raise SteppedError(f"step {step!r} is not in ps")
+    return float(step[:-1]) * 1e-12
+
+
+def stepped_deck(header, netlist, vdd, points, name, step, window=WINDOW):
     """Deck of the ring and its buffer stepping through (band, vctrl) points."""
     bits = [[vdd * bit for bit in calibration.band_bits(band)] for band, _ in points]
-    lines = [f"* stepped oscillator points {name}",
+    lines = [f"* stepped oscillator points {name}, {window * 1e9:g} ns windows",
              f".include {header}", f".include {netlist}",
              f"vsup vdd 0 {vdd:.4f}",
              f"ven en 0 {vdd:.4f}",
              f"vsettle settle 0 {vdd:.4f}",
-             f"vctl ctl 0 {stepped_source([vctrl for _, vctrl in points])}"]
-    lines += [f"vband{bit} band{bit} 0 {stepped_source([row[bit] for row in bits])}" for bit in range(3)]
+             f"vctl ctl 0 {stepped_source([vctrl for _, vctrl in points], window)}"]
+    lines += [f"vband{bit} band{bit} 0 {stepped_source([row[bit] for row in bits], window)}" for bit in range(3)]
     lines += ["xvco ctl band0 band1 band2 en settle out div vdd 0 vco",
               "xbuf out clkp clkn vdd 0 clkbuf",
               "cp clkp 0 {20f}", "cn clkn 0 {20f}",
@@ -53,7 +79,7 @@ def stepped_deck(header, netlist, vdd, points, name, step):
               "Ndp divl div vdd vdd pmos_lvt nfin=2",
               # Start from the settled bias, which the ring's vfix filter takes up to about 850 ns to reach
               ".ic v(xvco.ring0)=0",
-              f".tran {step} {stop_time(len(points)):.4e}", ".control", "set wr_singlescale",
+              f".tran {step} {stop_time(len(points), window):.4e}", ".control", "set wr_singlescale",
               "set wr_vecnames", "run", f"wrdata {name}.dat v(out)",
               "let tend = time[length(time)-1]", 'echo "tran_end = $&tend"',
               ".endc", ".end", ""]
@@ -119,13 +145,30 @@ def run_order(points):
     return running, positions
 
 
-def point_frequencies(env, header, vdd, points, name, steps=STEPS):
-    """Return the frequency of each (band, vctrl) point from one stepped transient."""
+def point_frequencies(env, header, vdd, points, name, steps=None, window=None):
+    """Return the frequency of each (band, vctrl) point from one stepped transient.
+
+    The steps default to the corner's and the window to the deck's. A run whose
+    fastest window has fewer than CYCLE_STEPS steps a cycle runs again from the
+    next step.
+    """
     running, positions = run_order(points)
+    window = deck_window(running) if window is None else window
+    steps = corner_steps(env) if steps is None else list(steps)
     began = clock.monotonic()
-    calibration.run_with_steps(lambda step: stepped_deck(header, env["netlist"], vdd, running, name, step),
-                               steps, env, name, stop_time(len(running)))
-    wave = spice.read_wrdata(Path(env["dir"]) / f"{name}.dat")
-    frequencies = window_frequencies(wave["time"], wave["v(out)"], vdd / 2, window_starts(len(running)))
-    print(f"{name}: {len(points)} points in {len(running)} windows in {clock.monotonic() - began:.0f} s", flush=True)
+    while True:
+        step = calibration.run_with_steps(
+            lambda step: stepped_deck(header, env["netlist"], vdd, running, name, step, window),
+            steps, env, name, stop_time(len(running), window))
+        wave = spice.read_wrdata(Path(env["dir"]) / f"{name}.dat")
+        frequencies = window_frequencies(wave["time"], wave["v(out)"], vdd / 2, window_starts(len(running), window),
+                                         width=window)
+        later = steps[steps.index(step) + 1:]
+        if CYCLE_STEPS * step_seconds(step) * frequencies.max() <= 1 or not later:
+            break
+        print(f"{name}: {frequencies.max() / 1e9:.2f} GHz is under {CYCLE_STEPS} steps a cycle at a {step} step, "
+              f"running again", flush=True)
+        steps = later
+    print(f"{name}: {len(points)} points in {len(running)} windows of {window * 1e9:g} ns at a {step} step "
+          f"in {clock.monotonic() - began:.0f} s", flush=True)
     return frequencies[positions]

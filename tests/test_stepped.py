@@ -11,11 +11,11 @@ from ferry import spice, stepped
 FREQUENCIES = [5.0e9, 7.3e9, 6.1e9, 9.8e9]
 
 
-def stepped_sine(frequencies, swing=0.7, step=0.2e-12):
+def stepped_sine(frequencies, swing=0.7, step=0.2e-12, window=stepped.WINDOW):
     """Return a sine whose frequency steps at each window boundary, phase continuous."""
-    stop = stepped.START + stepped.WINDOW * len(frequencies)
+    stop = stepped.START + window * len(frequencies)
     time = np.linspace(0, stop, int(round(stop / step)) + 1)
-    segment = np.clip(((time - stepped.START) // stepped.WINDOW).astype(int), 0, len(frequencies) - 1)
+    segment = np.clip(((time - stepped.START) // window).astype(int), 0, len(frequencies) - 1)
     phase = np.zeros_like(time)
     phase[1:] = np.cumsum(np.asarray(frequencies)[segment[:-1]] * np.diff(time))
     return time, swing / 2 * (1 + np.sin(2 * np.pi * phase))
@@ -124,12 +124,13 @@ from test_stepped import pwl_at, stepped_sine
 deck = open(sys.argv[-1]).read()
 stop = float(re.search(r"^\\.tran \\S+ (\\S+)", deck, re.M).group(1))
 name = re.search(r"^wrdata (\\S+)", deck, re.M).group(1)
+window = float(re.search(r"^\\*.*, (\\S+) ns windows", deck, re.M).group(1)) / 1e9
 vctl = [line for line in deck.splitlines() if line.startswith("vctl")][0]
-count = int(round((stop - 0.2e-9) / 1.6e-9))
-levels = pwl_at(vctl, 0.2e-9 + 1.6e-9 * (np.arange(count) + 0.5))
-time, value = stepped_sine(1e10 * levels)
+count = int(round((stop - 0.2e-9) / window))
+levels = pwl_at(vctl, 0.2e-9 + window * (np.arange(count) + 0.5))
+time, value = stepped_sine(1e10 * levels, window=window)
 end = {end}
-keep = time <= end * stop
+keep = time <= end * stop * (1 + 1e-12)
 np.savetxt(name, np.column_stack([time[keep], value[keep]]), header="time v(out)", comments="")
 print(f"tran_end = {{time[keep][-1]:.6e}}")
 '''
@@ -152,6 +153,39 @@ def test_points_run_through_a_stand_in_simulator(tmp_path, monkeypatch):
     points = [(0, 0.7), (5, 0.45), (2, 0.6)]
     found = stepped.point_frequencies(env, tmp_path / "corner.spice", 0.7, points, "trial")
     assert found == pytest.approx([7.0e9, 4.5e9, 6.0e9], rel=1e-4)
+
+
+def test_points_at_one_vctrl_run_in_short_windows(tmp_path, monkeypatch):
+    print("running stepped points at one vctrl through a stand-in simulator")
+    env = fake_ngspice(tmp_path, monkeypatch, 1.0)
+    points = [(band, 0.6) for band in range(4)]
+    found = stepped.point_frequencies(env, tmp_path / "corner.spice", 0.7, points, "trial")
+    assert found == pytest.approx([6.0e9] * 4, rel=1e-4)
+    deck = (tmp_path / "run" / "trial.sp").read_text()
+    assert f".tran 1p {stepped.START + 4 * stepped.BAND_WINDOW:.4e}" in deck
+
+
+def test_a_run_under_fifty_steps_a_cycle_runs_again(tmp_path, monkeypatch, capsys):
+    print("running a stand-in simulator at too coarse a step")
+    env = fake_ngspice(tmp_path, monkeypatch, 1.0)
+    found = stepped.point_frequencies(env, tmp_path / "corner.spice", 0.7, [(0, 0.7), (5, 0.45)], "trial",
+                                      steps=["5p", "1p"])
+    assert found == pytest.approx([7.0e9, 4.5e9], rel=1e-4)
+    assert ".tran 1p " in (tmp_path / "run" / "trial.sp").read_text()
+    assert "running again" in capsys.readouterr().out
+
+
+def test_deck_window_and_corner_steps():
+    print("choosing the window and the steps")
+    assert stepped.deck_window([(0, 0.35), (4, 0.35)]) == stepped.BAND_WINDOW
+    assert stepped.deck_window([(0, 0.35), (4, 0.5)]) == stepped.WINDOW
+    for corner, fastest in (("tt", 11.1e9), ("ss", 8.9e9), ("ff", 14.5e9)):
+        steps = stepped.corner_steps({"corner": corner})
+        assert stepped.CYCLE_STEPS * stepped.step_seconds(steps[0]) * fastest <= 1
+        assert steps[-1] == "0.5p"
+    assert stepped.corner_steps({}) == stepped.STEPS
+    with pytest.raises(stepped.SteppedError):
+        stepped.step_seconds("1n")
 
 
 def test_a_run_that_ended_early_raises(tmp_path, monkeypatch):
