@@ -18,8 +18,9 @@ BAND_WINDOW = 1.3e-9
 
 # Each corner's steps, first to last. The first gives at least 50 steps a cycle of the
 # fastest band that the hold bench runs there (9.5, 9.4 and 12.4 GHz at tt, ss and ff),
-# and a run whose fastest window breaks that rule goes again at the next step.
-CORNER_STEPS = {"tt": ["1.5p", "1p", "0.5p"], "ss": ["2p", "1p", "0.5p"], "ff": ["1p", "0.5p"]}
+# and a run whose fastest window breaks that rule goes again at the next step. At ss a
+# 2 ps step moved hold_margin_mv by 0.6 mV, so ss takes 1.5 ps as tt does.
+CORNER_STEPS = {"tt": ["1.5p", "1p", "0.5p"], "ss": ["1.5p", "1p", "0.5p"], "ff": ["1p", "0.5p"]}
 STEPS = ["1p", "0.5p"]
 CYCLE_STEPS = 50
 

@@ -179,7 +179,7 @@ def test_deck_window_and_corner_steps():
     print("choosing the window and the steps")
     assert stepped.deck_window([(0, 0.35), (4, 0.35)]) == stepped.BAND_WINDOW
     assert stepped.deck_window([(0, 0.35), (4, 0.5)]) == stepped.WINDOW
-    for corner, fastest in (("tt", 11.1e9), ("ss", 8.9e9), ("ff", 14.5e9)):
+    for corner, fastest in (("tt", 9.5e9), ("ss", 9.4e9), ("ff", 12.4e9)):
         steps = stepped.corner_steps({"corner": corner})
         assert stepped.CYCLE_STEPS * stepped.step_seconds(steps[0]) * fastest <= 1
         assert steps[-1] == "0.5p"
