@@ -19,8 +19,7 @@ KICK_CHARGE = 1e-15
 KICK_WIDTH = 2e-12
 CYCLES_BETWEEN_KICKS = 5
 SETTLE_TIME = 3e-9
-# 200 steps a cycle of the ring at the 8 GHz noise point
-KICK_STEP = "0.625p"
+KICK_STEP = "0.5p"
 CYCLE_POINTS = 16
 
 # Each device's flicker part and the white remainder are read at the low frequency
