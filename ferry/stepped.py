@@ -13,7 +13,8 @@ EDGE = 20e-12
 
 # A deck held at one vctrl steps only the band bits, after which the ring settles within
 # the 0.4 ns, so its windows are shorter. At 1.3 ns a window still holds three edges
-# after settling down to 3.4 GHz, against 3.79 GHz for the slowest band at ss.
+# after settling down to 3.4 GHz, against 4.55 GHz for the slowest middle-tap band of
+# the hold bench at ss.
 BAND_WINDOW = 1.3e-9
 
 # Each corner's steps, first to last. The first gives at least 50 steps a cycle of the
