@@ -29,13 +29,16 @@ FREQUENCY_TOLERANCE = 1e-3
 GAIN_WINDOW = (0.5, 2.0)
 DRIVER_DELAY = 5e-12
 
-# Keep the behavioural runs at 2.5 ps. At 5 ps the behavioural divider's output stopped
-# ngspice with "timestep too small" at tt. A run that stops at 2.5 ps runs again at 2 ps,
-# because at ff one 200 MHz settling run stopped at a DN edge that a reference 0.3 ps
-# earlier or later, gear integration or a 2 ps step all took. At ff with the 16 pF filter
-# the 250 MHz settling run stopped at 2.5 ps in the behavioural divider's source and ran
-# through at 1 ps, so 1 ps is the last resort.
-BEHAVIOURAL_STEPS = ["2.5p", "2p", "1p"]
+# Run the behavioural decks from a 10 ps maximum step, with a charge tolerance of 1e-17 C
+# so that the truncation error check covers the 0.15 fF nodes of the reference drivers
+# and the pump side. At ngspice's 1e-14 C those nodes rang under the trapezoidal rule
+# at 5 and 10 ps until ngspice stopped with "timestep too small". Some runs still stop,
+# mostly in the behavioural divider's source, so a run that stops goes again at the next
+# step. At 2.5 ps one 200 MHz run at ff stopped at a DN edge that a 2 ps step took, and at
+# ff with the 16 pF filter a 250 MHz run stopped in the divider's source and ran through
+# at 1 ps, so 1 ps is the last resort.
+BEHAVIOURAL_STEPS = ["10p", "5p", "2.5p", "2p", "1p"]
+BEHAVIOURAL_OPTIONS = "chgtol=1e-17"
 
 # Run the check runs at a 2 ps maximum step, which takes about 40 % less CPU than 1 ps.
 # At tt it moved the open-loop frequency by 0.08 % and the gain ratio from 1.22 to 1.24,
@@ -209,8 +212,8 @@ def window_clear(release):
     return f"vclr clr 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 20e-12:.6e} 0)"
 
 
-def tail(name, stop, step_size, vectors):
-    return [".option klu", f".save {' '.join(vectors)}",
+def tail(name, stop, step_size, vectors, options=""):
+    return [f".option klu {options}".strip(), f".save {' '.join(vectors)}",
             f".tran 0.5p {stop:.6e} 0 {step_size}",
             ".control", "set wr_singlescale", "set wr_vecnames", "run",
             f"wrdata {name}.dat {' '.join(vectors)}",
@@ -257,8 +260,11 @@ def behavioural_deck(env, reference, presets, source, release, stop, step_size, 
               f"vcenter={vctrl:.6f} kslope={kvco:.6e} kcurve=0 edges=0",
               f"xdiv phase fb vddpll 0 div32_behav fcenter={fcenter:.6e} offset=0.75",
               "xl1 fb fbl vdd 0 drive_inv", "cw2 fb 0 {cwire}",
+              # Load the load inverter's output, which rang bare at a 10 ps step
+              "cw4 fbl 0 {cwire}",
               f".ic v(vctrl)={vctrl:.6f} v(xlf.{c1})={vctrl:.6f} v(phase)=0"]
-    lines += tail(name, stop, step_size, ["v(ref)", "v(fb)", "v(vctrl)", f"v(xlf.{c1})", "v(phase)", "i(vpll)"])
+    lines += tail(name, stop, step_size, ["v(ref)", "v(fb)", "v(vctrl)", f"v(xlf.{c1})", "v(phase)", "i(vpll)"],
+                  BEHAVIOURAL_OPTIONS)
     return "\n".join(lines)
 
 

@@ -56,8 +56,8 @@ def test_behavioural_run_that_stops_runs_again_at_a_shorter_step(monkeypatch, tm
     monkeypatch.setattr(lock.calibration.spice, "run", stop_at_first_step)
     used = lock.calibration.run_with_steps(lambda size: size, lock.BEHAVIOURAL_STEPS,
                                            {"dir": tmp_path}, "settle200", 1e-7)
-    assert used == "2p"
-    assert tried == ["2.5p", "2p"]
+    assert used == lock.BEHAVIOURAL_STEPS[1]
+    assert tried == lock.BEHAVIOURAL_STEPS[:2]
 
 
 def test_behavioural_run_that_stops_at_every_step_fails(monkeypatch, tmp_path):
@@ -143,3 +143,30 @@ def test_every_load_inverter_output_carries_a_wire(monkeypatch):
     for node in outputs:
         assert any(line.split()[:3][1:] == [node, "0"] and line.startswith("c") for line in lines), node
     assert ".tran 0.5p 9.100000e-09 0 2p" in lines
+
+
+def test_behavioural_deck_loads_its_inverters_and_sets_the_charge_tolerance(monkeypatch):
+    print("checking the behavioural deck's inverter loads and truncation options")
+    monkeypatch.setattr(lock, "includes", lambda env: "")
+    monkeypatch.setattr(lock, "lf_c1_node", lambda: "vc1")
+    presets = {"code": 31, "vctrl": 0.3646, "kvco": 8.3e9}
+    source = lock.reference_source(250e6, 1e-9)
+    deck = lock.behavioural_deck({"vdd": 0.7}, 250e6, presets, source, 9e-9, 20e-9, "10p", "settle250")
+    lines = deck.splitlines()
+    outputs = [line.split()[2] for line in lines if line.endswith("drive_inv") and line.startswith("x")]
+    assert outputs == ["refmid", "ref", "fbl"]
+    for node in outputs:
+        assert any(line.split()[:3][1:] == [node, "0"] and line.startswith("c") for line in lines), node
+    assert f".option klu {lock.BEHAVIOURAL_OPTIONS}" in lines
+    assert ".tran 0.5p 2.000000e-08 0 10p" in lines
+
+
+def test_transistor_deck_keeps_the_default_charge_tolerance(monkeypatch):
+    print("checking that the transistor deck runs at ngspice's own tolerances")
+    monkeypatch.setattr(lock, "includes", lambda env: "")
+    monkeypatch.setattr(lock, "lf_c1_node", lambda: "vc1")
+    presets = {"band": 2, "code": 31, "operating_point": {"ibias": 0.31}}
+    deck = lock.transistor_deck({"vdd": 0.7}, 250e6, presets, (0.3646, 0.3646), lock.reference_source(250e6, 1e-9),
+                                None, 9.1e-9, "2p", "check250_open")
+    assert ".option klu" in deck.splitlines()
+    assert "chgtol" not in deck
