@@ -505,18 +505,18 @@ Kpd moved by less than 1 % in most runs, but by 2.6 % and 3.8 % at vctrl 0.15 V 
 
 The settling runs take the behavioural ring and divider with the pump side on transistors, and they took a 2.5 ps step over their whole 130 to 330 ns, although the fastest waveforms they measure are ref and fb at 200 to 250 MHz. At 5, 10 and 20 ps they stopped with "timestep too small" after 19, 9 and 3 ns at tt. The reference drivers' outputs and the load inverter's output carry about 0.15 fF, whose charge lies far under ngspice's charge tolerance of 1e-14 C, so the truncation error check passed over them while they rang under the trapezoidal rule. With a charge tolerance of 1e-17 C and the wire capacitance on `fbl` as in the transistor decks, the typical 250 MHz settling deck ran through at 10 ps in 117 CPU-seconds against 367 at 2.5 ps, with every phase error within 0.46 ps of the 2.5 ps run and the last 16 within 0.05 ps on average (scratch runs of the deck of the clean-clone run). At 1e-16 C, or at a 20 ps step, it still stopped at 23 ns (with the capacitor below). The behavioural runs now try 10, 5, 2.5, 2 and 1 ps in turn. A 1 pF capacitor on the divider's ideal output, which the truncation check could follow through each fb edge, did not let more runs through and stopped one run at ff, so the divider model is unchanged.
 
-Some runs still stop in the behavioural divider's source (`b.xdiv.bfb#branch`) or in the reference driver. In the `signoff sim` runs of the lock bench, both settling runs at ss and the 200 MHz run at tt finished at 10 ps, the 200 MHz run at ff at 5 ps, and the 250 MHz runs at tt and ff at 2.5 ps after stops at 10 and 5 ps. The bench took 1403 CPU-seconds at tt against 1772, and 1667 at ff against 1818 (`signoff sim signoff/ferry.toml lock` at each corner, before and after).
+Some runs still stop in the behavioural divider's source (`b.xdiv.bfb#branch`) or in the reference driver. In the `signoff sim` runs of the lock bench, both settling runs at ss and the 200 MHz run at tt finished at 10 ps, the 200 MHz run at ff at 5 ps, and the 250 MHz runs at tt and ff at 2.5 ps after stops at 10 and 5 ps. The two settling runs together took 421 CPU-seconds at tt against 647, 99 at ss against 227 and 468 at ff against 602, and the whole bench 1403 CPU-seconds at tt against 1772 and 1667 at ff against 1818 (`signoff sim signoff/ferry.toml lock` at each corner, before and after).
 
 The check runs give the same figures, and the calibration is untouched. The settling runs' figures moved by up to 0.22 ps of static error and 0.2 dB of spur. `check_gain_ratio` fits the check run with the settling run's static error held, and it moves by about 6 % for each picosecond of that error, so it moved by up to 1.3 %:
 
-| Figure | tt before | tt after | ff before | ff after |
-|---|---|---|---|---|
-| spe_ps | 14.641 | 14.613 | 11.520 | 11.738 |
-| settling_ns | 164.00 | 168.00 | 160.00 | 160.00 |
-| spur_dbc | −51.31 | −51.27 | −50.61 | −50.50 |
-| model_error_pct | 2.95 | 2.95 | 4.04 | 4.35 |
-| check_gain_ratio | 1.035 | 1.034 | 1.036 | 1.049 |
-| spe_200mhz_ps | 19.080 | 19.238 | 9.219 | 9.276 |
-| spur_200mhz_dbc | −50.88 | −50.91 | −40.50 | −40.30 |
-| model_error_200mhz_pct | 7.28 | 7.10 | 9.36 | 9.24 |
-| check_gain_ratio_200mhz | 0.978 | 0.988 | 0.859 | 0.861 |
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| spe_ps | 14.641 | 14.613 | 24.497 | 24.559 | 11.520 | 11.738 |
+| settling_ns | 164.00 | 168.00 | 28.00 | 28.00 | 160.00 | 160.00 |
+| spur_dbc | −51.31 | −51.27 | −48.23 | −48.27 | −50.61 | −50.50 |
+| model_error_pct | 2.95 | 2.95 | 7.25 | 7.08 | 4.04 | 4.35 |
+| check_gain_ratio | 1.035 | 1.034 | 0.873 | 0.877 | 1.036 | 1.049 |
+| spe_200mhz_ps | 19.080 | 19.238 | 25.246 | 25.317 | 9.219 | 9.276 |
+| spur_200mhz_dbc | −50.88 | −50.91 | −49.90 | −49.98 | −40.50 | −40.30 |
+| model_error_200mhz_pct | 7.28 | 7.10 | 8.48 | 8.31 | 9.36 | 9.24 |
+| check_gain_ratio_200mhz | 0.978 | 0.988 | 0.868 | 0.871 | 0.859 | 0.861 |
