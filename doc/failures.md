@@ -501,13 +501,32 @@ Because the bias no longer settles during the schedule, the charge a cycle at ze
 
 Kpd moved by less than 1 % in most runs, but by 2.6 % and 3.8 % at vctrl 0.15 V with the offsets weakening up (codes 31 and 41), which sets the new kpd_ratio_min, and by 1.3 % in the `hold` bench (code 30, 0.394 V, 100 °C and 0.665 V). At the bottom of the window Kpd follows the start state closely. The run at code 41 gave 32.56 µA from the 100 ns ramp, 31.99 µA from a 400 ns ramp, 31.97 µA from a 1 µs ramp, 31.74 µA from the DC point at the 1 µs ramp's vctrl (0.1505 V) and 31.31 µA from the DC point at 0.150 V.
 
+In the lock bench the DC start moved the Kpd that the step model takes at the pump's balance by up to 1.2 % (49.41 to 50.01 µA at 250 MHz at ff) and the balance by up to 0.54 ps, so the model's gain a cycle moved by up to 1.2 % and the typical settling runs wait one or two cycles longer. At ff the 200 MHz pulsed runs found no DC point and ramped as before, so their figures did not move. The other figures that moved (`signoff sim signoff/ferry.toml lock` at each corner, clean-clone run on e6021a2 against the DC start):
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| model_gain_per_cycle | 0.3082 | 0.3053 | 0.3305 | 0.3305 | 0.2997 | 0.3033 |
+| spe_ps | 14.479 | 14.641 | 24.492 | 24.497 | 11.510 | 11.520 |
+| settling_ns | 160.00 | 164.00 | 28.00 | 28.00 | 160.00 | 160.00 |
+| spur_dbc | −51.56 | −51.31 | −48.23 | −48.23 | −49.85 | −50.61 |
+| model_error_pct | 2.51 | 2.95 | 7.20 | 7.25 | 4.60 | 4.04 |
+| check_fit_ratio | 1.100 | 1.111 | 1.113 | 1.113 | 1.261 | 1.248 |
+| check_gain_ratio | 1.013 | 1.035 | 0.875 | 0.873 | 1.051 | 1.036 |
+| model_gain_per_cycle_200mhz | 0.3675 | 0.3638 | 0.3820 | 0.3819 | 0.2798 | 0.2798 |
+| spe_200mhz_ps | 19.015 | 19.080 | 25.254 | 25.246 | 9.219 | 9.219 |
+| settling_200mhz_ns | 170.00 | 175.00 | 30.00 | 30.00 | 175.00 | 175.00 |
+| spur_200mhz_dbc | −50.84 | −50.88 | −49.78 | −49.90 | −40.50 | −40.50 |
+| model_error_200mhz_pct | 6.78 | 7.28 | 8.45 | 8.48 | 9.36 | 9.36 |
+| check_fit_ratio_200mhz | 1.132 | 1.141 | 1.149 | 1.149 | 1.112 | 1.112 |
+| check_gain_ratio_200mhz | 0.966 | 0.978 | 0.868 | 0.868 | 0.859 | 0.859 |
+
 ## lock bench: settling runs at a 10 ps step
 
 The settling runs take the behavioural ring and divider with the pump side on transistors, and they took a 2.5 ps step over their whole 130 to 330 ns, although the fastest waveforms they measure are ref and fb at 200 to 250 MHz. At 5, 10 and 20 ps they stopped with "timestep too small" after 19, 9 and 3 ns at tt. The reference drivers' outputs and the load inverter's output carry about 0.15 fF, whose charge lies far under ngspice's charge tolerance of 1e-14 C, so the truncation error check passed over them while they rang under the trapezoidal rule. With a charge tolerance of 1e-17 C and the wire capacitance on `fbl` as in the transistor decks, the typical 250 MHz settling deck ran through at 10 ps in 117 CPU-seconds against 367 at 2.5 ps, with every phase error within 0.46 ps of the 2.5 ps run and the last 16 within 0.05 ps on average (scratch runs of the deck of the clean-clone run). At 1e-16 C, or at a 20 ps step, it still stopped at 23 ns (with the capacitor below). The behavioural runs now try 10, 5, 2.5, 2 and 1 ps in turn. A 1 pF capacitor on the divider's ideal output, which the truncation check could follow through each fb edge, did not let more runs through and stopped one run at ff, so the divider model is unchanged.
 
 Some runs still stop in the behavioural divider's source (`b.xdiv.bfb#branch`) or in the reference driver. In the `signoff sim` runs of the lock bench, both settling runs at ss and the 200 MHz run at tt finished at 10 ps, the 200 MHz run at ff at 5 ps, and the 250 MHz runs at tt and ff at 2.5 ps after stops at 10 and 5 ps. The two settling runs together took 421 CPU-seconds at tt against 647, 99 at ss against 227 and 468 at ff against 602, and the whole bench 1403 CPU-seconds at tt against 1772 and 1667 at ff against 1818 (`signoff sim signoff/ferry.toml lock` at each corner, before and after).
 
-The check runs give the same figures, and the calibration is untouched. The settling runs' figures moved by up to 0.22 ps of static error and 0.2 dB of spur. `check_gain_ratio` fits the check run with the settling run's static error held, and it moves by about 6 % for each picosecond of that error, so it moved by up to 1.3 %:
+The check runs give the same figures, and the calibration is untouched. The settling runs' figures moved by up to 0.22 ps of static error and 0.2 dB of spur. `check_gain_ratio` fits the check run with the settling run's static error held, and it moves by about 6 % for each picosecond of that error, so it moved by up to 1.3 %. `settling_ns` at tt moved by one reference cycle, its search step:
 
 | Figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
