@@ -19,11 +19,12 @@ all: netlists
 
 netlists: $(NETLISTS)
 
-# Install what the build and tests use
+# Install what the build and tests use. cocotb is pinned, because the closed loop
+# reads each control's bit string through its simulator handle.
 setup:
 	apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make git gcc >/dev/null
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest cocotb
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest cocotb==2.1.0
 	@for tool in ngspice xschem signoff iverilog vvp gcc; do \
 		command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -f $${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi || \

@@ -393,4 +393,7 @@ let power_uw = $power*1e6
 let delay_ps = $delay*1e12
 let ring_duty_pct = $ring_duty
 print duty_error_pct skew_ps power_uw delay_ps ring_duty_pct ring_offset_move
+
+* CPU time for the bench time table
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc

@@ -268,5 +268,8 @@ else
   echo "lead_dn_ps = $&lead_dn_ps"
   echo "lead_sign = $&lead_sign"
 end
+
+* CPU time for the bench time table
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end
