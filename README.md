@@ -148,48 +148,64 @@ Five planted faults in `tests/faults/`, each a patch that `signoff run` applies 
 | `flow_fast_corner_only.patch` | The flow's corner settings left at the stock defaults, so synthesis maps the logic at the fast corner and the flow repairs it there alone | `logic_setup_slack` (flow) |
 | `lockwin_short_tap.patch` | The lock window's set gate takes its second input from the fifth delay stage, where its first input already is, in place of the eleventh | `lockwin_window` (lockwin bench) |
 
-The last clean-clone run of `.ci/run`, on 139a4c6 with an empty HOME, took 40.7 minutes on 8 cores and 286.6 CPU-minutes (user 284.3, sys 2.3, from `time bash .ci/run`), of which the spec check of `signoff run` took 31.7 minutes (1904 s) and the five faults 8.8 (527 s). Its last line was SIGNOFF OPEN, with exit code 0: the two rows that missed (spe_pump and hold_ugb) stand in `signoff/pending`, and every fault was caught. It gave the same values.csv as the clean-clone run on 4b6efe7, the same design without this page's and the datasheet's regenerated figures, which took 39.8 minutes and 274.5 CPU-minutes (user 272.3, sys 2.2). The figures in the results table and the plots come from the run on 4b6efe7. The CPU time is over the 240 CPU-minutes that a two-core machine allows in the 120 minutes of CI, and the wall time over the specification's 30-minute aim, so both stand in `signoff/pending`.
+The last clean-clone run of `.ci/run`, on ffc2146 with an empty HOME, took 30.2 minutes on 8 cores and 206.5 CPU-minutes (user 204.6, sys 1.9, from `time bash .ci/run`), of which the spec check of `signoff run` took 22.5 minutes (1348 s) and the five faults 7.4 (445 s). Every fault was caught. Its last line was SIGNOFF FAIL, because the oscillator bench's deck of that commit stopped ngspice at ss and ff ("timestep too small" at the end of a shortened run), so signoff voided its rows there. That cut of the oscillator bench is undone (Design failures, vco bench: runs stopped short of their edges stopped ngspice), and the deck is again the one of the sign-off runs before, which took 4.0 CPU-minutes at tt, about 1.5 more than in the table below at each corner. Every other row gave the figures in the cuts table below, or the pending misses spe_pump (63.58, 89.33 and 45.12 ps) and hold_ugb (12.09 to 15.86 MHz at tt). The results table and the plots above still come from the sign-off run on 4b6efe7.
 
-Signoff runs eight bench runs at a time, and the lock bench runs up to eight ngspice processes during its calibration and four after it, the model bench up to five, the flow two cores and the other command benches up to two, so the machine ran fully loaded for most of the spec check. The wall minutes below run from the first to the last file written in each run's folder in the run on 139a4c6, so they are those of a full machine. The CPU-minutes are those of each bench run alone at tt with `signoff sim signoff/ferry.toml BENCH --corner tt` under `/usr/bin/time`, with the other benches running beside it, on 277d01a (before) and on the benches as they stand (after, where the bench changed). CPU time on this machine grows with its load, by up to a third for the same run.
+`tools/benchtime.py build/signoff/ferry` wrote the table below from that run. Each bench prints its own CPU time as `bench_cpu_s` (the command benches for their process and its children, the decks for their ngspice, through `tools/ngspice_cpu.sh`), and the wall minutes run from the first to the last file written in each run's folder. Signoff runs eight bench runs at a time, and the lock bench runs up to eight ngspice processes during its calibration, so the machine is fully loaded for most of the spec check, and CPU time on this machine grows with its load, by up to a third for the same run. The bench CPU adds up to 205.7 of the 206.5 CPU-minutes; the rest is the set-up, the netlists and the pytest tests.
 
-| Bench | Wall tt | Wall ss | Wall ff | CPU at tt, 277d01a | CPU at tt, now | Where the time goes |
-|---|---|---|---|---|---|---|
-| `lock` | 18.2 | 18.1 | 18.7 | 35.4 | 25.3 | settling runs 9.5, all-transistor open-loop and check runs 10.9 (19.0 at 1 ps), calibration and pulsed runs the rest |
-| `pfd` | 10.4 | 10.4 | 8.1 | 5.0 | 2.1 | one deck with the five pumps, 5548 time points at a 2.5 ps step |
-| `cp` | 10.1 | 9.6 | 9.9 | 9.2 | 9.2 | 20 pulsed runs of about 25 CPU-seconds, a third of each in the 100 ns ramp to the operating point |
-| `vco` | 8.9 | 8.4 | 9.5 | 4.0 | 2.4 | 46 transients in one deck, each stopped a period after its last edge read |
-| `hold` | 8.5 | 8.0 | 9.0 | 13.9 | 13.9 | 16 pulsed runs (about 60 %), eight stepped ring runs |
-| `flow` | 8.3 |  |  | 17.9 | 10.5 | detailed routing (7.1 after, 13.5 before) |
-| `model` | 7.0 | 6.6 | 8.0 | 9.0 | 8.5 | three pulsed runs, five stepped ring runs, two ring noise runs |
-| `div` | 4.3 | 4.5 | 4.5 | 4.6 | 2.2 | 11 divider runs above and below the ring, one at 8 GHz for power and the ring's two ends |
-| `buf` | 3.3 | 3.2 | 3.3 | 2.1 | 1.6 | one deck, about 70 % in the seven offset runs at 0.5 ps |
-| `driver` | 3.6 |  |  | 3.3 | 3.3 | the closed loop under Icarus |
-| `logic` | 3.6 |  |  | 2.5 | 2.5 | the closed loop under Icarus |
-| `lockwin` | 0.7 | 1.0 | 0.5 | 0.5 | 0.4 | one deck of 9 to 11 short runs |
+| Run | Bench | CPU tt | Wall tt | CPU ss | Wall ss | CPU ff | Wall ff | CPU total |
+|---|---|---|---|---|---|---|---|---|
+| spec | `lock` | 23.3 | 15.6 | 16.8 | 15.4 | 25.4 | 14.1 | 65.5 |
+| spec | `hold` | 10.1 | 6.6 | 9.8 | 6.2 | 10.9 | 6.8 | 30.9 |
+| spec | `model` | 6.9 | 6.1 | 6.7 | 5.9 | 9.1 | 7.4 | 22.7 |
+| spec | `cp` | 5.7 | 6.0 | 5.5 | 5.8 | 7.9 | 8.5 | 19.2 |
+| spec | `flow` | 9.5 | 7.3 |  |  |  |  | 9.5 |
+| spec | `vco` | 2.6 | 6.1 | 2.7 | 6.5 | 2.4 | 5.6 | 7.8 |
+| spec | `div` | 2.1 | 2.6 | 2.2 | 2.6 | 2.0 | 2.4 | 6.2 |
+| spec | `pfd` | 2.0 | 4.0 | 1.9 | 3.6 | 2.0 | 4.1 | 5.9 |
+| spec | `buf` | 1.5 | 2.5 | 1.5 | 2.4 | 1.6 | 2.5 | 4.6 |
+| spec | `lockwin` | 0.4 | 0.7 | 0.5 | 0.9 | 0.3 | 0.5 | 1.2 |
+| spec | `driver` | 0.8 | 1.3 |  |  |  |  | 0.8 |
+| spec | `logic` | 0.6 | 0.8 |  |  |  |  | 0.6 |
+| ripple_capacitor_decimal | `model` | 6.0 | 2.3 | 5.9 | 4.5 | 8.0 | 5.1 | 19.9 |
+| flow_fast_corner_only | `flow` | 9.3 | 5.4 |  |  |  |  | 9.3 |
+| driver_range_swapped | `driver` | 0.8 | 0.8 |  |  |  |  | 0.8 |
+| lock_difference_kept | `logic` | 0.6 | 0.6 |  |  |  |  | 0.6 |
+| lockwin_short_tap | `lockwin` | 0.1 | 0.3 | 0.2 | 0.2 | 0.1 | 0.2 | 0.3 |
 
-The faults rerun their rows' benches: the logic and driver benches once, the lock window deck and the model bench at every corner (about 25 CPU-minutes for the model bench), and the flow once.
+Bench CPU: 174.8 minutes in the spec check, 30.9 in the faults, 205.7 in all.
 
-Three cuts brought the run down from 355 CPU-minutes on 277d01a (`signoff sim` runs at tt before and after). The model bench's and the flow's figures stayed within their resolution, and the lock bench's too, but for its check run, whose gain ratio moved by up to 0.027 for the reason given:
+Where the time goes in each bench, from its logs:
+
+| Bench | Where the time goes |
+|---|---|
+| `lock` | the two all-transistor check runs with their open-loop runs (5 to 6.3 CPU-minutes each at a 2 ps step), the two settling runs (1.5 to 7.3 CPU-minutes together, at 10 ps where ngspice lets them and 2.5 ps where it does not), then the calibration's 16 ring runs and four pulsed runs |
+| `model` | five stepped ring runs (about 45 %), three pulsed runs (about 30 %), two ring impulse-sensitivity runs at 0.5 ps |
+| `hold` | 16 pulsed runs (about 60 %), eight stepped ring runs |
+| `cp` | 20 pulsed runs of about 16 CPU-seconds each from the DC point, more where the DC point fails and the run ramps |
+| `flow` | detailed routing, about 7.5 CPU-minutes of each run |
+| `vco`, `pfd`, `buf`, `lockwin` | one deck each |
+| `div` | 11 divider runs above and below the ring, one at 8 GHz for power and the ring's two ends |
+| `logic`, `driver` | the closed loop under cocotb and Icarus |
+
+The faults rerun their rows' benches: the logic and driver benches once, the lock window deck and the model bench at every corner, and the flow once.
+
+The cuts since the run on e6021a2 (275 to 357 CPU-minutes in its clean-clone runs) are below. Each was run at tt, ss and ff, with every printed figure compared against that run, and its CPU-seconds at tt come from `signoff sim` runs before and after on the same loaded machine. A cut that moved a figure by more than its bench's resolution is a change of the measurement, with its cause in the Design failures page.
 
 | Cut | CPU at tt | Figures |
 |---|---|---|
-| Lock bench: the outputs of the inverters that load fb, div4 and div16 carry the wire load, so the open-loop and check runs finish at 2 ps, where they fell back to 1 ps at tt and started at 1 ps at ff; each calibration ring run stops after the edges it reads | 2122 to 1518 s | every figure the same but the check run's: `check_gain_ratio` 0.986 to 1.013 at 250 MHz and 0.982 to 0.966 at 200 MHz, `power_mw` +0.07 %, because at 250 MHz the old check run had fallen back to 1 ps after its open-loop run had calibrated the ring at 2 ps (Design failures, lock bench: check runs stopped at a 2 ps step on the load inverters) |
-| Model bench: the pulsed runs step through ±2, ±5 and ±50 ps, leaving out ±10 and ±20 ps, whose slopes were logged only | 598 to 511 s | `pd_gain_ratio` moved by at most 0.17 %, every other figure the same |
-| Flow: 45 % utilisation and a placement density of 0.50, so that detailed routing clears in four iterations, without a second pin access pass or the flow's own stage reports | 1042 to 630 s | setup slack 0.0298 to 0.0306 ns, hold slack 0.0197 to 0.0200 ns, no violations (Design failures, flow: detailed routing reached the stubborn-tile passes) |
-
-A start of the pulsed runs from a DC operating point in place of the 100 ns ramp took the `cp` bench from 521 to 349 CPU-seconds, but it moved Kpd by up to 3.8 % and static phase errors by up to 2 ps, because the ramp leaves the pump's bias short of settled. It was not taken (Design failures, pulsed deck: the 100 ns ramp leaves the pump's bias short of settled).
-
-Five block benches were cut after that run. Each was run at tt, ss and ff against the figures of the clean-clone run on e6021a2. The CPU-seconds at tt before and after come from runs on the same loaded machine, with the old decks run under `ngspice -b` in copies of that run's folders and the old divider bench under `signoff sim`:
-
-| Cut | CPU at tt | Figures |
-|---|---|---|
-| PFD bench: a 2.5 ps maximum step, where ngspice took the 1 ps print step as the largest, and a stop at 13.5 ns in place of 14 ns | 307 to 123 s | every figure within 0.33 ps: `pulse_ps` 29.63 to 29.57 at tt, 39.98 to 40.09 at ss and 23.57 to 23.56 at ff, `skew_ps` 1.157 to 1.199, 1.945 to 1.940 and 1.128 to 1.108, `lead_up_ps` and `lead_dn_ps` up by 0.13 to 0.32 ps (Design failures, pfd bench: the 1 ps step kept after the loads were added) |
-| Oscillator bench: the grid runs from the slowest band and tap, and each run stops a period after its seventh edge at the frequency of the slower point run before it (the tap below, or the band below at the bottom tap). Each held run stops a period after its ninth edge at band 3's frequency at the bottom tap. A run short of its edges runs again to the full stop | 240 to 145 s | every figure and band line the same |
+| Pulsed runs (cp, model, hold and lock benches): the transient starts from a DC operating point with vctrl held, given as `.ic` on every node, in place of a 100 ns ramp that left the pump's bias 2.9 mV short; a run whose DC point fails ramps as before | cp 521 to 331 s, model 511 to 400 s, hold 784 to 720 s | a change of the measurement (Design failures, pulsed deck: the 100 ns ramp left the pump's bias short of settled): `spe_ps` 64.68 to 63.58 ps at tt, `kpd_ratio_max` 1.628 to 1.486 at ss, where two ramp runs had been far from settled; `pd_gain_ratio` within 0.15 %, `ugb` within 0.02 MHz, `hold_ugb` 12.02 to 15.88 against 12.10 to 15.86 MHz at tt, `check_gain_ratio` 1.013 to 1.035 at tt and 1.051 to 1.036 at ff |
+| Lock bench: the settling runs take a 10 ps maximum step, then 5, 2.5, 2 and 1 ps where ngspice stops them, with the charge tolerance at 1e-17 C and the wire load on the fb load inverter's output | 1771 to 1403 s | static errors within 0.22 ps, spurs within 0.2 dB, model errors within 0.31 %; `check_gain_ratio` 1.036 to 1.049 at ff and `check_gain_ratio_200mhz` 0.978 to 0.988 at tt, because the ratio's fit takes the settling run's static error, at about 6 % for each picosecond (Design failures, lock bench: settling runs at a 10 ps step) |
+| Hold bench: the stepped ring runs take 1.5 ps at tt and ss and 1 ps at ff, 50 steps a cycle of the fastest band the bench holds, checked after each run, and 1.3 ns windows where vctrl does not step | 720 to 670 s | `hold_margin_mv` 120.19 to 120.02 at tt and 110.36 to 110.10 at ss, `hold_ugb_mhz` within 0.05 MHz, band frequencies within 0.05 %, trimmed codes the same |
+| PFD bench: a 2.5 ps maximum step, where ngspice took the 1 ps print step as the largest, and a stop at 13.5 ns in place of 14 ns | 307 to 123 s | every figure within 0.33 ps: `pulse_ps` 29.63 to 29.57 at tt, 39.98 to 40.09 at ss and 23.57 to 23.56 at ff (Design failures, pfd bench: the 1 ps step kept after the loads were added) |
 | Divider bench: both sweeps step by a tenth of the ring's frequency, 1.0 to 1.4 above it and 0.9 to 0.4 below it, so the 10 % limit and the last points stay on the sweep (11 runs in place of 27) | 267 to 131 s | every figure the same, and every point passed at every corner, so both margins stay lower bounds |
 | Buffer bench: the band search runs from the slowest band and the tap search from the lowest tap, each run stopping a period after its fourth edge at the frequency of the run before it, and the middle tap comes from the band search | 120 to 97 s | every figure the same |
-| Lock window bench: each run stops 0.4 ns after both pulses end, where it stopped at 1.2 ns. `pe` had settled at a rail by 0.8 ns at every corner, on both sides of the window's edge and at 50 and 400 ps (scratch runs) | 27.6 to 25.1 s | every figure and every search step the same, and the planted fault `lockwin_short_tap.patch` gives the same search and figures at every corner |
+| Lock window bench: each run stops 0.4 ns after both pulses end, where it stopped at 1.2 ns | 27.6 to 25.1 s | every figure and search step the same, and the planted fault gives the same search at every corner |
+| Logic and driver benches: the time-stepped model solves the preset network once for each tap and current, the closed loop reads its controls as bit strings, and cocotb rewrites the asserts of the case module alone | logic 145 to 41 s, driver 196 to 55 s | every printed line the same, each case's end time to the femtosecond, and `lock_time_us` the same at every corner |
+| Flow: it stops after detailed routing and extracts the routed block's parasitics with the finish stage's own rules (`flow/extraction.tcl`); `make flow-png` runs the finish stage | about 25 s less | the same SPEF nets and byte-identical timing reports |
 
-The oscillator grid keeps its 1.25 ps step. A fixed 2.5 ps step took the deck from 145 to 104 CPU-seconds at tt but moved `f_high_ghz` by 0.23 %, `kvco_max_ghz_per_v` by 0.56 % and `out_duty_pct` by 0.12 points (scratch run at tt). A step of 50 a cycle at each point was not tried, because neighbouring taps would then carry different step errors into the secant gains of the outer gain ratio. The buffer bench keeps 0.5 ps in its seven offset runs, because 1 ps saved 18 CPU-seconds at tt but moved `ring_offset_move` by 1.7 % (scratch run at tt).
+Tried and not taken, each for a figure that moved beyond its bench's resolution (`signoff sim` runs at tt): check runs at one fiftieth of the ring's period (2.47 and 3.09 ps), which added 0.2 to 0.4 ps of noise to each cycle's phase error and moved `check_fit_ratio` 1.111 to 1.015; the model bench's band runs at a larger step, where a 0.03 % band shift moved a pump code from 31 to 32; the ring kick runs at 0.625 ps (`jitter_ps` 2.121 to 2.144 at ss); pulsed runs at a 25 or 50 ps step or with fewer warm-up cycles (Kpd 1.3 to 2.2 %); the PFD bench at 5 ps (leads up to 1.34 ps); the oscillator grid at 2.5 ps (`f_high_ghz` 0.23 %); one site of cell padding in the flow, which saved about 35 CPU-seconds but took the fast corner's hold slack from 20.0 to 18.5 ps, under the repair's 20 ps margin.
+
+The run stays above the 150 CPU-minutes at three corners that leaves room for five within 240. What remains is set by runs that cannot be shortened without dropping what they cover: the all-transistor check runs at the 2 ps step that their phase errors need (about 34 CPU-minutes over the three corners), the pulsed runs of four benches, whose Kpd moves by about 1 % with any change of their time grid or start, the model bench run twice for the filter fault (about 43), and the flow run twice (about 19). The 250 MHz settling runs at tt and ff still stop at 10 and 5 ps and run at 2.5 ps, 4.5 and 5 CPU-minutes; a way through at 10 ps is open (`ci_time` in `signoff/pending`).
 
 ### Loop model
 
@@ -197,7 +213,7 @@ The `model` bench measures all eight bands at the five taps on transistors at it
 
 ### Phase detector gain
 
-Kpd is the filter charge a cycle for each second of phase error, as the real `pfd`, `cp`, `bias`, `lf` and `lockwin` cells deliver it in pulses. The pulsed deck drives the reference and fb through two inverters each with 10 ps edges, holds the PFD in reset until 0.2 ns, and loads vctrl with the `vco` cell, held with en, settle and the band bits low so that its ring stands still while vctrl still drives the V-to-I gate. The filter starts at the locked vctrl on both capacitors. The operating point comes from a 100 ns ramp without source stepping, which keeps the filter's initial condition and settles the pump's bias. One transient then runs two warm-up cycles, then each phase error (fb minus reference, so a positive error charges vctrl) for two cycles between two-cycle blocks at zero error, at a 20 ps maximum step with reltol 1e-5 and vntol 10 nV. The charge of a cycle is C1 and C2 times their voltage changes between samples taken a quarter period before each reference edge. Each error's charge is that of its block's last cycle, less the mean of the zero blocks on either side, which cancels a steady drift of the pump's bias. A run with a missing cycle, an fb edge more than 1 ps from its aim, a filter that starts more than 5 mV from its vctrl, a non-finite sample, an early stop, a charge that does not rise with the error, or a zero-error charge that departs from the mean of its neighbours by more than a quarter of the ±5 ps charge gives no figure. At tt on the six-bit pump (code 34, 0.336 V, 225 MHz) a 5 ps maximum step moved the ±5 ps charges by under 0.001 fC and Kpd near zero by 0.6 %, and the ±2 ps charges by up to 0.006 fC, so the ±2 ps slope is logged but not used.
+Kpd is the filter charge a cycle for each second of phase error, as the real `pfd`, `cp`, `bias`, `lf` and `lockwin` cells deliver it in pulses. The pulsed deck drives the reference and fb through two inverters each with 10 ps edges, holds the PFD in reset until 0.2 ns, and loads vctrl with the `vco` cell, held with en, settle and the band bits low so that its ring stands still while vctrl still drives the V-to-I gate. The filter starts at the locked vctrl on both capacitors. The transient starts from a DC operating point of the same circuit with vctrl held by a source and the PFD in reset, given as `.ic` on every node, because the 100 ns ramp used before left the pump's bias line `vbp` 2.9 mV short of settled (Design failures, pulsed deck: the 100 ns ramp left the pump's bias short of settled). Where ngspice finds no DC point with Sparse or with KLU, the run ramps to its operating point for 100 ns without source stepping, as before. In the runs made for the cut this happened in 9 of the cp bench's 20 runs at ff and 8 of the hold bench's 16 at ss, and in a few runs elsewhere. One transient then runs two warm-up cycles, then each phase error (fb minus reference, so a positive error charges vctrl) for two cycles between two-cycle blocks at zero error, at a 20 ps maximum step with reltol 1e-5 and vntol 10 nV. The charge of a cycle is C1 and C2 times their voltage changes between samples taken a quarter period before each reference edge. Each error's charge is that of its block's last cycle, less the mean of the zero blocks on either side, which cancels a steady drift of the pump's bias. A run with a missing cycle, an fb edge more than 1 ps from its aim, a filter that starts more than 5 mV from its vctrl, a non-finite sample, an early stop, a charge that does not rise with the error, or a zero-error charge that departs from the mean of its neighbours by more than a quarter of the ±5 ps charge gives no figure. At tt on the six-bit pump (code 34, 0.336 V, 225 MHz) a 5 ps maximum step moved the ±5 ps charges by under 0.001 fC and Kpd near zero by 0.6 %, and the ±2 ps charges by up to 0.006 fC, so the ±2 ps slope is logged but not used.
 
 | Figure | Errors | Definition |
 |---|---|---|
@@ -226,7 +242,7 @@ The lock bench runs a 250 MHz and a 200 MHz reference (targets 8.0 and 6.4 GHz) 
 
 The locked loop does not run at zero phase error. The pump leaves a charge a cycle at zero error (−0.65 fC at ss and 250 MHz), so it balances where the error makes up for it, +27.2 ps at ss and 250 MHz (schematic pulsed runs of the lock bench at ss). The step model therefore takes Kpd at that balance. A first pulsed run at ±5 ps gives the charge at zero error and an estimate of the balance, and a second run adds the errors 5 ps either side of it. The balance is where the whole charge of a cycle crosses zero, and Kpd is the slope between those two errors. A balance outside them runs again around it, up to three times. The pump's first pulses after the PFD's release carry more charge than its periodic state (at ss and 250 MHz, 1.00 fC against 0.31 fC on the first pulse at 40 ps and 0.33 against 0.12 fC on the second, read off the filter's capacitors in a 160 ns run of the check deck that released the PFD 40 ps off at once, schematic), so both runs release the PFD with fb behind the reference by the balance, run three cycles there, and then step the reference ahead.
 
-1. The settling run. The bias, PFD, pump and filter are transistors, and the oscillator and divider are the behavioural models of `benches/models/`, fitted to the band's local gain. The deck starts from its DC operating point at full supply, with the filter at the locked vctrl and the ring model's phase at zero, so the fb edges fall at known times and no alignment run is needed. The PFD is released on the reference's falling edge half a period before the first reference edge, and after the three cycles at the balance the reference steps 300 ps ahead. The run lasts as long as the model needs to hold its error within 2.5 ps over a 64 ns window, and is measured over that window. The window still holds the loop's slow tail, so `spe_ps` is the window's mean less the model's own error over the same cycles, solved together with the static error from which the model settles. It also gives `settling_ns` and `spur_dbc`. The spur is read from the ring model's phase node (`v(phase)`), because fb samples the phase once a reference period and folds a reference ripple to DC.
+1. The settling run. The bias, PFD, pump and filter are transistors, and the oscillator and divider are the behavioural models of `benches/models/`, fitted to the band's local gain. The deck starts from its DC operating point at full supply, with the filter at the locked vctrl and the ring model's phase at zero, so the fb edges fall at known times and no alignment run is needed. The PFD is released on the reference's falling edge half a period before the first reference edge, and after the three cycles at the balance the reference steps 300 ps ahead. The run takes a 10 ps maximum step and runs again at 5, 2.5, 2 and 1 ps when ngspice stops it, with the charge tolerance at 1e-17 C so that the truncation check covers the 0.15 fF nodes of the reference drivers, which rang under the trapezoidal rule at longer steps (Design failures, lock bench: settling runs at a 10 ps step). The run lasts as long as the model needs to hold its error within 2.5 ps over a 64 ns window, and is measured over that window. The window still holds the loop's slow tail, so `spe_ps` is the window's mean less the model's own error over the same cycles, solved together with the static error from which the model settles. It also gives `settling_ns` and `spur_dbc`. The spur is read from the ring model's phase node (`v(phase)`), because fb samples the phase once a reference period and folds a reference ripple to DC.
 2. The check run. The whole of `ferry_pll`, `lockwin` included, is transistors, at full supply from the start. The pump side starts from its operating point at the locked vctrl, and each divider stage from one static state. The ring starts from its settled bias with `en` and `settle` high, and one ring node is held low for the operating point only, so that it starts at once. The open-loop and check runs use a 2 ps maximum step, and a run that ngspice stops runs again at 1 ps, with the check run starting at the step that the open-loop run finished. The outputs of the inverters that load fb, div4 and div16 carry the wire load, because bare they rang under the trapezoidal rule and stopped ngspice at 2 ps at tt and ff (Design failures, lock bench: check runs stopped at a 2 ps step on the load inverters). The 2 ps step at tt moved the open-loop frequency by 0.08 % and the check's gain ratio from 1.22 to 1.24 against 1 ps (`signoff sim` runs of the lock bench at tt on the released cells). One open-loop run measures the ring's frequency, vctrl and C1 are moved by that error over the local gain, and the reference is placed the balance ahead of the predicted fb edge. The check run then releases the PFD on a falling reference edge, runs three cycles at the balance, steps the reference 40 ps ahead and runs ten reference cycles from the step. It gives `power_mw` and `clock_duty_pct` over eight of those cycles, and `window_flag`, which is 1 if `lockwin` sets `pe` at any time after the release (its clear is held until the release and low after it, so that any set is kept, where the sequencer clears it every cycle).
 
 `locked` is 1 only when both runs pass. The settling run must lock: over the measured window, every reference edge pairs with exactly one fb edge, the phase error stays inside a 5 ps band, and the mean fb period equals the reference period within 0.1 %. The check run must show the right count (ten fb edges for ten reference edges, each within half a period, and 32 clock edges in every fb period) and a correction of the right size: each cycle's change of the fb edge is fitted against the earlier phase errors, weighted by the filter's sharing of each pump pulse between C2 and C1, and the fitted gain a cycle must lie within 0.5 to 2 times the model's Icp·R1·Kvco/(N·fref) (`check_fit_ratio`). An open loop gives a gain near zero, a reversed ring gain a negative one, and a divide-by-31 or 33 fails the count.

@@ -543,3 +543,7 @@ The check runs give the same figures, and the calibration is untouched. The sett
 ## pfd bench: the 1 ps step kept after the loads were added
 
 The deck's 1 ps maximum step dates from the first bench, which stopped at ff with a 2 ps step (pfd bench: time step too small at ff). `tran` was given no maximum step, so ngspice took the 1 ps print step as the largest, and the five loaded PFDs took 14152 time points at tt. With the pumps, filters and wire loads of the present deck, a 2.5 ps maximum step ran through at tt, ss and ff in 5548 time points to a 13.5 ns stop and moved no figure by more than 0.32 ps (`lead_up_ps` 71.19 to 71.51 ps at ff), while a 5 ps step moved `lead_up_ps` by 1.3 ps, `lead_dn_ps` by 1.0 ps and `skew_ps` by 0.37 ps (scratch run of the deck at tt). The deck now runs at 2.5 ps and stops at 13.5 ns, 0.45 ns after the ref edge that ends the last pulse it reads (`signoff sim signoff/ferry.toml pfd` at each corner).
+
+## vco bench: runs stopped short of their edges stopped ngspice
+
+The oscillator deck was cut so that each grid run stopped a period after its seventh edge at the frequency of the slower point run before it, in place of the fixed 2.8 ns. At tt it took the deck from 240 to 145 CPU-seconds with every figure the same. At ss and ff one shortened run ended with "timestep too small" on `vband2#branch` at its own stop time (1.667 ns at ss, 1.584 ns at ff), and the deck's rerun at 0.5 ps then gave the same figures, but signoff voids a deck run on any ngspice error, so the clean-clone run on ffc2146 left the oscillator rows without a value at ss and ff. A stop at an arbitrary time can fall just after an accepted time point, which leaves ngspice a last step under its least step. The cut was undone, and the deck stops every run at 2.8 ns again.
