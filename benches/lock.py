@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Closed-loop lock run"""
-import atexit
 import argparse
+import atexit
 import re
 import sys
 import time

@@ -54,14 +54,14 @@ def deck_window(points):
     return BAND_WINDOW if len({vctrl for _, vctrl in points}) == 1 else WINDOW
 
 
-def corner_steps(env):
+def stepped_corner_steps(env):
     return list(CORNER_STEPS.get(env.get("corner"), STEPS))
 
 
 def step_seconds(step):
     if not step.endswith("p"):
         raise SteppedError(f"step {step!r} is not in ps")
-    return float(step[:-1]) * 1e-12
+    return spice.spice_number(step)
 
 
 def stepped_deck(header, netlist, vdd, points, name, step, window=WINDOW):
@@ -156,7 +156,7 @@ def point_frequencies(env, header, vdd, points, name, steps=None, window=None):
     """
     running, positions = run_order(points)
     window = deck_window(running) if window is None else window
-    steps = corner_steps(env) if steps is None else list(steps)
+    steps = stepped_corner_steps(env) if steps is None else list(steps)
     began = clock.monotonic()
     while True:
         step = calibration.run_with_steps(

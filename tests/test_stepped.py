@@ -180,10 +180,10 @@ def test_deck_window_and_corner_steps():
     assert stepped.deck_window([(0, 0.35), (4, 0.35)]) == stepped.BAND_WINDOW
     assert stepped.deck_window([(0, 0.35), (4, 0.5)]) == stepped.WINDOW
     for corner, fastest in (("tt", 9.5e9), ("ss", 9.4e9), ("ff", 12.4e9)):
-        steps = stepped.corner_steps({"corner": corner})
+        steps = stepped.stepped_corner_steps({"corner": corner})
         assert stepped.CYCLE_STEPS * stepped.step_seconds(steps[0]) * fastest <= 1
         assert steps[-1] == "0.5p"
-    assert stepped.corner_steps({}) == stepped.STEPS
+    assert stepped.stepped_corner_steps({}) == stepped.STEPS
     with pytest.raises(stepped.SteppedError):
         stepped.step_seconds("1n")
 
