@@ -33,13 +33,18 @@ DRIVER_DELAY = 5e-12
 # Run the behavioural decks from a 10 ps maximum step, with a charge tolerance of 1e-17 C
 # so that the truncation error check covers the 0.15 fF nodes of the reference drivers
 # and the pump side. At ngspice's 1e-14 C those nodes rang under the trapezoidal rule
-# at 5 and 10 ps until ngspice stopped with "timestep too small". Some runs still stop,
-# mostly in the behavioural divider's source, so a run that stops goes again at the next
-# step. At 2.5 ps one 200 MHz run at ff stopped at a DN edge that a 2 ps step took, and at
-# ff with the 16 pF filter a 250 MHz run stopped in the divider's source and ran through
-# at 1 ps, so 1 ps is the last resort.
+# at 5 and 10 ps until ngspice stopped with "timestep too small". With that alone the
+# 250 MHz runs at tt and ff still stopped at 10 and 5 ps, in the reference driver, the
+# PFD's reset or the behavioural divider's source, and ran at 2.5 ps. A truncation error
+# tolerance of 3 against ngspice's 7 keeps the steps short enough that the ringing never
+# builds up: all six runs of tt, ss and ff went through at 10 ps, for about 20 % more
+# steps than 10 ps alone, and the phase errors of the 250 MHz run at tt moved by at most
+# 0.04 ps from the 2.5 ps run. A run that stops still goes again at the next step. At 2.5 ps
+# one 200 MHz run at ff stopped at a DN edge that a 2 ps step took, and at ff with the
+# 16 pF filter a 250 MHz run stopped in the divider's source and ran through at 1 ps, so
+# 1 ps is the last resort.
 BEHAVIOURAL_STEPS = ["10p", "5p", "2.5p", "2p", "1p"]
-BEHAVIOURAL_OPTIONS = "chgtol=1e-17"
+BEHAVIOURAL_OPTIONS = "chgtol=1e-17 trtol=3"
 
 # Run the check runs at a 2 ps maximum step, which takes about 40 % less CPU than 1 ps.
 # At tt it moved the open-loop frequency by 0.08 % and the gain ratio from 1.22 to 1.24,

@@ -540,6 +540,8 @@ The check runs give the same figures, and the calibration is untouched. The sett
 | model_error_200mhz_pct | 7.28 | 7.10 | 8.48 | 8.31 | 9.36 | 9.24 |
 | check_gain_ratio_200mhz | 0.978 | 0.988 | 0.868 | 0.871 | 0.859 | 0.861 |
 
+The runs that still stopped did so at nodes that differ from run to run: the reference driver's `refmid`, the PFD's `rst` and the behavioural divider's source, each with its last step driven down to about 1e-23 s. That is the trapezoidal rule's ringing on the 0.15 fF nodes feeding its own truncation error estimate, not a node that the solver cannot converge. Scratch runs of the 250 MHz deck of the clean-clone run at tt, each at a 10 ps step: a 1 or 3 kΩ output resistance on the behavioural divider stopped at `refmid`, 300 Ω went through; ten times ngspice's iteration limit (`itl4`) stopped at `rst` as before; an absolute current tolerance of 1e-10 A or a voltage tolerance of 1e-5 V went through at tt but stopped at ff, and the first at ss. A truncation error tolerance of 3 in place of ngspice's 7 (`trtol=3`), which only shortens steps, went through at 10 ps in all six settling decks of tt, ss and ff, at 126 to 129 CPU-seconds a deck at tt and ff and 51 to 53 at ss. Its phase errors in the 250 MHz deck at tt lie within 0.04 ps of the same deck at 2.5 ps. The behavioural runs now take `trtol=3` with the same ladder of steps. The lock bench at tt took 1135 CPU-seconds against 1319 in the clean-clone run on ac77249, and 7.2 minutes alone against 15.3, because its 250 MHz settling run no longer waits 10.9 minutes at 2.5 ps. `spe_ps` moved 14.613 to 14.594 ps, `spe_200mhz_ps` 19.238 to 19.222, `settling_ns` 168 to 164, one reference cycle and its search step, `model_error_pct` within 0.12 %, `check_gain_ratio` within 0.002; every other figure was the same (`signoff sim signoff/ferry.toml lock --corner tt`).
+
 ## pfd bench: the 1 ps step kept after the loads were added
 
 The deck's 1 ps maximum step dates from the first bench, which stopped at ff with a 2 ps step (pfd bench: time step too small at ff). `tran` was given no maximum step, so ngspice took the 1 ps print step as the largest, and the five loaded PFDs took 14152 time points at tt. With the pumps, filters and wire loads of the present deck, a 2.5 ps maximum step ran through at tt, ss and ff in 5548 time points to a 13.5 ns stop and moved no figure by more than 0.32 ps (`lead_up_ps` 71.19 to 71.51 ps at ff), while a 5 ps step moved `lead_up_ps` by 1.3 ps, `lead_dn_ps` by 1.0 ps and `skew_ps` by 0.37 ps (scratch run of the deck at tt). The deck now runs at 2.5 ps and stops at 13.5 ns, 0.45 ns after the ref edge that ends the last pulse it reads (`signoff sim signoff/ferry.toml pfd` at each corner).
