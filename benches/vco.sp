@@ -59,28 +59,73 @@ let vnom = 0
 let pwr = 0
 let duty = 0
 let idx = 0
+let column = 0
+let bound = 0
+let pstop = 0
+let tries = 0
 
-
-* band sweep at five taps
-foreach k 0 1 2 3 4 5 6 7
+* band sweep at five taps, slowest band and tap first
+* Each point stops a period after its last edge at the frequency of the slower point
+* run before it (the tap below, or the band below at the bottom tap), and runs again
+* to the full stop if that leaves an edge out.
+* The stop is a 'stop when' on time, which pauses the run at its first time point past
+* the stop. A tran given that stop as its end can leave ngspice a last step under its
+* least step there, which stopped it with "timestep too small" at ss and ff.
+foreach k 7 6 5 4 3 2 1 0
+  setplot const
+  let column = 0
   foreach t 0.23 0.36 0.5 0.64 0.77
-    alterparam band = $k
-    alterparam tap = $t
-    reset
-    tran $tstep $tstop
-    let tend = time[length(time) - 1]
-    if tend < $tstop * 0.999
-      * The kit's models can stall at a 1 ps step and pass at a shorter one
-      echo vco bench: rerun at a 0.5 ps step
-      tran 0.5p $tstop 0 0.5p
+    setplot const
+    let idx = 5 * $k + column
+    let bound = 0
+    if column > 0
+      let bound = fgrid[idx - 1]
     end
-    let t1 = 0
-    let t2 = 0
-    let tend = time[length(time) - 1]
-    let vhalf = v(vdd)[0] / 2
-    meas tran t1 when v(out) = vhalf rise = 1 from = $tfrom
-    meas tran t2 when v(out) = vhalf rise = 7 from = $tfrom
-    if t1 > 0 and t2 > t1 and tend >= $tstop * 0.999
+    if column = 0 and $k < 7
+      let bound = fgrid[idx + 5]
+    end
+    let pstop = $tstop
+    if bound > 0
+      let pstop = $tfrom + 8 / (bound * 1e9)
+    end
+    if pstop > $tstop
+      let pstop = $tstop
+    end
+    let tries = 0
+    while const.tries < 2
+      setplot const
+      alterparam band = $k
+      alterparam tap = $t
+      reset
+      stop when time > $&pstop
+      tran $tstep $tstop
+      let tend = time[length(time) - 1]
+      if tend < const.pstop * 0.999
+        * The kit's models can stall at a 1 ps step and pass at a shorter one
+        echo vco bench: rerun at a 0.5 ps step
+        setplot const
+        tran 0.5p $tstop 0 0.5p
+      end
+      delete all
+      let t1 = 0
+      let t2 = 0
+      let tend = time[length(time) - 1]
+      let vhalf = v(vdd)[0] / 2
+      meas tran t1 when v(out) = vhalf rise = 1 from = $tfrom
+      meas tran t2 when v(out) = vhalf rise = 7 from = $tfrom
+      let const.tries = const.tries + 1
+      if t1 > 0 and t2 > t1 and tend >= const.pstop * 0.999
+        let const.tries = 2
+      else
+        if const.pstop < $tstop * 0.999
+          echo vco bench: band $k tap $t short of its edges, rerun to the full stop
+          let const.pstop = $tstop
+        else
+          let const.tries = 2
+        end
+      end
+    end
+    if t1 > 0 and t2 > t1 and tend >= const.pstop * 0.999
       let const.fgrid[const.idx] = 6 / (t2 - t1) / 1e9
       if $k = 3 and $t = 0.5
         let tf = 0
@@ -98,35 +143,63 @@ foreach k 0 1 2 3 4 5 6 7
       echo vco bench: band $k tap $t gave no frequency
       let const.bad = const.bad + 1
     end
-    let const.idx = const.idx + 1
+    let const.column = const.column + 1
   end
 end
 
 * held band 3 at the middle tap, both temperature ends and three supplies
+* Each run stops a period after its last edge at band 3's frequency at the bottom
+* tap, and runs again to the full stop if that leaves an edge out.
 setplot const
 let fheld = vector(6) * 0
 let step = 0
 foreach c 0 100
   foreach s 0.95 1 1.05
-    alterparam band = 3
-    alterparam tap = 0.5
-    alterparam supply = $s
-    reset
-    set temp = $c
-    tran $hstep $hstop
-    let tend = time[length(time) - 1]
-    if tend < $hstop * 0.999
-      * The kit's models can stall at a 1 ps step and pass at a shorter one
-      echo vco bench: rerun at a 0.5 ps step
-      tran 0.5p $hstop 0 0.5p
+    setplot const
+    let pstop = $hstop
+    if fgrid[15] > 0
+      let pstop = $tfrom + 10 / (fgrid[15] * 1e9)
     end
-    let t1 = 0
-    let t2 = 0
-    let tend = time[length(time) - 1]
-    let vhalf = v(vdd)[0] / 2
-    meas tran t1 when v(out) = vhalf rise = 1 from = $tfrom
-    meas tran t2 when v(out) = vhalf rise = 9 from = $tfrom
-    if t1 > 0 and t2 > t1 and tend >= $hstop * 0.999
+    if pstop > $hstop
+      let pstop = $hstop
+    end
+    let tries = 0
+    while const.tries < 2
+      setplot const
+      alterparam band = 3
+      alterparam tap = 0.5
+      alterparam supply = $s
+      reset
+      set temp = $c
+      stop when time > $&pstop
+      tran $hstep $hstop
+      let tend = time[length(time) - 1]
+      if tend < const.pstop * 0.999
+        * The kit's models can stall at a 1 ps step and pass at a shorter one
+        echo vco bench: rerun at a 0.5 ps step
+        setplot const
+        tran 0.5p $hstop 0 0.5p
+      end
+      delete all
+      let t1 = 0
+      let t2 = 0
+      let tend = time[length(time) - 1]
+      let vhalf = v(vdd)[0] / 2
+      meas tran t1 when v(out) = vhalf rise = 1 from = $tfrom
+      meas tran t2 when v(out) = vhalf rise = 9 from = $tfrom
+      let const.tries = const.tries + 1
+      if t1 > 0 and t2 > t1 and tend >= const.pstop * 0.999
+        let const.tries = 2
+      else
+        if const.pstop < $hstop * 0.999
+          echo vco bench: held band at $c C and supply $s short of its edges, rerun to the full stop
+          let const.pstop = $hstop
+        else
+          let const.tries = 2
+        end
+      end
+    end
+    if t1 > 0 and t2 > t1 and tend >= const.pstop * 0.999
       let fnow = 8 / (t2 - t1) / 1e9
       let const.fheld[const.step] = fnow
       echo vco held band 3 at $c C and $s of vdd: $&fnow GHz
@@ -137,6 +210,9 @@ foreach c 0 100
     let const.step = const.step + 1
   end
 end
+
+* End the last paused run, so that the settle circuit below loads on a clean state
+reset
 
 setplot const
 echo failed_points = $&bad
@@ -222,9 +298,6 @@ shell sh -c "sed -n '2,/^.include cells.spice/p' run.sp > settle_head.spice"
 shell sh -c "echo .include build/netlist/lf.spice >> settle_head.spice"
 shell sh -c "echo .include build/netlist/bias.spice >> settle_head.spice"
 source benches/vco_settle.sp
-
-* CPU time for the bench time table
-shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 
 .end
