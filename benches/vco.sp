@@ -298,6 +298,9 @@ shell sh -c "sed -n '2,/^.include cells.spice/p' run.sp > settle_head.spice"
 shell sh -c "echo .include build/netlist/lf.spice >> settle_head.spice"
 shell sh -c "echo .include build/netlist/bias.spice >> settle_head.spice"
 source benches/vco_settle.sp
+
+* CPU time for the bench time table
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 
 .end
