@@ -78,7 +78,7 @@ You need a machine with ngspice 45, xschem, Icarus Verilog 13, the ASAP7 kit und
 
 | Command | What it does |
 |---|---|
-| `make setup lock` | Builds the netlists and runs the typical lock run alone (`signoff sim signoff/ferry.toml lock --corner tt`, 18.2 minutes in the last clean-clone run, on a fully loaded machine). It prints the bench's progress as it goes (the calibration, each run's start and end with its minutes) from the bench's `progress.log`, then signoff's rows |
+| `make setup lock` | Builds the netlists and runs the typical lock run alone (`signoff sim signoff/ferry.toml lock --corner tt`; `make setup lock` took 10.0 minutes and 27.0 CPU-minutes on a clean clone of d539727 with an empty HOME, on 8 cores). It prints the bench's progress as it goes (the calibration, each run's start and end with its minutes) from the bench's `progress.log`, then signoff's rows |
 | `make setup logic` | Runs the logic bench alone (cocotb and Icarus, under a minute) |
 | `make setup driver` | Builds the C bring-up driver into `build/driver/lib` and runs its bench against the logic (under a minute) |
 | `make flow` | Runs the logic through the kit's OpenROAD flow in `build/flow` and prints its slack and violations (8.3 minutes on two cores in the last clean-clone run) |
@@ -148,42 +148,49 @@ Five planted faults in `tests/faults/`, each a patch that `signoff run` applies 
 | `flow_fast_corner_only.patch` | The flow's corner settings left at the stock defaults, so synthesis maps the logic at the fast corner and the flow repairs it there alone | `logic_setup_slack` (flow) |
 | `lockwin_short_tap.patch` | The lock window's set gate takes its second input from the fifth delay stage, where its first input already is, in place of the eleventh | `lockwin_window` (lockwin bench) |
 
-The last clean-clone run of `.ci/run`, on ffc2146 with an empty HOME, took 30.2 minutes on 8 cores and 206.5 CPU-minutes (user 204.6, sys 1.9, from `time bash .ci/run`), of which the spec check of `signoff run` took 22.5 minutes (1348 s) and the five faults 7.4 (445 s). Every fault was caught. Its last line was SIGNOFF FAIL, because the oscillator bench's deck of that commit stopped ngspice at ss and ff ("timestep too small" at the end of a shortened run), so signoff voided its rows there. That cut of the oscillator bench is undone (Design failures, vco bench: runs stopped short of their edges stopped ngspice), and the deck is again the one of the sign-off runs before, which took 4.0 CPU-minutes at tt, about 1.5 more than in the table below at each corner. Every other row gave the figures in the cuts table below, or the pending misses spe_pump (63.58, 89.33 and 45.12 ps) and hold_ugb (12.09 to 15.86 MHz at tt). The results table and the plots above still come from the sign-off run on 4b6efe7.
+The last two clean-clone runs of `.ci/run`, each with an empty HOME on 8 cores, ran on 2e4956b and on d539727. Between them no bench changed but the oscillator deck, which prints its CPU time again (the cut of its runs had dropped that line, so `tools/benchtime.py` could not table the first run). Both ended SIGNOFF OPEN, with exit 0, 39 of 41 spec rows met, the misses being the pending `spe_pump` and `hold_ugb`, every fault caught, and every figure of `values.csv` the same in both.
 
-`tools/benchtime.py build/signoff/ferry` wrote the table below from that run. Each bench prints its own CPU time as `bench_cpu_s` (the command benches for their process and its children, the decks for their ngspice, through `tools/ngspice_cpu.sh`), and the wall minutes run from the first to the last file written in each run's folder. Signoff runs eight bench runs at a time, and the lock bench runs up to eight ngspice processes during its calibration, so the machine is fully loaded for most of the spec check, and CPU time on this machine grows with its load, by up to a third for the same run. The bench CPU adds up to 205.7 of the 206.5 CPU-minutes; the rest is the set-up, the netlists and the pytest tests.
+| Run on | Wall | CPU-minutes (user + sys, `time bash .ci/run`) | Spec check | Faults |
+|---|---|---|---|---|
+| 2e4956b | 28.0 minutes | 187.3 (185.5 + 1.8) | 1212 s | 452 s |
+| d539727 | 37.0 minutes | 242.7 (240.3 + 2.4) | 1556 s | 640 s |
+
+The second run took 25 to 30 % more CPU in every bench, the flow and the logic bench too, which did not change: the machine ran slower. The 250 MHz open-loop check deck at tt, run alone, took 39.6 CPU-seconds at 13:55 and 62.4 at 15:52 the same day. CPU time on this machine therefore moves by up to about half with the host's load, and the run's 187 CPU-minutes keep their margin under the 240 that a two-core machine allows only while the machine runs at its usual speed.
+
+`tools/benchtime.py build/signoff/ferry` wrote the table below from the run on d539727, the slower one. Each bench prints its own CPU time as `bench_cpu_s` (the command benches for their process and its children, the decks for their ngspice, through `tools/ngspice_cpu.sh`), and the wall minutes run from the first to the last file written in each run's folder. Signoff runs eight bench runs at a time, and the lock bench runs up to eight ngspice processes during its calibration, so the machine is fully loaded for most of the spec check, and CPU time on this machine grows with its load as well. The bench CPU adds up to 241.8 of the 242.7 CPU-minutes; the rest is the set-up, the netlists and the pytest tests.
 
 | Run | Bench | CPU tt | Wall tt | CPU ss | Wall ss | CPU ff | Wall ff | CPU total |
 |---|---|---|---|---|---|---|---|---|
-| spec | `lock` | 23.3 | 15.6 | 16.8 | 15.4 | 25.4 | 14.1 | 65.5 |
-| spec | `hold` | 10.1 | 6.6 | 9.8 | 6.2 | 10.9 | 6.8 | 30.9 |
-| spec | `model` | 6.9 | 6.1 | 6.7 | 5.9 | 9.1 | 7.4 | 22.7 |
-| spec | `cp` | 5.7 | 6.0 | 5.5 | 5.8 | 7.9 | 8.5 | 19.2 |
-| spec | `flow` | 9.5 | 7.3 |  |  |  |  | 9.5 |
-| spec | `vco` | 2.6 | 6.1 | 2.7 | 6.5 | 2.4 | 5.6 | 7.8 |
-| spec | `div` | 2.1 | 2.6 | 2.2 | 2.6 | 2.0 | 2.4 | 6.2 |
-| spec | `pfd` | 2.0 | 4.0 | 1.9 | 3.6 | 2.0 | 4.1 | 5.9 |
-| spec | `buf` | 1.5 | 2.5 | 1.5 | 2.4 | 1.6 | 2.5 | 4.6 |
-| spec | `lockwin` | 0.4 | 0.7 | 0.5 | 0.9 | 0.3 | 0.5 | 1.2 |
-| spec | `driver` | 0.8 | 1.3 |  |  |  |  | 0.8 |
-| spec | `logic` | 0.6 | 0.8 |  |  |  |  | 0.6 |
-| ripple_capacitor_decimal | `model` | 6.0 | 2.3 | 5.9 | 4.5 | 8.0 | 5.1 | 19.9 |
-| flow_fast_corner_only | `flow` | 9.3 | 5.4 |  |  |  |  | 9.3 |
-| driver_range_swapped | `driver` | 0.8 | 0.8 |  |  |  |  | 0.8 |
-| lock_difference_kept | `logic` | 0.6 | 0.6 |  |  |  |  | 0.6 |
-| lockwin_short_tap | `lockwin` | 0.1 | 0.3 | 0.2 | 0.2 | 0.1 | 0.2 | 0.3 |
+| spec | `lock` | 23.8 | 17.5 | 19.8 | 17.2 | 25.0 | 16.1 | 68.6 |
+| spec | `hold` | 13.1 | 8.1 | 12.7 | 7.5 | 13.7 | 8.4 | 39.5 |
+| spec | `model` | 7.6 | 6.8 | 7.4 | 6.6 | 9.9 | 8.5 | 25.0 |
+| spec | `cp` | 7.1 | 7.2 | 6.6 | 6.5 | 9.4 | 9.6 | 23.1 |
+| spec | `flow` | 11.9 | 8.3 |  |  |  |  | 11.9 |
+| spec | `vco` | 2.9 | 6.7 | 3.1 | 7.1 | 2.6 | 6.0 | 8.7 |
+| spec | `pfd` | 2.3 | 4.7 | 2.4 | 4.6 | 2.2 | 4.2 | 6.9 |
+| spec | `div` | 2.2 | 2.5 | 2.3 | 2.7 | 2.2 | 2.3 | 6.7 |
+| spec | `buf` | 1.9 | 2.3 | 1.9 | 2.4 | 1.9 | 2.4 | 5.7 |
+| spec | `lockwin` | 0.5 | 0.8 | 0.6 | 0.9 | 0.4 | 0.6 | 1.5 |
+| spec | `driver` | 1.1 | 1.6 |  |  |  |  | 1.1 |
+| spec | `logic` | 0.7 | 0.8 |  |  |  |  | 0.7 |
+| ripple_capacitor_decimal | `model` | 8.4 | 3.3 | 7.8 | 6.3 | 11.6 | 7.4 | 27.8 |
+| flow_fast_corner_only | `flow` | 12.5 | 7.2 |  |  |  |  | 12.5 |
+| driver_range_swapped | `driver` | 1.1 | 1.1 |  |  |  |  | 1.1 |
+| lock_difference_kept | `logic` | 0.8 | 0.9 |  |  |  |  | 0.8 |
+| lockwin_short_tap | `lockwin` | 0.1 | 0.4 | 0.2 | 0.3 | 0.1 | 0.3 | 0.5 |
 
-Bench CPU: 174.8 minutes in the spec check, 30.9 in the faults, 205.7 in all.
+Bench CPU: 199.2 minutes in the spec check, 42.5 in the faults, 241.8 in all.
 
 Where the time goes in each bench, from its logs:
 
 | Bench | Where the time goes |
 |---|---|
-| `lock` | the two all-transistor check runs with their open-loop runs (5 to 6.3 CPU-minutes each at a 2 ps step), the two settling runs (1.5 to 7.3 CPU-minutes together, at 10 ps where ngspice lets them and 2.5 ps where it does not), then the calibration's 16 ring runs and four pulsed runs |
-| `model` | five stepped ring runs (about 45 %), three pulsed runs (about 30 %), two ring impulse-sensitivity runs at 0.5 ps |
+| `lock` | the two all-transistor check runs with their open-loop runs (5 to 6.3 CPU-minutes each at a 2 ps step), the two settling runs (1.4 to 4.3 CPU-minutes together, at 10 ps), then the calibration's 16 ring runs and four pulsed runs |
+| `model` | three pulsed runs (37 %), five stepped ring runs (33 %), two ring impulse-sensitivity runs at 0.5 ps (23 %), the bias settle circuit (4 %), from each ngspice run's CPU in a `signoff sim` run at tt alone (353 CPU-seconds) |
 | `hold` | 16 pulsed runs (about 60 %), eight stepped ring runs |
 | `cp` | 20 pulsed runs of about 16 CPU-seconds each from the DC point, more where the DC point fails and the run ramps |
 | `flow` | detailed routing, about 7.5 CPU-minutes of each run |
-| `vco`, `pfd`, `buf`, `lockwin` | one deck each |
+| `vco`, `pfd`, `buf`, `lockwin` | one deck each; the oscillator deck's 46 runs each end a period after their last edge read |
 | `div` | 11 divider runs above and below the ring, one at 8 GHz for power and the ring's two ends |
 | `logic`, `driver` | the closed loop under cocotb and Icarus |
 
@@ -202,10 +209,23 @@ The cuts since the run on e6021a2 (275 to 357 CPU-minutes in its clean-clone run
 | Lock window bench: each run stops 0.4 ns after both pulses end, where it stopped at 1.2 ns | 27.6 to 25.1 s | every figure and search step the same, and the planted fault gives the same search at every corner |
 | Logic and driver benches: the time-stepped model solves the preset network once for each tap and current, the closed loop reads its controls as bit strings, and cocotb rewrites the asserts of the case module alone | logic 145 to 41 s, driver 196 to 55 s | every printed line the same, each case's end time to the femtosecond, and `lock_time_us` the same at every corner |
 | Flow: it stops after detailed routing and extracts the routed block's parasitics with the finish stage's own rules (`flow/extraction.tcl`); `make flow-png` runs the finish stage | about 25 s less | the same SPEF nets and byte-identical timing reports |
+| Lock bench: the behavioural settling runs take a truncation error tolerance of 3 against ngspice's 7, so that the trapezoidal rule's ringing on the 0.15 fF nodes never builds up, and every settling run of tt, ss and ff goes through at 10 ps, where the 250 MHz runs at tt and ff had stopped at 10 and 5 ps and run at 2.5 ps | 1319 to 1135 s (clean-clone run on ac77249 against a run alone); 7.2 minutes alone in place of 15.3 | `spe_ps` 14.613 to 14.594 ps, `spe_200mhz_ps` 19.238 to 19.222, `settling_ns` 168 to 164 (one reference cycle, its search step), `model_error_pct` within 0.12 %, `check_gain_ratio` within 0.002, every other figure the same (Design failures, lock bench: settling runs at a 10 ps step) |
+| Oscillator bench: each grid and held run ends a period after its last edge read at the frequency of the slower point before it, through a `stop when` condition on time, so that ngspice pauses at its first time point past the stop and never takes a last step to meet it | 143, 147 and 130 s alone at tt, ss and ff, against 216, 204 and 228 in the clean-clone run on ac77249 and 240 alone at tt before | every figure the same at every corner (Design failures, vco bench: runs stopped short of their edges stopped ngspice) |
 
-Tried and not taken, each for a figure that moved beyond its bench's resolution (`signoff sim` runs at tt): check runs at one fiftieth of the ring's period (2.47 and 3.09 ps), which added 0.2 to 0.4 ps of noise to each cycle's phase error and moved `check_fit_ratio` 1.111 to 1.015; the model bench's band runs at a larger step, where a 0.03 % band shift moved a pump code from 31 to 32; the ring kick runs at 0.625 ps (`jitter_ps` 2.121 to 2.144 at ss); pulsed runs at a 25 or 50 ps step or with fewer warm-up cycles (Kpd 1.3 to 2.2 %); the PFD bench at 5 ps (leads up to 1.34 ps); the oscillator grid at 2.5 ps (`f_high_ghz` 0.23 %); one site of cell padding in the flow, which saved about 35 CPU-seconds but took the fast corner's hold slack from 20.0 to 18.5 ps, under the repair's 20 ps margin.
+Tried and not taken, each for a figure that moved beyond its bench's resolution (`signoff sim` runs at tt): check runs at one fiftieth of the ring's period (2.47 and 3.09 ps), which added 0.2 to 0.4 ps of noise to each cycle's phase error and moved `check_fit_ratio` 1.111 to 1.015; the model bench's band runs at a larger step, where a 0.03 % band shift moved a pump code from 31 to 32; the ring kick runs at 0.625 ps (`jitter_ps` 2.121 to 2.144 at ss); pulsed runs at a 25 or 50 ps step or with fewer warm-up cycles (Kpd 1.3 to 2.2 %); the PFD bench at 5 ps (leads up to 1.34 ps); the oscillator grid at 2.5 ps (`f_high_ghz` 0.23 %); one site of cell padding in the flow, which saved about 35 CPU-seconds but took the fast corner's hold slack from 20.0 to 18.5 ps, under the repair's 20 ps margin. For the settling runs, an absolute current tolerance of 1e-10 A or a voltage tolerance of 1e-5 V went through at 10 ps at tt but still stopped at ff, and a 1 or 3 kΩ output resistance on the behavioural divider stopped in the reference driver (Design failures, lock bench: settling runs at a 10 ps step).
 
-The run stays above the 150 CPU-minutes at three corners that leaves room for five within 240. What remains is set by runs that cannot be shortened without dropping what they cover: the all-transistor check runs at the 2 ps step that their phase errors need (about 34 CPU-minutes over the three corners), the pulsed runs of four benches, whose Kpd moves by about 1 % with any change of their time grid or start, the model bench run twice for the filter fault (about 43), and the flow run twice (about 19). The 250 MHz settling runs at tt and ff still stop at 10 and 5 ps and run at 2.5 ps, 4.5 and 5 CPU-minutes; a way through at 10 ps is open (`ci_time` in `signoff/pending`).
+The run stays above the 150 CPU-minutes at three corners that would leave room for five within 240. What remains is set by runs that cannot be shortened without dropping what they cover, each floor shown by a cut that moved its figures (above, and in the Design failures page). CPU-minutes are the `bench_cpu_s` and run CPU lines of the run on 2e4956b, at the machine's usual speed; the table above, from the run on d539727, gives about 1.3 times as much.
+
+| Bench | CPU over three corners | Its floor, and the measurement that shows it |
+|---|---|---|
+| `lock` | 53.0 | The check runs, ten reference cycles on transistors as the specification asks, at the 2 ps step that each cycle's phase error needs (at a fiftieth of the ring's period each error took 0.2 to 0.4 ps of noise and `check_fit_ratio` moved 1.111 to 1.015): 30.5 with their open-loop runs, of which those take 4.1; the settling runs at 10 ps, 9.8, where 20 ps stopped ngspice; the calibration's ring and pulsed runs, about 13 |
+| `model`, and again for the filter fault | 20.6 and 20.1 | The fault's row is `phase_margin`, so signoff runs the whole bench again on the patched copy at each corner. The band table keeps 1 ps and 1.6 ns windows, because a 0.03 % shift moved a pump code; the pulsed runs keep their grid, because Kpd moved 1.3 to 2.2 % at a 25 or 50 ps step or with fewer warm-up cycles; the kick runs keep 0.5 ps, because 0.625 ps moved `jitter_ps` 2.121 to 2.144 at ss |
+| `hold` | 29.7 | 16 pulsed runs on the same grid as the model bench's, and stepped ring runs at 50 steps a cycle of the fastest band |
+| `cp` | 17.8 | 20 pulsed runs on the same grid; the bracketed balance that `cp_balance_bracketed` asks will take more runs, not fewer |
+| `flow`, and again for its fault | 8.9 and 9.4 | Detailed routing, about 6 CPU-minutes a run; padding the cells took the fast corner's hold slack under the repair's 20 ps margin |
+| `vco`, `div`, `pfd`, `buf`, `lockwin` | about 24 (the oscillator deck about 7 from its runs alone, the run on 2e4956b having no CPU line for it) | Each at 50 steps a cycle of its fastest waveform; the PFD deck at 5 ps moved its leads by up to 1.34 ps, the oscillator grid at 2.5 ps moved `f_high_ghz` 0.23 % |
+
+Five corners at these floors would take about 300 CPU-minutes at the machine's usual speed, over the 240 that two cores allow in CI's 120 minutes (`ci_time` in `signoff/pending`).
 
 ### Loop model
 

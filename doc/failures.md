@@ -551,3 +551,5 @@ The deck's 1 ps maximum step dates from the first bench, which stopped at ff wit
 The oscillator deck was cut so that each grid run stopped a period after its seventh edge at the frequency of the slower point run before it, in place of the fixed 2.8 ns. At tt it took the deck from 240 to 145 CPU-seconds with every figure the same. At ss and ff one shortened run ended with "timestep too small" on `vband2#branch` at its own stop time (1.667 ns at ss, 1.584 ns at ff), and the deck's rerun at 0.5 ps then gave the same figures, but signoff voids a deck run on any ngspice error, so the clean-clone run on ffc2146 left the oscillator rows without a value at ss and ff. A stop at an arbitrary time can fall just after an accepted time point, which leaves ngspice a last step under its least step. The cut was undone, and the deck stops every run at 2.8 ns again.
 
 The same cut now ends each run through a `stop when time > …` condition with the deck's full stop as the `tran` end, so ngspice pauses at its first time point past the stop and never takes a last step to meet it. The deck resets the circuit before each condition and deletes the condition after each run, and resets once more after the last held run, because the settle circuit that the deck loads next warned of the paused run's old state. In `signoff sim signoff/ferry.toml vco` at tt, ss and ff every printed figure equals the clean-clone run on ac77249, no run stopped, and the deck took 143, 147 and 130 CPU-seconds alone, against 216, 204 and 228 in that run on a loaded machine and 240 alone at tt before the cut.
+
+The deck of that cut was taken from the commit that first made it, which was older than the line that prints the deck's CPU time, so the clean-clone run on 2e4956b gave no `bench_cpu_s` for the oscillator bench and `tools/benchtime.py` stopped on it, as it must. The rows were not affected. The line is back, and the deck printed 150 CPU-seconds at tt (`signoff sim signoff/ferry.toml vco --corner tt`).
