@@ -148,39 +148,40 @@ Five planted faults in `tests/faults/`, each a patch that `signoff run` applies 
 | `flow_fast_corner_only.patch` | The flow's corner settings left at the stock defaults, so synthesis maps the logic at the fast corner and the flow repairs it there alone | `logic_setup_slack` (flow) |
 | `lockwin_short_tap.patch` | The lock window's set gate takes its second input from the fifth delay stage, where its first input already is, in place of the eleventh | `lockwin_window` (lockwin bench) |
 
-The last three clean-clone runs of `.ci/run`, each with an empty HOME on 8 cores, ran on 2e4956b, d539727 and 632f895. After 2e4956b no bench changed but the oscillator deck, which prints its CPU time again (the cut of its runs had dropped that line, so `tools/benchtime.py` could not table the first run), and 632f895 changed only the documents. All three ended SIGNOFF OPEN, with exit 0, 39 of 41 spec rows met, the misses being the pending `spe_pump` and `hold_ugb`, every fault caught, and every figure of `values.csv` the same in all three.
+The last four clean-clone runs of `.ci/run`, each with an empty HOME on 8 cores, ran on 2e4956b, d539727, 632f895 and 3e9ae8e. After 2e4956b no bench changed but the oscillator deck, which prints its CPU time again (the cut of its runs had dropped that line, so `tools/benchtime.py` could not table the first run), and 632f895 and 3e9ae8e changed only the documents. All four ended SIGNOFF OPEN, with exit 0, 39 of 41 spec rows met, the misses being the pending `spe_pump` and `hold_ugb`, every fault caught, and every figure of `values.csv` the same in all four.
 
 | Run on | Wall | CPU-minutes (user + sys, `time bash .ci/run`) | Spec check | Faults |
 |---|---|---|---|---|
 | 2e4956b | 28.0 minutes | 187.3 (185.5 + 1.8) | 1212 s | 452 s |
 | d539727 | 37.0 minutes | 242.7 (240.3 + 2.4) | 1556 s | 640 s |
 | 632f895 | 35.0 minutes | 237.2 (235.0 + 2.2) | 1565 s | 513 s |
+| 3e9ae8e | 29.4 minutes | 199.0 (197.1 + 1.9) | 1295 s | 450 s |
 
-The second and third runs took 25 to 30 % more CPU in every bench, the flow and the logic bench too, which did not change: the machine ran slower. The 250 MHz open-loop check deck at tt, run alone, took 39.6 CPU-seconds at 13:55 and 62.4 at 15:52 the same day. CPU time on this machine therefore moves by up to about half with the host's load, and the run's 187 CPU-minutes keep their margin under the 240 that a two-core machine allows only while the machine runs at its usual speed.
+The second and third runs took 25 to 30 % more CPU in every bench than the first and fourth, the flow and the logic bench too, which did not change: the machine ran slower. The 250 MHz open-loop check deck at tt, run alone, took 39.6 CPU-seconds at 13:55 and 62.4 at 15:52 the same day. CPU time on this machine therefore moves by up to about half with the host's load, and the run's 187 CPU-minutes keep their margin under the 240 that a two-core machine allows only while the machine runs at its usual speed.
 
-`tools/benchtime.py build/signoff/ferry` wrote the table below from the run on 632f895, a slow one. Each bench prints its own CPU time as `bench_cpu_s` (the command benches for their process and its children, the decks for their ngspice, through `tools/ngspice_cpu.sh`), and the wall minutes run from the first to the last file written in each run's folder. Signoff runs eight bench runs at a time, and the lock bench runs up to eight ngspice processes during its calibration, so the machine is fully loaded for most of the spec check, and CPU time on this machine grows with its load as well. The bench CPU adds up to 236.3 of the 237.2 CPU-minutes; the rest is the set-up, the netlists and the pytest tests.
+`tools/benchtime.py build/signoff/ferry` wrote the table below from the run on 3e9ae8e, at close to the machine's usual speed. Each bench prints its own CPU time as `bench_cpu_s` (the command benches for their process and its children, the decks for their ngspice, through `tools/ngspice_cpu.sh`), and the wall minutes run from the first to the last file written in each run's folder. Signoff runs eight bench runs at a time, and the lock bench runs up to eight ngspice processes during its calibration, so the machine is fully loaded for most of the spec check, and CPU time on this machine grows with its load as well. The bench CPU adds up to 198.2 of the 199.0 CPU-minutes; the rest is the set-up, the netlists and the pytest tests.
 
 | Run | Bench | CPU tt | Wall tt | CPU ss | Wall ss | CPU ff | Wall ff | CPU total |
 |---|---|---|---|---|---|---|---|---|
-| spec | `lock` | 24.6 | 18.4 | 20.8 | 17.7 | 23.9 | 15.3 | 69.3 |
-| spec | `hold` | 12.1 | 7.6 | 11.5 | 7.0 | 12.6 | 7.7 | 36.2 |
-| spec | `model` | 9.4 | 8.2 | 9.1 | 7.9 | 12.5 | 10.1 | 31.0 |
-| spec | `cp` | 6.6 | 6.6 | 6.1 | 6.1 | 8.8 | 9.1 | 21.5 |
-| spec | `flow` | 10.7 | 7.6 |  |  |  |  | 10.7 |
-| spec | `vco` | 3.6 | 8.3 | 3.7 | 8.6 | 3.2 | 7.4 | 10.5 |
-| spec | `div` | 2.3 | 2.7 | 2.4 | 2.7 | 2.2 | 2.5 | 6.8 |
-| spec | `pfd` | 2.2 | 4.2 | 2.0 | 3.7 | 2.1 | 4.2 | 6.3 |
-| spec | `buf` | 1.7 | 2.4 | 1.7 | 2.3 | 1.8 | 2.6 | 5.2 |
-| spec | `lockwin` | 0.5 | 0.7 | 0.6 | 0.9 | 0.4 | 0.7 | 1.5 |
-| spec | `driver` | 1.0 | 1.5 |  |  |  |  | 1.0 |
-| spec | `logic` | 0.6 | 0.8 |  |  |  |  | 0.6 |
-| ripple_capacitor_decimal | `model` | 7.0 | 5.4 | 6.7 | 2.6 | 8.9 | 5.9 | 22.6 |
-| flow_fast_corner_only | `flow` | 11.0 | 6.3 |  |  |  |  | 11.0 |
-| driver_range_swapped | `driver` | 0.9 | 1.0 |  |  |  |  | 0.9 |
-| lock_difference_kept | `logic` | 0.7 | 0.7 |  |  |  |  | 0.7 |
-| lockwin_short_tap | `lockwin` | 0.1 | 0.1 | 0.2 | 0.3 | 0.1 | 0.3 | 0.4 |
+| spec | `lock` | 20.1 | 14.9 | 16.8 | 14.8 | 21.3 | 13.4 | 58.1 |
+| spec | `hold` | 10.2 | 6.5 | 9.8 | 5.8 | 11.0 | 6.6 | 31.0 |
+| spec | `model` | 6.7 | 5.8 | 6.5 | 5.7 | 9.0 | 7.4 | 22.2 |
+| spec | `cp` | 5.8 | 5.9 | 5.6 | 5.6 | 7.8 | 7.9 | 19.2 |
+| spec | `flow` | 9.4 | 6.8 |  |  |  |  | 9.4 |
+| spec | `vco` | 2.6 | 6.1 | 2.7 | 6.2 | 2.3 | 5.3 | 7.7 |
+| spec | `div` | 2.0 | 2.4 | 2.1 | 2.4 | 1.9 | 2.2 | 6.1 |
+| spec | `pfd` | 1.9 | 3.8 | 1.9 | 3.7 | 2.0 | 3.9 | 5.8 |
+| spec | `buf` | 1.5 | 2.1 | 1.5 | 2.0 | 1.6 | 2.1 | 4.6 |
+| spec | `lockwin` | 0.4 | 0.7 | 0.6 | 1.0 | 0.4 | 0.7 | 1.4 |
+| spec | `driver` | 0.8 | 1.2 |  |  |  |  | 0.8 |
+| spec | `logic` | 0.6 | 0.7 |  |  |  |  | 0.6 |
+| ripple_capacitor_decimal | `model` | 5.9 | 2.3 | 5.8 | 4.5 | 8.3 | 5.2 | 20.0 |
+| flow_fast_corner_only | `flow` | 9.5 | 5.4 |  |  |  |  | 9.5 |
+| driver_range_swapped | `driver` | 0.8 | 0.8 |  |  |  |  | 0.8 |
+| lock_difference_kept | `logic` | 0.6 | 0.7 |  |  |  |  | 0.6 |
+| lockwin_short_tap | `lockwin` | 0.1 | 0.1 | 0.2 | 0.3 | 0.1 | 0.3 | 0.3 |
 
-Bench CPU: 200.7 minutes in the spec check, 35.6 in the faults, 236.3 in all.
+Bench CPU: 167.0 minutes in the spec check, 31.2 in the faults, 198.2 in all.
 
 Where the time goes in each bench, from its logs:
 
@@ -215,7 +216,7 @@ The cuts since the run on e6021a2 (275 to 357 CPU-minutes in its clean-clone run
 
 Tried and not taken, each for a figure that moved beyond its bench's resolution (`signoff sim` runs at tt): check runs at one fiftieth of the ring's period (2.47 and 3.09 ps), which added 0.2 to 0.4 ps of noise to each cycle's phase error and moved `check_fit_ratio` 1.111 to 1.015; the model bench's band runs at a larger step, where a 0.03 % band shift moved a pump code from 31 to 32; the ring kick runs at 0.625 ps (`jitter_ps` 2.121 to 2.144 at ss); pulsed runs at a 25 or 50 ps step or with fewer warm-up cycles (Kpd 1.3 to 2.2 %); the PFD bench at 5 ps (leads up to 1.34 ps); the oscillator grid at 2.5 ps (`f_high_ghz` 0.23 %); one site of cell padding in the flow, which saved about 35 CPU-seconds but took the fast corner's hold slack from 20.0 to 18.5 ps, under the repair's 20 ps margin. For the settling runs, an absolute current tolerance of 1e-10 A or a voltage tolerance of 1e-5 V went through at 10 ps at tt but still stopped at ff, and a 1 or 3 kΩ output resistance on the behavioural divider stopped in the reference driver (Design failures, lock bench: settling runs at a 10 ps step).
 
-The run stays above the 150 CPU-minutes at three corners that would leave room for five within 240. What remains is set by runs that cannot be shortened without dropping what they cover, each floor shown by a cut that moved its figures (above, and in the Design failures page). CPU-minutes are the `bench_cpu_s` and run CPU lines of the run on 2e4956b, at the machine's usual speed; the table above, from the run on 632f895, gives about 1.25 times as much.
+The run stays above the 150 CPU-minutes at three corners that would leave room for five within 240. What remains is set by runs that cannot be shortened without dropping what they cover, each floor shown by a cut that moved its figures (above, and in the Design failures page). CPU-minutes are the `bench_cpu_s` and run CPU lines of the run on 2e4956b, at the machine's usual speed; the table above, from the run on 3e9ae8e, gives about 5 % more.
 
 | Bench | CPU over three corners | Its floor, and the measurement that shows it |
 |---|---|---|
