@@ -32,7 +32,8 @@ N 1020 280 2600 280 {lab=vss}
 C {lab_pin.sym} -60 280 0 0 {name=l2 sig_type=std_logic lab=vss}
 T {ladder switch: about 68 ohm, taken out of R1 so that the taps hold their fractions} 110 184 0 0 0.15 0.15 {}
 C {nfet.sym} -20 190 0 0 {name=N1 model=nmos_lvt nfin=96}
-N 0 150 0 160 {lab=#net1}
+N 0 150 0 160 {lab=foot}
+C {lab_pin.sym} 0 160 0 1 {name=l27 sig_type=std_logic lab=foot}
 N -40 190 -60 190 {lab=en}
 C {lab_pin.sym} -60 190 0 0 {name=l3 sig_type=std_logic lab=en}
 N 0 220 0 280 {lab=vss}
@@ -85,16 +86,17 @@ N 2600 30 2600 280 {lab=vss}
 T {V-to-I device, two in series for length, about 0.9 uA a fin} 2720 -346 0 0 0.15 0.15 {}
 C {pfet.sym} 2580 -340 2 1 {name=N2 model=pmos_lvt nfin=8}
 N 2600 -400 2600 -370 {lab=vdd}
-N 2600 -310 2600 -290 {lab=#net2}
-N 2560 -340 2520 -340 {lab=#net3}
-N 2520 -340 2520 -260 {lab=#net3}
+N 2600 -310 2600 -290 {lab=refstack}
+C {lab_pin.sym} 2600 -290 0 1 {name=l28 sig_type=std_logic lab=refstack}
+N 2560 -340 2520 -340 {lab=gate}
+N 2520 -340 2520 -260 {lab=gate}
 N 2600 -340 2620 -340 {lab=vdd}
 N 2620 -340 2620 -360 {lab=vdd}
 C {lab_pin.sym} 2620 -360 0 1 {name=l11 sig_type=std_logic lab=vdd}
 T {V-to-I device, second half of the stack} 2720 -266 0 0 0.15 0.15 {}
 C {pfet.sym} 2580 -260 2 1 {name=N3 model=pmos_lvt nfin=8}
-N 2560 -260 2520 -260 {lab=#net3}
-N 2520 -260 2520 -100 {lab=#net3}
+N 2560 -260 2520 -260 {lab=gate}
+N 2520 -260 2520 -100 {lab=gate}
 N 2600 -230 2600 -120 {lab=vx}
 N 2600 -120 2640 -120 {lab=vx}
 C {lab_pin.sym} 2640 -120 0 1 {name=l12 sig_type=std_logic lab=vx}
@@ -104,16 +106,17 @@ C {lab_pin.sym} 2620 -280 0 1 {name=l13 sig_type=std_logic lab=vdd}
 T {ibias mirror, a copy of N2 and N3} 2220 -346 0 0 0.15 0.15 {}
 C {pfet.sym} 2080 -340 2 1 {name=N4 model=pmos_lvt nfin=8}
 N 2100 -400 2100 -370 {lab=vdd}
-N 2100 -310 2100 -290 {lab=#net4}
-N 2060 -340 2020 -340 {lab=#net3}
-N 2020 -340 2020 -260 {lab=#net3}
+N 2100 -310 2100 -290 {lab=outstack}
+C {lab_pin.sym} 2100 -290 0 1 {name=l30 sig_type=std_logic lab=outstack}
+N 2060 -340 2020 -340 {lab=gate}
+N 2020 -340 2020 -260 {lab=gate}
 N 2100 -340 2120 -340 {lab=vdd}
 N 2120 -340 2120 -360 {lab=vdd}
 C {lab_pin.sym} 2120 -360 0 1 {name=l14 sig_type=std_logic lab=vdd}
 T {ibias mirror, second half; its drain sits near vref} 2220 -266 0 0 0.15 0.15 {}
 C {pfet.sym} 2080 -260 2 1 {name=N5 model=pmos_lvt nfin=8}
-N 2060 -260 2020 -260 {lab=#net3}
-N 2020 -260 2020 -100 {lab=#net3}
+N 2060 -260 2020 -260 {lab=gate}
+N 2020 -260 2020 -100 {lab=gate}
 N 2100 -230 2100 -180 {lab=ibias}
 C {lab_pin.sym} 2100 -180 0 1 {name=l15 sig_type=std_logic lab=ibias}
 N 2100 -260 2120 -260 {lab=vdd}
@@ -124,47 +127,50 @@ C {pfet.sym} 780 -340 2 1 {name=N6 model=pmos_lvt nfin=2}
 N 800 -400 800 -370 {lab=vdd}
 N 760 -340 740 -340 {lab=vmid}
 C {lab_pin.sym} 740 -340 0 0 {name=l17 sig_type=std_logic lab=vmid}
-N 800 -310 800 -280 {lab=#net5}
-N 620 -280 800 -280 {lab=#net5}
-N 800 -280 1020 -280 {lab=#net5}
+N 800 -310 800 -280 {lab=tail}
+N 620 -280 800 -280 {lab=tail}
+C {lab_pin.sym} 800 -280 0 1 {name=l31 sig_type=std_logic lab=tail}
+N 800 -280 1020 -280 {lab=tail}
 N 800 -340 820 -340 {lab=vdd}
 N 820 -340 820 -360 {lab=vdd}
 C {lab_pin.sym} 820 -360 0 1 {name=l18 sig_type=std_logic lab=vdd}
 T {input pair at vref: 8 fins keep the offset a few mV} 1140 -226 0 0 0.15 0.15 {}
 C {pfet.sym} 1000 -220 2 1 {name=N7 model=pmos_lvt nfin=8}
-N 1020 -280 1020 -250 {lab=#net5}
+N 1020 -280 1020 -250 {lab=tail}
 N 980 -220 960 -220 {lab=vref}
 C {lab_pin.sym} 960 -220 0 0 {name=l19 sig_type=std_logic lab=vref}
-N 1020 -190 1020 -100 {lab=#net3}
-N 1020 -100 1020 30 {lab=#net3}
-N 1020 -100 1400 -100 {lab=#net3}
+N 1020 -190 1020 -100 {lab=gate}
+N 1020 -100 1020 30 {lab=gate}
+N 1020 -100 1400 -100 {lab=gate}
+C {lab_pin.sym} 1400 -100 0 1 {name=l29 sig_type=std_logic lab=gate}
 N 1020 -220 1040 -220 {lab=vdd}
 N 1040 -220 1040 -240 {lab=vdd}
 C {lab_pin.sym} 1040 -240 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {input pair at the Rref node} 740 -226 0 0 0.15 0.15 {}
 C {pfet.sym} 600 -220 2 1 {name=N8 model=pmos_lvt nfin=8}
-N 620 -280 620 -250 {lab=#net5}
+N 620 -280 620 -250 {lab=tail}
 N 580 -220 560 -220 {lab=vx}
 C {lab_pin.sym} 560 -220 0 0 {name=l21 sig_type=std_logic lab=vx}
-N 620 -190 620 0 {lab=#net6}
-N 620 0 620 30 {lab=#net6}
+N 620 -190 620 0 {lab=load}
+N 620 0 620 30 {lab=load}
 N 620 -220 640 -220 {lab=vdd}
 N 640 -220 640 -240 {lab=vdd}
 C {lab_pin.sym} 640 -240 0 1 {name=l22 sig_type=std_logic lab=vdd}
 T {mirror load} 740 54 0 0 0.15 0.15 {}
 C {nfet.sym} 600 60 0 0 {name=N9 model=nmos_lvt nfin=4}
-N 560 0 620 0 {lab=#net6}
-N 560 0 560 60 {lab=#net6}
-N 560 60 580 60 {lab=#net6}
-N 620 0 940 0 {lab=#net6}
+N 560 0 620 0 {lab=load}
+N 560 0 560 60 {lab=load}
+N 560 60 580 60 {lab=load}
+N 620 0 940 0 {lab=load}
+C {lab_pin.sym} 940 0 0 1 {name=l32 sig_type=std_logic lab=load}
 N 620 90 620 280 {lab=vss}
 N 620 60 640 60 {lab=vss}
 N 640 60 640 80 {lab=vss}
 C {lab_pin.sym} 640 80 0 1 {name=l23 sig_type=std_logic lab=vss}
 T {mirror load, output side} 1140 54 0 0 0.15 0.15 {}
 C {nfet.sym} 1000 60 0 0 {name=N10 model=nmos_lvt nfin=4}
-N 940 0 940 60 {lab=#net6}
-N 940 60 980 60 {lab=#net6}
+N 940 0 940 60 {lab=load}
+N 940 60 980 60 {lab=load}
 N 1020 90 1020 280 {lab=vss}
 N 1020 60 1040 60 {lab=vss}
 N 1040 60 1040 80 {lab=vss}
@@ -172,16 +178,16 @@ C {lab_pin.sym} 1040 80 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {dominant pole, well below the Rref node pole} 1712 -306 0 0 0.15 0.15 {}
 C {cap.sym} 1700 -320 0 0 {name=C1 value=\{0.2p*cfac\}}
 N 1700 -400 1700 -350 {lab=vdd}
-N 1700 -290 1700 -100 {lab=#net3}
-N 1400 -100 1700 -100 {lab=#net3}
-N 1700 -100 2020 -100 {lab=#net3}
-N 2020 -100 2520 -100 {lab=#net3}
+N 1700 -290 1700 -100 {lab=gate}
+N 1400 -100 1700 -100 {lab=gate}
+N 1700 -100 2020 -100 {lab=gate}
+N 2020 -100 2520 -100 {lab=gate}
 T {turns the V-to-I off when en is low} 1520 -346 0 0 0.15 0.15 {}
 C {pfet.sym} 1380 -340 2 1 {name=N11 model=pmos_lvt nfin=2}
 N 1400 -400 1400 -370 {lab=vdd}
 N 1360 -340 1340 -340 {lab=en}
 C {lab_pin.sym} 1340 -340 0 0 {name=l25 sig_type=std_logic lab=en}
-N 1400 -310 1400 -100 {lab=#net3}
+N 1400 -310 1400 -100 {lab=gate}
 N 1400 -340 1420 -340 {lab=vdd}
 N 1420 -340 1420 -360 {lab=vdd}
 C {lab_pin.sym} 1420 -360 0 1 {name=l26 sig_type=std_logic lab=vdd}
