@@ -130,3 +130,16 @@ flow:
 flow-png:
 	$(PYTHON) flow/run.py --finish
 	$(PYTHON) flow/routed_png.py $(FLOW_RESULTS)/6_final.gds doc/flow_routed.png
+
+# Fixed deck whose CPU time compares the speed of hosts between CI runs
+.PHONY: hostspeed
+hostspeed:
+	@mkdir -p $(BUILD)/hostspeed
+	@printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s/asap7/models/osdi/bsimcmg.osdi\n' \
+		"$${PDK_ROOT:-/opt/pdk}" > $(BUILD)/hostspeed/.spiceinit
+	@sed -e 's|{PDK}|'"$${PDK_ROOT:-/opt/pdk}"'|' -e 's|{ROOT}|$(CURDIR)|' tools/hostspeed.sp > $(BUILD)/hostspeed/run.sp
+	@cd $(BUILD)/hostspeed && ngspice -b run.sp > run.log 2>&1 || { cat run.log; exit 1; }
+	@grep -q '^host deck ring period = [0-9]' $(BUILD)/hostspeed/run.log && \
+		grep -q '^bench_cpu_s = [0-9]' $(BUILD)/hostspeed/run.log || \
+		{ echo "host speed deck gave no period or no CPU time"; cat $(BUILD)/hostspeed/run.log; exit 1; }
+	@grep -E '^host deck ring period|^bench_cpu_s' $(BUILD)/hostspeed/run.log

@@ -470,6 +470,23 @@ each corner, and the cases of E8 to E12 from the logic and driver benches.
        of the pump window with the ring's V-to-I gate as its load.
      - The ``cp`` bench (row ``spe_pump``): +64.7, +89.4 and +45.1 ps at tt, ss and ff,
        so the row is open after three recorded cuts.
+   * - E7
+     - The ring's fixed current and its temperature and supply compensation
+       are a ratio of resistor and transistor currents. With ff transistors
+       and the passives of ss the fastest band reaches 7.959 GHz against
+       8.0 GHz, and with ss transistors and fast passives the slowest band
+       reaches down only to 6.285 GHz; the supply drift is +1.91 and
+       −2.93 % and the held band's drift 5.43 and 6.33 %.
+     - Serious
+     - Not built yet. Four fixed branches that no resistor sets were run
+       and failed, and a fifth, a stack-referred supply source beside a
+       resistorless reference, holds the band range and the supply drift
+       at every corner and crossing in scratch runs but not yet the held
+       drift (Design failures, vco: a ring bias that no resistor sets,
+       first attempts). Its plan was reviewed (the B rows below).
+     - ``make crossings`` (the Crossings page) and the pending rows
+       ``crossing_band_high``, ``crossing_ring_drift`` and
+       ``crossing_outer_gain``.
    * - E8
      - A supply step while locked moves the ring by several per cent before
        the bias filter follows, and ``pe`` for 16 cycles dropped the loop: a
@@ -478,7 +495,9 @@ each corner, and the cases of E8 to E12 from the logic and driver benches.
      - The lock detector drops the loop at once on a slip of two cycles, and
        once locked on ``pe`` in 128 consecutive cycles, about 4/ωz of the
        filter, so the loop rides out a step that it can follow. The supply
-       term's path to the ring is not changed yet.
+       term's path to the ring is not changed yet: the planned bias splits
+       the filter capacitor of its supply-referred gate in the divider's own
+       ratio between vdd and vss, so that a step reaches that gate at once.
      - The logic-bench cases ``reference_step_one_percent``,
        ``ring_step_five_percent`` (5 % on the ring, the shift of a 5 %
        supply step at tt) and ``slip_flagged_at_once``. The supply step bench

@@ -553,3 +553,20 @@ The oscillator deck was cut so that each grid run stopped a period after its sev
 The same cut now ends each run through a `stop when time > …` condition with the deck's full stop as the `tran` end, so ngspice pauses at its first time point past the stop and never takes a last step to meet it. The deck resets the circuit before each condition and deletes the condition after each run, and resets once more after the last held run, because the settle circuit that the deck loads next warned of the paused run's old state. In `signoff sim signoff/ferry.toml vco` at tt, ss and ff every printed figure equals the clean-clone run on ac77249, no run stopped, and the deck took 143, 147 and 130 CPU-seconds alone, against 216, 204 and 228 in that run on a loaded machine and 240 alone at tt before the cut.
 
 The deck of that cut was taken from the commit that first made it, which was older than the line that prints the deck's CPU time, so the clean-clone run on 2e4956b gave no `bench_cpu_s` for the oscillator bench and `tools/benchtime.py` stopped on it, as it must. The rows were not affected. The line is back, and the deck printed 150 CPU-seconds at tt (`signoff sim signoff/ferry.toml vco --corner tt`).
+
+## vco: a ring bias that no resistor sets, first attempts
+
+The fixed starving current of the present ring is a weak-inversion Vgs across a resistor with a supply share through a second resistor, so its level and both compensations follow the resistor against the transistors (Crossings). Each attempt below replaced that fixed branch in a scratch copy of the cell's netlist, with the V-to-I unchanged, and ran the oscillator bench's points for band 7 at the 0.23 tap, band 0 at the 0.77 tap and band 3 at the middle tap at 0 and 100 °C and 0.95, 1 and 1.05 of vdd, at tt, ss, ff and the passive crossings (schematic, scratch runs, not `signoff sim`).
+
+A run of the ring on an ideal total current set the targets first. Band 3 then goes as I^0.95 · vdd^−1.2 and slows 4.4 to 4.6 % from 0 to 100 °C at every corner, so the current must rise about 1.25 % for each 1 % of supply and about 4.8 % from 0 to 100 °C. The V-to-I at the middle tap gives about a quarter of the current with a supply sensitivity (d ln I / d ln vdd) of 0.08 and +19.7 %, so the fixed three quarters need about 1.65 and 0 %.
+
+| Fixed branch | Band 7 at 0.23, band 0 at 0.77 (GHz, tt / ss / ff) | Supply shift (%, tt / ss / ff) | Held drift (%, tt / ss / ff) | Why it fails |
+|---|---|---|---|---|
+| pMOS with its gate at vss into an nMOS diode, mirrored | 4.54, 11.00 / 3.56, 8.56 / 5.37, 13.60 | −2.86 / −3.94 / −1.76 | 12.0 / 14.0 / 9.3 | the pMOS runs in triode, so the current follows vdd at about 3.2 times, and its mobility takes 13 % of the current from 0 to 100 °C |
+| The same with an slvt diode into an lvt mirror, whose ratio rises with heat | 4.66, 11.18 / 3.61, 8.64 / 5.56, 13.89 | −4.05 / −5.32 / −2.80 | 13.6 / 15.9 / 10.5 | a mirror between thresholds multiplies the supply term as well |
+| nmos_slvt at its zero-temperature point, the gate at 3/5 of a stack of five identical diodes | 4.65, 11.16 / 3.81, 8.92 / 5.52, 13.82 | −3.71 / −4.99 / −2.58 | 7.6 / 9.5 / 7.0 | a gate referred to vdd gives a supply sensitivity of 2.5 there, against the 1.65 needed |
+| nmos_slvt with its gate at vdd | 4.77, 11.23 / 4.06, 9.19 / 5.31, 13.40 | +0.19 / −0.97 / +1.04 | 5.4 / 5.9 / 6.4 | the supply sensitivity fits (1.75), but the current falls 7.3 % from 0 to 100 °C |
+
+Measured alone, every transistor source with its gate referred to vdd lies on one line of supply sensitivity against temperature coefficient: 1.75 and −7.3 % with the gate at vdd, 2.5 and about 0 % at 0.6 of vdd, 3.0 and +6 % at 0.5 of vdd. Degenerating such a source or referring it to a pMOS moves it along the same line or below it. None reaches 1.65 at 0 %, so the fixed branch needs a part that does not follow the supply at all. A degenerated MOS in place of the V-to-I's resistor was also tried: its triode resistance rises at the top of the range, and the gain between the outer taps fell to 0.43 to 0.50 of the inner gain at tt, ss and ff.
+
+With the stack-referred source for the supply term and an ideal current of +4.4 % from 0 to 100 °C for the supply-independent part (27 % of the current), the band range holds at every corner and crossing (band 7 at 0.23 at most 4.86 GHz, band 0 at 0.77 at least 9.70 GHz), and the supply shift stays within ±0.83 %. The held drift is 1.08, 1.46 and 2.08 % at tt, ss and ff and 2.28 and 2.92 % at the two passive crossings, because the V-to-I's share still follows its resistor, and the stack-referred gate sits below the slvt zero-temperature point at ss and above it at ff. A resistorless self-biased reference (a 1:8 weak-inversion pair whose ΔVgs sits across a triode slvt device with its gate on three stacked rvt diodes, stacked pMOS mirrors with slvt self-cascodes) gives that part with a supply sensitivity of 0.05 to 0.10 and +6.3 to +6.5 % at every corner, 0.84 and 1.19 of its tt current at ss and ff (scratch runs of the reference alone on supply ramps). Not built yet. In the cell its start-up, a kick device on the mirror gate driven from the `vr` node, stopped the operating point at tt and ff at 0 °C, and a start-up by the leakage of an slvt device with its gate at vss gave an operating point at every corner but had not started the reference 1.5 µs after a supply ramp. The plan, the review of it, and what is left are in the Design review page (E7).
