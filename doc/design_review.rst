@@ -558,3 +558,107 @@ each corner, and the cases of E8 to E12 from the logic and driver benches.
        calibration start at 200 MHz. ``tests/test_timestep_step.py`` holds
        the time-stepped model's phase step response to the sampled model's
        at each corner.
+
+The plan of the ring's new bias (E7 and E8) was reviewed before it was built,
+by one reviewer who had no part in it and got only the specification and the
+plan: a fixed current made of a supply part, an nmos_slvt whose gate sits at
+the 3/5 tap of five identical diodes across vdd behind a filter whose
+capacitor is split 3:2 between vdd and vss, and a resistorless self-biased
+reference copied 27 times through its own filter, beside the unchanged V-to-I.
+The reviewer worked start-up, the supply step and the crossings through
+scratch simulations of the planned cell (30 ngspice runs). The bias is not
+built, so no row covers these items yet; each fix below is part of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - With ``en`` rising after the supply, the supply part's gate charges
+       its 6 pF from a stack of 2-fin diodes. When ``settle`` falls after
+       1.09 µs its current is 3.6 % low at tt and 100 °C, 16 % at 25 °C,
+       24 % at 0 °C, and 130 µA against 342 µA at ss and 0 °C with slow
+       passives, so the band search would run on a ring 7.5 to 28 % slow
+       that then drifts with the filter's 6 to 11 µs.
+     - Serious
+     - Precharge the gate from a low-impedance copy of the 0.6 vdd tap while
+       ``settle`` is high, and run the stack at about ten times the current.
+     - Not built. A start-up bench that reads the supply part within 0.5 %
+       when ``settle`` falls, at ss and 0 °C with slow passives, comes with
+       the bias.
+   * - B2
+     - The planned cell has no operating point at 0 °C in most cases (22 of
+       30 at tt, 28 of 30 at ss, 27 of 30 at ff), and the divider alone and
+       the reference alone fail theirs at tt and 0 and 25 °C, so the cold
+       corner and cold crossing benches cannot run. The stack nodes float
+       while ``en`` is low.
+     - Serious
+     - Tie each stack node to a rail while ``en`` is low, raise the stack
+       current, and give the reference a start-up that leaves the operating
+       point well posed (a leakage start-up converged but had not started
+       the reference 1.5 µs after a supply ramp).
+     - Not built (Design failures, vco: a ring bias that no resistor sets,
+       first attempts).
+   * - B3
+     - The 27-times copy of the reference runs in weak inversion, so ±15 mV
+       on it moves the reference part's rise from 0 to 100 °C from +6.2 % to
+       +0.9 % or +13.4 %, and the held band's drift at tt to about 2.4 %
+       against 2 %.
+     - Serious
+     - Make the copy in strong inversion, or in two degenerated stages, or
+       give the reference a smaller share.
+     - Not built. The ``vco`` bench's held drift with the offsets on that
+       copy, in the direction that hurts, comes with the bias.
+   * - B4
+     - The plan's table of expected figures assumed an ideal reference. With
+       the real one at ss, band 0 at the 0.77 tap reaches 9.34 GHz and band
+       7 at the 0.23 tap 4.10 GHz, not 9.70 and 4.36 GHz.
+     - Minor
+     - Recompute the table once B2 is mended.
+     - Not built.
+
+The reviewer found nothing in the supply step (5 % in 10 ns with ``settle``
+low moved band 3 by −0.50 % at tt and −0.88 % at ff with fast passives,
+monotonic, with the supply part's gate following exactly 0.600 of the step),
+in the filters' leakage, in the reference's supply sensitivity (0.08), or in
+the band range with the real reference at tt and ss. It did not check the
+reference's own start-up in a transient, the other crossings with the real
+reference, mismatch in the reference core, or noise.
+
+The design was read again after the CI cost cut, with a clean-clone run
+(items E17 and E18).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E17
+     - Five corners do not fit CI: at the benches' floors two more corners
+       would cost about 300 CPU-minutes, and three corners already took
+       235.4 CPU-minutes, which on two cores missed CI's 120 minutes.
+     - Serious
+     - CI keeps tt, ss and ff. Each crossing case is to be a project row at
+       one of them with the crossing set by the row's ``at``, and the lock
+       at the passive crossings is to run in ``make crossings``. A fixed
+       deck (``make hostspeed``) runs at the start of CI, so that runs on
+       hosts of different speed can be compared.
+     - The host deck's ``bench_cpu_s`` in the README's table of CI runs. The
+       crossing rows and the lock in ``make crossings`` are not built
+       (``crossing_rows`` and ``crossings_lock`` in ``signoff/pending``).
+   * - E18
+     - ``bias`` left six internal nets with xschem's generated names
+       ``net1`` to ``net6``.
+     - Minor
+     - The nets are named ``foot``, ``refstack``, ``gate``, ``outstack``,
+       ``tail`` and ``load``.
+     - ``cells/bias.sch``; its netlist holds no generated name.
