@@ -158,8 +158,9 @@ The clean-clone runs of `.ci/run` below each ran with an empty HOME on 8 cores. 
 | 632f895 | 35.0 minutes | 237.2 (235.0 + 2.2) | 1565 s | 513 s | |
 | 3e9ae8e | 29.4 minutes | 199.0 (197.1 + 1.9) | 1295 s | 450 s | |
 | be44315 | 36.6 minutes | 220.5 (218.2 + 2.3) | 1606 s | 560 s | 7.3 CPU-s |
+| d4c79a8 (documents only) | 35.9 minutes | 237.9 (235.7 + 2.2) | 1639 s | 480 s | 5.5 CPU-s |
 
-The second and third runs took 25 to 30 % more CPU in every bench than the first and fourth, the flow and the logic bench too, which did not change: the machine ran slower. The 250 MHz open-loop check deck at tt, run alone, took 39.6 CPU-seconds at 13:55 and 62.4 at 15:52 the same day. CPU time on this machine therefore moves by up to about half with the host's load. The run on be44315 shared the machine with three scratch ngspice runs for most of its spec check, and its host deck took 7.3 CPU-seconds against 5.7 when it was run alone earlier the same hour.
+The second and third runs took 25 to 30 % more CPU in every bench than the first and fourth, the flow and the logic bench too, which did not change: the machine ran slower. The 250 MHz open-loop check deck at tt, run alone, took 39.6 CPU-seconds at 13:55 and 62.4 at 15:52 the same day. CPU time on this machine therefore moves by up to about half with the host's load. The run on be44315 shared the machine with three scratch ngspice runs for most of its spec check, and its host deck took 7.3 CPU-seconds against 5.7 when it was run alone earlier the same hour. The run on d4c79a8 changed only the documents and gave the same `values.csv` as the run on be44315, yet took 17.4 CPU-minutes more (236.8 bench CPU-minutes against 219.5), with its host deck at 5.5 CPU-seconds at the start and two scratch ngspice runs beside it for about ten minutes of its spec check. A host deck timed once at the start therefore does not show a slowdown that comes later in the run, and runs of the same benches on this machine spread over at least 220 to 243 CPU-minutes.
 
 `tools/benchtime.py build/signoff/ferry` wrote the table below from the run on be44315. Each bench prints its own CPU time as `bench_cpu_s` (the command benches for their process and its children, the decks for their ngspice, through `tools/ngspice_cpu.sh`), and the wall minutes run from the first to the last file written in each run's folder. Signoff runs eight bench runs at a time, and the lock bench runs up to eight ngspice processes during its calibration, so the machine is fully loaded for most of the spec check, and CPU time on this machine grows with its load as well. The bench CPU adds up to 219.5 of the 220.5 CPU-minutes; the rest is the set-up, the netlists, the host deck and the pytest tests.
 

@@ -570,3 +570,17 @@ A run of the ring on an ideal total current set the targets first. Band 3 then g
 Measured alone, every transistor source with its gate referred to vdd lies on one line of supply sensitivity against temperature coefficient: 1.75 and −7.3 % with the gate at vdd, 2.5 and about 0 % at 0.6 of vdd, 3.0 and +6 % at 0.5 of vdd. Degenerating such a source or referring it to a pMOS moves it along the same line or below it. None reaches 1.65 at 0 %, so the fixed branch needs a part that does not follow the supply at all. A degenerated MOS in place of the V-to-I's resistor was also tried: its triode resistance rises at the top of the range, and the gain between the outer taps fell to 0.43 to 0.50 of the inner gain at tt, ss and ff.
 
 With the stack-referred source for the supply term and an ideal current of +4.4 % from 0 to 100 °C for the supply-independent part (27 % of the current), the band range holds at every corner and crossing (band 7 at 0.23 at most 4.86 GHz, band 0 at 0.77 at least 9.70 GHz), and the supply shift stays within ±0.83 %. The held drift is 1.08, 1.46 and 2.08 % at tt, ss and ff and 2.28 and 2.92 % at the two passive crossings, because the V-to-I's share still follows its resistor, and the stack-referred gate sits below the slvt zero-temperature point at ss and above it at ff. A resistorless self-biased reference (a 1:8 weak-inversion pair whose ΔVgs sits across a triode slvt device with its gate on three stacked rvt diodes, stacked pMOS mirrors with slvt self-cascodes) gives that part with a supply sensitivity of 0.05 to 0.10 and +6.3 to +6.5 % at every corner, 0.84 and 1.19 of its tt current at ss and ff (scratch runs of the reference alone on supply ramps). Not built yet. In the cell its start-up, a kick device on the mirror gate driven from the `vr` node, stopped the operating point at tt and ff at 0 °C, and a start-up by the leakage of an slvt device with its gate at vss gave an operating point at every corner but had not started the reference 1.5 µs after a supply ramp. The plan, the review of it, and what is left are in the Design review page (E7).
+
+With the resistorless reference in place of the ideal current, started by the leakage of a 4-fin slvt device with its gate at vss (the start-up that leaves the operating point well posed), every point of the same set ran at every corner and crossing (scratch runs, schematic):
+
+| Case | Band 7 at 0.23 (GHz) | Band 0 at 0.77 (GHz) | Supply shift (%) | Held drift (%) | Band 3 from 0 to 100 °C (%) |
+|---|---|---|---|---|---|
+| tt | 4.60 | 11.11 | +0.42 | 1.06 | +0.4 |
+| ss | 4.11 | 9.35 | −0.94 | 2.22 | +1.3 |
+| ff | 5.10 | 13.26 | +0.92 | 1.82 | −0.4 |
+| ss, 0 °C | 4.02 | 9.51 | −0.94 | 2.22 | +1.3 |
+| ff, 100 °C, 0.665 V | 5.05 | 12.45 | +0.61 | 2.01 | +1.3 |
+| ss, fast passives | 4.22 | 11.27 | −0.55 | 2.87 | +2.2 |
+| ff, slow passives | 5.01 | 10.98 | +0.42 | 2.02 | −1.5 |
+
+The band range and the supply shift now hold everywhere, but the temperature coefficient still spreads by 3.7 points between the two passive crossings, because the V-to-I's share of the current, with its +19.7 %, follows its 630 Ω resistor, and by 1.7 points between ss and ff, because the supply part's gate sits below the slvt zero-temperature point at ss and above it at ff. No single trim of the reference's coefficient brings every case under 2 %. The V-to-I must itself stop carrying most of the ring's temperature coefficient before the crossings can hold: for example a V-to-I whose input is level-shifted by a pMOS follower, whose fall of Vsg with heat offsets that of the input's Vgs and lifts the input clear of its threshold at the 0.23 tap, if the follower's current source keeps its headroom at the 0.77 tap (0.566 V at ff), which a first estimate does not show.
